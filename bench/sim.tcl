@@ -1,0 +1,123 @@
+# ==============================================================================
+# sim.tcl  ngspice run helpers for the command benches
+# ==============================================================================
+
+namespace eval sim {}
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+proc sim::env {name {default ""}} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    if {$default eq ""} {
+        error "environment variable $name is not set"
+    }
+    return $default
+}
+
+proc sim::root {} {
+    return [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# Outside signoff the corner comes from REBEC_PROCESS, REBEC_VDD, REBEC_TEMP and
+# the scales (typical by default), so that a block's deck also runs alone.
+proc sim::header {} {
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        return $::env(SIGNOFF_HEADER)
+    }
+    set process [string toupper [sim::env REBEC_PROCESS tt]]
+    set lines [list "* standalone [string tolower $process]" \
+        ".include [file join $::env(PDK_ROOT) asap7 models ngspice 7nm_$process.pm]" \
+        ".option seed=[sim::env REBEC_SEED 1]" \
+        ".temp [sim::env REBEC_TEMP 25]" \
+        ".param vdd=[sim::env REBEC_VDD 0.7]" \
+        ".param res_scale=[sim::env REBEC_RES_SCALE 1.0]" \
+        ".param cap_scale=[sim::env REBEC_CAP_SCALE 1.0]"]
+    foreach inc $::sim::INCLUDES {
+        lappend lines ".include [file join $::sim::ROOT $inc]"
+    }
+    return [sim::write [file join [sim::workdir] standalone_header.spice] \
+        "[join $lines \n]\n"]
+}
+
+proc sim::netlist {} {
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        return $::env(SIGNOFF_NETLIST)
+    }
+    set lines {"* standalone cells"}
+    foreach cell $::sim::CELLS {
+        set path [file join $::sim::ROOT spice $cell.sp]
+        if {[file exists $path]} {
+            lappend lines ".include $path"
+        }
+    }
+    return [sim::write [file join [sim::workdir] standalone_cells.spice] \
+        "[join $lines \n]\n"]
+}
+
+# Leaf cells and includes, as listed in signoff/rebec.toml
+set ::sim::CELLS {refbuf pulser pfd cp lpf vmon ring div8 combiner outbuf}
+set ::sim::INCLUDES {spice/wire_0.15f.inc spice/mismatch.inc}
+
+proc sim::workdir {} {
+    set dir [sim::env SIGNOFF_DIR [file join $::sim::ROOT build run standalone]]
+    file mkdir $dir
+    return $dir
+}
+
+set ::sim::ROOT [file normalize [file join [file dirname [info script]] ..]]
+
+# ------------------------------------------------------------------------------
+# Run one deck
+# ------------------------------------------------------------------------------
+
+# ngspice can abort a transient and still exit 0, so the log is read too.
+proc sim::run {dir deck} {
+    set fh [open [file join $dir .spiceinit] w]
+    puts $fh "set num_threads=1"
+    puts $fh "set ng_nomodcheck"
+    puts $fh "osdi [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]"
+    close $fh
+
+    set name [file rootname [file tail $deck]]
+    set log [file join $dir $name.log]
+    set status [catch {
+        exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1"
+    } message]
+
+    set fh [open $log r]
+    set text [read $fh]
+    close $fh
+    if {$status} {
+        error "ngspice failed on $deck (see $log): $message"
+    }
+    foreach pattern {
+        {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)^error}
+        {(?i)\merror:} {(?i)no such vector} {(?i)measure.*failed}
+        {(?i)singular matrix} {(?i)doAnalyses: .*}
+    } {
+        if {[regexp -line $pattern $text line]} {
+            error "ngspice run $deck failed: $line (see $log)"
+        }
+    }
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Deck text
+# ------------------------------------------------------------------------------
+
+proc sim::write {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+# Common head of every deck: corner, models, the cells under test.
+proc sim::head {title} {
+    return "* $title\n.include [sim::header]\n.include [sim::netlist]\n"
+}
