@@ -18,8 +18,8 @@ proc sim::env {name {default ""}} {
     return $default
 }
 
-proc sim::root {} {
-    return [file normalize [file join [file dirname [info script]] ..]]
+proc sim::vdd {} {
+    return [sim::env SIGNOFF_VDD [sim::env REBEC_VDD 0.7]]
 }
 
 # Outside signoff the corner comes from REBEC_PROCESS, REBEC_VDD, REBEC_TEMP and
@@ -120,4 +120,77 @@ proc sim::write {path text} {
 # Common head of every deck: corner, models, the cells under test.
 proc sim::head {title} {
     return "* $title\n.include [sim::header]\n.include [sim::netlist]\n"
+}
+
+# ------------------------------------------------------------------------------
+# Kit cells
+# ------------------------------------------------------------------------------
+
+# The kit's cell netlists name their FinFETs M..., which ngspice's OSDI
+# models refuse, so a renamed copy is written into the run folder.
+proc sim::kitcell {cell dir} {
+    set source [file join $::env(PDK_ROOT) asap7 netlist asap7sc7p5t_28_R.sp]
+    set fh [open $source r]
+    set text [read $fh]
+    close $fh
+    set start [string first ".subckt $cell " $text]
+    if {$start < 0} {
+        error "cell $cell is not in $source"
+    }
+    set stop [string first ".ends" $text $start]
+    set body [string range $text $start [expr {$stop + 4}]]
+    set lines {}
+    foreach line [split $body \n] {
+        if {[regexp {^M\S+\s} $line]} {
+            set line "N$line"
+        }
+        lappend lines $line
+    }
+    return [sim::write [file join $dir $cell.spice] "[join $lines \n]\n"]
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+# Only `name = number` lines reach signoff; a figure that is not a finite
+# number stops the bench.
+proc sim::figure {name value} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+        || [string match -nocase *inf* $value]} {
+        error "figure $name has no numeric value: '$value'"
+    }
+    puts [format "%s = %.6g" $name $value]
+}
+
+# CPU seconds of a run, from ngspice's own account (rusage in the deck).
+proc sim::cpu_seconds {log} {
+    if {![regexp {Total (?:analysis|CPU) time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
+        error "no CPU time in the ngspice log"
+    }
+    return $seconds
+}
+
+# ------------------------------------------------------------------------------
+# Measurement scripts
+# ------------------------------------------------------------------------------
+
+# Runs a module of the rebec package and returns its `name = value` lines as
+# a dict; a list value holds repeated names in order.
+proc sim::python {module args} {
+    set command [list python3 -m $module {*}$args]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        error "$module failed: $output"
+    }
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "$module printed an unparsed line: $line"
+        }
+        dict lappend result $name $value
+    }
+    return $result
 }

@@ -2,6 +2,8 @@
 # wave.py  ngspice waveform reading and edge extraction
 # ==============================================================================
 
+import warnings
+
 import numpy as np
 
 
@@ -18,7 +20,9 @@ def load(path):
     try:
         with open(path) as handle:
             names = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore", UserWarning)
+                data = np.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
         raise WaveError(f"{path}: {error}") from error
     if not names or names[0] != "time":

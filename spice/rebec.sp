@@ -6,12 +6,12 @@
 + clk_out clk_ref clk_div vlow vhigh vdd vss
 
 * reference and injection
-Xrefbuf   ref_in ref_pfd ref_inj vdd vss                      refbuf
+Xrefbuf   ref_in clk_ref ref_inj vdd vss                      refbuf
 Xpulser   ref_inj inj_en band0 band1 band2 band3 vvirt inj
 +         vdd vss                                             pulser
 
 * tracking loop
-Xpfd      ref_pfd clk_div up upb dn dnb vdd vss               pfd
+Xpfd      clk_ref clk_div up upb dn dnb vdd vss               pfd
 Xcp       up upb dn dnb hold gain vctrl vdd vss               cp
 Xlpf      vctrl gain vdd vss                                  lpf
 Xvmon     vctrl vlow vhigh vdd vss                            vmon
@@ -26,7 +26,6 @@ Xcombiner p0 p1 p2 vvirt comb vdd vss                         combiner
 Xoutbuf   comb clk_out vdd vss                                outbuf
 
 * wire load of the nets between blocks
-Cw_ref_pfd ref_pfd vss {cwire}
 Cw_ref_inj ref_inj vss {cwire}
 Cw_inj     inj     vss {cwire}
 Cw_up      up      vss {cwire}

@@ -1,0 +1,73 @@
+# ==============================================================================
+# Makefile  Rebec benches, tests and sign-off
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/rebec.toml
+CORNER  ?= tt
+RUNS    := build/run
+
+.PHONY: all setup loop ring offset plots test unit signoff pending tb clean
+
+all: loop
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice tclsh $(SIGNOFF); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || \
+	  { echo "missing ASAP7 models under PDK_ROOT"; exit 1; }
+	@mkdir -p build && touch $@
+
+# ------------------------------------------------------------------------------
+# Main job: the closed loop at one corner, with its plots
+# ------------------------------------------------------------------------------
+
+loop: setup
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) -m rebec.plots lock build/signoff/rebec.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+
+ring: setup
+	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
+	$(PYTHON) -m rebec.plots tuning build/signoff/rebec.sim.ring/spec/ring/$(CORNER) doc/plots/tuning_curves.png
+
+offset: setup
+	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Block testbenches (make tb NAME=cp)
+# ------------------------------------------------------------------------------
+
+tb: setup
+	@test -n "$(NAME)" || { echo "usage: make tb NAME=block"; exit 2; }
+	@mkdir -p $(RUNS)/tb_$(NAME)
+	@printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' \
+	  "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > $(RUNS)/tb_$(NAME)/.spiceinit
+	cd $(RUNS)/tb_$(NAME) && ngspice -b $(CURDIR)/bench/tb_$(NAME).sp | tee tb.log
+	@! grep -Eiq 'timestep too small|aborted|^error' $(RUNS)/tb_$(NAME)/tb.log
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: unit signoff pending
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,145 @@
+# ==============================================================================
+# loop.py  closed-loop figures from the loop run's waveforms
+# ==============================================================================
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+from rebec.wave import WaveError, crossings
+
+RATIO = 24
+
+
+def _window(edges, start, stop):
+    edges = np.asarray(edges, dtype=float)
+    return edges[(edges >= start) & (edges <= stop)]
+
+
+# ------------------------------------------------------------------------------
+# Phase against the reference
+# ------------------------------------------------------------------------------
+
+def cycle_phase(ref_edges, out_edges, ratio=RATIO):
+    """Mean output edge time against each reference edge, one value a cycle.
+
+    Each output edge in a reference cycle is taken modulo the output period
+    Tref/ratio; the circular mean keeps the result free of wrap at the period.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    out_edges = np.asarray(out_edges, dtype=float)
+    if ref_edges.size < 2:
+        raise WaveError("fewer than two reference edges")
+    offsets = []
+    for start, stop in zip(ref_edges[:-1], ref_edges[1:]):
+        period = (stop - start) / ratio
+        inside = out_edges[(out_edges >= start) & (out_edges < stop)]
+        if inside.size < ratio - 1:
+            raise WaveError(f"{inside.size} output edges in the reference "
+                            f"cycle at {start:.4g} s, {ratio} expected")
+        angle = np.angle(np.mean(np.exp(2j * np.pi * (inside - start) / period)))
+        offsets.append((angle, period))
+    angles = np.unwrap([angle for angle, _ in offsets])
+    periods_out = np.array([period for _, period in offsets])
+    return angles / (2 * np.pi) * periods_out
+
+
+def lock_drift(ref_edges, out_edges, cycles=8, ratio=RATIO):
+    """Spread of the per-cycle output phase over the last cycles, in seconds."""
+    phase = cycle_phase(ref_edges, out_edges, ratio)
+    if phase.size < cycles:
+        raise WaveError(f"{phase.size} reference cycles, {cycles} needed")
+    last = phase[-cycles:]
+    return float(np.max(last) - np.min(last))
+
+
+# ------------------------------------------------------------------------------
+# Reference spur
+# ------------------------------------------------------------------------------
+
+def ref_spur_dbc(ref_edges, out_edges, cycles=8, ratio=RATIO):
+    """Sideband at the reference offset, from the output edges' time error.
+
+    The edges of the last whole reference cycles are fitted to a straight
+    grid; the time error's Fourier term at f_ref is a phase modulation of
+    amplitude a rad, whose two sidebands each stand at (a/2)^2 of the carrier.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < cycles + 1:
+        raise WaveError(f"{ref_edges.size} reference edges, {cycles + 1} needed")
+    start, stop = ref_edges[-cycles - 1], ref_edges[-1]
+    edges = _window(out_edges, start, stop - 1e-15)
+    if edges.size < cycles * ratio - 1:
+        raise WaveError(f"{edges.size} output edges in {cycles} reference cycles")
+    index = np.arange(edges.size)
+    slope, intercept = np.polyfit(index, edges, 1)
+    error = edges - (intercept + slope * index)
+    f_ref = cycles / (stop - start)
+    phase = 2 * np.pi * error / slope
+    term = 2 / edges.size * np.sum(phase * np.exp(-2j * np.pi * f_ref * edges))
+    return float(20 * np.log10(max(abs(term) / 2, 1e-12)))
+
+
+# ------------------------------------------------------------------------------
+# Duty cycle and power
+# ------------------------------------------------------------------------------
+
+def duty_range(time, value, start, stop, level=None):
+    """Least and greatest duty cycle, in percent, of the whole cycles in a window."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    time, value = time[keep], value[keep]
+    if level is None:
+        low, high = np.percentile(value, [2, 98])
+        if high - low <= 0:
+            raise WaveError("output does not swing")
+        level = 0.5 * (low + high)
+    rises = crossings(time, value, level, +1)
+    falls = crossings(time, value, level, -1)
+    if rises.size < 3:
+        raise WaveError(f"{rises.size} rising edges in the window")
+    duties = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > first) & (falls < second)]
+        if fall.size != 1:
+            raise WaveError(f"{fall.size} falling edges in the cycle at {first:.4g} s")
+        duties.append((fall[0] - first) / (second - first))
+    duties = 100 * np.array(duties)
+    return float(duties.min()), float(duties.max())
+
+
+def mean_power(time, current, volts, start, stop):
+    """Time-weighted mean power drawn from a source, for ngspice's sign of i(V)."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise WaveError("no samples in the power window")
+    drawn = -current[keep] * volts
+    return float(np.trapezoid(drawn, time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def time_constant(time, value, start):
+    """Time constant of an exponential settling from start on."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    keep = time >= start
+    if np.count_nonzero(keep) < 10:
+        raise WaveError("too few samples to fit a settling")
+    t, v = time[keep] - start, value[keep]
+    guess = (v[-1], v[0] - v[-1], max(t[-1] / 5, 1e-12))
+
+    def settling(t, final, step, tau):
+        return final + step * np.exp(-t / tau)
+
+    try:
+        (final, step, tau), _ = curve_fit(settling, t, v, p0=guess, maxfev=20000)
+    except RuntimeError as error:
+        raise WaveError(f"settling fit failed: {error}") from error
+    if not np.isfinite(tau) or tau <= 0:
+        raise WaveError("settling fit gave no decaying exponential")
+    return float(tau)
