@@ -3,6 +3,7 @@
 # ==============================================================================
 
 source [file join [file dirname [info script]] sim.tcl]
+source [file join [file dirname [info script]] preset.tcl]
 
 set dir    [sim::workdir]
 set vdd    [sim::vdd]
@@ -11,120 +12,13 @@ set tref   [expr {1.0 / $fref}]
 set fring  [expr {8 * $fref}]
 set error  50e-12
 set cycles 100
+set lpf_node zero
 
-# ------------------------------------------------------------------------------
-# Deck pieces
-# ------------------------------------------------------------------------------
-
-# Static control bits come through 1 kOhm, as from a register bank.
-proc bits {band inj_en hold gain} {
-    set text ""
-    foreach bit {0 1 2 3} {
-        set level [expr {($band >> $bit) & 1 ? "{vdd}" : 0}]
-        append text "Vband$bit band${bit}_src 0 $level\nRband$bit band${bit}_src band$bit 1k\n"
-    }
-    foreach {name value} [list inj_en $inj_en hold $hold gain $gain] {
-        set level [expr {$value ? "{vdd}" : 0}]
-        append text "V$name ${name}_src 0 $level\nR$name ${name}_src $name 1k\n"
-    }
-    return $text
-}
-
-# Reference: 20 ps edges through 100 ohm, first 50 % crossing at `first`.
-proc reference {first} {
-    global tref
-    set delay [expr {$first - 10e-12}]
-    set high  [expr {$tref / 2 - 20e-12}]
-    return "Vref ref_src 0 pulse(0 {vdd} $delay 20p 20p $high $tref)\nRref ref_src ref_in 100\n"
-}
-
-# ------------------------------------------------------------------------------
-# Preset: band and vctrl from short ring runs
-# ------------------------------------------------------------------------------
-
-# The ring runs with its own loads and injection off; a second, unpowered
-# ring takes the pulser's output so that the pulse delay is measured on
-# the real switch load.
-proc preset_deck {band vctrl} {
-    global dir
-    set path [file join $dir preset_${band}_$vctrl.sp]
-    set text [sim::head "ring preset, band $band, vctrl $vctrl"]
-    append text "
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vctrl vctrl 0 $vctrl
-Vdead vdead 0 {vdd}
-[bits $band 0 1 0]
-[reference 3n]
-Xrefbuf   ref_in ref_pfd ref_inj vdd vss refbuf
-Xpulser   ref_inj vdd band0 band1 band2 band3 vvirt inj vdd vss pulser
-Xring     vctrl band0 band1 band2 band3 vss p0 p1 p2 vvirt vdd vss ring
-Xdead     vdead band0 band1 band2 band3 inj d0 d1 d2 dvirt vdd vss ring
-Xdiv8     p0 vvirt div vdd vss div8
-Xcombiner p0 p1 p2 vvirt comb vdd vss combiner
-Xoutbuf   comb clk_out vdd vss outbuf
-Cdiv div 0 1f
-Cout clk_out 0 10f
-.ic v(p0)=0 v(p1)=[expr {0.8 * $::vdd}] v(p2)=0
-.tran 1p 12n
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-run
-wrdata [file rootname [file tail $path]].txt v(p0) v(vvirt) v(inj) v(ref_src)
-.endc
-.end
-"
-    return [sim::write $path $text]
-}
-
-proc preset_run {band vctrl} {
-    global dir vdd
-    set deck [preset_deck $band $vctrl]
-    sim::run $dir $deck
-    set wave [file join $dir [file rootname [file tail $deck]].txt]
-    return [sim::python rebec.preset $wave --vdd $vdd]
-}
-
-proc frequency {band vctrl} {
-    return [dict get [preset_run $band $vctrl] frequency]
-}
-
-# Bands are monotonic (code 0 fastest), so a binary search at the window's
-# middle finds the band nearest the target, then a neighbour check.
-proc search_band {target vmid} {
-    set low 0
-    set high 15
-    while {$high - $low > 1} {
-        set band [expr {($low + $high) / 2}]
-        if {[frequency $band $vmid] > $target} {
-            set low $band
-        } else {
-            set high $band
-        }
-    }
-    set best $low
-    set best_error [expr {abs([frequency $low $vmid] - $target)}]
-    if {abs([frequency $high $vmid] - $target) < $best_error} {
-        set best $high
-    }
-    return $best
-}
-
-set vmid  0.31
-set band  [search_band $fring $vmid]
-
-# vctrl by a secant step between two points of the band
-set v1 0.25
-set v2 0.37
-set f1 [frequency $band $v1]
-set f2 [frequency $band $v2]
-set kvco [expr {($f2 - $f1) / ($v2 - $v1)}]
-set vctrl [expr {$v1 + ($fring - $f1) / $kvco}]
-set vctrl [expr {min(max($vctrl, 0.15), 0.47)}]
-set vctrl [format %.4f $vctrl]
-set preset [preset_run $band $vctrl]
+set found [preset::find $fring $tref]
+set band    [dict get $found band]
+set vctrl   [dict get $found vctrl]
+set kvco    [dict get $found kvco]
+set preset  [dict get $found run]
 
 sim::figure preset_band       $band
 sim::figure preset_vctrl_v    $vctrl
@@ -162,8 +56,8 @@ sim::write $deck "[sim::head {rebec closed loop, injection on}]
 Vdd  vdd  0 {vdd}
 Vser vser 0 {vdd}
 Vss  vss  0 0
-[bits $band 1 0 1]
-[reference $first]
+[preset::bits $band 1 0 1]
+[preset::reference $first $tref]
 
 Xdut ref_in band0 band1 band2 band3 inj_en hold gain clk_out clk_ref clk_div
 +    vlow vhigh vdd vss rebec
@@ -182,7 +76,7 @@ Chigh vhigh   0 1f
 .ic v(xdut.vctrl)=$vctrl v(xdut.xlpf.$lpf_node)=$vctrl
 .ic v(xdut.p0)=0 v(xdut.p1)=[expr {0.8 * $vdd}] v(xdut.p2)=0
 .options interp
-.tran 1p $stop
+.tran 2p $stop
 .control
 set wr_singlescale
 set wr_vecnames

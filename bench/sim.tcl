@@ -178,7 +178,7 @@ proc sim::cpu_seconds {log} {
 # Runs a module of the rebec package and returns its `name = value` lines as
 # a dict; a list value holds repeated names in order.
 proc sim::python {module args} {
-    set command [list python3 -m $module {*}$args]
+    set command [list env PYTHONPATH=$::sim::ROOT python3 -m $module {*}$args]
     if {[catch {exec {*}$command 2>@1} output]} {
         error "$module failed: $output"
     }

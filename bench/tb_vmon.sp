@@ -15,7 +15,8 @@
 * ------------------------------------------------------------------------------
 Vdd    vdd   0 {vdd}
 Vss    vss   0 0
-Vsweep drive 0 pwl(0 0 7u 0.7 14u 0)
+Vsweep drive 0 pwl(0 0      10n 0.09  1.21u 0.21  1.22u 0.40  2.42u 0.55  2.43u 0.7
++                   2.44u 0.55 3.64u 0.40  3.65u 0.21  4.85u 0.09  4.86u 0)
 Rsrc   drive vctrl 100
 
 * ------------------------------------------------------------------------------
@@ -32,19 +33,22 @@ Nhigh_n high_load vhigh vss vss nmos_lvt nfin=2
 * Sweeps
 * ------------------------------------------------------------------------------
 .control
-* A slow ramp stands in for the DC sweep, because the hysteresis folds the DC
-* transfer curve and the DC solver cannot follow the jump.
-tran 2n 14u 0 2n
-let half = 0.5*v(vdd)
-meas tran vlow_trip_v       find v(vctrl) when v(vlow)=half[0]  fall=1
-meas tran vhigh_trip_v      find v(vctrl) when v(vhigh)=half[0] rise=1
-meas tran vhigh_trip_down_v find v(vctrl) when v(vhigh)=half[0] fall=1
-meas tran vlow_trip_down_v  find v(vctrl) when v(vlow)=half[0]  rise=1
-meas tran supply_ua         avg -i(Vdd) from=2.8u to=3.4u
-let supply_ua_print     = 1e6*supply_ua
-let vlow_hysteresis_mv  = 1000*(vlow_trip_down_v - vlow_trip_v)
-let vhigh_hysteresis_mv = 1000*(vhigh_trip_v - vhigh_trip_down_v)
-print supply_ua_print vlow_hysteresis_mv vhigh_hysteresis_mv
+* A slow ramp through each trip region stands in for the DC sweep, because the
+* hysteresis folds the transfer curve and the DC solver cannot follow the jump.
+* Gear integration and a 5 ps step are used, because trapezoidal steps ring
+* and stall on the regenerative output edge.
+option method=gear
+tran 5p 4.9u 0 5p
+let half = 0.5*v(vdd)[0]
+meas tran vlow_release_v    find v(vctrl) when v(vlow)=$&half  fall=1
+meas tran vhigh_trip_v      find v(vctrl) when v(vhigh)=$&half rise=1
+meas tran vhigh_release_v   find v(vctrl) when v(vhigh)=$&half fall=1
+meas tran vlow_trip_v       find v(vctrl) when v(vlow)=$&half  rise=1
+meas tran supply_current    avg i(Vdd) from=1.0u to=1.1u
+let supply_ua           = -1e6*supply_current
+let vlow_hysteresis_mv  = 1000*(vlow_release_v - vlow_trip_v)
+let vhigh_hysteresis_mv = 1000*(vhigh_trip_v - vhigh_release_v)
+print supply_ua vlow_hysteresis_mv vhigh_hysteresis_mv
 .endc
 
 .end

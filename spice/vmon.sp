@@ -9,11 +9,15 @@
 * ------------------------------------------------------------------------------
 * Trip points are 0.214 and 0.671 of vdd. The hysteresis resistors feed the
 * comparator state back into each tap, so the ratio holds over res_scale.
+* The tap capacitors slow that feedback to a few ns, because the solver fails
+* on the bare regenerative edge.
 Rtop      vdd      ref_high {69k*res_scale}
 Rmid      ref_high ref_low  {96k*res_scale}
 Rbot      ref_low  vss      {45k*res_scale}
 Rhys_low  hys_low  ref_low  {4.7meg*res_scale}
 Rhys_high hys_high ref_high {4.7meg*res_scale}
+Cref_high ref_high vss      {100f*cap_scale}
+Cref_low  ref_low  vss      {100f*cap_scale}
 
 * ------------------------------------------------------------------------------
 * Bias

@@ -1,0 +1,86 @@
+# ==============================================================================
+# offset.tcl  PFD zero against the injection lock point
+# ==============================================================================
+
+source [file join [file dirname [info script]] sim.tcl]
+source [file join [file dirname [info script]] preset.tcl]
+
+set dir    [sim::workdir]
+set vdd    [sim::vdd]
+set fref   312.5e6
+set tref   [expr {1.0 / $fref}]
+set fring  [expr {8 * $fref}]
+set cycles 30
+set step   0.005
+
+# ------------------------------------------------------------------------------
+# Preset
+# ------------------------------------------------------------------------------
+
+set found [preset::find $fring $tref]
+set band  [dict get $found band]
+set v0    [dict get $found vctrl]
+set kvco  [dict get $found kvco]
+
+# ------------------------------------------------------------------------------
+# Injection-locked runs either side of the target frequency
+# ------------------------------------------------------------------------------
+
+# With no pump the ring's free-running error shows as a static PFD error of
+# T_ref (1-beta)/beta times the fractional error; two runs either side of
+# zero error give the offset itself by interpolation.
+proc locked_run {band vctrl} {
+    global dir vdd tref cycles
+    set name locked_$vctrl
+    set stop [expr {3e-9 + $cycles * $tref}]
+    set deck [sim::write [file join $dir $name.sp] "[sim::head "injection-locked ring, vctrl $vctrl"]
+Vdd   vdd   0 {vdd}
+Vss   vss   0 0
+Vctrl vctrl 0 $vctrl
+[preset::bits $band 1 1 0]
+[preset::reference 3e-9 $tref]
+Xrefbuf   ref_in ref_pfd ref_inj vdd vss refbuf
+Xpulser   ref_inj inj_en band0 band1 band2 band3 vvirt inj vdd vss pulser
+Xring     vctrl band0 band1 band2 band3 inj p0 p1 p2 vvirt vdd vss ring
+Xdiv8     p0 vvirt div vdd vss div8
+Xcombiner p0 p1 p2 vvirt comb vdd vss combiner
+Xoutbuf   comb clk_out vdd vss outbuf
+Xpfd      ref_pfd div vvirt up upb dn dnb vdd vss pfd
+Cout  clk_out 0 10f
+Cup   up  0 1f
+Cupb  upb 0 1f
+Cdn   dn  0 1f
+Cdnb  dnb 0 1f
+.ic v(p0)=0 v(p1)=[expr {0.8 * $vdd}] v(p2)=0
+.options interp
+.tran 2p $stop
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata $name.txt v(xpfd.ref_r) v(div)
+.endc
+.end
+"]
+    sim::run $dir $deck
+    return [sim::python rebec.offset [file join $dir $name.txt] --vdd $vdd \
+        --period $tref --cycles 8]
+}
+
+set low   [format %.4f [expr {$v0 - $step}]]
+set high  [format %.4f [expr {$v0 + $step}]]
+set early [locked_run $band $low]
+set late  [locked_run $band $high]
+
+# fractional frequency error at each vctrl, from the band's own slope
+set error_low  [expr {$kvco * ($low - $v0) / $fring}]
+set error_high [expr {$kvco * ($high - $v0) / $fring}]
+set d_low  [dict get $early skew]
+set d_high [dict get $late skew]
+set offset [expr {$d_low - $error_low * ($d_high - $d_low) / ($error_high - $error_low)}]
+
+sim::figure offset_ps          [expr {1e12 * $offset}]
+sim::figure pfd_ref_edges      [dict get $early ref_edges]
+sim::figure pfd_div_edges      [dict get $early div_edges]
+sim::figure static_gain_ps_pct [expr {1e12 * ($d_high - $d_low) / (100 * ($error_high - $error_low))}]

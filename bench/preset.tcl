@@ -1,0 +1,120 @@
+# ==============================================================================
+# preset.tcl  band and vctrl preset from short ring runs
+# ==============================================================================
+
+namespace eval preset {}
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+
+# Static control bits come through 1 kOhm, as from a register bank.
+proc preset::bits {band inj_en hold gain} {
+    set text ""
+    foreach bit {0 1 2 3} {
+        set level [expr {($band >> $bit) & 1 ? "{vdd}" : 0}]
+        append text "Vband$bit band${bit}_src 0 $level\nRband$bit band${bit}_src band$bit 1k\n"
+    }
+    foreach {name value} [list inj_en $inj_en hold $hold gain $gain] {
+        set level [expr {$value ? "{vdd}" : 0}]
+        append text "V$name ${name}_src 0 $level\nR$name ${name}_src $name 1k\n"
+    }
+    return $text
+}
+
+# Reference: 20 ps edges through 100 ohm, first 50 % crossing at `first`.
+proc preset::reference {first period} {
+    set delay [expr {$first - 10e-12}]
+    set high  [expr {$period / 2 - 20e-12}]
+    return "Vref ref_src 0 pulse(0 {vdd} $delay 20p 20p $high $period)\nRref ref_src ref_in 100\n"
+}
+
+# ------------------------------------------------------------------------------
+# Free-running ring
+# ------------------------------------------------------------------------------
+
+# The ring runs with its own loads and injection off. A second ring, left
+# unpowered, takes the pulser's output, so that the pulse delay is measured
+# on the real switch load.
+proc preset::run {band vctrl period} {
+    set dir  [sim::workdir]
+    set vdd  [sim::vdd]
+    set name preset_${band}_$vctrl
+    set deck [sim::write [file join $dir $name.sp] "[sim::head "ring preset, band $band, vctrl $vctrl"]
+Vdd   vdd   0 {vdd}
+Vss   vss   0 0
+Vctrl vctrl 0 $vctrl
+Vdead vdead 0 {vdd}
+[preset::bits $band 1 1 0]
+[preset::reference 3e-9 $period]
+Xrefbuf   ref_in ref_pfd ref_inj vdd vss refbuf
+Xpulser   ref_inj inj_en band0 band1 band2 band3 vvirt inj vdd vss pulser
+Xring     vctrl band0 band1 band2 band3 vss p0 p1 p2 vvirt vdd vss ring
+Xdead     vdead band0 band1 band2 band3 inj d0 d1 d2 dvirt vdd vss ring
+Xdiv8     p0 vvirt div vdd vss div8
+Xcombiner p0 p1 p2 vvirt comb vdd vss combiner
+Xoutbuf   comb clk_out vdd vss outbuf
+Cpfd  ref_pfd 0 1f
+Cdiv  div     0 1f
+Cout  clk_out 0 10f
+.ic v(p0)=0 v(p1)=[expr {0.8 * $vdd}] v(p2)=0
+.tran 2p 10n
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata $name.txt v(p0) v(vvirt) v(inj) v(ref_src)
+.endc
+.end
+"]
+    sim::run $dir $deck
+    return [sim::python rebec.preset [file join $dir $name.txt] --vdd $vdd]
+}
+
+# Runs are kept for the bench's own later steps, never shared between benches.
+set ::preset::done [dict create]
+
+proc preset::frequency {band vctrl period} {
+    set key "$band $vctrl"
+    if {![dict exists $::preset::done $key]} {
+        dict set ::preset::done $key [preset::run $band $vctrl $period]
+    }
+    return [dict get $::preset::done $key frequency]
+}
+
+# ------------------------------------------------------------------------------
+# Band and vctrl for a target ring frequency
+# ------------------------------------------------------------------------------
+
+# Bands are monotonic (code 0 fastest), so a binary search at the window's
+# middle finds the band nearest the target; vctrl then comes from a secant
+# step between two points of that band.
+proc preset::find {target period} {
+    set vmid 0.31
+    set low  0
+    set high 15
+    while {$high - $low > 1} {
+        set band [expr {($low + $high) / 2}]
+        if {[preset::frequency $band $vmid $period] > $target} {
+            set low $band
+        } else {
+            set high $band
+        }
+    }
+    set band $low
+    if {abs([preset::frequency $high $vmid $period] - $target)
+        < abs([preset::frequency $low $vmid $period] - $target)} {
+        set band $high
+    }
+
+    set v1 0.25
+    set v2 0.37
+    set f1 [preset::frequency $band $v1 $period]
+    set f2 [preset::frequency $band $v2 $period]
+    set kvco  [expr {($f2 - $f1) / ($v2 - $v1)}]
+    set vctrl [expr {min(max($v1 + ($target - $f1) / $kvco, 0.15), 0.47)}]
+    set vctrl [format %.4f $vctrl]
+    return [dict create band $band vctrl $vctrl kvco $kvco \
+        run [preset::run $band $vctrl $period]]
+}

@@ -1,0 +1,278 @@
+# ==============================================================================
+# ring.tcl  ring tuning, band coverage and injection strength bench
+# ==============================================================================
+
+source [file join [file dirname [info script]] sim.tcl]
+
+cd $::sim::ROOT
+
+# The steps are above the kit's usual 1 ps to hold the bench to its CPU budget.
+# Against 1 ps, the 2 ps step moves pulse timing by under 0.1 ps, and against
+# 2 ps the 4 ps sweep step moves an 8 GHz ring by 0.2 %.
+set step       2p
+set sweep_step 4p
+set cycles     10
+set cpu        0.0
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+proc python {args} {
+    return [sim::python rebec.ring {*}$args]
+}
+
+proc deck {name title body control} {
+    global cpu
+    set text "[sim::head $title]\n$body\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n$control\n.endc\n.end\n"
+    set path [sim::write [file join [sim::workdir] $name.sp] $text]
+    set log [sim::run [sim::workdir] $path]
+    foreach {- seconds} [regexp -all -inline {Total analysis time \(seconds\) = (\S+)} $log] {
+        set cpu [expr {$cpu + $seconds}]
+    }
+    return $path
+}
+
+proc bits {code} {
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "alterparam bit$bit = [expr {($code >> $bit) & 1}]"
+    }
+    return [join $lines \n]
+}
+
+# Ring, pulser and two tap buffers a tap; the ring has its own supply source so
+# that its power is read apart from the pulser gates. With inject = 0 the pulser
+# runs but its pulse does not reach the ring.
+proc bench_circuit {vctrl} {
+    return [string map [list @VCTRL@ $vctrl] {
+.param bit0=0 bit1=0 bit2=0 bit3=0 enable=0 tref=1 vop=0.3 tramp=10n inject=1 thold=1n
+Vdd     vdd      0 {vdd}
+Vss     vss      0 0
+Vring   vdd_ring 0 {vdd}
+Vc      vctrl    0 @VCTRL@
+Vb0     band0    0 {vdd*bit0}
+Vb1     band1    0 {vdd*bit1}
+Vb2     band2    0 {vdd*bit2}
+Vb3     band3    0 {vdd*bit3}
+Ven     inj_en   0 {vdd*enable}
+Vref    ref_src  0 PULSE(0 {vdd} {tref} 20p 20p 100n 200n)
+Rref    ref_src  ref_inj 100
+
+Rinj    inj      inj_ring {inject > 0.5 ? 1m : 1t}
+Rquiet  inj_ring vss      {inject > 0.5 ? 1t : 1m}
+
+Xring   vctrl band0 band1 band2 band3 inj_ring p0 p1 p2 vvirt vdd_ring vss ring
+Xpulser ref_inj inj_en band0 band1 band2 band3 vvirt inj vdd vss pulser
+
+.subckt ring_bench_tap a y vvirt vss
+Nmp y a vvirt vvirt pmos_lvt nfin=64
+Nmn y a vss   vss   nmos_lvt nfin=64
+.ends ring_bench_tap
+Xtap0a p0 y0a vvirt vss ring_bench_tap
+Xtap0b p0 y0b vvirt vss ring_bench_tap
+Xtap1a p1 y1a vvirt vss ring_bench_tap
+Xtap1b p1 y1b vvirt vss ring_bench_tap
+Xtap2a p2 y2a vvirt vss ring_bench_tap
+Xtap2b p2 y2b vvirt vss ring_bench_tap
+Cy0a y0a vss {10f*cap_scale}
+Cy0b y0b vss {10f*cap_scale}
+Cy1a y1a vss {10f*cap_scale}
+Cy1b y1b vss {10f*cap_scale}
+Cy2a y2a vss {10f*cap_scale}
+Cy2b y2b vss {10f*cap_scale}
+
+.ic v(p0)=0 v(p1)=0.5 v(p2)=0 v(vvirt)=0.55
+}]
+}
+
+# ------------------------------------------------------------------------------
+# Control window
+# ------------------------------------------------------------------------------
+
+set vmon [file join $::sim::ROOT spice vmon.sp]
+if {[file exists $vmon]} {
+    deck ring_vmon "ring bench: vmon trip points" {
+Vdd   vdd   0 {vdd}
+Vss   vss   0 0
+Vc    vctrl 0 0
+Xvmon vctrl vlow vhigh vdd vss vmon
+    } {
+dc Vc 0 0.7 1m
+wrdata ring_vmon.txt v(vctrl) v(vlow) v(vhigh) v(vdd)
+rusage time
+    }
+    set window [python window [file join [sim::workdir] ring_vmon.txt]]
+    set from_vmon 1
+} else {
+    set window [dict create window_low_v 0.15 window_high_v 0.47]
+    set from_vmon 0
+}
+set low  [dict get $window window_low_v]
+set high [dict get $window window_high_v]
+
+# ------------------------------------------------------------------------------
+# Band sweep, injection off
+# ------------------------------------------------------------------------------
+
+# The slowest period of bands 0 and 15 at this corner sets each band's ramp and
+# holds, so that every band gets at least ten periods each way.
+set control {}
+foreach code {0 15} {
+    append control "[bits $code]\nreset\ntran $sweep_step 8n 0 $sweep_step uic\n"
+    append control "wrdata ring_period_$code.txt v(p0) v(vctrl) v(vdd)\nrusage time\n"
+}
+deck ring_period "ring bench: slowest periods" [bench_circuit 0.5] $control
+set fast [dict get [python period [file join [sim::workdir] ring_period_0.txt]] period]
+set slow [dict get [python period [file join [sim::workdir] ring_period_15.txt]] period]
+
+set control {}
+set sweeps {}
+for {set code 0} {$code < 16} {incr code} {
+    set period [expr {$fast + ($slow - $fast) * $code / 15.0}]
+    set ramp [expr {$cycles * $period}]
+    set hold [expr {2.0 * $period}]
+    set file [format ring_sweep_%02d.txt $code]
+    append control "[bits $code]\nalterparam tramp = $ramp\nalterparam thold = $hold\nreset\n"
+    append control "tran $sweep_step [expr {3 * $hold + 2 * $ramp}] 0 $sweep_step uic\n"
+    append control "wrdata $file v(p0) v(vctrl) v(vdd)\nrusage time\n"
+    lappend sweeps [file join [sim::workdir] $file]
+}
+deck ring_sweep "ring bench: band sweep" \
+    [bench_circuit "PWL(0 0.12 {thold} 0.12 {thold+tramp} 0.5 {2*thold+tramp} 0.5 {2*thold+2*tramp} 0.12)"] \
+    $control
+set tuning [python tuning --low $low --high $high \
+    --plot [file join [sim::workdir] ring_tuning.png] {*}$sweeps]
+
+# ------------------------------------------------------------------------------
+# Injection correction curves
+# ------------------------------------------------------------------------------
+
+# The probe run has one pulse after 12 periods; its free-running edges before
+# that are the reference for every pulsed run, which starts from the same state.
+proc probe {name code vctrl frequency} {
+    global step
+    set edge [expr {12.0 / $frequency}]
+    set file ring_${name}_probe.txt
+    set control "[bits $code]\nalterparam vop = $vctrl\nalterparam enable = 1\n"
+    append control "alterparam tref = $edge\nreset\n"
+    append control "tran $step [expr {$edge + 2e-9}] 0 $step uic\n"
+    append control "wrdata $file v(p0) v(inj) v(vdd) i(vring)\nrusage time\n"
+    deck ring_${name}_probe "ring bench: $name probe" [bench_circuit {{vop}}] $control
+    set probe [list [file join [sim::workdir] $file] $edge]
+
+    # The replica stages draw on vvirt at every reference edge whether or not
+    # the pulse reaches p0; that delay is free-running drift, so it is measured
+    # alone and taken off every shift.
+    set quiet ring_${name}_quiet.txt
+    set time [dict get [python targets --probe [lindex $probe 0] \
+        --probe-edge $edge --first 2 0.0] tref]
+    set period [expr {1.0 / $frequency}]
+    set control "[bits $code]\nalterparam vop = $vctrl\nalterparam enable = 1\n"
+    append control "alterparam inject = 0\nalterparam tref = $time\nreset\n"
+    append control "tran $step [expr {$time + 6.5 * $period}] 0 $step uic\n"
+    append control "wrdata $quiet v(p0) v(inj) v(vdd)\nrusage time\n"
+    deck ring_${name}_quiet "ring bench: $name replica drift" [bench_circuit {{vop}}] $control
+    return [list {*}$probe [file join [sim::workdir] $quiet]]
+}
+
+# One run for each phase error (a share of the period), pulse near the third fall.
+proc pulses {name code vctrl probe offsets} {
+    global step
+    lassign $probe file edge quiet
+    set targets [python targets --probe $file --probe-edge $edge --first 2 \
+        {*}$offsets]
+    set period [dict get $targets period]
+    set control "[bits $code]\nalterparam vop = $vctrl\nalterparam enable = 1\n"
+    set runs {}
+    set index 0
+    foreach time [dict get $targets tref] {
+        set run [format ring_%s_%02d.txt $name $index]
+        append control "alterparam tref = $time\nreset\n"
+        append control "tran $step [expr {$time + 6.5 * $period}] 0 $step uic\n"
+        append control "wrdata $run v(p0) v(inj) v(vdd)\nrusage time\n"
+        lappend runs [file join [sim::workdir] $run]
+        incr index
+    }
+    deck ring_${name}_pulses "ring bench: $name correction" \
+        [bench_circuit {{vop}}] $control
+    return $runs
+}
+
+proc offsets_around {centre spacing count} {
+    set list {}
+    for {set k [expr {-$count}]} {$k <= $count} {incr k} {
+        lappend list [expr {$centre + $k * $spacing}]
+    }
+    return $list
+}
+
+# Nominal band: a whole period in 16 steps, then a fine pass about the lock.
+set code  [dict get $tuning nominal_band]
+set vctrl [dict get $tuning nominal_vctrl_v]
+set probe [probe nominal $code $vctrl 2.5e9]
+set coarse {}
+for {set k 0} {$k < 16} {incr k} {
+    lappend coarse [expr {($k - 7.5) / 16.0}]
+}
+set runs [pulses nominal $code $vctrl $probe $coarse]
+set first [python correction --lock-only --free [lindex $probe 0] \
+    --quiet [lindex $probe 2] {*}$runs]
+set lock [expr {[dict get $first lock_ps] * 2.5e9 * 1e-12}]
+lappend runs {*}[pulses nominal_fine $code $vctrl $probe \
+    [offsets_around $lock 0.0075 3]]
+set nominal [python correction --free [lindex $probe 0] --quiet [lindex $probe 2] \
+    --table [file join [sim::workdir] ring_correction.txt] {*}$runs]
+
+# Band ends of the reference range: the fine pass only.
+set offsets {}
+foreach name {low high} frequency {2.0e9 2.6667e9} {
+    set code  [dict get $tuning ${name}_band]
+    set vctrl [dict get $tuning ${name}_vctrl_v]
+    set far [probe $name $code $vctrl $frequency]
+    set runs [pulses $name $code $vctrl $far \
+        [offsets_around [expr {$lock * $frequency / 2.5e9}] 0.01 4]]
+    dict set offsets $name [python correction --free [lindex $far 0] \
+        --quiet [lindex $far 2] {*}$runs]
+}
+
+# ------------------------------------------------------------------------------
+# Power at the nominal band
+# ------------------------------------------------------------------------------
+
+set power [python power --start 1.5e-9 --stop [expr {[lindex $probe 1] - 0.2e-9}] \
+    [lindex $probe 0]]
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+proc figure {name value} {
+    sim::figure $name $value
+}
+
+figure window_from_vmon $from_vmon
+figure window_low_v $low
+figure window_high_v $high
+foreach name {fout_min_ghz fout_max_ghz band_overlap_pct} {
+    figure $name [dict get $tuning $name]
+}
+for {set code 0} {$code < 16} {incr code} {
+    set name [format kvco_ghz_per_v_band%02d $code]
+    figure $name [dict get $tuning $name]
+}
+foreach name {nominal_band nominal_vctrl_v kvco_nominal_ghz_per_v low_band
+              low_vctrl_v high_band high_vctrl_v} {
+    figure $name [dict get $tuning $name]
+}
+figure beta        [dict get $nominal beta]
+figure slope_early [dict get $nominal slope_early]
+figure slope_late  [dict get $nominal slope_late]
+figure inj_offset_ps [dict get $nominal lock_ps]
+figure inj_offset_ps_low  [dict get $offsets low lock_ps]
+figure inj_offset_ps_high [dict get $offsets high lock_ps]
+figure beta_low  [dict get $offsets low beta]
+figure beta_high [dict get $offsets high beta]
+figure replica_drift_ps [dict get $nominal drift_ps]
+figure ring_power_mw [dict get $power ring_power_mw]
+figure ring_cpu_s $cpu

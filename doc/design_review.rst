@@ -1,0 +1,112 @@
+.. ==============================================================================
+.. design_review.rst  review findings of the Rebec plan and their cover
+.. ==============================================================================
+
+Rebec design review
+===================
+
+1 Scope
+-------
+
+The plan was reviewed before design work by passes that had no part in it.
+Each finding below is a concrete failing case worked through the plan. The
+table gives the fix taken into the design and the test or run that covers
+it. Where that test does not exist yet, the row says so, and the item is
+listed in ``signoff/pending``.
+
+2 Findings of the first review
+------------------------------
+
+The first review found twelve faults in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - Under injection the PFD sees the ring's frequency error scaled by
+       T_ref (1-beta)/beta, so the planned pump current gives a tracking
+       loop near 0.1 MHz that cannot settle in the loop run.
+     - high
+     - Pump gain input raises the current under injection, and the same
+       input bypasses R1 (see case 2 of the second review).
+     - Loop bench ``loop``: settles from a 50 ps error within 100 reference
+       cycles and prints ``track_tau_ns``.
+   * - DR-2
+     - A reference spur of -30 dBc at beta 0.4 and a 6 ps offset.
+     - high
+     - beta held at 0.2 to 0.3, offset at 4 ps or less.
+     - Ring bench prints ``beta``; loop bench ``ref_spur`` at every corner.
+       Spur at 250 and 333 MHz is not run yet.
+   * - DR-3
+     - PFD zero and injection lock point 40 to 70 ps apart, and a toggling
+       replica flop halving the PFD's reference rate.
+     - high
+     - Divider output retimed by p0's tap-buffer edge; gate-for-gate
+       replica of the pulser and tap path in the PFD's reference input;
+       non-toggling replica flop.
+     - Offset bench ``offset`` (row ``inj_offset``) prints the offset and
+       the PFD edges per reference cycle on each input.
+   * - DR-4
+     - The pulser's NAND idles high, clamping p0 and stopping the ring
+       with injection off.
+     - high
+     - Inverting switch driver after the NAND, inj_en ahead of the NAND.
+     - Ring bench runs every band with injection off; pulser idle level
+       printed as ``inj_idle_mv``.
+   * - DR-5
+     - A narrow pull-down pulse leaves a flat region around the lock point.
+     - high
+     - Pulse width made by three replica ring stages, so the pulse
+       straddles p0's low phase at every ring period.
+     - Ring bench prints the correction curve's slope on both sides of the
+       lock point (``slope_early``, ``slope_late``).
+   * - DR-6
+     - Small ring and combiner devices give a Fout/3 spur near -25 dBc in
+       the worst of 20 seeds.
+     - high
+     - Ring and tap-buffer devices of 64 fins or more, combiner gates of
+       32 or more.
+     - Spurs bench, not built yet (row ``spur_third`` pending).
+   * - DR-7
+     - Taps swinging to vvirt cross into vdd logic at a fixed threshold,
+       giving 36 to 44 % output duty.
+     - high
+     - Every vvirt-to-vdd crossing AC-coupled into a self-biased inverter.
+     - Loop bench prints the least and greatest duty at every corner.
+   * - DR-8
+     - C1/C2 = 12.5 limits phase margin to 55 degrees at ss_hot.
+     - medium
+     - C2 = C1/25.
+     - Model bench, not built yet.
+   * - DR-9
+     - Calibration failure judged from the parked count rejects references
+       that the band reaches through vctrl.
+     - high
+     - Failure only on no lock in 64 windows, or vctrl leaving the window
+       on an end band.
+     - Logic bench, not built yet.
+   * - DR-10
+     - A loop railed at its compliance end keeps a 0.5 % error that the
+       count cannot see, with a -18 dBc spur and lock asserted.
+     - high
+     - vmon window on vctrl; lock needs vctrl inside the window.
+     - vmon is built; the logic bench that uses it is not built yet.
+   * - DR-11
+     - Sampling the Gray count on clk_ref's rising edge lands on the
+       count's change in lock.
+     - medium
+     - Sample on the falling edge of clk_ref.
+     - Logic bench, not built yet.
+   * - DR-12
+     - The loop run's CPU time could exceed the CI budget.
+     - medium
+     - Settle in 100 reference cycles; record CPU time; split run as
+       fallback.
+     - Loop bench prints ``cpu_s_per_ns``; README states it and the CI
+       wall time.

@@ -1,0 +1,142 @@
+* ==============================================================================
+* pfd.sp  tri-state phase-frequency detector with delayed reset
+* ==============================================================================
+
+.subckt pfd ref div up upb dn dnb vdd vss
+
+* ------------------------------------------------------------------------------
+* Reference flip-flop
+* ------------------------------------------------------------------------------
+* Master latch ref_m is armed while ref is low, the slave ref_q follows it on
+* the rising edge, and rst clears both.
+Nref_ck_p   ref_ckb  ref      vdd      vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Nref_ck_n   ref_ckb  ref      vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+
+Nref_m_p1   ref_m_s  rst      vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
+Nref_m_p2   ref_m    ref_mb   ref_m_s  vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
+Nref_m_n1   ref_m    rst      vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Nref_m_n2   ref_m    ref_mb   vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+
+Nref_mb_p1  ref_mb_s ref_ckb  vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
+Nref_mb_p2  ref_mb   ref_m    ref_mb_s vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
+Nref_mb_n1  ref_mb   ref_ckb  vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Nref_mb_n2  ref_mb   ref_m    vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+
+Nref_qb_p1  ref_qb_s ref      vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ AOI stack
+Nref_qb_p2  ref_qb_s ref_m    vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ AOI stack
+Nref_qb_p3  ref_qb   ref_q    ref_qb_s vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ AOI stack
+Nref_qb_n1  ref_qb   ref      ref_qb_n vss nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ clock edge path
+Nref_qb_n2  ref_qb_n ref_m    vss      vss nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ clock edge path
+Nref_qb_n3  ref_qb   ref_q    vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+
+Nref_q_p1   ref_q_s  rst      vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
+Nref_q_p2   ref_q    ref_qb   ref_q_s  vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
+Nref_q_n1   ref_q    rst      vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Nref_q_n2   ref_q    ref_qb   vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+
+* ------------------------------------------------------------------------------
+* Divider flip-flop
+* ------------------------------------------------------------------------------
+Ndiv_ck_p   div_ckb  div      vdd      vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Ndiv_ck_n   div_ckb  div      vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+
+Ndiv_m_p1   div_m_s  rst      vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
+Ndiv_m_p2   div_m    div_mb   div_m_s  vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
+Ndiv_m_n1   div_m    rst      vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Ndiv_m_n2   div_m    div_mb   vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+
+Ndiv_mb_p1  div_mb_s div_ckb  vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
+Ndiv_mb_p2  div_mb   div_m    div_mb_s vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
+Ndiv_mb_n1  div_mb   div_ckb  vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Ndiv_mb_n2  div_mb   div_m    vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+
+Ndiv_qb_p1  div_qb_s div      vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ AOI stack
+Ndiv_qb_p2  div_qb_s div_m    vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ AOI stack
+Ndiv_qb_p3  div_qb   div_q    div_qb_s vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ AOI stack
+Ndiv_qb_n1  div_qb   div      div_qb_n vss nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ clock edge path
+Ndiv_qb_n2  div_qb_n div_m    vss      vss nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ clock edge path
+Ndiv_qb_n3  div_qb   div_q    vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+
+Ndiv_q_p1   div_q_s  rst      vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
+Ndiv_q_p2   div_q    div_qb   div_q_s  vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
+Ndiv_q_n1   div_q    rst      vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Ndiv_q_n2   div_q    div_qb   vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+
+* ------------------------------------------------------------------------------
+* Reset
+* ------------------------------------------------------------------------------
+* The NOR of the two complements is the AND of the flip-flops. Four inverters
+* stretch the reset to about 30 ps, so both pump currents switch fully on
+* before they are cut and small phase errors are not lost.
+Nboth_p1    both_s   ref_qb   vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
+Nboth_p2    both     div_qb   both_s   vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
+Nboth_n1    both     ref_qb   vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Nboth_n2    both     div_qb   vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+
+Ndelay1_p   delay1   both     vdd      vdd pmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ delay: weak
+Ndelay1_n   delay1   both     vss      vss nmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ delay: weak
+Ndelay2_p   delay2   delay1   vdd      vdd pmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ delay: weak
+Ndelay2_n   delay2   delay1   vss      vss nmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ delay: weak
+Ndelay3_p   delay3   delay2   vdd      vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Ndelay3_n   delay3   delay2   vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Nrst_p      rst      delay3   vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ drives four gates
+Nrst_n      rst      delay3   vss      vss nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ drives four gates
+
+* ------------------------------------------------------------------------------
+* Output drivers
+* ------------------------------------------------------------------------------
+* The true outputs pass two inverters and the complements a closed
+* transmission gate and one inverter, so the pairs cross together.
+Nup_a_p     up_a     ref_q    vdd      vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Nup_a_n     up_a     ref_q    vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Nup_p       up       up_a     vdd      vdd pmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}  $ drives pump switches
+Nup_n       up       up_a     vss      vss nmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}  $ drives pump switches
+Nupb_t_n    ref_q    vdd      upb_a    vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ matches inverter delay
+Nupb_t_p    ref_q    vss      upb_a    vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ matches inverter delay
+Nupb_p      upb      upb_a    vdd      vdd pmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}  $ drives pump switches
+Nupb_n      upb      upb_a    vss      vss nmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}  $ drives pump switches
+
+Ndn_a_p     dn_a     div_q    vdd      vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Ndn_a_n     dn_a     div_q    vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Ndn_p       dn       dn_a     vdd      vdd pmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}  $ drives pump switches
+Ndn_n       dn       dn_a     vss      vss nmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}  $ drives pump switches
+Ndnb_t_n    div_q    vdd      dnb_a    vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ matches inverter delay
+Ndnb_t_p    div_q    vss      dnb_a    vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ matches inverter delay
+Ndnb_p      dnb      dnb_a    vdd      vdd pmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}  $ drives pump switches
+Ndnb_n      dnb      dnb_a    vss      vss nmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}  $ drives pump switches
+
+* ------------------------------------------------------------------------------
+* Wire load
+* ------------------------------------------------------------------------------
+Cw_ref_ckb   ref_ckb   vss {cwire}
+Cw_ref_m     ref_m     vss {cwire}
+Cw_ref_m_s   ref_m_s   vss {cwire}
+Cw_ref_mb    ref_mb    vss {cwire}
+Cw_ref_mb_s  ref_mb_s  vss {cwire}
+Cw_ref_qb    ref_qb    vss {cwire}
+Cw_ref_qb_s  ref_qb_s  vss {cwire}
+Cw_ref_qb_n  ref_qb_n  vss {cwire}
+Cw_ref_q     ref_q     vss {cwire}
+Cw_ref_q_s   ref_q_s   vss {cwire}
+Cw_div_ckb   div_ckb   vss {cwire}
+Cw_div_m     div_m     vss {cwire}
+Cw_div_m_s   div_m_s   vss {cwire}
+Cw_div_mb    div_mb    vss {cwire}
+Cw_div_mb_s  div_mb_s  vss {cwire}
+Cw_div_qb    div_qb    vss {cwire}
+Cw_div_qb_s  div_qb_s  vss {cwire}
+Cw_div_qb_n  div_qb_n  vss {cwire}
+Cw_div_q     div_q     vss {cwire}
+Cw_div_q_s   div_q_s   vss {cwire}
+Cw_both      both      vss {cwire}
+Cw_both_s    both_s    vss {cwire}
+Cw_delay1    delay1    vss {cwire}
+Cw_delay2    delay2    vss {cwire}
+Cw_delay3    delay3    vss {cwire}
+Cw_rst       rst       vss {cwire}
+Cw_up_a      up_a      vss {cwire}
+Cw_upb_a     upb_a     vss {cwire}
+Cw_dn_a      dn_a      vss {cwire}
+Cw_dnb_a     dnb_a     vss {cwire}
+
+.ends pfd
