@@ -97,6 +97,7 @@ let tout = tref/24
 let grid = 1p
 let pass = 0
 while pass < 2
+  setplot const
   if pass = 0
     let cycles = cycles_on
   else
@@ -107,12 +108,16 @@ while pass < 2
   let tstop = tedge + (cycles + 1)*tref
   tran 1p $&tstop 0 2p
 
-  * lock point of the ring at the last injection
+  * ring lock point at the last injection, and the window monitor
+  let tend = tedge + cycles*tref
+  meas tran vlow_end find v(vlow) at=$&tend
+  meas tran vhigh_end find v(vhigh) at=$&tend
   if pass = 0
     meas tran inj_last when v(inj)=$&vdd/2 rise=$&cycles
     let from = inj_last - 200p
     meas tran p0_last when v(p0)=0.275 fall=1 from=$&from
     let lock_point = (p0_last - inj_last)*1e12
+    echo lock_point_ps = $&lock_point
   end
 
   * rising edges on a uniform grid
@@ -147,6 +152,11 @@ while pass < 2
     let cycle_vctrl[n] = mean(v(vctrl)[start,start+width])
     let n = n + 1
   end
+  if pass = 0
+    print cycle_phase cycle_vctrl cycle_edges > loop_behavioural_on.txt
+  else
+    print cycle_phase cycle_vctrl cycle_edges > loop_behavioural_off.txt
+  end
 
   * last eight cycles
   let tail      = cycle_phase[cycles-8,cycles-1]
@@ -177,17 +187,17 @@ while pass < 2
     echo vctrl_settled = $&vsettled
     echo settle_cycles = $&settle_cycles
     echo tau_ns = $&tau
-    echo lock_point_ps = $&lock_point
-    echo edges_min = $&edges_min
-    echo edges_max = $&edges_max
+    echo edges_per_cycle_min = $&edges_min
+    echo edges_per_cycle_max = $&edges_max
   else
     echo off_lock_drift_ps = $&drift
     echo off_vctrl_settled = $&vsettled
     echo off_settle_cycles = $&settle_cycles
     echo off_tau_ns = $&tau
-    echo off_edges_min = $&edges_min
-    echo off_edges_max = $&edges_max
+    echo off_edges_per_cycle_min = $&edges_min
+    echo off_edges_per_cycle_max = $&edges_max
   end
+  setplot const
   let pass = pass + 1
 end
 .endc

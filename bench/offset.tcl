@@ -65,7 +65,7 @@ wrdata $name.txt v(xpfd.ref_r) v(div)
 "]
     sim::run $dir $deck
     return [sim::python rebec.offset [file join $dir $name.txt] --vdd $vdd \
-        --period $tref --cycles 8]
+        --first 3e-9 --period $tref --cycles 8]
 }
 
 set low   [format %.4f [expr {$v0 - $step}]]

@@ -133,18 +133,31 @@ proc sim::kitcell {cell dir} {
     set fh [open $source r]
     set text [read $fh]
     close $fh
-    set start [string first ".subckt $cell " $text]
-    if {$start < 0} {
-        error "cell $cell is not in $source"
-    }
-    set stop [string first ".ends" $text $start]
-    set body [string range $text $start [expr {$stop + 4}]]
+
+    # the cell and the parasitic sub-circuits of its extracted view
     set lines {}
-    foreach line [split $body \n] {
-        if {[regexp {^M\S+\s} $line]} {
-            set line "N$line"
+    set keep 0
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set keep [expr {$name eq $cell || [string match "PM_${cell}%*" $name]}]
+            if {$name eq $cell} {
+                set found 1
+            }
         }
-        lappend lines $line
+        if {$keep} {
+            # BSIM-CMG takes the fin count, not a drawn width
+            if {[regexp {^M\S+\s} $line]} {
+                regsub -nocase {\s[Ww]=\S+} "N$line" "" line
+            }
+            lappend lines $line
+            if {[regexp -nocase {^\.ends} $line]} {
+                set keep 0
+            }
+        }
+    }
+    if {!$found} {
+        error "cell $cell is not in $source"
     }
     return [sim::write [file join $dir $cell.spice] "[join $lines \n]\n"]
 }

@@ -53,34 +53,42 @@ Xlpf   vfilt bypass vdd vss lpf
 * ------------------------------------------------------------------------------
 .control
 op
-let vdd_now = v(vdd)
 let hold = v(vpark)
 echo hold_v = $&hold
+let supply = v(vdd)
+set vsupply = $&supply
+let c2 = @c.xlpf.c2[capacitance]
+set c2value = $&c2
 
 * Currents into vctrl: UP sinks, so its sign is flipped.
 foreach gain 0 1
-  let gate = $gain*vdd_now[0]
-  alter Vgain dc = $&gate
+  if $gain = 1
+    alter Vgain dc = $vsupply
+  else
+    alter Vgain dc = 0
+  end
   foreach level 120 310 500
     let volts = $level/1000
     alter Vctrl dc = $&volts
-    alter Vup dc = $&vdd_now
+    alter Vup dc = $vsupply
     alter Vupb dc = 0
     op
-    let iup = -1e6*i(Vctrl)
+    let current = -1e6*i(Vctrl)
+    set iup = $&current
     alter Vup dc = 0
-    alter Vupb dc = $&vdd_now
-    alter Vdn dc = $&vdd_now
+    alter Vupb dc = $vsupply
+    alter Vdn dc = $vsupply
     alter Vdnb dc = 0
     op
-    let idn = 1e6*i(Vctrl)
+    let current = 1e6*i(Vctrl)
+    set idn = $&current
     alter Vdn dc = 0
-    alter Vdnb dc = $&vdd_now
+    alter Vdnb dc = $vsupply
     op
     let idle = 1e9*i(Vctrl)
-    let mismatch = 100*(iup - idn)/(0.5*(iup + idn))
-    echo iup_gain{$gain}_at{$level}mv_ua = $&iup
-    echo idn_gain{$gain}_at{$level}mv_ua = $&idn
+    let mismatch = 100*($iup - $idn)/(0.5*($iup + $idn))
+    echo iup_gain{$gain}_at{$level}mv_ua = $iup
+    echo idn_gain{$gain}_at{$level}mv_ua = $idn
     echo mismatch_gain{$gain}_at{$level}mv_pct = $&mismatch
     echo idle_gain{$gain}_at{$level}mv_na = $&idle
   end
@@ -88,12 +96,11 @@ end
 
 * Bypass resistance: C2 is taken out of the admittance, and C1 is close to a
 * short at 10 MHz beside the series resistance.
-let c2 = @c.xlpf.c2[capacitance]
 foreach level 120 310 500
   let volts = $level/1000
   alter Vfilt dc = $&volts
   ac lin 1 10meg 10meg
-  let admittance = -i(Vfilt) - j(2*pi*1e7*c2[0])
+  let admittance = -i(Vfilt) - j(2*pi*1e7*$c2value)
   let bypass = real(1/admittance)
   echo bypass_at{$level}mv_ohm = $&bypass
 end

@@ -10,12 +10,12 @@
 * The unit current is (vdd - Vgs)/Rref, so Icp R1 holds over the resistor
 * spread. Every source is a stack of two devices, for output resistance.
 Rref        vdd       nref      {20k*res_scale}
-Nref_a         nref      nref      nref_s    vss nmos_lvt nfin=16 delvtrand={mism*agauss(0,sigvt/sqrt(16),1)}  $ unit stack: weak inversion
-Nref_b         nref_s    nref      vss       vss nmos_lvt nfin=16 delvtrand={mism*agauss(0,sigvt/sqrt(16),1)}  $ unit stack: weak inversion
-Ncopy_a        pref      nref      ncopy_s   vss nmos_lvt nfin=16 delvtrand={mism*agauss(0,sigvt/sqrt(16),1)}  $ unit copy for PMOS bias
-Ncopy_b        ncopy_s   nref      vss       vss nmos_lvt nfin=16 delvtrand={mism*agauss(0,sigvt/sqrt(16),1)}  $ unit copy for PMOS bias
-Npref_a        pref      pref      pref_s    vdd pmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ PMOS unit stack
-Npref_b        pref_s    pref      vdd       vdd pmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ PMOS unit stack
+Nref_a         nref      nref      nref_s    vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ unit stack: weak inversion
+Nref_b         nref_s    nref      vss       vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ unit stack: weak inversion
+Ncopy_a        pref      nref      ncopy_s   vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ unit copy for PMOS bias
+Ncopy_b        ncopy_s   nref      vss       vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ unit copy for PMOS bias
+Npref_a        pref      pref      pref_s    vdd pmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ PMOS unit stack
+Npref_b        pref_s    pref      vdd       vdd pmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ PMOS unit stack
 
 * ------------------------------------------------------------------------------
 * Enables
@@ -54,36 +54,36 @@ Npgain_off     pgain_g   boost     vdd       vdd pmos_lvt nfin=4 delvtrand={mism
 * ------------------------------------------------------------------------------
 * The gain branches are 23 units, so gain = 1 gives 24 times the unit current.
 * Trim the ratio by their fin counts alone.
-Nsink_unit_a   nsw       nunit_g   nunit_s   vss nmos_lvt nfin=16 delvtrand={mism*agauss(0,sigvt/sqrt(16),1)}  $ 1 unit
-Nsink_unit_b   nunit_s   nunit_g   vss       vss nmos_lvt nfin=16 delvtrand={mism*agauss(0,sigvt/sqrt(16),1)}  $ 1 unit
-Nsink_gain_a   nsw       ngain_g   ngain_s   vss nmos_lvt nfin=368 delvtrand={mism*agauss(0,sigvt/sqrt(368),1)}  $ 23 units
-Nsink_gain_b   ngain_s   ngain_g   vss       vss nmos_lvt nfin=368 delvtrand={mism*agauss(0,sigvt/sqrt(368),1)}  $ 23 units
-Nsource_unit_a psw       punit_g   punit_s   vdd pmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ 1 unit
-Nsource_unit_b punit_s   punit_g   vdd       vdd pmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ 1 unit
-Nsource_gain_a psw       pgain_g   pgain_s   vdd pmos_lvt nfin=736 delvtrand={mism*agauss(0,sigvt/sqrt(736),1)}  $ 23 units
-Nsource_gain_b pgain_s   pgain_g   vdd       vdd pmos_lvt nfin=736 delvtrand={mism*agauss(0,sigvt/sqrt(736),1)}  $ 23 units
+Nsink_unit_a   nsw       nunit_g   nunit_s   vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ 1 unit
+Nsink_unit_b   nunit_s   nunit_g   vss       vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ 1 unit
+Nsink_gain_a   nsw       ngain_g   ngain_s   vss nmos_lvt nfin=736 delvtrand={mism*agauss(0,sigvt/sqrt(736),1)}  $ 23 units
+Nsink_gain_b   ngain_s   ngain_g   vss       vss nmos_lvt nfin=736 delvtrand={mism*agauss(0,sigvt/sqrt(736),1)}  $ 23 units
+Nsource_unit_a psw       punit_g   punit_s   vdd pmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ 1 unit
+Nsource_unit_b punit_s   punit_g   vdd       vdd pmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ 1 unit
+Nsource_gain_a psw       pgain_g   pgain_s   vdd pmos_lvt nfin=1104 delvtrand={mism*agauss(0,sigvt/sqrt(1104),1)}  $ 23 units
+Nsource_gain_b pgain_s   pgain_g   vdd       vdd pmos_lvt nfin=1104 delvtrand={mism*agauss(0,sigvt/sqrt(1104),1)}  $ 23 units
 
 * ------------------------------------------------------------------------------
 * Steering switches
 * ------------------------------------------------------------------------------
-Nsw_up         vctrl     up        nsw       vss nmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ small drop at the high current
-Nsw_upb        dummy     upb       nsw       vss nmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ matches Nsw_up
-Nsw_dn         vctrl     dnb       psw       vdd pmos_lvt nfin=64 delvtrand={mism*agauss(0,sigvt/sqrt(64),1)}  $ small drop at the high current
-Nsw_dnb        dummy     dn        psw       vdd pmos_lvt nfin=64 delvtrand={mism*agauss(0,sigvt/sqrt(64),1)}  $ matches Nsw_dn
+Nsw_up         vctrl     up        nsw       vss nmos_lvt nfin=128 delvtrand={mism*agauss(0,sigvt/sqrt(128),1)}  $ small drop at the high current
+Nsw_upb        dummy     upb       nsw       vss nmos_lvt nfin=128 delvtrand={mism*agauss(0,sigvt/sqrt(128),1)}  $ matches Nsw_up
+Nsw_dn         vctrl     dnb       psw       vdd pmos_lvt nfin=128 delvtrand={mism*agauss(0,sigvt/sqrt(128),1)}  $ small drop at the high current
+Nsw_dnb        dummy     dn        psw       vdd pmos_lvt nfin=128 delvtrand={mism*agauss(0,sigvt/sqrt(128),1)}  $ matches Nsw_dn
 
 * ------------------------------------------------------------------------------
 * Dummy node follower
 * ------------------------------------------------------------------------------
 * Two followers with opposite input pairs share the output, so the dummy node
 * tracks vctrl over the whole window. Cdummy carries the pulse currents.
-Nbn_tail_a     bn_tail   nref      bn_tail_s vss nmos_lvt nfin=16 delvtrand={mism*agauss(0,sigvt/sqrt(16),1)}  $ half unit tail
-Nbn_tail_b     bn_tail_s nref      vss       vss nmos_lvt nfin=16 delvtrand={mism*agauss(0,sigvt/sqrt(16),1)}  $ half unit tail
+Nbn_tail_a     bn_tail   nref      bn_tail_s vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ half unit tail
+Nbn_tail_b     bn_tail_s nref      vss       vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ half unit tail
 Nbn_in         bn_mir    vctrl     bn_tail   vss nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ input pair: offset
 Nbn_fb         dummy     dummy     bn_tail   vss nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ input pair: offset
 Nbn_mir        bn_mir    bn_mir    vdd       vdd pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ mirror
 Nbn_out        dummy     bn_mir    vdd       vdd pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ mirror
-Nbp_tail_a     bp_tail   pref      bp_tail_s vdd pmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ half unit tail
-Nbp_tail_b     bp_tail_s pref      vdd       vdd pmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ half unit tail
+Nbp_tail_a     bp_tail   pref      bp_tail_s vdd pmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ half unit tail
+Nbp_tail_b     bp_tail_s pref      vdd       vdd pmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ half unit tail
 Nbp_in         bp_mir    vctrl     bp_tail   vdd pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ input pair: offset
 Nbp_fb         dummy     dummy     bp_tail   vdd pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ input pair: offset
 Nbp_mir        bp_mir    bp_mir    vss       vss nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ mirror
@@ -104,35 +104,35 @@ Npark_p        vctrl     holdb     park      vdd pmos_lvt nfin=8 delvtrand={mism
 * ------------------------------------------------------------------------------
 * Wire load
 * ------------------------------------------------------------------------------
-Cw_nref     nref      vss {cwire}
-Cw_nref_s   nref_s    vss {cwire}
-Cw_ncopy_s  ncopy_s   vss {cwire}
-Cw_pref     pref      vss {cwire}
-Cw_pref_s   pref_s    vss {cwire}
-Cw_holdb    holdb     vss {cwire}
-Cw_gainb    gainb     vss {cwire}
-Cw_boost    boost     vss {cwire}
-Cw_boost_s  boost_s   vss {cwire}
-Cw_boostb   boostb    vss {cwire}
-Cw_nunit_g  nunit_g   vss {cwire}
-Cw_punit_g  punit_g   vss {cwire}
-Cw_ngain_g  ngain_g   vss {cwire}
-Cw_pgain_g  pgain_g   vss {cwire}
-Cw_nunit_s  nunit_s   vss {cwire}
-Cw_ngain_s  ngain_s   vss {cwire}
-Cw_punit_s  punit_s   vss {cwire}
-Cw_pgain_s  pgain_s   vss {cwire}
-Cw_nsw      nsw       vss {cwire}
-Cw_psw      psw       vss {cwire}
-Cw_dummy    dummy     vss {cwire}
-Cw_bn_tail  bn_tail   vss {cwire}
-Cw_bn_tail_sbn_tail_s vss {cwire}
-Cw_bn_mir   bn_mir    vss {cwire}
-Cw_bp_tail  bp_tail   vss {cwire}
-Cw_bp_tail_sbp_tail_s vss {cwire}
-Cw_bp_mir   bp_mir    vss {cwire}
-Cw_div_top  div_top   vss {cwire}
-Cw_park     park      vss {cwire}
-Cw_div_bot  div_bot   vss {cwire}
+Cw_nref       nref       vss {cwire}
+Cw_nref_s     nref_s     vss {cwire}
+Cw_ncopy_s    ncopy_s    vss {cwire}
+Cw_pref       pref       vss {cwire}
+Cw_pref_s     pref_s     vss {cwire}
+Cw_holdb      holdb      vss {cwire}
+Cw_gainb      gainb      vss {cwire}
+Cw_boost      boost      vss {cwire}
+Cw_boost_s    boost_s    vss {cwire}
+Cw_boostb     boostb     vss {cwire}
+Cw_nunit_g    nunit_g    vss {cwire}
+Cw_punit_g    punit_g    vss {cwire}
+Cw_ngain_g    ngain_g    vss {cwire}
+Cw_pgain_g    pgain_g    vss {cwire}
+Cw_nunit_s    nunit_s    vss {cwire}
+Cw_ngain_s    ngain_s    vss {cwire}
+Cw_punit_s    punit_s    vss {cwire}
+Cw_pgain_s    pgain_s    vss {cwire}
+Cw_nsw        nsw        vss {cwire}
+Cw_psw        psw        vss {cwire}
+Cw_dummy      dummy      vss {cwire}
+Cw_bn_tail    bn_tail    vss {cwire}
+Cw_bn_tail_s  bn_tail_s  vss {cwire}
+Cw_bn_mir     bn_mir     vss {cwire}
+Cw_bp_tail    bp_tail    vss {cwire}
+Cw_bp_tail_s  bp_tail_s  vss {cwire}
+Cw_bp_mir     bp_mir     vss {cwire}
+Cw_div_top    div_top    vss {cwire}
+Cw_park       park       vss {cwire}
+Cw_div_bot    div_bot    vss {cwire}
 
 .ends cp

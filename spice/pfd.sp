@@ -65,7 +65,7 @@ Ndiv_q_n2   div_q    div_qb   vss      vss nmos_lvt nfin=2 delvtrand={mism*agaus
 * ------------------------------------------------------------------------------
 * Reset
 * ------------------------------------------------------------------------------
-* The NOR of the two complements is the AND of the flip-flops. Four inverters
+* The NOR of the two complements is the AND of the flip-flops. Six inverters
 * stretch the reset to about 30 ps, so both pump currents switch fully on
 * before they are cut and small phase errors are not lost.
 Nboth_p1    both_s   ref_qb   vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
@@ -77,10 +77,14 @@ Ndelay1_p   delay1   both     vdd      vdd pmos_lvt nfin=1 delvtrand={mism*agaus
 Ndelay1_n   delay1   both     vss      vss nmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ delay: weak
 Ndelay2_p   delay2   delay1   vdd      vdd pmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ delay: weak
 Ndelay2_n   delay2   delay1   vss      vss nmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ delay: weak
-Ndelay3_p   delay3   delay2   vdd      vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
-Ndelay3_n   delay3   delay2   vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
-Nrst_p      rst      delay3   vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ drives four gates
-Nrst_n      rst      delay3   vss      vss nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ drives four gates
+Ndelay3_p   delay3   delay2   vdd      vdd pmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ delay: weak
+Ndelay3_n   delay3   delay2   vss      vss nmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ delay: weak
+Ndelay4_p   delay4   delay3   vdd      vdd pmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ delay: weak
+Ndelay4_n   delay4   delay3   vss      vss nmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ delay: weak
+Ndelay5_p   delay5   delay4   vdd      vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Ndelay5_n   delay5   delay4   vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Nrst_p      rst      delay5   vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ drives four gates
+Nrst_n      rst      delay5   vss      vss nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ drives four gates
 
 * ------------------------------------------------------------------------------
 * Output drivers
@@ -133,6 +137,8 @@ Cw_both_s    both_s    vss {cwire}
 Cw_delay1    delay1    vss {cwire}
 Cw_delay2    delay2    vss {cwire}
 Cw_delay3    delay3    vss {cwire}
+Cw_delay4    delay4    vss {cwire}
+Cw_delay5    delay5    vss {cwire}
 Cw_rst       rst       vss {cwire}
 Cw_up_a      up_a      vss {cwire}
 Cw_upb_a     upb_a     vss {cwire}

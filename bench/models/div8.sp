@@ -26,10 +26,15 @@ Bopen_slave  open_slave  vss V = 0.5*(1 - tanh(30*(v(level,vss) - 0.3)))
 * ------------------------------------------------------------------------------
 * Next count
 * ------------------------------------------------------------------------------
-Bnext0 next0 vss V = 1 - v(slave0,vss)
-Bnext1 next1 vss V = v(slave1,vss) + v(slave0,vss) - 2*v(slave1,vss)*v(slave0,vss)
-Bcarry carry vss V = v(slave1,vss)*v(slave0,vss)
-Bnext2 next2 vss V = v(slave2,vss) + v(carry,vss) - 2*v(slave2,vss)*v(carry,vss)
+* Each next state is snapped back to 0 or 1, so that small latch errors decay
+* instead of building up over the run.
+Bbit0  bit0  vss V = 0.5*(1 + tanh(10*(v(slave0,vss) - 0.5))/tanh(5))
+Bbit1  bit1  vss V = 0.5*(1 + tanh(10*(v(slave1,vss) - 0.5))/tanh(5))
+Bbit2  bit2  vss V = 0.5*(1 + tanh(10*(v(slave2,vss) - 0.5))/tanh(5))
+Bnext0 next0 vss V = 1 - v(bit0,vss)
+Bnext1 next1 vss V = v(bit1,vss) + v(bit0,vss) - 2*v(bit1,vss)*v(bit0,vss)
+Bcarry carry vss V = v(bit1,vss)*v(bit0,vss)
+Bnext2 next2 vss V = v(bit2,vss) + v(carry,vss) - 2*v(bit2,vss)*v(carry,vss)
 
 * ------------------------------------------------------------------------------
 * Latches
@@ -68,17 +73,17 @@ Ctimer timer vss 1f
 Rtimer timer vss 1T
 Btimer vss timer I = 1f*1e12*(v(clock,vss)
 +                    *0.5*(1 - tanh((v(timer,vss) - 1e12*(delay + 5*edge))/(1e12*edge)))
-+                    - 0.5*(1 - tanh(30*(v(clock,vss) - 0.05)))*v(timer,vss)/10)
++                    - 0.5*(1 - tanh(60*(v(clock,vss) - 0.05)))*v(timer,vss)/10)
 Bswitch switch vss V = (tanh((v(timer,vss) - 1e12*delay)/(1e12*edge)) + tanh(delay/edge))
 +                      /(1 + tanh(delay/edge))
 
 Cprevious previous vss 1f
 Rprevious previous vss 1T
-Bprevious vss previous I = 1f*(0.5*(1 + tanh(30*(v(switch,vss) - 0.7)))
-+                          *(v(slave2,vss) - v(previous,vss))
+Bprevious vss previous I = 1f*(0.5*(1 + tanh(60*(v(switch,vss) - 0.95)))
++                          *(v(bit2,vss) - v(previous,vss))
 +   + 1000*u(1p - time)*(floor(count0/4) - 2*floor(count0/8) - v(previous,vss)))/tau
 
-Bdiv div vss V = v(vdd,vss)*(v(slave2,vss)*v(switch,vss)
+Bdiv div vss V = v(vdd,vss)*(v(bit2,vss)*v(switch,vss)
 +                            + v(previous,vss)*(1 - v(switch,vss)))
 
 .ends div8_bm

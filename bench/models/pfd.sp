@@ -25,7 +25,7 @@ Cref_timer ref_timer vss 1f
 Rref_timer ref_timer vss 1T
 Bref_timer vss ref_timer I = 1f*1e12*(v(ref_level,vss)
 +   *0.5*(1 - tanh((v(ref_timer,vss) - 1e12*(ref_delay + 5*edge))/(1e12*edge)))
-+   - 0.5*(1 - tanh(30*(v(ref_level,vss) - 0.05)))*v(ref_timer,vss)/10)
++   - 0.5*(1 - tanh(60*(v(ref_level,vss) - 0.05)))*v(ref_timer,vss)/10)
 Bref_late ref_late vss V = (tanh((v(ref_timer,vss) - 1e12*ref_delay)/(1e12*edge)) + tanh(ref_delay/edge))
 +                         /(1 + tanh(ref_delay/edge))
 
@@ -36,7 +36,7 @@ Cup_timer up_timer vss 1f
 Rup_timer up_timer vss 1T
 Bup_timer vss up_timer I = 1f*1e12*(v(ref_late,vss)
 +   *0.5*(1 - tanh((v(up_timer,vss) - 1e12*(clk_to_out + 5*edge))/(1e12*edge)))
-+   - 0.5*(1 - tanh(30*(v(ref_late,vss) - 0.05)))*v(up_timer,vss)/10)
++   - 0.5*(1 - tanh(60*(v(ref_late,vss) - 0.05)))*v(up_timer,vss)/10)
 Bup_edge up_edge vss V = (tanh((v(up_timer,vss) - 1e12*clk_to_out)/(1e12*edge)) + tanh(clk_to_out/edge))
 +                      /(1 + tanh(clk_to_out/edge))*(1 - v(up_block,vss))
 
@@ -48,7 +48,7 @@ Bup_block vss up_block I = 1f*(v(reset,vss)*(1 - v(up_block,vss))
 
 Cup_hold up_hold vss 1f
 Rup_hold up_hold vss 1T
-Bup_hold vss up_hold I = 1f*(0.5*(1 + tanh(30*(v(up_edge,vss) - 0.5)))*(1 - v(up_hold,vss))
+Bup_hold vss up_hold I = 1f*(0.5*(1 + tanh(30*(v(up_edge,vss) - 0.9)))*(1 - v(up_hold,vss))
 +   - 10*v(reset,vss)*v(up_hold,vss)
 +   - 1000*u(1p - time)*v(up_hold,vss))/tau
 
@@ -61,7 +61,7 @@ Cdn_timer dn_timer vss 1f
 Rdn_timer dn_timer vss 1T
 Bdn_timer vss dn_timer I = 1f*1e12*(v(div_level,vss)
 +   *0.5*(1 - tanh((v(dn_timer,vss) - 1e12*(clk_to_out + 5*edge))/(1e12*edge)))
-+   - 0.5*(1 - tanh(30*(v(div_level,vss) - 0.05)))*v(dn_timer,vss)/10)
++   - 0.5*(1 - tanh(60*(v(div_level,vss) - 0.05)))*v(dn_timer,vss)/10)
 Bdn_edge dn_edge vss V = (tanh((v(dn_timer,vss) - 1e12*clk_to_out)/(1e12*edge)) + tanh(clk_to_out/edge))
 +                      /(1 + tanh(clk_to_out/edge))*(1 - v(dn_block,vss))
 
@@ -73,7 +73,7 @@ Bdn_block vss dn_block I = 1f*(v(reset,vss)*(1 - v(dn_block,vss))
 
 Cdn_hold dn_hold vss 1f
 Rdn_hold dn_hold vss 1T
-Bdn_hold vss dn_hold I = 1f*(0.5*(1 + tanh(30*(v(dn_edge,vss) - 0.5)))*(1 - v(dn_hold,vss))
+Bdn_hold vss dn_hold I = 1f*(0.5*(1 + tanh(30*(v(dn_edge,vss) - 0.9)))*(1 - v(dn_hold,vss))
 +   - 10*v(reset,vss)*v(dn_hold,vss)
 +   - 1000*u(1p - time)*v(dn_hold,vss))/tau
 

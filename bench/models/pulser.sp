@@ -1,11 +1,11 @@
 * ==============================================================================
 * pulser.sp  behavioural injection pulser for loop benches
 * ==============================================================================
-* The pulse starts exactly at the half-way crossing of ref_inj, with no delay
-* and the same edge, because the PFD model assumes that the reference reaches
-* inj unchanged. Its
-* width is half the period of the band's centre frequency, the same stand-in
-* law as ring_bm: width = (1 + bandstep code) / (2 ftop).
+* The pulse starts at the half-way crossing of ref_inj, with no delay and the
+* same edge, because pfd_bm assumes that the reference reaches inj unchanged.
+* Its width is half the period of the band's centre frequency, by the same
+* stand-in law as ring_bm: width = (1 + bandstep code) / (2 ftop). vvirt is
+* not used.
 
 .subckt pulser_bm ref_inj inj_en band0 band1 band2 band3 vvirt inj vdd vss
 + params: ftop=2.9e9 bandstep=0.045

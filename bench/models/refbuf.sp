@@ -24,7 +24,7 @@ Ctimer timer vss 1f
 Rtimer timer vss 1T
 Btimer vss timer I = 1f*1e12*(v(square,vss)
 +                    *0.5*(1 - tanh((v(timer,vss) - 1e12*(delay + 5*edge))/(1e12*edge)))
-+                    - 0.5*(1 - tanh(30*(v(square,vss) - 0.05)))*v(timer,vss)/10)
++                    - 0.5*(1 - tanh(60*(v(square,vss) - 0.05)))*v(timer,vss)/10)
 
 Blate late vss V = (tanh((v(timer,vss) - 1e12*delay)/(1e12*edge)) + tanh(delay/edge))
 +                  /(1 + tanh(delay/edge))

@@ -1,0 +1,45 @@
+# ==============================================================================
+# test_preset.py  tests of the free-running ring figures
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from rebec import preset
+from rebec.wave import WaveError
+
+STEP = 1e-12
+
+
+def ring(frequency, stop=10e-9, vvirt=0.55):
+    time = np.arange(0, stop, STEP)
+    return time, 0.5 * vvirt * (1 + np.sin(2 * np.pi * frequency * time))
+
+
+def data(frequency=2.5e9, ref_edge=3e-9, delay=45e-12, vdd=0.7):
+    time, p0 = ring(frequency)
+    ramp = lambda edge: np.clip((time - edge) / 20e-12 + 0.5, 0, 1) * vdd
+    return {"time": time, "v(p0)": p0, "v(vvirt)": np.full_like(time, 0.55),
+            "v(ref_src)": ramp(ref_edge), "v(inj)": ramp(ref_edge + delay)}
+
+
+@pytest.mark.parametrize("frequency", [2.0e9, 2.5e9, 2.8e9])
+def test_frequency_of_known_ring(frequency):
+    result = preset.figures(data(frequency), 0.7)
+    assert result["frequency"] == pytest.approx(frequency, rel=1e-4)
+
+
+def test_pulse_delay_is_positive_and_known():
+    assert preset.figures(data(delay=45e-12), 0.7)["inj_delay"] == pytest.approx(45e-12, abs=0.2e-12)
+
+
+def test_pulse_before_reference_fails():
+    with pytest.raises(WaveError):
+        preset.figures(data(delay=-30e-12), 0.7)
+
+
+def test_stopped_ring_fails():
+    record = data()
+    record["v(p0)"] = np.zeros_like(record["v(p0)"])
+    with pytest.raises(WaveError):
+        preset.figures(record, 0.7)
