@@ -8,7 +8,7 @@ CONFIG  := signoff/rebec.toml
 CORNER  ?= tt
 RUNS    := build/run
 
-.PHONY: all setup loop ring offset plots test unit signoff pending tb clean
+.PHONY: all setup loop ring offset test unit signoff pending tb clean
 
 all: loop
 
@@ -32,11 +32,11 @@ build/.setup: requirements.txt
 
 loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) -m rebec.plots lock build/signoff/rebec.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+	$(PYTHON) -m rebec.plots build/signoff/rebec.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
 
 ring: setup
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
-	$(PYTHON) -m rebec.plots tuning build/signoff/rebec.sim.ring/spec/ring/$(CORNER) doc/plots/tuning_curves.png
+	cp build/signoff/rebec.sim.ring/spec/ring/$(CORNER)/ring_tuning.png doc/plots/tuning_curves.png
 
 offset: setup
 	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER)

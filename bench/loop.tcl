@@ -29,16 +29,19 @@ sim::figure kvco_ghz_per_v    [expr {$kvco / 1e9}]
 # Start time: first pulse 50 ps after a free-running p0 fall
 # ------------------------------------------------------------------------------
 
+# The pulse goes on a p0 fall that the divider follows, so that the PFD sees
+# the 50 ps error and not whole ring periods besides; the loop run starts
+# from the same state as the preset run.
 set delay [dict get $preset inj_delay]
 set first ""
-foreach fall [dict get $preset falls] {
-    if {$fall > 3e-9} {
+foreach fall [dict get $preset div_falls] {
+    if {$fall > 1e-9} {
         set first [expr {$fall + $error - $delay}]
         break
     }
 }
 if {$first eq ""} {
-    error "preset run has no p0 edge after 3 ns"
+    error "preset run has no divider edge after 1 ns"
 }
 set stop [expr {$first + ($cycles + 0.5) * $tref}]
 
@@ -53,8 +56,8 @@ sim::write $deck "[sim::head {rebec closed loop, injection on}]
 .include [file join $::sim::ROOT spice rebec.sp]
 .include $dff
 
-Vdd  vdd  0 {vdd}
-Vser vser 0 {vdd}
+Vdd  vdd  0 pwl(0 0 100p {vdd})
+Vser vser 0 pwl(0 0 100p {vdd})
 Vss  vss  0 0
 [preset::bits $band 1 0 1]
 [preset::reference $first $tref]
@@ -73,10 +76,9 @@ Cdiv  clk_div 0 1f
 Clow  vlow    0 1f
 Chigh vhigh   0 1f
 
-.ic v(xdut.vctrl)=$vctrl v(xdut.xlpf.$lpf_node)=$vctrl
-.ic v(xdut.p0)=0 v(xdut.p1)=[expr {0.8 * $vdd}] v(xdut.p2)=0
+[preset::start xdut. $vctrl].ic v(xdut.xlpf.$lpf_node)=$vctrl v(xdut.xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * 0.55}]
 .options interp
-.tran 2p $stop
+.tran 2p $stop uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -87,6 +89,7 @@ wrdata loop.txt v(clk_out) i(vdd) v(xdut.vctrl) v(xdut.p0) v(xdut.inj) v(xdut.vv
 .endc
 .end
 "
+sim::write [file join $dir timing.txt] "first=$first\nperiod=$tref\nvdd=$vdd\n"
 set log [sim::run $dir $deck]
 set cpu [sim::cpu_seconds $log]
 

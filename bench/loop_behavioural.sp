@@ -28,9 +28,15 @@
 .param cycles_on   = 100
 .param cycles_off  = 300
 
+* ring law, passed to ring_bm and pulser_bm
+.param ftop     = 2.9e9
+.param bandstep = 0.045
+.param kvco     = -1.7e9
+.param vcenter  = 0.31
+
 * vctrl for 8 fref on this band, and the preset 1 % fast
-.param vlock   = {0.31 + (2.9e9/(1 + 0.045*band_code) - 8*fref)/1.7e9}
-.param vpreset = {vlock - preset*8*fref/1.7e9}
+.param vlock   = {vcenter + (ftop/(1 + bandstep*band_code) - 8*fref)/(-kvco)}
+.param vpreset = {vlock - preset*8*fref/(-kvco)}
 .param fpreset = {(1 + preset)*8*fref}
 
 * The ring starts at a quarter cycle, so p0 falls at (0.25 + k)/fpreset. The
@@ -69,16 +75,20 @@ Cref   ref_in     vss    1f
 * ------------------------------------------------------------------------------
 * Loop
 * ------------------------------------------------------------------------------
-Xrefbuf   ref_in ref_pfd ref_inj vdd vss refbuf_bm
+Xrefbuf   ref_in ref_pfd ref_inj vdd vss refbuf_bm delay={refbuf_lag}
 Xpulser   ref_inj inj_en band0 band1 band2 band3 vvirt inj vdd vss pulser_bm
++         ftop={ftop} bandstep={bandstep}
 Xpfd      ref_pfd div up upb dn dnb vdd vss pfd_bm
 Xcp       up upb dn dnb hold gain vctrl vdd vss cp_bm
 Xlpf      vctrl gain vdd vss lpf_bm
 Xvmon     vctrl vlow vhigh vdd vss vmon_bm
 Xring     vctrl band0 band1 band2 band3 inj p0 p1 p2 vvirt vdd vss ring_bm
++         ftop={ftop} bandstep={bandstep} kvco={kvco} vcenter={vcenter}
 Xdiv8     p0 vvirt div vdd vss div8_bm count0=1
 Xcombiner p0 p1 p2 vvirt line vdd vss combiner_bm
 Xoutbuf   line clk_out vdd vss outbuf_bm
+
+* serializer clock pin; a capacitor is enough because outbuf_bm drives ideally
 Cload     clk_out vss 1f
 
 .ic v(vctrl)={vpreset} v(xlpf.zero)={vpreset} v(xring.phase)=0.25
@@ -91,7 +101,9 @@ Cload     clk_out vss 1f
 * Run 0 has injection on and the high pump current, run 1 injection off and
 * the low current. Output rising edges are read against the ideal grid
 * tedge + n tref + j tref/24, and the 24 edges of reference cycle n give its
-* mean phase. The 2 ps step limit keeps the samplers' lag within 2 ps.
+* mean phase. Every model edge is smooth and timed by integrators, so a 4 ps
+* step limit holds the figures to 0.1 ps; with kit devices in the loop the
+* limit must be 1 ps.
 .control
 let tout = tref/24
 let grid = 1p
@@ -106,7 +118,7 @@ while pass < 2
     alter vgain dc = 0
   end
   let tstop = tedge + (cycles + 1)*tref
-  tran 1p $&tstop 0 2p
+  tran 1p $&tstop 0 4p
 
   * ring lock point at the last injection, and the window monitor
   let tend = tedge + cycles*tref

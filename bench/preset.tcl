@@ -29,6 +29,23 @@ proc preset::reference {first period} {
     return "Vref ref_src 0 pulse(0 {vdd} $delay 20p 20p $high $period)\nRref ref_src ref_in 100\n"
 }
 
+# The runs start from `uic` with the supply ramped in 100 ps, because the
+# kit flip-flop has no operating point with its clock low. Each AC-coupled
+# input starts where its tap's mean will hold it, so that no receiver spends
+# its 10 ns time constant settling; the loop run starts the same way, so its
+# divider follows the same p0 edges as the preset run's.
+proc preset::start {prefix vctrl} {
+    set vdd   [sim::vdd]
+    set vvirt 0.55
+    set input [expr {$vdd / 2 - 0.45 * $vvirt}]
+    set lines [list \
+        "v(${prefix}p0)=0 v(${prefix}p1)=$vvirt v(${prefix}p2)=0 v(${prefix}vvirt)=$vvirt" \
+        "v(${prefix}vctrl)=$vctrl" \
+        "v(${prefix}xdiv8.rxin)=$input v(${prefix}xcombiner.dbin)=$input v(${prefix}xcombiner.dcin)=$input" \
+        "v(${prefix}xoutbuf.bin)=[expr {$vdd / 2 - 0.44 * $vvirt}]"]
+    return ".ic [join $lines "\n.ic "]\n"
+}
+
 # ------------------------------------------------------------------------------
 # Free-running ring
 # ------------------------------------------------------------------------------
@@ -41,7 +58,7 @@ proc preset::run {band vctrl period} {
     set vdd  [sim::vdd]
     set name preset_${band}_$vctrl
     set deck [sim::write [file join $dir $name.sp] "[sim::head "ring preset, band $band, vctrl $vctrl"]
-Vdd   vdd   0 {vdd}
+Vdd   vdd   0 pwl(0 0 100p {vdd})
 Vss   vss   0 0
 Vctrl vctrl 0 $vctrl
 Vdead vdead 0 {vdd}
@@ -57,14 +74,13 @@ Xoutbuf   comb clk_out vdd vss outbuf
 Cpfd  ref_pfd 0 1f
 Cdiv  div     0 1f
 Cout  clk_out 0 10f
-.ic v(p0)=0 v(p1)=[expr {0.8 * $vdd}] v(p2)=0
-.tran 2p 10n
+[preset::start "" $vctrl].tran 2p 10n uic
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata $name.txt v(p0) v(vvirt) v(inj) v(ref_src)
+wrdata $name.txt v(p0) v(vvirt) v(inj) v(ref_src) v(div)
 .endc
 .end
 "]

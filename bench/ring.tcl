@@ -90,24 +90,19 @@ Cy2b y2b vss {10f*cap_scale}
 # Control window
 # ------------------------------------------------------------------------------
 
-set vmon [file join $::sim::ROOT spice vmon.sp]
-if {[file exists $vmon]} {
-    deck ring_vmon "ring bench: vmon trip points" {
+# The window is vmon's own trip points at this corner, less a margin for the
+# comparators' offset, so that range and overlap are judged where lock holds.
+deck ring_vmon "ring bench: vmon trip points" {
 Vdd   vdd   0 {vdd}
 Vss   vss   0 0
 Vc    vctrl 0 0
 Xvmon vctrl vlow vhigh vdd vss vmon
-    } {
+} {
 dc Vc 0 0.7 1m
 wrdata ring_vmon.txt v(vctrl) v(vlow) v(vhigh) v(vdd)
 rusage time
-    }
-    set window [python window [file join [sim::workdir] ring_vmon.txt]]
-    set from_vmon 1
-} else {
-    set window [dict create window_low_v 0.15 window_high_v 0.47]
-    set from_vmon 0
 }
+set window [python window [file join [sim::workdir] ring_vmon.txt]]
 set low  [dict get $window window_low_v]
 set high [dict get $window window_high_v]
 
@@ -251,7 +246,6 @@ proc figure {name value} {
     sim::figure $name $value
 }
 
-figure window_from_vmon $from_vmon
 figure window_low_v $low
 figure window_high_v $high
 foreach name {fout_min_ghz fout_max_ghz band_overlap_pct} {

@@ -16,9 +16,11 @@
 * ------------------------------------------------------------------------------
 * Supply and clocks
 * ------------------------------------------------------------------------------
+* The supply ramps up from zero, because the operating point of four
+* bistable detectors does not always converge.
 * Each detector sees the same reference and its own divider phase: ref leads
 * by 50 ps and by 200 ps, and lags by 50 ps and by 200 ps.
-Vdd     vdd    0 {vdd}
+Vdd     vdd    0 pwl(0 0 200p {vdd})
 Vss     vss    0 0
 Vctrl   vctrl  0 0.31
 Vref1   ref1_s 0 pulse(0 {vdd} 1n    {edge} {edge} {period/2-edge} {period})
@@ -58,7 +60,7 @@ Xcp4  up4 upb4 dn4 dnb4 vss vdd vctrl vdd vss cp
 .control
 option method=trap
 tran 1p 31n 0 1p
-let half = 0.5*v(vdd)[0]
+let half = 0.5*vecmax(v(vdd))
 let start = 23.5n
 foreach case 1 2 3 4
   meas tran up_rise  when v(up{$case})=$&half  rise=1 from=$&start
@@ -91,8 +93,8 @@ end
 * Input capacitance, from the charge drawn on a rising input edge
 meas tran ref_charge integ i(Vref2) from=24.9n to=25.15n
 meas tran div_charge integ i(Vdiv2) from=25.1n to=25.35n
-let ref_cap = -1e15*ref_charge/v(vdd)[0]
-let div_cap = -1e15*div_charge/v(vdd)[0]
+let ref_cap = -1e15*ref_charge/vecmax(v(vdd))
+let div_cap = -1e15*div_charge/vecmax(v(vdd))
 echo ref_input_ff = $&ref_cap
 echo div_input_ff = $&div_cap
 .endc

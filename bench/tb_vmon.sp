@@ -35,10 +35,10 @@ Nhigh_n high_load vhigh vss vss nmos_lvt nfin=2
 .control
 * A slow ramp through each trip region stands in for the DC sweep, because the
 * hysteresis folds the transfer curve and the DC solver cannot follow the jump.
-* Gear integration and a 5 ps step are used, because trapezoidal steps ring
-* and stall on the regenerative output edge.
+* Gear integration and a 2 ps step are used, because longer trapezoidal steps
+* stall on the regenerative output edge.
 option method=gear
-tran 5p 4.9u 0 5p
+tran 2p 4.9u 0 2p
 let half = 0.5*v(vdd)[0]
 meas tran vlow_release_v    find v(vctrl) when v(vlow)=$&half  fall=1
 meas tran vhigh_trip_v      find v(vctrl) when v(vhigh)=$&half rise=1

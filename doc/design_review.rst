@@ -110,3 +110,56 @@ The first review found twelve faults in the plan.
        fallback.
      - Loop bench prints ``cpu_s_per_ns``; README states it and the CI
        wall time.
+
+3 Findings of the second review
+-------------------------------
+
+A second reading of the plan found four more cases. Each is kept below with
+its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-13
+     - A fixed pulse width W puts the injection lock point (T_ring/2 - W)/2
+       from the pulse start, so matching at one ring period leaves 25 ps of
+       offset at 250 MHz and a spur near -24 dBc.
+     - high
+     - The pulse width is made by three replica ring stages on vvirt with
+       the same band code, so W tracks T_ring/2 and the lock point stays at
+       the pulse start.
+     - Ring bench prints the lock-point offset at 2.0, 2.5 and 2.67 GHz
+       (``inj_offset_ps``, ``_low``, ``_high``). The loop's reference spur
+       at 250 and 333 MHz is not run yet.
+   * - DR-14
+     - With R1 in the filter under injection, the tracking loop keeps a
+       pole below 1/(2 pi R1 C1) = 0.68 MHz whatever the pump current, so
+       100 reference cycles cover less than one time constant.
+     - high
+     - The gain input also closes a transmission gate across R1, and the
+       high pump current sets an integrator crossing near 3 MHz.
+     - Loop bench prints ``track_tau_ns`` from the vctrl settling.
+   * - DR-15
+     - A binary band search that keeps one side of the target can end on a
+       band that cannot reach an in-range reference, and fails at once on
+       band 0 or 15.
+     - high
+     - The search must keep whichever bracketing band has the smaller count
+       error, step to the neighbour when vctrl leaves the window towards
+       it, and fail only when no band remains.
+     - Logic bench sweeping in-range references, not built yet.
+   * - DR-16
+     - Range and overlap judged over the pump's compliance window overstate
+       what the sequencer accepts, which is vmon's window, and can leave a
+       gap between bands.
+     - medium
+     - The control window is vmon's simulated trip points at each corner,
+       less 10 mV on each side for comparator offset.
+     - Ring bench derives the window from a DC sweep of vmon and judges
+       range and overlap inside it.

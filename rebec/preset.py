@@ -10,15 +10,16 @@ import numpy as np
 from rebec import wave
 
 
-def figures(data, vdd, skip=2e-9):
+def figures(data, vdd, skip=2e-9, start=0.5e-9):
     time = data["time"]
     late = time > skip
     vvirt = float(np.mean(data["v(vvirt)"][late]))
-    falls = wave.crossings(time, data["v(p0)"], 0.5 * vvirt, -1)
-    falls = falls[falls > skip]
-    if falls.size < 5:
-        raise wave.WaveError(f"{falls.size} p0 edges after {skip} s: the ring does not run")
-    period = float(np.mean(np.diff(falls)))
+    edges = wave.crossings(time, data["v(p0)"], 0.5 * vvirt, -1)
+    falls = edges[edges > start]
+    settled = edges[edges > skip]
+    if settled.size < 5:
+        raise wave.WaveError(f"{settled.size} p0 edges after {skip} s: the ring does not run")
+    period = float(np.mean(np.diff(settled)))
 
     ref = wave.crossings(time, data["v(ref_src)"], 0.5 * vdd, +1)
     inj = wave.crossings(time, data["v(inj)"], 0.5 * vdd, +1)
@@ -27,8 +28,15 @@ def figures(data, vdd, skip=2e-9):
     delay = inj[0] - ref[0]
     if not 0 < delay < 0.5 * period:
         raise wave.WaveError(f"pulse delay {delay:.3g} s is out of range")
+
+    # p0 falls that the divider's output follows within half a period
+    div = wave.crossings(time, data["v(div)"], 0.5 * vdd, +1)
+    retimed = [fall for fall in falls
+               if np.any((div > fall) & (div < fall + 0.5 * period))]
+    if len(retimed) < 1:
+        raise wave.WaveError("the divider gives no edge after a p0 fall")
     return {"frequency": 1.0 / period, "vvirt": vvirt, "inj_delay": delay,
-            "falls": falls}
+            "div_falls": np.array(retimed)}
 
 
 def main(argv=None):

@@ -9,11 +9,11 @@
 * ------------------------------------------------------------------------------
 * The unit current is (vdd - Vgs)/Rref, so Icp R1 holds over the resistor
 * spread. Every source is a stack of two devices, for output resistance.
-Rref        vdd       nref      {20k*res_scale}
+Rref           vdd       nref      {21.5k*res_scale}
 Nref_a         nref      nref      nref_s    vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ unit stack: weak inversion
 Nref_b         nref_s    nref      vss       vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ unit stack: weak inversion
-Ncopy_a        pref      nref      ncopy_s   vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ unit copy for PMOS bias
-Ncopy_b        ncopy_s   nref      vss       vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ unit copy for PMOS bias
+Ncopy_a        pref      nref      ncopy_s   vss nmos_lvt nfin=30 delvtrand={mism*agauss(0,sigvt/sqrt(30),1)}  $ unit less 6 %: DN trim
+Ncopy_b        ncopy_s   nref      vss       vss nmos_lvt nfin=30 delvtrand={mism*agauss(0,sigvt/sqrt(30),1)}  $ unit less 6 %: DN trim
 Npref_a        pref      pref      pref_s    vdd pmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ PMOS unit stack
 Npref_b        pref_s    pref      vdd       vdd pmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ PMOS unit stack
 
@@ -66,37 +66,37 @@ Nsource_gain_b pgain_s   pgain_g   vdd       vdd pmos_lvt nfin=1104 delvtrand={m
 * ------------------------------------------------------------------------------
 * Steering switches
 * ------------------------------------------------------------------------------
-Nsw_up         vctrl     up        nsw       vss nmos_lvt nfin=128 delvtrand={mism*agauss(0,sigvt/sqrt(128),1)}  $ small drop at the high current
-Nsw_upb        dummy     upb       nsw       vss nmos_lvt nfin=128 delvtrand={mism*agauss(0,sigvt/sqrt(128),1)}  $ matches Nsw_up
-Nsw_dn         vctrl     dnb       psw       vdd pmos_lvt nfin=128 delvtrand={mism*agauss(0,sigvt/sqrt(128),1)}  $ small drop at the high current
-Nsw_dnb        dummy     dn        psw       vdd pmos_lvt nfin=128 delvtrand={mism*agauss(0,sigvt/sqrt(128),1)}  $ matches Nsw_dn
+Nsw_up         vctrl     up        nsw       vss nmos_lvt nfin=192 delvtrand={mism*agauss(0,sigvt/sqrt(192),1)}  $ small drop at the high current
+Nsw_upb        dummy     upb       nsw       vss nmos_lvt nfin=192 delvtrand={mism*agauss(0,sigvt/sqrt(192),1)}  $ matches Nsw_up
+Nsw_dn         vctrl     dnb       psw       vdd pmos_lvt nfin=192 delvtrand={mism*agauss(0,sigvt/sqrt(192),1)}  $ small drop at the high current
+Nsw_dnb        dummy     dn        psw       vdd pmos_lvt nfin=192 delvtrand={mism*agauss(0,sigvt/sqrt(192),1)}  $ matches Nsw_dn
 
 * ------------------------------------------------------------------------------
 * Dummy node follower
 * ------------------------------------------------------------------------------
 * Two followers with opposite input pairs share the output, so the dummy node
 * tracks vctrl over the whole window. Cdummy carries the pulse currents.
-Nbn_tail_a     bn_tail   nref      bn_tail_s vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ half unit tail
-Nbn_tail_b     bn_tail_s nref      vss       vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ half unit tail
+Nbn_tail_a     bn_tail   nref      bn_tail_s vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ unit tail: carries pump mismatch
+Nbn_tail_b     bn_tail_s nref      vss       vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ unit tail: carries pump mismatch
 Nbn_in         bn_mir    vctrl     bn_tail   vss nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ input pair: offset
 Nbn_fb         dummy     dummy     bn_tail   vss nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ input pair: offset
 Nbn_mir        bn_mir    bn_mir    vdd       vdd pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ mirror
 Nbn_out        dummy     bn_mir    vdd       vdd pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ mirror
-Nbp_tail_a     bp_tail   pref      bp_tail_s vdd pmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ half unit tail
-Nbp_tail_b     bp_tail_s pref      vdd       vdd pmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ half unit tail
+Nbp_tail_a     bp_tail   pref      bp_tail_s vdd pmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ unit tail: carries pump mismatch
+Nbp_tail_b     bp_tail_s pref      vdd       vdd pmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ unit tail: carries pump mismatch
 Nbp_in         bp_mir    vctrl     bp_tail   vdd pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ input pair: offset
 Nbp_fb         dummy     dummy     bp_tail   vdd pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ input pair: offset
 Nbp_mir        bp_mir    bp_mir    vss       vss nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ mirror
 Nbp_out        dummy     bp_mir    vss       vss nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ mirror
-Cdummy      dummy     vss       {2p*cap_scale}
+Cdummy         dummy     vss       {2p*cap_scale}
 
 * ------------------------------------------------------------------------------
 * Hold preset
 * ------------------------------------------------------------------------------
 * The divider draws current only while hold is asserted.
 Ndiv_top       div_top   holdb     vdd       vdd pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ small drop
-Rdiv_top    div_top   park      {13k*res_scale}
-Rdiv_bot    park      div_bot   {10.3k*res_scale}
+Rdiv_top       div_top   park      {13k*res_scale}
+Rdiv_bot       park      div_bot   {10.3k*res_scale}
 Ndiv_bot       div_bot   hold      vss       vss nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ small drop
 Npark_n        vctrl     hold      park      vss nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ park switch
 Npark_p        vctrl     holdb     park      vdd pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ park switch

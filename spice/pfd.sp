@@ -2,15 +2,63 @@
 * pfd.sp  tri-state phase-frequency detector with delayed reset
 * ==============================================================================
 
-.subckt pfd ref div up upb dn dnb vdd vss
+.subckt pfd ref div vvirt up upb dn dnb vdd vss
+
+* ------------------------------------------------------------------------------
+* Reference replica
+* ------------------------------------------------------------------------------
+* The reference edge passes copies of the pulser's gates and of the divider's
+* retiming path, so that ref_r and div reach the flip-flops together when p0
+* falls at the pulse start. The pulse NAND copy has its second input tied
+* high, so its output is a half-duty signal whose fall stands in for p0's;
+* the tap and receiver copies then run at p0's duty and bias.
+Nrg_p1   gate_r   ref      vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser gating NAND copy
+Nrg_p2   gate_r   vdd      vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser gating NAND copy
+Nrg_n1   gate_r   ref      rg_s   vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser gating NAND copy
+Nrg_n2   rg_s     vdd      vss    vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser gating NAND copy
+Nre_p    edge_r   gate_r   vdd    vdd   pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ pulser edge inverter copy
+Nre_n    edge_r   gate_r   vss    vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ pulser edge inverter copy
+
+* input of the pulser's first replica stage, as the edge inverter's load
+Nrl_pa   rl_p     edge_r   vvirt  vvirt pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
+Nrl_pb   rl_o     edge_r   rl_p   vvirt pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
+Nrl_nb   rl_o     edge_r   rl_n   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
+Nrl_na   rl_n     edge_r   vss    vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
+
+Nrn_p1   pulse_r  edge_r   vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
+Nrn_p2   pulse_r  vdd      vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
+Nrn_n1   pulse_r  edge_r   rn_s   vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
+Nrn_n2   rn_s     vdd      vss    vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
+Nrd_p    inj_r    pulse_r  vdd    vdd   pmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ switch driver copy
+Nrd_n    inj_r    pulse_r  vss    vss   nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ switch driver copy
+Nrs      vss      inj_r    vss    vss   nmos_lvt nfin=64 delvtrand={mism*agauss(0,sigvt/sqrt(64),1)}  $ injection switch gate copy
+
+* divider front end and output gate
+Nrt_p    tap_r    pulse_r  vvirt  vvirt pmos_lvt nfin=64 delvtrand={mism*agauss(0,sigvt/sqrt(64),1)}  $ tap buffer copy
+Nrt_n    tap_r    pulse_r  vss    vss   nmos_lvt nfin=64 delvtrand={mism*agauss(0,sigvt/sqrt(64),1)}  $ tap buffer copy
+Crc      tap_r    rxin_r   {10f*cap_scale}
+Rrb      rx_r     rxin_r   {1000k*res_scale}
+Nrx_p    rx_r     rxin_r   vdd    vdd   pmos_lvt nfin=6  delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}   $ receiver copy
+Nrx_n    rx_r     rxin_r   vss    vss   nmos_lvt nfin=6  delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}   $ receiver copy
+Nrc_p    clk_r    rx_r     vdd    vdd   pmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ clock driver copy
+Nrc_n    clk_r    rx_r     vss    vss   nmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ clock driver copy
+Nrk_p    cnt_r    rx_r     vdd    vdd   pmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ counter clock driver load
+Nrk_n    cnt_r    rx_r     vss    vss   nmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ counter clock driver load
+Nrl_x    vss      rx_r     vss    vss   nmos_lvt nfin=2  delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}   $ latch gate load
+Nro_p1   divb_r   clk_r    vdd    vdd   pmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ output gate copy, enable high
+Nro_p2   divb_r   vdd      vdd    vdd   pmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ output gate copy, enable high
+Nro_n1   divb_r   clk_r    ro_s   vss   nmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ output gate copy, enable high
+Nro_n2   ro_s     vdd      vss    vss   nmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ output gate copy, enable high
+Nrr_p    ref_r    divb_r   vdd    vdd   pmos_lvt nfin=6  delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}   $ divider output inverter copy
+Nrr_n    ref_r    divb_r   vss    vss   nmos_lvt nfin=6  delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}   $ divider output inverter copy
 
 * ------------------------------------------------------------------------------
 * Reference flip-flop
 * ------------------------------------------------------------------------------
-* Master latch ref_m is armed while ref is low, the slave ref_q follows it on
+* Master latch ref_m is armed while ref_r is low, the slave ref_q follows it on
 * the rising edge, and rst clears both.
-Nref_ck_p   ref_ckb  ref      vdd      vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
-Nref_ck_n   ref_ckb  ref      vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Nref_ck_p   ref_ckb  ref_r      vdd      vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
+Nref_ck_n   ref_ckb  ref_r      vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
 
 Nref_m_p1   ref_m_s  rst      vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
 Nref_m_p2   ref_m    ref_mb   ref_m_s  vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
@@ -22,10 +70,10 @@ Nref_mb_p2  ref_mb   ref_m    ref_mb_s vdd pmos_lvt nfin=4 delvtrand={mism*agaus
 Nref_mb_n1  ref_mb   ref_ckb  vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
 Nref_mb_n2  ref_mb   ref_m    vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
 
-Nref_qb_p1  ref_qb_s ref      vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ AOI stack
+Nref_qb_p1  ref_qb_s ref_r      vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ AOI stack
 Nref_qb_p2  ref_qb_s ref_m    vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ AOI stack
 Nref_qb_p3  ref_qb   ref_q    ref_qb_s vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ AOI stack
-Nref_qb_n1  ref_qb   ref      ref_qb_n vss nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ clock edge path
+Nref_qb_n1  ref_qb   ref_r      ref_qb_n vss nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ clock edge path
 Nref_qb_n2  ref_qb_n ref_m    vss      vss nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ clock edge path
 Nref_qb_n3  ref_qb   ref_q    vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
 
@@ -93,21 +141,21 @@ Nrst_n      rst      delay5   vss      vss nmos_lvt nfin=4 delvtrand={mism*agaus
 * transmission gate and one inverter, so the pairs cross together.
 Nup_a_p     up_a     ref_q    vdd      vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
 Nup_a_n     up_a     ref_q    vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
-Nup_p       up       up_a     vdd      vdd pmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}  $ drives pump switches
-Nup_n       up       up_a     vss      vss nmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}  $ drives pump switches
+Nup_p       up       up_a     vdd      vdd pmos_lvt nfin=12 delvtrand={mism*agauss(0,sigvt/sqrt(12),1)}  $ drives pump switches
+Nup_n       up       up_a     vss      vss nmos_lvt nfin=12 delvtrand={mism*agauss(0,sigvt/sqrt(12),1)}  $ drives pump switches
 Nupb_t_n    ref_q    vdd      upb_a    vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ matches inverter delay
 Nupb_t_p    ref_q    vss      upb_a    vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ matches inverter delay
-Nupb_p      upb      upb_a    vdd      vdd pmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}  $ drives pump switches
-Nupb_n      upb      upb_a    vss      vss nmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}  $ drives pump switches
+Nupb_p      upb      upb_a    vdd      vdd pmos_lvt nfin=12 delvtrand={mism*agauss(0,sigvt/sqrt(12),1)}  $ drives pump switches
+Nupb_n      upb      upb_a    vss      vss nmos_lvt nfin=12 delvtrand={mism*agauss(0,sigvt/sqrt(12),1)}  $ drives pump switches
 
 Ndn_a_p     dn_a     div_q    vdd      vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
 Ndn_a_n     dn_a     div_q    vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
-Ndn_p       dn       dn_a     vdd      vdd pmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}  $ drives pump switches
-Ndn_n       dn       dn_a     vss      vss nmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}  $ drives pump switches
+Ndn_p       dn       dn_a     vdd      vdd pmos_lvt nfin=12 delvtrand={mism*agauss(0,sigvt/sqrt(12),1)}  $ drives pump switches
+Ndn_n       dn       dn_a     vss      vss nmos_lvt nfin=12 delvtrand={mism*agauss(0,sigvt/sqrt(12),1)}  $ drives pump switches
 Ndnb_t_n    div_q    vdd      dnb_a    vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ matches inverter delay
 Ndnb_t_p    div_q    vss      dnb_a    vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ matches inverter delay
-Ndnb_p      dnb      dnb_a    vdd      vdd pmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}  $ drives pump switches
-Ndnb_n      dnb      dnb_a    vss      vss nmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}  $ drives pump switches
+Ndnb_p      dnb      dnb_a    vdd      vdd pmos_lvt nfin=12 delvtrand={mism*agauss(0,sigvt/sqrt(12),1)}  $ drives pump switches
+Ndnb_n      dnb      dnb_a    vss      vss nmos_lvt nfin=12 delvtrand={mism*agauss(0,sigvt/sqrt(12),1)}  $ drives pump switches
 
 * ------------------------------------------------------------------------------
 * Wire load
@@ -144,5 +192,22 @@ Cw_up_a      up_a      vss {cwire}
 Cw_upb_a     upb_a     vss {cwire}
 Cw_dn_a      dn_a      vss {cwire}
 Cw_dnb_a     dnb_a     vss {cwire}
+Cw_gate_r   gate_r   vss {cwire}
+Cw_rg_s     rg_s     vss {cwire}
+Cw_edge_r   edge_r   vss {cwire}
+Cw_rl_p     rl_p     vss {cwire}
+Cw_rl_o     rl_o     vss {cwire}
+Cw_rl_n     rl_n     vss {cwire}
+Cw_pulse_r  pulse_r  vss {cwire}
+Cw_rn_s     rn_s     vss {cwire}
+Cw_inj_r    inj_r    vss {cwire}
+Cw_tap_r    tap_r    vss {cwire}
+Cw_rxin_r   rxin_r   vss {cwire}
+Cw_rx_r     rx_r     vss {cwire}
+Cw_clk_r    clk_r    vss {cwire}
+Cw_cnt_r    cnt_r    vss {cwire}
+Cw_divb_r   divb_r   vss {cwire}
+Cw_ro_s     ro_s     vss {cwire}
+Cw_ref_r    ref_r    vss {cwire}
 
 .ends pfd

@@ -11,7 +11,7 @@ Xpulser   ref_inj inj_en band0 band1 band2 band3 vvirt inj
 +         vdd vss                                             pulser
 
 * tracking loop
-Xpfd      clk_ref clk_div up upb dn dnb vdd vss               pfd
+Xpfd      clk_ref clk_div vvirt up upb dn dnb vdd vss         pfd
 Xcp       up upb dn dnb hold gain vctrl vdd vss               cp
 Xlpf      vctrl gain vdd vss                                  lpf
 Xvmon     vctrl vlow vhigh vdd vss                            vmon

@@ -19,8 +19,11 @@ def ring(frequency, stop=10e-9, vvirt=0.55):
 def data(frequency=2.5e9, ref_edge=3e-9, delay=45e-12, vdd=0.7):
     time, p0 = ring(frequency)
     ramp = lambda edge: np.clip((time - edge) / 20e-12 + 0.5, 0, 1) * vdd
+    # p0 = 0.275 (1 + sin) falls through its middle at (k + 1/2) / f
+    div_edge = (8 + 0.5) / frequency + 23e-12
     return {"time": time, "v(p0)": p0, "v(vvirt)": np.full_like(time, 0.55),
-            "v(ref_src)": ramp(ref_edge), "v(inj)": ramp(ref_edge + delay)}
+            "v(ref_src)": ramp(ref_edge), "v(inj)": ramp(ref_edge + delay),
+            "v(div)": ramp(div_edge) - ramp(div_edge + 1.6e-9)}
 
 
 @pytest.mark.parametrize("frequency", [2.0e9, 2.5e9, 2.8e9])
@@ -41,5 +44,17 @@ def test_pulse_before_reference_fails():
 def test_stopped_ring_fails():
     record = data()
     record["v(p0)"] = np.zeros_like(record["v(p0)"])
+    with pytest.raises(WaveError):
+        preset.figures(record, 0.7)
+
+
+def test_divider_edge_picks_its_p0_fall():
+    result = preset.figures(data(2.5e9), 0.7)
+    assert result["div_falls"][0] == pytest.approx(8.5 / 2.5e9, abs=0.5e-12)
+
+
+def test_silent_divider_fails():
+    record = data()
+    record["v(div)"] = np.zeros_like(record["v(div)"])
     with pytest.raises(WaveError):
         preset.figures(record, 0.7)

@@ -6,9 +6,11 @@
 * Free-running frequency: ftop / (1 + bandstep code) + kvco (vctrl - vcenter).
 *
 * Injection: while inj is high, the phase error e against the lock point (p0
-* falling at the half-way crossing of inj's rising edge, advancing at the ring
-* frequency from there) decays at the rate 2 f ln(1/(1 - beta)). A pulse of half
-* a ring period therefore removes exactly the fraction beta of the error.
+* falling at inj's rising edge, advancing at the ring frequency from there)
+* decays at the rate 2 f ln(1/(1 - beta)). A pulse of half a ring period
+* therefore removes exactly the fraction beta of the error. The edge is taken
+* where the integral of inj's level starts, which is its half-way crossing
+* when the edge is symmetric.
 
 .subckt ring_bm vctrl band0 band1 band2 band3 inj p0 p1 p2 vvirt vdd vss
 + params: ftop=2.9e9 bandstep=0.045 kvco=-1.7e9 vcenter=0.31 beta=0.25
@@ -30,7 +32,9 @@ Bfreq freq vss V = max(ftop/(1 + bandstep*v(code,vss))
 * ------------------------------------------------------------------------------
 * Injection window and lock-point phase
 * ------------------------------------------------------------------------------
+* switch gate load stand-in
 Cinj  inj  vss 5f
+
 * The gate is inj's own level, so that the lock point is inj's half-way
 * crossing however the time points fall on the edge.
 Bgate gate vss V = min(max(v(inj,vss)/max(v(vdd,vss),0.1), 0), 1)
