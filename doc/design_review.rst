@@ -142,8 +142,11 @@ its state.
        pole below 1/(2 pi R1 C1) = 0.68 MHz whatever the pump current, so
        100 reference cycles cover less than one time constant.
      - high
-     - The gain input also closes a transmission gate across R1, and the
-       high pump current sets an integrator crossing near 3 MHz.
+     - The gain input also closes a transmission gate across R1 and raises
+       the pump to 24 times its low current (480 uA). With the injection's
+       own phase memory the loop is second order, with a 23 ns time
+       constant in the behavioural loop; the planned seven times would give
+       about 120 ns.
      - Loop bench prints ``track_tau_ns`` from the vctrl settling.
    * - DR-15
      - A binary band search that keeps one side of the target can end on a
