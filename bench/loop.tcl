@@ -11,7 +11,7 @@ set fref   312.5e6
 set tref   [expr {1.0 / $fref}]
 set fring  [expr {8 * $fref}]
 set error  50e-12
-set cycles 100
+set cycles [sim::env REBEC_LOOP_CYCLES 100]
 set lpf_node zero
 
 set found [preset::find $fring $tref]
@@ -78,7 +78,7 @@ Chigh vhigh   0 1f
 
 [preset::start xdut. $vctrl].ic v(xdut.xlpf.$lpf_node)=$vctrl v(xdut.xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * 0.55}]
 .options interp
-.tran 2p $stop uic
+.tran 1.5p $stop uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -21,6 +21,19 @@ set found [preset::find $fring $tref]
 set band  [dict get $found band]
 set v0    [dict get $found vctrl]
 set kvco  [dict get $found kvco]
+set run   [dict get $found run]
+
+# first pulse on a p0 fall that the divider follows, as in the loop bench
+set first ""
+foreach fall [dict get $run div_falls] {
+    if {$fall > 1e-9} {
+        set first [expr {$fall - [dict get $run inj_delay]}]
+        break
+    }
+}
+if {$first eq ""} {
+    error "preset run has no divider edge after 1 ns"
+}
 
 # ------------------------------------------------------------------------------
 # Injection-locked runs either side of the target frequency
@@ -29,16 +42,16 @@ set kvco  [dict get $found kvco]
 # With no pump the ring's free-running error shows as a static PFD error of
 # T_ref (1-beta)/beta times the fractional error; two runs either side of
 # zero error give the offset itself by interpolation.
-proc locked_run {band vctrl} {
+proc locked_run {band vctrl first} {
     global dir vdd tref cycles
     set name locked_$vctrl
-    set stop [expr {3e-9 + $cycles * $tref}]
+    set stop [expr {$first + $cycles * $tref}]
     set deck [sim::write [file join $dir $name.sp] "[sim::head "injection-locked ring, vctrl $vctrl"]
-Vdd   vdd   0 {vdd}
+Vdd   vdd   0 pwl(0 0 100p {vdd})
 Vss   vss   0 0
 Vctrl vctrl 0 $vctrl
 [preset::bits $band 1 1 0]
-[preset::reference 3e-9 $tref]
+[preset::reference $first $tref]
 Xrefbuf   ref_in ref_pfd ref_inj vdd vss refbuf
 Xpulser   ref_inj inj_en band0 band1 band2 band3 vvirt inj vdd vss pulser
 Xring     vctrl band0 band1 band2 band3 inj p0 p1 p2 vvirt vdd vss ring
@@ -51,9 +64,9 @@ Cup   up  0 1f
 Cupb  upb 0 1f
 Cdn   dn  0 1f
 Cdnb  dnb 0 1f
-.ic v(p0)=0 v(p1)=[expr {0.8 * $vdd}] v(p2)=0
+[preset::start "" $vctrl].ic v(xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * 0.55}]
 .options interp
-.tran 2p $stop
+.tran 1.5p $stop uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -65,13 +78,13 @@ wrdata $name.txt v(xpfd.ref_r) v(div)
 "]
     sim::run $dir $deck
     return [sim::python rebec.offset [file join $dir $name.txt] --vdd $vdd \
-        --first 3e-9 --period $tref --cycles 8]
+        --first $first --period $tref --cycles 8]
 }
 
 set low   [format %.4f [expr {$v0 - $step}]]
 set high  [format %.4f [expr {$v0 + $step}]]
-set early [locked_run $band $low]
-set late  [locked_run $band $high]
+set early [locked_run $band $low $first]
+set late  [locked_run $band $high $first]
 
 # fractional frequency error at each vctrl, from the band's own slope
 set error_low  [expr {$kvco * ($low - $v0) / $fring}]

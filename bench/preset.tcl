@@ -8,16 +8,17 @@ namespace eval preset {}
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-# Static control bits come through 1 kOhm, as from a register bank.
+# Static control bits come through 1 kOhm and 5 fF, as from a register bank,
+# and rise with the supply.
 proc preset::bits {band inj_en hold gain} {
+    set values [list band0 [expr {$band & 1}] band1 [expr {($band >> 1) & 1}] \
+        band2 [expr {($band >> 2) & 1}] band3 [expr {($band >> 3) & 1}] \
+        inj_en $inj_en hold $hold gain $gain]
     set text ""
-    foreach bit {0 1 2 3} {
-        set level [expr {($band >> $bit) & 1 ? "{vdd}" : 0}]
-        append text "Vband$bit band${bit}_src 0 $level\nRband$bit band${bit}_src band$bit 1k\n"
-    }
-    foreach {name value} [list inj_en $inj_en hold $hold gain $gain] {
+    foreach {name value} $values {
         set level [expr {$value ? "{vdd}" : 0}]
-        append text "V$name ${name}_src 0 $level\nR$name ${name}_src $name 1k\n"
+        append text "V$name ${name}_src 0 pwl(0 0 100p $level)\n"
+        append text "R$name ${name}_src $name 1k\nC$name $name 0 5f\n"
     }
     return $text
 }
@@ -74,7 +75,7 @@ Xoutbuf   comb clk_out vdd vss outbuf
 Cpfd  ref_pfd 0 1f
 Cdiv  div     0 1f
 Cout  clk_out 0 10f
-[preset::start "" $vctrl].tran 2p 10n uic
+[preset::start "" $vctrl].tran 1.5p 10n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -92,13 +92,16 @@ Cy2b y2b vss {10f*cap_scale}
 
 # The window is vmon's own trip points at this corner, less a margin for the
 # comparators' offset, so that range and overlap are judged where lock holds.
+# A slow rising ramp with gear integration stands in for a DC sweep, because
+# the hysteresis folds the transfer curve and the DC solver stalls at a trip.
 deck ring_vmon "ring bench: vmon trip points" {
 Vdd   vdd   0 {vdd}
 Vss   vss   0 0
-Vc    vctrl 0 0
+Vc    vctrl 0 pwl(0 0.1 100n 0.1 1.6u 0.55)
 Xvmon vctrl vlow vhigh vdd vss vmon
+.options method=gear
 } {
-dc Vc 0 0.7 1m
+tran 10p 1.6u 0 10p
 wrdata ring_vmon.txt v(vctrl) v(vlow) v(vhigh) v(vdd)
 rusage time
 }

@@ -42,7 +42,7 @@ def load_sweep(path):
 
 
 def control_window(data, margin=0.010):
-    """Window inside the vmon trips of a rising DC sweep, shrunk by margin.
+    """Window inside the vmon trips of a rising sweep, shrunk by margin.
 
     On a rising sweep vlow is read where it releases, which lies inside its
     assertion point by the hysteresis, so the window errs narrow.
