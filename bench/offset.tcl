@@ -11,7 +11,7 @@ set fref   312.5e6
 set tref   [expr {1.0 / $fref}]
 set fring  [expr {8 * $fref}]
 set cycles 30
-set step   0.005
+set step   0.004
 
 # ------------------------------------------------------------------------------
 # Preset
@@ -81,14 +81,17 @@ wrdata $name.txt v(xpfd.ref_r) v(div)
         --first $first --period $tref --cycles 8]
 }
 
-set low   [format %.4f [expr {$v0 - $step}]]
-set high  [format %.4f [expr {$v0 + $step}]]
+# one more secant step, since the band's tuning is not straight
+set f0    [dict get $run frequency]
+set v1    [expr {$v0 + ($fring - $f0) / $kvco}]
+set low   [format %.4f [expr {$v1 - $step}]]
+set high  [format %.4f [expr {$v1 + $step}]]
 set early [locked_run $band $low $first]
 set late  [locked_run $band $high $first]
 
-# fractional frequency error at each vctrl, from the band's own slope
-set error_low  [expr {$kvco * ($low - $v0) / $fring}]
-set error_high [expr {$kvco * ($high - $v0) / $fring}]
+# free-running error at each vctrl, from its own ring run
+set error_low  [expr {[preset::frequency $band $low $tref] / $fring - 1}]
+set error_high [expr {[preset::frequency $band $high $tref] / $fring - 1}]
 set d_low  [dict get $early skew]
 set d_high [dict get $late skew]
 set offset [expr {$d_low - $error_low * ($d_high - $d_low) / ($error_high - $error_low)}]

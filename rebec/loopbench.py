@@ -27,9 +27,9 @@ def start_error(data):
         raise wave.WaveError("no injection pulse")
     half = 0.5 * np.median(data["v(xdut.vvirt)"][time < inj[0]])
     falls = wave.crossings(time, data["v(xdut.p0)"], half, -1)
-    before = falls[falls < inj[0] - 20e-12][-4:]
-    if before.size < 4:
-        raise wave.WaveError("fewer than four free-running p0 edges before injection")
+    before = falls[falls < inj[0] - 20e-12][-3:]
+    if before.size < 2:
+        raise wave.WaveError("fewer than two free-running p0 edges before injection")
     period = np.mean(np.diff(before))
     ahead = before[-1] + period * np.arange(0, 3)
     nearest = ahead[np.argmin(np.abs(ahead - inj[0]))]

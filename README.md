@@ -16,7 +16,28 @@ Rebec is a 6.0 to 8.0 GHz transmit clock for the serializer of a serial-link PHY
 
 ## 2 Results
 
-RESULTS
+The table below gives the figures of the specification's rows and of the project's own alignment rows, from the sign-off benches on schematic transistor netlists (pre-layout, 0.15 fF a net). Each figure is the worst over the corners that the row covers: tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %).
+
+| Row | Limit | Figure, worst corner | Run |
+|-----|-------|----------------------|-----|
+| range_low | at most 6.0 GHz | 5.34 GHz (ff_cold) | ring bench, three corners |
+| range_high | at least 8.0 GHz | 9.04 GHz (ss_hot) | ring bench, three corners |
+| band_overlap | at least 10 % | 18.3 % (ss_hot) | ring bench, three corners |
+| lock_tt | at most 2 ps | 0.012 ps | loop bench, tt |
+| lock | at most 2 ps | 0.46 ps (ss_hot) | loop bench, three corners |
+| power | at most 12 mW | 4.23 mW | loop bench, tt |
+| ref_spur | at most -30 dBc | -27.5 dBc (ss_hot), missed; -31.3 at tt | loop bench, three corners |
+| duty | 44 to 56 % | 46.7 to 48.2 % | loop bench, three corners |
+| beta (own row) | 0.2 to 0.3 | 0.283 to 0.294 | ring bench, three corners |
+| restore_early, restore_late (own rows) | slope -1.0 to -0.1 | -0.29 and -0.27 | ring bench, three corners |
+| inj_offset (own row) | within 4 ps | -5.0 ps (tt), missed; +4.5 at ss_hot, -4.9 at ff_cold | offset bench, three corners |
+| pfd_ref_edges, pfd_div_edges (own rows) | one a cycle | one a cycle | offset bench, three corners |
+
+Under injection the tracking loop settles with a time constant of 24 ns at tt, 89 ns at ss_hot and 18 ns at ff_cold (loop bench, `track_tau_ns`, transistors). The loop starts from a preset band and vctrl found by short ring runs at the corner, with the first pulse 42 ps (tt) after p0's free-running fall.
+
+Random jitter, lock time and the model's step agreement need the phase-domain model, the Fout/3 spur needs the mismatch bench, and the logic rows need the sequencer; none of these is built yet, and each stands on the pending list.
+
+The loop bench costs 7.4 CPU seconds a simulated nanosecond at tt, at one thread and a 1.5 ps maximum step, so its 100 reference cycles take about 40 CPU minutes a corner. That is over the plan's 20 minutes; the split run of the specification (a behavioural settling run fitted at the corner, then ten reference cycles on transistors) is the fallback. A whole `.ci/run` took CI_MINUTES minutes of wall time on the 8-core machine that ran it, where the three corners of every bench run side by side.
 
 ## 3 Commands
 
