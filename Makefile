@@ -8,7 +8,7 @@ CONFIG  := signoff/rebec.toml
 CORNER  ?= tt
 RUNS    := build/run
 
-.PHONY: all setup loop ring offset test unit signoff pending tb clean
+.PHONY: all setup loop ring offset behavioural test unit signoff pending tb clean
 
 all: loop
 
@@ -40,6 +40,13 @@ ring: setup
 
 offset: setup
 	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER)
+
+# The same loop on the behavioural bench models, as it was first closed
+behavioural: setup
+	@mkdir -p $(RUNS)/behavioural
+	@printf 'set num_threads=1\n' > $(RUNS)/behavioural/.spiceinit
+	cd $(RUNS)/behavioural && ngspice -b $(CURDIR)/bench/loop_behavioural.sp | tee behavioural.log
+	@! grep -Eiq 'timestep too small|aborted|^error' $(RUNS)/behavioural/behavioural.log
 
 # ------------------------------------------------------------------------------
 # Block testbenches (make tb NAME=cp)

@@ -49,7 +49,7 @@ The tests run the measurement code's unit tests and the whole sign-off, then pri
 
     make test
 
-Both install the Python packages of `requirements.txt` on first use. Other targets are `make ring`, `make offset` (each at `CORNER=tt` unless set) and `make tb NAME=block` for a block's own testbench.
+Both install the Python packages of `requirements.txt` on first use. Other targets are `make ring`, `make offset` (each at `CORNER=tt` unless set), `make behavioural` for the loop on the behavioural bench models under `bench/models/`, with which it was first closed, and `make tb NAME=block` for a block's own testbench.
 
 ## 4 Tools
 
