@@ -30,7 +30,7 @@ build/.setup: requirements.txt
 # Main job: the closed loop at one corner, with its plots
 # ------------------------------------------------------------------------------
 
-loop: setup
+loop: ring
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) -m rebec.plots build/signoff/rebec.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
 

@@ -41,7 +41,7 @@ The loop bench costs 7.4 CPU seconds a simulated nanosecond at tt, at one thread
 
 ## 3 Commands
 
-The main job runs the closed transistor loop at the typical corner, prints its figures and redraws the lock transient and tuning-curve plots in `doc/plots/`:
+The main job runs the ring bench and then the closed transistor loop at the typical corner, prints their figures and redraws the tuning-curve and lock-transient plots in `doc/plots/`:
 
     make loop
 
@@ -49,7 +49,7 @@ The tests run the measurement code's unit tests and the whole sign-off, then pri
 
     make test
 
-Both install the Python packages of `requirements.txt` on first use. Other targets are `make ring`, `make offset` (each at `CORNER=tt` unless set), `make behavioural` for the loop on the behavioural bench models under `bench/models/`, with which it was first closed, and `make tb NAME=block` for a block's own testbench.
+Both install the Python packages of `requirements.txt` on first use. Other targets are `make ring` alone, `make offset` (each at `CORNER=tt` unless set), `make behavioural` for the loop on the behavioural bench models under `bench/models/`, with which it was first closed, and `make tb NAME=block` for a block's own testbench.
 
 ## 4 Tools
 
