@@ -37,7 +37,7 @@ Under injection the tracking loop settles with a time constant of 24 ns at tt, 8
 
 Random jitter, lock time and the model's step agreement need the phase-domain model, the Fout/3 spur needs the mismatch bench, and the logic rows need the sequencer; none of these is built yet, and each stands on the pending list.
 
-The loop bench costs 7.4 CPU seconds a simulated nanosecond at tt, at one thread and a 1.5 ps maximum step, so its 100 reference cycles take about 40 CPU minutes a corner. That is over the plan's 20 minutes; the split run of the specification (a behavioural settling run fitted at the corner, then ten reference cycles on transistors) is the fallback. A whole `.ci/run` took 43 minutes (2586 s) of wall time on the 8-core machine that ran it, where the three corners of every bench run side by side; on a 2-core machine it will take several times longer.
+The loop bench costs 7.4 CPU seconds a simulated nanosecond at tt, at one thread and a 1.5 ps maximum step, so its 100 reference cycles take about 40 CPU minutes a corner. That is over the plan's 20 minutes; the split run of the specification (a behavioural settling run fitted at the corner, then ten reference cycles on transistors) is the fallback. A whole `.ci/run` took 43 minutes (2586 s) of wall time on the 8-core machine that ran it, where the three corners of every bench run side by side. The benches add up to about 3.5 CPU hours, so on a 2-core machine the same run would come close to CI's 120-minute limit.
 
 ## 3 Commands
 
