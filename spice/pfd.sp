@@ -2,7 +2,7 @@
 * pfd.sp  tri-state phase-frequency detector with delayed reset
 * ==============================================================================
 
-.subckt pfd ref div vvirt up upb dn dnb vdd vss
+.subckt pfd ref div vrep up upb dn dnb vdd vss
 
 * ------------------------------------------------------------------------------
 * Reference replica
@@ -20,8 +20,8 @@ Nre_p    edge_r   gate_r   vdd    vdd   pmos_lvt nfin=24 delvtrand={mism*agauss(
 Nre_n    edge_r   gate_r   vss    vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ pulser edge inverter copy
 
 * input of the pulser's first replica stage, as the edge inverter's load
-Nrl_pa   rl_p     edge_r   vvirt  vvirt pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
-Nrl_pb   rl_o     edge_r   rl_p   vvirt pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
+Nrl_pa   rl_p     edge_r   vrep  vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
+Nrl_pb   rl_o     edge_r   rl_p   vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
 Nrl_nb   rl_o     edge_r   rl_n   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
 Nrl_na   rl_n     edge_r   vss    vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
 
@@ -34,7 +34,7 @@ Nrd_n    inj_r    pulse_r  vss    vss   nmos_lvt nfin=32 delvtrand={mism*agauss(
 Nrs      vss      inj_r    vss    vss   nmos_lvt nfin=64 delvtrand={mism*agauss(0,sigvt/sqrt(64),1)}  $ injection switch gate copy
 
 * divider front end and output gate
-Nrt_p    tap_r    pulse_r  vvirt  vvirt pmos_lvt nfin=64 delvtrand={mism*agauss(0,sigvt/sqrt(64),1)}  $ tap buffer copy
+Nrt_p    tap_r    pulse_r  vrep  vrep  pmos_lvt nfin=64 delvtrand={mism*agauss(0,sigvt/sqrt(64),1)}  $ tap buffer copy
 Nrt_n    tap_r    pulse_r  vss    vss   nmos_lvt nfin=64 delvtrand={mism*agauss(0,sigvt/sqrt(64),1)}  $ tap buffer copy
 Crc      tap_r    rxin_r   {10f*cap_scale}
 Rrb      rx_r     rxin_r   {1000k*res_scale}

@@ -1,7 +1,7 @@
 * ==============================================================================
 * pulser.sp  injection pulse from the reference edge
 * ==============================================================================
-.subckt pulser ref_inj inj_en band0 band1 band2 band3 vvirt inj vdd vss
+.subckt pulser ref_inj inj_en band0 band1 band2 band3 vrep inj vdd vss
 
 * ------------------------------------------------------------------------------
 * Edge gating
@@ -17,11 +17,11 @@ Nen    edge    gate    vss   vss  nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt
 * Replica stage 1
 * ------------------------------------------------------------------------------
 * The bank capacitors are 1.2 times the scaled ring values. The vdd-level
-* edge and the NAND threshold on the vvirt-level r3 shorten the chain, and
+* edge and the NAND threshold on the vrep-level r3 shorten the chain, and
 * the extra band capacitance puts the lock point within 2 ps of inj rising
 * at 2.0, 2.5 and 2.67 GHz.
-Nrp1a  rp1     edge    vvirt vvirt pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
-Nrp1b  r1      edge    rp1   vvirt pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
+Nrp1a  rp1     edge    vrep  vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
+Nrp1b  r1      edge    rp1   vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn1b  r1      edge    rn1   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn1a  rn1     edge    vss   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Crf1   r1      vss     {13.5938f*cap_scale}  $ band 0 floor at 1/32
@@ -34,14 +34,14 @@ Nrs12  rb12    band2   vss   vss   nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigv
 Crb13  r1      rb13    {36.6f*cap_scale}  $ band bit 3, 1.2 x ring at 1/32
 Nrs13  rb13    band3   vss   vss   nmos_lvt nfin=16 delvtrand={mism*agauss(0,sigvt/sqrt(16),1)}  $ ring bank switch at 1/32
 Nrd1   r1      vss     vss   vss  nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ injection switch dummy at 1/32
-Nrtp1  rt1     r1      vvirt vvirt pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ two tap buffers at 1/32
+Nrtp1  rt1     r1      vrep  vrep  pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ two tap buffers at 1/32
 Nrtn1  rt1     r1      vss   vss  nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ two tap buffers at 1/32
 
 * ------------------------------------------------------------------------------
 * Replica stage 2
 * ------------------------------------------------------------------------------
-Nrp2a  rp2     r1      vvirt vvirt pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
-Nrp2b  r2      r1      rp2   vvirt pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
+Nrp2a  rp2     r1      vrep  vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
+Nrp2b  r2      r1      rp2   vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn2b  r2      r1      rn2   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn2a  rn2     r1      vss   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Crf2   r2      vss     {13.5938f*cap_scale}  $ band 0 floor at 1/32
@@ -54,14 +54,14 @@ Nrs22  rb22    band2   vss   vss   nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigv
 Crb23  r2      rb23    {36.6f*cap_scale}  $ band bit 3, 1.2 x ring at 1/32
 Nrs23  rb23    band3   vss   vss   nmos_lvt nfin=16 delvtrand={mism*agauss(0,sigvt/sqrt(16),1)}  $ ring bank switch at 1/32
 Nrd2   r2      vss     vss   vss  nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ injection switch dummy at 1/32
-Nrtp2  rt2     r2      vvirt vvirt pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ two tap buffers at 1/32
+Nrtp2  rt2     r2      vrep  vrep  pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ two tap buffers at 1/32
 Nrtn2  rt2     r2      vss   vss  nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ two tap buffers at 1/32
 
 * ------------------------------------------------------------------------------
 * Replica stage 3
 * ------------------------------------------------------------------------------
-Nrp3a  rp3     r2      vvirt vvirt pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
-Nrp3b  r3      r2      rp3   vvirt pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
+Nrp3a  rp3     r2      vrep  vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
+Nrp3b  r3      r2      rp3   vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn3b  r3      r2      rn3   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn3a  rn3     r2      vss   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Crf3   r3      vss     {13.5938f*cap_scale}  $ band 0 floor at 1/32
@@ -74,12 +74,12 @@ Nrs32  rb32    band2   vss   vss   nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigv
 Crb33  r3      rb33    {36.6f*cap_scale}  $ band bit 3, 1.2 x ring at 1/32
 Nrs33  rb33    band3   vss   vss   nmos_lvt nfin=16 delvtrand={mism*agauss(0,sigvt/sqrt(16),1)}  $ ring bank switch at 1/32
 Nrd3   r3      vss     vss   vss  nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ injection switch dummy at 1/32
-Nrtp3  rt3     r3      vvirt vvirt pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ two tap buffers at 1/32
+Nrtp3  rt3     r3      vrep  vrep  pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ two tap buffers at 1/32
 Nrtn3  rt3     r3      vss   vss  nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ two tap buffers at 1/32
 
 * Stands in for the next ring stage, so that r3 is loaded like r1 and r2.
-Nrp4a  rp4     r3      vvirt vvirt pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
-Nrp4b  r4      r3      rp4   vvirt pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
+Nrp4a  rp4     r3      vrep  vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
+Nrp4b  r4      r3      rp4   vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn4b  r4      r3      rn4   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn4a  rn4     r3      vss   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 
