@@ -8,7 +8,7 @@ CONFIG  := signoff/rebec.toml
 CORNER  ?= tt
 RUNS    := build/run
 
-.PHONY: all setup loop ring offset behavioural test unit signoff pending tb clean
+.PHONY: all setup loop loop-corners ring model behavioural test unit signoff pending tb clean
 
 all: loop
 
@@ -30,16 +30,23 @@ build/.setup: requirements.txt
 # Main job: the closed loop at one corner, with its plots
 # ------------------------------------------------------------------------------
 
+# A row that misses its limit makes signoff exit 1, which must not stop the
+# main job; a bench that fails leaves no plot data, so the plot step stops it.
 loop: ring
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	-$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) -m rebec.plots build/signoff/rebec.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
 
 ring: setup
-	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
+	-$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
 	cp build/signoff/rebec.sim.ring/spec/ring/$(CORNER)/ring_tuning.png doc/plots/tuning_curves.png
 
-offset: setup
-	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER)
+model: setup
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+# The whole transistor loop at every corner, outside CI (about 45 CPU minutes
+# a corner); its figures go into the datasheet.
+loop-corners: setup
+	REBEC_LOOP_MODE=full $(SIGNOFF) sim $(CONFIG) loop --corner tt,ss_hot,ff_cold
 
 # The same loop on the behavioural bench models, as it was first closed
 behavioural: setup

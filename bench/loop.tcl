@@ -1,67 +1,124 @@
 # ==============================================================================
-# loop.tcl  closed transistor loop with injection on
+# loop.tcl  closed loop with injection on, and its model comparison
 # ==============================================================================
 
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] preset.tcl]
+source [file join [file dirname [info script]] blocks.tcl]
+source [file join [file dirname [info script]] pump.tcl]
+source [file join [file dirname [info script]] ports.tcl]
 
 set dir    [sim::workdir]
 set vdd    [sim::vdd]
+set corner [sim::env SIGNOFF_CORNER tt]
 set fref   312.5e6
 set tref   [expr {1.0 / $fref}]
 set fring  [expr {8 * $fref}]
-set error  50e-12
-set cycles [sim::env REBEC_LOOP_CYCLES 100]
-set lpf_node zero
 
-set found [preset::find $fring $tref]
-set band    [dict get $found band]
-set vctrl   [dict get $found vctrl]
-set kvco    [dict get $found kvco]
-set preset  [dict get $found run]
+# start: 50 ps late pulse on a ring 0.3 % fast, so that both loops have work
+set phase_error 50e-12
+set freq_error  0.003
+set step        20e-12
 
-sim::figure preset_band       $band
-sim::figure preset_vctrl_v    $vctrl
-sim::figure preset_ring_ghz   [expr {[dict get $preset frequency] / 1e9}]
-sim::figure kvco_ghz_per_v    [expr {$kvco / 1e9}]
+# The whole transistor loop runs at tt. The other corners take the split run
+# unless REBEC_LOOP_MODE=full asks for the whole loop there too.
+set mode [sim::env REBEC_LOOP_MODE [expr {$corner eq "tt" ? "full" : "split"}]]
+if {$mode ni {full split}} {
+    error "REBEC_LOOP_MODE must be full or split, not $mode"
+}
 
 # ------------------------------------------------------------------------------
-# Start time: first pulse 50 ps after a free-running p0 fall
+# Block runs for the model
 # ------------------------------------------------------------------------------
 
-# The pulse goes on a p0 fall that the divider follows, so that the PFD sees
-# the 50 ps error and not whole ring periods besides; the loop run starts
-# from the same state as the preset run.
-set delay [dict get $preset inj_delay]
-set first ""
-foreach fall [dict get $preset div_falls] {
-    if {$fall > 1e-9} {
-        set first [expr {$fall + $error - $delay}]
-        break
+set found  [preset::find $fring $tref]
+set band   [dict get $found band]
+set vlock  [dict get $found vctrl]
+set kvco   [dict get $found kvco]
+
+set shares {-0.05 -0.025 0.0 0.025 0.05}
+set correction [blocks::correction nominal $band $vlock $fring $shares]
+set lock_ps [dict get $correction lock_ps]
+set lock [expr {1e-12 * $lock_ps}]
+
+# The loop runs with gain high alone, so the low-gain zero is not run and
+# the model takes the high-gain one for both.
+set currents [pump::currents]
+set park     [pump::park]
+set zero     [pump::zero high]
+set preset   [dict get $found run]
+set zero_ps  [expr {[dict get $zero replica_delay_high_ps] + [dict get $zero zero_high_ps]}]
+set offset_ps [blocks::offset_ps $preset $lock_ps $zero_ps]
+
+set params [file join $dir model_params.json]
+lassign [blocks::tuning_points $band] tuned_vctrl tuned_freq
+blocks::write_params $params [dict create \
+    bands [dict create $band [list $tuned_vctrl $tuned_freq]] \
+    window [list [tcl::mathfunc::min {*}$tuned_vctrl] [tcl::mathfunc::max {*}$tuned_vctrl]] \
+    injection [dict create nominal [dict get $correction table]] \
+    currents $currents park $park zero_low_ps $zero_ps zero_high_ps $zero_ps \
+    offset_ps $offset_ps kick_rise_ps [dict get $correction drift_ps] kick_fall_ps 0]
+
+sim::figure preset_band     $band
+sim::figure preset_vctrl_v  $vlock
+sim::figure kvco_ghz_per_v  [expr {$kvco / 1e9}]
+sim::figure beta            [dict get $correction beta]
+sim::figure lock_ps         $lock_ps
+sim::figure offset_ps       $offset_ps
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+
+# Reference edges at the given times, 20 ps edges through 100 ohm, high for
+# half a period.
+proc reference {edges} {
+    global tref
+    set points {0 0}
+    foreach edge $edges {
+        set rise [expr {$edge - 10e-12}]
+        set fall [expr {$edge + 0.5 * $tref - 10e-12}]
+        lappend points [format %.6e $rise] 0 [format %.6e [expr {$rise + 20e-12}]] "{vdd}"
+        lappend points [format %.6e $fall] "{vdd}" [format %.6e [expr {$fall + 20e-12}]] 0
     }
+    return "Vref ref_src 0 pwl([join $points { }])\nRref ref_src ref_in 100\n"
 }
-if {$first eq ""} {
-    error "preset run has no divider edge after 1 ns"
+
+proc grid {first count} {
+    global tref
+    set edges {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend edges [expr {$first + $k * $tref}]
+    }
+    return $edges
 }
-set stop [expr {$first + ($cycles + 0.5) * $tref}]
 
-# ------------------------------------------------------------------------------
-# Loop run
-# ------------------------------------------------------------------------------
+# Edges of the grid with the step added from index `from` on
+proc stepped {edges from size} {
+    set result {}
+    set index 0
+    foreach edge $edges {
+        lappend result [expr {$index >= $from ? $edge + $size : $edge}]
+        incr index
+    }
+    return $result
+}
 
-set dff [sim::kitcell DFFHQNx1_ASAP7_75t_R $dir]
-set vvirt [dict get $preset vvirt]
-set deck [file join $dir loop.sp]
-sim::write $deck "[sim::head {rebec closed loop, injection on}]
+# The transistor IP, its serializer load and the logic's load on its ports.
+proc ip_deck {name title edges vstart stop} {
+    global dir vdd band
+    set dff [sim::kitcell DFFHQNx1_ASAP7_75t_R $dir]
+    set deck [file join $dir $name.sp]
+    sim::write $deck "[sim::head $title]
 .include [file join $::sim::ROOT spice rebec.sp]
 .include $dff
+[ports::equivalent_load $dir]
 
 Vdd  vdd  0 pwl(0 0 100p {vdd})
 Vser vser 0 pwl(0 0 100p {vdd})
 Vss  vss  0 0
 [preset::bits $band 1 0 1]
-[preset::reference $first $tref]
-
+[reference $edges]
 Xdut ref_in band0 band1 band2 band3 inj_en hold gain clk_out clk_ref clk_div
 +    vlow vhigh vdd vss rebec
 
@@ -70,13 +127,11 @@ Xser  vss vser clk_out vss ser_qn DFFHQNx1_ASAP7_75t_R
 Cser  clk_out 0 10f
 Cqn   ser_qn  0 0.5f
 
-* logic inputs
-Cref  clk_ref 0 1f
-Cdiv  clk_div 0 1f
-Clow  vlow    0 1f
-Chigh vhigh   0 1f
+Xlogic clk_ref clk_div vdd vss logic_equivalent
+Clow  vlow  0 1f
+Chigh vhigh 0 1f
 
-[preset::start xdut. $vctrl].ic v(xdut.xlpf.$lpf_node)=$vctrl v(xdut.xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * 0.55}]
+[preset::start xdut. $vstart][pump::start xdut. $vstart]
 .options interp
 .tran 1.5p $stop uic
 .control
@@ -85,24 +140,81 @@ set wr_vecnames
 option numdgt=12
 run
 rusage time
-wrdata loop.txt v(clk_out) i(vdd) v(xdut.vctrl) v(xdut.p0) v(xdut.inj) v(xdut.vvirt)
+wrdata $name.txt v(clk_out) i(vdd) v(xdut.vctrl) v(xdut.xlpf.zero) v(xdut.p0) v(xdut.inj) v(xdut.vvirt) v(xdut.vrep) v(xdut.up) v(xdut.dn) v(xdut.xpfd.ref_r) v(xdut.div) v(xdut.xcp.dummy)
 .endc
 .end
 "
-sim::write [file join $dir timing.txt] "first=$first\nperiod=$tref\nvdd=$vdd\n"
-set log [sim::run $dir $deck]
-set cpu [sim::cpu_seconds $log]
+    set log [sim::run $dir $deck]
+    return [list [file join $dir $name.txt] [sim::cpu_seconds $log]]
+}
 
-# ------------------------------------------------------------------------------
-# Figures
-# ------------------------------------------------------------------------------
+# First reference edge that puts the first pulse `error` after the free-running
+# fall that the divider follows, from a preset run at vctrl.
+proc first_edge {vctrl error} {
+    global tref band
+    set run [preset::run $band $vctrl $tref]
+    foreach fall [dict get $run div_falls] {
+        if {$fall > 1e-9} {
+            return [expr {$fall + $error - [dict get $run inj_delay]}]
+        }
+    }
+    error "preset run at $vctrl V has no divider edge after 1 ns"
+}
 
-set settle [expr {$first + 2 * $tref}]
-set result [sim::python rebec.loopbench [file join $dir loop.txt] \
-    --first $first --period $tref --vdd $vdd --settle-from $settle]
-dict for {name values} $result {
-    foreach value $values {
-        sim::figure $name $value
+proc loopbench {command wave args} {
+    return [sim::python rebec.loopbench $command $wave {*}$args]
+}
+
+proc show {result} {
+    dict for {name values} $result {
+        foreach value $values {
+            sim::figure $name $value
+        }
     }
 }
-sim::figure cpu_s_per_ns [expr {$cpu / ($stop * 1e9)}]
+
+# Model response to a step from the measured pre-step state
+proc model_step {state cycles} {
+    global params step band
+    set response [sim::python rebec.model step $params --band $band \
+        --x0 [expr {1e-12 * [dict get $state x0_ps]}] --v0 [dict get $state v0_v] \
+        --vc0 [dict get $state vc0_v] --step $step --cycles $cycles]
+    return [dict get $response step_phase_ps]
+}
+
+set vstart [format %.4f [expr {$vlock + $freq_error * $fring / $kvco}]]
+sim::figure start_vctrl_v       $vstart
+sim::figure start_freq_error_pct [expr {100 * $freq_error}]
+
+# ------------------------------------------------------------------------------
+# Whole transistor loop
+# ------------------------------------------------------------------------------
+
+if {$mode eq "full"} {
+    set settle [sim::env REBEC_LOOP_SETTLE 44]
+    set after  [sim::env REBEC_LOOP_AFTER 12]
+    set first  [first_edge $vstart $phase_error]
+    set count  [expr {$settle + $after + 1}]
+    set plain  [grid $first $count]
+    set stop   [expr {[lindex $plain end] + 0.5 * $tref}]
+    lassign [ip_deck loop "rebec closed loop, injection on" \
+        [stepped $plain $settle $step] $vstart $stop] wave cpu
+
+    set result [loopbench figures $wave --grid $first --period $tref --vdd $vdd \
+        --before $settle --lock $lock --filter [blocks::filter_caps] \
+        --settle-from [expr {$first + 2 * $tref}]]
+    show [dict remove $result x0_ps v0_v vc0_v]
+    set predicted [model_step $result $after]
+    show [loopbench step $wave --grid $first --period $tref --vdd $vdd \
+        --index $settle --step $step --predicted [join $predicted ,]]
+    sim::figure cpu_s_per_ns [expr {$cpu / ($stop * 1e9)}]
+    sim::figure split_run 0
+    sim::write [file join $dir timing.txt] "first=$first\nperiod=$tref\nvdd=$vdd\n"
+    return
+}
+
+# ------------------------------------------------------------------------------
+# Split run: behavioural settling, then transistor segments
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] split.tcl]

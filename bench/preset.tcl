@@ -40,7 +40,7 @@ proc preset::start {prefix vctrl} {
     set vvirt 0.55
     set input [expr {$vdd / 2 - 0.45 * $vvirt}]
     set lines [list \
-        "v(${prefix}p0)=0 v(${prefix}p1)=$vvirt v(${prefix}p2)=0 v(${prefix}vvirt)=$vvirt" \
+        "v(${prefix}p0)=0 v(${prefix}p1)=$vvirt v(${prefix}p2)=0 v(${prefix}vvirt)=$vvirt v(${prefix}vrep)=$vvirt" \
         "v(${prefix}vctrl)=$vctrl" \
         "v(${prefix}xdiv8.rxin)=$input v(${prefix}xcombiner.dbin)=$input v(${prefix}xcombiner.dcin)=$input" \
         "v(${prefix}xoutbuf.bin)=[expr {$vdd / 2 - 0.44 * $vvirt}]"]
@@ -65,28 +65,63 @@ Vctrl vctrl 0 $vctrl
 Vdead vdead 0 {vdd}
 [preset::bits $band 1 1 0]
 [preset::reference 3e-9 $period]
-Xrefbuf   ref_in ref_pfd ref_inj vdd vss refbuf
-Xpulser   ref_inj inj_en band0 band1 band2 band3 vvirt inj vdd vss pulser
+Xrefbuf   ref_in ref_pfd ref_inj clk_ref vdd vss refbuf
+Xreprail  vvirt vrep vdd vss reprail
+Xpulser   ref_inj inj_en band0 band1 band2 band3 vrep inj vdd vss pulser
 Xring     vctrl band0 band1 band2 band3 vss p0 p1 p2 vvirt vdd vss ring
 Xdead     vdead band0 band1 band2 band3 inj d0 d1 d2 dvirt vdd vss ring
-Xdiv8     p0 vvirt div vdd vss div8
+Xdiv8     p0 vvirt div clk_div vdd vss div8
 Xcombiner p0 p1 p2 vvirt comb vdd vss combiner
 Xoutbuf   comb clk_out vdd vss outbuf
 Cpfd  ref_pfd 0 1f
+Cclk  clk_ref 0 1f
 Cdiv  div     0 1f
+Cdivl clk_div 0 1f
 Cout  clk_out 0 10f
-[preset::start "" $vctrl].tran 1.5p 10n uic
+[preset::start "" $vctrl].tran 2p 6n uic
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata $name.txt v(p0) v(vvirt) v(inj) v(ref_src) v(div)
+wrdata $name.txt v(p0) v(vvirt) v(inj) v(ref_src) v(div) v(ref_pfd)
 .endc
 .end
 "]
     sim::run $dir $deck
     return [sim::python rebec.preset [file join $dir $name.txt] --vdd $vdd]
+}
+
+# Frequency alone: the ring with the loads on its taps, and no pulser. It
+# costs a fifth of the full run.
+proc preset::tune {band vctrl} {
+    set dir  [sim::workdir]
+    set vdd  [sim::vdd]
+    set name tune_${band}_$vctrl
+    set deck [sim::write [file join $dir $name.sp] "[sim::head "ring tuning, band $band, vctrl $vctrl"]
+Vdd   vdd   0 pwl(0 0 100p {vdd})
+Vss   vss   0 0
+Vctrl vctrl 0 $vctrl
+[preset::bits $band 1 1 0]
+Xring     vctrl band0 band1 band2 band3 vss p0 p1 p2 vvirt vdd vss ring
+Xdiv8     p0 vvirt div clk_div vdd vss div8
+Xcombiner p0 p1 p2 vvirt comb vdd vss combiner
+Xoutbuf   comb clk_out vdd vss outbuf
+Cdiv  div     0 1f
+Cdivl clk_div 0 1f
+Cout  clk_out 0 10f
+[preset::start "" $vctrl].tran 2p 4.5n uic
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata $name.txt v(p0) v(vvirt)
+.endc
+.end
+"]
+    sim::run $dir $deck
+    return [sim::python rebec.preset [file join $dir $name.txt] --vdd $vdd --frequency-only]
 }
 
 # Runs are kept for the bench's own later steps, never shared between benches.
@@ -95,7 +130,7 @@ set ::preset::done [dict create]
 proc preset::frequency {band vctrl period} {
     set key "$band $vctrl"
     if {![dict exists $::preset::done $key]} {
-        dict set ::preset::done $key [preset::run $band $vctrl $period]
+        dict set ::preset::done $key [preset::tune $band $vctrl]
     }
     return [dict get $::preset::done $key frequency]
 }
@@ -132,6 +167,7 @@ proc preset::find {target period} {
     set kvco  [expr {($f2 - $f1) / ($v2 - $v1)}]
     set vctrl [expr {min(max($v1 + ($target - $f1) / $kvco, 0.15), 0.47)}]
     set vctrl [format %.4f $vctrl]
-    return [dict create band $band vctrl $vctrl kvco $kvco \
-        run [preset::run $band $vctrl $period]]
+    set run [preset::run $band $vctrl $period]
+    dict set ::preset::done "$band $vctrl" $run
+    return [dict create band $band vctrl $vctrl kvco $kvco run $run]
 }

@@ -18,6 +18,12 @@ proc sim::env {name {default ""}} {
     return $default
 }
 
+# Passive scale of the corner (res or cap), 1.0 outside signoff by default
+proc sim::scale {kind} {
+    set name [string toupper $kind]_SCALE
+    return [sim::env SIGNOFF_$name [sim::env REBEC_$name 1.0]]
+}
+
 proc sim::vdd {} {
     return [sim::env SIGNOFF_VDD [sim::env REBEC_VDD 0.7]]
 }
@@ -82,10 +88,13 @@ proc sim::run {dir deck} {
     puts $fh "osdi [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]"
     close $fh
 
+    # Each run's user and system CPU seconds are added to cpu.txt in the run
+    # folder, which .ci/run sums by bench and corner.
     set name [file rootname [file tail $deck]]
     set log [file join $dir $name.log]
     set status [catch {
-        exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1"
+        exec bash -c "cd '$dir' && TIMEFORMAT='$name %U %S' && \
+            { time ngspice -b '[file tail $deck]' > '$log' 2>&1 ; } 2>> cpu.txt"
     } message]
 
     set fh [open $log r]

@@ -166,3 +166,134 @@ its state.
        less 10 mV on each side for comparator offset.
      - Ring bench derives the window from a DC sweep of vmon and judges
        range and overlap inside it.
+
+4 Findings on the first transistor loop
+---------------------------------------
+
+The first closed transistor loop was read again against its netlists,
+benches and waveforms. Seven faults came out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-17
+     - The PFD zero was judged without the pump. At ss_hot the reset
+       overlap was 46 to 48 ps and the dummy node sat 30 to 55 mV off
+       vctrl, so pump mismatch moved the zero by several ps.
+     - high
+     - Dummy-node follower tails scaled with the gain branch, dummy node
+       preset, reset delay trimmed towards 30 ps at every corner.
+     - Model bench ``model``: ``pump_zero_low_ps``, ``pump_zero_high_ps``
+       and ``reset_overlap_ps`` from the PFD-and-pump zero runs, and row
+       ``inj_offset`` on ``offset_ps``, which counts the pump. The loop
+       bench saves the dummy node, up and dn and prints ``residual_ps``.
+   * - DR-18
+     - clk_ref and clk_div were the PFD's own inputs, so the logic's
+       flip-flops moved the PFD zero by 3.1 to 3.5 ps at ss_hot.
+     - high
+     - A third refbuf branch drives clk_ref and a separate div8 stage
+       drives clk_div; the PFD pins drive nothing else.
+     - Model bench ``pfd_zero_move_ps`` (row ``pfd_zero_move``) between
+       the logic's load and none; every bench loads the ports alike.
+   * - DR-19
+     - hold parked vctrl through R1, with a 0.6 to 0.9 us time constant,
+       so the first count windows of the band search read a ring about
+       11 % fast.
+     - medium
+     - hold also closes the R1 bypass and parks vctrl through a low
+       impedance.
+     - Model bench ``park_ns`` from 0 V (row ``park_time``, under
+       100 ns). The logic bench's first count waits for it (next work).
+   * - DR-20
+     - The replica stages drew on vvirt at both reference edges, and
+       the falling edge's kick sat mid-cycle, where injection cannot
+       remove it.
+     - medium
+     - Replicas moved to their own rail (see DR-24).
+     - Ring bench quiet runs over whole reference periods at 40, 50 and
+       60 % duty, printing each edge's kick (row ``kick``).
+   * - DR-21
+     - The lock figure cannot fail when the tracking loop fails, because
+       injection holds the mean phase still.
+     - medium
+     - The loop starts 0.3 % off frequency as well as 50 ps off phase,
+       and prints the tracking loop's residual.
+     - Loop bench ``residual_ps`` (row ``track_residual``); see DR-27.
+   * - DR-22
+     - gain raised the pump and bypassed R1 whatever inj_en was, leaving
+       8 to 21 degrees of margin with injection off.
+     - medium
+     - The 24-unit branch and the bypass need gain AND inj_en in the
+       circuit.
+     - Model bench ``pm_off_deg`` and ``pm_on_deg`` at both window ends
+       (rows ``pm_off``, ``pm_on``); pump currents with inj_en low.
+   * - DR-23
+     - About 3.5 CPU hours of sign-off would not land on a 2-core
+       machine.
+     - high
+     - Split run at ss_hot and ff_cold, shorter block runs, no offset
+       bench.
+     - ``.ci/run`` prints the CPU table by bench and corner and its sum.
+
+5 Findings on the revision
+--------------------------
+
+The revised plan was read once more. Five faults came out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-24
+     - A 1/32 replica header cannot hold the replica rail at vvirt; the
+       rail sits 80 to 175 mV high and the lock point moves 9 to 27 ps.
+     - high
+     - ``reprail``: a unity-gain follower with its own decoupling holds
+       vrep at vvirt.
+     - Ring bench ``rail_offset_low_mv`` and ``rail_offset_high_mv`` at
+       both window ends, and the lock point at 2.0, 2.5 and 2.67 GHz
+       (rows ``lock_point``, ``lock_point_low``, ``lock_point_high``).
+   * - DR-25
+     - A transistor segment started from a behavioural lock measures
+       the hand-over, not the transistors.
+     - high
+     - The segment's start vctrl is found by secant steps until its net
+       pump charge a cycle is near zero, and the step response has its
+       twin without the step subtracted.
+     - Loop bench at ss_hot and ff_cold prints ``secant_charge_fc`` of
+       each step, ``secant_steps`` and the final ``charge_fc``.
+   * - DR-26
+     - The listed benches add up to about 190 CPU minutes before the
+       planted faults.
+     - high
+     - Measured CPU table first; offset from the PFD-and-pump runs and
+       the lock point; one kit flip-flop and an equivalent capacitance
+       for the logic's load in the loop deck.
+     - ``.ci/run`` prints the table and the sum.
+   * - DR-27
+     - A residual read from vctrl's rate of change cannot fail for a
+       dead or slow tracking loop.
+     - high
+     - The residual is p0's pre-pulse error against the lock point, and
+       the loop starts off frequency.
+     - Model test with the pump's gain branch off, which must miss the
+       residual limit (``tests/test_model_loop.py``).
+   * - DR-28
+     - The spur at 250 and 333 MHz cannot come from the 312.5 MHz runs.
+     - medium
+     - Range ends from the short benches through the model, and full
+       loops at both ends as a make target.
+     - Model bench ``ref_spur_est_low_dbc`` and
+       ``ref_spur_est_high_dbc``. The full loops at 250 and 333 MHz are
+       not run yet (pending ``ref_spur_range``).

@@ -143,3 +143,100 @@ def time_constant(time, value, start):
     if not np.isfinite(tau) or tau <= 0:
         raise WaveError("settling fit gave no decaying exponential")
     return float(tau)
+
+
+# ------------------------------------------------------------------------------
+# Tracking residual
+# ------------------------------------------------------------------------------
+
+def prepulse_errors(time, p0, inj, lock, skip=2):
+    """p0's free-running fall against the lock point just before each pulse.
+
+    The falls between two pulses, less the first `skip` after a pulse (still
+    moving with the pulse's own kick), are fitted to a straight line of edge
+    index, and the line is carried on to the fall nearest the next pulse's
+    start. The error is that predicted fall, less the pulse start, less the
+    lock point: positive when the ring is late. One value for each pulse that
+    has at least three free-running falls before it.
+    """
+    time = np.asarray(time, dtype=float)
+    p0 = np.asarray(p0, dtype=float)
+    inj = np.asarray(inj, dtype=float)
+    pulses = crossings(time, inj, 0.5 * np.max(inj), +1)
+    if pulses.size < 2:
+        raise WaveError(f"{pulses.size} injection pulses, two or more needed")
+    level = 0.5 * (np.percentile(p0, 98) + np.percentile(p0, 2))
+    falls = crossings(time, p0, level, -1)
+    errors = []
+    for before, start in zip(pulses[:-1], pulses[1:]):
+        inside = falls[(falls > before) & (falls < start)]
+        if inside.size < skip + 3:
+            raise WaveError(f"{inside.size} p0 falls between the pulses at "
+                            f"{before:.4g} and {start:.4g} s")
+        free = inside[skip:]
+        period = np.median(np.diff(free))
+        if free[-1] > start - 0.5 * period:
+            free = free[:-1]
+        index = np.arange(free.size)
+        slope, intercept = np.polyfit(index, free, 1)
+        ahead = np.round((start + lock - intercept) / slope)
+        errors.append(intercept + slope * ahead - start - lock)
+    return np.array(errors)
+
+
+def residual(time, p0, inj, lock, cycles=8):
+    """Mean pre-pulse error over the last cycles, in seconds."""
+    errors = prepulse_errors(time, p0, inj, lock)
+    if errors.size < cycles:
+        raise WaveError(f"{errors.size} pre-pulse errors, {cycles} needed")
+    return float(np.mean(errors[-cycles:]))
+
+
+# ------------------------------------------------------------------------------
+# Phase-step response and pump charge
+# ------------------------------------------------------------------------------
+
+def step_response(ref_grid, out_edges, twin_edges=None, step_index=0, ratio=RATIO):
+    """Per-cycle output phase from the step on, against the un-stepped grid.
+
+    With a twin run (no step) the twin's phase is subtracted cycle by cycle,
+    so that any drift left from the start cancels. Without one, the mean of
+    the four cycles before the step is the baseline.
+    """
+    phase = cycle_phase(ref_grid, out_edges, ratio)
+    if twin_edges is not None:
+        twin = cycle_phase(ref_grid, twin_edges, ratio)
+        response = phase - twin
+    else:
+        if step_index < 4:
+            raise WaveError("fewer than four cycles before the step")
+        response = phase - np.mean(phase[step_index - 4:step_index])
+    return response[step_index:]
+
+
+def step_error_pct(measured, predicted, step):
+    """Largest difference of two per-cycle responses, in percent of the step."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.size == 0 or predicted.size < measured.size:
+        raise WaveError(f"{predicted.size} predicted cycles for {measured.size} measured")
+    if step == 0:
+        raise WaveError("zero step")
+    return float(100 * np.max(np.abs(measured - predicted[:measured.size])) / abs(step))
+
+
+def charge_per_cycle(sample_times, time, vctrl, vzero, c1, c2):
+    """Net charge put on the filter in each interval between sample times.
+
+    The filter holds C2 at vctrl and C1 at its zero node, so the charge is
+    C2 dv(vctrl) + C1 dv(zero); positive is charge added (DN wins).
+    """
+    sample_times = np.asarray(sample_times, dtype=float)
+    if sample_times.size < 2:
+        raise WaveError("fewer than two sample times")
+    time = np.asarray(time, dtype=float)
+    if sample_times[0] < time[0] or sample_times[-1] > time[-1]:
+        raise WaveError("sample times outside the run")
+    v = np.interp(sample_times, time, vctrl)
+    z = np.interp(sample_times, time, vzero)
+    return c2 * np.diff(v) + c1 * np.diff(z)

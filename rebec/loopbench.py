@@ -1,5 +1,5 @@
 # ==============================================================================
-# loopbench.py  figures of the closed-loop transistor run
+# loopbench.py  figures of the closed-loop transistor runs
 # ==============================================================================
 
 import argparse
@@ -10,7 +10,7 @@ import numpy as np
 from rebec import loop, wave
 
 
-def reference_edges(first, period, stop):
+def reference_grid(first, period, stop):
     count = int(np.floor((stop - first) / period)) + 1
     return first + period * np.arange(count)
 
@@ -36,16 +36,23 @@ def start_error(data):
     return inj[0] - nearest
 
 
-def figures(data, first_edge, period, vdd, cycles=8, settle_from=None):
-    time = data["time"]
-    stop = time[-1]
-    ref = reference_edges(first_edge, period, stop)
-    if ref.size < cycles + 2:
-        raise wave.WaveError(f"run holds {ref.size} reference edges")
+# ------------------------------------------------------------------------------
+# Settled figures
+# ------------------------------------------------------------------------------
 
+def figures(data, grid, vdd, before, lock, filter_caps, cycles=8, settle_from=None):
+    """Figures of the `cycles` reference cycles that end at grid[before].
+
+    grid holds the un-stepped reference edges; a step, if any, starts at
+    grid[before], so every figure here reads the settled loop ahead of it.
+    """
+    time = data["time"]
+    if before < cycles or before >= grid.size:
+        raise wave.WaveError(f"step index {before} outside {cycles}..{grid.size - 1}")
+    ref = grid[:before + 1]
+    window = (ref[-cycles - 1], ref[-1])
     out = data["v(clk_out)"]
     rises = wave.crossings(time, out, 0.5 * vdd, +1)
-    window = (ref[-cycles - 1], ref[-1])
 
     result = {}
     result["lock_drift_ps"] = 1e12 * loop.lock_drift(ref, rises, cycles)
@@ -53,32 +60,174 @@ def figures(data, first_edge, period, vdd, cycles=8, settle_from=None):
     least, greatest = loop.duty_range(time, out, *window, level=0.5 * vdd)
     result["duty_pct"] = (least, greatest)
     result["power_mw"] = 1e3 * loop.mean_power(time, data["i(vdd)"], vdd, *window)
+    edges = [np.count_nonzero((rises >= a) & (rises < b)) for a, b in zip(ref[-cycles - 1:-1], ref[-cycles:])]
+    result["edges_min"] = min(edges)
+    result["edges_max"] = max(edges)
+    for name, node in (("pfd_ref_edges", "v(xdut.xpfd.ref_r)"), ("pfd_div_edges", "v(xdut.div)")):
+        pfd = wave.crossings(time, data[node], 0.5 * vdd, +1)
+        result[name] = np.count_nonzero((pfd >= window[0]) & (pfd < window[1])) / cycles
 
-    result["start_error_ps"] = 1e12 * start_error(data)
+    # pre-pulse error of the pulses inside the window
+    inside = time < window[1] + 0.25 * (ref[1] - ref[0])
+    errors = loop.prepulse_errors(time[inside], data["v(xdut.p0)"][inside],
+                                  data["v(xdut.inj)"][inside], lock)
+    if errors.size < cycles:
+        raise wave.WaveError(f"{errors.size} pre-pulse errors before the step")
+    result["residual_ps"] = 1e12 * float(np.mean(errors[-cycles:]))
+
+    c1, c2 = filter_caps
+    charge = loop.charge_per_cycle(ref[-5:], time, data["v(xdut.vctrl)"],
+                                   data["v(xdut.xlpf.zero)"], c1, c2)
+    result["charge_fc"] = 1e15 * float(np.mean(charge))
+
+    # state at the step for the model
+    result["x0"] = float(np.mean(errors[-4:]))
+    result["v0"] = float(np.interp(ref[-1], time, data["v(xdut.vctrl)"]))
+    result["vc0"] = float(np.interp(ref[-1], time, data["v(xdut.xlpf.zero)"]))
+
     if settle_from is not None:
+        keep = time <= window[1]
         result["track_tau_ns"] = 1e9 * loop.time_constant(
+            time[keep], data["v(xdut.vctrl)"][keep], settle_from)
+        result["start_error_ps"] = 1e12 * start_error(data)
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Settling run and segment charge
+# ------------------------------------------------------------------------------
+
+def settle_figures(data, grid, lock, cycles=8, settle_from=None, ratio=8):
+    """Figures of a settling run read on p0, whose falls stand in for the
+    output edges (eight a reference cycle)."""
+    time = data["time"]
+    ref = grid[grid <= time[-1] - 1e-12]
+    p0 = data["v(xdut.p0)"]
+    level = 0.5 * (np.percentile(p0, 98) + np.percentile(p0, 2))
+    falls = wave.crossings(time, p0, level, -1)
+    errors = loop.prepulse_errors(time, p0, data["v(xdut.inj)"], lock)
+    if errors.size < cycles:
+        raise wave.WaveError(f"{errors.size} pre-pulse errors in the settling run")
+    result = {"settle_lock_drift_ps": 1e12 * loop.lock_drift(ref, falls, cycles, ratio),
+              "settle_residual_ps": 1e12 * float(np.mean(errors[-cycles:])),
+              "settle_x_ps": 1e12 * float(np.mean(errors[-4:])),
+              "settle_vctrl_v": float(np.interp(ref[-1], time, data["v(xdut.vctrl)"])),
+              "settle_vc_v": float(np.interp(ref[-1], time, data["v(xdut.xlpf.zero)"]))}
+    if settle_from is not None:
+        result["settle_tau_ns"] = 1e9 * loop.time_constant(
             time, data["v(xdut.vctrl)"], settle_from)
     return result
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="closed-loop figures")
-    parser.add_argument("wave")
-    parser.add_argument("--first", type=float, required=True, help="first reference edge, s")
-    parser.add_argument("--period", type=float, required=True, help="reference period, s")
-    parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--settle-from", type=float, help="start of the vctrl fit, s")
-    args = parser.parse_args(argv)
+def segment_charge(data, grid, filter_caps, cycles=4):
+    """Mean net pump charge a cycle over the last whole cycles of a run."""
+    time = data["time"]
+    ref = grid[grid <= time[-1] - 1e-12]
+    if ref.size < cycles + 1:
+        raise wave.WaveError(f"{ref.size} reference edges, {cycles + 1} needed")
+    c1, c2 = filter_caps
+    charge = loop.charge_per_cycle(ref[-cycles - 1:], time, data["v(xdut.vctrl)"],
+                                   data["v(xdut.xlpf.zero)"], c1, c2)
+    return {"charge_fc": 1e15 * float(np.mean(charge))}
 
-    try:
-        result = figures(wave.load(args.wave), args.first, args.period, args.vdd,
-                         settle_from=args.settle_from)
-    except wave.WaveError as error:
-        print(f"loopbench: {error}", file=sys.stderr)
-        return 1
+
+# ------------------------------------------------------------------------------
+# Step response
+# ------------------------------------------------------------------------------
+
+def step_figures(data, grid, vdd, index, step, predicted, twin=None):
+    """Measured step response, its worst difference from the model, and the
+    sign of the first correction (+1 when the output moves towards the step)."""
+    time = data["time"]
+    ref = grid[grid <= time[-1] - 1e-12]
+    rises = wave.crossings(time, data["v(clk_out)"], 0.5 * vdd, +1)
+    twin_rises = None
+    if twin is not None:
+        twin_rises = wave.crossings(twin["time"], twin["v(clk_out)"], 0.5 * vdd, +1)
+    response = loop.step_response(ref, rises, twin_rises, index)
+    predicted = np.asarray(predicted, dtype=float)
+    count = min(response.size, predicted.size)
+    if count < 4:
+        raise wave.WaveError(f"{count} cycles of step response")
+    return {"step_phase_ps": 1e12 * response[:count],
+            "step_error_pct": loop.step_error_pct(response[:count], predicted[:count], step),
+            "correction_sign": float(np.sign(response[0] * step))}
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def show(result):
     for name, value in result.items():
         for item in np.atleast_1d(value):
             print(f"{name} = {item:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="rebec.loopbench")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    settled = commands.add_parser("figures")
+    settled.add_argument("wave")
+    settled.add_argument("--grid", type=float, required=True, help="first reference edge, s")
+    settled.add_argument("--period", type=float, required=True)
+    settled.add_argument("--vdd", type=float, required=True)
+    settled.add_argument("--before", type=int, required=True, help="index of the step edge")
+    settled.add_argument("--lock", type=float, required=True, help="lock point, s")
+    settled.add_argument("--filter", required=True, help="C1,C2 in F")
+    settled.add_argument("--settle-from", type=float)
+
+    stepped = commands.add_parser("step")
+    stepped.add_argument("wave")
+    stepped.add_argument("--grid", type=float, required=True)
+    stepped.add_argument("--period", type=float, required=True)
+    stepped.add_argument("--vdd", type=float, required=True)
+    stepped.add_argument("--index", type=int, required=True)
+    stepped.add_argument("--step", type=float, required=True)
+    stepped.add_argument("--predicted", required=True, help="model response, ps, comma list")
+    stepped.add_argument("--twin")
+
+    settle = commands.add_parser("settle")
+    settle.add_argument("wave")
+    settle.add_argument("--grid", type=float, required=True)
+    settle.add_argument("--period", type=float, required=True)
+    settle.add_argument("--lock", type=float, required=True)
+    settle.add_argument("--settle-from", type=float)
+
+    charge = commands.add_parser("charge")
+    charge.add_argument("wave")
+    charge.add_argument("--grid", type=float, required=True)
+    charge.add_argument("--period", type=float, required=True)
+    charge.add_argument("--filter", required=True)
+
+    args = parser.parse_args(argv)
+    try:
+        data = wave.load(args.wave)
+        grid = reference_grid(args.grid, args.period, data["time"][-1])
+        if args.command in ("figures", "charge"):
+            caps = [float(value) for value in args.filter.split(",")]
+            if len(caps) != 2:
+                raise wave.WaveError("--filter takes C1,C2")
+        if args.command == "settle":
+            result = settle_figures(data, grid, args.lock, settle_from=args.settle_from)
+        elif args.command == "charge":
+            result = segment_charge(data, grid, caps)
+        elif args.command == "figures":
+            result = figures(data, grid, args.vdd, args.before, args.lock, caps,
+                             settle_from=args.settle_from)
+            result["x0_ps"] = 1e12 * result.pop("x0")
+            result["v0_v"] = result.pop("v0")
+            result["vc0_v"] = result.pop("vc0")
+        else:
+            predicted = 1e-12 * np.array([float(value) for value in args.predicted.split(",")])
+            twin = wave.load(args.twin) if args.twin else None
+            result = step_figures(data, grid, args.vdd, args.index, args.step,
+                                  predicted, twin)
+    except (wave.WaveError, KeyError, ValueError) as error:
+        print(f"loopbench: {error}", file=sys.stderr)
+        return 1
+    show(result)
     return 0
 
 

@@ -10,6 +10,18 @@ import numpy as np
 from rebec import wave
 
 
+def frequency(data, skip=1.5e-9):
+    """Free-running frequency of p0 from its falls after skip."""
+    time = data["time"]
+    late = time > skip
+    vvirt = float(np.mean(data["v(vvirt)"][late]))
+    edges = wave.crossings(time, data["v(p0)"], 0.5 * vvirt, -1)
+    settled = edges[edges > skip]
+    if settled.size < 5:
+        raise wave.WaveError(f"{settled.size} p0 edges after {skip} s: the ring does not run")
+    return {"frequency": 1.0 / float(np.mean(np.diff(settled))), "vvirt": vvirt}
+
+
 def figures(data, vdd, skip=2e-9, start=0.5e-9):
     time = data["time"]
     late = time > skip
@@ -26,6 +38,9 @@ def figures(data, vdd, skip=2e-9, start=0.5e-9):
     if ref.size == 0 or inj.size == 0:
         raise wave.WaveError("no reference edge or no injection pulse")
     delay = inj[0] - ref[0]
+    pfd = wave.crossings(time, data["v(ref_pfd)"], 0.5 * vdd, +1)
+    if pfd.size == 0:
+        raise wave.WaveError("no reference edge at the PFD input")
     if not 0 < delay < 0.5 * period:
         raise wave.WaveError(f"pulse delay {delay:.3g} s is out of range")
 
@@ -35,17 +50,21 @@ def figures(data, vdd, skip=2e-9, start=0.5e-9):
                if np.any((div > fall) & (div < fall + 0.5 * period))]
     if len(retimed) < 1:
         raise wave.WaveError("the divider gives no edge after a p0 fall")
+    lag = [div[div > fall][0] - fall for fall in retimed]
     return {"frequency": 1.0 / period, "vvirt": vvirt, "inj_delay": delay,
-            "div_falls": np.array(retimed)}
+            "div_delay": float(np.median(lag)),
+            "ref_delay": float(pfd[0] - ref[0]), "div_falls": np.array(retimed)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ring preset figures")
     parser.add_argument("wave")
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--frequency-only", action="store_true")
     args = parser.parse_args(argv)
     try:
-        result = figures(wave.load(args.wave), args.vdd)
+        data = wave.load(args.wave)
+        result = frequency(data) if args.frequency_only else figures(data, args.vdd)
     except wave.WaveError as error:
         print(f"preset: {error}", file=sys.stderr)
         return 1

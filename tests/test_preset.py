@@ -23,7 +23,8 @@ def data(frequency=2.5e9, ref_edge=3e-9, delay=45e-12, vdd=0.7):
     div_edge = (8 + 0.5) / frequency + 23e-12
     return {"time": time, "v(p0)": p0, "v(vvirt)": np.full_like(time, 0.55),
             "v(ref_src)": ramp(ref_edge), "v(inj)": ramp(ref_edge + delay),
-            "v(div)": ramp(div_edge) - ramp(div_edge + 1.6e-9)}
+            "v(div)": ramp(div_edge) - ramp(div_edge + 1.6e-9),
+            "v(ref_pfd)": ramp(ref_edge + 31e-12)}
 
 
 @pytest.mark.parametrize("frequency", [2.0e9, 2.5e9, 2.8e9])
@@ -58,3 +59,26 @@ def test_silent_divider_fails():
     record["v(div)"] = np.zeros_like(record["v(div)"])
     with pytest.raises(WaveError):
         preset.figures(record, 0.7)
+
+
+def test_divider_delay_after_its_fall():
+    result = preset.figures(data(2.5e9), 0.7)
+    assert result["div_delay"] == pytest.approx(23e-12, abs=0.5e-12)
+
+
+def test_reference_delay_to_the_pfd():
+    assert preset.figures(data(), 0.7)["ref_delay"] == pytest.approx(31e-12, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("frequency", [2.0e9, 2.7e9])
+def test_frequency_only_run(frequency):
+    time, p0 = ring(frequency, stop=4.5e-9)
+    record = {"time": time, "v(p0)": p0, "v(vvirt)": np.full_like(time, 0.55)}
+    assert preset.frequency(record)["frequency"] == pytest.approx(frequency, rel=1e-4)
+
+
+def test_frequency_only_of_stopped_ring_fails():
+    time, p0 = ring(2.5e9, stop=4.5e-9)
+    record = {"time": time, "v(p0)": np.zeros_like(p0), "v(vvirt)": np.full_like(time, 0.55)}
+    with pytest.raises(WaveError):
+        preset.frequency(record)

@@ -14,7 +14,7 @@
 
 .subckt ring_bm vctrl band0 band1 band2 band3 inj p0 p1 p2 vvirt vdd vss
 + params: ftop=2.9e9 bandstep=0.045 kvco=-1.7e9 vcenter=0.31 beta=0.25
-+         vlevel=0.55 fmin=0.5e9 edge=0.15
++         vlevel=0.55 fmin=0.5e9 edge=0.15 lock=0
 
 * ------------------------------------------------------------------------------
 * Band code and frequency
@@ -46,9 +46,10 @@ Belapsed vss elapsed I = 1p*(1e9*v(freq,vss)*v(gate,vss)
 +       - 0.5*(1 - tanh(30*(v(gate,vss) - 0.05)))
 +       *v(elapsed,vss)/20p)
 
-* error e = wrap(theta - 0.5 - elapsed) in cycles, by the half-angle form of atan2
-Berror error vss V = atan(-sin(2*pi*(v(phase,vss) - v(elapsed,vss)))
-+                    /max(1 - cos(2*pi*(v(phase,vss) - v(elapsed,vss))), 1e-9))/pi
+* error e = wrap(theta - 0.5 - elapsed + lock f) in cycles, by the half-angle
+* form of atan2; p0 falls `lock` after inj rises at lock
+Berror error vss V = atan(-sin(2*pi*(v(phase,vss) - v(elapsed,vss) + lock*1e9*v(freq,vss)))
++                    /max(1 - cos(2*pi*(v(phase,vss) - v(elapsed,vss) + lock*1e9*v(freq,vss))), 1e-9))/pi
 
 * ------------------------------------------------------------------------------
 * Phase state

@@ -1,0 +1,228 @@
+# ==============================================================================
+# blocks.tcl  block runs that fit the loop model
+# ==============================================================================
+
+namespace eval blocks {}
+
+# ------------------------------------------------------------------------------
+# Loaded ring with its pulser
+# ------------------------------------------------------------------------------
+
+# The ring carries every load it has in the IP (divider, combiner and output
+# buffer). The reference is one rising edge at tref; with inject = 0 the
+# pulser still runs, but its pulse is kept off p0, which gives the drift of
+# the reference edge alone.
+proc blocks::ring_circuit {band vctrl} {
+    return "[preset::bits $band 1 1 0]
+.param tref=1 inject=1
+Vdd   vdd   0 {vdd}
+Vss   vss   0 0
+Vctrl vctrl 0 $vctrl
+Vref  ref_src 0 pulse(0 {vdd} {tref} 20p 20p 100n 200n)
+Rref  ref_src ref_in 100
+Rinj  inj inj_ring {inject > 0.5 ? 1m : 1t}
+Rquiet inj_ring vss {inject > 0.5 ? 1t : 1m}
+Xrefbuf   ref_in ref_pfd ref_inj clk_ref vdd vss refbuf
+Xreprail  vvirt vrep vdd vss reprail
+Xpulser   ref_inj inj_en band0 band1 band2 band3 vrep inj vdd vss pulser
+Xring     vctrl band0 band1 band2 band3 inj_ring p0 p1 p2 vvirt vdd vss ring
+Xdiv8     p0 vvirt div clk_div vdd vss div8
+Xcombiner p0 p1 p2 vvirt comb vdd vss combiner
+Xoutbuf   comb clk_out vdd vss outbuf
+Cpfd  ref_pfd 0 1f
+Cclk  clk_ref 0 1f
+Cdiv  div     0 1f
+Cdivl clk_div 0 1f
+Cout  clk_out 0 10f
+[preset::start {} $vctrl]"
+}
+
+# One ngspice run with a tran for each reference edge time in `times`.
+proc blocks::runs {name band vctrl times inject stop_after} {
+    set dir [sim::workdir]
+    set control ""
+    set files {}
+    set index 0
+    foreach time $times {
+        set file [format %s_%02d.txt $name $index]
+        append control "alterparam tref = $time\nalterparam inject = $inject\nreset\n"
+        append control "tran 2p [expr {$time + $stop_after}] 0 2p uic\n"
+        append control "wrdata $file v(p0) v(inj) v(vdd) v(vvirt) v(vrep) v(div)\nrusage time\n"
+        lappend files [file join $dir $file]
+        incr index
+    }
+    set deck [sim::write [file join $dir $name.sp] "[sim::head "$name, band $band, vctrl $vctrl"]
+[blocks::ring_circuit $band $vctrl]
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+$control
+.endc
+.end
+"]
+    set log [sim::run $dir $deck]
+    blocks::count_cpu $log
+    return $files
+}
+
+set ::blocks::cpu 0.0
+
+proc blocks::count_cpu {log} {
+    foreach {- seconds} [regexp -all -inline {Total analysis time \(seconds\) = (\S+)} $log] {
+        set ::blocks::cpu [expr {$::blocks::cpu + $seconds}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Injection correction curve
+# ------------------------------------------------------------------------------
+
+# A probe run puts one pulse after 12 ring periods; its free-running falls set
+# the reference edge for each wanted phase error (a share of the period).
+# Returns beta, the lock point and slopes, the replica drift, and the table.
+proc blocks::correction {name band vctrl frequency shares} {
+    set period [expr {1.0 / $frequency}]
+    set edge   [expr {12.0 * $period}]
+    set probe  [lindex [blocks::runs ${name}_probe $band $vctrl [list $edge] 1 2e-9] 0]
+    set quiet_at [dict get [sim::python rebec.ring targets --probe $probe \
+        --probe-edge $edge --first 2 0.0] tref]
+    set targets [sim::python rebec.ring targets --probe $probe --probe-edge $edge \
+        --first 2 {*}$shares]
+    set runs  [blocks::runs ${name}_pulsed $band $vctrl [dict get $targets tref] 1 \
+        [expr {6.5 * $period}]]
+    set quiet [lindex [blocks::runs ${name}_quiet $band $vctrl [list $quiet_at] 0 \
+        [expr {6.5 * $period}]] 0]
+    set table [file join [sim::workdir] ${name}_correction.txt]
+    set result [sim::python rebec.ring correction --free $probe --quiet $quiet \
+        --table $table {*}$runs]
+    dict set result table $table
+    dict set result probe $probe
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Model parameter file
+# ------------------------------------------------------------------------------
+
+proc blocks::json_list {values} {
+    set items {}
+    foreach value $values {
+        lappend items [format %.9g $value]
+    }
+    return "\[[join $items {, }]\]"
+}
+
+# Columns of a correction table as error_ps and shift_ps lists.
+proc blocks::curve {table} {
+    set fh [open $table r]
+    gets $fh
+    set error {}
+    set shift {}
+    while {[gets $fh line] >= 0} {
+        if {[llength $line] < 2} {
+            continue
+        }
+        lappend error [lindex $line 0]
+        lappend shift [lindex $line 1]
+    }
+    close $fh
+    if {[llength $error] < 3} {
+        error "correction table $table has [llength $error] points"
+    }
+    return [dict create error_ps $error shift_ps $shift]
+}
+
+# Filter capacitors at this corner, as C1,C2 for the measurements
+proc blocks::filter_caps {} {
+    set scale [sim::scale cap]
+    return [format %.6e,%.6e [expr {50e-12 * $scale}] [expr {2e-12 * $scale}]]
+}
+
+# Tuning points of one band that the preset search has run
+proc blocks::tuning_points {band} {
+    set vctrl {}
+    set freq {}
+    foreach key [lsort [dict keys $::preset::done "$band *"]] {
+        lappend vctrl [lindex $key 1]
+        lappend freq [dict get $::preset::done $key frequency]
+    }
+    return [list $vctrl $freq]
+}
+
+# JSON text of nested sections: each section is a list of name, kind, value,
+# where kind is number, list or section.
+proc blocks::json {items {indent "  "}} {
+    set lines {}
+    foreach {name kind value} $items {
+        switch $kind {
+            number  { set text [format %.9g $value] }
+            string  { set text "\"$value\"" }
+            list    { set text [blocks::json_list $value] }
+            section { set text [blocks::json $value "$indent  "] }
+            default { error "unknown JSON kind $kind" }
+        }
+        lappend lines "$indent\"$name\": $text"
+    }
+    return "\{\n[join $lines ",\n"]\n[string range $indent 2 end]\}"
+}
+
+# The model's parameter file. fields holds: bands (band to {vctrl freq}
+# lists), window, injection (nominal, low and high to a correction table;
+# a missing end takes the nominal table), currents (pump::currents), park
+# (pump::park), zero_low_ps, zero_high_ps, offset_ps, kick_rise_ps and
+# kick_fall_ps.
+proc blocks::write_params {path fields} {
+    set bands {}
+    dict for {band points} [dict get $fields bands] {
+        lassign $points vctrl freq
+        lappend bands $band section [list vctrl list $vctrl freq list $freq]
+    }
+    set injection {}
+    set tables [dict get $fields injection]
+    foreach name {nominal low high} {
+        set table [expr {[dict exists $tables $name] ? [dict get $tables $name]
+                                                     : [dict get $tables nominal]}]
+        set curve [blocks::curve $table]
+        lappend injection $name section [list error_ps list [dict get $curve error_ps] \
+            shift_ps list [dict get $curve shift_ps]]
+    }
+    set currents [dict get $fields currents]
+    set park [dict get $fields park]
+    set items [list \
+        corner    string [sim::env SIGNOFF_CORNER [sim::env REBEC_PROCESS tt]] \
+        f_ref     number 312.5e6 \
+        ratio     number 8 \
+        res_scale number [sim::scale res] \
+        cap_scale number [sim::scale cap] \
+        vdd       number [sim::vdd] \
+        tuning    section [list window list [dict get $fields window] bands section $bands] \
+        injection section $injection \
+        pump      section [list \
+            i_up_low  number [expr {1e-6 * [dict get $currents icp_up_low_ua]}] \
+            i_dn_low  number [expr {1e-6 * [dict get $currents icp_dn_low_ua]}] \
+            i_up_high number [expr {1e-6 * [dict get $currents icp_up_high_ua]}] \
+            i_dn_high number [expr {1e-6 * [dict get $currents icp_dn_high_ua]}] \
+            zero_low_ps  number [dict get $fields zero_low_ps] \
+            zero_high_ps number [dict get $fields zero_high_ps]] \
+        filter    section [list \
+            r1 number [expr {4.7e3 * [sim::scale res]}] \
+            c1 number [expr {50e-12 * [sim::scale cap]}] \
+            c2 number [expr {2e-12 * [sim::scale cap]}] \
+            r_bypass number 150] \
+        park      section [list level_v number [dict get $park park_level_v] \
+            time_ns number [dict get $park park_ns]] \
+        offset_ps number [dict get $fields offset_ps] \
+        kicks     section [list rise_ps number [dict get $fields kick_rise_ps] \
+            fall_ps number [dict get $fields kick_fall_ps]]]
+    sim::write $path "[blocks::json $items]\n"
+    return $path
+}
+
+# PFD zero against the lock point, in ps: the divider edge at lock less the
+# reference edge at the PFD pin, less the pin skew of zero pump charge
+proc blocks::offset_ps {preset lock_ps zero_ps} {
+    set path [expr {1e12 * ([dict get $preset inj_delay] + [dict get $preset div_delay]
+        - [dict get $preset ref_delay])}]
+    return [expr {$path + $lock_ps - $zero_ps}]
+}
