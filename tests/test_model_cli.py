@@ -1,0 +1,127 @@
+# ==============================================================================
+# test_model_cli.py  tests of the model's command line
+# ==============================================================================
+
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from rebec.model import __main__ as cli
+from rebec.model import transfer
+from rebec.model.params import load
+
+EXAMPLE = Path(__file__).parent / "cases" / "model_tt.json"
+
+FIGURES = ["band", "vctrl_v", "kvco_ghz_per_v", "kvco_low_ghz_per_v", "kvco_high_ghz_per_v",
+           "beta", "lock_ps", "icp_low_ua", "icp_high_ua", "pm_on_deg", "pm_off_deg",
+           "bw_on_mhz_min", "bw_on_mhz_max", "bw_off_mhz", "bw_on_ct_mhz", "bw_off_ct_mhz",
+           "pm_off_ct_deg", "tau_on_ns", "park_ns", "ref_spur_est_dbc",
+           "ref_spur_est_low_dbc", "ref_spur_est_high_dbc", "residual_ps", "settle_ns"]
+
+
+def run(capsys, *argv):
+    assert cli.main([str(arg) for arg in argv]) == 0
+    lines = []
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        lines.append((name, float(value)))
+    return lines
+
+
+def figures(capsys, path):
+    lines = run(capsys, "figures", path)
+    assert [name for name, _ in lines] == FIGURES
+    return dict(lines)
+
+
+def mirrored(tmp_path):
+    """The example with the band's curvature turned over, so that the larger
+    |Kvco| sits at the other end of the window."""
+    data = json.loads(EXAMPLE.read_text())
+    for band, scale in (("6", 1.045), ("7", 1.0), ("8", 1 / 1.045)):
+        table = data["tuning"]["bands"][band]
+        tangent = [scale * (2.5e9 - 1.76e9 * (v - 0.30)) for v in table["vctrl"]]
+        table["freq"] = [2 * line - f for line, f in zip(tangent, table["freq"])]
+    path = tmp_path / "mirrored.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+# ------------------------------------------------------------------------------
+# figures
+# ------------------------------------------------------------------------------
+
+def test_figures_of_the_example(capsys):
+    value = figures(capsys, EXAMPLE)
+    assert value["band"] == 7
+    assert value["kvco_ghz_per_v"] == pytest.approx(-1.76, abs=0.01)
+    assert value["kvco_low_ghz_per_v"] < value["kvco_high_ghz_per_v"] < 0
+    assert value["beta"] == pytest.approx(0.29, abs=0.005)
+    assert value["icp_high_ua"] == pytest.approx(478)
+    assert value["bw_on_mhz_min"] < value["bw_on_mhz_max"]
+    assert value["bw_off_mhz"] == pytest.approx(value["bw_off_ct_mhz"], rel=0.05)
+    assert value["pm_off_deg"] > 55 and value["pm_on_deg"] > 55
+    assert value["residual_ps"] < 6.6
+    assert value["park_ns"] == pytest.approx(45)
+
+
+def test_worst_window_end_is_picked_whichever_end_it_is(capsys, tmp_path):
+    plain = figures(capsys, EXAMPLE)
+    turned = figures(capsys, mirrored(tmp_path))
+    assert turned["kvco_low_ghz_per_v"] == pytest.approx(plain["kvco_high_ghz_per_v"], abs=0.01)
+    assert turned["kvco_high_ghz_per_v"] == pytest.approx(plain["kvco_low_ghz_per_v"], abs=0.01)
+    params = load(EXAMPLE)
+    margins = [transfer.margin(params, k * 1e9, plain["beta"], False, False)[1]
+               for k in (plain["kvco_low_ghz_per_v"], plain["kvco_high_ghz_per_v"])]
+    assert abs(margins[0] - margins[1]) > 1
+    for value in (plain, turned):
+        assert value["pm_off_deg"] == pytest.approx(min(margins), abs=0.05)
+
+
+def test_band_can_be_chosen(capsys):
+    lines = dict(run(capsys, "figures", EXAMPLE, "--band", 6))
+    assert lines["band"] == 6
+    assert lines["vctrl_v"] > 0.33
+
+
+# ------------------------------------------------------------------------------
+# step, simulate, behavioural
+# ------------------------------------------------------------------------------
+
+def test_step_prints_one_line_a_cycle(capsys):
+    lines = run(capsys, "step", EXAMPLE, "--x0", -2.8e-12, "--v0", 0.3, "--vc0", 0.3,
+                "--step", 20e-12, "--cycles", 30)
+    assert [name for name, _ in lines] == ["step_phase_ps"] * 30
+    values = [value for _, value in lines]
+    assert 0 < values[0] < 20
+    assert values[-1] == pytest.approx(20, abs=1)
+
+
+def test_gain_off_step_is_slower(capsys):
+    common = ["--x0", -2.8e-12, "--v0", 0.3, "--vc0", 0.3, "--step", 20e-12, "--cycles", 10]
+    fast = [value for _, value in run(capsys, "step", EXAMPLE, *common)]
+    slow = [value for _, value in run(capsys, "step", EXAMPLE, *common, "--gain-off")]
+    assert fast != slow
+
+
+def test_simulate_prints_three_lines_a_cycle(capsys):
+    lines = run(capsys, "simulate", EXAMPLE, "--x0", 50e-12, "--v0", 0.3, "--vc0", 0.3,
+                "--cycles", 4, "--inj-off")
+    assert [name for name, _ in lines] == ["x_ps", "vctrl_v", "phase_ps"] * 4
+    assert lines[0][1] == pytest.approx(50)
+
+
+def test_behavioural_ring_is_the_tangent(capsys):
+    value = dict(run(capsys, "behavioural", EXAMPLE))
+    assert value["ftop"] == pytest.approx(2.5e9, rel=1e-4)
+    assert value["bandstep"] == 0
+    assert value["kvco"] == pytest.approx(-1.76e9, rel=1e-3)
+    assert value["vcenter"] == pytest.approx(0.30, abs=1e-4)
+    assert value["beta"] == pytest.approx(0.29, abs=0.005)
+
+
+def test_unknown_band_fails(capsys):
+    assert cli.main(["figures", str(EXAMPLE), "--band", "12"]) == 1
+    assert capsys.readouterr().out == ""
