@@ -30,7 +30,7 @@ def test_locked_edges_have_no_drift():
 def test_linear_drift_is_measured_with_its_size():
     # 0.5 ps a reference cycle over eight cycles spreads the means by 3.5 ps
     ref, out = edges(20, lambda t: 0.5e-12 * t / T_REF)
-    assert loop.lock_drift(ref, out) == pytest.approx(3.5e-12, rel=0.02)
+    assert loop.lock_drift(ref, out) == pytest.approx(3.5e-12, rel=0.02, abs=0)
 
 
 def test_drift_sign_shows_in_cycle_phase():

@@ -24,7 +24,7 @@ def test_rising_and_falling_edges_known_times():
 def test_period_of_square_wave():
     time, value = square(2.5e9, 0.5, 4e-9)
     edges = wave.crossings(time, value, wave.midlevel(value), +1)
-    assert np.mean(wave.periods(edges)) == pytest.approx(400e-12, rel=1e-3)
+    assert np.mean(wave.periods(edges)) == pytest.approx(400e-12, rel=1e-3, abs=0)
 
 
 def test_bad_direction_fails():
