@@ -107,12 +107,10 @@ proc stepped {edges from size} {
 # The transistor IP, its serializer load and the logic's load on its ports.
 proc ip_deck {name title edges vstart stop} {
     global dir vdd band
-    set dff [sim::kitcell DFFHQNx1_ASAP7_75t_R $dir]
     set deck [file join $dir $name.sp]
     sim::write $deck "[sim::head $title]
 .include [file join $::sim::ROOT spice rebec.sp]
-.include $dff
-[ports::equivalent_load $dir]
+[ports::logic_load_equivalent $dir]
 
 Vdd  vdd  0 pwl(0 0 100p {vdd})
 Vser vser 0 pwl(0 0 100p {vdd})
@@ -127,7 +125,7 @@ Xser  vss vser clk_out vss ser_qn DFFHQNx1_ASAP7_75t_R
 Cser  clk_out 0 10f
 Cqn   ser_qn  0 0.5f
 
-Xlogic clk_ref clk_div vdd vss logic_equivalent
+Xlogic clk_ref clk_div vdd vss logic_load
 Clow  vlow  0 1f
 Chigh vhigh 0 1f
 

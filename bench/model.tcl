@@ -78,7 +78,8 @@ foreach band {0 15} {
 
 set currents [pump::currents]
 set park     [pump::park]
-set move     [ports::load_move]
+set move     [ports::load_move [dict get $operating nominal band] \
+    [dict get $operating nominal vctrl]]
 
 # PFD zero against the lock point in each gain state, from the pin skew of
 # zero pump charge (replica delay plus the skew after the replica)
