@@ -41,12 +41,27 @@ proc bits {code} {
     return [join $lines \n]
 }
 
-# Ring, pulser and two tap buffers a tap; the ring has its own supply source so
-# that its power is read apart from the pulser gates. With inject = 0 the pulser
-# runs but its pulse does not reach the ring.
-proc bench_circuit {vctrl} {
-    return [string map [list @VCTRL@ $vctrl] {
+# The replica rail is not among the bench's signoff cells, so its schematic is
+# included here unless the netlist already holds it.
+proc reprail_include {} {
+    set fh [open [sim::netlist] r]
+    set text [read $fh]
+    close $fh
+    if {[regexp -nocase -line {^\s*\.subckt\s+reprail\s} $text]} {
+        return ""
+    }
+    return ".include [file join $::sim::ROOT spice reprail.sp]"
+}
+
+# Ring, replica rail, pulser and two tap buffers a tap; the ring has its own
+# supply source so that its power is read apart from the pulser gates. With
+# inject = 0 the pulser runs but its pulse does not reach the ring. vvirt and
+# vrep start at start, which the settle runs measure for each operating point.
+proc bench_circuit {vctrl {start 0.55}} {
+    return [string map [list @VCTRL@ $vctrl @START@ $start @REPRAIL@ [reprail_include]] {
+@REPRAIL@
 .param bit0=0 bit1=0 bit2=0 bit3=0 enable=0 tref=1 vop=0.3 tramp=10n inject=1 thold=1n
+.param thigh=100n tperiod=200n
 Vdd     vdd      0 {vdd}
 Vss     vss      0 0
 Vring   vdd_ring 0 {vdd}
@@ -56,14 +71,15 @@ Vb1     band1    0 {vdd*bit1}
 Vb2     band2    0 {vdd*bit2}
 Vb3     band3    0 {vdd*bit3}
 Ven     inj_en   0 {vdd*enable}
-Vref    ref_src  0 PULSE(0 {vdd} {tref} 20p 20p 100n 200n)
+Vref    ref_src  0 PULSE(0 {vdd} {tref} 20p 20p {thigh} {tperiod})
 Rref    ref_src  ref_inj 100
 
 Rinj    inj      inj_ring {inject > 0.5 ? 1m : 1t}
 Rquiet  inj_ring vss      {inject > 0.5 ? 1t : 1m}
 
 Xring   vctrl band0 band1 band2 band3 inj_ring p0 p1 p2 vvirt vdd_ring vss ring
-Xpulser ref_inj inj_en band0 band1 band2 band3 vvirt inj vdd vss pulser
+Xrail   vvirt    vrep     vdd vss reprail
+Xpulser ref_inj inj_en band0 band1 band2 band3 vrep inj vdd vss pulser
 
 .subckt ring_bench_tap a y vvirt vss
 Nmp y a vvirt vvirt pmos_lvt nfin=64
@@ -82,7 +98,7 @@ Cy1b y1b vss {10f*cap_scale}
 Cy2a y2a vss {10f*cap_scale}
 Cy2b y2b vss {10f*cap_scale}
 
-.ic v(p0)=0 v(p1)=0.5 v(p2)=0 v(vvirt)=0.55
+.ic v(p0)=0 v(p1)=0.5 v(p2)=0 v(vvirt)=@START@ v(vrep)=@START@
 }]
 }
 
@@ -143,20 +159,47 @@ set tuning [python tuning --low $low --high $high \
     --plot [file join [sim::workdir] ring_tuning.png] {*}$sweeps]
 
 # ------------------------------------------------------------------------------
+# Settled supply levels
+# ------------------------------------------------------------------------------
+
+# The replica rail takes a few nanoseconds to slew to vvirt, longer than the
+# pulsed runs can afford, so every run starts vvirt and vrep at the level that
+# a short free-running run settles to at its operating point.
+set points [dict create \
+    nominal     [list [dict get $tuning nominal_band] [dict get $tuning nominal_vctrl_v]] \
+    low         [list [dict get $tuning low_band]     [dict get $tuning low_vctrl_v]] \
+    high        [list [dict get $tuning high_band]    [dict get $tuning high_vctrl_v]] \
+    window_low  [list [dict get $tuning nominal_band] $low] \
+    window_high [list [dict get $tuning nominal_band] $high]]
+set control {}
+dict for {name point} $points {
+    lassign $point code vctrl
+    append control "[bits $code]\nalterparam vop = $vctrl\nreset\n"
+    append control "tran $step 4n 0 $step uic\nwrdata ring_settle_$name.txt v(vvirt) v(vrep)\nrusage time\n"
+}
+deck ring_settle "ring bench: settled vvirt" [bench_circuit {{vop}}] $control
+set levels [dict create]
+dict for {name point} $points {
+    dict set levels $name [dict get [python level --start 2.4e-9 --stop 4e-9 \
+        [file join [sim::workdir] ring_settle_$name.txt]] level_v]
+}
+
+# ------------------------------------------------------------------------------
 # Injection correction curves
 # ------------------------------------------------------------------------------
 
 # The probe run has one pulse after 12 periods; its free-running edges before
 # that are the reference for every pulsed run, which starts from the same state.
 proc probe {name code vctrl frequency} {
-    global step
+    global step levels
+    set start [dict get $levels $name]
     set edge [expr {12.0 / $frequency}]
     set file ring_${name}_probe.txt
     set control "[bits $code]\nalterparam vop = $vctrl\nalterparam enable = 1\n"
     append control "alterparam tref = $edge\nreset\n"
     append control "tran $step [expr {$edge + 2e-9}] 0 $step uic\n"
     append control "wrdata $file v(p0) v(inj) v(vdd) i(vring)\nrusage time\n"
-    deck ring_${name}_probe "ring bench: $name probe" [bench_circuit {{vop}}] $control
+    deck ring_${name}_probe "ring bench: $name probe" [bench_circuit {{vop}} $start] $control
     set probe [list [file join [sim::workdir] $file] $edge]
 
     # The replica stages draw on vvirt at every reference edge whether or not
@@ -170,13 +213,17 @@ proc probe {name code vctrl frequency} {
     append control "alterparam inject = 0\nalterparam tref = $time\nreset\n"
     append control "tran $step [expr {$time + 6.5 * $period}] 0 $step uic\n"
     append control "wrdata $quiet v(p0) v(inj) v(vdd)\nrusage time\n"
-    deck ring_${name}_quiet "ring bench: $name replica drift" [bench_circuit {{vop}}] $control
+    deck ring_${name}_quiet "ring bench: $name replica drift" [bench_circuit {{vop}} $start] \
+        $control
     return [list {*}$probe [file join [sim::workdir] $quiet]]
 }
 
 # One run for each phase error (a share of the period), pulse near the third fall.
-proc pulses {name code vctrl probe offsets} {
-    global step
+proc pulses {name code vctrl probe offsets {point ""}} {
+    global step levels
+    if {$point eq ""} {
+        set point $name
+    }
     lassign $probe file edge quiet
     set targets [python targets --probe $file --probe-edge $edge --first 2 \
         {*}$offsets]
@@ -193,7 +240,7 @@ proc pulses {name code vctrl probe offsets} {
         incr index
     }
     deck ring_${name}_pulses "ring bench: $name correction" \
-        [bench_circuit {{vop}}] $control
+        [bench_circuit {{vop}} [dict get $levels $point]] $control
     return $runs
 }
 
@@ -218,7 +265,7 @@ set first [python correction --lock-only --free [lindex $probe 0] \
     --quiet [lindex $probe 2] {*}$runs]
 set lock [expr {[dict get $first lock_ps] * 2.5e9 * 1e-12}]
 lappend runs {*}[pulses nominal_fine $code $vctrl $probe \
-    [offsets_around $lock 0.0075 3]]
+    [offsets_around $lock 0.0075 3] nominal]
 set nominal [python correction --free [lindex $probe 0] --quiet [lindex $probe 2] \
     --table [file join [sim::workdir] ring_correction.txt] {*}$runs]
 
@@ -232,6 +279,56 @@ foreach name {low high} frequency {2.0e9 2.6667e9} {
         [offsets_around [expr {$lock * $frequency / 2.5e9}] 0.01 4]]
     dict set offsets $name [python correction --free [lindex $far 0] \
         --quiet [lindex $far 2] {*}$runs]
+}
+
+# ------------------------------------------------------------------------------
+# Reference edge kicks
+# ------------------------------------------------------------------------------
+
+# Two whole reference periods at 312.5 MHz with the pulse kept off p0, against
+# a run with the pulser gated off, at 40, 50 and 60 % reference duty.
+set ref_period 3.2e-9
+set ref_first  2e-9
+set code  [dict get $tuning nominal_band]
+set vctrl [dict get $tuning nominal_vctrl_v]
+set stop  [expr {$ref_first + 2 * $ref_period + 0.3e-9}]
+set control "[bits $code]\nalterparam vop = $vctrl\nalterparam inject = 0\n"
+append control "alterparam tref = $ref_first\nalterparam tperiod = $ref_period\n"
+append control "alterparam thigh = [expr {0.5 * $ref_period}]\n"
+append control "alterparam enable = 0\nreset\ntran $step $stop 0 $step uic\n"
+append control "wrdata ring_kick_free.txt v(p0) v(vdd)\nrusage time\n"
+foreach duty {40 50 60} {
+    append control "alterparam enable = 1\nalterparam thigh = [expr {$duty / 100.0 * $ref_period}]\n"
+    append control "reset\ntran $step $stop 0 $step uic\n"
+    append control "wrdata ring_kick_$duty.txt v(p0) v(vdd) v(vvirt) v(vrep)\nrusage time\n"
+}
+deck ring_kick "ring bench: reference edge kicks" \
+    [bench_circuit {{vop}} [dict get $levels nominal]] $control
+set kicks [dict create]
+foreach duty {40 50 60} {
+    dict set kicks $duty [python kicks --free [file join [sim::workdir] ring_kick_free.txt] \
+        --quiet [file join [sim::workdir] ring_kick_$duty.txt] --first $ref_first \
+        --period $ref_period --high [expr {$duty / 100.0 * $ref_period}] --cycles 2]
+}
+
+# ------------------------------------------------------------------------------
+# Replica rail at the window ends
+# ------------------------------------------------------------------------------
+
+# Nominal band, pulser running at 50 % duty, pulse kept off p0; the offset is
+# averaged over the second reference period.
+set stop [expr {1e-9 + 2 * $ref_period}]
+set rails [dict create]
+foreach name {low high} {
+    set control "[bits $code]\nalterparam vop = [set $name]\nalterparam inject = 0\n"
+    append control "alterparam enable = 1\nalterparam tref = 1e-9\n"
+    append control "alterparam tperiod = $ref_period\nalterparam thigh = [expr {0.5 * $ref_period}]\n"
+    append control "reset\ntran $step $stop 0 $step uic\n"
+    append control "wrdata ring_rail_$name.txt v(vvirt) v(vrep)\nrusage time\n"
+    deck ring_rail_$name "ring bench: replica rail at the window $name end" \
+        [bench_circuit {{vop}} [dict get $levels window_$name]] $control
+    dict set rails $name [dict get [python rail --start [expr {1e-9 + $ref_period}] \
+        --stop $stop [file join [sim::workdir] ring_rail_$name.txt]] rail_offset_mv]
 }
 
 # ------------------------------------------------------------------------------
@@ -271,5 +368,16 @@ figure inj_offset_ps_high [dict get $offsets high lock_ps]
 figure beta_low  [dict get $offsets low beta]
 figure beta_high [dict get $offsets high beta]
 figure replica_drift_ps [dict get $nominal drift_ps]
+set all {}
+foreach duty {40 50 60} {
+    foreach edge {rise fall} {
+        set value [dict get $kicks $duty kick_${edge}_ps]
+        figure kick_${edge}_ps_duty$duty $value
+        lappend all [expr {abs($value)}]
+    }
+}
+figure kick_max_ps [tcl::mathfunc::max {*}$all]
+figure rail_offset_low_mv  [dict get $rails low]
+figure rail_offset_high_mv [dict get $rails high]
 figure ring_power_mw [dict get $power ring_power_mw]
 figure ring_cpu_s $cpu

@@ -208,6 +208,61 @@ def correction_figures(error, shift, near=10e-12, side=20e-12):
 
 
 # ------------------------------------------------------------------------------
+# Reference edge kicks and the replica rail
+# ------------------------------------------------------------------------------
+
+def phase_lag(free, quiet):
+    """Fall times of p0 in the quiet run and their lag behind the free run.
+
+    Both runs start from the same state, so the k-th falls belong together;
+    a lag beyond a quarter period means the runs lost step.
+    """
+    free_falls, quiet_falls = falls(free), falls(quiet)
+    count = min(free_falls.size, quiet_falls.size)
+    if count < 4:
+        raise RingError("too few ring periods in the kick runs")
+    period = float(np.median(wave.periods(free_falls)))
+    lag = quiet_falls[:count] - free_falls[:count]
+    if np.any(np.abs(lag) > period / 4):
+        raise RingError("quiet run lost step with the free-running run")
+    return quiet_falls[:count], lag
+
+
+def edge_kicks(times, lag, edges, end):
+    """Phase shift that each reference edge adds, in seconds.
+
+    Each edge owns the span up to the next edge (the last one up to end), so
+    the kicks add up to the whole shift over the run. The shift is read at
+    the last fall of p0 before either end of the span.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or np.any(np.diff(edges) <= 0) or end <= edges[-1]:
+        raise RingError("reference edges must rise in time and end before the run")
+    kicks = []
+    for start, stop in zip(edges, [*edges[1:], end]):
+        before, after = times < start, times < stop
+        if not np.any(before) or np.count_nonzero(after) == np.count_nonzero(before):
+            raise RingError("a reference edge has no ring fall either side")
+        kicks.append(lag[after][-1] - lag[before][-1])
+    return np.array(kicks)
+
+
+def worst(values):
+    """The value of the largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise RingError("no values to pick a worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def time_average(time, value, start, stop):
+    use = (time >= start) & (time <= stop)
+    if np.count_nonzero(use) < 10:
+        raise RingError("too few samples in the averaging interval")
+    return float(np.trapezoid(value[use], time[use]) / (time[use][-1] - time[use][0]))
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -304,6 +359,30 @@ def command_power(args):
     show("ring_power_mw", supply / (time[use][-1] - time[use][0]) * 1e3)
 
 
+def command_level(args):
+    data = wave.load(args.run)
+    show("level_v", time_average(data["time"], data["v(vvirt)"], args.start, args.stop))
+
+
+def command_rail(args):
+    data = wave.load(args.run)
+    offset = data["v(vrep)"] - data["v(vvirt)"]
+    show("rail_offset_mv", 1e3 * time_average(data["time"], offset, args.start, args.stop))
+
+
+def command_kicks(args):
+    """Kicks of the rising and falling reference edges over whole periods."""
+    times, lag = phase_lag(wave.load(args.free), wave.load(args.quiet))
+    if not 0 < args.high < args.period:
+        raise RingError("high time must lie inside the reference period")
+    rises = args.first + args.period * np.arange(args.cycles)
+    edges = np.sort(np.concatenate([rises, rises + args.high]))
+    kicks = edge_kicks(times, lag, edges, args.first + args.cycles * args.period)
+    rising = np.isin(edges, rises)
+    show("kick_rise_ps", worst(kicks[rising]) * 1e12)
+    show("kick_fall_ps", worst(kicks[~rising]) * 1e12)
+
+
 def plot(grid, curves, window, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -361,6 +440,27 @@ def main(argv=None):
     power.add_argument("--stop", type=float, required=True)
     power.add_argument("run")
     power.set_defaults(handler=command_power)
+
+    level = commands.add_parser("level")
+    level.add_argument("--start", type=float, required=True)
+    level.add_argument("--stop", type=float, required=True)
+    level.add_argument("run")
+    level.set_defaults(handler=command_level)
+
+    rail = commands.add_parser("rail")
+    rail.add_argument("--start", type=float, required=True)
+    rail.add_argument("--stop", type=float, required=True)
+    rail.add_argument("run")
+    rail.set_defaults(handler=command_rail)
+
+    kicks = commands.add_parser("kicks")
+    kicks.add_argument("--free", required=True)
+    kicks.add_argument("--quiet", required=True)
+    kicks.add_argument("--first", type=float, required=True)
+    kicks.add_argument("--period", type=float, required=True)
+    kicks.add_argument("--high", type=float, required=True)
+    kicks.add_argument("--cycles", type=int, default=2)
+    kicks.set_defaults(handler=command_kicks)
 
     args = parser.parse_args(argv)
     try:
