@@ -173,3 +173,107 @@ def test_lock_point_missing_fails():
 
 def test_command_fails_on_missing_file(tmp_path):
     assert ring.main(["window", str(tmp_path / "absent.txt")]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Reference edge kicks and the replica rail
+# ------------------------------------------------------------------------------
+
+def ramp_square(fall_times, period, stop, step=1e-12, edge=20e-12, swing=0.55):
+    """p0 with finite edges, so that crossings resolve sub-step shifts."""
+    knots, levels = [0.0], [swing]
+    for fall in fall_times:
+        rise = fall + period / 2
+        knots += [fall - edge / 2, fall + edge / 2, rise - edge / 2, rise + edge / 2]
+        levels += [swing, 0.0, 0.0, swing]
+    time = np.arange(0, stop, step)
+    return {"time": time, "v(p0)": np.interp(time, knots, levels),
+            "v(vdd)": np.full(time.shape, 0.7)}
+
+
+def kick_runs(rise_kick, fall_kick, first=2e-9, high=1.6e-9, ref=3.2e-9,
+              period=400e-12, stop=9e-9):
+    """Free and quiet runs whose falls move by the given kick at each edge."""
+    free = 100e-12 + period * np.arange(int(stop / period) - 1)
+    moved = free.copy()
+    for cycle in range(2):
+        rise = first + cycle * ref
+        moved[free > rise + 50e-12] += rise_kick
+        moved[free > rise + high + 50e-12] += fall_kick
+    return (ramp_square(free, period, stop), ramp_square(moved, period, stop))
+
+
+def test_edge_kicks_known_size_and_sign():
+    free, quiet = kick_runs(0.4e-12, -0.9e-12)
+    times, lag = ring.phase_lag(free, quiet)
+    edges = [2e-9, 3.6e-9, 5.2e-9, 6.8e-9]
+    kicks = ring.edge_kicks(times, lag, edges, 8.4e-9)
+    assert kicks * 1e12 == pytest.approx([0.4, -0.9, 0.4, -0.9], abs=0.02)
+
+
+def test_kick_command_rise_and_fall_apart(capsys, tmp_path):
+    free, quiet = kick_runs(0.25e-12, 0.6e-12, high=1.28e-9)
+    paths = []
+    for name, data in (("free", free), ("quiet", quiet)):
+        path = tmp_path / f"{name}.txt"
+        names = list(data)
+        np.savetxt(path, np.column_stack([data[n] for n in names]),
+                   header=" ".join(names), comments="")
+        paths.append(str(path))
+    assert ring.main(["kicks", "--free", paths[0], "--quiet", paths[1], "--first", "2e-9",
+                      "--period", "3.2e-9", "--high", "1.28e-9"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["kick_rise_ps"]) == pytest.approx(0.25, abs=0.02)
+    assert float(printed["kick_fall_ps"]) == pytest.approx(0.6, abs=0.02)
+
+
+def test_edge_kicks_edge_without_falls_fails():
+    free, quiet = kick_runs(0.4e-12, 0.0)
+    times, lag = ring.phase_lag(free, quiet)
+    with pytest.raises(ring.RingError):
+        ring.edge_kicks(times, lag, [2e-9, 2.05e-9], 8e-9)
+    with pytest.raises(ring.RingError):
+        ring.edge_kicks(times, lag, [3.6e-9, 2e-9], 8e-9)
+
+
+def test_lost_step_fails():
+    free, _ = kick_runs(0.0, 0.0)
+    shifted = kick_runs(150e-12, 0.0)[1]
+    with pytest.raises(ring.RingError):
+        ring.phase_lag(free, shifted)
+
+
+def test_worst_keeps_sign_in_either_order():
+    assert ring.worst([0.1, -0.3, 0.2]) == pytest.approx(-0.3)
+    assert ring.worst([0.2, -0.3, 0.1][::-1]) == pytest.approx(-0.3)
+    assert ring.worst([0.5, -0.3]) == pytest.approx(0.5)
+    assert ring.worst([-0.3, 0.5]) == pytest.approx(0.5)
+    with pytest.raises(ring.RingError):
+        ring.worst([])
+
+
+def rail_run(path, offset, ripple=4e-3):
+    time = np.arange(0, 7.4e-9, 2e-12)
+    vvirt = np.full(time.shape, 0.55)
+    vrep = vvirt + offset + ripple * np.sin(2 * np.pi * time / 3.2e-9)
+    np.savetxt(path, np.column_stack([time, vvirt, vrep]),
+               header="time v(vvirt) v(vrep)", comments="")
+
+
+def test_rail_offset_known_value_and_sign(capsys, tmp_path):
+    for offset in (3e-3, -1.5e-3):
+        path = tmp_path / "rail.txt"
+        rail_run(path, offset)
+        assert ring.main(["rail", "--start", "4.2e-9", "--stop", "7.4e-9", str(path)]) == 0
+        value = float(capsys.readouterr().out.split("=")[1])
+        assert value == pytest.approx(offset * 1e3, abs=0.05)
+
+
+def test_rail_missing_column_and_interval_fail(tmp_path):
+    path = tmp_path / "rail.txt"
+    time = np.arange(0, 7.4e-9, 2e-12)
+    np.savetxt(path, np.column_stack([time, time]), header="time v(vvirt)", comments="")
+    assert ring.main(["rail", "--start", "4.2e-9", "--stop", "7.4e-9", str(path)]) == 1
+    rail_run(path, 1e-3)
+    assert ring.main(["rail", "--start", "8e-9", "--stop", "9e-9", str(path)]) == 1
+    assert ring.main(["rail", "--start", "0", "--stop", "1e-9", str(tmp_path / "absent.txt")]) == 1
