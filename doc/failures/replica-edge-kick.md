@@ -4,4 +4,4 @@
 
 **Cause.** The replica's capacitors charge from the ring's own starved supply once at each reference edge.
 
-**Fix.** The replicas run from vrep, which the reprail follower holds at vvirt from vdd with its own 10 pF decoupling. Its input is the gate of an NMOS stack, so vvirt carries only ring-rate loads. The ring bench now runs two whole reference periods at 40, 50 and 60 % duty with the pulse kept off p0 and prints each edge's kick. In the ring bench (transistors) the worst kick is 0.0016 ps at tt and 0.0012 ps at ss_hot, and the single-edge drift is -0.016 and -0.058 ps. vrep sits 5.1 and 8.3 mV above vvirt at the low end of the control window and 1.6 and 3.9 mV above it at the high end (tt, ss_hot).
+**Fix.** The replicas run from vrep, which the reprail follower holds at vvirt from vdd with its own 10 pF decoupling. Its input is the gate of an NMOS stack, so vvirt carries only ring-rate loads. The ring bench now runs two whole reference periods at 40, 50 and 60 % duty with the pulse kept off p0 and prints each edge's kick. In the ring bench (transistors) the worst kick is 0.0016, 0.0012 and 0.0017 ps at tt, ss_hot and ff_cold, and the single-edge drift is -0.016, -0.058 and -0.007 ps. vrep sits 5.1, 8.3 and 3.2 mV above vvirt at the low end of the control window and 1.6, 3.9 and 1.8 mV above it at the high end.
