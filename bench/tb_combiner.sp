@@ -62,14 +62,18 @@ Rp2      s2      p2      100
 * ------------------------------------------------------------------------------
 * Blocks and loads
 * ------------------------------------------------------------------------------
+* clk_div carries the logic load's equivalent from bench/ports.tcl.
 Xcomb    p0 p1 p2 vv_comb comb vd_comb 0           combiner
-Xdiv     p0 vv_div div vd_div 0                    div8
+Xdiv     p0 vv_div div clk_div vd_div 0            div8
 Xob      comb clk_out vd_ob 0                      outbuf
 Xser     0 vd_ser clk_out 0 ser_qn                 DFFHQNx1_ASAP7_75t_R
 Cser     clk_out 0       10f
 Cqn      ser_qn  0       0.5f
 Xdload   0 vd_ser div 0 div_qn                     DFFHQNx1_ASAP7_75t_R
 Cdiv     div     0       1f
+Xgray    0 vd_ser clk_div gq gq                    DFFHQNx1_ASAP7_75t_R
+Cw_gq    gq      0       0.3f
+Cclk_div clk_div 0       4.82f
 
 Cw_p0    p0      0       {cwire}
 Cw_p1    p1      0       {cwire}

@@ -1,4 +1,4 @@
-* tb_div8  ring tap p0 through the divide-by-8 into the PFD and counter load
+* tb_div8  ring tap p0 through the divide-by-8 into the PFD and logic loads
 * ==============================================================================
 * tb_div8.sp  divider block testbench
 * ==============================================================================
@@ -50,11 +50,17 @@ Cw_ptap  ptap    0       {cwire}
 * ------------------------------------------------------------------------------
 * Divider and load
 * ------------------------------------------------------------------------------
-* div drives one flop clock of the PFD and the logic's counter input.
-Xdiv     p0 vv_div div vd_div 0                    div8
+* div drives one flop clock and 1 fF for the PFD. clk_div carries the logic
+* load's equivalent from bench/ports.tcl: one toggling flop and 4.82 fF, which
+* take the charge of the Gray counter's seven flops and 2 fF of wire at tt.
+Xdiv     p0 vv_div div clk_div vd_div 0            div8
 Xdload   0 vdd div 0 div_qn                        DFFHQNx1_ASAP7_75t_R
 Cdiv     div     0       1f
 Cw_div   div     0       {cwire}
+Xgray    0 vdd clk_div gq gq                       DFFHQNx1_ASAP7_75t_R
+Cw_gq    gq      0       0.3f
+Cclk_div clk_div 0       4.82f
+Cw_cdiv  clk_div 0       {cwire}
 
 * The coupled input starts at the bias it holds once the tap runs.
 .ic v(xdiv.rxin)={vdd/2-0.45*vv}
@@ -102,6 +108,19 @@ while k <= ndiv
   let k = k + 1
 end
 meas tran dlast when v(div)=$&vhalf rise=$&ndiv from=$&ds
+
+* clk_div against the same p0 falls
+let kdelay_sum = 0
+let k = 1
+while k <= ndiv
+  meas tran kr when v(clk_div)=$&vhalf rise=$&k from=$&ds
+  let ps = kr - tring
+  meas tran pk when v(p0)=$&vmid fall=1 from=$&ps
+  let kdelay_sum = kdelay_sum + kr - pk
+  let k = k + 1
+end
+meas tran klast when v(clk_div)=$&vhalf rise=$&ndiv from=$&ds
+meas tran kfirst when v(clk_div)=$&vhalf rise=1 from=$&ds
 let nper = ndiv - 1
 let fdiv = nper/(dlast - d0)
 
@@ -113,11 +132,14 @@ let ring_ghz        = 1e-9/tring
 let vvirt_v         = vtap
 let div_mhz         = fdiv/1e6
 let div_ratio       = 1/(tring*fdiv)
+let clk_div_ratio   = (klast - kfirst)/(nper*tring)
+let clk_div_delay_ps = 1e12*kdelay_sum/ndiv
 let delay_ps        = 1e12*delay_sum/ndiv
 let delay_spread_ps = 1e12*(delay_max - delay_min)
 let div_high_ps     = 1e12*high_min
 let power_div8_uw   = 1e6*vsupply*(i_div + j_div)
 print ring_ghz vvirt_v div_mhz div_ratio delay_ps delay_spread_ps div_high_ps
+print clk_div_ratio clk_div_delay_ps
 print power_div8_uw
 .endc
 

@@ -2,7 +2,7 @@
 * div8.sp  divide-by-8 of ring tap p0, retimed on p0
 * ==============================================================================
 
-.subckt div8 p0 vvirt div vdd vss
+.subckt div8 p0 vvirt div clk_div vdd vss
 
 * ------------------------------------------------------------------------------
 * Tap buffer and receiver
@@ -21,7 +21,7 @@ Nmn_rx     rx      rxin   vss    vss    nmos_lvt nfin=6   delvtrand={mism*agauss
 * Clock drivers
 * ------------------------------------------------------------------------------
 * clk drives the output gate alone, so that its timing path can be copied
-* with a fixed load. cnt clocks the counter and the latch.
+* with a fixed load. cnt clocks the counter, the latch and the logic's gate.
 Nmp_clk    clk     rx     vdd    vdd    pmos_lvt nfin=4   delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ output gate only
 Nmn_clk    clk     rx     vss    vss    nmos_lvt nfin=4   delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ output gate only
 Nmp_cnt    cnt     rx     vdd    vdd    pmos_lvt nfin=4   delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ counter clock
@@ -95,8 +95,20 @@ Nmp_gc     divb    clk    vdd    vdd    pmos_lvt nfin=4   delvtrand={mism*agauss
 Nmp_ge     divb    en     vdd    vdd    pmos_lvt nfin=4   delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ enable input
 Nmn_gc     divb    clk    gs     vss    nmos_lvt nfin=4   delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ clock on top, gs held low
 Nmn_ge     gs      en     vss    vss    nmos_lvt nfin=4   delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ enable input
-Nmp_out    div     divb   vdd    vdd    pmos_lvt nfin=6   delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}   $ drives PFD and counter
-Nmn_out    div     divb   vss    vss    nmos_lvt nfin=6   delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}   $ drives PFD and counter
+Nmp_out    div     divb   vdd    vdd    pmos_lvt nfin=6   delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}   $ drives the PFD alone
+Nmn_out    div     divb   vss    vss    nmos_lvt nfin=6   delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}   $ drives the PFD alone
+
+* ------------------------------------------------------------------------------
+* Logic clock gate
+* ------------------------------------------------------------------------------
+* A second gate on cnt and en drives clk_div. Its load reaches div only through
+* cnt, rx and clk in turn, so the logic does not move the PFD's div edge.
+Nmp_kc     clkb    cnt    vdd    vdd    pmos_lvt nfin=2   delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}   $ light load on cnt
+Nmp_ke     clkb    en     vdd    vdd    pmos_lvt nfin=2   delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}   $ light load on en
+Nmn_kc     clkb    cnt    ks     vss    nmos_lvt nfin=2   delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}   $ clock on top, ks held low
+Nmn_ke     ks      en     vss    vss    nmos_lvt nfin=2   delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}   $ light load on en
+Nmp_kout   clk_div clkb   vdd    vdd    pmos_lvt nfin=6   delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}   $ seven flop clocks and wire
+Nmn_kout   clk_div clkb   vss    vss    nmos_lvt nfin=6   delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}   $ seven flop clocks and wire
 
 * ------------------------------------------------------------------------------
 * Wire load
@@ -135,5 +147,7 @@ Cw_en      en      vss    {cwire}
 Cw_lna     lna     vss    {cwire}
 Cw_divb    divb    vss    {cwire}
 Cw_gs      gs      vss    {cwire}
+Cw_clkb    clkb    vss    {cwire}
+Cw_ks      ks      vss    {cwire}
 
 .ends div8

@@ -1,15 +1,15 @@
 * ==============================================================================
-* refbuf.sp  reference squarer with matched PFD and pulser branches
+* refbuf.sp  reference squarer with PFD, pulser and logic branches
 * ==============================================================================
-.subckt refbuf ref_in ref_pfd ref_inj vdd vss
+.subckt refbuf ref_in ref_pfd ref_inj clk_ref vdd vss
 
 * ------------------------------------------------------------------------------
 * Squarer
 * ------------------------------------------------------------------------------
 Nsp1  sq1     ref_in  vdd  vdd  pmos_lvt nfin=6  delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}   $ light input, threshold near vdd/2
 Nsn1  sq1     ref_in  vss  vss  nmos_lvt nfin=6  delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}   $ light input, threshold near vdd/2
-Nsp2  sq2     sq1     vdd  vdd  pmos_lvt nfin=12 delvtrand={mism*agauss(0,sigvt/sqrt(12),1)}  $ drives both branches
-Nsn2  sq2     sq1     vss  vss  nmos_lvt nfin=12 delvtrand={mism*agauss(0,sigvt/sqrt(12),1)}  $ drives both branches
+Nsp2  sq2     sq1     vdd  vdd  pmos_lvt nfin=12 delvtrand={mism*agauss(0,sigvt/sqrt(12),1)}  $ drives three branches
+Nsn2  sq2     sq1     vss  vss  nmos_lvt nfin=12 delvtrand={mism*agauss(0,sigvt/sqrt(12),1)}  $ drives three branches
 
 * ------------------------------------------------------------------------------
 * PFD branch
@@ -28,11 +28,22 @@ Nip2  ref_inj inj1    vdd  vdd  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/
 Nin2  ref_inj inj1    vss  vss  nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ 16-fin gate load, 15 ps edge
 
 * ------------------------------------------------------------------------------
+* Logic branch
+* ------------------------------------------------------------------------------
+* clk_ref's load reaches sq2 only through the Miller capacitance of two
+* inverters, so it does not move ref_pfd or ref_inj.
+Nlp1  log1    sq2     vdd  vdd  pmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ light load on sq2
+Nln1  log1    sq2     vss  vss  nmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ light load on sq2
+Nlp2  clk_ref log1    vdd  vdd  pmos_lvt nfin=12 delvtrand={mism*agauss(0,sigvt/sqrt(12),1)}  $ clock-buffer input and wire
+Nln2  clk_ref log1    vss  vss  nmos_lvt nfin=12 delvtrand={mism*agauss(0,sigvt/sqrt(12),1)}  $ clock-buffer input and wire
+
+* ------------------------------------------------------------------------------
 * Wire load
 * ------------------------------------------------------------------------------
 Cw_sq1  sq1  vss {cwire}
 Cw_sq2  sq2  vss {cwire}
 Cw_pfd1 pfd1 vss {cwire}
 Cw_inj1 inj1 vss {cwire}
+Cw_log1 log1 vss {cwire}
 
 .ends refbuf
