@@ -65,7 +65,7 @@ proc sim::netlist {} {
 }
 
 # Leaf cells and includes, as listed in signoff/rebec.toml
-set ::sim::CELLS {refbuf pulser pfd cp lpf vmon ring div8 combiner outbuf}
+set ::sim::CELLS {refbuf reprail pulser pfd cp lpf vmon ring div8 combiner outbuf}
 set ::sim::INCLUDES {spice/wire_0.15f.inc spice/mismatch.inc}
 
 proc sim::workdir {} {
