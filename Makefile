@@ -8,7 +8,7 @@ CONFIG  := signoff/rebec.toml
 CORNER  ?= tt
 RUNS    := build/run
 
-.PHONY: all setup loop loop-corners ring model behavioural test unit signoff pending tb clean
+.PHONY: all setup loop loop-corners ports ring model behavioural test unit signoff pending tb clean
 
 all: loop
 
@@ -43,6 +43,12 @@ ring: setup
 model: setup
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
+# The PFD zero's move under the logic's full load of kit flip-flops, outside
+# CI (10 to 15 CPU minutes)
+ports: setup
+	@mkdir -p $(RUNS)/ports
+	SIGNOFF_DIR=$(CURDIR)/$(RUNS)/ports tclsh bench/ports.tcl
+
 # The whole transistor loop at every corner, outside CI (about 45 CPU minutes
 # a corner); its figures go into the datasheet.
 loop-corners: setup
@@ -64,6 +70,7 @@ tb: setup
 	@mkdir -p $(RUNS)/tb_$(NAME)
 	@printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' \
 	  "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > $(RUNS)/tb_$(NAME)/.spiceinit
+	@echo 'source bench/sim.tcl; sim::kitcell DFFHQNx1_ASAP7_75t_R $(RUNS)/tb_$(NAME)' | tclsh
 	cd $(RUNS)/tb_$(NAME) && ngspice -b $(CURDIR)/bench/tb_$(NAME).sp | tee tb.log
 	@! grep -Eiq 'timestep too small|aborted|^error' $(RUNS)/tb_$(NAME)/tb.log
 

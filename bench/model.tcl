@@ -78,8 +78,11 @@ foreach band {0 15} {
 
 set currents [pump::currents]
 set park     [pump::park]
+# The logic's load here is its equivalent (one flip-flop and the same charge
+# a rising edge on each port), because the sixteen extracted kit flip-flops
+# of the full load cost over ten CPU minutes; `make ports` runs the full one.
 set move     [ports::load_move [dict get $operating nominal band] \
-    [dict get $operating nominal vctrl]]
+    [dict get $operating nominal vctrl] 0 3.2e-9 3 equivalent]
 
 # PFD zero against the lock point in each gain state, from the pin skew of
 # zero pump charge (replica delay plus the skew after the replica)

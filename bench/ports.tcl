@@ -107,17 +107,17 @@ Cw_cd_$s clk_div_$s vss {cwire}
 # drives each through 100 ohm. Both dividers follow the same p0 edges, so
 # the difference of their delays is the load's move alone. extra adds that
 # many fF on each loaded port, to find the load allowed.
-proc ports::load_move {band vctrl {extra 0} {period 3.2e-9} {periods 3}} {
+proc ports::load_move {band vctrl {extra 0} {period 3.2e-9} {periods 3} {kind full}} {
     set dir   [sim::workdir]
     set vdd   [sim::vdd]
-    set name  ports_${band}_${vctrl}_$extra
+    set name  ports_${band}_${vctrl}_${extra}_$kind
     set first 0.5e-9
     set stop  [expr {$first + ($periods + 0.5) * $period}]
     set vvirt 0.55
     set input [expr {$vdd / 2 - 0.45 * $vvirt}]
 
     set deck [sim::write [file join $dir $name.sp] "[sim::head "logic load move, band $band, vctrl $vctrl"]
-[ports::logic_load $dir]
+[expr {$kind eq "full" ? [ports::logic_load $dir] : [ports::logic_load_equivalent $dir]}]
 Vdd   vdd   0 pwl(0 0 100p {vdd})
 Vss   vss   0 0
 Vctrl vctrl 0 $vctrl
