@@ -59,6 +59,12 @@ blocks::write_params $params [dict create \
     currents $currents park $park zero_low_ps $zero_ps zero_high_ps $zero_ps \
     offset_ps $offset_ps kick_rise_ps [dict get $correction drift_ps] kick_fall_ps 0]
 
+# operating point and Kvco from the fitted tuning curve, since the preset's
+# secant between 0.25 and 0.37 V leaves about 0.1 % on a curved band
+set model [sim::python rebec.model figures $params --band $band]
+set vlock [dict get $model vctrl_v]
+set kvco  [expr {1e9 * [dict get $model kvco_ghz_per_v]}]
+
 sim::figure preset_band     $band
 sim::figure preset_vctrl_v  $vlock
 sim::figure kvco_ghz_per_v  [expr {$kvco / 1e9}]
@@ -180,7 +186,7 @@ proc model_step {state cycles} {
     return [dict get $response step_phase_ps]
 }
 
-set vstart [format %.4f [expr {$vlock + $freq_error * $fring / $kvco}]]
+set vstart [format %.5f [expr {$vlock + $freq_error * $fring / $kvco}]]
 sim::figure start_vctrl_v       $vstart
 sim::figure start_freq_error_pct [expr {100 * $freq_error}]
 

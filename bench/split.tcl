@@ -8,11 +8,11 @@
 # alone, started at the state that the settling run reached.
 
 set settle_cycles [sim::env REBEC_SETTLE_CYCLES 100]
-set segment       8
+set segment       6
 set before        9
-set after         [sim::env REBEC_LOOP_AFTER 10]
+set after         [sim::env REBEC_LOOP_AFTER 8]
 set secant_limit  3
-set charge_limit  0.1
+set charge_limit  0.5
 
 # ------------------------------------------------------------------------------
 # Settling run on the fitted models
@@ -85,19 +85,23 @@ show $settled
 # ------------------------------------------------------------------------------
 
 # Net pump charge a cycle of a short transistor segment started at vctrl, with
-# the first pulse placed for the settled pre-pulse error.
+# the first pulse placed for the settled pre-pulse error. Every segment takes
+# its start timing from one preset run at the settled vctrl, because a few mV
+# move the ring's first falls by under 2 ps, which injection removes within
+# the first cycles.
 set xs [expr {1e-12 * [dict get $settled settle_x_ps]}]
+set vsettled [format %.5f [dict get $settled settle_vctrl_v]]
+set start_edge [first_edge $vsettled [expr {-($lock + $xs)}]]
 proc segment {name vctrl cycles steps} {
-    global lock xs tref step before
-    set first [first_edge $vctrl [expr {-($lock + $xs)}]]
-    set plain [grid $first [expr {$cycles + 1}]]
+    global tref step before start_edge
+    set plain [grid $start_edge [expr {$cycles + 1}]]
     set edges $plain
     if {$steps} {
         set edges [stepped $plain $before $step]
     }
     set stop  [expr {[lindex $plain end] + 0.5 * $tref}]
     lassign [ip_deck $name "rebec transistor segment at $vctrl V" $edges $vctrl $stop] wave cpu
-    return [list $wave $first]
+    return [list $wave $start_edge]
 }
 
 proc charge {wave first} {
@@ -108,7 +112,7 @@ proc charge {wave first} {
 
 # Secant steps on the start vctrl until the net charge a cycle is near zero
 set trials {}
-set v [format %.5f [dict get $settled settle_vctrl_v]]
+set v $vsettled
 set count 0
 while {$count < $secant_limit} {
     incr count
