@@ -7,9 +7,12 @@ source [file join [file dirname [info script]] sim.tcl]
 cd $::sim::ROOT
 
 # The steps are above the kit's usual 1 ps to hold the bench to its CPU budget.
-# Against 1 ps, the 2 ps step moves pulse timing by under 0.1 ps, and against
-# 2 ps the 4 ps sweep step moves an 8 GHz ring by 0.2 %.
-set step       2p
+# Against 2 ps, a 3 ps step moved the nominal lock point by 0.11 ps and 4 ps
+# by 0.34 ps (tt), so the pulsed runs take 2.5 ps. Against 2 ps the 4 ps sweep
+# step moves an 8 GHz ring by 0.2 %. Supply levels, kicks and the rail offset
+# are read at 4 ps.
+set step       2.5p
+set level_step 4p
 set sweep_step 4p
 set cycles     10
 set cpu        0.0
@@ -57,8 +60,16 @@ proc reprail_include {} {
 # supply source so that its power is read apart from the pulser gates. With
 # inject = 0 the pulser runs but its pulse does not reach the ring. vvirt and
 # vrep start at start, which the settle runs measure for each operating point.
-proc bench_circuit {vctrl {start 0.55}} {
-    return [string map [list @VCTRL@ $vctrl @START@ $start @REPRAIL@ [reprail_include]] {
+# The free-running runs leave out the pulser, which is half the deck's CPU.
+# Gated off it draws nothing from vvirt and holds inj low, as the resistor does.
+proc bench_circuit {vctrl {start 0.55} {pulser 1}} {
+    if {$pulser} {
+        set pulser_line "Xpulser ref_inj inj_en band0 band1 band2 band3 vrep inj vdd vss pulser"
+    } else {
+        set pulser_line "Rpulser inj vss 1k"
+    }
+    return [string map [list @VCTRL@ $vctrl @START@ $start @REPRAIL@ [reprail_include] \
+        @PULSER@ $pulser_line] {
 @REPRAIL@
 .param bit0=0 bit1=0 bit2=0 bit3=0 enable=0 tref=1 vop=0.3 tramp=10n inject=1 thold=1n
 .param thigh=100n tperiod=200n
@@ -79,7 +90,7 @@ Rquiet  inj_ring vss      {inject > 0.5 ? 1t : 1m}
 
 Xring   vctrl band0 band1 band2 band3 inj_ring p0 p1 p2 vvirt vdd_ring vss ring
 Xrail   vvirt    vrep     vdd vss reprail
-Xpulser ref_inj inj_en band0 band1 band2 band3 vrep inj vdd vss pulser
+@PULSER@
 
 .subckt ring_bench_tap a y vvirt vss
 Nmp y a vvirt vvirt pmos_lvt nfin=64
@@ -110,14 +121,15 @@ Cy2b y2b vss {10f*cap_scale}
 # comparators' offset, so that range and overlap are judged where lock holds.
 # A slow rising ramp with gear integration stands in for a DC sweep, because
 # the hysteresis folds the transfer curve and the DC solver stalls at a trip.
+# The ramp climbs 0.75 mV/ns.
 deck ring_vmon "ring bench: vmon trip points" {
 Vdd   vdd   0 {vdd}
 Vss   vss   0 0
-Vc    vctrl 0 pwl(0 0.1 100n 0.1 1.6u 0.55)
+Vc    vctrl 0 pwl(0 0.1 20n 0.1 620n 0.55)
 Xvmon vctrl vlow vhigh vdd vss vmon
 .options method=gear
 } {
-tran 10p 1.6u 0 10p
+tran 10p 620n 0 10p
 wrdata ring_vmon.txt v(vctrl) v(vlow) v(vhigh) v(vdd)
 rusage time
 }
@@ -136,24 +148,29 @@ foreach code {0 15} {
     append control "[bits $code]\nreset\ntran $sweep_step 8n 0 $sweep_step uic\n"
     append control "wrdata ring_period_$code.txt v(p0) v(vctrl) v(vdd)\nrusage time\n"
 }
-deck ring_period "ring bench: slowest periods" [bench_circuit 0.5] $control
+deck ring_period "ring bench: slowest periods" [bench_circuit 0.5 0.55 0] $control
 set fast [dict get [python period [file join [sim::workdir] ring_period_0.txt]] period]
 set slow [dict get [python period [file join [sim::workdir] ring_period_15.txt]] period]
 
+# Each band's step is a 250th of its slowest period, at least the sweep step,
+# so that no band is sampled more coarsely against its period than the 8 GHz
+# point is at 4 ps (a 94th); band periods span under 2.6 to 1 across the ramp.
 set control {}
 set sweeps {}
 for {set code 0} {$code < 16} {incr code} {
     set period [expr {$fast + ($slow - $fast) * $code / 15.0}]
     set ramp [expr {$cycles * $period}]
     set hold [expr {2.0 * $period}]
+    set band_step [format %.3gp [expr {max([string trimright $sweep_step p], $period / 250.0 * 1e12)}]]
     set file [format ring_sweep_%02d.txt $code]
     append control "[bits $code]\nalterparam tramp = $ramp\nalterparam thold = $hold\nreset\n"
-    append control "tran $sweep_step [expr {3 * $hold + 2 * $ramp}] 0 $sweep_step uic\n"
+    append control "tran $band_step [expr {3 * $hold + 2 * $ramp}] 0 $band_step uic\n"
     append control "wrdata $file v(p0) v(vctrl) v(vdd)\nrusage time\n"
     lappend sweeps [file join [sim::workdir] $file]
 }
 deck ring_sweep "ring bench: band sweep" \
-    [bench_circuit "PWL(0 0.12 {thold} 0.12 {thold+tramp} 0.5 {2*thold+tramp} 0.5 {2*thold+2*tramp} 0.12)"] \
+    [bench_circuit "PWL(0 0.12 {thold} 0.12 {thold+tramp} 0.5 {2*thold+tramp} 0.5 {2*thold+2*tramp} 0.12)" \
+        0.55 0] \
     $control
 set tuning [python tuning --low $low --high $high \
     --plot [file join [sim::workdir] ring_tuning.png] {*}$sweeps]
@@ -175,9 +192,9 @@ set control {}
 dict for {name point} $points {
     lassign $point code vctrl
     append control "[bits $code]\nalterparam vop = $vctrl\nreset\n"
-    append control "tran $step 4n 0 $step uic\nwrdata ring_settle_$name.txt v(vvirt) v(vrep)\nrusage time\n"
+    append control "tran $level_step 4n 0 $level_step uic\nwrdata ring_settle_$name.txt v(vvirt) v(vrep)\nrusage time\n"
 }
-deck ring_settle "ring bench: settled vvirt" [bench_circuit {{vop}}] $control
+deck ring_settle "ring bench: settled vvirt" [bench_circuit {{vop}} 0.55 0] $control
 set levels [dict create]
 dict for {name point} $points {
     dict set levels $name [dict get [python level --start 2.4e-9 --stop 4e-9 \
@@ -188,16 +205,17 @@ dict for {name point} $points {
 # Injection correction curves
 # ------------------------------------------------------------------------------
 
-# The probe run has one pulse after 12 periods; its free-running edges before
+# The probe run has one pulse after 10 periods; its free-running edges before
 # that are the reference for every pulsed run, which starts from the same state.
+# The run stops once the pulse has started, which is all that is read after it.
 proc probe {name code vctrl frequency} {
     global step levels
     set start [dict get $levels $name]
-    set edge [expr {12.0 / $frequency}]
+    set edge [expr {10.0 / $frequency}]
     set file ring_${name}_probe.txt
     set control "[bits $code]\nalterparam vop = $vctrl\nalterparam enable = 1\n"
     append control "alterparam tref = $edge\nreset\n"
-    append control "tran $step [expr {$edge + 2e-9}] 0 $step uic\n"
+    append control "tran $step [expr {$edge + 0.4e-9}] 0 $step uic\n"
     append control "wrdata $file v(p0) v(inj) v(vdd) i(vring)\nrusage time\n"
     deck ring_${name}_probe "ring bench: $name probe" [bench_circuit {{vop}} $start] $control
     set probe [list [file join [sim::workdir] $file] $edge]
@@ -252,31 +270,30 @@ proc offsets_around {centre spacing count} {
     return $list
 }
 
-# Nominal band: a whole period in 16 steps, then a fine pass about the lock.
+# Nominal band: four coarse points within 0.19 of a period of the pulse start,
+# where the replica puts the lock, then a fine pass of 5 ps steps about it.
+# The correction curve is linear to 1 % over +-37 ps, so the slopes read on
+# the fine pass alone differ from the old whole-period curve by under 0.005.
 set code  [dict get $tuning nominal_band]
 set vctrl [dict get $tuning nominal_vctrl_v]
 set probe [probe nominal $code $vctrl 2.5e9]
-set coarse {}
-for {set k 0} {$k < 16} {incr k} {
-    lappend coarse [expr {($k - 7.5) / 16.0}]
-}
-set runs [pulses nominal $code $vctrl $probe $coarse]
+set runs [pulses nominal $code $vctrl $probe {-0.1875 -0.0625 0.0625 0.1875}]
 set first [python correction --lock-only --free [lindex $probe 0] \
     --quiet [lindex $probe 2] {*}$runs]
 set lock [expr {[dict get $first lock_ps] * 2.5e9 * 1e-12}]
-lappend runs {*}[pulses nominal_fine $code $vctrl $probe \
-    [offsets_around $lock 0.0075 3] nominal]
+set runs [pulses nominal_fine $code $vctrl $probe \
+    [offsets_around $lock 0.0125 3] nominal]
 set nominal [python correction --free [lindex $probe 0] --quiet [lindex $probe 2] \
     --table [file join [sim::workdir] ring_correction.txt] {*}$runs]
 
-# Band ends of the reference range: the fine pass only.
+# Band ends of the reference range: a fine pass of five points.
 set offsets {}
 foreach name {low high} frequency {2.0e9 2.6667e9} {
     set code  [dict get $tuning ${name}_band]
     set vctrl [dict get $tuning ${name}_vctrl_v]
     set far [probe $name $code $vctrl $frequency]
     set runs [pulses $name $code $vctrl $far \
-        [offsets_around [expr {$lock * $frequency / 2.5e9}] 0.01 4]]
+        [offsets_around [expr {$lock * $frequency / 2.5e9}] 0.0125 2]]
     dict set offsets $name [python correction --free [lindex $far 0] \
         --quiet [lindex $far 2] {*}$runs]
 }
@@ -295,11 +312,11 @@ set stop  [expr {$ref_first + 2 * $ref_period + 0.3e-9}]
 set control "[bits $code]\nalterparam vop = $vctrl\nalterparam inject = 0\n"
 append control "alterparam tref = $ref_first\nalterparam tperiod = $ref_period\n"
 append control "alterparam thigh = [expr {0.5 * $ref_period}]\n"
-append control "alterparam enable = 0\nreset\ntran $step $stop 0 $step uic\n"
+append control "alterparam enable = 0\nreset\ntran $level_step $stop 0 $level_step uic\n"
 append control "wrdata ring_kick_free.txt v(p0) v(vdd)\nrusage time\n"
 foreach duty {40 50 60} {
     append control "alterparam enable = 1\nalterparam thigh = [expr {$duty / 100.0 * $ref_period}]\n"
-    append control "reset\ntran $step $stop 0 $step uic\n"
+    append control "reset\ntran $level_step $stop 0 $level_step uic\n"
     append control "wrdata ring_kick_$duty.txt v(p0) v(vdd) v(vvirt) v(vrep)\nrusage time\n"
 }
 deck ring_kick "ring bench: reference edge kicks" \
@@ -323,7 +340,7 @@ foreach name {low high} {
     set control "[bits $code]\nalterparam vop = [set $name]\nalterparam inject = 0\n"
     append control "alterparam enable = 1\nalterparam tref = 1e-9\n"
     append control "alterparam tperiod = $ref_period\nalterparam thigh = [expr {0.5 * $ref_period}]\n"
-    append control "reset\ntran $step $stop 0 $step uic\n"
+    append control "reset\ntran $level_step $stop 0 $level_step uic\n"
     append control "wrdata ring_rail_$name.txt v(vvirt) v(vrep)\nrusage time\n"
     deck ring_rail_$name "ring bench: replica rail at the window $name end" \
         [bench_circuit {{vop}} [dict get $levels window_$name]] $control
