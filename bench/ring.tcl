@@ -286,14 +286,15 @@ set runs [pulses nominal_fine $code $vctrl $probe \
 set nominal [python correction --free [lindex $probe 0] --quiet [lindex $probe 2] \
     --table [file join [sim::workdir] ring_correction.txt] {*}$runs]
 
-# Band ends of the reference range: a fine pass of five points.
+# Band ends of the reference range: a fine pass of seven points, wide enough
+# for the slope fits when the lock sits 4 ps off the nominal one.
 set offsets {}
 foreach name {low high} frequency {2.0e9 2.6667e9} {
     set code  [dict get $tuning ${name}_band]
     set vctrl [dict get $tuning ${name}_vctrl_v]
     set far [probe $name $code $vctrl $frequency]
     set runs [pulses $name $code $vctrl $far \
-        [offsets_around [expr {$lock * $frequency / 2.5e9}] 0.0125 2]]
+        [offsets_around [expr {$lock * $frequency / 2.5e9}] 0.0125 3]]
     dict set offsets $name [python correction --free [lindex $far 0] \
         --quiet [lindex $far 2] {*}$runs]
 }
