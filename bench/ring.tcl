@@ -121,15 +121,16 @@ Cy2b y2b vss {10f*cap_scale}
 # comparators' offset, so that range and overlap are judged where lock holds.
 # A slow rising ramp with gear integration stands in for a DC sweep, because
 # the hysteresis folds the transfer curve and the DC solver stalls at a trip.
-# The ramp climbs 0.75 mV/ns.
+# A ramp of 0.75 mV/ns stalled the solver at the high trip at ff_cold, so the
+# ramp keeps 0.3 mV/ns.
 deck ring_vmon "ring bench: vmon trip points" {
 Vdd   vdd   0 {vdd}
 Vss   vss   0 0
-Vc    vctrl 0 pwl(0 0.1 20n 0.1 620n 0.55)
+Vc    vctrl 0 pwl(0 0.1 100n 0.1 1.6u 0.55)
 Xvmon vctrl vlow vhigh vdd vss vmon
 .options method=gear
 } {
-tran 10p 620n 0 10p
+tran 10p 1.6u 0 10p
 wrdata ring_vmon.txt v(vctrl) v(vlow) v(vhigh) v(vdd)
 rusage time
 }
