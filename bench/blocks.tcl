@@ -30,9 +30,9 @@ Xdiv8     p0 vvirt div clk_div vdd vss div8
 Xcombiner p0 p1 p2 vvirt comb vdd vss combiner
 Xoutbuf   comb clk_out vdd vss outbuf
 Cpfd  ref_pfd 0 1f
-Cclk  clk_ref 0 1f
+Cclk  clk_ref 0 2.5f
 Cdiv  div     0 1f
-Cdivl clk_div 0 1f
+Cdivl clk_div 0 5.3f
 Cout  clk_out 0 10f
 [preset::start {} $vctrl]"
 }

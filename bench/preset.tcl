@@ -51,6 +51,10 @@ proc preset::start {prefix vctrl} {
 # Free-running ring
 # ------------------------------------------------------------------------------
 
+# The logic's ports carry capacitors that take the charge of its flip-flops
+# a rising edge (1.77 fC on clk_ref, 3.70 fC on clk_div at tt), so that every
+# bench loads the IP alike.
+
 # The ring runs with its own loads and injection off. A second ring, left
 # unpowered, takes the pulser's output, so that the pulse delay is measured
 # on the real switch load.
@@ -74,9 +78,9 @@ Xdiv8     p0 vvirt div clk_div vdd vss div8
 Xcombiner p0 p1 p2 vvirt comb vdd vss combiner
 Xoutbuf   comb clk_out vdd vss outbuf
 Cpfd  ref_pfd 0 1f
-Cclk  clk_ref 0 1f
+Cclk  clk_ref 0 2.5f
 Cdiv  div     0 1f
-Cdivl clk_div 0 1f
+Cdivl clk_div 0 5.3f
 Cout  clk_out 0 10f
 [preset::start "" $vctrl].tran 2p 6n uic
 .control
@@ -108,7 +112,7 @@ Xdiv8     p0 vvirt div clk_div vdd vss div8
 Xcombiner p0 p1 p2 vvirt comb vdd vss combiner
 Xoutbuf   comb clk_out vdd vss outbuf
 Cdiv  div     0 1f
-Cdivl clk_div 0 1f
+Cdivl clk_div 0 5.3f
 Cout  clk_out 0 10f
 [preset::start "" $vctrl].tran 2p 4.5n uic
 .control
