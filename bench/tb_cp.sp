@@ -22,31 +22,33 @@ Vdn    dn_s    0 0
 Vdnb   dnb_s   0 {vdd}
 Vhold  hold_s  0 0
 Vgain  gain_s  0 0
+Vinj   inj_s   0 {vdd}
 Rup    up_s    up    100
 Rupb   upb_s   upb   100
 Rdn    dn_s    dn    100
 Rdnb   dnb_s   dnb   100
 Rhold  hold_s  hold  100
 Rgain  gain_s  gain  100
+Rinj   inj_s   inj_en 100
 
 * ------------------------------------------------------------------------------
 * Pump into a held control voltage
 * ------------------------------------------------------------------------------
 Vctrl  vctrl   0 0.31
-Xcp    up upb dn dnb hold gain vctrl vdd vss cp
+Xcp    up upb dn dnb hold gain inj_en vctrl vdd vss cp
 
 * ------------------------------------------------------------------------------
 * Pump parked on its own filter
 * ------------------------------------------------------------------------------
-Xpark  vss vdd vss vdd vdd vss vpark vdd vss cp
-Xparkf vpark vss vdd vss lpf
+Xpark  vss vdd vss vdd vdd vss vss vpark vdd vss cp
+Xparkf vpark vss vss vdd vdd vss lpf
 
 * ------------------------------------------------------------------------------
 * Filter with the bypass closed
 * ------------------------------------------------------------------------------
 Vfilt  vfilt 0 dc 0.31 ac 1
 Vbyp   bypass 0 {vdd}
-Xlpf   vfilt bypass vdd vss lpf
+Xlpf   vfilt bypass vdd vss vdd vss lpf
 
 * ------------------------------------------------------------------------------
 * Measurements

@@ -114,8 +114,9 @@ Ndiv_q_n2   div_q    div_qb   vss      vss nmos_lvt nfin=2 delvtrand={mism*agaus
 * Reset
 * ------------------------------------------------------------------------------
 * The NOR of the two complements is the AND of the flip-flops. Six inverters
-* stretch the reset to about 30 ps, so both pump currents switch fully on
-* before they are cut and small phase errors are not lost.
+* stretch the reset, so that the later pump switch turns fully on before
+* both are cut and small phase errors are not lost. With two weak stages
+* fewer the later pulse peaked under half supply at ss_hot and ff_cold.
 Nboth_p1    both_s   ref_qb   vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
 Nboth_p2    both     div_qb   both_s   vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ NOR stack
 Nboth_n1    both     ref_qb   vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
@@ -127,8 +128,8 @@ Ndelay2_p   delay2   delay1   vdd      vdd pmos_lvt nfin=1 delvtrand={mism*agaus
 Ndelay2_n   delay2   delay1   vss      vss nmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ delay: weak
 Ndelay3_p   delay3   delay2   vdd      vdd pmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ delay: weak
 Ndelay3_n   delay3   delay2   vss      vss nmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ delay: weak
-Ndelay4_p   delay4   delay3   vdd      vdd pmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ delay: weak
-Ndelay4_n   delay4   delay3   vss      vss nmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ delay: weak
+Ndelay4_p   delay4   delay3   vdd      vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ delay trim: 5 ps less at ss_hot
+Ndelay4_n   delay4   delay3   vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ delay trim: 5 ps less at ss_hot
 Ndelay5_p   delay5   delay4   vdd      vdd pmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
 Ndelay5_n   delay5   delay4   vss      vss nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ logic
 Nrst_p      rst      delay5   vdd      vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ drives four gates

@@ -1,0 +1,297 @@
+# ==============================================================================
+# pump.tcl  charge pump currents, hold park and PFD-and-pump zero
+# ==============================================================================
+
+source [file join [file dirname [info script]] sim.tcl]
+
+namespace eval pump {
+    variable levels  {bottom 0.166 middle 0.31 top 0.461}
+    variable period  3.2e-9
+    variable edge    25e-12
+    variable skews   {
+        low  {-150 -75 0 75 150}
+        high {-18 -12 -6 0 6 12 18}
+    }
+    variable settle  3
+}
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+
+# Static controls through 100 ohm, as a logic gate would drive them
+proc pump::controls {values} {
+    set lines {}
+    foreach {name value} $values {
+        lappend lines "V$name ${name}_s 0 $value" "R$name ${name}_s $name 100"
+    }
+    return [join $lines \n]
+}
+
+proc pump::gain_level {gain vdd} {
+    switch -- $gain {
+        low     { return 0 }
+        high    { return $vdd }
+        default { error "gain must be low or high, not '$gain'" }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Currents into a held vctrl
+# ------------------------------------------------------------------------------
+
+proc pump::currents {} {
+    variable levels
+    set dir [sim::workdir]
+    set vdd [sim::vdd]
+
+    # UP sinks from vctrl, so its sign is flipped to give a magnitude.
+    set body ""
+    foreach gain {low high} {
+        append body "alter Vgain dc = [pump::gain_level $gain $vdd]\n"
+        foreach {level volts} $levels {
+            append body "alter Vctrl dc = $volts
+alter Vup dc = $vdd
+alter Vupb dc = 0
+op
+let current = -i(vctrl)
+set iup = \$&current
+alter Vup dc = 0
+alter Vupb dc = $vdd
+alter Vdn dc = $vdd
+alter Vdnb dc = 0
+op
+let current = i(vctrl)
+set idn = \$&current
+alter Vdn dc = 0
+alter Vdnb dc = $vdd
+op
+let idle = i(vctrl)
+let offset = v(xcp.dummy) - v(vctrl)
+echo row $level $gain \$iup \$idn
+echo idle $level $gain \$&idle \$&offset
+"
+        }
+    }
+    set deck [sim::write [file join $dir pump_currents.sp] "[sim::head "pump currents into a held vctrl"]
+Vdd   vdd   0 $vdd
+Vss   vss   0 0
+Vctrl vctrl 0 0.31
+[pump::controls [list up 0 upb $vdd dn 0 dnb $vdd hold 0 gain 0 inj_en $vdd]]
+Xcp   up upb dn dnb hold gain inj_en vctrl vdd vss cp
+.control
+$body.endc
+.end
+"]
+    set log [sim::run $dir $deck]
+
+    set rows {}
+    set idle [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^row\s+(\w+)\s+(\w+)\s+(\S+)\s+(\S+)\s*$} $line -> level gain up dn]} {
+            lappend rows "$level $gain $up $dn"
+        } elseif {[regexp {^idle\s+(\w+)\s+(\w+)\s+(\S+)\s+(\S+)\s*$} $line -> level gain current offset]} {
+            dict set idle "idle_${gain}_${level}_na" [expr {1e9 * $current}]
+            dict set idle "dummy_offset_${gain}_${level}_mv" [expr {1e3 * $offset}]
+        }
+    }
+    set table [sim::write [file join $dir pump_currents.txt] "[join $rows \n]\n"]
+    set result [dict merge [sim::python rebec.pump currents $table] $idle]
+    dict for {name value} $result {
+        sim::figure $name $value
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Park in hold from 0 V
+# ------------------------------------------------------------------------------
+
+proc pump::park {} {
+    set dir [sim::workdir]
+    set vdd [sim::vdd]
+
+    # The supply is up and hold asserted from the start, and the operating
+    # point holds vctrl at 0 V until the run releases it. The closed bypass
+    # and dummy preset hold C1 and the dummy node there too, so they get no
+    # .ic of their own (that would short two initial conditions). A supply
+    # ramp stalls the solver at ff_cold near 0.24 V.
+    set deck [sim::write [file join $dir pump_park.sp] "[sim::head "pump and filter parked in hold from 0 V"]
+Vdd   vdd   0 $vdd
+Vss   vss   0 0
+[pump::controls [list up 0 upb $vdd dn 0 dnb $vdd hold $vdd gain 0 inj_en 0]]
+Xcp   up upb dn dnb hold gain inj_en vctrl vdd vss cp
+Xlpf  vctrl gain inj_en hold vdd vss lpf
+.ic v(vctrl)=0
+.tran 0.5n 1u 0 0.5n
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+rusage
+wrdata pump_park.txt v(vctrl) v(xlpf.zero) v(xcp.dummy) i(vdd)
+.endc
+.end
+"]
+    set log [sim::run $dir $deck]
+    set found [sim::python rebec.pump park [file join $dir pump_park.txt]]
+    set result [dict create \
+        park_level_v [dict get $found level] \
+        park_ns      [expr {1e9 * [dict get $found time]}] \
+        park_tau_ns  [expr {1e9 * [dict get $found tau]}]]
+    dict for {name value} $result {
+        sim::figure $name $value
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# PFD-and-pump zero
+# ------------------------------------------------------------------------------
+
+# Common part of the zero decks: the replica rail at a typical vvirt, the
+# detector, the pump and the filter into a vctrl held at the window middle.
+# div passes copies of the divider's output gate and driver, so that its
+# edge at the detector matches the replica's ref_r edge.
+proc pump::zero_deck {title gain vdd ref div stop {load 1}} {
+    set vrep [expr {0.55 * $vdd / 0.7}]
+    set pump ""
+    set start ""
+    if {$load} {
+        set pump "Xcp   up upb dn dnb hold gain inj_en vctrl vdd vss cp
+Xlpf  vctrl gain inj_en hold vdd vss lpf"
+        set start "v(xcp.dummy)=0.31 v(xlpf.zero)=0.31"
+    }
+    return "[sim::head $title]
+Vdd   vdd   0 pwl(0 0 100p $vdd)
+Vss   vss   0 0
+Vrep  vrep_s 0 $vrep
+Rrep  vrep_s vrep 10
+Vctrl vctrl 0 0.31
+Vref  ref_s 0 $ref
+Rref  ref_s ref 100
+Vdiv  div_s 0 $div
+Rdiv  div_s div_in 100
+Ndrive_gp divb_in div_in vdd vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}
+Ndrive_gn divb_in div_in vss vss nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}
+Ndrive_p  div divb_in vdd vdd pmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}
+Ndrive_n  div divb_in vss vss nmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}
+[pump::controls [list hold 0 gain [pump::gain_level $gain $vdd] inj_en $vdd]]
+Xpfd  ref div vrep up upb dn dnb vdd vss pfd
+$pump
+.ic v(xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * 0.55}] $start
+.tran 1p $stop 0 1p uic
+"
+}
+
+# Rising edges at the given times, each held high for half a period
+proc pump::edges {times vdd} {
+    variable period
+    variable edge
+    set points {0 0}
+    foreach time $times {
+        set rise [expr {$time - $edge / 2}]
+        set fall [expr {$time + $period / 2 - $edge / 2}]
+        lappend points [format %.6e $rise] 0 [format %.6e [expr {$rise + $edge}]] $vdd \
+            [format %.6e $fall] $vdd [format %.6e [expr {$fall + $edge}]] 0
+    }
+    return "pwl([join $points " "])"
+}
+
+# Delay of the replica's ref_r edge after div's, for equal source edges,
+# with the detector alone
+proc pump::replica_delay {} {
+    variable period
+    variable edge
+    set dir [sim::workdir]
+    set vdd [sim::vdd]
+    set first 2e-9
+    set times [list $first [expr {$first + $period}] [expr {$first + 2 * $period}]]
+    set stop [expr {$first + 2.6 * $period}]
+    set deck [sim::write [file join $dir pump_delay.sp] \
+        "[pump::zero_deck "PFD replica delay" low $vdd [pump::edges $times $vdd] [pump::edges $times $vdd] $stop 0]
+.control
+run
+rusage
+meas tran replica when v(xpfd.ref_r)=[expr {$vdd / 2}] rise=last
+meas tran divider when v(div)=[expr {$vdd / 2}] rise=last
+let delay = replica - divider
+echo replica_delay = \$&delay
+.endc
+.end
+"]
+    set log [sim::run $dir $deck]
+    if {![regexp -line {^replica_delay = (\S+)} $log -> delay]} {
+        error "no replica delay in the log of $deck"
+    }
+    return $delay
+}
+
+# One run whose div edge steps through the skews (ps), one reference cycle each,
+# after a few settling cycles at zero skew. The replica's receiver passes no
+# first ref edge, so div also starts one cycle late, or the long first DN
+# pulse would drain the dummy node.
+proc pump::zero {gain {delay ""}} {
+    variable period
+    variable skews
+    variable settle
+    set dir [sim::workdir]
+    set vdd [sim::vdd]
+    if {$delay eq ""} {
+        set delay [pump::replica_delay]
+    }
+
+    set first 2e-9
+    set steps [concat [lrepeat $settle 0] [dict get $skews $gain]]
+    set refs {}
+    set divs {}
+    foreach skew $steps {
+        set time [expr {$first + [llength $refs] * $period}]
+        if {[llength $refs]} {
+            lappend divs [expr {$time + $delay + 1e-12 * $skew}]
+        }
+        lappend refs $time
+    }
+    set stop [expr {$first + ([llength $steps] - 0.4) * $period}]
+    set name pump_zero_$gain
+    set deck [sim::write [file join $dir $name.sp] \
+        "[pump::zero_deck "PFD-and-pump zero, gain $gain" $gain $vdd [pump::edges $refs $vdd] [pump::edges $divs $vdd] $stop]
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+rusage
+wrdata $name.txt v(xpfd.ref_r) v(div) v(up) v(dn) i(vctrl) v(xcp.dummy)
+.endc
+.end
+"]
+    set log [sim::run $dir $deck]
+    set found [sim::python rebec.pump zero [file join $dir $name.txt] --vdd $vdd \
+        --period $period --start [expr {$first + ($settle - 0.25) * $period}]]
+    set result [dict create \
+        zero_${gain}_ps               [expr {1e12 * [dict get $found zero]}] \
+        zero_slope_${gain}_fc_per_ps  [expr {1e15 * 1e-12 * [dict get $found slope]}] \
+        reset_overlap_${gain}_ps      [expr {1e12 * [dict get $found overlap]}] \
+        later_peak_${gain}_v          [dict get $found later_peak] \
+        replica_delay_${gain}_ps      [expr {1e12 * $delay}] \
+        zero_cpu_${gain}_s            [sim::cpu_seconds $log]]
+    dict for {name value} $result {
+        sim::figure $name $value
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+if {[info script] eq $::argv0} {
+    pump::currents
+    pump::park
+    set delay [pump::replica_delay]
+    pump::zero low $delay
+    set high [pump::zero high $delay]
+    sim::figure reset_overlap_ps [dict get $high reset_overlap_high_ps]
+}
