@@ -135,7 +135,8 @@ Xlogic clk_ref clk_div vdd vss logic_load
 Clow  vlow  0 1f
 Chigh vhigh 0 1f
 
-[preset::start xdut. $vstart][pump::start xdut. $vstart]
+[preset::start xdut. $vstart].ic v(xdut.xlpf.zero)=$vstart v(xdut.xcp.dummy)=$vstart
+.ic v(xdut.xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * 0.55}]
 .options interp
 .tran 1.5p $stop uic
 .control

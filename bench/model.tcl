@@ -88,8 +88,9 @@ set move     [ports::load_move [dict get $operating nominal band] \
 # zero pump charge (replica delay plus the skew after the replica)
 set preset  [dict get $operating nominal found run]
 set lock_ps [dict get $injection nominal lock_ps]
+set delay [pump::replica_delay]
 foreach gain {low high} {
-    set zero [pump::zero $gain]
+    set zero [pump::zero $gain $delay]
     set pin($gain) [expr {[dict get $zero replica_delay_${gain}_ps] + [dict get $zero zero_${gain}_ps]}]
     set offset($gain) [blocks::offset_ps $preset $lock_ps $pin($gain)]
 }
