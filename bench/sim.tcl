@@ -103,12 +103,15 @@ proc sim::run {dir deck} {
     if {$status} {
         error "ngspice failed on $deck (see $log): $message"
     }
+    # A singular matrix met inside gmin stepping that then completes is only
+    # a step of the operating-point search; any other one stops the bench.
+    set checked [regsub -all {Warning: singular matrix:[^\n]*\n\s*\nNote: Dynamic gmin stepping completed} $text {}]
     foreach pattern {
         {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)^error}
         {(?i)\merror:} {(?i)no such vector} {(?i)measure.*failed}
         {(?i)singular matrix} {(?i)doAnalyses: .*}
     } {
-        if {[regexp -line $pattern $text line]} {
+        if {[regexp -line $pattern $checked line]} {
             error "ngspice run $deck failed: $line (see $log)"
         }
     }

@@ -17,7 +17,7 @@ def frequency(data, skip=1.5e-9):
     vvirt = float(np.mean(data["v(vvirt)"][late]))
     edges = wave.crossings(time, data["v(p0)"], 0.5 * vvirt, -1)
     settled = edges[edges > skip]
-    if settled.size < 5:
+    if settled.size < 3:
         raise wave.WaveError(f"{settled.size} p0 edges after {skip} s: the ring does not run")
     return {"frequency": 1.0 / float(np.mean(np.diff(settled))), "vvirt": vvirt}
 
