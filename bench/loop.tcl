@@ -50,11 +50,13 @@ set preset   [dict get $found run]
 set zero_ps  [expr {[dict get $zero replica_delay_high_ps] + [dict get $zero zero_high_ps]}]
 set offset_ps [blocks::offset_ps $preset $lock_ps $zero_ps]
 
+# The window given to the model is the preset search's range; the loop
+# bench reads no Kvco at the window ends.
 set params [file join $dir model_params.json]
 lassign [blocks::tuning_points $band] tuned_vctrl tuned_freq
 blocks::write_params $params [dict create \
     bands [dict create $band [list $tuned_vctrl $tuned_freq]] \
-    window [list [tcl::mathfunc::min {*}$tuned_vctrl] [tcl::mathfunc::max {*}$tuned_vctrl]] \
+    window {0.15 0.47} \
     injection [dict create nominal [dict get $correction table]] \
     currents $currents park $park zero_low_ps $zero_ps zero_high_ps $zero_ps \
     offset_ps $offset_ps kick_rise_ps [dict get $correction drift_ps] kick_fall_ps 0]

@@ -171,6 +171,16 @@ proc preset::find {target period} {
     set kvco  [expr {($f2 - $f1) / ($v2 - $v1)}]
     set vctrl [expr {min(max($v1 + ($target - $f1) / $kvco, 0.15), 0.47)}]
     set vctrl [format %.4f $vctrl]
+
+    # one more secant step from the nearer end, because the bands curve
+    # enough to leave 0.5 % after the first
+    set f3 [preset::frequency $band $vctrl $period]
+    set near [expr {abs($vctrl - $v1) < abs($vctrl - $v2) ? $v1 : $v2}]
+    set fn [preset::frequency $band $near $period]
+    if {$f3 != $fn} {
+        set slope [expr {($f3 - $fn) / ($vctrl - $near)}]
+        set vctrl [format %.4f [expr {min(max($vctrl + ($target - $f3) / $slope, 0.15), 0.47)}]]
+    }
     set run [preset::run $band $vctrl $period]
     dict set ::preset::done "$band $vctrl" $run
     return [dict create band $band vctrl $vctrl kvco $kvco run $run]
