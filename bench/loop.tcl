@@ -36,7 +36,7 @@ set band   [dict get $found band]
 set vlock  [dict get $found vctrl]
 set kvco   [dict get $found kvco]
 
-set shares {-0.05 -0.025 0.0 0.025 0.05}
+set shares {-0.05 -0.025 -0.01 0.0 0.01 0.025 0.05}
 set correction [blocks::correction nominal $band $vlock $fring $shares]
 set lock_ps [dict get $correction lock_ps]
 set lock [expr {1e-12 * $lock_ps}]
@@ -208,7 +208,7 @@ if {$mode eq "full"} {
         [stepped $plain $settle $step] $vstart $stop] wave cpu
 
     set result [loopbench figures $wave --grid $first --period $tref --vdd $vdd \
-        --before $settle --lock $lock --filter [blocks::filter_caps] \
+        --before $settle --lock=$lock --filter [blocks::filter_caps] \
         --settle-from [expr {$first + 2 * $tref}]]
     show [dict remove $result x0_ps v0_v vc0_v]
     set predicted [model_step $result $after]

@@ -59,9 +59,9 @@ foreach name {nominal low high} fring {2.5e9 2.0e9 2.6667e9} {
     }
     lappend bands $band
 
-    set shares {-0.05 -0.025 0.0 0.025 0.05}
+    set shares {-0.05 -0.025 -0.01 0.0 0.01 0.025 0.05}
     if {$name ne "nominal"} {
-        set shares {-0.03 0.0 0.03}
+        set shares {-0.02 -0.01 0.0 0.01 0.02}
     }
     dict set injection $name [blocks::correction $name $band $vlock $fring $shares]
 }

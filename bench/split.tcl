@@ -77,7 +77,7 @@ wrdata settle.txt v(xdut.p0) v(xdut.inj) v(xdut.vctrl) v(xdut.xlpf.zero)
 "]
 sim::run $dir $deck
 set settled [loopbench settle [file join $dir settle.txt] --grid $first --period $tref \
-    --lock $lock --settle-from [expr {$first + 2 * $tref}]]
+    --lock=$lock --settle-from [expr {$first + 2 * $tref}]]
 show $settled
 
 # ------------------------------------------------------------------------------
@@ -150,7 +150,7 @@ lassign [segment twin $best $cycles 0] twin first
 lassign [segment stepped $best $cycles 1] wave first
 
 set result [loopbench figures $twin --grid $first --period $tref --vdd $vdd \
-    --before $before --lock $lock --filter [blocks::filter_caps]]
+    --before $before --lock=$lock --filter [blocks::filter_caps]]
 show [dict remove $result x0_ps v0_v vc0_v]
 set predicted [model_step $result $after]
 show [loopbench step $wave --grid $first --period $tref --vdd $vdd \
