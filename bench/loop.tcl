@@ -213,7 +213,7 @@ if {$mode eq "full"} {
     show [dict remove $result x0_ps v0_v vc0_v]
     set predicted [model_step $result $after]
     show [loopbench step $wave --grid $first --period $tref --vdd $vdd \
-        --index $settle --step $step --predicted [join $predicted ,]]
+        --index $settle --step $step --predicted=[join $predicted ,]]
     sim::figure cpu_s_per_ns [expr {$cpu / ($stop * 1e9)}]
     sim::figure split_run 0
     sim::write [file join $dir timing.txt] "first=$first\nperiod=$tref\nvdd=$vdd\n"

@@ -154,5 +154,5 @@ set result [loopbench figures $twin --grid $first --period $tref --vdd $vdd \
 show [dict remove $result x0_ps v0_v vc0_v]
 set predicted [model_step $result $after]
 show [loopbench step $wave --grid $first --period $tref --vdd $vdd \
-    --index $before --step $step --predicted [join $predicted ,] --twin $twin]
+    --index $before --step $step --predicted=[join $predicted ,] --twin $twin]
 sim::figure split_run 1
