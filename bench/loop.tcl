@@ -6,7 +6,6 @@ source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] preset.tcl]
 source [file join [file dirname [info script]] blocks.tcl]
 source [file join [file dirname [info script]] pump.tcl]
-source [file join [file dirname [info script]] ports.tcl]
 
 set dir    [sim::workdir]
 set vdd    [sim::vdd]
@@ -113,12 +112,17 @@ proc stepped {edges from size} {
 }
 
 # The transistor IP, its serializer load and the logic's load on its ports.
+# The serializer's clock pin is the one kit flip-flop; the logic's ports carry
+# capacitors of its charge a rising edge, because each extracted flip-flop
+# adds about a tenth to the deck's CPU. The 2.5 ps step costs 0.1 ps of lock
+# point against 2 ps in the ring bench and holds 53 steps an output cycle.
 proc ip_deck {name title edges vstart stop} {
     global dir vdd band
+    set dff [sim::kitcell DFFHQNx1_ASAP7_75t_R $dir]
     set deck [file join $dir $name.sp]
     sim::write $deck "[sim::head $title]
 .include [file join $::sim::ROOT spice rebec.sp]
-[ports::logic_load_equivalent $dir]
+.include $dff
 
 Vdd  vdd  0 pwl(0 0 100p {vdd})
 Vser vser 0 pwl(0 0 100p {vdd})
@@ -133,14 +137,15 @@ Xser  vss vser clk_out vss ser_qn DFFHQNx1_ASAP7_75t_R
 Cser  clk_out 0 10f
 Cqn   ser_qn  0 0.5f
 
-Xlogic clk_ref clk_div vdd vss logic_load
+Clogic_ref clk_ref 0 2.5f
+Clogic_div clk_div 0 5.3f
 Clow  vlow  0 1f
 Chigh vhigh 0 1f
 
 [preset::start xdut. $vstart].ic v(xdut.xlpf.zero)=$vstart v(xdut.xcp.dummy)=$vstart
 .ic v(xdut.xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * 0.55}]
 .options interp
-.tran 1.5p $stop uic
+.tran 2.5p $stop uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -198,7 +203,7 @@ sim::figure start_freq_error_pct [expr {100 * $freq_error}]
 # ------------------------------------------------------------------------------
 
 if {$mode eq "full"} {
-    set settle [sim::env REBEC_LOOP_SETTLE 44]
+    set settle [sim::env REBEC_LOOP_SETTLE 40]
     set after  [sim::env REBEC_LOOP_AFTER 12]
     set first  [first_edge $vstart $phase_error]
     set count  [expr {$settle + $after + 1}]

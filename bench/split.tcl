@@ -11,7 +11,7 @@ set settle_cycles [sim::env REBEC_SETTLE_CYCLES 100]
 set segment       6
 set before        9
 set after         [sim::env REBEC_LOOP_AFTER 8]
-set secant_limit  3
+set secant_limit  2
 set charge_limit  0.5
 
 # ------------------------------------------------------------------------------
