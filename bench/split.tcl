@@ -124,8 +124,13 @@ while {$count < $secant_limit} {
         break
     }
     if {[llength $trials] == 1} {
-        # charge added (DN wins) pulls vctrl up, so the balance lies above
-        set next [expr {$v + ($q > 0 ? 0.002 : -0.002)}]
+        # first step from the linear loop: a vctrl change dv moves the ring
+        # by Kvco dv, the static PFD error by (1-beta)/beta of that drift, and
+        # the charge a cycle by I times it; UP (negative charge) wins when the
+        # ring is slow, which a higher vctrl makes it
+        set beta  [dict get $correction beta]
+        set slope [expr {-1e15 * $ihigh * (1 - $beta) / $beta * $tref * abs($kvco) / $fring}]
+        set next  [expr {$v - $q / $slope}]
     } else {
         lassign [lindex $trials end-1] v1 q1
         lassign [lindex $trials end] v2 q2
