@@ -53,9 +53,11 @@ foreach name {nominal low high} fring {2.5e9 2.0e9 2.6667e9} {
     set vlock [dict get $found vctrl]
     dict set operating $name [dict create band $band vctrl $vlock found $found]
 
-    # both window ends of the band, for Kvco where the loop can sit
-    foreach vctrl $ends {
-        preset::frequency $band [format %.4f $vctrl] [expr {8.0 / $fring}]
+    # both window ends of the nominal band, for Kvco where the loop can sit
+    if {$name eq "nominal"} {
+        foreach vctrl $ends {
+            preset::frequency $band [format %.4f $vctrl] [expr {8.0 / $fring}]
+        }
     }
     lappend bands $band
 
