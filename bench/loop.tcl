@@ -145,7 +145,7 @@ Chigh vhigh 0 1f
 [preset::start xdut. $vstart].ic v(xdut.xlpf.zero)=$vstart v(xdut.xcp.dummy)=$vstart
 .ic v(xdut.xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * 0.55}]
 .options interp
-.tran 2.5p $stop uic
+.tran [sim::step 2.5p] $stop uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -82,7 +82,7 @@ Cclk  clk_ref 0 2.5f
 Cdiv  div     0 1f
 Cdivl clk_div 0 5.3f
 Cout  clk_out 0 10f
-[preset::start "" $vctrl].tran 2p 6n uic
+[preset::start "" $vctrl].tran [sim::step 2p] 6n uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -114,7 +114,7 @@ Xoutbuf   comb clk_out vdd vss outbuf
 Cdiv  div     0 1f
 Cdivl clk_div 0 5.3f
 Cout  clk_out 0 10f
-[preset::start "" $vctrl].tran 2.5p 5n uic
+[preset::start "" $vctrl].tran [sim::step 2.5p] 5n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -181,7 +181,7 @@ Ndrive_n  div divb_in vss vss nmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqr
 Xpfd  ref div vrep up upb dn dnb vdd vss pfd
 $pump
 .ic v(xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * 0.55}] $start
-.tran 2p $stop 0 2p uic
+.tran [sim::step 2p] $stop 0 [sim::step 2p] uic
 "
 }
 

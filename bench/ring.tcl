@@ -11,8 +11,8 @@ cd $::sim::ROOT
 # by 0.34 ps (tt), so the pulsed runs take 2.5 ps. Against 2 ps the 4 ps sweep
 # step moves an 8 GHz ring by 0.2 %. Supply levels, kicks and the rail offset
 # are read at 4 ps.
-set step       2.5p
-set level_step 4p
+set step       [sim::step 2.5p]
+set level_step [sim::step 4p]
 set sweep_step 4p
 set cycles     10
 set cpu        0.0

@@ -24,6 +24,18 @@ proc sim::scale {kind} {
     return [sim::env SIGNOFF_$name [sim::env REBEC_$name 1.0]]
 }
 
+# Maximum time step of a transient. Below 0 C the kit's devices stall ngspice
+# ("timestep too small" at the band switches' gates) at any step above
+# 1.5 ps, so cold corners take 1.5 ps whatever the bench asks.
+proc sim::step {nominal} {
+    set temp [sim::env SIGNOFF_TEMP [sim::env REBEC_TEMP 25]]
+    set seconds [expr {[string map {p e-12} $nominal]}]
+    if {$temp < 0 && $seconds > 1.5e-12} {
+        return 1.5p
+    }
+    return $nominal
+}
+
 proc sim::vdd {} {
     return [sim::env SIGNOFF_VDD [sim::env REBEC_VDD 0.7]]
 }
