@@ -24,6 +24,9 @@ Nlpa   load_p  edge    vrep   vrep pmos_lvt nfin=24 delvtrand={mism*agauss(0,sig
 Nlpb   load    edge    load_p vrep pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
 Nlnb   load    edge    load_n vss  nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
 Nlna   load_n  edge    vss    vss  nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
+* A bare load node stopped the kick run at the reference edge (timestep too
+* small at 4 ps), so it carries the stage's floor capacitance.
+Cload  load    vss     {8.5f*cap_scale}      $ floor of the stage it copies
 
 * ------------------------------------------------------------------------------
 * Replica stage 1
@@ -90,8 +93,8 @@ Nrtn3  rt3     r3      vss   vss  nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt
 * Read-out on vrep. The NAND read r3's slow vrep-level fall at its own
 * vdd-based threshold, which moved with vrep, so the tap buffer and a second
 * inverter square the edge on vrep first.
-Nqp    r3_sharp rt3    vrep  vrep  pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ drives the NAND input
-Nqn    r3_sharp rt3    vss   vss   nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ drives the NAND input
+Nqp    r3_sharp rt3    vrep  vrep  pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ same as the tap buffer copy
+Nqn    r3_sharp rt3    vss   vss   nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ same as the tap buffer copy
 
 * Stands in for the next ring stage, so that r3 is loaded like r1 and r2.
 Nrp4a  rp4     r3      vrep  vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
