@@ -93,8 +93,8 @@ Nrtn3  rt3     r3      vss   vss  nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt
 * Read-out on vrep. The NAND read r3's slow vrep-level fall at its own
 * vdd-based threshold, which moved with vrep, so the tap buffer and a second
 * inverter square the edge on vrep first.
-Nqp    r3_sharp rt3    vrep  vrep  pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ same as the tap buffer copy
-Nqn    r3_sharp rt3    vss   vss   nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ same as the tap buffer copy
+Nqp    r3_sharp rt3    vrep  vrep  pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ 4 fins stopped bench runs on timestep
+Nqn    r3_sharp rt3    vss   vss   nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ 4 fins stopped bench runs on timestep
 
 * Stands in for the next ring stage, so that r3 is loaded like r1 and r2.
 Nrp4a  rp4     r3      vrep  vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
