@@ -24,9 +24,9 @@ Nlpa   load_p  edge    vrep   vrep pmos_lvt nfin=24 delvtrand={mism*agauss(0,sig
 Nlpb   load    edge    load_p vrep pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
 Nlnb   load    edge    load_n vss  nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
 Nlna   load_n  edge    vss    vss  nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
-* A bare load node stopped the kick run at the reference edge (timestep too
-* small at 4 ps), so it carries the stage's floor capacitance.
-Cload  load    vss     {8.5f*cap_scale}      $ floor of the stage it copies
+* With a bare load node, and with 8.5 fF on it, ring bench runs stopped with
+* timestep too small near a reference edge. 2 fF ran every run that stopped.
+Cload  load    vss     {2f*cap_scale}        $ numerical, see above
 
 * ------------------------------------------------------------------------------
 * Replica stage 1
@@ -37,7 +37,7 @@ Nrp1a  rp1     start   vrep  vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sig
 Nrp1b  r1      start   rp1   vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn1b  r1      start   rn1   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn1a  rn1     start   vss   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
-Crf1   r1      vss     {8.5f*cap_scale}      $ band 0 floor, cut for the fixed gates
+Crf1   r1      vss     {8.3f*cap_scale}      $ band 0 floor, cut for the fixed gates
 Crb10  r1      rb10    {3.8125f*cap_scale}  $ band bit 0, ring at 1/32
 Nrs10  rb10    band0   vss   vss   nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ ring bank switch at 1/32
 Crb11  r1      rb11    {7.625f*cap_scale}  $ band bit 1, ring at 1/32
@@ -57,7 +57,7 @@ Nrp2a  rp2     r1      vrep  vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sig
 Nrp2b  r2      r1      rp2   vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn2b  r2      r1      rn2   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn2a  rn2     r1      vss   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
-Crf2   r2      vss     {8.5f*cap_scale}      $ band 0 floor, cut for the fixed gates
+Crf2   r2      vss     {8.3f*cap_scale}      $ band 0 floor, cut for the fixed gates
 Crb20  r2      rb20    {3.8125f*cap_scale}  $ band bit 0, ring at 1/32
 Nrs20  rb20    band0   vss   vss   nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ ring bank switch at 1/32
 Crb21  r2      rb21    {7.625f*cap_scale}  $ band bit 1, ring at 1/32
@@ -77,7 +77,7 @@ Nrp3a  rp3     r2      vrep  vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sig
 Nrp3b  r3      r2      rp3   vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn3b  r3      r2      rn3   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn3a  rn3     r2      vss   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
-Crf3   r3      vss     {8.5f*cap_scale}      $ band 0 floor, cut for the fixed gates
+Crf3   r3      vss     {8.3f*cap_scale}      $ band 0 floor, cut for the fixed gates
 Crb30  r3      rb30    {3.8125f*cap_scale}  $ band bit 0, ring at 1/32
 Nrs30  rb30    band0   vss   vss   nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ ring bank switch at 1/32
 Crb31  r3      rb31    {7.625f*cap_scale}  $ band bit 1, ring at 1/32
