@@ -25,7 +25,7 @@ Nlpb   load    edge    load_p vrep pmos_lvt nfin=24 delvtrand={mism*agauss(0,sig
 Nlnb   load    edge    load_n vss  nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
 Nlna   load_n  edge    vss    vss  nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
 * With a bare load node, and with 8.5 fF on it, ring bench runs stopped with
-* timestep too small near a reference edge. 2 fF ran every run that stopped.
+* timestep too small near a reference edge.
 Cload  load    vss     {2f*cap_scale}        $ numerical, see above
 
 * ------------------------------------------------------------------------------

@@ -14,3 +14,5 @@
 | ss_hot | -1.96   | +0.94   | -3.36    |
 
 The ss_hot figures come from the first run of that commit, which stopped at the 2.67 GHz slope fit and were read from its run files with `python3 -m rebec.ring correction` (`--lock-only` at 2.67 GHz). The bench now runs seven points at the band ends so that the slope fits hold when the lock sits this far off. At ss_hot the three points span 4.3 ps, so a single shift of the pulser's replica capacitors cannot put all three within 2 ps. A trim that depends on the band code (the capacitor ratio of the replica bits) is needed and has not been tried. The check with an ideal vrep equal to vvirt was started in a scratch deck and lost before it reached the pulsed runs. It has not been run again.
+
+The lock point's drift with vvirt was traced to the pulser's replica chain and is covered in pulse-width-vvirt-drift.md.
