@@ -16,14 +16,17 @@ Nrg_p1   gate_r   ref      vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(
 Nrg_p2   gate_r   vdd      vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser gating NAND copy
 Nrg_n1   gate_r   ref      rg_s   vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser gating NAND copy
 Nrg_n2   rg_s     vdd      vss    vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser gating NAND copy
-Nre_p    edge_r   gate_r   vdd    vdd   pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ pulser edge inverter copy
-Nre_n    edge_r   gate_r   vss    vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ pulser edge inverter copy
+Nre_p    edge_r   gate_r   vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser edge inverter copy
+Nre_n    edge_r   gate_r   vss    vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser edge inverter copy
+Nrs_p    start_r  gate_r   vrep   vrep  pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser start inverter copy, gate load
+Nrs_n    start_r  gate_r   vss    vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser start inverter copy, gate load
 
 * input of the pulser's first replica stage, as the edge inverter's load
 Nrl_pa   rl_p     edge_r   vrep  vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
 Nrl_pb   rl_o     edge_r   rl_p   vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
 Nrl_nb   rl_o     edge_r   rl_n   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
 Nrl_na   rl_n     edge_r   vss    vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
+Crl      rl_o     vss      {2f*cap_scale}  $ as the pulser's load node
 
 Nrn_p1   pulse_r  edge_r   vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
 Nrn_p2   pulse_r  vdd      vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
@@ -199,6 +202,7 @@ Cw_edge_r   edge_r   vss {cwire}
 Cw_rl_p     rl_p     vss {cwire}
 Cw_rl_o     rl_o     vss {cwire}
 Cw_rl_n     rl_n     vss {cwire}
+Cw_start_r  start_r  vss {cwire}
 Cw_pulse_r  pulse_r  vss {cwire}
 Cw_rn_s     rn_s     vss {cwire}
 Cw_inj_r    inj_r    vss {cwire}
