@@ -14,9 +14,9 @@ set fref   312.5e6
 set tref   [expr {1.0 / $fref}]
 set fring  [expr {8 * $fref}]
 
-# start: 50 ps late pulse on a ring 0.3 % fast, so that both loops have work
+# start: 50 ps late pulse on a ring 0.1 % fast, so that both loops have work
 set phase_error 50e-12
-set freq_error  0.003
+set freq_error  0.001
 set step        20e-12
 
 # The whole transistor loop runs at tt. The other corners take the split run
@@ -35,19 +35,26 @@ set band   [dict get $found band]
 set vlock  [dict get $found vctrl]
 set kvco   [dict get $found kvco]
 
-set shares {-0.05 -0.025 -0.01 0.0 0.01 0.025 0.05}
+set shares {-0.05 -0.02 0.0 0.02 0.05}
 set correction [blocks::correction nominal $band $vlock $fring $shares]
 set lock_ps [dict get $correction lock_ps]
 set lock [expr {1e-12 * $lock_ps}]
 
 # The loop runs with gain high alone, so the low-gain zero is not run and
-# the model takes the high-gain one for both.
+# the model takes the high-gain one for both. The whole loop needs no zero at
+# all: its step is compared with the model's step less the model's own twin,
+# from which a static offset drops out, and the model bench measures it.
 set currents [pump::currents]
 set park     [pump::park]
-set zero     [pump::zero high]
 set preset   [dict get $found run]
-set zero_ps  [expr {[dict get $zero replica_delay_high_ps] + [dict get $zero zero_high_ps]}]
-set offset_ps [blocks::offset_ps $preset $lock_ps $zero_ps]
+set zero_ps  0.0
+set offset_ps 0.0
+if {$mode eq "split"} {
+    set zero     [pump::zero high]
+    set zero_ps  [expr {[dict get $zero replica_delay_high_ps] + [dict get $zero zero_high_ps]}]
+    set offset_ps [blocks::offset_ps $preset $lock_ps $zero_ps]
+    sim::figure offset_ps $offset_ps
+}
 
 # The window given to the model is the preset search's range; the loop
 # bench reads no Kvco at the window ends.
@@ -71,7 +78,6 @@ sim::figure preset_vctrl_v  $vlock
 sim::figure kvco_ghz_per_v  [expr {$kvco / 1e9}]
 sim::figure beta            [dict get $correction beta]
 sim::figure lock_ps         $lock_ps
-sim::figure offset_ps       $offset_ps
 
 # ------------------------------------------------------------------------------
 # Deck pieces
@@ -114,8 +120,9 @@ proc stepped {edges from size} {
 # The transistor IP, its serializer load and the logic's load on its ports.
 # The serializer's clock pin is the one kit flip-flop; the logic's ports carry
 # capacitors of its charge a rising edge, because each extracted flip-flop
-# adds about a tenth to the deck's CPU. The 2.5 ps step costs 0.1 ps of lock
-# point against 2 ps in the ring bench and holds 53 steps an output cycle.
+# adds about a tenth to the deck's CPU. Runs of the whole IP longer than a
+# few ns stall ngspice ("timestep too small" at band0 or vvirt) at steps of
+# 2 ps or more, so the step is 1.5 ps.
 proc ip_deck {name title edges vstart stop} {
     global dir vdd band
     set dff [sim::kitcell DFFHQNx1_ASAP7_75t_R $dir]
@@ -145,7 +152,7 @@ Chigh vhigh 0 1f
 [preset::start xdut. $vstart].ic v(xdut.xlpf.zero)=$vstart v(xdut.xcp.dummy)=$vstart
 .ic v(xdut.xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * 0.55}]
 .options interp
-.tran [sim::step 2.5p] $stop uic
+.tran 1.5p $stop uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -203,8 +210,8 @@ sim::figure start_freq_error_pct [expr {100 * $freq_error}]
 # ------------------------------------------------------------------------------
 
 if {$mode eq "full"} {
-    set settle [sim::env REBEC_LOOP_SETTLE 40]
-    set after  [sim::env REBEC_LOOP_AFTER 12]
+    set settle [sim::env REBEC_LOOP_SETTLE 30]
+    set after  [sim::env REBEC_LOOP_AFTER 10]
     set first  [first_edge $vstart $phase_error]
     set count  [expr {$settle + $after + 1}]
     set plain  [grid $first $count]

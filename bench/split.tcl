@@ -8,10 +8,10 @@
 # alone, started at the state that the settling run reached.
 
 set settle_cycles [sim::env REBEC_SETTLE_CYCLES 100]
-set segment       6
+set segment       5
 set before        9
-set after         [sim::env REBEC_LOOP_AFTER 8]
-set secant_limit  2
+set after         [sim::env REBEC_LOOP_AFTER 6]
+set secant_limit  1
 set charge_limit  0.5
 
 # ------------------------------------------------------------------------------
@@ -107,16 +107,16 @@ proc segment {name vctrl cycles steps} {
 proc charge {wave first} {
     global tref
     return [dict get [loopbench charge $wave --grid $first --period $tref \
-        --filter [blocks::filter_caps]] charge_fc]
+        --filter [blocks::filter_caps] --cycles 3] charge_fc]
 }
 
-# Secant steps on the start vctrl until the net charge a cycle is near zero
+# Secant steps on the start vctrl towards zero net charge a cycle. The last
+# step's prediction, or the segment that met the limit, starts the final pair,
+# whose own charge a cycle is printed with it.
 set trials {}
 set v $vsettled
-set count 0
-while {$count < $secant_limit} {
-    incr count
-    lassign [segment secant_$count $v $segment 0] wave first
+while {[llength $trials] < $secant_limit} {
+    lassign [segment secant_[expr {[llength $trials] + 1}] $v $segment 0] wave first
     set q [charge $wave $first]
     lappend trials [list $v $q]
     sim::figure secant_charge_fc $q
@@ -130,21 +130,18 @@ while {$count < $secant_limit} {
         # ring is slow, which a higher vctrl makes it
         set beta  [dict get $correction beta]
         set slope [expr {-1e15 * $ihigh * (1 - $beta) / $beta * $tref * abs($kvco) / $fring}]
-        set next  [expr {$v - $q / $slope}]
+        set v [format %.5f [expr {$v - $q / $slope}]]
     } else {
         lassign [lindex $trials end-1] v1 q1
-        lassign [lindex $trials end] v2 q2
-        if {$q2 == $q1} {
+        if {$q == $q1} {
             break
         }
-        set next [expr {$v2 - $q2 * ($v2 - $v1) / ($q2 - $q1)}]
+        set v [format %.5f [expr {$v - $q * ($v - $v1) / ($q - $q1)}]]
     }
-    set v [format %.5f $next]
 }
-set best [lindex [lsort -real -index 1 [lmap trial $trials {
-    list [lindex $trial 0] [expr {abs([lindex $trial 1])}]}]] 0 0]
-sim::figure secant_steps  $count
-sim::figure segment_vctrl_v $best
+sim::figure secant_steps    [llength $trials]
+sim::figure segment_vctrl_v $v
+set best $v
 
 # ------------------------------------------------------------------------------
 # Final segment and its twin

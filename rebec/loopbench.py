@@ -200,6 +200,7 @@ def main(argv=None):
     charge.add_argument("--grid", type=float, required=True)
     charge.add_argument("--period", type=float, required=True)
     charge.add_argument("--filter", required=True)
+    charge.add_argument("--cycles", type=int, default=4)
 
     args = parser.parse_args(argv)
     try:
@@ -212,7 +213,7 @@ def main(argv=None):
         if args.command == "settle":
             result = settle_figures(data, grid, args.lock, settle_from=args.settle_from)
         elif args.command == "charge":
-            result = segment_charge(data, grid, caps)
+            result = segment_charge(data, grid, caps, args.cycles)
         elif args.command == "figures":
             result = figures(data, grid, args.vdd, args.before, args.lock, caps,
                              settle_from=args.settle_from)
