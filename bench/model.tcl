@@ -61,9 +61,15 @@ foreach name {nominal low high} fring {2.5e9 2.0e9 2.6667e9} {
     }
     lappend bands $band
 
+    # The range ends take a fine pass about the nominal lock point, as a
+    # share of their own period.
     set shares {-0.05 -0.025 -0.01 0.0 0.01 0.025 0.05}
     if {$name ne "nominal"} {
-        set shares {-0.02 -0.01 0.0 0.01 0.02}
+        set centre [expr {1e-12 * [dict get $injection nominal lock_ps] * $fring}]
+        set shares {}
+        foreach step {-3 -2 -1 0 1 2 3} {
+            lappend shares [format %.5f [expr {$centre + 0.01 * $step}]]
+        }
     }
     dict set injection $name [blocks::correction $name $band $vlock $fring $shares]
 }
