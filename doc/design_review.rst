@@ -50,8 +50,10 @@ The first review found twelve faults in the plan.
      - Divider output retimed by p0's tap-buffer edge; gate-for-gate
        replica of the pulser and tap path in the PFD's reference input;
        non-toggling replica flop.
-     - Offset bench ``offset`` (row ``inj_offset``) prints the offset and
-       the PFD edges per reference cycle on each input.
+     - Model bench ``model`` (row ``inj_offset``) gives the offset from the
+       PFD-and-pump zero and the lock point; the loop bench counts the PFD
+       edges per reference cycle on each input (rows ``pfd_ref_edges``,
+       ``pfd_div_edges``).
    * - DR-4
      - The pulser's NAND idles high, clamping p0 and stopping the ring
        with injection off.
@@ -83,7 +85,8 @@ The first review found twelve faults in the plan.
      - C1/C2 = 12.5 limits phase margin to 55 degrees at ss_hot.
      - medium
      - C2 = C1/25.
-     - Model bench, not built yet.
+     - Model bench ``pm_off_deg`` and ``pm_on_deg`` from the measured Kvco at
+       both window ends, every corner (rows ``pm_off``, ``pm_on``).
    * - DR-9
      - Calibration failure judged from the parked count rejects references
        that the band reaches through vctrl.
@@ -108,8 +111,8 @@ The first review found twelve faults in the plan.
      - medium
      - Settle in 100 reference cycles; record CPU time; split run as
        fallback.
-     - Loop bench prints ``cpu_s_per_ns``; README states it and the CI
-       wall time.
+     - Loop bench prints ``cpu_s_per_ns``; ``.ci/run`` prints the CPU of
+       every bench and corner; README states it and the CI wall time.
 
 3 Findings of the second review
 -------------------------------
@@ -208,8 +211,9 @@ benches and waveforms. Seven faults came out.
      - medium
      - hold also closes the R1 bypass and parks vctrl through a low
        impedance.
-     - Model bench ``park_ns`` from 0 V (row ``park_time``, under
-       100 ns). The logic bench's first count waits for it (next work).
+     - Model bench ``park_tau_ns`` from 0 V (row ``park_time``, under
+       100 ns) and ``park_ns``. The logic bench's first count waits for it
+       (not built yet).
    * - DR-20
      - The replica stages drew on vvirt at both reference edges, and
        the falling edge's kick sat mid-cycle, where injection cannot
