@@ -4,4 +4,4 @@
 
 **Cause.** The replica's capacitors charge from vvirt, the ring's own starved supply, once each reference cycle.
 
-**Fix.** The replica is now at 1/32 scale, and vvirt carries a 4 pF decoupling capacitor. The disturbance is 1.8 ps; the ring bench measures it alone (`replica_drift_ps`) and takes it off the correction curve.
+**Fix.** The replica went to 1/32 scale with 4 pF on vvirt first, which left 1.8 ps at the rising edge and about 3 ps at the falling one. The replicas now run from their own rail, vrep, which the reprail follower holds at vvirt from vdd (see the notes on the replica rail). The ring bench's kicks over whole reference periods are now under 0.01 ps at every corner.
