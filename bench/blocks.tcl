@@ -46,7 +46,7 @@ proc blocks::runs {name band vctrl times inject stop_after} {
     foreach time $times {
         set file [format %s_%02d.txt $name $index]
         append control "alterparam tref = $time\nalterparam inject = $inject\nreset\n"
-        append control "tran [sim::step 2.5p] [expr {$time + $stop_after}] 0 [sim::step 2.5p] uic\n"
+        append control "tran 1.5p [expr {$time + $stop_after}] 0 1.5p uic\n"
         append control "wrdata $file v(p0) v(inj) v(vdd) v(vvirt) v(vrep) v(div)\nrusage time\n"
         lappend files [file join $dir $file]
         incr index

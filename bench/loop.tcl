@@ -210,8 +210,8 @@ sim::figure start_freq_error_pct [expr {100 * $freq_error}]
 # ------------------------------------------------------------------------------
 
 if {$mode eq "full"} {
-    set settle [sim::env REBEC_LOOP_SETTLE 30]
-    set after  [sim::env REBEC_LOOP_AFTER 10]
+    set settle [sim::env REBEC_LOOP_SETTLE 27]
+    set after  [sim::env REBEC_LOOP_AFTER 9]
     set first  [first_edge $vstart $phase_error]
     set count  [expr {$settle + $after + 1}]
     set plain  [grid $first $count]

@@ -135,7 +135,7 @@ Cout      clk_out 0 10f
 .ic v(xcombiner.dbin)=$input v(xcombiner.dcin)=$input
 .ic v(xoutbuf.bin)=[expr {$vdd / 2 - 0.44 * $vvirt}]
 .options interp
-.tran [sim::step 2.5p] $stop uic
+.tran 1.5p $stop uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -53,15 +53,17 @@ proc preset::start {prefix vctrl} {
 
 # The logic's ports carry capacitors that take the charge of its flip-flops
 # a rising edge (1.77 fC on clk_ref, 3.70 fC on clk_div at tt), so that every
-# bench loads the IP alike.
+# bench loads the IP alike; load 0 leaves the ports bare.
 
 # The ring runs with its own loads and injection off. A second ring, left
 # unpowered, takes the pulser's output, so that the pulse delay is measured
 # on the real switch load.
-proc preset::run {band vctrl period} {
+proc preset::run {band vctrl period {load 1}} {
     set dir  [sim::workdir]
     set vdd  [sim::vdd]
-    set name preset_${band}_$vctrl
+    set name preset_${band}_${vctrl}[expr {$load ? "" : "_bare"}]
+    set cref [expr {$load ? "2.5f" : "0.01f"}]
+    set cdiv [expr {$load ? "5.3f" : "0.01f"}]
     set deck [sim::write [file join $dir $name.sp] "[sim::head "ring preset, band $band, vctrl $vctrl"]
 Vdd   vdd   0 pwl(0 0 100p {vdd})
 Vss   vss   0 0
@@ -78,11 +80,11 @@ Xdiv8     p0 vvirt div clk_div vdd vss div8
 Xcombiner p0 p1 p2 vvirt comb vdd vss combiner
 Xoutbuf   comb clk_out vdd vss outbuf
 Cpfd  ref_pfd 0 1f
-Cclk  clk_ref 0 2.5f
+Cclk  clk_ref 0 $cref
 Cdiv  div     0 1f
-Cdivl clk_div 0 5.3f
+Cdivl clk_div 0 $cdiv
 Cout  clk_out 0 10f
-[preset::start "" $vctrl].tran [sim::step 2p] 6n uic
+[preset::start "" $vctrl].tran 1.5p 6n uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -96,8 +98,9 @@ wrdata $name.txt v(p0) v(vvirt) v(inj) v(ref_src) v(div) v(ref_pfd)
     return [sim::python rebec.preset [file join $dir $name.txt] --vdd $vdd]
 }
 
-# Frequency alone: the ring with the loads on its taps, and no pulser. It
-# costs a fifth of the full run.
+# Frequency alone: the ring with the loads on its taps, and no pulser. Every
+# deck with the combiner takes a 1.5 ps step, because longer steps stall
+# ngspice at the band switches (see the step-size failure note).
 proc preset::tune {band vctrl} {
     set dir  [sim::workdir]
     set vdd  [sim::vdd]
@@ -114,7 +117,7 @@ Xoutbuf   comb clk_out vdd vss outbuf
 Cdiv  div     0 1f
 Cdivl clk_div 0 5.3f
 Cout  clk_out 0 10f
-[preset::start "" $vctrl].tran [sim::step 2.5p] 5n uic
+[preset::start "" $vctrl].tran 1.5p 5n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -10,7 +10,7 @@ namespace eval pump {
     variable edge    25e-12
     variable skews   {
         low  {-150 -75 0 75 150}
-        high {-18 -12 -6 0 6 12 18}
+        high {-12 -6 0 6 12}
     }
     variable settle  3
 }

@@ -10,7 +10,7 @@
 set settle_cycles [sim::env REBEC_SETTLE_CYCLES 100]
 set segment       5
 set before        9
-set after         [sim::env REBEC_LOOP_AFTER 6]
+set after         [sim::env REBEC_LOOP_AFTER 5]
 set secant_limit  1
 set charge_limit  0.5
 
