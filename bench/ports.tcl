@@ -76,7 +76,7 @@ proc ports::front_end {suffix first period loaded {extra 0}} {
 Rref_$s ref_src_$s ref_in_$s 100
 Xrefbuf_$s ref_in_$s ref_pfd_$s ref_inj_$s clk_ref_$s vdd vss refbuf
 Xpulser_$s ref_inj_$s inj_en band0 band1 band2 band3 vvirt inj_$s vdd vss pulser
-Nsw_$s   vss inj_$s vss vss nmos_lvt nfin=64
+Nsw_$s   vss inj_$s vss vss nmos_lvt nfin=60
 Xdiv8_$s p0 vvirt div_$s clk_div_$s vdd vss div8
 Xpfd_$s  ref_pfd_$s div_$s vvirt up_$s upb_$s dn_$s dnb_$s vdd vss pfd
 Cw_rp_$s ref_pfd_$s vss {cwire}

@@ -34,7 +34,7 @@ Nrn_n1   pulse_r  edge_r   rn_s   vss   nmos_lvt nfin=8  delvtrand={mism*agauss(
 Nrn_n2   rn_s     vdd      vss    vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
 Nrd_p    inj_r    pulse_r  vdd    vdd   pmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ switch driver copy
 Nrd_n    inj_r    pulse_r  vss    vss   nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ switch driver copy
-Nrs      vss      inj_r    vss    vss   nmos_lvt nfin=64 delvtrand={mism*agauss(0,sigvt/sqrt(64),1)}  $ injection switch gate copy
+Nrs      vss      inj_r    vss    vss   nmos_lvt nfin=60 delvtrand={mism*agauss(0,sigvt/sqrt(60),1)}  $ injection switch gate copy
 
 * divider front end and output gate
 Nrt_p    tap_r    pulse_r  vrep  vrep  pmos_lvt nfin=64 delvtrand={mism*agauss(0,sigvt/sqrt(64),1)}  $ tap buffer copy

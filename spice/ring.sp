@@ -28,7 +28,7 @@ Cb02   p0    b02   {488f*cap_scale}  $ band bit 2
 Nsw02  b02   band2  vss   vss   nmos_lvt nfin=256 delvtrand={mism*agauss(0,sigvt/sqrt(256),1)}  $ 256 fins: switch RC under 3 ps
 Cb03   p0    b03   {976f*cap_scale}  $ band bit 3
 Nsw03  b03   band3  vss   vss   nmos_lvt nfin=512 delvtrand={mism*agauss(0,sigvt/sqrt(512),1)}  $ 512 fins: switch RC under 3 ps
-Ninj0  p0    inj     vss   vss   nmos_lvt nfin=64 delvtrand={mism*agauss(0,sigvt/sqrt(64),1)}  $ beta 0.29 at 2.5 GHz
+Ninj0  p0    inj     vss   vss   nmos_lvt nfin=60 delvtrand={mism*agauss(0,sigvt/sqrt(60),1)}  $ beta 0.27 to 0.29 at 2.5 GHz, under 0.3 at ff_cold
 
 * ------------------------------------------------------------------------------
 * Stage 1: p0 to p1
@@ -46,7 +46,7 @@ Cb12   p1    b12   {488f*cap_scale}  $ band bit 2
 Nsw12  b12   band2  vss   vss   nmos_lvt nfin=256 delvtrand={mism*agauss(0,sigvt/sqrt(256),1)}  $ 256 fins: switch RC under 3 ps
 Cb13   p1    b13   {976f*cap_scale}  $ band bit 3
 Nsw13  b13   band3  vss   vss   nmos_lvt nfin=512 delvtrand={mism*agauss(0,sigvt/sqrt(512),1)}  $ 512 fins: switch RC under 3 ps
-Ninj1  p1    vss     vss   vss   nmos_lvt nfin=64 delvtrand={mism*agauss(0,sigvt/sqrt(64),1)}  $ dummy of the injection switch
+Ninj1  p1    vss     vss   vss   nmos_lvt nfin=60 delvtrand={mism*agauss(0,sigvt/sqrt(60),1)}  $ dummy of the injection switch
 
 * ------------------------------------------------------------------------------
 * Stage 2: p1 to p2
@@ -64,7 +64,7 @@ Cb22   p2    b22   {488f*cap_scale}  $ band bit 2
 Nsw22  b22   band2  vss   vss   nmos_lvt nfin=256 delvtrand={mism*agauss(0,sigvt/sqrt(256),1)}  $ 256 fins: switch RC under 3 ps
 Cb23   p2    b23   {976f*cap_scale}  $ band bit 3
 Nsw23  b23   band3  vss   vss   nmos_lvt nfin=512 delvtrand={mism*agauss(0,sigvt/sqrt(512),1)}  $ 512 fins: switch RC under 3 ps
-Ninj2  p2    vss     vss   vss   nmos_lvt nfin=64 delvtrand={mism*agauss(0,sigvt/sqrt(64),1)}  $ dummy of the injection switch
+Ninj2  p2    vss     vss   vss   nmos_lvt nfin=60 delvtrand={mism*agauss(0,sigvt/sqrt(60),1)}  $ dummy of the injection switch
 
 * ------------------------------------------------------------------------------
 * Wire load

@@ -2,24 +2,26 @@
 
 ## 1 Description
 
-Rebec is an injection-locked clock multiplier for the transmit serializer of a serial link, in ASAP7 at 0.7 V. It multiplies a 250 to 333 MHz reference by 24 to a 6.0 to 8.0 GHz line-rate clock. A three-stage current-starved ring runs at eight times the reference and is realigned by a pull-down pulse on tap p0 once each reference cycle. The majority function of the three taps, built from symmetric NAND gates, gives the output at three times the ring frequency. A charge-pump loop holds the ring's free-running frequency under the injection, and a window monitor on the control voltage reports when that loop runs out of range. Every figure here is pre-layout, from schematic transistor netlists with estimated wire loads of 0.15 fF a net.
+Rebec is an injection-locked clock multiplier for the transmit serializer of a serial link, in ASAP7 at 0.7 V. It multiplies a 250 to 333 MHz reference by 24 to a 6.0 to 8.0 GHz line-rate clock. A three-stage current-starved ring runs at eight times the reference and is realigned by a pull-down pulse on tap p0 once each reference cycle. The majority function of the three taps, built from symmetric NAND gates, gives the output at three times the ring frequency. A charge-pump loop holds the ring's free-running frequency under the injection, and a window monitor on the control voltage reports when that loop runs out of range. Every figure here is pre-layout, from schematic transistor netlists with estimated wire loads of 0.15 fF a net, or from the phase-domain model fitted to them, and each table says which.
 
 ## 2 Ports
 
-The ports of the top level, `spice/rebec.sp`, are listed below.
+The ports of the top level, `spice/rebec.sp`, are listed below. The PFD's inputs drive nothing outside the IP; the logic's clocks come from their own drivers.
 
-| Port | Direction | Meaning |
-|------|-----------|---------|
-| ref_in | in | reference clock, 250 to 333 MHz |
-| band0 to band3 | in | ring capacitor band, band0 the LSB; code 0 is the fastest band |
-| inj_en | in | enables the injection pulse |
-| hold | in | disables both pump currents and parks vctrl near 0.31 V |
-| gain | in | raises the pump current 24 times and bypasses R1, for injection mode |
-| clk_out | out | line-rate clock, loaded by the serializer's clock input |
-| clk_ref | out | buffered reference for the sequencer |
-| clk_div | out | ring frequency divided by 8, retimed on p0 |
-| vlow, vhigh | out | vctrl below or above the monitor window |
-| vdd, vss | supply | 0.7 V within 5 % |
+| Port | Direction | Meaning | Load allowed |
+|------|-----------|---------|--------------|
+| ref_in | in | reference clock, 250 to 333 MHz | driven through 100 ohm with 20 ps edges in every bench |
+| band0 to band3 | in | ring capacitor band, band0 the LSB; code 0 is the fastest band | static |
+| inj_en | in | enables the injection pulse | static |
+| hold | in | disables both pump currents, bypasses R1 and parks vctrl near 0.31 V | static |
+| gain | in | with inj_en, raises the pump current 24 times and bypasses R1 | static |
+| clk_out | out | line-rate clock, loaded by the serializer's clock input | one kit flip-flop clock pin and 10 fF |
+| clk_ref | out | buffered reference for the sequencer, a third refbuf branch | the logic's clock buffer and 2 fF, up to 20 fF more |
+| clk_div | out | ring frequency divided by 8, a second div8 output gate | seven flip-flop clock pins and 2 fF; keep the total under 10 fF more, because clk_div is high for half a ring period only |
+| vlow, vhigh | out | vctrl below or above the monitor window | one logic input |
+| vdd, vss | supply | 0.7 V within 5 % | |
+
+The logic's full load (sixteen kit flip-flops, a kit clock buffer and wire) moves the PFD zero by 0.0003 ps at tt, -0.0003 ps at ss_hot and 0.0004 ps at ff_cold against no load (`make ports`, transistors), and with 20 fF more on each port by 0.0007 ps at ss_hot. The benches load clk_ref and clk_div with capacitors of the same charge a rising edge (2.5 fF and 5.3 fF).
 
 ## 3 Blocks
 
@@ -27,37 +29,39 @@ Each block is one subcircuit in `spice/`. Their main sizes are given below.
 
 | Block | Function | Main sizes |
 |-------|----------|------------|
-| refbuf | squarer with two matched branches | 6/6, 12/12 fins, then 8/8 and 24/24 a branch |
-| pulser | gated NAND pulse, width from three 1/32-scale replica ring stages on vvirt | NAND 8 fins, switch driver 32/32 fins |
-| pfd | tri-state PFD of static flip-flops, reset delay about 30 ps, reference replica path | replica copies the pulser's gates, a tap buffer, the divider's receiver and output gate |
-| cp | current-steering pump, resistor-defined bias | 20 uA, 480 uA with gain; 192-fin steering switches |
-| lpf | R1 = 4.7 kOhm, C1 = 50 pF, C2 = 2 pF; R1 bypassed with gain | 64-fin slvt bypass gate |
+| refbuf | squarer with matched PFD and pulser branches and a third branch for clk_ref | 6/6, 12/12 fins, then 8/8 and 24/24 a branch; clk_ref 4/4 and 12/12 |
+| reprail | unity-gain follower that holds the replica rail vrep at vvirt from vdd | rvt input stacks of 32 fins, slvt mirror, 80-fin pass device, 10 pF |
+| pulser | gated NAND pulse, width from three 1/32-scale replica ring stages on vrep | NAND 8 fins, start and read-out inverters on vrep, switch driver 32/32 fins |
+| pfd | tri-state PFD of static flip-flops, reset delay 23 to 39 ps, reference replica path on vrep | replica copies the pulser's gates, a tap buffer, the divider's receiver and output gate |
+| cp | current-steering pump, resistor-defined bias, 23-unit branch on gain AND inj_en, park divider in hold | 20 uA, 480 uA; 192-fin steering switches; 600 ohm park |
+| lpf | R1 = 4.7 kOhm, C1 = 50 pF, C2 = 2 pF; R1 bypassed on (gain AND inj_en) OR hold | 64-fin slvt bypass gate |
 | vmon | two comparators against a ladder at 0.214 and 0.671 of vdd | 8-fin input pairs, about 5 mV hysteresis |
 | ring | three stacked-pair inverters on one header, 4-bit bank a stage | 2 x 768 fins a device, header 264 fins slvt plus a 168-fin always-on leg, bank 122 to 976 fF |
-| div8 | tap buffer, self-biased receiver, three TSPC stages, output gated by the receiver's edge | 64/64 tap buffer, 10 fF and 1 MOhm coupling |
+| div8 | tap buffer, self-biased receiver, three TSPC stages, output gated by the receiver's edge; a second gate for clk_div | 64/64 tap buffer, 10 fF and 1 MOhm coupling |
 | combiner | three tap buffers and the majority of symmetric NAND2 and NAND3 on vvirt | 64/64 tap buffers, 32-fin NAND2, 56/32-fin NAND3 |
 | outbuf | AC-coupled self-biased inverter and a chain of two | 5/4, 14/12, 42/36 fins |
 
-## 4 Performance
+## 4 Operating modes
 
-The figures below are from the sign-off benches on schematic transistor netlists. Each gives the corners it was run at; a figure that misses its limit says so.
+The pump and filter follow the three control inputs as below. The high current and the R1 bypass need gain and inj_en together, so the loop keeps its start-up margin whenever injection is off.
 
-| Quantity | tt | ss_hot | ff_cold | Run |
-|----------|----|--------|---------|-----|
-| Output range inside the vmon window (GHz) | 3.07 to 14.7 | 1.87 to 9.04 | 5.34 to 23.7 | ring bench |
-| Least band overlap (%) | 37.1 | 18.3 | 46.8 | ring bench |
-| Control window from vmon, less 10 mV (V) | 0.166 to 0.461 | 0.161 to 0.437 | 0.174 to 0.485 | ring bench |
-| Kvco at the nominal band (GHz/V, ring) | -1.76 | -1.36 | -2.46 | ring bench |
-| Injection strength beta | 0.294 | 0.283 | 0.286 | ring bench |
-| Lock drift over the last 8 cycles (ps) | 0.012 | 0.46 | 0.010 | loop bench |
-| Reference spur (dBc) | -31.3 | -27.5, misses -30 | -32.5 | loop bench |
-| Output duty cycle (%) | 46.9 to 47.7 | 46.7 to 47.5 | 47.2 to 48.2 | loop bench |
-| Supply power in lock (mW) | 4.23 | 2.78 | 6.33 | loop bench |
-| Tracking time constant under injection (ns) | 24 | 89 | 18 | loop bench |
-| PFD zero against the lock point (ps) | -5.0, misses 4 | +4.5, misses 4 | -4.9, misses 4 | offset bench |
+| hold | inj_en | gain | Pump | R1 | vctrl |
+|------|--------|------|------|----|-------|
+| 1 | x | x | off | bypassed | parked near 0.31 V |
+| 0 | 0 | x | 20 uA | in | tracking, injection off |
+| 0 | 1 | 0 | 20 uA | in | tracking, injection on |
+| 0 | 1 | 1 | 480 uA | bypassed | tracking, injection on (normal operation) |
 
-Random jitter, lock time, the Fout/3 spur over mismatch and the logic's figures are not measured yet, because the noise model, the mismatch bench and the sequencer are not built.
+## 5 Performance
 
-## 5 Wire-load margin
+PERFORMANCE
 
-The specification asks for every row to be rerun with wire loads doubled to 0.30 fF. That rerun has not been made yet; it is one variable away (`signoff run signoff/rebec.toml -D wire=0.30f`) and stands on the pending list.
+## 6 Loop model
+
+The phase-domain model (`rebec/model/`) steps the loop once a reference cycle: the pulse removes the share beta of p0's phase error through the measured correction curve, the ring drifts by its free-running error until the next pulse, the PFD sees the corrected edge plus the offset, and the pump's charge is applied to the filter by its exact two-capacitor update. Its linearised form gives the loop gain, bandwidth and margin in both modes at both ends of the control window, and its time form gives the start-up settling, the residual and the 20 ps phase-step response. The model bench fits it at each corner from block runs made in the same bench: the tuning curve of the 2.5 GHz band, the correction curve at 2.5 GHz, the pump's currents in both gain states, the PFD-and-pump zero in both states, the park, and the filter at the corner's passive scale.
+
+## 7 Simulation conditions
+
+Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. ASAP7's device cards take the fin count and set cgeomod = 0, rgeomod = 0 and sdterm = 0, so source and drain parasitics follow from nfin and there is no junction area to give. Every local net carries 0.15 fF of estimated wire load, and every resistor and capacitor is ideal and scaled by the corner's passive factor. Decks with the whole IP, or with the ring and the combiner, run at a 1.5 ps maximum step, because longer steps stall ngspice at the band switches. The doubled-wire rerun (0.30 fF) has not been made yet.
+
+CPU
