@@ -263,10 +263,12 @@ proc pulses {name code vctrl probe offsets {point ""}} {
     return $runs
 }
 
+# Fixed-point text, because the measurement's argument parser reads -6e-05
+# as an option.
 proc offsets_around {centre spacing count} {
     set list {}
     for {set k [expr {-$count}]} {$k <= $count} {incr k} {
-        lappend list [expr {$centre + $k * $spacing}]
+        lappend list [format %.6f [expr {$centre + $k * $spacing}]]
     }
     return $list
 }
