@@ -16,8 +16,8 @@ Nrg_p1   gate_r   ref      vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(
 Nrg_p2   gate_r   vdd      vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser gating NAND copy
 Nrg_n1   gate_r   ref      rg_s   vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser gating NAND copy
 Nrg_n2   rg_s     vdd      vss    vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser gating NAND copy
-Nre_p    edge_r   gate_r   vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser edge inverter copy
-Nre_n    edge_r   gate_r   vss    vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser edge inverter copy
+Nre_p    edge_r   gate_r   vdd    vdd   pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ faster than the pulser's 8 fins: trims the copy to the lock point
+Nre_n    edge_r   gate_r   vss    vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ faster than the pulser's 8 fins: trims the copy to the lock point
 Nrs_p    start_r  gate_r   vrep   vrep  pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser start inverter copy, gate load
 Nrs_n    start_r  gate_r   vss    vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser start inverter copy, gate load
 
