@@ -122,7 +122,7 @@ proc stepped {edges from size} {
 # capacitors of its charge a rising edge, because each extracted flip-flop
 # adds about a tenth to the deck's CPU. Runs of the whole IP longer than a
 # few ns stall ngspice ("timestep too small" at band0 or vvirt) at steps of
-# 2 ps or more, so the step is 1.5 ps.
+# 2 ps or more, so the step is 1.5 ps. KLU takes a tenth off the CPU time.
 proc ip_deck {name title edges vstart stop} {
     global dir vdd band
     set dff [sim::kitcell DFFHQNx1_ASAP7_75t_R $dir]
@@ -151,7 +151,7 @@ Chigh vhigh 0 1f
 
 [preset::start xdut. $vstart].ic v(xdut.xlpf.zero)=$vstart v(xdut.xcp.dummy)=$vstart
 .ic v(xdut.xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * 0.55}]
-.options interp
+.options interp klu
 .tran 1.5p $stop uic
 .control
 set wr_singlescale
