@@ -19,9 +19,11 @@ set phase_error 50e-12
 set freq_error  0.001
 set step        20e-12
 
-# The whole transistor loop runs at tt. The other corners take the split run
-# unless REBEC_LOOP_MODE=full asks for the whole loop there too.
-set mode [sim::env REBEC_LOOP_MODE [expr {$corner eq "tt" ? "full" : "split"}]]
+# The whole transistor loop runs at every corner. REBEC_LOOP_MODE=split asks
+# for the split run of fitted models and short transistor segments, whose
+# segments did not start in the transistors' own lock at ss_hot (see the
+# split-run failure note), so it is not used for the rows.
+set mode [sim::env REBEC_LOOP_MODE full]
 if {$mode ni {full split}} {
     error "REBEC_LOOP_MODE must be full or split, not $mode"
 }
