@@ -241,8 +241,10 @@ benches and waveforms. Seven faults came out.
      - About 3.5 CPU hours of sign-off would not land on a 2-core
        machine.
      - high
-     - Split run at ss_hot and ff_cold, shorter block runs, no offset
-       bench.
+     - Shorter block runs, no offset bench, capacitors for the logic's
+       load in the loop deck. The split run is built but its segments did
+       not start in lock, so the whole loop still runs at every corner and
+       is over the 30-minute run budget (pending ``loop_cpu``).
      - ``.ci/run`` prints the CPU table by bench and corner and its sum.
 
 5 Findings on the revision
@@ -275,8 +277,10 @@ The revised plan was read once more. Five faults came out.
      - The segment's start vctrl is found by secant steps until its net
        pump charge a cycle is near zero, and the step response has its
        twin without the step subtracted.
-     - Loop bench at ss_hot and ff_cold prints ``secant_charge_fc`` of
-       each step, ``secant_steps`` and the final ``charge_fc``.
+     - ``make loop-split`` prints ``secant_charge_fc`` of each step,
+       ``secant_steps`` and the twin's ``charge_fc``. At ss_hot one secant
+       step left -4.5 fC a cycle and the twin drifted 19 ps, so the split
+       run is not used for the rows (pending ``split_run``).
    * - DR-26
      - The listed benches add up to about 190 CPU minutes before the
        planted faults.
