@@ -54,7 +54,44 @@ The pump and filter follow the three control inputs as below. The high current a
 
 ## 5 Performance
 
-PERFORMANCE
+The figures below come from the sign-off run that closed this revision (`.ci/run` on a clean clone, schematic transistors at 0.15 fF a net). Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
+
+The ring bench measures the tuning, the band coverage inside the vmon window and the injection at the three operating bands (transistors).
+
+| Quantity | tt | ss_hot | ff_cold |
+|----------|----|--------|---------|
+| Control window from vmon, less 10 mV (V) | 0.166 to 0.461 | 0.161 to 0.437 | 0.174 to 0.485 |
+| Output range inside the window (GHz) | 3.07 to 14.71 | 1.87 to 9.04 | 5.34 to 23.70 |
+| Least band overlap (%) | 37.1 | 18.3 | 46.8 |
+| Band and vctrl for 2.5 GHz (V) | 5, 0.264 | 1, 0.224 | 12, 0.326 |
+| Kvco there (GHz/V, ring) | -1.76 | -1.36 | -2.46 |
+| beta at 2.0, 2.5 and 2.67 GHz | 0.281, 0.283, 0.289 | 0.275, 0.256, 0.247 | 0.284, 0.287, 0.284 |
+| Correction slopes, early and late | -0.294, -0.263 | -0.265, -0.243 | -0.299, -0.260 |
+| Lock point against the pulse start at 2.0, 2.5 and 2.67 GHz (ps) | -0.51, -0.19, +0.73 | -0.32, -1.67, -1.38 | +1.61, +1.68, +1.30 |
+| Largest edge kick over 40, 50 and 60 % reference duty (ps) | 0.005 | 0.003 | 0.002 |
+| Replica rail minus vvirt at the window ends (mV) | -0.32, -0.27 | -0.15, +0.15 | +0.01, +0.34 |
+| Ring power at 2.5 GHz (mW) | 3.67 | 2.33 | 5.57 |
+
+The model bench measures the blocks that the loop model takes at each corner and gives the model's figures. The offset and the PFD zero are transistor figures from its block runs; bandwidth, margin, spur estimate and residual are the model's.
+
+| Quantity | tt | ss_hot | ff_cold | Source |
+|----------|----|--------|---------|--------|
+| Pump current, gain low and high (uA) | 20.3, 481 | 18.1, 395 | 26.6, 629 | transistors |
+| PFD-and-pump zero after the replica, gain low and high (ps) | +68.4, -2.77 | +82.6, -2.20 | +60.4, -2.11 | transistors |
+| Reset overlap, gain high (ps) | 30.6 | 39.6 | 23.8 | transistors |
+| PFD zero against the lock point, gain high (ps) | -1.94 | -6.36, misses 4 | -1.06 | transistors |
+| PFD zero's move under the logic's load (ps) | 0.00003 | 0.0006 | 0.0003 | transistors |
+| Park time constant from 0 V in hold (ns) | 47.2 | 72.1 | 29.2 | transistors |
+| Park level (V) | 0.309 | 0.291 | 0.327 | transistors |
+| Lock point and beta at 2.5 GHz with the IP's loads | -1.36 ps, 0.278 | -5.45 ps, 0.225 | +0.27 ps, 0.274 | transistors |
+| Kvco at the operating point and the window ends (GHz/V) | -1.84; -0.83, -2.43 | -1.33; -0.95, -2.21 | -2.37; -0.50, -2.59 | transistors, fitted |
+| Tracking bandwidth under injection, window low and high end (MHz) | 1.27, 3.69; misses 1.5 | 1.32, 3.03; misses 1.5 | 1.27, 6.36; misses both | model |
+| Phase margin, injection on and off (deg) | 86.2, 62.1 | 85.6, 64.8 | 80.3, 47.2; off misses 55 | model |
+| Bandwidth with injection off (MHz) | 3.37 | 2.58 | 4.60 | model |
+| Reference spur estimate from the offset (dBc) | -44.9 | -36.9 | -50.3 | model |
+| Residual after 100 cycles from 0.3 % and 50 ps (ps) | 2.65 | 8.06 | 1.46 | model |
+
+LOOPTABLE
 
 ## 6 Loop model
 
