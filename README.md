@@ -16,7 +16,30 @@ Rebec is a 6.0 to 8.0 GHz transmit clock for the serializer of a serial-link PHY
 
 ## 2 Results
 
-RESULTS
+The table below gives the rows of the specification and the project's own rows, from the last sign-off run on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
+
+| Row | Limit | Figure, worst corner | Run |
+|-----|-------|----------------------|-----|
+| range_low, range_high | 6.0 to 8.0 GHz covered | 5.34 to 9.04 GHz (ff_cold, ss_hot) | ring bench, transistors |
+| band_overlap | at least 10 % | 18.3 % (ss_hot) | ring bench, transistors |
+| lock_tt | at most 2 ps | 0.73 ps | whole transistor loop, tt |
+| lock | at most 2 ps | 3.04 ps at ss_hot, missed; 0.73 at tt, 0.53 at ff_cold | whole transistor loop, three corners |
+| power | at most 12 mW | 4.33 mW | whole transistor loop, tt |
+| ref_spur | at most -30 dBc | -26.6 dBc at ss_hot, missed; -33.1 at tt, -38.3 at ff_cold | whole transistor loop, three corners |
+| duty | 44 to 56 % | 46.0 to 48.1 % | whole transistor loop, three corners |
+| model_agreement | within 20 % | 19.4 % (ss_hot) | loop bench, model against transistors |
+| jitter, lock_time, spur_third, logic rows, flow rows | see the specification | not built | |
+| inj_offset (own) | within 4 ps | -6.36 ps at ss_hot, missed | model bench block runs, transistors |
+| pfd_zero_move (own) | within 0.3 ps | 0.0006 ps | model bench block runs, transistors |
+| lock_point, _low, _high (own) | within 2 ps | 1.68 ps (ff_cold) | ring bench, transistors |
+| beta (own) | 0.2 to 0.3 | 0.256 to 0.287 | ring bench, transistors |
+| kick (own) | at most 0.3 ps | 0.005 ps | ring bench, transistors |
+| pm_on, pm_off (own) | at least 55 deg | 80.3; 47.2 at ff_cold, missed | model |
+| track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 1.27 to 6.36 MHz, missed at both ends | model |
+| park_time (own) | at most 100 ns | 72.1 ns (ss_hot) | model bench block runs, transistors |
+| track_residual (own) | within 6.6 ps | 24.9 ps at ss_hot, missed | whole transistor loop |
+
+Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. The last `.ci/run` took 40 minutes for the sign-off on the 8-core machine that ran it, where its nine bench runs go side by side, and 155.9 CPU minutes in all, over the 150-minute budget; the table of CPU by bench and corner is in the datasheet. On a 2-core machine the same run would take about 80 minutes of wall time.
 
 ## 3 Commands
 

@@ -21,7 +21,7 @@ The ports of the top level, `spice/rebec.sp`, are listed below. The PFD's inputs
 | vlow, vhigh | out | vctrl below or above the monitor window | one logic input |
 | vdd, vss | supply | 0.7 V within 5 % | |
 
-The logic's full load (sixteen kit flip-flops, a kit clock buffer and wire) moves the PFD zero by 0.0003 ps at tt, -0.0003 ps at ss_hot and 0.0004 ps at ff_cold against no load (`make ports`, transistors), and with 20 fF more on each port by 0.0007 ps at ss_hot. The benches load clk_ref and clk_div with capacitors of the same charge a rising edge (2.5 fF and 5.3 fF).
+The logic's full load (sixteen kit flip-flops, a kit clock buffer and wire) moved the PFD zero by 0.0003 ps at tt, -0.0003 ps at ss_hot and 0.0004 ps at ff_cold against no load, and with 20 fF more on each port by 0.0007 ps at ss_hot (`bench/ports.tcl`, transistors, run once when the clock branches were added; `make ports` repeats it). The benches load clk_ref and clk_div with capacitors of the same charge a rising edge (2.5 fF and 5.3 fF).
 
 ## 3 Blocks
 
@@ -91,7 +91,25 @@ The model bench measures the blocks that the loop model takes at each corner and
 | Reference spur estimate from the offset (dBc) | -44.9 | -36.9 | -50.3 | model |
 | Residual after 100 cycles from 0.3 % and 50 ps (ps) | 2.65 | 8.06 | 1.46 | model |
 
-LOOPTABLE
+The loop bench runs the whole transistor IP at every corner, with the serializer's kit flip-flop on clk_out and capacitors of the logic's charge on clk_ref and clk_div. Each run starts 0.1 % off frequency and 50 ps off phase from a preset band, settles for 27 reference cycles, and then takes a 20 ps reference phase step for 9 cycles. The figures read the 8 cycles before the step (transistors), and the step response is compared with the model started from the run's own pre-step state.
+
+| Quantity | tt | ss_hot | ff_cold |
+|----------|----|--------|---------|
+| Lock drift over 8 cycles (ps) | 0.73 | 3.04, misses 2 | 0.53 |
+| Reference spur (dBc) | -33.1 | -26.6, misses -30 | -38.3 |
+| Output duty cycle (%) | 46.9 to 47.6 | 46.0 to 47.5 | 47.0 to 48.1 |
+| Supply power (mW) | 4.33 | 2.86 | 6.50 |
+| Output edges a reference cycle | 24 | 24 | 24 |
+| PFD edges a cycle, reference and divider | 1, 1 | 1, 1 | 1, 1 |
+| p0's pre-pulse error against the lock point (ps) | 7.5, misses 6.6 | 24.9, misses 6.6 | 3.8 |
+| Net pump charge a cycle at the end (fC) | -0.79 | -4.30 | -0.09 |
+| Step response against the model, worst cycle (% of 20 ps) | 2.6 | 19.4 | 5.3 |
+| First correction after the step | towards the step | towards the step | towards the step |
+| CPU a simulated ns (s) | 11.8 | 10.3 | 12.5 |
+
+At ss_hot the tracking loop has not settled within the run: it still pumps -4.3 fC a cycle, so the ring's free-running error, and with it the pre-pulse error, the drift and the spur, are those of a loop part-way through its settling. The 6.6 ps residual limit is the -36 dBc spur budget's 1.98 ps of drift at 8 GHz divided by the largest beta, 0.3.
+
+The split run (`make loop-split`: a settling run on the bench models fitted at the corner, then short transistor segments) was run once at ss_hot before the last trims of the PFD copy and the injection switch. One secant step left -4.5 fC a cycle in the twin segment and a drift of 19 ps, so it is not used for the rows (failure note on the split run).
 
 ## 6 Loop model
 
@@ -101,4 +119,12 @@ The phase-domain model (`rebec/model/`) steps the loop once a reference cycle: t
 
 Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. ASAP7's device cards take the fin count and set cgeomod = 0, rgeomod = 0 and sdterm = 0, so source and drain parasitics follow from nfin and there is no junction area to give. Every local net carries 0.15 fF of estimated wire load, and every resistor and capacitor is ideal and scaled by the corner's passive factor. Decks with the whole IP, or with the ring and the combiner, run at a 1.5 ps maximum step, because longer steps stall ngspice at the band switches. The doubled-wire rerun (0.30 fF) has not been made yet.
 
-CPU
+## 8 Sign-off CPU
+
+`.ci/run` prints the CPU time of every ngspice run of the sign-off, summed by bench and corner. The last run, on the 8-core machine with its nine bench runs side by side, took 40 minutes of wall time for the sign-off and the table below. Its sum, 155.9 CPU minutes, is over the 150-minute budget, and the tt loop is over the 30-minute run budget by 0.7 minutes; both stand on the pending list.
+
+| Bench | tt | ss_hot | ff_cold |
+|-------|----|--------|---------|
+| ring (min) | 9.1 | 9.3 | 11.6 |
+| model (min) | 12.3 | 12.3 | 13.3 |
+| loop (min) | 30.7 | 27.5 | 29.8 |
