@@ -8,7 +8,7 @@
 | ss_hot | 1.23 MHz | 2.84 MHz | -0.95, -2.21 | 64.8 deg |
 | ff_cold | 1.18 MHz | 5.98 MHz | -0.50, -2.59 | 47.2 deg |
 
-At the operating point itself (2.5 GHz) the bandwidth is 2.6 MHz at tt, 1.7 MHz at ss_hot and 5.6 MHz at ff_cold (continuous-time check of the same model).
+At the operating point itself (2.5 GHz) the bandwidth is 2.6 MHz at tt, 1.7 MHz at ss_hot and 5.6 MHz at ff_cold (continuous-time check of the same model). With the 60-fin injection switch, whose lower beta raises the loop gain under injection, the last sign-off run reads 1.27 to 3.69 MHz at tt, 1.32 to 3.03 MHz at ss_hot and 1.27 to 6.36 MHz at ff_cold, and 47.2 degrees at ff_cold with injection off.
 
 **Cause.** The header's gain falls three to five times towards the low end of the window, where the always-on leg carries most of the ring current, so one pump current cannot hold a 4 to 1 bandwidth span over the whole window. Over the corners the unit current (vdd - Vgs)/R moves the wrong way (0.89 times at ss_hot and 1.31 times at ff_cold of tt, pump bench), which widens the span at ff_cold and gives the injection-off loop too much gain there.
 
