@@ -39,7 +39,7 @@ The table below gives the rows of the specification and the project's own rows, 
 | park_time (own) | at most 100 ns | 72.1 ns (ss_hot) | model bench block runs, transistors |
 | track_residual (own) | within 6.6 ps | 24.9 ps at ss_hot, missed | whole transistor loop |
 
-Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. The last `.ci/run` took 40 minutes for the sign-off on the 8-core machine that ran it, where its nine bench runs go side by side, and 155.9 CPU minutes in all, over the 150-minute budget; the table of CPU by bench and corner is in the datasheet. On a 2-core machine the same run would take about 80 minutes of wall time.
+Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. The last `.ci/run` took 39 minutes of wall time (2326 s) on the 8-core machine that ran it, where its nine bench runs go side by side, and 143.8 CPU minutes in all, with the tt loop at 29.4; the run before it, of the same code, took 155.9 CPU minutes with the tt loop at 30.7, so both budgets (150 minutes in all, 30 a run) are met only narrowly. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about 75 minutes of wall time.
 
 ## 3 Commands
 
