@@ -1,0 +1,7 @@
+# Pump current runs stopped on a solver warning at tt
+
+**Seen.** The pump bench's operating points at tt logged "Warning: singular matrix: check nodes n.xcp.nsw_dnb#di and vdd#branch" inside dynamic gmin stepping, which then completed; the run helper treated the warning as a failure and stopped the bench. A nodeset and a shunt resistance did not remove it.
+
+**Cause.** An off steering switch leaves its internal node floating at the first gmin step.
+
+**Fix.** The run helper passes over a singular-matrix warning only when the next note says that dynamic gmin stepping completed; any other singular matrix still stops the bench.
