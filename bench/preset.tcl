@@ -30,6 +30,18 @@ proc preset::reference {first period} {
     return "Vref ref_src 0 pulse(0 {vdd} $delay 20p 20p $high $period)\nRref ref_src ref_in 100\n"
 }
 
+# Each band capacitor's lower plate starts at its tap's voltage. Left at 0 V
+# under a high tap, an open switch's plate goes below ground, clamps, and
+# then creeps back through the switch's leakage for tens of ns, which slows
+# the ring by 0.3 % over the run.
+proc preset::bank {prefix stage level} {
+    set plates {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend plates "v(${prefix}xring.b$stage$bit)=$level"
+    }
+    return [join $plates " "]
+}
+
 # The runs start from `uic` with the supply ramped in 100 ps, because the
 # kit flip-flop has no operating point with its clock low. Each AC-coupled
 # input starts where its tap's mean will hold it, so that no receiver spends
@@ -42,6 +54,7 @@ proc preset::start {prefix vctrl} {
     set lines [list \
         "v(${prefix}p0)=0 v(${prefix}p1)=$vvirt v(${prefix}p2)=0 v(${prefix}vvirt)=$vvirt v(${prefix}vrep)=$vvirt" \
         "v(${prefix}vctrl)=$vctrl" \
+        [preset::bank $prefix 0 0] [preset::bank $prefix 1 $vvirt] [preset::bank $prefix 2 0] \
         "v(${prefix}xdiv8.rxin)=$input v(${prefix}xcombiner.dbin)=$input v(${prefix}xcombiner.dcin)=$input" \
         "v(${prefix}xoutbuf.bin)=[expr {$vdd / 2 - 0.44 * $vvirt}]"]
     return ".ic [join $lines "\n.ic "]\n"
