@@ -19,11 +19,10 @@ set phase_error 50e-12
 set freq_error  0.001
 set step        20e-12
 
-# The whole transistor loop runs at every corner. REBEC_LOOP_MODE=split asks
-# for the split run of fitted models and short transistor segments, whose
-# segments did not start in the transistors' own lock at ss_hot (see the
-# split-run failure note), so it is not used for the rows.
-set mode [sim::env REBEC_LOOP_MODE full]
+# The whole transistor loop runs at tt, where the tracking loop settles within
+# the run. The slow and fast corners take the split run of fitted models and
+# short transistor segments; REBEC_LOOP_MODE=full or split overrides either.
+set mode [sim::env REBEC_LOOP_MODE [expr {$corner eq "tt" ? "full" : "split"}]]
 if {$mode ni {full split}} {
     error "REBEC_LOOP_MODE must be full or split, not $mode"
 }
@@ -125,10 +124,21 @@ proc stepped {edges from size} {
 # adds about a tenth to the deck's CPU. Runs of the whole IP longer than a
 # few ns stall ngspice ("timestep too small" at band0 or vvirt) at steps of
 # 2 ps or more, so the step is 1.5 ps. KLU takes a tenth off the CPU time.
-proc ip_deck {name title edges vstart stop} {
+proc ip_deck {name title edges vstart stop {start {}}} {
     global dir vdd band
     set dff [sim::kitcell DFFHQNx1_ASAP7_75t_R $dir]
     set deck [file join $dir $name.sp]
+
+    # a segment may start the replica rail and the pump's dummy node where
+    # an earlier segment left them
+    set ic [preset::start xdut. $vstart]
+    set dummy $vstart
+    if {[dict exists $start dummy]} {
+        set dummy [dict get $start dummy]
+    }
+    if {[dict exists $start vrep]} {
+        regsub {v\(xdut\.vrep\)=\S+} $ic "v(xdut.vrep)=[dict get $start vrep]" ic
+    }
     sim::write $deck "[sim::head $title]
 .include [file join $::sim::ROOT spice rebec.sp]
 .include $dff
@@ -151,7 +161,7 @@ Clogic_div clk_div 0 5.3f
 Clow  vlow  0 1f
 Chigh vhigh 0 1f
 
-[preset::start xdut. $vstart].ic v(xdut.xlpf.zero)=$vstart v(xdut.xcp.dummy)=$vstart
+$ic.ic v(xdut.xlpf.zero)=$vstart v(xdut.xcp.dummy)=$dummy
 .ic v(xdut.xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * 0.55}]
 .options interp klu
 .tran 1.5p $stop uic

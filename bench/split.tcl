@@ -8,11 +8,10 @@
 # alone, started at the state that the settling run reached.
 
 set settle_cycles [sim::env REBEC_SETTLE_CYCLES 100]
-set segment       5
-set before        9
-set after         [sim::env REBEC_LOOP_AFTER 5]
-set secant_limit  1
-set charge_limit  0.5
+set span          9
+set index         4
+set trials_limit  2
+set charge_limit  1.0
 
 # ------------------------------------------------------------------------------
 # Settling run on the fitted models
@@ -84,77 +83,82 @@ show $settled
 # Transistor segments
 # ------------------------------------------------------------------------------
 
-# Net pump charge a cycle of a short transistor segment started at vctrl, with
-# the first pulse placed for the settled pre-pulse error. Every segment takes
-# its start timing from one preset run at the settled vctrl, because a few mV
-# move the ring's first falls by under 2 ps, which injection removes within
-# the first cycles.
-set xs [expr {1e-12 * [dict get $settled settle_x_ps]}]
-set vsettled [format %.5f [dict get $settled settle_vctrl_v]]
-set start_edge [first_edge $vsettled [expr {-($lock + $xs)}]]
-proc segment {name vctrl cycles steps} {
-    global tref step before start_edge
-    set plain [grid $start_edge [expr {$cycles + 1}]]
+# Every segment is `span` reference cycles of the transistor IP from the
+# supply ramp, with its first pulse placed for the pre-pulse error that the
+# segment should hold, so that it starts in lock. The first cycle is the
+# hand-over; the rest settle at 1 - beta a cycle towards the segment's own
+# steady state, which loopbench extrapolates.
+set beta  [dict get $correction beta]
+set ratio [expr {1 - $beta}]
+proc segment {name vctrl edge start steps} {
+    global tref step span index
+    set plain [grid $edge [expr {$span + 1}]]
     set edges $plain
     if {$steps} {
-        set edges [stepped $plain $before $step]
+        set edges [stepped $plain $index $step]
     }
-    set stop  [expr {[lindex $plain end] + 0.5 * $tref}]
-    lassign [ip_deck $name "rebec transistor segment at $vctrl V" $edges $vctrl $stop] wave cpu
-    return [list $wave $start_edge]
+    set stop [expr {[lindex $plain end] + 0.5 * $tref}]
+    lassign [ip_deck $name "rebec transistor segment at $vctrl V" $edges $vctrl $stop $start] wave
+    return $wave
 }
 
-proc charge {wave first} {
-    global tref
-    return [dict get [loopbench charge $wave --grid $first --period $tref \
-        --filter [blocks::filter_caps] --cycles 3] charge_fc]
+proc reading {wave edge} {
+    global tref lock ratio
+    return [loopbench segment $wave --grid $edge --period $tref --lock=$lock \
+        --filter [blocks::filter_caps] --ratio $ratio]
 }
 
-# Secant steps on the start vctrl towards zero net charge a cycle. The last
-# step's prediction, or the segment that met the limit, starts the final pair,
-# whose own charge a cycle is printed with it.
-set trials {}
-set v $vsettled
-while {[llength $trials] < $secant_limit} {
-    lassign [segment secant_[expr {[llength $trials] + 1}] $v $segment 0] wave first
-    set q [charge $wave $first]
+# Linear loop: a vctrl change dv moves the ring's drift a cycle by
+# -Tref^2 Kvco dv / 8, the steady pre-pulse error by 1/beta of that, and the
+# pump charge a cycle by -I (1 - beta) times the error.
+set error_slope  [expr {-$tref * $tref * $kvco / (8 * $beta)}]
+set charge_slope [expr {-1e15 * $ihigh * $ratio * $error_slope}]
+
+# Secant steps on the start vctrl towards zero net charge a cycle. Each trial
+# is a whole segment, so the one that meets the limit, or the last, is the
+# twin of the stepped segment. The next trial's first pulse is moved by the
+# difference between this trial's first error and the next one's target.
+set v       [format %.5f [dict get $settled settle_vctrl_v]]
+set target  [dict get $settled settle_x_ps]
+set edge    [first_edge $v [expr {-($lock + 1e-12 * $target)}]]
+set start   {}
+set trials  {}
+while {1} {
+    set name trial_[expr {[llength $trials] + 1}]
+    set twin [segment $name $v $edge $start 0]
+    set read [reading $twin $edge]
+    show $read
+    set q [dict get $read seg_charge_fc]
     lappend trials [list $v $q]
-    sim::figure secant_charge_fc $q
-    if {abs($q) < $charge_limit} {
+    if {abs($q) < $charge_limit || [llength $trials] >= $trials_limit} {
         break
     }
     if {[llength $trials] == 1} {
-        # first step from the linear loop: a vctrl change dv moves the ring
-        # by Kvco dv, the static PFD error by (1-beta)/beta of that drift, and
-        # the charge a cycle by I times it; UP (negative charge) wins when the
-        # ring is slow, which a higher vctrl makes it
-        set beta  [dict get $correction beta]
-        set slope [expr {-1e15 * $ihigh * (1 - $beta) / $beta * $tref * abs($kvco) / $fring}]
-        set v [format %.5f [expr {$v - $q / $slope}]]
+        set next [expr {$v - $q / $charge_slope}]
     } else {
         lassign [lindex $trials end-1] v1 q1
-        if {$q == $q1} {
-            break
-        }
-        set v [format %.5f [expr {$v - $q * ($v - $v1) / ($q - $q1)}]]
+        set next [expr {$q == $q1 ? $v : $v - $q * ($v - $v1) / ($q - $q1)}]
     }
+    set next   [format %.5f $next]
+    set target [expr {[dict get $read seg_error_ps] + 1e12 * $error_slope * ($next - $v)}]
+    set edge   [expr {$edge + 1e-12 * ([dict get $read seg_first_ps] - $target)}]
+    set start  [dict create dummy [dict get $read seg_dummy_v] vrep [dict get $read seg_vrep_v]]
+    set v      $next
 }
-sim::figure secant_steps    [llength $trials]
+sim::figure secant_steps    [expr {[llength $trials] - 1}]
 sim::figure segment_vctrl_v $v
-set best $v
 
 # ------------------------------------------------------------------------------
-# Final segment and its twin
+# Settled figures and the step against the model
 # ------------------------------------------------------------------------------
 
-set cycles [expr {$before + $after}]
-lassign [segment twin $best $cycles 0] twin first
-lassign [segment stepped $best $cycles 1] wave first
-
-set result [loopbench figures $twin --grid $first --period $tref --vdd $vdd \
-    --before $before --lock=$lock --filter [blocks::filter_caps]]
+set result [loopbench figures $twin --grid $edge --period $tref --vdd $vdd \
+    --before $span --lock=$lock --filter [blocks::filter_caps]]
 show [dict remove $result x0_ps v0_v vc0_v]
-set predicted [model_step $result $after]
-show [loopbench step $wave --grid $first --period $tref --vdd $vdd \
-    --index $before --step $step --predicted=[join $predicted ,] --twin $twin]
+
+set wave [segment stepped $v $edge $start 1]
+set state [loopbench state $wave --grid $edge --period $tref --lock=$lock --index $index]
+set predicted [model_step $state [expr {$span - $index}]]
+show [loopbench step $wave --grid $edge --period $tref --vdd $vdd \
+    --index $index --step $step --predicted=[join $predicted ,] --twin $twin]
 sim::figure split_run 1

@@ -192,6 +192,23 @@ def residual(time, p0, inj, lock, cycles=8):
     return float(np.mean(errors[-cycles:]))
 
 
+def steady_value(values, ratio):
+    """Final value of a sequence settling geometrically at a known ratio.
+
+    Fits values[n] = final + a ratio**n by least squares and returns
+    (final, a). Injection removes the share beta of the phase error at each
+    pulse, so a segment started off its steady state settles at 1 - beta.
+    """
+    values = np.asarray(values, dtype=float)
+    if not 0.0 < ratio < 1.0:
+        raise WaveError(f"settling ratio {ratio} outside (0, 1)")
+    if values.size < 3 or not np.all(np.isfinite(values)):
+        raise WaveError(f"{values.size} usable values, three or more needed")
+    basis = np.column_stack([np.ones(values.size), ratio ** np.arange(values.size)])
+    (final, amplitude), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(final), float(amplitude)
+
+
 # ------------------------------------------------------------------------------
 # Phase-step response and pump charge
 # ------------------------------------------------------------------------------

@@ -94,7 +94,7 @@ def figures(data, grid, vdd, before, lock, filter_caps, cycles=8, settle_from=No
 
 
 # ------------------------------------------------------------------------------
-# Settling run and segment charge
+# Settling run and transistor segments
 # ------------------------------------------------------------------------------
 
 def settle_figures(data, grid, lock, cycles=8, settle_from=None, ratio=8):
@@ -119,16 +119,46 @@ def settle_figures(data, grid, lock, cycles=8, settle_from=None, ratio=8):
     return result
 
 
-def segment_charge(data, grid, filter_caps, cycles=4):
-    """Mean net pump charge a cycle over the last whole cycles of a run."""
+def segment_figures(data, grid, lock, filter_caps, ratio):
+    """Steady state that a transistor segment is settling to.
+
+    The first cycle is the hand-over and is left out. The pump charge and
+    the pre-pulse error of the later cycles are extrapolated along the
+    injection's own settling ratio, so that a short segment started a few ps
+    off its steady state still reads that state.
+    """
     time = data["time"]
     ref = grid[grid <= time[-1] - 1e-12]
-    if ref.size < cycles + 1:
-        raise wave.WaveError(f"{ref.size} reference edges, {cycles + 1} needed")
+    if ref.size < 6:
+        raise wave.WaveError(f"{ref.size} reference edges, six or more needed")
     c1, c2 = filter_caps
-    charge = loop.charge_per_cycle(ref[-cycles - 1:], time, data["v(xdut.vctrl)"],
-                                   data["v(xdut.xlpf.zero)"], c1, c2)
-    return {"charge_fc": 1e15 * float(np.mean(charge))}
+    charge = loop.charge_per_cycle(ref, time, data["v(xdut.vctrl)"],
+                                   data["v(xdut.xlpf.zero)"], c1, c2)[1:]
+    errors = loop.prepulse_errors(time, data["v(xdut.p0)"], data["v(xdut.inj)"], lock)
+    charge_final, _ = loop.steady_value(charge, ratio)
+    error_final, _ = loop.steady_value(errors, ratio)
+    last = time >= ref[-2]
+    return {"seg_charge_fc": 1e15 * charge_final,
+            "seg_charge_mean_fc": 1e15 * float(np.mean(charge[-4:])),
+            "seg_error_ps": 1e12 * error_final,
+            "seg_first_ps": 1e12 * (-start_error(data) - lock),
+            "seg_dummy_v": float(np.mean(data["v(xdut.xcp.dummy)"][last])),
+            "seg_vrep_v": float(np.mean(data["v(xdut.vrep)"][last]))}
+
+
+def state_figures(data, grid, lock, index):
+    """Loop state at reference edge `index`: the mean pre-pulse error of up
+    to four pulses up to that edge's own, vctrl and the filter's zero node."""
+    time = data["time"]
+    if index < 2 or index >= grid.size:
+        raise wave.WaveError(f"state index {index} outside 2..{grid.size - 1}")
+    at = grid[index]
+    inside = time < at + 0.25 * (grid[1] - grid[0])
+    errors = loop.prepulse_errors(time[inside], data["v(xdut.p0)"][inside],
+                                  data["v(xdut.inj)"][inside], lock)
+    return {"x0_ps": 1e12 * float(np.mean(errors[-4:])),
+            "v0_v": float(np.interp(at, time, data["v(xdut.vctrl)"])),
+            "vc0_v": float(np.interp(at, time, data["v(xdut.xlpf.zero)"]))}
 
 
 # ------------------------------------------------------------------------------
@@ -195,25 +225,35 @@ def main(argv=None):
     settle.add_argument("--lock", type=float, required=True)
     settle.add_argument("--settle-from", type=float)
 
-    charge = commands.add_parser("charge")
-    charge.add_argument("wave")
-    charge.add_argument("--grid", type=float, required=True)
-    charge.add_argument("--period", type=float, required=True)
-    charge.add_argument("--filter", required=True)
-    charge.add_argument("--cycles", type=int, default=4)
+    segment = commands.add_parser("segment")
+    segment.add_argument("wave")
+    segment.add_argument("--grid", type=float, required=True)
+    segment.add_argument("--period", type=float, required=True)
+    segment.add_argument("--lock", type=float, required=True)
+    segment.add_argument("--filter", required=True)
+    segment.add_argument("--ratio", type=float, required=True, help="1 - beta")
+
+    state = commands.add_parser("state")
+    state.add_argument("wave")
+    state.add_argument("--grid", type=float, required=True)
+    state.add_argument("--period", type=float, required=True)
+    state.add_argument("--lock", type=float, required=True)
+    state.add_argument("--index", type=int, required=True)
 
     args = parser.parse_args(argv)
     try:
         data = wave.load(args.wave)
         grid = reference_grid(args.grid, args.period, data["time"][-1])
-        if args.command in ("figures", "charge"):
+        if args.command in ("figures", "segment"):
             caps = [float(value) for value in args.filter.split(",")]
             if len(caps) != 2:
                 raise wave.WaveError("--filter takes C1,C2")
         if args.command == "settle":
             result = settle_figures(data, grid, args.lock, settle_from=args.settle_from)
-        elif args.command == "charge":
-            result = segment_charge(data, grid, caps, args.cycles)
+        elif args.command == "segment":
+            result = segment_figures(data, grid, args.lock, caps, args.ratio)
+        elif args.command == "state":
+            result = state_figures(data, grid, args.lock, args.index)
         elif args.command == "figures":
             result = figures(data, grid, args.vdd, args.before, args.lock, caps,
                              settle_from=args.settle_from)

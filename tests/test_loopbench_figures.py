@@ -73,7 +73,7 @@ def test_residual_keeps_its_sign(error):
 
 def test_charge_sign_and_size():
     data, grid = record(charge_slope=1e-3)
-    charge = loopbench.segment_charge(data, grid, (50e-12, 2e-12))["charge_fc"]
+    charge = loopbench.figures(data, grid, VDD, 10, LOCK, (50e-12, 2e-12))["charge_fc"]
     assert charge == pytest.approx(52.0, rel=1e-3)
 
 

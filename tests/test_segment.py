@@ -1,0 +1,113 @@
+# ==============================================================================
+# test_segment.py  tests of the split run's segment readings
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from rebec import loop, loopbench
+from rebec.wave import WaveError
+
+STEP = 0.25e-12
+T_REF = 3.2e-9
+T_RING = T_REF / 8
+LOCK = 2e-12
+CAPS = (50e-12, 2e-12)
+RATIO = 0.75
+
+
+def square(time, edges, width, high, rise=2e-12):
+    value = np.zeros_like(time)
+    for edge in edges:
+        value += np.clip((time - edge) / rise, 0, 1) - np.clip((time - edge - width) / rise, 0, 1)
+    return high * value
+
+
+def segment(error_final=4e-12, error_step=6e-12, charge_final=1e-15,
+            charge_step=-3e-15, cycles=9):
+    """Segment whose pre-pulse error and pump charge settle at RATIO.
+
+    Pulse k starts 80 ps after reference edge k; p0's seven free-running
+    falls ahead of it end at the lock point plus e_k.
+    """
+    grid = 1e-9 + T_REF * np.arange(cycles + 1)
+    time = np.arange(0, grid[-1] + 0.5 * T_REF, STEP)
+    pulses = grid + 80e-12
+    k = np.arange(cycles + 1)
+    errors = error_final + error_step * RATIO ** k
+    charges = charge_final + charge_step * RATIO ** k
+    falls = []
+    for start, error in zip(pulses, errors):
+        falls.extend(start + LOCK + error - T_RING * np.arange(7, 0, -1))
+    falls.append(pulses[-1] + LOCK + errors[-1])
+    level = 0.3 + np.concatenate([[0.0], np.cumsum(charges[:-1])]) / sum(CAPS)
+    vctrl = np.interp(time, grid, level)
+    return {"time": time,
+            "v(xdut.p0)": 0.55 - square(time, np.array(falls), T_RING / 2, 0.55),
+            "v(xdut.inj)": square(time, pulses, 150e-12, 0.7),
+            "v(xdut.vvirt)": np.full_like(time, 0.55),
+            "v(xdut.vrep)": np.full_like(time, 0.54),
+            "v(xdut.xcp.dummy)": np.full_like(time, 0.31),
+            "v(xdut.vctrl)": vctrl,
+            "v(xdut.xlpf.zero)": vctrl}, grid, errors
+
+
+def test_steady_value_of_a_known_sequence():
+    values = 2.0 - 3.0 * 0.7 ** np.arange(6)
+    final, amplitude = loop.steady_value(values, 0.7)
+    assert final == pytest.approx(2.0, abs=1e-9)
+    assert amplitude == pytest.approx(-3.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("ratio", [0.0, 1.0, 1.3])
+def test_steady_value_needs_a_decaying_ratio(ratio):
+    with pytest.raises(WaveError):
+        loop.steady_value([1.0, 0.5, 0.25], ratio)
+
+
+@pytest.mark.parametrize("values", [[1.0, 0.5], [1.0, np.nan, 0.2, 0.1]])
+def test_steady_value_refuses_short_or_garbled_input(values):
+    with pytest.raises(WaveError):
+        loop.steady_value(values, 0.5)
+
+
+@pytest.mark.parametrize("final, step", [(4e-12, 6e-12), (-5e-12, 2e-12), (3e-12, -8e-12)])
+def test_segment_reads_the_steady_state(final, step):
+    data, grid, errors = segment(error_final=final, error_step=step,
+                                 charge_final=-0.8e-15, charge_step=2.5e-15)
+    result = loopbench.segment_figures(data, grid, LOCK, CAPS, RATIO)
+    assert result["seg_error_ps"] == pytest.approx(1e12 * final, abs=0.05)
+    assert result["seg_first_ps"] == pytest.approx(1e12 * errors[0], abs=0.3)
+    assert result["seg_charge_fc"] == pytest.approx(-0.8, abs=0.01)
+    # the plain mean of the last cycles has not got there yet
+    assert abs(result["seg_charge_mean_fc"] + 0.8) > 0.1
+    assert result["seg_dummy_v"] == pytest.approx(0.31)
+    assert result["seg_vrep_v"] == pytest.approx(0.54)
+
+
+def test_segment_without_the_dummy_node_fails():
+    data, grid, _ = segment()
+    del data["v(xdut.xcp.dummy)"]
+    with pytest.raises(KeyError):
+        loopbench.segment_figures(data, grid, LOCK, CAPS, RATIO)
+
+
+def test_state_at_the_step_edge():
+    data, grid, errors = segment(error_step=0.0, error_final=5e-12, charge_step=0.0,
+                                 charge_final=2e-15)
+    result = loopbench.state_figures(data, grid, LOCK, 4)
+    assert result["x0_ps"] == pytest.approx(5.0, abs=0.05)
+    assert result["v0_v"] == pytest.approx(0.3 + 4 * 2e-15 / sum(CAPS), abs=1e-6)
+
+
+def test_state_index_outside_the_run_fails():
+    data, grid, _ = segment()
+    with pytest.raises(WaveError):
+        loopbench.state_figures(data, grid, LOCK, 12)
+
+
+def test_segment_command_fails_on_a_missing_file(tmp_path, capsys):
+    code = loopbench.main(["segment", str(tmp_path / "none.txt"), "--grid", "1e-9",
+                           "--period", "3.2e-9", "--lock=2e-12", "--filter", "50e-12,2e-12",
+                           "--ratio", "0.75"])
+    assert code != 0
