@@ -8,7 +8,7 @@ CONFIG  := signoff/rebec.toml
 CORNER  ?= tt
 RUNS    := build/run
 
-.PHONY: all setup loop loop-split ports ring model behavioural test unit signoff pending tb clean
+.PHONY: all setup loop loop-corners ports ring model behavioural test unit signoff pending tb clean
 
 all: loop
 
@@ -49,10 +49,11 @@ ports: setup
 	@mkdir -p $(RUNS)/ports
 	SIGNOFF_DIR=$(CURDIR)/$(RUNS)/ports tclsh bench/ports.tcl
 
-# The split run (fitted settling run, then transistor segments) at the slow
-# and fast corners, outside CI; its figures go into the datasheet.
-loop-split: setup
-	REBEC_LOOP_MODE=split $(SIGNOFF) sim $(CONFIG) loop --corner ss_hot,ff_cold
+# The whole transistor loop at every corner, outside CI (about 30 CPU minutes
+# a corner); the sign-off takes the split run at ss_hot and ff_cold, and the
+# datasheet records both.
+loop-corners: setup
+	-REBEC_LOOP_MODE=full $(SIGNOFF) sim $(CONFIG) loop --corner tt,ss_hot,ff_cold
 
 # The same loop on the behavioural bench models, as it was first closed
 behavioural: setup

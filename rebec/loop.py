@@ -142,6 +142,9 @@ def time_constant(time, value, start):
         raise WaveError(f"settling fit failed: {error}") from error
     if not np.isfinite(tau) or tau <= 0:
         raise WaveError("settling fit gave no decaying exponential")
+    if tau > 3 * t[-1]:
+        raise WaveError(f"settling time constant {tau:.3g} s is beyond the "
+                        f"{t[-1]:.3g} s window")
     return float(tau)
 
 

@@ -86,9 +86,6 @@ def figures(data, grid, vdd, before, lock, filter_caps, cycles=8, settle_from=No
     result["vc0"] = float(np.interp(ref[-1], time, data["v(xdut.xlpf.zero)"]))
 
     if settle_from is not None:
-        keep = time <= window[1]
-        result["track_tau_ns"] = 1e9 * loop.time_constant(
-            time[keep], data["v(xdut.vctrl)"][keep], settle_from)
         result["start_error_ps"] = 1e12 * start_error(data)
     return result
 

@@ -156,6 +156,13 @@ def test_time_constant_of_exponential(tau):
     assert loop.time_constant(time, value, 0) == pytest.approx(tau, rel=0.02)
 
 
+def test_time_constant_beyond_the_window_fails():
+    time = np.linspace(0, 100e-9, 2000)
+    value = 0.31 + 0.02 * np.exp(-time / 3e-6)
+    with pytest.raises(WaveError):
+        loop.time_constant(time, value, 0)
+
+
 def test_time_constant_fails_on_too_few_samples():
     with pytest.raises(WaveError):
         loop.time_constant(np.arange(5.0), np.arange(5.0), 0)
