@@ -36,7 +36,8 @@ set band   [dict get $found band]
 set vlock  [dict get $found vctrl]
 set kvco   [dict get $found kvco]
 
-set shares {-0.05 -0.02 0.0 0.02 0.05}
+# two points either side of lock points from -10 to +3 ps
+set shares {-0.07 -0.045 -0.02 0.0 0.025 0.05}
 set correction [blocks::correction nominal $band $vlock $fring $shares]
 set lock_ps [dict get $correction lock_ps]
 set lock [expr {1e-12 * $lock_ps}]
@@ -129,15 +130,28 @@ proc ip_deck {name title edges vstart stop {start {}}} {
     set dff [sim::kitcell DFFHQNx1_ASAP7_75t_R $dir]
     set deck [file join $dir $name.sp]
 
-    # a segment may start the replica rail and the pump's dummy node where
-    # an earlier segment left them
+    # A segment may start the replica rail and the pump's dummy node where an
+    # earlier segment left them, and may hold the pump off until `release`, so
+    # that the divider's start-up edges pump nothing before the first
+    # reference edge resets the PFD.
+    set bits [preset::bits $band 1 0 1]
+    if {[dict exists $start release]} {
+        set release [dict get $start release]
+        set bits [preset::bits $band 1 1 1]
+        if {![regsub {(Vhold hold_src 0 pwl\(0 0 100p \{vdd\})\)} $bits \
+                "\\1 [format %.6e $release] {vdd} [format %.6e [expr {$release + 20e-12}]] 0)" bits]} {
+            error "no hold source to release in the deck's control bits"
+        }
+    }
     set ic [preset::start xdut. $vstart]
     set dummy $vstart
     if {[dict exists $start dummy]} {
         set dummy [dict get $start dummy]
     }
     if {[dict exists $start vrep]} {
-        regsub {v\(xdut\.vrep\)=\S+} $ic "v(xdut.vrep)=[dict get $start vrep]" ic
+        if {![regsub {v\(xdut\.vrep\)=\S+} $ic "v(xdut.vrep)=[dict get $start vrep]" ic]} {
+            error "no replica rail in the deck's initial conditions"
+        }
     }
     sim::write $deck "[sim::head $title]
 .include [file join $::sim::ROOT spice rebec.sp]
@@ -146,7 +160,7 @@ proc ip_deck {name title edges vstart stop {start {}}} {
 Vdd  vdd  0 pwl(0 0 100p {vdd})
 Vser vser 0 pwl(0 0 100p {vdd})
 Vss  vss  0 0
-[preset::bits $band 1 0 1]
+$bits
 [reference $edges]
 Xdut ref_in band0 band1 band2 band3 inj_en hold gain clk_out clk_ref clk_div
 +    vlow vhigh vdd vss rebec

@@ -84,21 +84,48 @@ show $settled
 # ------------------------------------------------------------------------------
 
 # Every segment is `span` reference cycles of the transistor IP from the
-# supply ramp, with its first pulse placed for the pre-pulse error that the
-# segment should hold, so that it starts in lock. The first cycle is the
-# hand-over; the rest settle at 1 - beta a cycle towards the segment's own
-# steady state, which loopbench extrapolates.
-set beta  [dict get $correction beta]
-set ratio [expr {1 - $beta}]
-proc segment {name vctrl edge start steps} {
-    global tref step span index
+# supply ramp. The pump is held off until `release`, after the first
+# reference edge, because the divider's start-up edges would otherwise pump
+# for ns before the PFD first resets; vctrl starts where the hold's park
+# leaves it at `v` on release. A probe run of the same start with no
+# reference edge gives the p0 falls that the divider follows, and the first
+# pulse is placed for the pre-pulse error that the segment should hold, so
+# that it starts in lock. The first cycle is the hand-over; the rest settle
+# at 1 - beta a cycle towards the segment's own steady state, which
+# loopbench extrapolates.
+set beta     [dict get $correction beta]
+set ratio    [expr {1 - $beta}]
+set release  4.4e-9
+set earliest 1.0e-9
+set level    [dict get $park park_level_v]
+set tau      [expr {1e-9 * [dict get $park park_tau_ns]}]
+
+proc held {v} {
+    global level tau release
+    return [format %.5f [expr {$level + ($v - $level) * exp($release / $tau)}]]
+}
+
+# The hold is released at `release` in the probe and in every segment alike,
+# so both start from the same vctrl and run the same until the first
+# reference edge, which falls in the Tref before the release.
+proc probe {name v start} {
+    global vdd release
+    set stop [expr {$release + 0.2e-9}]
+    set deck_start [dict replace $start release $release]
+    lassign [ip_deck $name "rebec start-up probe at $v V" {} [held $v] $stop $deck_start] wave
+    return [dict get [loopbench probe $wave --vdd $vdd --after 1e-9] probe_fall]
+}
+
+proc segment {name v edge start steps} {
+    global tref step span index release
     set plain [grid $edge [expr {$span + 1}]]
     set edges $plain
     if {$steps} {
         set edges [stepped $plain $index $step]
     }
     set stop [expr {[lindex $plain end] + 0.5 * $tref}]
-    lassign [ip_deck $name "rebec transistor segment at $vctrl V" $edges $vctrl $stop $start] wave
+    set deck_start [dict replace $start release $release]
+    lassign [ip_deck $name "rebec transistor segment at $v V" $edges [held $v] $stop $deck_start] wave
     return $wave
 }
 
@@ -116,16 +143,26 @@ set charge_slope [expr {-1e15 * $ihigh * $ratio * $error_slope}]
 
 # Secant steps on the start vctrl towards zero net charge a cycle. Each trial
 # is a whole segment, so the one that meets the limit, or the last, is the
-# twin of the stepped segment. The next trial's first pulse is moved by the
-# difference between this trial's first error and the next one's target.
+# twin of the stepped segment. The first pulse lands `target` from the
+# probe's fall, less the pulse delay that the last trial showed.
+set delay   [dict get $preset inj_delay]
 set v       [format %.5f [dict get $settled settle_vctrl_v]]
-set target  [dict get $settled settle_x_ps]
-set edge    [first_edge $v [expr {-($lock + 1e-12 * $target)}]]
-set start   {}
+set target  [expr {1e-12 * [dict get $settled settle_x_ps]}]
+set start   [dict create]
 set trials  {}
 while {1} {
-    set name trial_[expr {[llength $trials] + 1}]
-    set twin [segment $name $v $edge $start 0]
+    set number [expr {[llength $trials] + 1}]
+    set edge {}
+    foreach fall [probe probe_$number $v $start] {
+        set edge [expr {$fall - $lock - $target - $delay}]
+        if {$edge >= $earliest} {
+            break
+        }
+    }
+    if {$edge eq {} || $edge < $earliest || $edge > $release - 0.15e-9} {
+        error "the probe at $v V gives no divider edge to start from before the release"
+    }
+    set twin [segment trial_$number $v $edge $start 0]
     set read [reading $twin $edge]
     show $read
     set q [dict get $read seg_charge_fc]
@@ -140,8 +177,8 @@ while {1} {
         set next [expr {$q == $q1 ? $v : $v - $q * ($v - $v1) / ($q - $q1)}]
     }
     set next   [format %.5f $next]
-    set target [expr {[dict get $read seg_error_ps] + 1e12 * $error_slope * ($next - $v)}]
-    set edge   [expr {$edge + 1e-12 * ([dict get $read seg_first_ps] - $target)}]
+    set delay  [expr {$delay - 1e-12 * [dict get $read seg_first_ps] + $target}]
+    set target [expr {1e-12 * [dict get $read seg_error_ps] + $error_slope * ($next - $v)}]
     set start  [dict create dummy [dict get $read seg_dummy_v] vrep [dict get $read seg_vrep_v]]
     set v      $next
 }

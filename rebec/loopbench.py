@@ -143,6 +143,26 @@ def segment_figures(data, grid, lock, filter_caps, ratio):
             "seg_vrep_v": float(np.mean(data["v(xdut.vrep)"][last]))}
 
 
+def probe_figures(data, vdd, after):
+    """p0 falls after `after` that the divider's output follows within half
+    a period, from a start-up run of the IP with no reference edge."""
+    time = data["time"]
+    late = time > after
+    if np.count_nonzero(late) < 10:
+        raise wave.WaveError(f"the probe ends before {after:.3g} s")
+    level = 0.5 * float(np.mean(data["v(xdut.vvirt)"][late]))
+    falls = wave.crossings(time, data["v(xdut.p0)"], level, -1)
+    falls = falls[falls > after]
+    if falls.size < 3:
+        raise wave.WaveError(f"{falls.size} p0 falls after {after:.3g} s")
+    period = float(np.median(np.diff(falls)))
+    div = wave.crossings(time, data["v(xdut.div)"], 0.5 * vdd, +1)
+    followed = [fall for fall in falls if np.any((div > fall) & (div < fall + 0.5 * period))]
+    if not followed:
+        raise wave.WaveError("the divider follows no p0 fall in the probe")
+    return {"probe_fall": np.array(followed), "probe_period": period}
+
+
 def state_figures(data, grid, lock, index):
     """Loop state at reference edge `index`: the mean pre-pulse error of up
     to four pulses up to that edge's own, vctrl and the filter's zero node."""
@@ -230,6 +250,11 @@ def main(argv=None):
     segment.add_argument("--filter", required=True)
     segment.add_argument("--ratio", type=float, required=True, help="1 - beta")
 
+    probe = commands.add_parser("probe")
+    probe.add_argument("wave")
+    probe.add_argument("--vdd", type=float, required=True)
+    probe.add_argument("--after", type=float, required=True)
+
     state = commands.add_parser("state")
     state.add_argument("wave")
     state.add_argument("--grid", type=float, required=True)
@@ -240,6 +265,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         data = wave.load(args.wave)
+        if args.command == "probe":
+            show(probe_figures(data, args.vdd, args.after))
+            return 0
         grid = reference_grid(args.grid, args.period, data["time"][-1])
         if args.command in ("figures", "segment"):
             caps = [float(value) for value in args.filter.split(",")]

@@ -111,3 +111,38 @@ def test_segment_command_fails_on_a_missing_file(tmp_path, capsys):
                            "--period", "3.2e-9", "--lock=2e-12", "--filter", "50e-12,2e-12",
                            "--ratio", "0.75"])
     assert code != 0
+
+
+def probe(follow=5, lag=60e-12, stop=5e-9):
+    """Start-up run: p0 falls every ring period from 120 ps, the divider
+    rising `lag` after every eighth fall from fall number `follow`."""
+    time = np.arange(0, stop, STEP)
+    falls = 120e-12 + T_RING * np.arange(int(stop / T_RING))
+    followed = falls[follow::8]
+    return {"time": time,
+            "v(xdut.p0)": 0.55 - square(time, falls, T_RING / 2, 0.55),
+            "v(xdut.vvirt)": np.full_like(time, 0.55),
+            "v(xdut.div)": square(time, followed + lag, T_REF / 2, 0.7)}, falls
+
+
+@pytest.mark.parametrize("follow", [2, 5])
+def test_probe_finds_the_fall_that_the_divider_follows(follow):
+    data, falls = probe(follow)
+    result = loopbench.probe_figures(data, 0.7, 1e-9)
+    expected = falls[follow::8][falls[follow::8] > 1e-9][0]
+    assert result["probe_fall"][0] == pytest.approx(expected + 1e-12, abs=0.1e-12)
+    assert np.diff(result["probe_fall"]) == pytest.approx(T_REF, rel=1e-3)
+    assert result["probe_period"] == pytest.approx(T_RING, rel=1e-3)
+
+
+def test_probe_ignores_a_divider_edge_ahead_of_the_fall():
+    data, falls = probe(5, lag=-60e-12)
+    with pytest.raises(WaveError):
+        loopbench.probe_figures(data, 0.7, 1e-9)
+
+
+def test_probe_without_the_divider_fails():
+    data, _ = probe()
+    del data["v(xdut.div)"]
+    with pytest.raises(KeyError):
+        loopbench.probe_figures(data, 0.7, 1e-9)
