@@ -5,6 +5,71 @@
 namespace eval blocks {}
 
 # ------------------------------------------------------------------------------
+# Control window
+# ------------------------------------------------------------------------------
+
+# vmon's trips on a rising ramp, less 10 mV a side. The solver stalls at a trip
+# unless vctrl moves slowly there (0.3 mV/ns, gear), so the ramp is slow only
+# across a band from 25 mV below to 30 mV above each ladder tap and fast
+# between them; the trips lie 1 to 9 mV above the taps in every corner. The
+# measurement fails unless the ramp is slow for 30 ns either side of a trip.
+# The step is 8 ps, because at 10 ps this ramp stalled at the high trip at
+# ff_cold.
+set ::blocks::vmon_taps   {0.214 0.671}
+set ::blocks::vmon_below  0.025
+set ::blocks::vmon_above  0.030
+set ::blocks::vmon_slow   0.3e6
+set ::blocks::vmon_fast   5e6
+set ::blocks::vmon_settle 30e-9
+set ::blocks::vmon_step   8p
+
+proc blocks::vmon_ramp {vdd} {
+    set bands {}
+    foreach tap $::blocks::vmon_taps {
+        lappend bands [expr {$tap * $vdd - $::blocks::vmon_below}] \
+            [expr {$tap * $vdd + $::blocks::vmon_above}]
+    }
+    set time  10e-9
+    set level 0.1
+    set points [list 0 $level $time $level]
+    set slow 0
+    foreach target $bands {
+        set rate [expr {$slow ? $::blocks::vmon_slow : $::blocks::vmon_fast}]
+        set time [expr {$time + ($target - $level) / $rate}]
+        set level $target
+        lappend points [format %.6g $time] [format %.6g $level]
+        set slow [expr {!$slow}]
+    }
+    return [list "pwl([join $points { }])" $time]
+}
+
+# Returns the window dict and the run's CPU seconds.
+proc blocks::window {name title} {
+    set dir [sim::workdir]
+    lassign [blocks::vmon_ramp [sim::vdd]] ramp stop
+    set deck [sim::write [file join $dir $name.sp] "[sim::head $title]
+Vdd   vdd   0 {vdd}
+Vss   vss   0 0
+Vc    vctrl 0 $ramp
+Xvmon vctrl vlow vhigh vdd vss vmon
+.options method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran $::blocks::vmon_step [format %.6g $stop] 0 $::blocks::vmon_step
+wrdata $name.txt v(vctrl) v(vlow) v(vhigh) v(vdd)
+rusage time
+.endc
+.end
+"]
+    set log [sim::run $dir $deck]
+    set window [sim::python rebec.ring window --slow-rate $::blocks::vmon_slow \
+        --settle $::blocks::vmon_settle [file join $dir $name.txt]]
+    return [list $window [sim::cpu_seconds $log]]
+}
+
+# ------------------------------------------------------------------------------
 # Loaded ring with its pulser
 # ------------------------------------------------------------------------------
 
@@ -79,20 +144,22 @@ proc blocks::count_cpu {log} {
 # ------------------------------------------------------------------------------
 
 # A probe run puts one pulse after 12 ring periods; its free-running falls set
-# the reference edge for each wanted phase error (a share of the period).
-# Returns beta, the lock point and slopes, the replica drift, and the table.
+# the reference edge for each wanted phase error (a share of the period). The
+# probe stops 0.4 ns after its edge, once the pulse has started, and the other
+# runs 5.75 periods after theirs, a period past the fall that the shift is read
+# at. Returns beta, the lock point and slopes, the replica drift, and the table.
 proc blocks::correction {name band vctrl frequency shares} {
     set period [expr {1.0 / $frequency}]
     set edge   [expr {12.0 * $period}]
-    set probe  [lindex [blocks::runs ${name}_probe $band $vctrl [list $edge] 1 2e-9] 0]
+    set probe  [lindex [blocks::runs ${name}_probe $band $vctrl [list $edge] 1 0.4e-9] 0]
     set quiet_at [dict get [sim::python rebec.ring targets --probe $probe \
         --probe-edge $edge --first 2 0.0] tref]
     set targets [sim::python rebec.ring targets --probe $probe --probe-edge $edge \
         --first 2 {*}$shares]
     set runs  [blocks::runs ${name}_pulsed $band $vctrl [dict get $targets tref] 1 \
-        [expr {6.5 * $period}]]
+        [expr {5.75 * $period}]]
     set quiet [lindex [blocks::runs ${name}_quiet $band $vctrl [list $quiet_at] 0 \
-        [expr {6.5 * $period}]] 0]
+        [expr {5.75 * $period}]] 0]
     set table [file join [sim::workdir] ${name}_correction.txt]
     set result [sim::python rebec.ring correction --free $probe --quiet $quiet \
         --table $table {*}$runs]

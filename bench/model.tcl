@@ -17,25 +17,8 @@ set tref   [expr {1.0 / $fref}]
 # Control window
 # ------------------------------------------------------------------------------
 
-# vmon's own trips on a slow ramp, less 10 mV a side, as in the ring bench
-set deck [sim::write [file join $dir vmon.sp] "[sim::head {model: vmon trip points}]
-Vdd   vdd   0 {vdd}
-Vss   vss   0 0
-Vc    vctrl 0 pwl(0 0.1 100n 0.1 1.6u 0.55)
-Xvmon vctrl vlow vhigh vdd vss vmon
-.options method=gear
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-tran 10p 1.6u 0 10p
-wrdata vmon.txt v(vctrl) v(vlow) v(vhigh) v(vdd)
-rusage time
-.endc
-.end
-"]
-blocks::count_cpu [sim::run $dir $deck]
-set window [sim::python rebec.ring window [file join $dir vmon.txt]]
+lassign [blocks::window vmon "model: vmon trip points"] window seconds
+set ::blocks::cpu [expr {$::blocks::cpu + $seconds}]
 set low  [dict get $window window_low_v]
 set high [dict get $window window_high_v]
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 source [file join [file dirname [info script]] sim.tcl]
+source [file join [file dirname [info script]] blocks.tcl]
 
 cd $::sim::ROOT
 
@@ -62,14 +63,22 @@ proc reprail_include {} {
 # vrep start at start, which the settle runs measure for each operating point.
 # The free-running runs leave out the pulser, which is half the deck's CPU.
 # Gated off it draws nothing from vvirt and holds inj low, as the resistor does.
-proc bench_circuit {vctrl {start 0.55} {pulser 1}} {
+# The band sweep also leaves out the replica rail, whose loop takes 40 % of
+# that deck's CPU; its input gates on vvirt moved the ring's frequency by
+# under 5 ppm and Kvco by under 0.02 % (bands 0, 5 and 15 at tt).
+proc bench_circuit {vctrl {start 0.55} {pulser 1} {rail 1}} {
     if {$pulser} {
         set pulser_line "Xpulser ref_inj inj_en band0 band1 band2 band3 vrep inj vdd vss pulser"
     } else {
         set pulser_line "Rpulser inj vss 1k"
     }
+    if {$rail} {
+        set rail_line "Xrail   vvirt    vrep     vdd vss reprail"
+    } else {
+        set rail_line "Rrail   vrep     vss      1k"
+    }
     return [string map [list @VCTRL@ $vctrl @START@ $start @REPRAIL@ [reprail_include] \
-        @PULSER@ $pulser_line] {
+        @PULSER@ $pulser_line @RAIL@ $rail_line] {
 @REPRAIL@
 .param bit0=0 bit1=0 bit2=0 bit3=0 enable=0 tref=1 vop=0.3 tramp=10n inject=1 thold=1n
 .param thigh=100n tperiod=200n
@@ -89,7 +98,7 @@ Rinj    inj      inj_ring {inject > 0.5 ? 1m : 1t}
 Rquiet  inj_ring vss      {inject > 0.5 ? 1t : 1m}
 
 Xring   vctrl band0 band1 band2 band3 inj_ring p0 p1 p2 vvirt vdd_ring vss ring
-Xrail   vvirt    vrep     vdd vss reprail
+@RAIL@
 @PULSER@
 
 .subckt ring_bench_tap a y vvirt vss
@@ -119,22 +128,8 @@ Cy2b y2b vss {10f*cap_scale}
 
 # The window is vmon's own trip points at this corner, less a margin for the
 # comparators' offset, so that range and overlap are judged where lock holds.
-# A slow rising ramp with gear integration stands in for a DC sweep, because
-# the hysteresis folds the transfer curve and the DC solver stalls at a trip.
-# A ramp of 0.75 mV/ns stalled the solver at the high trip at ff_cold, so the
-# ramp keeps 0.3 mV/ns.
-deck ring_vmon "ring bench: vmon trip points" {
-Vdd   vdd   0 {vdd}
-Vss   vss   0 0
-Vc    vctrl 0 pwl(0 0.1 100n 0.1 1.6u 0.55)
-Xvmon vctrl vlow vhigh vdd vss vmon
-.options method=gear
-} {
-tran 10p 1.6u 0 10p
-wrdata ring_vmon.txt v(vctrl) v(vlow) v(vhigh) v(vdd)
-rusage time
-}
-set window [python window [file join [sim::workdir] ring_vmon.txt]]
+lassign [blocks::window ring_vmon "ring bench: vmon trip points"] window seconds
+set cpu [expr {$cpu + $seconds}]
 set low  [dict get $window window_low_v]
 set high [dict get $window window_high_v]
 
@@ -171,7 +166,7 @@ for {set code 0} {$code < 16} {incr code} {
 }
 deck ring_sweep "ring bench: band sweep" \
     [bench_circuit "PWL(0 0.12 {thold} 0.12 {thold+tramp} 0.5 {2*thold+tramp} 0.5 {2*thold+2*tramp} 0.12)" \
-        0.55 0] \
+        0.55 0 0] \
     $control
 set tuning [python tuning --low $low --high $high \
     --plot [file join [sim::workdir] ring_tuning.png] {*}$sweeps]
@@ -230,14 +225,16 @@ proc probe {name code vctrl frequency} {
     set period [expr {1.0 / $frequency}]
     set control "[bits $code]\nalterparam vop = $vctrl\nalterparam enable = 1\n"
     append control "alterparam inject = 0\nalterparam tref = $time\nreset\n"
-    append control "tran $step [expr {$time + 6.5 * $period}] 0 $step uic\n"
+    append control "tran $step [expr {$time + 5.75 * $period}] 0 $step uic\n"
     append control "wrdata $quiet v(p0) v(inj) v(vdd)\nrusage time\n"
     deck ring_${name}_quiet "ring bench: $name replica drift" [bench_circuit {{vop}} $start] \
         $control
     return [list {*}$probe [file join [sim::workdir] $quiet]]
 }
 
-# One run for each phase error (a share of the period), pulse near the third fall.
+# One run for each phase error (a share of the period), pulse near the third
+# fall. Each run stops 5.75 periods after its reference edge, a period past the
+# fall that its shift is read at.
 proc pulses {name code vctrl probe offsets {point ""}} {
     global step levels
     if {$point eq ""} {
@@ -253,7 +250,7 @@ proc pulses {name code vctrl probe offsets {point ""}} {
     foreach time [dict get $targets tref] {
         set run [format ring_%s_%02d.txt $name $index]
         append control "alterparam tref = $time\nreset\n"
-        append control "tran $step [expr {$time + 6.5 * $period}] 0 $step uic\n"
+        append control "tran $step [expr {$time + 5.75 * $period}] 0 $step uic\n"
         append control "wrdata $run v(p0) v(inj) v(vdd)\nrusage time\n"
         lappend runs [file join [sim::workdir] $run]
         incr index
@@ -273,33 +270,59 @@ proc offsets_around {centre spacing count} {
     return $list
 }
 
-# Nominal band: four coarse points within 0.19 of a period of the pulse start,
-# where the replica puts the lock, then a fine pass of 5 ps steps about it.
-# The correction curve is linear to 1 % over +-37 ps, so the slopes read on
-# the fine pass alone differ from the old whole-period curve by under 0.005.
+# Nominal band: two coarse points 25 ps either side of the pulse start, where
+# the replica puts the lock, then a fine pass of 5 ps steps about it. Points
+# 75 ps out are run only when the lock is not between the first two, because
+# the lock is read on the bracketing pair alone. The correction curve is
+# linear to 1 % over +-37 ps, so the slopes read on the fine pass alone differ
+# from the old whole-period curve by under 0.005.
 set code  [dict get $tuning nominal_band]
 set vctrl [dict get $tuning nominal_vctrl_v]
 set probe [probe nominal $code $vctrl 2.5e9]
-set runs [pulses nominal $code $vctrl $probe {-0.1875 -0.0625 0.0625 0.1875}]
-set first [python correction --lock-only --free [lindex $probe 0] \
-    --quiet [lindex $probe 2] {*}$runs]
+set runs [pulses nominal $code $vctrl $probe {-0.0625 0.0625}]
+if {[catch {python correction --lock-only --free [lindex $probe 0] \
+        --quiet [lindex $probe 2] {*}$runs} first]} {
+    lappend runs {*}[pulses nominal_outer $code $vctrl $probe {-0.1875 0.1875} nominal]
+    set first [python correction --lock-only --free [lindex $probe 0] \
+        --quiet [lindex $probe 2] {*}$runs]
+}
 set lock [expr {[dict get $first lock_ps] * 2.5e9 * 1e-12}]
 set runs [pulses nominal_fine $code $vctrl $probe \
     [offsets_around $lock 0.0125 3] nominal]
 set nominal [python correction --free [lindex $probe 0] --quiet [lindex $probe 2] \
     --table [file join [sim::workdir] ring_correction.txt] {*}$runs]
 
-# Band ends of the reference range: a fine pass of seven points, wide enough
-# for the slope fits when the lock sits 4 ps off the nominal one.
+# Band ends of the reference range: a fine pass of five points, and a sixth
+# and seventh point outside it only when beta's fit over the lock +-10 ps
+# would reach them, which happens when the lock sits 4 ps off the nominal one.
+# The lock and beta read on five points are then those of all seven.
+proc outer_needed {table lock_ps} {
+    set error [dict get [blocks::curve $table] error_ps]
+    set first [tcl::mathfunc::min {*}$error]
+    set last  [tcl::mathfunc::max {*}$error]
+    set spacing [expr {($last - $first) / ([llength $error] - 1)}]
+    return [expr {$lock_ps - 10.0 < $first - $spacing + 1.0
+                  || $lock_ps + 10.0 > $last + $spacing - 1.0}]
+}
+
 set offsets {}
 foreach name {low high} frequency {2.0e9 2.6667e9} {
     set code  [dict get $tuning ${name}_band]
     set vctrl [dict get $tuning ${name}_vctrl_v]
     set far [probe $name $code $vctrl $frequency]
-    set runs [pulses $name $code $vctrl $far \
-        [offsets_around [expr {$lock * $frequency / 2.5e9}] 0.0125 3]]
-    dict set offsets $name [python correction --free [lindex $far 0] \
-        --quiet [lindex $far 2] {*}$runs]
+    set centre [expr {$lock * $frequency / 2.5e9}]
+    set runs [pulses $name $code $vctrl $far [offsets_around $centre 0.0125 2]]
+    set table [file join [sim::workdir] ring_${name}_inner.txt]
+    if {[catch {python correction --free [lindex $far 0] --quiet [lindex $far 2] \
+            --table $table {*}$runs} result]
+        || [outer_needed $table [dict get $result lock_ps]]} {
+        set outer [list [format %.6f [expr {$centre - 3 * 0.0125}]] \
+            [format %.6f [expr {$centre + 3 * 0.0125}]]]
+        lappend runs {*}[pulses ${name}_outer $code $vctrl $far $outer $name]
+        set result [python correction --free [lindex $far 0] \
+            --quiet [lindex $far 2] {*}$runs]
+    }
+    dict set offsets $name $result
 }
 
 # ------------------------------------------------------------------------------

@@ -41,15 +41,38 @@ def load_sweep(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def control_window(data, margin=0.010):
+def check_slow(data, output, vdd, direction, rate, settle):
+    """Fail unless vctrl rises no faster than rate for settle either side of a trip."""
+    time, vctrl = data["time"], data["v(vctrl)"]
+    when = wave.crossings(time, output, vdd / 2, direction)
+    if when.size != 1:
+        raise RingError(f"expected one trip in time, found {when.size}")
+    start, stop = when[0] - settle, when[0] + settle
+    if start < time[0] or stop > time[-1]:
+        raise RingError(f"trip at {when[0]:.4g} s lies within {settle:.3g} s of the run's ends")
+    use = (time >= start) & (time <= stop)
+    if np.count_nonzero(use) < 3:
+        raise RingError("too few samples about the trip")
+    fastest = float(np.max(np.abs(np.diff(vctrl[use]) / np.diff(time[use]))))
+    if fastest > 1.05 * rate:
+        raise RingError(f"vctrl moves at {fastest:.3g} V/s about the trip at "
+                        f"{when[0]:.4g} s, above the slow ramp's {rate:.3g} V/s")
+
+
+def control_window(data, margin=0.010, slow_rate=None, settle=None):
     """Window inside the vmon trips of a rising sweep, shrunk by margin.
 
     On a rising sweep vlow is read where it releases, which lies inside its
-    assertion point by the hysteresis, so the window errs narrow.
+    assertion point by the hysteresis, so the window errs narrow. With
+    slow_rate, each trip must lie where vctrl rises no faster than that for
+    settle seconds either side, so that the comparator lag is the slow ramp's.
     """
     vdd = float(np.median(data["v(vdd)"]))
     low = trip_point(data["v(vctrl)"], data["v(vlow)"], vdd, -1)
     high = trip_point(data["v(vctrl)"], data["v(vhigh)"], vdd, +1)
+    if slow_rate is not None:
+        check_slow(data, data["v(vlow)"], vdd, -1, slow_rate, settle)
+        check_slow(data, data["v(vhigh)"], vdd, +1, slow_rate, settle)
     if not low + 2 * margin < high - 2 * margin:
         raise RingError(f"no window between trips {low:.3f} and {high:.3f} V")
     return low + margin, high - margin
@@ -271,7 +294,8 @@ def show(name, value):
 
 
 def command_window(args):
-    low, high = control_window(load_sweep(args.run))
+    low, high = control_window(load_sweep(args.run), slow_rate=args.slow_rate,
+                               settle=args.settle)
     show("window_low_v", low)
     show("window_high_v", high)
 
@@ -405,6 +429,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     window = commands.add_parser("window")
+    window.add_argument("--slow-rate", type=float, required=True)
+    window.add_argument("--settle", type=float, required=True)
     window.add_argument("run")
     window.set_defaults(handler=command_window)
 

@@ -121,6 +121,60 @@ def test_control_window_without_trip_fails():
         ring.control_window(data)
 
 
+def window_ramp(trip_low=0.156, trip_high=0.471, slow=0.3e6, fast=5e6, bands=None):
+    """vmon outputs on a ramp that is slow inside bands and fast between them."""
+    if bands is None:
+        bands = [(0.125, 0.18), (0.445, 0.50)]
+    times, levels = [0.0, 10e-9], [0.1, 0.1]
+    for start, stop in bands:
+        times.append(times[-1] + (start - levels[-1]) / fast)
+        levels.append(start)
+        times.append(times[-1] + (stop - start) / slow)
+        levels.append(stop)
+    time = np.arange(0, times[-1], 10e-12)
+    vctrl = np.interp(time, times, levels)
+    return {"time": time, "v(vctrl)": vctrl, "v(vdd)": np.full(time.shape, 0.7),
+            "v(vlow)": np.where(vctrl < trip_low, 0.7, 0.0),
+            "v(vhigh)": np.where(vctrl > trip_high, 0.7, 0.0)}
+
+
+def test_control_window_on_slow_bands():
+    low, high = ring.control_window(window_ramp(), slow_rate=0.3e6, settle=30e-9)
+    assert low == pytest.approx(0.166, abs=1e-5)
+    assert high == pytest.approx(0.461, abs=1e-5)
+
+
+def test_trip_on_fast_part_of_ramp_fails():
+    # low trip 5 mV inside its band: under 30 ns of slow ramp before it
+    with pytest.raises(ring.RingError, match="V/s"):
+        ring.control_window(window_ramp(trip_low=0.130), slow_rate=0.3e6, settle=30e-9)
+    # low trip 3 mV short of its band's end: the fast ramp follows within 10 ns
+    with pytest.raises(ring.RingError, match="V/s"):
+        ring.control_window(window_ramp(trip_low=0.177), slow_rate=0.3e6, settle=30e-9)
+    # high trip beyond its band's end
+    with pytest.raises(ring.RingError):
+        ring.control_window(window_ramp(trip_high=0.495), slow_rate=0.3e6, settle=30e-9)
+    # a ramp at twice the slow rate throughout
+    data = window_ramp(slow=0.6e6)
+    with pytest.raises(ring.RingError, match="V/s"):
+        ring.control_window(data, slow_rate=0.3e6, settle=30e-9)
+
+
+def test_window_command_reads_rate_check(capsys, tmp_path):
+    data = window_ramp()
+    path = tmp_path / "vmon.txt"
+    names = ["time", "v(vctrl)", "v(vlow)", "v(vhigh)", "v(vdd)"]
+    np.savetxt(path, np.column_stack([data[name] for name in names]),
+               header=" ".join(names), comments="")
+    assert ring.main(["window", "--slow-rate", "3e5", "--settle", "3e-8", str(path)]) == 0
+    assert "window_low_v = 0.166" in capsys.readouterr().out
+    assert ring.main(["window", "--slow-rate", "1e5", "--settle", "3e-8", str(path)]) == 1
+    without = tmp_path / "no_time.txt"
+    np.savetxt(without, np.column_stack([data[name] for name in names[1:]]),
+               header=" ".join(names[1:]), comments="")
+    assert ring.main(["window", "--slow-rate", "3e5", "--settle", "3e-8", str(without)]) == 1
+
+
 def test_missing_and_garbled_sweep_fail(tmp_path):
     with pytest.raises(ring.RingError):
         ring.load_sweep(tmp_path / "absent.txt")
@@ -172,7 +226,8 @@ def test_lock_point_missing_fails():
 
 
 def test_command_fails_on_missing_file(tmp_path):
-    assert ring.main(["window", str(tmp_path / "absent.txt")]) == 1
+    assert ring.main(["window", "--slow-rate", "3e5", "--settle", "3e-8",
+                      str(tmp_path / "absent.txt")]) == 1
 
 
 # ------------------------------------------------------------------------------

@@ -129,3 +129,11 @@ Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. AS
 | model (min) | 12.3, 11.0 | 12.3, 10.8 | 13.3, 11.7 |
 | loop (min) | 30.7, 29.4 | 27.5, 27.5 | 29.8, 27.1 |
 | sum (min) | 155.9, 143.8 | | |
+
+The ring and model benches were cut after those runs (a shorter vmon ramp, fewer and shorter injection runs, and no replica rail in the band sweep), and they have not been through `.ci/run` since. The table below gives their CPU from `signoff sim` on the same machine, run three corners at a time while other sign-off runs kept all eight cores busy. Decks that did not change took from 10 % less to 60 % more CPU there than in the last `.ci/run` (the ring bench's about 20 % more in all), so the figures carry that much noise. The model bench's figure includes its pump runs from `bench/pump.tcl`, which did not change.
+
+| Bench | tt | ss_hot | ff_cold |
+|-------|----|--------|---------|
+| ring (min) | 5.9 | 6.2 | 8.4 |
+| model (min) | 8.6 | 8.6 | 9.7 |
+| pump runs of the model bench (min) | 2.2 | 2.3 | 2.8 |
