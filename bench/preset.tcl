@@ -97,7 +97,7 @@ Cclk  clk_ref 0 $cref
 Cdiv  div     0 1f
 Cdivl clk_div 0 $cdiv
 Cout  clk_out 0 10f
-[preset::start "" $vctrl].tran 1.5p 6n uic
+[preset::start "" $vctrl].tran 1.5p 4.5n uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -130,7 +130,7 @@ Xoutbuf   comb clk_out vdd vss outbuf
 Cdiv  div     0 1f
 Cdivl clk_div 0 5.3f
 Cout  clk_out 0 10f
-[preset::start "" $vctrl].tran 1.5p 5n uic
+[preset::start "" $vctrl].tran 1.5p 3n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -119,6 +119,10 @@ Cy2a y2a vss {10f*cap_scale}
 Cy2b y2b vss {10f*cap_scale}
 
 .ic v(p0)=0 v(p1)=0.5 v(p2)=0 v(vvirt)=@START@ v(vrep)=@START@
+* band capacitors' lower plates at their taps' start
+.ic v(xring.b00)=0 v(xring.b01)=0 v(xring.b02)=0 v(xring.b03)=0
+.ic v(xring.b10)=0.5 v(xring.b11)=0.5 v(xring.b12)=0.5 v(xring.b13)=0.5
+.ic v(xring.b20)=0 v(xring.b21)=0 v(xring.b22)=0 v(xring.b23)=0
 }]
 }
 

@@ -10,7 +10,7 @@ import numpy as np
 from rebec import wave
 
 
-def frequency(data, skip=1.5e-9):
+def frequency(data, skip=1.2e-9):
     """Free-running frequency of p0 from its falls after skip."""
     time = data["time"]
     late = time > skip
