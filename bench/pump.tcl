@@ -68,7 +68,7 @@ alter Vdnb dc = $vdd
 op
 let idle = i(vctrl)
 let offset = v(xcp.dummy) - v(vctrl)
-echo row $level $gain \$iup \$idn
+echo row $level $volts $gain \$iup \$idn
 echo idle $level $gain \$&idle \$&offset
 "
         }
@@ -88,8 +88,8 @@ $body.endc
     set rows {}
     set idle [dict create]
     foreach line [split $log \n] {
-        if {[regexp {^row\s+(\w+)\s+(\w+)\s+(\S+)\s+(\S+)\s*$} $line -> level gain up dn]} {
-            lappend rows "$level $gain $up $dn"
+        if {[regexp {^row\s+(\w+)\s+(\S+)\s+(\w+)\s+(\S+)\s+(\S+)\s*$} $line -> level volts gain up dn]} {
+            lappend rows "$level $volts $gain $up $dn"
         } elseif {[regexp {^idle\s+(\w+)\s+(\w+)\s+(\S+)\s+(\S+)\s*$} $line -> level gain current offset]} {
             dict set idle "idle_${gain}_${level}_na" [expr {1e9 * $current}]
             dict set idle "dummy_offset_${gain}_${level}_mv" [expr {1e3 * $offset}]
@@ -115,7 +115,9 @@ proc pump::park {} {
     # point holds vctrl at 0 V until the run releases it. The closed bypass
     # and dummy preset hold C1 and the dummy node there too, so they get no
     # .ic of their own (that would short two initial conditions). A supply
-    # ramp stalls the solver at ff_cold near 0.24 V.
+    # ramp stalls the solver at ff_cold near 0.24 V. With vctrl at 0 V the
+    # bias replica runs fully on, and at ss_hot the first gmin step met a
+    # singular matrix, so the bias nodes get a nodeset near their level.
     set deck [sim::write [file join $dir pump_park.sp] "[sim::head "pump and filter parked in hold from 0 V"]
 Vdd   vdd   0 $vdd
 Vss   vss   0 0
@@ -123,6 +125,7 @@ Vss   vss   0 0
 Xcp   up upb dn dnb hold gain inj_en vctrl vdd vss cp
 Xlpf  vctrl gain inj_en hold vdd vss lpf
 .ic v(vctrl)=0
+.nodeset v(xcp.nref)=0.30 v(xcp.pref)=0.39
 .tran 0.5n 1u 0 0.5n
 .control
 set wr_singlescale

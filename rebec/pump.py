@@ -20,19 +20,14 @@ LEVELS = ("bottom", "middle", "top")
 def currents(rows):
     """Up and down currents and their mismatch at each level and gain.
 
-    rows holds (level, gain, up, dn) with level and gain as names and the
-    currents in A, both as magnitudes. The worst mismatch of a gain state is
-    the one of largest magnitude, sign kept.
+    rows holds (level, vctrl, gain, up, dn) with level and gain as names,
+    vctrl in V and the currents in A, both as magnitudes. The worst mismatch
+    of a gain state is the one of largest magnitude, sign kept.
     """
     table = {}
-    for level, gain, up, dn in rows:
-        if level not in LEVELS or gain not in GAINS:
-            raise wave.WaveError(f"unknown row {level} {gain}")
+    for level, _, gain, up, dn in levels(rows):
         if (level, gain) in table:
             raise wave.WaveError(f"row {level} {gain} given twice")
-        up, dn = float(up), float(dn)
-        if not (np.isfinite(up) and np.isfinite(dn)) or up <= 0 or dn <= 0:
-            raise wave.WaveError(f"row {level} {gain}: currents {up} {dn}")
         table[level, gain] = (up, dn)
     missing = [f"{level} {gain}" for level in LEVELS for gain in GAINS
                if (level, gain) not in table]
@@ -56,14 +51,34 @@ def currents(rows):
     return result
 
 
+def levels(rows):
+    """The rows with vctrl and both currents as numbers, checked."""
+    checked = []
+    for row in rows:
+        if len(row) != 5:
+            raise wave.WaveError(f"row {row}: expected level vctrl gain up dn")
+        level, vctrl, gain, up, dn = row
+        if level not in LEVELS or gain not in GAINS:
+            raise wave.WaveError(f"unknown row {level} {gain}")
+        try:
+            vctrl, up, dn = float(vctrl), float(up), float(dn)
+        except ValueError:
+            raise wave.WaveError(f"row {level} {gain}: not a number") from None
+        if not np.isfinite(vctrl) or not (np.isfinite(up) and np.isfinite(dn)) \
+                or up <= 0 or dn <= 0:
+            raise wave.WaveError(f"row {level} {gain}: vctrl {vctrl}, currents {up} {dn}")
+        checked.append((level, vctrl, gain, up, dn))
+    return checked
+
+
 def read_rows(path):
     try:
         with open(path) as handle:
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise wave.WaveError(str(error)) from error
-    if any(len(row) != 4 for row in rows):
-        raise wave.WaveError(f"{path}: rows must be level gain up dn")
+    if any(len(row) != 5 for row in rows):
+        raise wave.WaveError(f"{path}: rows must be level vctrl gain up dn")
     return rows
 
 

@@ -7,9 +7,14 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-* The unit current is (vdd - Vgs)/Rref, so Icp R1 holds over the resistor
-* spread. Every source is a stack of two devices, for output resistance.
-Rref           vdd       nref      {21.5k*res_scale}
+* The unit current is (vdd - Vgs)/Rref plus a replica of the ring's header
+* gate drive, which falls as vctrl rises while the ring's gain rises, so that
+* Icp Kvco holds over the control window. The replica's drain sits on the
+* diode, in saturation, because the port list carries no vvirt. Every source
+* is a stack of two devices, for output resistance.
+Rref           vdd       nref      {39k*res_scale}  $ fixed share, about 11 uA: holds the window high end
+Nrep_a         rep_s     vctrl     vdd       vdd pmos_slvt nfin=3 delvtrand={mism*agauss(0,sigvt/sqrt(3),1)}  $ header flavour: unit 45 uA at the window low end, 14 uA at the high end (tt)
+Nrep_b         nref      vctrl     rep_s     vdd pmos_slvt nfin=3 delvtrand={mism*agauss(0,sigvt/sqrt(3),1)}  $ stacked: long channel, steeper fall
 Nref_a         nref      nref      nref_s    vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ unit stack: weak inversion
 Nref_b         nref_s    nref      vss       vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ unit stack: weak inversion
 Ncopy_a        pref      nref      ncopy_s   vss nmos_lvt nfin=30 delvtrand={mism*agauss(0,sigvt/sqrt(30),1)}  $ unit less 6 %: DN trim
@@ -124,6 +129,7 @@ Nclamp_p       park      hold      dummy     vdd pmos_lvt nfin=4 delvtrand={mism
 * Wire load
 * ------------------------------------------------------------------------------
 Cw_nref       nref       vss {cwire}
+Cw_rep_s      rep_s      vss {cwire}
 Cw_nref_s     nref_s     vss {cwire}
 Cw_ncopy_s    ncopy_s    vss {cwire}
 Cw_pref       pref       vss {cwire}

@@ -15,7 +15,9 @@ from rebec.model.params import load
 EXAMPLE = Path(__file__).parent / "cases" / "model_tt.json"
 
 FIGURES = ["band", "vctrl_v", "kvco_ghz_per_v", "kvco_low_ghz_per_v", "kvco_high_ghz_per_v",
-           "beta", "lock_ps", "icp_low_ua", "icp_high_ua", "pm_on_deg", "pm_off_deg",
+           "beta", "lock_ps", "icp_low_ua", "icp_high_ua", "icp_low_at_low_end_ua",
+           "icp_high_at_low_end_ua", "icp_low_at_high_end_ua", "icp_high_at_high_end_ua",
+           "pm_on_deg", "pm_off_deg",
            "bw_on_mhz_min", "bw_on_mhz_max", "bw_off_mhz", "bw_on_ct_mhz", "bw_off_ct_mhz",
            "pm_off_ct_deg", "tau_on_ns", "park_ns", "ref_spur_est_dbc",
            "ref_spur_est_low_dbc", "ref_spur_est_high_dbc", "residual_ps", "settle_ns"]
@@ -30,8 +32,8 @@ def run(capsys, *argv):
     return lines
 
 
-def figures(capsys, path):
-    lines = run(capsys, "figures", path)
+def figures(capsys, path, *options):
+    lines = run(capsys, "figures", path, *options)
     assert [name for name, _ in lines] == FIGURES
     return dict(lines)
 
@@ -78,6 +80,74 @@ def test_worst_window_end_is_picked_whichever_end_it_is(capsys, tmp_path):
     assert abs(margins[0] - margins[1]) > 1
     for value in (plain, turned):
         assert value["pm_off_deg"] == pytest.approx(min(margins), abs=0.05)
+
+
+# Pump currents against vctrl, as the pump bench writes them: the example's
+# currents times a scale at each level.
+def pump_table(tmp_path, scales, volts=(0.14, 0.30, 0.46), order=1):
+    data = json.loads(EXAMPLE.read_text())["pump"]
+    lines = []
+    for level, volt, scale in zip(("bottom", "middle", "top"), volts, scales):
+        for gain in ("low", "high"):
+            lines.append(f"{level} {volt} {gain} {scale * data[f'i_up_{gain}']:.6e} "
+                         f"{scale * data[f'i_dn_{gain}']:.6e}")
+    path = tmp_path / "pump_currents.txt"
+    path.write_text("\n".join(lines[::order]) + "\n")
+    return path
+
+
+def test_constant_pump_table_changes_nothing(capsys, tmp_path):
+    plain = figures(capsys, EXAMPLE)
+    table = figures(capsys, EXAMPLE, "--pump", pump_table(tmp_path, (1, 1, 1)))
+    for name in ("pm_on_deg", "pm_off_deg", "bw_on_mhz_min", "bw_on_mhz_max", "icp_high_ua"):
+        assert table[name] == pytest.approx(plain[name], rel=1e-6)
+
+
+def test_each_window_end_takes_its_own_current(capsys, tmp_path):
+    plain = figures(capsys, EXAMPLE)
+    ratio = plain["kvco_high_ghz_per_v"] / plain["kvco_low_ghz_per_v"]
+    assert abs(ratio - 1) > 0.2
+    value = figures(capsys, EXAMPLE, "--pump", pump_table(tmp_path, (ratio, 1, 1)))
+    assert value["icp_high_at_low_end_ua"] == pytest.approx(ratio * 478, rel=1e-4)
+    assert value["icp_high_at_high_end_ua"] == pytest.approx(478, rel=1e-4)
+    assert value["bw_on_mhz_min"] == pytest.approx(value["bw_on_mhz_max"], rel=0.03)
+    assert plain["bw_on_mhz_max"] / plain["bw_on_mhz_min"] > 1.2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_half_the_current_halves_the_bandwidth(capsys, tmp_path, order):
+    plain = figures(capsys, EXAMPLE)
+    value = figures(capsys, EXAMPLE, "--pump", pump_table(tmp_path, (0.5, 0.5, 0.5), order=order))
+    assert value["icp_low_ua"] == pytest.approx(0.5 * plain["icp_low_ua"], rel=1e-4)
+    for name in ("bw_on_mhz_min", "bw_on_mhz_max"):
+        assert value[name] == pytest.approx(0.5 * plain[name], rel=0.1)
+
+
+def test_current_between_levels_is_interpolated(capsys, tmp_path):
+    value = figures(capsys, EXAMPLE, "--pump",
+                    pump_table(tmp_path, (3, 1, 1), volts=(0.12, 0.16, 0.46)))
+    assert value["icp_high_at_low_end_ua"] == pytest.approx(2 * 478, rel=1e-4)
+
+
+@pytest.mark.parametrize("volts", [(0.20, 0.30, 0.46), (0.14, 0.30, 0.40)])
+def test_window_end_far_outside_the_levels_fails(capsys, tmp_path, volts):
+    path = pump_table(tmp_path, (1, 1, 1), volts=volts)
+    assert cli.main(["figures", str(EXAMPLE), "--pump", str(path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("text", ["", "bottom 0.14 low 2e-5\n",
+                                  "bottom 0.14 low 2e-5 2e-5\nmiddle 0.3 low 2e-5 2e-5\n",
+                                  "bottom 0.14 low 2e-5 2e-5\nbottom 0.14 high 4e-4 -4e-4\n",
+                                  "bottom 0.14 low 2e-5 2e-5\nbottom 0.14 high 4e-4 4e-4\n"
+                                  "middle 0.3 low 2e-5 2e-5\nmiddle 0.3 high 4e-4 4e-4\n"
+                                  "middle 0.3 low 3e-5 3e-5\n"])
+def test_garbled_pump_table_fails(capsys, tmp_path, text):
+    path = tmp_path / "pump_currents.txt"
+    path.write_text(text)
+    assert cli.main(["figures", str(EXAMPLE), "--pump", str(path)]) == 1
+    assert capsys.readouterr().out == ""
+    assert cli.main(["figures", str(EXAMPLE), "--pump", str(tmp_path / "absent.txt")]) == 1
 
 
 def test_band_can_be_chosen(capsys):

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from rebec.model import __main__ as cli
-from rebec.model.params import ModelError, load
+from rebec.model.params import ModelError, at_vctrl, load
 
 EXAMPLE = Path(__file__).parent / "cases" / "model_tt.json"
 
@@ -49,6 +49,30 @@ def test_range_end_offsets_default_to_the_nominal_offset(tmp_path):
     assert params.offset_low == params.offset_high == pytest.approx(2.0e-12, rel=1e-9, abs=0)
 
 
+def with_levels(data):
+    data["pump"]["levels"] = {"vctrl": [0.46, 0.14],
+                              "i_up_low": [10e-6, 40e-6], "i_dn_low": [11e-6, 42e-6],
+                              "i_up_high": [240e-6, 960e-6], "i_dn_high": [250e-6, 1000e-6]}
+    return data
+
+
+def test_levels_give_the_current_at_a_vctrl(tmp_path):
+    params = load(write(tmp_path, with_levels(example())))
+    middle = at_vctrl(params, 0.30)
+    assert middle.i_up_low == pytest.approx(25e-6, rel=1e-9, abs=0)
+    assert middle.i_dn_high == pytest.approx(625e-6, rel=1e-9, abs=0)
+    assert at_vctrl(params, 0.12).i_up_high == pytest.approx(960e-6, rel=1e-9, abs=0)
+    assert at_vctrl(params, 0.48).i_up_high == pytest.approx(240e-6, rel=1e-9, abs=0)
+    with pytest.raises(ModelError, match="outside"):
+        at_vctrl(params, 0.50)
+
+
+def test_without_levels_the_currents_hold(tmp_path):
+    params = load(EXAMPLE)
+    assert params.levels is None
+    assert at_vctrl(params, 0.14).i_up_high == params.i_up_high
+
+
 # ------------------------------------------------------------------------------
 # Missing or garbled input
 # ------------------------------------------------------------------------------
@@ -75,6 +99,10 @@ def test_missing_field_fails(tmp_path, section, key):
     lambda data: data["tuning"]["bands"].update(seven={"vctrl": [0.1, 0.2, 0.3],
                                                        "freq": [3e9, 2e9, 1e9]}),
     lambda data: data["injection"]["low"].update(shift_ps="none"),
+    lambda data: with_levels(data)["pump"]["levels"].pop("i_dn_high"),
+    lambda data: with_levels(data)["pump"]["levels"].update(i_up_low=[10e-6, 0.0]),
+    lambda data: with_levels(data)["pump"]["levels"].update(vctrl=[0.3, 0.3]),
+    lambda data: with_levels(data)["pump"]["levels"].update(i_dn_low=[11e-6]),
 ])
 def test_garbled_field_fails(tmp_path, change):
     data = example()

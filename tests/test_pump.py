@@ -16,11 +16,14 @@ VDD = 0.7
 # Currents
 # ------------------------------------------------------------------------------
 
+LEVEL_VOLTS = (0.166, 0.31, 0.461)
+
+
 def rows(bottom=(20e-6, 20e-6), middle=(20e-6, 20e-6), top=(20e-6, 20e-6)):
     table = []
     for gain, scale in (("low", 1), ("high", 24)):
-        for level, (up, dn) in zip(pump.LEVELS, (bottom, middle, top)):
-            table.append((level, gain, scale * up, scale * dn))
+        for level, volts, (up, dn) in zip(pump.LEVELS, LEVEL_VOLTS, (bottom, middle, top)):
+            table.append((level, volts, gain, scale * up, scale * dn))
     return table
 
 
@@ -62,16 +65,35 @@ def test_repeated_row_fails():
 @pytest.mark.parametrize("bad", [-20e-6, 0.0, float("nan")])
 def test_garbled_current_fails(bad):
     table = rows()
-    table[0] = (table[0][0], table[0][1], bad, 20e-6)
+    table[0] = (*table[0][:3], bad, 20e-6)
     with pytest.raises(WaveError):
         pump.currents(table)
 
 
-def test_garbled_row_file_fails(tmp_path):
+@pytest.mark.parametrize("bad", ["0.3x", "nan"])
+def test_garbled_level_voltage_fails(bad):
+    table = rows()
+    table[2] = (table[2][0], bad, *table[2][2:])
+    with pytest.raises(WaveError):
+        pump.currents(table)
+
+
+def test_row_file_is_read_with_its_voltages(tmp_path):
     path = tmp_path / "rows.txt"
-    path.write_text("middle high 1e-4\n")
+    path.write_text("".join(f"{level} {volts} {gain} {up} {dn}\n"
+                            for level, volts, gain, up, dn in rows(top=(10e-6, 10e-6))))
+    checked = pump.levels(pump.read_rows(path))
+    assert checked[2] == ("top", 0.461, "low", 10e-6, 10e-6)
+    assert pump.currents(pump.read_rows(path))["icp_up_high_top_ua"] == pytest.approx(240.0)
+
+
+@pytest.mark.parametrize("text", ["middle high 1e-4\n", "middle low 2e-5 2e-5\n"])
+def test_garbled_row_file_fails(tmp_path, text):
+    path = tmp_path / "rows.txt"
+    path.write_text(text)
     with pytest.raises(WaveError):
         pump.read_rows(path)
+    assert pump.main(["currents", str(path)]) == 1
     assert pump.main(["currents", str(tmp_path / "absent.txt")]) == 1
 
 

@@ -6,8 +6,9 @@ import argparse
 import math
 import sys
 
+from rebec import pump, wave
 from rebec.model import curves, cycles, spur, transfer
-from rebec.model.params import ModelError, load
+from rebec.model.params import ModelError, at_vctrl, load, with_levels
 
 START_CYCLES = 100
 F_REF_LOW = 250e6
@@ -40,11 +41,17 @@ def mode(args):
 
 def command_figures(args):
     params = load(args.params)
+    if args.pump:
+        try:
+            params = with_levels(params, pump.levels(pump.read_rows(args.pump)))
+        except wave.WaveError as error:
+            raise ModelError(f"{args.pump}: {error}") from None
     target = params.ratio * params.f_ref
     band, vctrl = curves.operating_point(params, target, args.band)
     fit = curves.tuning_fit(params, band)
     k_op = curves.kvco(fit, vctrl)
     k_ends = [curves.kvco(fit, end) for end in params.window]
+    ends = [at_vctrl(params, end) for end in params.window]
     lock, beta = curves.correction(params)
     show("band", band)
     show("vctrl_v", vctrl)
@@ -53,12 +60,17 @@ def command_figures(args):
     show("kvco_high_ghz_per_v", k_ends[1] / 1e9)
     show("beta", beta)
     show("lock_ps", lock * 1e12)
-    show("icp_low_ua", 0.5 * (params.i_up_low + params.i_dn_low) * 1e6)
-    show("icp_high_ua", 0.5 * (params.i_up_high + params.i_dn_high) * 1e6)
 
-    # loop gain in both modes at both window ends
-    on = [transfer.margin(params, k, beta, True, True) for k in k_ends]
-    off = [transfer.margin(params, k, beta, False, False) for k in k_ends]
+    # pump currents at the operating point and at each window end
+    for suffix, at in (("", at_vctrl(params, vctrl)), ("_at_low_end", ends[0]),
+                       ("_at_high_end", ends[1])):
+        show(f"icp_low{suffix}_ua", 0.5 * (at.i_up_low + at.i_dn_low) * 1e6)
+        show(f"icp_high{suffix}_ua", 0.5 * (at.i_up_high + at.i_dn_high) * 1e6)
+    params = at_vctrl(params, vctrl)
+
+    # loop gain in both modes at both window ends, each with its own current
+    on = [transfer.margin(at, k, beta, True, True) for at, k in zip(ends, k_ends)]
+    off = [transfer.margin(at, k, beta, False, False) for at, k in zip(ends, k_ends)]
     show("pm_on_deg", transfer.worst(pm for _, pm in on))
     show("pm_off_deg", transfer.worst(pm for _, pm in off))
     show("bw_on_mhz_min", min(f for f, _ in on) / 1e6)
@@ -126,6 +138,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     figures = commands.add_parser("figures")
+    figures.add_argument("--pump", help="pump bench table of currents against vctrl")
     figures.set_defaults(handler=command_figures)
 
     step = commands.add_parser("step")

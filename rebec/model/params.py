@@ -2,6 +2,7 @@
 # params.py  block figures read from the model bench
 # ==============================================================================
 
+import dataclasses
 import json
 import math
 from dataclasses import dataclass
@@ -9,6 +10,11 @@ from dataclasses import dataclass
 import numpy as np
 
 PS = 1e-12
+CURRENTS = ("i_up_low", "i_dn_low", "i_up_high", "i_dn_high")
+
+# Window ends may lie this far outside the pump bench's levels (V); the
+# current of the nearest level is taken there.
+LEVEL_REACH = 0.03
 
 
 class ModelError(ValueError):
@@ -44,6 +50,7 @@ class Params:
     offset_high: float
     kick_rise: float
     kick_fall: float
+    levels: tuple = None
 
     @property
     def period(self):
@@ -120,6 +127,8 @@ def load(path):
         pump.i_up_high, i_dn_high  currents with gain and inj_en
         pump.zero_low_ps           PFD-and-pump zero in each gain state
         pump.zero_high_ps
+        pump.levels                {vctrl: [...], i_up_low: [...], ...} the
+                                   four currents against vctrl (optional)
         filter.r1, c1, c2          loop filter at the corner's scales
         filter.r_bypass            bypass switch across R1
         park.level_v, time_ns      hold level and park time
@@ -131,7 +140,8 @@ def load(path):
         kicks.rise_ps, fall_ps     ring phase step at each reference edge
 
     With the gain branch off the PFD zero moves by zero_low - zero_high, and
-    the offset moves with it. A missing or malformed field raises ModelError.
+    the offset moves with it. Without pump.levels the four pump currents hold
+    over the whole window. A missing or malformed field raises ModelError.
     """
     try:
         with open(path) as handle:
@@ -217,4 +227,65 @@ def parse(data):
         offset_high=optional["offset_high_ps"],
         kick_rise=_number(kicks, "rise_ps", "kicks") * PS,
         kick_fall=_number(kicks, "fall_ps", "kicks") * PS,
+        levels=_levels(pump["levels"], "pump.levels") if "levels" in pump else None,
     )
+
+
+# ------------------------------------------------------------------------------
+# Pump current against vctrl
+# ------------------------------------------------------------------------------
+
+def _levels(table, where):
+    vctrl = _array(table, "vctrl", where, least=2)
+    order = np.argsort(vctrl)
+    if np.any(np.diff(vctrl[order]) <= 0):
+        raise ModelError(f"{where}.vctrl: repeated values")
+    columns = []
+    for name in CURRENTS:
+        current = _array(table, name, where, size=vctrl.size, least=2)
+        if np.any(current <= 0):
+            raise ModelError(f"{where}.{name}: not positive")
+        columns.append(current[order])
+    return (vctrl[order], *columns)
+
+
+def with_levels(params, rows):
+    """Params with the pump currents of the pump bench's rows against vctrl.
+
+    rows holds (level, vctrl, gain, up, dn) as from rebec.pump.levels; each
+    level must carry both gain states.
+    """
+    table = {}
+    for level, vctrl, gain, up, dn in rows:
+        table.setdefault(level, {"vctrl": vctrl})
+        if table[level]["vctrl"] != vctrl or gain in table[level]:
+            raise ModelError(f"pump level {level}: row given twice")
+        table[level][gain] = (up, dn)
+    for level, entry in table.items():
+        if "low" not in entry or "high" not in entry:
+            raise ModelError(f"pump level {level}: both gain states needed")
+    entries = list(table.values())
+    section = {"vctrl": [entry["vctrl"] for entry in entries]}
+    for name in CURRENTS:
+        _, direction, gain = name.split("_")
+        column = 0 if direction == "up" else 1
+        section[name] = [entry[gain][column] for entry in entries]
+    return dataclasses.replace(params, levels=_levels(section, "pump levels"))
+
+
+def at_vctrl(params, vctrl):
+    """Params with the four pump currents taken at one vctrl.
+
+    The currents are interpolated straight between the levels, and a vctrl
+    up to LEVEL_REACH outside them takes the nearest level's. Without levels
+    the params are returned unchanged.
+    """
+    if params.levels is None:
+        return params
+    points = params.levels[0]
+    if vctrl < points[0] - LEVEL_REACH or vctrl > points[-1] + LEVEL_REACH:
+        raise ModelError(f"vctrl {vctrl:.3f} V lies outside the pump levels "
+                         f"{points[0]:.3f} to {points[-1]:.3f} V")
+    currents = {name: float(np.interp(vctrl, points, column))
+                for name, column in zip(CURRENTS, params.levels[1:])}
+    return dataclasses.replace(params, **currents)
