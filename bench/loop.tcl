@@ -71,7 +71,8 @@ blocks::write_params $params [dict create \
 
 # operating point and Kvco from the fitted tuning curve, since the preset's
 # secant between 0.25 and 0.37 V leaves about 0.1 % on a curved band
-set model [sim::python rebec.model figures $params --band $band]
+set pump_table [file join $dir pump_currents.txt]
+set model [sim::python rebec.model figures $params --band $band --pump $pump_table]
 set vlock [dict get $model vctrl_v]
 set kvco  [expr {1e9 * [dict get $model kvco_ghz_per_v]}]
 
@@ -193,17 +194,36 @@ wrdata $name.txt v(clk_out) i(vdd) v(xdut.vctrl) v(xdut.xlpf.zero) v(xdut.p0) v(
     return [list [file join $dir $name.txt] [sim::cpu_seconds $log]]
 }
 
-# First reference edge that puts the first pulse `error` after the free-running
-# fall that the divider follows, from a preset run at vctrl.
-proc first_edge {vctrl error} {
-    global tref band
-    set run [preset::run $band $vctrl $tref]
-    foreach fall [dict get $run div_falls] {
-        if {$fall > 1e-9} {
-            return [expr {$fall + $error - [dict get $run inj_delay]}]
+# Every transistor run starts from the supply ramp with the pump held off
+# until `release`, after the first reference edge, because the divider's
+# start-up edges would otherwise pump for ns before the PFD first resets.
+# vctrl starts where the hold's park leaves it at `v` on release. A probe run
+# of the same start with no reference edge gives the p0 falls that the
+# divider follows, and the first reference edge is placed for the first
+# pulse's pre-pulse error `target`, with the pulse `delay` after its edge.
+set release  4.4e-9
+set earliest 1.0e-9
+
+proc held {v} {
+    global park release
+    set level [dict get $park park_level_v]
+    set tau   [expr {1e-9 * [dict get $park park_tau_ns]}]
+    return [format %.5f [expr {$level + ($v - $level) * exp($release / $tau)}]]
+}
+
+proc place {name v target delay start} {
+    global vdd lock release earliest
+    set stop [expr {$release + 0.2e-9}]
+    set deck_start [dict replace $start release $release]
+    lassign [ip_deck $name "rebec start-up probe at $v V" {} [held $v] $stop $deck_start] wave
+    set falls [dict get [loopbench probe $wave --vdd $vdd --after $earliest] probe_fall]
+    foreach fall $falls {
+        set edge [expr {$fall - $lock - $target - $delay}]
+        if {$edge >= $earliest && $edge <= $release - 0.15e-9} {
+            return $edge
         }
     }
-    error "preset run at $vctrl V has no divider edge after 1 ns"
+    error "the probe at $v V gives no divider edge to start from before the release"
 }
 
 proc loopbench {command wave args} {
@@ -220,8 +240,8 @@ proc show {result} {
 
 # Model response to a step from the measured pre-step state
 proc model_step {state cycles} {
-    global params step band
-    set response [sim::python rebec.model step $params --band $band \
+    global params step band pump_table
+    set response [sim::python rebec.model step $params --band $band --pump $pump_table \
         --x0 [expr {1e-12 * [dict get $state x0_ps]}] --v0 [dict get $state v0_v] \
         --vc0 [dict get $state vc0_v] --step $step --cycles $cycles]
     return [dict get $response step_phase_ps]
@@ -238,12 +258,14 @@ sim::figure start_freq_error_pct [expr {100 * $freq_error}]
 if {$mode eq "full"} {
     set settle [sim::env REBEC_LOOP_SETTLE 27]
     set after  [sim::env REBEC_LOOP_AFTER 9]
-    set first  [first_edge $vstart $phase_error]
+    set start  [dict create release $release]
+    set first  [place probe $vstart [expr {-$phase_error - $lock}] \
+        [dict get $preset inj_delay] $start]
     set count  [expr {$settle + $after + 1}]
     set plain  [grid $first $count]
     set stop   [expr {[lindex $plain end] + 0.5 * $tref}]
     lassign [ip_deck loop "rebec closed loop, injection on" \
-        [stepped $plain $settle $step] $vstart $stop] wave cpu
+        [stepped $plain $settle $step] [held $vstart] $stop $start] wave cpu
 
     set result [loopbench figures $wave --grid $first --period $tref --vdd $vdd \
         --before $settle --lock=$lock --filter [blocks::filter_caps] \

@@ -77,7 +77,8 @@ blocks::write_params $params [dict create \
     currents $currents park $park \
     zero_low_ps $pin(low) zero_high_ps $pin(high) offset_ps $offset(high) \
     kick_rise_ps [dict get $correction drift_ps] kick_fall_ps 0]
-set model [sim::python rebec.model figures $params --band $band]
+set model [sim::python rebec.model figures $params --band $band \
+    --pump [file join $dir pump_currents.txt]]
 
 # the model's range-end spur estimates would read the nominal curve here
 set model [dict remove $model ref_spur_est_low_dbc ref_spur_est_high_dbc park_ns]

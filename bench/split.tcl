@@ -17,11 +17,11 @@ set charge_limit  1.0
 # Settling run on the fitted models
 # ------------------------------------------------------------------------------
 
-set fit     [sim::python rebec.model behavioural $params --band $band]
+set fit     [sim::python rebec.model behavioural $params --band $band --pump $pump_table]
 set delay   [dict get $preset inj_delay]
 set offset  [expr {1e-12 * $offset_ps}]
-set ilow    [expr {0.5e-6 * ([dict get $currents icp_up_low_ua] + [dict get $currents icp_dn_low_ua])}]
-set ihigh   [expr {0.5e-6 * ([dict get $currents icp_up_high_ua] + [dict get $currents icp_dn_high_ua])}]
+set ilow    [dict get $fit icp_low]
+set ihigh   [dict get $fit icp_high]
 set fstart  [expr {[dict get $fit ftop] + [dict get $fit kvco] * ($vstart - [dict get $fit vcenter])}]
 set vlevel  [dict get $preset vvirt]
 set divlag  [dict get $preset div_delay]
@@ -83,38 +83,13 @@ show $settled
 # Transistor segments
 # ------------------------------------------------------------------------------
 
-# Every segment is `span` reference cycles of the transistor IP from the
-# supply ramp. The pump is held off until `release`, after the first
-# reference edge, because the divider's start-up edges would otherwise pump
-# for ns before the PFD first resets; vctrl starts where the hold's park
-# leaves it at `v` on release. A probe run of the same start with no
-# reference edge gives the p0 falls that the divider follows, and the first
-# pulse is placed for the pre-pulse error that the segment should hold, so
-# that it starts in lock. The first cycle is the hand-over; the rest settle
-# at 1 - beta a cycle towards the segment's own steady state, which
+# Every segment is `span` reference cycles of the transistor IP, started as
+# the whole loop is and placed for the pre-pulse error that it should hold,
+# so that it starts in lock. The first cycle is the hand-over; the rest
+# settle at 1 - beta a cycle towards the segment's own steady state, which
 # loopbench extrapolates.
-set beta     [dict get $correction beta]
-set ratio    [expr {1 - $beta}]
-set release  4.4e-9
-set earliest 1.0e-9
-set level    [dict get $park park_level_v]
-set tau      [expr {1e-9 * [dict get $park park_tau_ns]}]
-
-proc held {v} {
-    global level tau release
-    return [format %.5f [expr {$level + ($v - $level) * exp($release / $tau)}]]
-}
-
-# The hold is released at `release` in the probe and in every segment alike,
-# so both start from the same vctrl and run the same until the first
-# reference edge, which falls in the Tref before the release.
-proc probe {name v start} {
-    global vdd release
-    set stop [expr {$release + 0.2e-9}]
-    set deck_start [dict replace $start release $release]
-    lassign [ip_deck $name "rebec start-up probe at $v V" {} [held $v] $stop $deck_start] wave
-    return [dict get [loopbench probe $wave --vdd $vdd --after 1e-9] probe_fall]
-}
+set beta  [dict get $correction beta]
+set ratio [expr {1 - $beta}]
 
 proc segment {name v edge start steps} {
     global tref step span index release
@@ -152,16 +127,7 @@ set start   [dict create]
 set trials  {}
 while {1} {
     set number [expr {[llength $trials] + 1}]
-    set edge {}
-    foreach fall [probe probe_$number $v $start] {
-        set edge [expr {$fall - $lock - $target - $delay}]
-        if {$edge >= $earliest} {
-            break
-        }
-    }
-    if {$edge eq {} || $edge < $earliest || $edge > $release - 0.15e-9} {
-        error "the probe at $v V gives no divider edge to start from before the release"
-    }
+    set edge   [place probe_$number $v $target $delay $start]
     set twin [segment trial_$number $v $edge $start 0]
     set read [reading $twin $edge]
     show $read

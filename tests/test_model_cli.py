@@ -195,3 +195,29 @@ def test_behavioural_ring_is_the_tangent(capsys):
 def test_unknown_band_fails(capsys):
     assert cli.main(["figures", str(EXAMPLE), "--band", "12"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_step_takes_the_pump_current_at_its_start(capsys, tmp_path):
+    common = ["--x0", -2.8e-12, "--vc0", 0.3, "--step", 20e-12, "--cycles", 6]
+    plain = [value for _, value in run(capsys, "step", EXAMPLE, "--v0", 0.3, *common)]
+    same = [value for _, value in run(capsys, "step", EXAMPLE, "--v0", 0.3, *common,
+                                      "--pump", pump_table(tmp_path, (1, 1, 1)))]
+    table = pump_table(tmp_path, (1, 1, 3), volts=(0.14, 0.30, 0.46))
+    upper = [value for _, value in run(capsys, "step", EXAMPLE, "--v0", 0.3, *common,
+                                       "--pump", table)]
+    assert same == pytest.approx(plain)
+    assert upper == pytest.approx(plain)
+
+    # twice the current halfway up to the tripled level
+    middle = ["--x0", -2.8e-12, "--v0", 0.38, "--vc0", 0.38, "--step", 20e-12, "--cycles", 6]
+    alone = [value for _, value in run(capsys, "step", EXAMPLE, *middle)]
+    doubled = [value for _, value in run(capsys, "step", EXAMPLE, *middle, "--pump", table)]
+    assert doubled != pytest.approx(alone, abs=0.05)
+
+
+def test_behavioural_prints_the_current_at_the_operating_point(capsys, tmp_path):
+    value = dict(run(capsys, "behavioural", EXAMPLE, "--pump",
+                     pump_table(tmp_path, (2, 2, 2))))
+    plain = dict(run(capsys, "behavioural", EXAMPLE))
+    assert value["icp_high"] == pytest.approx(2 * plain["icp_high"], rel=1e-6)
+    assert value["icp_low"] == pytest.approx(2 * plain["icp_low"], rel=1e-6)

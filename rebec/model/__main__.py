@@ -39,13 +39,19 @@ def mode(args):
 # Commands
 # ------------------------------------------------------------------------------
 
-def command_figures(args):
+def load_params(args):
+    """Parameter file, with the pump bench's currents against vctrl if given."""
     params = load(args.params)
     if args.pump:
         try:
             params = with_levels(params, pump.levels(pump.read_rows(args.pump)))
         except wave.WaveError as error:
             raise ModelError(f"{args.pump}: {error}") from None
+    return params
+
+
+def command_figures(args):
+    params = load_params(args)
     target = params.ratio * params.f_ref
     band, vctrl = curves.operating_point(params, target, args.band)
     fit = curves.tuning_fit(params, band)
@@ -99,7 +105,7 @@ def command_figures(args):
 
 
 def command_step(args):
-    params = load(args.params)
+    params = at_vctrl(load_params(args), args.v0)
     response = cycles.step_response(params, args.x0, args.v0, args.vc0, args.step,
                                     args.cycles, band=args.band, **mode(args))
     for value in response:
@@ -107,7 +113,7 @@ def command_step(args):
 
 
 def command_simulate(args):
-    params = load(args.params)
+    params = at_vctrl(load_params(args), args.v0)
     run = cycles.simulate(params, args.x0, args.v0, args.vc0, args.cycles,
                           band=args.band, **mode(args))
     for x, vctrl, phase in zip(run["x"], run["vctrl"], run["phase"]):
@@ -119,14 +125,17 @@ def command_simulate(args):
 def command_behavioural(args):
     """Tangent of the fitted curve at the operating point, for ring_bm:
     f(v) = ftop + kvco (v - vcenter) with bandstep = 0."""
-    params = load(args.params)
+    params = load_params(args)
     band, vctrl = curves.operating_point(params, params.ratio * params.f_ref, args.band)
     fit = curves.tuning_fit(params, band)
+    at = at_vctrl(params, vctrl)
     show("ftop", float(fit(vctrl)))
     show("bandstep", 0.0)
     show("kvco", curves.kvco(fit, vctrl))
     show("vcenter", vctrl)
     show("beta", curves.correction(params)[1])
+    show("icp_low", 0.5 * (at.i_up_low + at.i_dn_low))
+    show("icp_high", 0.5 * (at.i_up_high + at.i_dn_high))
 
 
 # ------------------------------------------------------------------------------
@@ -138,7 +147,6 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     figures = commands.add_parser("figures")
-    figures.add_argument("--pump", help="pump bench table of currents against vctrl")
     figures.set_defaults(handler=command_figures)
 
     step = commands.add_parser("step")
@@ -155,6 +163,7 @@ def main(argv=None):
     for command in (figures, step, simulate, behavioural):
         command.add_argument("params")
         command.add_argument("--band", type=int)
+        command.add_argument("--pump", help="pump bench table of currents against vctrl")
     for command in (step, simulate):
         command.add_argument("--x0", type=float, required=True)
         command.add_argument("--v0", type=float, required=True)
