@@ -35,7 +35,8 @@ set vlock [dict get $found vctrl]
 foreach vctrl $ends {
     preset::frequency $band [format %.4f $vctrl] $tref
 }
-set shares {-0.05 -0.025 -0.01 0.0 0.01 0.025 0.05}
+# two points either side of lock points down to -12 ps
+set shares {-0.08 -0.05 -0.025 -0.01 0.0 0.01 0.025 0.05}
 set correction [blocks::correction nominal $band $vlock 2.5e9 $shares]
 
 # ------------------------------------------------------------------------------

@@ -13,7 +13,7 @@ cd $::sim::ROOT
 # step moves an 8 GHz ring by 0.2 %. Supply levels, kicks and the rail offset
 # are read at 4 ps.
 set step       [sim::step 2.5p]
-set level_step [sim::step 4p]
+set level_step [sim::step 2.5p]
 set sweep_step 4p
 set cycles     10
 set cpu        0.0

@@ -93,7 +93,10 @@ set ::sim::ROOT [file normalize [file join [file dirname [info script]] ..]]
 # ------------------------------------------------------------------------------
 
 # ngspice can abort a transient and still exit 0, so the log is read too.
-proc sim::run {dir deck} {
+# A transient that stalls ("timestep too small", seen at the band switches
+# at any step from 1.5 ps up, depending on the exact step sequence) is run
+# once more at nine tenths of its time step; its first log is kept.
+proc sim::run {dir deck {retry 1}} {
     set fh [open [file join $dir .spiceinit] w]
     puts $fh "set num_threads=1"
     puts $fh "set ng_nomodcheck"
@@ -112,6 +115,15 @@ proc sim::run {dir deck} {
     set fh [open $log r]
     set text [read $fh]
     close $fh
+    if {$retry && [regexp -line {(?i)timestep too small.*} $text stall]} {
+        file rename -force $log [file join $dir $name.stalled.log]
+        set fh [open $deck r]
+        set old [read $fh]
+        close $fh
+        sim::write $deck [sim::finer $old]
+        puts stderr "ngspice stalled on $deck ($stall); run again at a finer step"
+        return [sim::run $dir $deck 0]
+    }
     if {$status} {
         error "ngspice failed on $deck (see $log): $message"
     }
@@ -128,6 +140,31 @@ proc sim::run {dir deck} {
         }
     }
     return $text
+}
+
+# Deck with every transient's time step, and its maximum step where given,
+# at nine tenths
+proc sim::finer {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^(\s*\.?tran)\s+(.*)$} $line -> head rest]} {
+            set words [regexp -all -inline {\S+} $rest]
+            lset words 0 [sim::shorter [lindex $words 0]]
+            if {[llength $words] >= 4 && [regexp {^[0-9.]} [lindex $words 3]]} {
+                lset words 3 [sim::shorter [lindex $words 3]]
+            }
+            set line "$head [join $words { }]"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+proc sim::shorter {value} {
+    if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $value -> number suffix]} {
+        error "time step '$value' is not a number"
+    }
+    return [format %.4g [expr {0.9 * $number}]]$suffix
 }
 
 # ------------------------------------------------------------------------------
