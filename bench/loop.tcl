@@ -36,8 +36,8 @@ set band   [dict get $found band]
 set vlock  [dict get $found vctrl]
 set kvco   [dict get $found kvco]
 
-# two points either side of lock points from -10 to +3 ps
-set shares {-0.07 -0.045 -0.02 0.0 0.025 0.05}
+# two points either side of lock points from -12 to +3 ps
+set shares {-0.08 -0.045 -0.02 0.0 0.025 0.05}
 set correction [blocks::correction nominal $band $vlock $fring $shares]
 set lock_ps [dict get $correction lock_ps]
 set lock [expr {1e-12 * $lock_ps}]
