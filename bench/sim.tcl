@@ -95,7 +95,8 @@ set ::sim::ROOT [file normalize [file join [file dirname [info script]] ..]]
 # ngspice can abort a transient and still exit 0, so the log is read too.
 # A transient that stalls ("timestep too small", seen at the band switches
 # at any step from 1.5 ps up, depending on the exact step sequence) is run
-# once more at nine tenths of its time step; its first log is kept.
+# once more at nine tenths of its time step; its first log is kept, and
+# stalls.txt in the run folder lists every such rerun.
 proc sim::run {dir deck {retry 1}} {
     set fh [open [file join $dir .spiceinit] w]
     puts $fh "set num_threads=1"
@@ -121,7 +122,9 @@ proc sim::run {dir deck {retry 1}} {
         set old [read $fh]
         close $fh
         sim::write $deck [sim::finer $old]
-        puts stderr "ngspice stalled on $deck ($stall); run again at a finer step"
+        set fh [open [file join $dir stalls.txt] a]
+        puts $fh "$name: $stall; run again at nine tenths of its step"
+        close $fh
         return [sim::run $dir $deck 0]
     }
     if {$status} {
