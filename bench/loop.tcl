@@ -195,35 +195,38 @@ wrdata $name.txt v(clk_out) i(vdd) v(xdut.vctrl) v(xdut.xlpf.zero) v(xdut.p0) v(
 }
 
 # Every transistor run starts from the supply ramp with the pump held off
-# until `release`, after the first reference edge, because the divider's
-# start-up edges would otherwise pump for ns before the PFD first resets.
-# vctrl starts where the hold's park leaves it at `v` on release. A probe run
-# of the same start with no reference edge gives the p0 falls that the
-# divider follows, and the first reference edge is placed for the first
-# pulse's pre-pulse error `target`, with the pulse `delay` after its edge.
-set release  4.4e-9
+# until 150 ps after the first reference edge, because the divider's
+# start-up edges would otherwise pump for ns before the PFD first resets. A
+# probe run of the same start with no reference edge gives the p0 falls that
+# the divider follows, and vctrl where the hold's park has taken it at the
+# release. The first reference edge is placed for the first pulse's
+# pre-pulse error `target`, with the pulse `delay` after its edge.
 set earliest 1.0e-9
+set latest   4.25e-9
 
-proc held {v} {
-    global park release
+# Start vctrl that the park takes to v in `seconds` of hold
+proc parked {v seconds} {
+    global park
     set level [dict get $park park_level_v]
     set tau   [expr {1e-9 * [dict get $park park_tau_ns]}]
-    return [format %.5f [expr {$level + ($v - $level) * exp($release / $tau)}]]
+    return [format %.5f [expr {$level + ($v - $level) * exp($seconds / $tau)}]]
 }
 
-proc place {name v target delay start} {
-    global vdd lock release earliest
-    set stop [expr {$release + 0.2e-9}]
-    set deck_start [dict replace $start release $release]
-    lassign [ip_deck $name "rebec start-up probe at $v V" {} [held $v] $stop $deck_start] wave
+proc place {name vic target delay start} {
+    global vdd lock earliest latest
+    set stop [expr {$latest + 0.4e-9}]
+    set deck_start [dict replace $start release [expr {$stop + 1e-9}]]
+    lassign [ip_deck $name "rebec start-up probe at $vic V" {} $vic $stop $deck_start] wave
     set falls [dict get [loopbench probe $wave --vdd $vdd --after $earliest] probe_fall]
     foreach fall $falls {
         set edge [expr {$fall - $lock - $target - $delay}]
-        if {$edge >= $earliest && $edge <= $release - 0.15e-9} {
-            return $edge
+        if {$edge >= $earliest && $edge <= $latest} {
+            set release [expr {$edge + 150e-12}]
+            set read [loopbench probe $wave --vdd $vdd --after $earliest --at $release]
+            return [dict create edge $edge release $release vctrl [dict get $read probe_vctrl]]
         }
     }
-    error "the probe at $v V gives no divider edge to start from before the release"
+    error "the probe at $vic V gives no divider edge to start from"
 }
 
 proc loopbench {command wave args} {
@@ -248,8 +251,13 @@ proc model_step {state cycles} {
 }
 
 set vstart [format %.5f [expr {$vlock + $freq_error * $fring / $kvco}]]
-sim::figure start_vctrl_v       $vstart
-sim::figure start_freq_error_pct [expr {100 * $freq_error}]
+
+# vctrl at the pump's release, and the ring's error there on the fitted curve
+proc started {vctrl} {
+    global vlock kvco fring
+    sim::figure start_vctrl_v        $vctrl
+    sim::figure start_freq_error_pct [expr {100 * ($vctrl - $vlock) * $kvco / $fring}]
+}
 
 # ------------------------------------------------------------------------------
 # Whole transistor loop
@@ -258,14 +266,15 @@ sim::figure start_freq_error_pct [expr {100 * $freq_error}]
 if {$mode eq "full"} {
     set settle [sim::env REBEC_LOOP_SETTLE 27]
     set after  [sim::env REBEC_LOOP_AFTER 9]
-    set start  [dict create release $release]
-    set first  [place probe $vstart [expr {-$phase_error - $lock}] \
-        [dict get $preset inj_delay] $start]
+    set vic    [parked $vstart [expr {0.5 * ($earliest + $latest)}]]
+    set placed [place probe $vic [expr {-$phase_error - $lock}] [dict get $preset inj_delay] {}]
+    started [dict get $placed vctrl]
+    set first  [dict get $placed edge]
     set count  [expr {$settle + $after + 1}]
     set plain  [grid $first $count]
     set stop   [expr {[lindex $plain end] + 0.5 * $tref}]
-    lassign [ip_deck loop "rebec closed loop, injection on" \
-        [stepped $plain $settle $step] [held $vstart] $stop $start] wave cpu
+    lassign [ip_deck loop "rebec closed loop, injection on" [stepped $plain $settle $step] \
+        $vic $stop [dict create release [dict get $placed release]]] wave cpu
 
     set result [loopbench figures $wave --grid $first --period $tref --vdd $vdd \
         --before $settle --lock=$lock --filter [blocks::filter_caps] \

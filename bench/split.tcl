@@ -12,11 +12,13 @@ set span          9
 set index         4
 set trials_limit  2
 set charge_limit  1.0
+set first_limit   1.5
 
 # ------------------------------------------------------------------------------
 # Settling run on the fitted models
 # ------------------------------------------------------------------------------
 
+started $vstart
 set fit     [sim::python rebec.model behavioural $params --band $band --pump $pump_table]
 set delay   [dict get $preset inj_delay]
 set offset  [expr {1e-12 * $offset_ps}]
@@ -84,23 +86,23 @@ show $settled
 # ------------------------------------------------------------------------------
 
 # Every segment is `span` reference cycles of the transistor IP, started as
-# the whole loop is and placed for the pre-pulse error that it should hold,
-# so that it starts in lock. The first cycle is the hand-over; the rest
-# settle at 1 - beta a cycle towards the segment's own steady state, which
-# loopbench extrapolates.
+# the whole loop is and placed for the pre-pulse error that it should hold.
+# The first cycle is the hand-over. The rest settle at 1 - beta a cycle
+# towards the segment's own steady state, which loopbench extrapolates.
 set beta  [dict get $correction beta]
 set ratio [expr {1 - $beta}]
 
-proc segment {name v edge start steps} {
-    global tref step span index release
+proc segment {name vic placed start steps} {
+    global tref step span index
+    set edge  [dict get $placed edge]
     set plain [grid $edge [expr {$span + 1}]]
     set edges $plain
     if {$steps} {
         set edges [stepped $plain $index $step]
     }
     set stop [expr {[lindex $plain end] + 0.5 * $tref}]
-    set deck_start [dict replace $start release $release]
-    lassign [ip_deck $name "rebec transistor segment at $v V" $edges [held $v] $stop $deck_start] wave
+    set deck_start [dict replace $start release [dict get $placed release]]
+    lassign [ip_deck $name "rebec transistor segment from $vic V" $edges $vic $stop $deck_start] wave
     return $wave
 }
 
@@ -116,37 +118,44 @@ proc reading {wave edge} {
 set error_slope  [expr {-$tref * $tref * $kvco / (8 * $beta)}]
 set charge_slope [expr {-1e15 * $ihigh * $ratio * $error_slope}]
 
-# Secant steps on the start vctrl towards zero net charge a cycle. Each trial
-# is a whole segment, so the one that meets the limit, or the last, is the
-# twin of the stepped segment. The first pulse lands `target` from the
-# probe's fall, less the pulse delay that the last trial showed.
-set delay   [dict get $preset inj_delay]
-set v       [format %.5f [dict get $settled settle_vctrl_v]]
-set target  [expr {1e-12 * [dict get $settled settle_x_ps]}]
-set start   [dict create]
-set trials  {}
+# Secant steps on vctrl at the release towards zero net charge a cycle over
+# the last four cycles, with the first pulse placed at the steady pre-pulse
+# error that the last trial read. Each trial is a whole segment, so the one
+# that starts in its own steady state, or the last, is the twin of the
+# stepped segment.
+set delay  [dict get $preset inj_delay]
+set v      [dict get $settled settle_vctrl_v]
+set vic    [parked $v [expr {0.5 * ($earliest + $latest)}]]
+set target [expr {1e-12 * [dict get $settled settle_x_ps]}]
+set start  [dict create]
+set trials {}
 while {1} {
     set number [expr {[llength $trials] + 1}]
-    set edge   [place probe_$number $v $target $delay $start]
-    set twin [segment trial_$number $v $edge $start 0]
-    set read [reading $twin $edge]
+    set placed [place probe_$number $vic $target $delay $start]
+    set v      [dict get $placed vctrl]
+    set twin   [segment trial_$number $vic $placed $start 0]
+    set read   [reading $twin [dict get $placed edge]]
     show $read
-    set q [dict get $read seg_charge_fc]
+    sim::figure trial_vctrl_v $v
+    set q [dict get $read seg_charge_mean_fc]
     lappend trials [list $v $q]
-    if {abs($q) < $charge_limit || [llength $trials] >= $trials_limit} {
+    set steady [expr {abs([dict get $read seg_first_ps] - [dict get $read seg_error_ps]) < $first_limit}]
+    if {(abs($q) < $charge_limit && $steady) || [llength $trials] >= $trials_limit} {
         break
     }
-    if {[llength $trials] == 1} {
-        set next [expr {$v - $q / $charge_slope}]
-    } else {
-        lassign [lindex $trials end-1] v1 q1
-        set next [expr {$q == $q1 ? $v : $v - $q * ($v - $v1) / ($q - $q1)}]
+    set next $v
+    if {abs($q) >= $charge_limit} {
+        if {[llength $trials] == 1} {
+            set next [expr {$v - $q / $charge_slope}]
+        } else {
+            lassign [lindex $trials end-1] v1 q1
+            set next [expr {$q == $q1 ? $v : $v - $q * ($v - $v1) / ($q - $q1)}]
+        }
     }
-    set next   [format %.5f $next]
     set delay  [expr {$delay - 1e-12 * [dict get $read seg_first_ps] + $target}]
     set target [expr {1e-12 * [dict get $read seg_error_ps] + $error_slope * ($next - $v)}]
     set start  [dict create dummy [dict get $read seg_dummy_v] vrep [dict get $read seg_vrep_v]]
-    set v      $next
+    set vic    [format %.5f [expr {$vic + $next - $v}]]
 }
 sim::figure secant_steps    [expr {[llength $trials] - 1}]
 sim::figure segment_vctrl_v $v
@@ -155,11 +164,12 @@ sim::figure segment_vctrl_v $v
 # Settled figures and the step against the model
 # ------------------------------------------------------------------------------
 
+set edge   [dict get $placed edge]
 set result [loopbench figures $twin --grid $edge --period $tref --vdd $vdd \
     --before $span --lock=$lock --filter [blocks::filter_caps]]
 show [dict remove $result x0_ps v0_v vc0_v]
 
-set wave [segment stepped $v $edge $start 1]
+set wave [segment stepped $vic $placed $start 1]
 set state [loopbench state $wave --grid $edge --period $tref --lock=$lock --index $index]
 set predicted [model_step $state [expr {$span - $index}]]
 show [loopbench step $wave --grid $edge --period $tref --vdd $vdd \

@@ -143,9 +143,10 @@ def segment_figures(data, grid, lock, filter_caps, ratio):
             "seg_vrep_v": float(np.mean(data["v(xdut.vrep)"][last]))}
 
 
-def probe_figures(data, vdd, after):
+def probe_figures(data, vdd, after, at=None):
     """p0 falls after `after` that the divider's output follows within half
-    a period, from a start-up run of the IP with no reference edge."""
+    a period, from a start-up run of the IP with no reference edge, and
+    vctrl at time `at` if given."""
     time = data["time"]
     late = time > after
     if np.count_nonzero(late) < 10:
@@ -160,7 +161,12 @@ def probe_figures(data, vdd, after):
     followed = [fall for fall in falls if np.any((div > fall) & (div < fall + 0.5 * period))]
     if not followed:
         raise wave.WaveError("the divider follows no p0 fall in the probe")
-    return {"probe_fall": np.array(followed), "probe_period": period}
+    result = {"probe_fall": np.array(followed), "probe_period": period}
+    if at is not None:
+        if not time[0] <= at <= time[-1]:
+            raise wave.WaveError(f"{at:.3g} s lies outside the probe")
+        result["probe_vctrl"] = float(np.interp(at, time, data["v(xdut.vctrl)"]))
+    return result
 
 
 def state_figures(data, grid, lock, index):
@@ -254,6 +260,7 @@ def main(argv=None):
     probe.add_argument("wave")
     probe.add_argument("--vdd", type=float, required=True)
     probe.add_argument("--after", type=float, required=True)
+    probe.add_argument("--at", type=float, help="time to read vctrl at, s")
 
     state = commands.add_parser("state")
     state.add_argument("wave")
@@ -266,7 +273,7 @@ def main(argv=None):
     try:
         data = wave.load(args.wave)
         if args.command == "probe":
-            show(probe_figures(data, args.vdd, args.after))
+            show(probe_figures(data, args.vdd, args.after, args.at))
             return 0
         grid = reference_grid(args.grid, args.period, data["time"][-1])
         if args.command in ("figures", "segment"):

@@ -122,7 +122,8 @@ def probe(follow=5, lag=60e-12, stop=5e-9):
     return {"time": time,
             "v(xdut.p0)": 0.55 - square(time, falls, T_RING / 2, 0.55),
             "v(xdut.vvirt)": np.full_like(time, 0.55),
-            "v(xdut.div)": square(time, followed + lag, T_REF / 2, 0.7)}, falls
+            "v(xdut.div)": square(time, followed + lag, T_REF / 2, 0.7),
+            "v(xdut.vctrl)": 0.3 + 1e6 * time}, falls
 
 
 @pytest.mark.parametrize("follow", [2, 5])
@@ -146,3 +147,11 @@ def test_probe_without_the_divider_fails():
     del data["v(xdut.div)"]
     with pytest.raises(KeyError):
         loopbench.probe_figures(data, 0.7, 1e-9)
+
+
+def test_probe_reads_vctrl_at_the_release():
+    data, _ = probe()
+    result = loopbench.probe_figures(data, 0.7, 1e-9, at=2e-9)
+    assert result["probe_vctrl"] == pytest.approx(0.302, abs=1e-6)
+    with pytest.raises(WaveError):
+        loopbench.probe_figures(data, 0.7, 1e-9, at=9e-9)
