@@ -264,8 +264,8 @@ proc started {vctrl} {
 # ------------------------------------------------------------------------------
 
 if {$mode eq "full"} {
-    set settle [sim::env REBEC_LOOP_SETTLE 27]
-    set after  [sim::env REBEC_LOOP_AFTER 9]
+    set settle [sim::env REBEC_LOOP_SETTLE 24]
+    set after  [sim::env REBEC_LOOP_AFTER 6]
     set vic    [parked $vstart [expr {0.5 * ($earliest + $latest)}]]
     set placed [place probe $vic [expr {-$phase_error - $lock}] [dict get $preset inj_delay] {}]
     started [dict get $placed vctrl]
