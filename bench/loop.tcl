@@ -37,7 +37,7 @@ set vlock  [dict get $found vctrl]
 set kvco   [dict get $found kvco]
 
 # two points either side of lock points from -12 to +3 ps
-set shares {-0.08 -0.045 -0.02 0.0 0.025 0.05}
+set shares {-0.065 -0.045 -0.02 0.0 0.025 0.05}
 set correction [blocks::correction nominal $band $vlock $fring $shares]
 set lock_ps [dict get $correction lock_ps]
 set lock [expr {1e-12 * $lock_ps}]

@@ -36,7 +36,7 @@ foreach vctrl $ends {
     preset::frequency $band [format %.4f $vctrl] $tref
 }
 # two points either side of lock points down to -12 ps
-set shares {-0.08 -0.05 -0.025 -0.01 0.0 0.01 0.025 0.05}
+set shares {-0.07 -0.05 -0.025 -0.01 0.0 0.01 0.025 0.05}
 set correction [blocks::correction nominal $band $vlock 2.5e9 $shares]
 
 # ------------------------------------------------------------------------------
