@@ -212,21 +212,39 @@ proc parked {v seconds} {
     return [format %.5f [expr {$level + ($v - $level) * exp($seconds / $tau)}]]
 }
 
-proc place {name vic target delay start} {
+# Probe from `vic`: the first reference edge for the pre-pulse error
+# `target`, the release 150 ps after it, and vctrl there
+proc probe {name vic target delay start} {
     global vdd lock earliest latest
     set stop [expr {$latest + 0.4e-9}]
     set deck_start [dict replace $start release [expr {$stop + 1e-9}]]
-    lassign [ip_deck $name "rebec start-up probe at $vic V" {} $vic $stop $deck_start] wave
+    lassign [ip_deck $name "rebec start-up probe from $vic V" {} $vic $stop $deck_start] wave
     set falls [dict get [loopbench probe $wave --vdd $vdd --after $earliest] probe_fall]
     foreach fall $falls {
         set edge [expr {$fall - $lock - $target - $delay}]
         if {$edge >= $earliest && $edge <= $latest} {
             set release [expr {$edge + 150e-12}]
             set read [loopbench probe $wave --vdd $vdd --after $earliest --at $release]
-            return [dict create edge $edge release $release vctrl [dict get $read probe_vctrl]]
+            return [dict create vic $vic edge $edge release $release \
+                vctrl [dict get $read probe_vctrl]]
         }
     }
-    error "the probe at $vic V gives no divider edge to start from"
+    error "the probe from $vic V gives no divider edge to start from"
+}
+
+# Start that reaches `v` at the release. The park's pull in hold is only
+# roughly exponential near the operating point, so a second probe corrects
+# the start by what the first one missed.
+proc place {name v target delay start} {
+    global earliest latest
+    set vic    [parked $v [expr {0.5 * ($earliest + $latest)}]]
+    set placed [probe $name $vic $target $delay $start]
+    set miss   [expr {$v - [dict get $placed vctrl]}]
+    if {abs($miss) > 0.3e-3} {
+        set vic    [format %.5f [expr {$vic + $miss}]]
+        set placed [probe ${name}_again $vic $target $delay $start]
+    }
+    return $placed
 }
 
 proc loopbench {command wave args} {
@@ -266,15 +284,14 @@ proc started {vctrl} {
 if {$mode eq "full"} {
     set settle [sim::env REBEC_LOOP_SETTLE 24]
     set after  [sim::env REBEC_LOOP_AFTER 6]
-    set vic    [parked $vstart [expr {0.5 * ($earliest + $latest)}]]
-    set placed [place probe $vic [expr {-$phase_error - $lock}] [dict get $preset inj_delay] {}]
+    set placed [place probe $vstart [expr {-$phase_error - $lock}] [dict get $preset inj_delay] {}]
     started [dict get $placed vctrl]
     set first  [dict get $placed edge]
     set count  [expr {$settle + $after + 1}]
     set plain  [grid $first $count]
     set stop   [expr {[lindex $plain end] + 0.5 * $tref}]
     lassign [ip_deck loop "rebec closed loop, injection on" [stepped $plain $settle $step] \
-        $vic $stop [dict create release [dict get $placed release]]] wave cpu
+        [dict get $placed vic] $stop [dict create release [dict get $placed release]]] wave cpu
 
     set result [loopbench figures $wave --grid $first --period $tref --vdd $vdd \
         --before $settle --lock=$lock --filter [blocks::filter_caps] \

@@ -92,8 +92,9 @@ show $settled
 set beta  [dict get $correction beta]
 set ratio [expr {1 - $beta}]
 
-proc segment {name vic placed start steps} {
+proc segment {name placed start steps} {
     global tref step span index
+    set vic   [dict get $placed vic]
     set edge  [dict get $placed edge]
     set plain [grid $edge [expr {$span + 1}]]
     set edges $plain
@@ -124,16 +125,15 @@ set charge_slope [expr {-1e15 * $ihigh * $ratio * $error_slope}]
 # that starts in its own steady state, or the last, is the twin of the
 # stepped segment.
 set delay  [dict get $preset inj_delay]
-set v      [dict get $settled settle_vctrl_v]
-set vic    [parked $v [expr {0.5 * ($earliest + $latest)}]]
+set want   [dict get $settled settle_vctrl_v]
 set target [expr {1e-12 * [dict get $settled settle_x_ps]}]
 set start  [dict create]
 set trials {}
 while {1} {
     set number [expr {[llength $trials] + 1}]
-    set placed [place probe_$number $vic $target $delay $start]
+    set placed [place probe_$number $want $target $delay $start]
     set v      [dict get $placed vctrl]
-    set twin   [segment trial_$number $vic $placed $start 0]
+    set twin   [segment trial_$number $placed $start 0]
     set read   [reading $twin [dict get $placed edge]]
     show $read
     sim::figure trial_vctrl_v $v
@@ -155,7 +155,7 @@ while {1} {
     set delay  [expr {$delay - 1e-12 * [dict get $read seg_first_ps] + $target}]
     set target [expr {1e-12 * [dict get $read seg_error_ps] + $error_slope * ($next - $v)}]
     set start  [dict create dummy [dict get $read seg_dummy_v] vrep [dict get $read seg_vrep_v]]
-    set vic    [format %.5f [expr {$vic + $next - $v}]]
+    set want   $next
 }
 sim::figure secant_steps    [expr {[llength $trials] - 1}]
 sim::figure segment_vctrl_v $v
@@ -169,7 +169,7 @@ set result [loopbench figures $twin --grid $edge --period $tref --vdd $vdd \
     --before $span --lock=$lock --filter [blocks::filter_caps]]
 show [dict remove $result x0_ps v0_v vc0_v]
 
-set wave [segment stepped $vic $placed $start 1]
+set wave [segment stepped $placed $start 1]
 set state [loopbench state $wave --grid $edge --period $tref --lock=$lock --index $index]
 set predicted [model_step $state [expr {$span - $index}]]
 show [loopbench step $wave --grid $edge --period $tref --vdd $vdd \
