@@ -2,6 +2,9 @@
 
 **Seen.** At ss_hot the split run (commit "Loop deck at 1.5 ps; 0.1 % start error; one secant step before the final pair; no zero run in the whole loop", 64-fin injection switch) settled its fitted-model run to a pre-pulse error of 16.6 ps at vctrl 0.2225 V. The transistor segment started there read -3.74 fC a cycle of net pump charge; one secant step to 0.2205 V read -4.49 fC in the twin segment, whose last eight cycles drifted by 19.0 ps with a pre-pulse error of 30.4 ps and a -26.1 dBc spur. The stepped segment agreed with the model within 13.2 % of the 20 ps step. At tt the whole transistor loop (same commit) gave 0.075 ps of drift and -30.7 dBc.
 
-**Cause.** The fitted settling run and the transistors disagree on the ring's frequency at the lock by about 0.1 %, and a five-cycle secant segment reads mostly the hand-over's own phase transient, so its charge does not predict the twin's. The same is what the design review found (DR-25); the secant was too short to overcome it.
+**Cause.** Three faults of the transistor segments' start, found in the next revision:
+- The band capacitors' lower plates started at 0 V and crept for tens of ns, so every segment's ring slowed by up to 0.3 % while it ran (see the note on the band plates). The fitted settling run and the tuning runs carried the same error.
+- The divider's start-up could set the PFD's DN for ns before the first reference edge, which moved vctrl by up to 37 mV in some segments (see the note on the divider's start-up).
+- A five-cycle segment read mostly the hand-over's own phase transient, and the first pulse was placed from a separate preset deck, up to 28 ps from where the segment's own ring put it.
 
-**Fix.** None in this revision. The rows come from whole transistor loops at every corner, and the split run stays as `make loop-split` (REBEC_LOOP_MODE=split) for the next attempt, which needs longer secant segments or a settling run fitted from the transistor segment itself.
+**Fix.** The plates start at their taps' voltage. Every transistor run holds the pump until 150 ps after its first reference edge, and a probe of the same start places that edge for the pre-pulse error that the segment should hold and reads vctrl at the release. Each trial is a whole nine-cycle segment. A trial is taken as the twin when its last four cycles pump under 1 fC a cycle and its first pre-pulse error lies within 1.5 ps of the steady one that its later cycles settle to; otherwise the next trial takes a secant step on vctrl and starts at the steady error that this one read. At most two trials run, and the stepped segment repeats the twin's start.
