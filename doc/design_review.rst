@@ -274,20 +274,25 @@ The revised plan was read once more. Five faults came out.
      - A transistor segment started from a behavioural lock measures
        the hand-over, not the transistors.
      - high
-     - The segment's start vctrl is found by secant steps until its net
-       pump charge a cycle is near zero, and the step response has its
-       twin without the step subtracted.
-     - ``make loop-split`` prints ``secant_charge_fc`` of each step,
-       ``secant_steps`` and the twin's ``charge_fc``. At ss_hot one secant
-       step left -4.5 fC a cycle and the twin drifted 19 ps, so the split
-       run is not used for the rows (pending ``split_run``).
+     - Each segment starts from a probe of the IP's own start-up with the
+       pump held until its first reference edge, at the pre-pulse error
+       that it should hold. Secant steps on vctrl run until a segment
+       pumps under 1 fC a cycle and starts within 1.5 ps of its own
+       steady error; that segment is the twin whose phase is subtracted
+       from the stepped one.
+     - Loop bench at ss_hot and ff_cold prints each trial's
+       ``seg_charge_mean_fc``, ``seg_first_ps`` and ``seg_error_ps``,
+       ``secant_steps`` and the twin's ``lock_drift_ps`` and
+       ``charge_fc`` (rows ``lock``, ``ref_spur``, ``duty``,
+       ``model_agreement``).
    * - DR-26
      - The listed benches add up to about 190 CPU minutes before the
        planted faults.
      - high
      - Measured CPU table first; offset from the PFD-and-pump runs and
        the lock point; one kit flip-flop and an equivalent capacitance
-       for the logic's load in the loop deck.
+       for the logic's load in the loop deck; the split run at ss_hot and
+       ff_cold; shorter tuning, preset, vmon and injection runs.
      - ``.ci/run`` prints the table and the sum.
    * - DR-27
      - A residual read from vctrl's rate of change cannot fail for a
