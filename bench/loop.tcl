@@ -232,12 +232,14 @@ proc probe {name vic target delay start} {
     error "the probe from $vic V gives no divider edge to start from"
 }
 
-# Start that reaches `v` at the release. The park's pull in hold is only
-# roughly exponential near the operating point, so a second probe corrects
-# the start by what the first one missed.
-proc place {name v target delay start} {
+# Start that reaches `v` at the release, from `vic` if given. The park's
+# pull in hold is only roughly exponential near the operating point, so a
+# second probe corrects the start by what the first one missed.
+proc place {name v target delay start {vic {}}} {
     global earliest latest
-    set vic    [parked $v [expr {0.5 * ($earliest + $latest)}]]
+    if {$vic eq {}} {
+        set vic [parked $v [expr {0.5 * ($earliest + $latest)}]]
+    }
     set placed [probe $name $vic $target $delay $start]
     set miss   [expr {$v - [dict get $placed vctrl]}]
     if {abs($miss) > 0.3e-3} {

@@ -8,8 +8,10 @@
 # alone, started at the state that the settling run reached.
 
 set settle_cycles [sim::env REBEC_SETTLE_CYCLES 100]
+set scout         6
 set span          9
-set index         4
+set steps         8
+set index         3
 set trials_limit  2
 set charge_limit  1.0
 set first_limit   1.5
@@ -92,13 +94,13 @@ show $settled
 set beta  [dict get $correction beta]
 set ratio [expr {1 - $beta}]
 
-proc segment {name placed start steps} {
-    global tref step span index
+proc segment {name placed start cycles {stepped 0}} {
+    global tref step index
     set vic   [dict get $placed vic]
     set edge  [dict get $placed edge]
-    set plain [grid $edge [expr {$span + 1}]]
+    set plain [grid $edge [expr {$cycles + 1}]]
     set edges $plain
-    if {$steps} {
+    if {$stepped} {
         set edges [stepped $plain $index $step]
     }
     set stop [expr {[lindex $plain end] + 0.5 * $tref}]
@@ -121,26 +123,28 @@ set charge_slope [expr {-1e15 * $ihigh * $ratio * $error_slope}]
 
 # Secant steps on vctrl at the release towards zero net charge a cycle over
 # the last four cycles, with the first pulse placed at the steady pre-pulse
-# error that the last trial read. Each trial is a whole segment, so the one
-# that starts in its own steady state, or the last, is the twin of the
-# stepped segment.
+# error that the last trial read. A short scout segment steers the first
+# step. A whole segment that starts in its own steady state, or the last
+# one, is the twin of the stepped segment.
 set delay  [dict get $preset inj_delay]
 set want   [dict get $settled settle_vctrl_v]
 set target [expr {1e-12 * [dict get $settled settle_x_ps]}]
 set start  [dict create]
+set vic    {}
 set trials {}
 while {1} {
-    set number [expr {[llength $trials] + 1}]
-    set placed [place probe_$number $want $target $delay $start]
+    set number [expr {[llength $trials]}]
+    set cycles [expr {$number ? $span : $scout}]
+    set placed [place probe_$number $want $target $delay $start $vic]
     set v      [dict get $placed vctrl]
-    set twin   [segment trial_$number $placed $start 0]
+    set twin   [segment trial_$number $placed $start $cycles]
     set read   [reading $twin [dict get $placed edge]]
     show $read
     sim::figure trial_vctrl_v $v
     set q [dict get $read seg_charge_mean_fc]
     lappend trials [list $v $q]
     set steady [expr {abs([dict get $read seg_first_ps] - [dict get $read seg_error_ps]) < $first_limit}]
-    if {(abs($q) < $charge_limit && $steady) || [llength $trials] >= $trials_limit} {
+    if {$number && ((abs($q) < $charge_limit && $steady) || $number >= $trials_limit)} {
         break
     }
     set next $v
@@ -155,6 +159,7 @@ while {1} {
     set delay  [expr {$delay - 1e-12 * [dict get $read seg_first_ps] + $target}]
     set target [expr {1e-12 * [dict get $read seg_error_ps] + $error_slope * ($next - $v)}]
     set start  [dict create dummy [dict get $read seg_dummy_v] vrep [dict get $read seg_vrep_v]]
+    set vic    [format %.5f [expr {[dict get $placed vic] + $next - $v}]]
     set want   $next
 }
 sim::figure secant_steps    [expr {[llength $trials] - 1}]
@@ -169,9 +174,9 @@ set result [loopbench figures $twin --grid $edge --period $tref --vdd $vdd \
     --before $span --lock=$lock --filter [blocks::filter_caps]]
 show [dict remove $result x0_ps v0_v vc0_v]
 
-set wave [segment stepped $placed $start 1]
+set wave [segment stepped $placed $start $steps 1]
 set state [loopbench state $wave --grid $edge --period $tref --lock=$lock --index $index]
-set predicted [model_step $state [expr {$span - $index}]]
+set predicted [model_step $state [expr {$steps - $index}]]
 show [loopbench step $wave --grid $edge --period $tref --vdd $vdd \
     --index $index --step $step --predicted=[join $predicted ,] --twin $twin]
 sim::figure split_run 1
