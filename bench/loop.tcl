@@ -198,19 +198,11 @@ wrdata $name.txt v(clk_out) i(vdd) v(xdut.vctrl) v(xdut.xlpf.zero) v(xdut.p0) v(
 # until 150 ps after the first reference edge, because the divider's
 # start-up edges would otherwise pump for ns before the PFD first resets. A
 # probe run of the same start with no reference edge gives the p0 falls that
-# the divider follows, and vctrl where the hold's park has taken it at the
-# release. The first reference edge is placed for the first pulse's
-# pre-pulse error `target`, with the pulse `delay` after its edge.
+# the divider follows, and the level that vctrl and the filter's zero node
+# share after the release. The first reference edge is placed for the first
+# pulse's pre-pulse error `target`, with the pulse `delay` after its edge.
 set earliest 1.0e-9
 set latest   4.25e-9
-
-# Start vctrl that the park takes to v in `seconds` of hold
-proc parked {v seconds} {
-    global park
-    set level [dict get $park park_level_v]
-    set tau   [expr {1e-9 * [dict get $park park_tau_ns]}]
-    return [format %.5f [expr {$level + ($v - $level) * exp($seconds / $tau)}]]
-}
 
 # Probe from `vic`: the first reference edge for the pre-pulse error
 # `target`, the release 150 ps after it, and vctrl there
@@ -224,7 +216,8 @@ proc probe {name vic target delay start} {
         set edge [expr {$fall - $lock - $target - $delay}]
         if {$edge >= $earliest && $edge <= $latest} {
             set release [expr {$edge + 150e-12}]
-            set read [loopbench probe $wave --vdd $vdd --after $earliest --at $release]
+            set read [loopbench probe $wave --vdd $vdd --after $earliest --at $release \
+                --filter [blocks::filter_caps]]
             return [dict create vic $vic edge $edge release $release \
                 vctrl [dict get $read probe_vctrl]]
         }
@@ -232,13 +225,12 @@ proc probe {name vic target delay start} {
     error "the probe from $vic V gives no divider edge to start from"
 }
 
-# Start that reaches `v` at the release, from `vic` if given. The park's
-# pull in hold is only roughly exponential near the operating point, so a
-# second probe corrects the start by what the first one missed.
+# Start that reaches `v` at the release, from `vic` if given. The hold's
+# park moves vctrl but hardly the zero node's 50 pF, and a second probe
+# corrects the start by what the first one missed.
 proc place {name v target delay start {vic {}}} {
-    global earliest latest
     if {$vic eq {}} {
-        set vic [parked $v [expr {0.5 * ($earliest + $latest)}]]
+        set vic $v
     }
     set placed [probe $name $vic $target $delay $start]
     set miss   [expr {$v - [dict get $placed vctrl]}]

@@ -12,7 +12,7 @@ set scout         6
 set span          9
 set steps         8
 set index         3
-set trials_limit  2
+set trials_limit  1
 set charge_limit  1.0
 set first_limit   1.5
 

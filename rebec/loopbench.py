@@ -143,10 +143,11 @@ def segment_figures(data, grid, lock, filter_caps, ratio):
             "seg_vrep_v": float(np.mean(data["v(xdut.vrep)"][last]))}
 
 
-def probe_figures(data, vdd, after, at=None):
+def probe_figures(data, vdd, after, at=None, filter_caps=None):
     """p0 falls after `after` that the divider's output follows within half
-    a period, from a start-up run of the IP with no reference edge, and
-    vctrl at time `at` if given."""
+    a period, from a start-up run of the IP with no reference edge, and at
+    time `at` the level that vctrl and the filter's zero node share once
+    they are tied, C1 and C2 weighted."""
     time = data["time"]
     late = time > after
     if np.count_nonzero(late) < 10:
@@ -163,9 +164,14 @@ def probe_figures(data, vdd, after, at=None):
         raise wave.WaveError("the divider follows no p0 fall in the probe")
     result = {"probe_fall": np.array(followed), "probe_period": period}
     if at is not None:
+        if filter_caps is None:
+            raise wave.WaveError("the probe's vctrl needs the filter's C1,C2")
         if not time[0] <= at <= time[-1]:
             raise wave.WaveError(f"{at:.3g} s lies outside the probe")
-        result["probe_vctrl"] = float(np.interp(at, time, data["v(xdut.vctrl)"]))
+        c1, c2 = filter_caps
+        vctrl = np.interp(at, time, data["v(xdut.vctrl)"])
+        zero = np.interp(at, time, data["v(xdut.xlpf.zero)"])
+        result["probe_vctrl"] = float((c1 * zero + c2 * vctrl) / (c1 + c2))
     return result
 
 
@@ -261,6 +267,7 @@ def main(argv=None):
     probe.add_argument("--vdd", type=float, required=True)
     probe.add_argument("--after", type=float, required=True)
     probe.add_argument("--at", type=float, help="time to read vctrl at, s")
+    probe.add_argument("--filter", help="C1,C2 in F")
 
     state = commands.add_parser("state")
     state.add_argument("wave")
@@ -273,7 +280,12 @@ def main(argv=None):
     try:
         data = wave.load(args.wave)
         if args.command == "probe":
-            show(probe_figures(data, args.vdd, args.after, args.at))
+            caps = None
+            if args.filter:
+                caps = [float(value) for value in args.filter.split(",")]
+                if len(caps) != 2:
+                    raise wave.WaveError("--filter takes C1,C2")
+            show(probe_figures(data, args.vdd, args.after, args.at, caps))
             return 0
         grid = reference_grid(args.grid, args.period, data["time"][-1])
         if args.command in ("figures", "segment"):

@@ -123,7 +123,8 @@ def probe(follow=5, lag=60e-12, stop=5e-9):
             "v(xdut.p0)": 0.55 - square(time, falls, T_RING / 2, 0.55),
             "v(xdut.vvirt)": np.full_like(time, 0.55),
             "v(xdut.div)": square(time, followed + lag, T_REF / 2, 0.7),
-            "v(xdut.vctrl)": 0.3 + 1e6 * time}, falls
+            "v(xdut.vctrl)": 0.3 + 1e6 * time,
+            "v(xdut.xlpf.zero)": np.full_like(time, 0.25)}, falls
 
 
 @pytest.mark.parametrize("follow", [2, 5])
@@ -149,9 +150,16 @@ def test_probe_without_the_divider_fails():
         loopbench.probe_figures(data, 0.7, 1e-9)
 
 
-def test_probe_reads_vctrl_at_the_release():
+def test_probe_weights_vctrl_and_the_zero_node_by_their_capacitors():
     data, _ = probe()
-    result = loopbench.probe_figures(data, 0.7, 1e-9, at=2e-9)
-    assert result["probe_vctrl"] == pytest.approx(0.302, abs=1e-6)
+    result = loopbench.probe_figures(data, 0.7, 1e-9, at=2e-9, filter_caps=CAPS)
+    assert result["probe_vctrl"] == pytest.approx((50 * 0.25 + 2 * 0.302) / 52, abs=1e-6)
+    swapped = loopbench.probe_figures(data, 0.7, 1e-9, at=2e-9, filter_caps=CAPS[::-1])
+    assert swapped["probe_vctrl"] == pytest.approx((2 * 0.25 + 50 * 0.302) / 52, abs=1e-6)
+
+
+@pytest.mark.parametrize("at, caps", [(9e-9, CAPS), (2e-9, None)])
+def test_probe_reading_outside_the_run_or_without_caps_fails(at, caps):
+    data, _ = probe()
     with pytest.raises(WaveError):
-        loopbench.probe_figures(data, 0.7, 1e-9, at=9e-9)
+        loopbench.probe_figures(data, 0.7, 1e-9, at=at, filter_caps=caps)
