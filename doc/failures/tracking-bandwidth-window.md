@@ -34,4 +34,12 @@ The bench itself still hands the model the current at the window middle alone, b
 
 The same runs moved the pump's other figures as follows. The worst mismatch fell from -9.4, -18.9 and -10.2 % to 6.8, -12.5 and 7.3 % with the gain branch off (7.3, -8.1 and 7.8 % to 6.5, -7.0 and 7.0 % with it on). The PFD zero against the lock point (inj_offset) moved from -1.94, -6.36 and -1.06 ps to -1.23, -5.82 and -0.18 ps at tt, ss_hot and ff_cold. The park time constant (47, 72 and 29 ns), the move of the PFD zero under the logic load and the reset overlap did not change. With vctrl at 0 V the replica runs fully on, and the park run at ss_hot stopped on a singular matrix at the first gmin step. A nodeset on the pump's bias nodes in that deck removed it at all three corners.
 
-**Fix.** Not merged yet. The model bench must pass the pump bench's table to the model (`--pump` on the `rebec.model figures` line, or the levels in the parameter file), before its rows can judge this pump. The rows `track_bw_low`, `track_bw_high` and `pm_off` stay on the pending list until then.
+**Fix.** Attempt two is merged. The model bench hands the pump bench's table to the model (`rebec.model figures --pump`), and the loop bench does the same for its model step and the fitted settling run. After the band plates' start was also corrected, the model bench (`signoff sim` at each corner, transistors and model) reads:
+
+| corner | bandwidth, low end | bandwidth, high end | margin, injection off | margin, injection on |
+|--------|--------------------|---------------------|-----------------------|----------------------|
+| tt     | 2.59 MHz | 2.72 MHz | 67.6 deg | 87.3 deg |
+| ss_hot | 2.70 MHz | 2.76 MHz | 66.4 deg | 84.6 deg |
+| ff_cold | 3.02 MHz | 4.53 MHz | 62.4 deg | 83.4 deg |
+
+Every row of the tracking loop is met at every corner. The gain branch now draws up to 1.56 mA at the window's low end at ff_cold (0.92 mA at the operating point), which the power row at tt holds.
