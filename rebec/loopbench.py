@@ -223,44 +223,52 @@ def show(result):
             print(f"{name} = {item:.6g}")
 
 
+def on_grid(commands, name):
+    """A command on one run's waveform with its reference grid."""
+    command = commands.add_parser(name)
+    command.add_argument("wave")
+    command.add_argument("--grid", type=float, required=True, help="first reference edge, s")
+    command.add_argument("--period", type=float, required=True)
+    return command
+
+
+def filter_caps(text):
+    caps = [float(value) for value in text.split(",")]
+    if len(caps) != 2:
+        raise wave.WaveError("--filter takes C1,C2")
+    return caps
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rebec.loopbench")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    settled = commands.add_parser("figures")
-    settled.add_argument("wave")
-    settled.add_argument("--grid", type=float, required=True, help="first reference edge, s")
-    settled.add_argument("--period", type=float, required=True)
+    settled = on_grid(commands, "figures")
     settled.add_argument("--vdd", type=float, required=True)
     settled.add_argument("--before", type=int, required=True, help="index of the step edge")
     settled.add_argument("--lock", type=float, required=True, help="lock point, s")
     settled.add_argument("--filter", required=True, help="C1,C2 in F")
     settled.add_argument("--settle-from", type=float)
 
-    stepped = commands.add_parser("step")
-    stepped.add_argument("wave")
-    stepped.add_argument("--grid", type=float, required=True)
-    stepped.add_argument("--period", type=float, required=True)
+    stepped = on_grid(commands, "step")
     stepped.add_argument("--vdd", type=float, required=True)
     stepped.add_argument("--index", type=int, required=True)
     stepped.add_argument("--step", type=float, required=True)
     stepped.add_argument("--predicted", required=True, help="model response, ps, comma list")
     stepped.add_argument("--twin")
 
-    settle = commands.add_parser("settle")
-    settle.add_argument("wave")
-    settle.add_argument("--grid", type=float, required=True)
-    settle.add_argument("--period", type=float, required=True)
+    settle = on_grid(commands, "settle")
     settle.add_argument("--lock", type=float, required=True)
     settle.add_argument("--settle-from", type=float)
 
-    segment = commands.add_parser("segment")
-    segment.add_argument("wave")
-    segment.add_argument("--grid", type=float, required=True)
-    segment.add_argument("--period", type=float, required=True)
+    segment = on_grid(commands, "segment")
     segment.add_argument("--lock", type=float, required=True)
     segment.add_argument("--filter", required=True)
     segment.add_argument("--ratio", type=float, required=True, help="1 - beta")
+
+    state = on_grid(commands, "state")
+    state.add_argument("--lock", type=float, required=True)
+    state.add_argument("--index", type=int, required=True)
 
     probe = commands.add_parser("probe")
     probe.add_argument("wave")
@@ -269,29 +277,14 @@ def main(argv=None):
     probe.add_argument("--at", type=float, help="time to read vctrl at, s")
     probe.add_argument("--filter", help="C1,C2 in F")
 
-    state = commands.add_parser("state")
-    state.add_argument("wave")
-    state.add_argument("--grid", type=float, required=True)
-    state.add_argument("--period", type=float, required=True)
-    state.add_argument("--lock", type=float, required=True)
-    state.add_argument("--index", type=int, required=True)
-
     args = parser.parse_args(argv)
     try:
         data = wave.load(args.wave)
+        caps = filter_caps(args.filter) if getattr(args, "filter", None) else None
         if args.command == "probe":
-            caps = None
-            if args.filter:
-                caps = [float(value) for value in args.filter.split(",")]
-                if len(caps) != 2:
-                    raise wave.WaveError("--filter takes C1,C2")
             show(probe_figures(data, args.vdd, args.after, args.at, caps))
             return 0
         grid = reference_grid(args.grid, args.period, data["time"][-1])
-        if args.command in ("figures", "segment"):
-            caps = [float(value) for value in args.filter.split(",")]
-            if len(caps) != 2:
-                raise wave.WaveError("--filter takes C1,C2")
         if args.command == "settle":
             result = settle_figures(data, grid, args.lock, settle_from=args.settle_from)
         elif args.command == "segment":
