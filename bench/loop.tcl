@@ -225,20 +225,14 @@ proc probe {name vic target delay start} {
     error "the probe from $vic V gives no divider edge to start from"
 }
 
-# Start that reaches `v` at the release, from `vic` if given. The hold's
-# park moves vctrl but hardly the zero node's 50 pF, and a second probe
-# corrects the start by what the first one missed.
+# Start from `vic`, or from `v` itself. The hold's park moves vctrl but
+# hardly the zero node's 50 pF, so the level at the release lies within a
+# mV of the start, and the probe's reading of it is what the run states.
 proc place {name v target delay start {vic {}}} {
     if {$vic eq {}} {
         set vic $v
     }
-    set placed [probe $name $vic $target $delay $start]
-    set miss   [expr {$v - [dict get $placed vctrl]}]
-    if {abs($miss) > 0.3e-3} {
-        set vic    [format %.5f [expr {$vic + $miss}]]
-        set placed [probe ${name}_again $vic $target $delay $start]
-    }
-    return $placed
+    return [probe $name $vic $target $delay $start]
 }
 
 proc loopbench {command wave args} {
@@ -276,7 +270,7 @@ proc started {vctrl} {
 # ------------------------------------------------------------------------------
 
 if {$mode eq "full"} {
-    set settle [sim::env REBEC_LOOP_SETTLE 24]
+    set settle [sim::env REBEC_LOOP_SETTLE 22]
     set after  [sim::env REBEC_LOOP_AFTER 6]
     set placed [place probe $vstart [expr {-$phase_error - $lock}] [dict get $preset inj_delay] {}]
     started [dict get $placed vctrl]
