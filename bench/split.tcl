@@ -7,10 +7,10 @@
 # and divider fitted at this corner; the segments then run the transistor IP
 # alone, started at the state that the settling run reached.
 
-set settle_cycles [sim::env REBEC_SETTLE_CYCLES 100]
-set scout         6
+set settle_cycles [sim::env REBEC_SETTLE_CYCLES 60]
+set scout         5
 set span          9
-set steps         8
+set steps         7
 set index         3
 set trials_limit  1
 set charge_limit  1.0
