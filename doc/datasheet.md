@@ -33,7 +33,7 @@ Each block is one subcircuit in `spice/`. Their main sizes are given below.
 | reprail | unity-gain follower that holds the replica rail vrep at vvirt from vdd | rvt input stacks of 32 fins, slvt mirror, 80-fin pass device, 10 pF |
 | pulser | gated NAND pulse, width from three 1/32-scale replica ring stages on vrep | NAND 8 fins, start and read-out inverters on vrep, switch driver 32/32 fins |
 | pfd | tri-state PFD of static flip-flops, reset delay 23 to 39 ps, reference replica path on vrep | replica copies the pulser's gates, a tap buffer, the divider's receiver and output gate |
-| cp | current-steering pump, resistor-defined bias, 23-unit branch on gain AND inj_en, park divider in hold | 20 uA, 480 uA; 192-fin steering switches; 600 ohm park |
+| cp | current-steering pump whose unit current is a resistor share plus a replica of the ring header's gate drive, so that it falls as Kvco rises; 23-unit branch on gain AND inj_en, park divider in hold | 45 to 14 uA unit over the window at tt, 24 times with gain; 192-fin steering switches; 600 ohm park |
 | lpf | R1 = 4.7 kOhm, C1 = 50 pF, C2 = 2 pF; R1 bypassed on (gain AND inj_en) OR hold | 64-fin slvt bypass gate |
 | vmon | two comparators against a ladder at 0.214 and 0.671 of vdd | 8-fin input pairs, about 5 mV hysteresis |
 | ring | three stacked-pair inverters on one header, 4-bit bank a stage | 2 x 768 fins a device, header 264 fins slvt plus a 168-fin always-on leg, bank 122 to 976 fF |
@@ -48,9 +48,9 @@ The pump and filter follow the three control inputs as below. The high current a
 | hold | inj_en | gain | Pump | R1 | vctrl |
 |------|--------|------|------|----|-------|
 | 1 | x | x | off | bypassed | parked near 0.31 V |
-| 0 | 0 | x | 20 uA | in | tracking, injection off |
-| 0 | 1 | 0 | 20 uA | in | tracking, injection on |
-| 0 | 1 | 1 | 480 uA | bypassed | tracking, injection on (normal operation) |
+| 0 | 0 | x | unit (33 uA at tt) | in | tracking, injection off |
+| 0 | 1 | 0 | unit | in | tracking, injection on |
+| 0 | 1 | 1 | 24 units (782 uA at tt) | bypassed | tracking, injection on (normal operation) |
 
 ## 5 Performance
 
@@ -61,35 +61,39 @@ The ring bench measures the tuning, the band coverage inside the vmon window and
 | Quantity | tt | ss_hot | ff_cold |
 |----------|----|--------|---------|
 | Control window from vmon, less 10 mV (V) | 0.166 to 0.461 | 0.161 to 0.437 | 0.174 to 0.485 |
-| Output range inside the window (GHz) | 3.07 to 14.71 | 1.87 to 9.04 | 5.34 to 23.70 |
-| Least band overlap (%) | 37.1 | 18.3 | 46.8 |
-| Band and vctrl for 2.5 GHz (V) | 5, 0.264 | 1, 0.224 | 12, 0.326 |
-| Kvco there (GHz/V, ring) | -1.76 | -1.36 | -2.46 |
-| beta at 2.0, 2.5 and 2.67 GHz | 0.281, 0.283, 0.289 | 0.275, 0.256, 0.247 | 0.284, 0.287, 0.284 |
-| Correction slopes, early and late | -0.294, -0.263 | -0.265, -0.243 | -0.299, -0.260 |
-| Lock point against the pulse start at 2.0, 2.5 and 2.67 GHz (ps) | -0.51, -0.19, +0.73 | -0.32, -1.67, -1.38 | +1.61, +1.68, +1.30 |
-| Largest edge kick over 40, 50 and 60 % reference duty (ps) | 0.005 | 0.003 | 0.002 |
-| Replica rail minus vvirt at the window ends (mV) | -0.32, -0.27 | -0.15, +0.15 | +0.01, +0.34 |
-| Ring power at 2.5 GHz (mW) | 3.67 | 2.33 | 5.57 |
+| Output range inside the window (GHz) | 3.08 to 14.66 | 1.87 to 9.00 | 5.33 to 23.64 |
+| Least band overlap (%) | 36.8 | 17.8 | 46.9 |
+| Band and vctrl for 2.5 GHz (V) | 5, 0.263 | 1, 0.219 | 12, 0.326 |
+| Kvco there (GHz/V, ring) | -1.76 | -1.30 | -2.47 |
+| beta at 2.0, 2.5 and 2.67 GHz | 0.283, 0.285, 0.291 | 0.268, 0.240, 0.227 | 0.283, 0.283, 0.282 |
+| Correction slopes, early and late | -0.294, -0.263 | -0.252, -0.226 | -0.295, -0.258 |
+| Lock point against the pulse start at 2.0, 2.5 and 2.67 GHz (ps) | -0.22, +0.38, +1.41 | -1.93, -4.34, -4.48; 2.5 and 2.67 GHz miss 2 | +1.23, +1.23, +1.12 |
+| Largest edge kick over 40, 50 and 60 % reference duty (ps) | 0.004 | 0.001 | 0.002 |
+| Replica rail minus vvirt at the window ends (mV) | -0.30, -0.19 | -0.10, +0.17 | -0.05, +0.28 |
+| Ring power at 2.5 GHz (mW) | 3.68 | 2.35 | 5.57 |
+
+The lock points at ss_hot moved by 2 to 3 ps when the band capacitors' plates were started at their taps' voltage (failure note on the band plates). Before, every ring run crept through the leakage of the open band switches, and the earlier -1.67 and -1.38 ps were read on a ring that had not settled.
 
 The model bench measures the blocks that the loop model takes at each corner and gives the model's figures. The offset and the PFD zero are transistor figures from its block runs; bandwidth, margin, spur estimate and residual are the model's.
 
 | Quantity | tt | ss_hot | ff_cold | Source |
 |----------|----|--------|---------|--------|
-| Pump current, gain low and high (uA) | 20.3, 481 | 18.1, 395 | 26.6, 629 | transistors |
-| PFD-and-pump zero after the replica, gain low and high (ps) | +68.4, -2.77 | +82.6, -2.20 | +60.4, -2.11 | transistors |
-| Reset overlap, gain high (ps) | 30.6 | 39.6 | 23.8 | transistors |
-| PFD zero against the lock point, gain high (ps) | -1.94 | -6.36, misses 4 | -1.06 | transistors |
-| PFD zero's move under the logic's load (ps) | 0.00003 | 0.0006 | 0.0003 | transistors |
-| Park time constant from 0 V in hold (ns) | 47.2 | 72.1 | 29.2 | transistors |
+| Pump current at the operating point, gain low and high (uA) | 33.5, 782 | 28.7, 633 | 38.9, 916 | transistors |
+| Unit pump current at the window low and high end (uA) | 45.4, 14.4 | 32.4, 14.8 | 67.4, 19.2 | transistors |
+| PFD-and-pump zero after the replica, gain low and high (ps) | +47.0, -3.48 | +64.4, -2.75 | +34.7, -2.99 | transistors |
+| Reset overlap, gain high (ps) | 30.4 | 39.5 | 23.6 | transistors |
+| PFD zero against the lock point, gain high (ps) | -0.55 | -9.29, misses 4 | -0.57 | transistors |
+| PFD zero's move under the logic's load (ps) | 0.000003 | 0.0006 | 0.063 | transistors |
+| Park time constant from 0 V in hold (ns) | 47.0 | 71.8 | 29.0 | transistors |
 | Park level (V) | 0.309 | 0.291 | 0.327 | transistors |
-| Lock point and beta at 2.5 GHz with the IP's loads | -1.36 ps, 0.278 | -5.45 ps, 0.225 | +0.27 ps, 0.274 | transistors |
-| Kvco at the operating point and the window ends (GHz/V) | -1.84; -0.83, -2.43 | -1.33; -0.95, -2.21 | -2.37; -0.50, -2.59 | transistors, fitted |
-| Tracking bandwidth under injection, window low and high end (MHz) | 1.27, 3.69; misses 1.5 | 1.32, 3.03; misses 1.5 | 1.27, 6.36; misses both | model |
-| Phase margin, injection on and off (deg) | 86.2, 62.1 | 85.6, 64.8 | 80.3, 47.2; off misses 55 | model |
-| Bandwidth with injection off (MHz) | 3.37 | 2.58 | 4.60 | model |
-| Reference spur estimate from the offset (dBc) | -44.9 | -36.9 | -50.3 | model |
-| Residual after 100 cycles from 0.3 % and 50 ps (ps) | 2.65 | 8.06 | 1.46 | model |
+| Lock point and beta at 2.5 GHz with the IP's loads | -0.73 ps, 0.281 | -9.02 ps, 0.204 | -0.20 ps, 0.282 | transistors |
+| Kvco at the operating point and the window ends (GHz/V) | -1.83; -0.83, -2.43 | -1.31; -0.96, -2.21 | -2.37; -0.50, -2.59 | transistors, fitted |
+| Tracking bandwidth under injection, window low and high end (MHz) | 2.59, 2.72 | 2.70, 2.76 | 3.02, 4.53 | model |
+| Phase margin, injection on and off (deg) | 87.3, 67.6 | 84.6, 66.4 | 83.4, 62.4 | model |
+| Bandwidth with injection off (MHz) | 5.32 | 3.88 | 6.56 | model |
+| Tracking time constant under injection (ns) | 32.1 | 40.4 | 14.1 | model |
+| Reference spur estimate from the offset (dBc) | -55.5 | -34.9 | -55.5 | model |
+| Residual after 100 cycles from 0.3 % and 50 ps (ps) | 0.77 | 11.6 | 0.79 | model |
 
 The loop bench runs the whole transistor IP at every corner, with the serializer's kit flip-flop on clk_out and capacitors of the logic's charge on clk_ref and clk_div. Each run starts 0.1 % off frequency and 50 ps off phase from a preset band, settles for 27 reference cycles, and then takes a 20 ps reference phase step for 9 cycles. The figures read the 8 cycles before the step (transistors), and the step response is compared with the model started from the run's own pre-step state.
 
@@ -117,7 +121,7 @@ The phase-domain model (`rebec/model/`) steps the loop once a reference cycle: t
 
 ## 7 Simulation conditions
 
-Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. ASAP7's device cards take the fin count and set cgeomod = 0, rgeomod = 0 and sdterm = 0, so source and drain parasitics follow from nfin and there is no junction area to give. Every local net carries 0.15 fF of estimated wire load, and every resistor and capacitor is ideal and scaled by the corner's passive factor. Decks with the whole IP, or with the ring and the combiner, run at a 1.5 ps maximum step, because longer steps stall ngspice at the band switches. The doubled-wire rerun (0.30 fF) has not been made yet.
+Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. ASAP7's device cards take the fin count and set cgeomod = 0, rgeomod = 0 and sdterm = 0, so source and drain parasitics follow from nfin and there is no junction area to give. Every local net carries 0.15 fF of estimated wire load, and every resistor and capacitor is ideal and scaled by the corner's passive factor. Decks with the whole IP, or with the ring and the combiner, run at a 1.5 ps maximum step, because longer steps stall ngspice at the band switches; a run that stalls all the same is rerun once at nine tenths of its step and listed in its folder's stalls.txt. Every run starts from `uic` with the supply ramped in 100 ps and the band capacitors' lower plates at their taps' voltage. Every transistor loop run holds the pump until 150 ps after its first reference edge, so that the divider's start-up edges pump nothing, and a probe of the same start places that edge. The doubled-wire rerun (0.30 fF) has not been made yet.
 
 ## 8 Sign-off CPU
 
