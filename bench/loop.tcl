@@ -225,14 +225,20 @@ proc probe {name vic target delay start} {
     error "the probe from $vic V gives no divider edge to start from"
 }
 
-# Start from `vic`, or from `v` itself. The hold's park moves vctrl but
-# hardly the zero node's 50 pF, so the level at the release lies within a
-# mV of the start, and the probe's reading of it is what the run states.
+# Start that reaches `v` at the release. The hold's park moves vctrl and
+# the zero node by about 2 mV before the release, so a first start at `v`
+# itself is probed again, moved by what it missed. A later start that knows
+# its `vic` from an earlier probe takes one probe.
 proc place {name v target delay start {vic {}}} {
-    if {$vic eq {}} {
-        set vic $v
+    if {$vic ne {}} {
+        return [probe $name $vic $target $delay $start]
     }
-    return [probe $name $vic $target $delay $start]
+    set placed [probe $name $v $target $delay $start]
+    set miss   [expr {$v - [dict get $placed vctrl]}]
+    if {abs($miss) > 0.3e-3} {
+        set placed [probe ${name}_again [format %.5f [expr {$v + $miss}]] $target $delay $start]
+    }
+    return $placed
 }
 
 proc loopbench {command wave args} {
