@@ -95,25 +95,46 @@ The model bench measures the blocks that the loop model takes at each corner and
 | Reference spur estimate from the offset (dBc) | -55.5 | -34.9 | -55.5 | model |
 | Residual after 100 cycles from 0.3 % and 50 ps (ps) | 0.77 | 11.6 | 0.79 | model |
 
-The loop bench runs the whole transistor IP at every corner, with the serializer's kit flip-flop on clk_out and capacitors of the logic's charge on clk_ref and clk_div. Each run starts 0.1 % off frequency and 50 ps off phase from a preset band, settles for 27 reference cycles, and then takes a 20 ps reference phase step for 9 cycles. The figures read the 8 cycles before the step (transistors), and the step response is compared with the model started from the run's own pre-step state.
+The loop bench runs the transistor IP with the serializer's kit flip-flop on clk_out and capacitors of the logic's charge on clk_ref and clk_div. Every transistor run starts from the supply ramp with the pump held until 150 ps after its first reference edge, and a probe of the same start with no reference edge places that edge and reads vctrl at the release.
+
+At tt the whole transistor loop starts 0.1 % off frequency and 50 ps off phase from a preset band, settles for 22 reference cycles and then takes a 20 ps reference phase step for 6 cycles. Its figures read the 8 cycles before the step, and the step response is compared with the model started from the run's own pre-step state.
+
+At ss_hot and ff_cold the loop bench takes the split run, because the whole loop at ss_hot does not settle within 30 CPU minutes. The same start error is settled in 60 reference cycles of the bench models under `bench/models/`, with the ring and divider fitted to the corner's tuning runs and the correction curve, pump currents and PFD-and-pump offset of its block runs. A five-cycle transistor scout started at the settled vctrl and pre-pulse error steers one secant step on vctrl towards zero pump charge, and a nine-cycle transistor twin is started at the new vctrl and at the steady pre-pulse error that the scout read. The twin's last 8 cycles give the settled figures. A seven-cycle segment with the twin's start takes the 20 ps step at its third edge, and its phase less the twin's is compared with the model started from its own pre-step state.
 
 | Quantity | tt | ss_hot | ff_cold |
 |----------|----|--------|---------|
-| Lock drift over 8 cycles (ps) | 0.73 | 3.04, misses 2 | 0.53 |
-| Reference spur (dBc) | -33.1 | -26.6, misses -30 | -38.3 |
-| Output duty cycle (%) | 46.9 to 47.6 | 46.0 to 47.5 | 47.0 to 48.1 |
-| Supply power (mW) | 4.33 | 2.86 | 6.50 |
+| Run | whole loop | split run | split run |
+| Ring's frequency error at the start (%) | +0.094 | +0.100, fitted settling run | +0.100, fitted settling run |
+| vctrl at the release of the run or of the twin (V) | 0.2578 | 0.2157 | 0.3222 |
+| Scout's pump charge a cycle, and its first and steady pre-pulse error (fC; ps) | | -5.52; 18.3, 22.6 | -0.57; 0.80, 6.59 |
+| Twin's first and steady pre-pulse error (ps) | | 11.5, 17.8 | 6.59, 4.46 |
+| Lock drift over 8 cycles (ps) | 0.28 | 1.59 | 1.39 |
+| Reference spur (dBc) | -34.6 | -32.6 | -40.4 |
+| Output duty cycle (%) | 46.8 to 47.6 | 46.8 to 47.6 | 46.9 to 48.1 |
+| Supply power (mW) | 4.60 | 3.07 | 6.76 |
 | Output edges a reference cycle | 24 | 24 | 24 |
 | PFD edges a cycle, reference and divider | 1, 1 | 1, 1 | 1, 1 |
-| p0's pre-pulse error against the lock point (ps) | 7.5, misses 6.6 | 24.9, misses 6.6 | 3.8 |
-| Net pump charge a cycle at the end (fC) | -0.79 | -4.30 | -0.09 |
-| Step response against the model, worst cycle (% of 20 ps) | 2.6 | 19.4 | 5.3 |
+| p0's pre-pulse error against the lock point (ps) | 5.0 | 16.8, misses 6.6 | 5.1 |
+| Net pump charge a cycle over the last cycles (fC) | -0.79 | 0.95 | 0.66 |
+| Step response against the model, worst cycle (% of 20 ps) | 1.8 | 5.5 | 4.3 |
 | First correction after the step | towards the step | towards the step | towards the step |
-| CPU a simulated ns (s) | 11.8 | 10.3 | 12.5 |
 
-At ss_hot the tracking loop has not settled within the run: it still pumps -4.3 fC a cycle, so the ring's free-running error, and with it the pre-pulse error, the drift and the spur, are those of a loop part-way through its settling. The 6.6 ps residual limit is the -36 dBc spur budget's 1.98 ps of drift at 8 GHz divided by the largest beta, 0.3.
+The pre-pulse error at ss_hot is the static error that the PFD's offset from the lock point there (-9.3 ps, model bench) leaves, about -offset/(1 - beta). The 6.6 ps residual limit is the -36 dBc spur budget's 1.98 ps of drift at 8 GHz divided by the largest beta, 0.3.
 
-The split run (`make loop-split`: a settling run on the bench models fitted at the corner, then short transistor segments) was run once at ss_hot before the last trims of the PFD copy and the injection switch. One secant step left -4.5 fC a cycle in the twin segment and a drift of 19 ps, so it is not used for the rows (failure note on the split run).
+`make loop-corners` runs the whole transistor loop at every corner. Its runs at ss_hot and ff_cold (commit "Tracking rows met with the header-replica pump; pending inj_offset with its fourth attempt", 24 settling and 6 stepped cycles, the start probed twice with a park correction) gave:
+
+| Quantity | ss_hot | ff_cold |
+|----------|--------|---------|
+| Start vctrl and the ring's error there (V, %) | 0.2124, +0.095 | 0.3212, +0.088 |
+| Lock drift over 8 cycles (ps) | 2.22, misses 2 | 1.01 |
+| Reference spur (dBc) | -33.6 | -39.9 |
+| Output duty cycle (%) | 46.9 to 47.8 | 46.9 to 48.1 |
+| p0's pre-pulse error against the lock point (ps) | 12.9, misses 6.6 | 3.1 |
+| Net pump charge a cycle at the end (fC) | 2.21 | 0.34 |
+| Step response against the model, worst cycle (% of 20 ps) | 11.5 | 7.1 |
+| CPU of the whole bench (min) | 28.7 | 30.9 |
+
+At ss_hot the whole loop is still settling after 24 cycles, which is why the sign-off takes the split run there.
 
 ## 6 Loop model
 
