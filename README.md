@@ -39,7 +39,7 @@ The table below gives the rows of the specification and the project's own rows, 
 | park_time (own) | at most 100 ns | 71.8 ns (ss_hot) | model bench block runs, transistors |
 | track_residual (own) | within 6.6 ps | 16.8 ps at ss_hot, missed | split run |
 
-Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. The last `.ci/run` took 39 minutes of wall time (2326 s) on the 8-core machine that ran it, where its nine bench runs go side by side, and 143.8 CPU minutes in all, with the tt loop at 29.4; the run before it, of the same code, took 155.9 CPU minutes with the tt loop at 30.7, so both budgets (150 minutes in all, 30 a run) are met only narrowly. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about 75 minutes of wall time.
+Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. The last `.ci/run` took 30 minutes of wall time (1795 s) on the 8-core machine that ran it, where its nine bench runs go side by side, and 111.4 CPU minutes in all, with the longest run (the loop bench's split run at ff_cold) at 23.2. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about an hour of wall time.
 
 ## 3 Commands
 

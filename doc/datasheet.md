@@ -99,7 +99,7 @@ The loop bench runs the transistor IP with the serializer's kit flip-flop on clk
 
 At tt the whole transistor loop starts 0.1 % off frequency and 50 ps off phase from a preset band, settles for 22 reference cycles and then takes a 20 ps reference phase step for 6 cycles. Its figures read the 8 cycles before the step, and the step response is compared with the model started from the run's own pre-step state.
 
-At ss_hot and ff_cold the loop bench takes the split run, because the whole loop at ss_hot does not settle within 30 CPU minutes. The same start error is settled in 60 reference cycles of the bench models under `bench/models/`, with the ring and divider fitted to the corner's tuning runs and the correction curve, pump currents and PFD-and-pump offset of its block runs. A five-cycle transistor scout started at the settled vctrl and pre-pulse error steers one secant step on vctrl towards zero pump charge, and a nine-cycle transistor twin is started at the new vctrl and at the steady pre-pulse error that the scout read. The twin's last 8 cycles give the settled figures. A seven-cycle segment with the twin's start takes the 20 ps step at its third edge, and its phase less the twin's is compared with the model started from its own pre-step state.
+At ss_hot and ff_cold the loop bench takes the split run, because the whole loop at ss_hot does not settle within 30 CPU minutes. The same start error is settled in 60 reference cycles of the bench models under `bench/models/`, with the ring and divider fitted to the corner's tuning runs and the correction curve, pump currents and PFD-and-pump offset of its block runs. A five-cycle transistor scout started at the settled vctrl and pre-pulse error steers one secant step on vctrl towards zero pump charge, and a nine-cycle transistor twin is started at the new vctrl and at the steady pre-pulse error that the scout read. The twin's last 8 cycles give the settled figures. A seven-cycle segment with the twin's start takes the 20 ps step from its fourth reference edge on, and its phase less the twin's is compared with the model started from its own pre-step state.
 
 | Quantity | tt | ss_hot | ff_cold |
 |----------|----|--------|---------|
@@ -146,19 +146,13 @@ Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. AS
 
 ## 8 Sign-off CPU
 
-`.ci/run` prints the CPU time of every ngspice run of the sign-off, summed by bench and corner. The two runs below are of the same code on the 8-core machine, with the nine bench runs side by side; the last took 39 minutes of wall time for the whole of `.ci/run`. The spread between them comes from the machine's load, and it puts both budgets (150 CPU minutes in all, 30 a run) at their edge.
+`.ci/run` prints the CPU time of every ngspice run of the sign-off, summed by bench and corner. The last run, of this revision on the 8-core machine with the nine bench runs side by side, took 30 minutes of wall time for the whole of `.ci/run` and 111.4 CPU minutes in all. The same code's runs while it was built, with other runs on the machine, read 7 to 30 % more a bench, so the budgets of 150 CPU minutes in all and 30 a run hold with that margin.
 
 | Bench | tt | ss_hot | ff_cold |
 |-------|----|--------|---------|
-| ring, first and last run (min) | 9.1, 7.8 | 9.3, 8.3 | 11.6, 10.2 |
-| model (min) | 12.3, 11.0 | 12.3, 10.8 | 13.3, 11.7 |
-| loop (min) | 30.7, 29.4 | 27.5, 27.5 | 29.8, 27.1 |
-| sum (min) | 155.9, 143.8 | | |
+| ring (min) | 5.5 | 5.7 | 7.1 |
+| model (min) | 8.6 | 7.9 | 8.9 |
+| loop (min) | 22.8 | 21.7 | 23.2 |
+| sum (min) | 111.4 | | |
 
-The ring and model benches were cut after those runs (a shorter vmon ramp, fewer and shorter injection runs, and no replica rail in the band sweep), and they have not been through `.ci/run` since. The table below gives their CPU from `signoff sim` on the same machine, run three corners at a time while other sign-off runs kept all eight cores busy. Decks that did not change took from 10 % less to 60 % more CPU there than in the last `.ci/run` (the ring bench's about 20 % more in all), so the figures carry that much noise. The model bench's figure includes its pump runs from `bench/pump.tcl`, which did not change.
-
-| Bench | tt | ss_hot | ff_cold |
-|-------|----|--------|---------|
-| ring (min) | 5.9 | 6.2 | 8.4 |
-| model (min) | 8.6 | 8.6 | 9.7 |
-| pump runs of the model bench (min) | 2.2 | 2.3 | 2.8 |
+The loop bench's block runs take 5 to 7 minutes a corner (tuning, preset, correction curve and pump runs), and each transistor start adds a probe of about a minute. The whole loop at tt then runs 28 reference cycles and the split run 21 transistor cycles in three segments, at 11 to 13 CPU s a simulated ns.
