@@ -242,9 +242,9 @@ benches and waveforms. Seven faults came out.
        machine.
      - high
      - Shorter block runs, no offset bench, capacitors for the logic's
-       load in the loop deck. The split run is built but its segments did
-       not start in lock, so the whole loop still runs at every corner and
-       is over the 30-minute run budget (pending ``loop_cpu``).
+       load in the loop deck, and the split run at ss_hot and ff_cold;
+       the whole loop runs at tt alone. The last sign-off run took 111.4
+       CPU minutes, 23.2 at most for one bench and corner.
      - ``.ci/run`` prints the CPU table by bench and corner and its sum.
 
 5 Findings on the revision
