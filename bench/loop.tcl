@@ -135,24 +135,19 @@ proc ip_deck {name title edges vstart stop {start {}}} {
     # earlier segment left them, and may hold the pump off until `release`, so
     # that the divider's start-up edges pump nothing before the first
     # reference edge resets the PFD.
-    set bits [preset::bits $band 1 0 1]
+    set release {}
     if {[dict exists $start release]} {
         set release [dict get $start release]
-        set bits [preset::bits $band 1 1 1]
-        if {![regsub {(Vhold hold_src 0 pwl\(0 0 100p \{vdd\})\)} $bits \
-                "\\1 [format %.6e $release] {vdd} [format %.6e [expr {$release + 20e-12}]] 0)" bits]} {
-            error "no hold source to release in the deck's control bits"
-        }
     }
-    set ic [preset::start xdut. $vstart]
+    set bits [preset::bits $band 1 0 1 $release]
+    set vrep {}
+    if {[dict exists $start vrep]} {
+        set vrep [dict get $start vrep]
+    }
+    set ic [preset::start xdut. $vstart $vrep]
     set dummy $vstart
     if {[dict exists $start dummy]} {
         set dummy [dict get $start dummy]
-    }
-    if {[dict exists $start vrep]} {
-        if {![regsub {v\(xdut\.vrep\)=\S+} $ic "v(xdut.vrep)=[dict get $start vrep]" ic]} {
-            error "no replica rail in the deck's initial conditions"
-        }
     }
     sim::write $deck "[sim::head $title]
 .include [file join $::sim::ROOT spice rebec.sp]

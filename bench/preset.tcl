@@ -9,15 +9,22 @@ namespace eval preset {}
 # ------------------------------------------------------------------------------
 
 # Static control bits come through 1 kOhm and 5 fF, as from a register bank,
-# and rise with the supply.
-proc preset::bits {band inj_en hold gain} {
+# and rise with the supply. With `release`, hold is high until that time.
+proc preset::bits {band inj_en hold gain {release {}}} {
+    if {$release ne {}} {
+        set hold 1
+    }
     set values [list band0 [expr {$band & 1}] band1 [expr {($band >> 1) & 1}] \
         band2 [expr {($band >> 2) & 1}] band3 [expr {($band >> 3) & 1}] \
         inj_en $inj_en hold $hold gain $gain]
     set text ""
     foreach {name value} $values {
         set level [expr {$value ? "{vdd}" : 0}]
-        append text "V$name ${name}_src 0 pwl(0 0 100p $level)\n"
+        set points "0 0 100p $level"
+        if {$name eq "hold" && $release ne {}} {
+            append points " [format %.6e $release] {vdd} [format %.6e [expr {$release + 20e-12}]] 0"
+        }
+        append text "V$name ${name}_src 0 pwl($points)\n"
         append text "R$name ${name}_src $name 1k\nC$name $name 0 5f\n"
     }
     return $text
@@ -47,12 +54,15 @@ proc preset::bank {prefix stage level} {
 # input starts where its tap's mean will hold it, so that no receiver spends
 # its 10 ns time constant settling; the loop run starts the same way, so its
 # divider follows the same p0 edges as the preset run's.
-proc preset::start {prefix vctrl} {
+proc preset::start {prefix vctrl {vrep {}}} {
     set vdd   [sim::vdd]
     set vvirt 0.55
+    if {$vrep eq {}} {
+        set vrep $vvirt
+    }
     set input [expr {$vdd / 2 - 0.45 * $vvirt}]
     set lines [list \
-        "v(${prefix}p0)=0 v(${prefix}p1)=$vvirt v(${prefix}p2)=0 v(${prefix}vvirt)=$vvirt v(${prefix}vrep)=$vvirt" \
+        "v(${prefix}p0)=0 v(${prefix}p1)=$vvirt v(${prefix}p2)=0 v(${prefix}vvirt)=$vvirt v(${prefix}vrep)=$vrep" \
         "v(${prefix}vctrl)=$vctrl" \
         [preset::bank $prefix 0 0] [preset::bank $prefix 1 $vvirt] [preset::bank $prefix 2 0] \
         "v(${prefix}xdiv8.rxin)=$input v(${prefix}xcombiner.dbin)=$input v(${prefix}xcombiner.dcin)=$input" \

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_sim_tcl.py  tests of the run helper's finer-step rerun
+# test_sim_tcl.py  tests of the run helpers and deck pieces
 # ==============================================================================
 
 import subprocess
@@ -31,3 +31,23 @@ def test_a_step_that_is_no_number_fails(step, tmp_path):
     code, _, err = tcl(f'sim::shorter "{step}"', tmp_path)
     assert code != 0
     assert "not a number" in err
+
+
+PRESET = SIM.parent / "preset.tcl"
+
+
+def test_hold_is_released_at_the_given_time(tmp_path):
+    code, out, _ = tcl(f"source {PRESET}\nputs [preset::bits 5 1 0 1 2.815e-9]\n"
+                       "puts [preset::bits 5 1 0 1]", tmp_path)
+    assert code == 0
+    lines = [line for line in out.splitlines() if line.startswith("Vhold")]
+    assert lines == ["Vhold hold_src 0 pwl(0 0 100p {vdd} 2.815000e-09 {vdd} 2.835000e-09 0)",
+                     "Vhold hold_src 0 pwl(0 0 100p 0)"]
+
+
+def test_replica_rail_starts_where_it_is_told(tmp_path):
+    code, out, _ = tcl(f"source {PRESET}\nputs [preset::start xdut. 0.2 0.534]\n"
+                       "puts [preset::start xdut. 0.2]", tmp_path)
+    assert code == 0
+    rails = [word for word in out.split() if word.startswith("v(xdut.vrep)")]
+    assert rails == ["v(xdut.vrep)=0.534", "v(xdut.vrep)=0.55"]
