@@ -12,9 +12,7 @@ set scout         5
 set span          9
 set steps         7
 set index         3
-set trials_limit  1
 set charge_limit  1.0
-set first_limit   1.5
 
 # ------------------------------------------------------------------------------
 # Settling run on the fitted models
@@ -121,48 +119,36 @@ proc reading {wave edge} {
 set error_slope  [expr {-$tref * $tref * $kvco / (8 * $beta)}]
 set charge_slope [expr {-1e15 * $ihigh * $ratio * $error_slope}]
 
-# Secant steps on vctrl at the release towards zero net charge a cycle over
-# the last four cycles, with the first pulse placed at the steady pre-pulse
-# error that the last trial read. A short scout segment steers the first
-# step. A whole segment that starts in its own steady state, or the last
-# one, is the twin of the stepped segment.
-set delay  [dict get $preset inj_delay]
+# One secant step on vctrl at the release towards zero net charge a cycle:
+# a short scout started at the fitted run's vctrl and pre-pulse error reads
+# the charge of its last four cycles and the steady pre-pulse error that it
+# settles to. Under the charge limit vctrl stays. The twin then starts at
+# the new vctrl and at that steady error, less the pulse delay that the
+# scout showed.
 set want   [dict get $settled settle_vctrl_v]
 set target [expr {1e-12 * [dict get $settled settle_x_ps]}]
-set start  [dict create]
-set vic    {}
-set trials {}
-while {1} {
-    set number [expr {[llength $trials]}]
-    set cycles [expr {$number ? $span : $scout}]
-    set placed [place probe_$number $want $target $delay $start $vic]
-    set v      [dict get $placed vctrl]
-    set twin   [segment trial_$number $placed $start $cycles]
-    set read   [reading $twin [dict get $placed edge]]
-    show $read
-    sim::figure trial_vctrl_v $v
-    set q [dict get $read seg_charge_mean_fc]
-    lappend trials [list $v $q]
-    set steady [expr {abs([dict get $read seg_first_ps] - [dict get $read seg_error_ps]) < $first_limit}]
-    if {$number && ((abs($q) < $charge_limit && $steady) || $number >= $trials_limit)} {
-        break
-    }
-    set next $v
-    if {abs($q) >= $charge_limit} {
-        if {[llength $trials] == 1} {
-            set next [expr {$v - $q / $charge_slope}]
-        } else {
-            lassign [lindex $trials end-1] v1 q1
-            set next [expr {$q == $q1 ? $v : $v - $q * ($v - $v1) / ($q - $q1)}]
-        }
-    }
-    set delay  [expr {$delay - 1e-12 * [dict get $read seg_first_ps] + $target}]
-    set target [expr {1e-12 * [dict get $read seg_error_ps] + $error_slope * ($next - $v)}]
-    set start  [dict create dummy [dict get $read seg_dummy_v] vrep [dict get $read seg_vrep_v]]
-    set vic    [format %.5f [expr {[dict get $placed vic] + $next - $v}]]
-    set want   $next
+set placed [place probe_0 $want $target $delay {}]
+set v      [dict get $placed vctrl]
+set read   [reading [segment trial_0 $placed {} $scout] [dict get $placed edge]]
+show $read
+sim::figure trial_vctrl_v $v
+
+set q    [dict get $read seg_charge_mean_fc]
+set next $v
+if {abs($q) >= $charge_limit} {
+    set next [expr {$v - $q / $charge_slope}]
 }
-sim::figure secant_steps    [expr {[llength $trials] - 1}]
+set delay  [expr {$delay - 1e-12 * [dict get $read seg_first_ps] + $target}]
+set target [expr {1e-12 * [dict get $read seg_error_ps] + $error_slope * ($next - $v)}]
+set start  [dict create dummy [dict get $read seg_dummy_v] vrep [dict get $read seg_vrep_v]]
+set vic    [format %.5f [expr {[dict get $placed vic] + $next - $v}]]
+
+set placed [place probe_1 $next $target $delay $start $vic]
+set v      [dict get $placed vctrl]
+set twin   [segment trial_1 $placed $start $span]
+show [reading $twin [dict get $placed edge]]
+sim::figure trial_vctrl_v   $v
+sim::figure secant_steps    1
 sim::figure segment_vctrl_v $v
 
 # ------------------------------------------------------------------------------

@@ -276,15 +276,14 @@ The revised plan was read once more. Five faults came out.
      - high
      - Each segment starts from a probe of the IP's own start-up with the
        pump held until its first reference edge, at the pre-pulse error
-       that it should hold. Secant steps on vctrl run until a segment
-       pumps under 1 fC a cycle and starts within 1.5 ps of its own
-       steady error; that segment is the twin whose phase is subtracted
-       from the stepped one.
-     - Loop bench at ss_hot and ff_cold prints each trial's
-       ``seg_charge_mean_fc``, ``seg_first_ps`` and ``seg_error_ps``,
-       ``secant_steps`` and the twin's ``lock_drift_ps`` and
-       ``charge_fc`` (rows ``lock``, ``ref_spur``, ``duty``,
-       ``model_agreement``).
+       that it should hold. A five-cycle scout takes one secant step on
+       vctrl (none under 1 fC a cycle) and reads the steady pre-pulse
+       error; the twin starts there, and its phase is subtracted from the
+       stepped segment's.
+     - Loop bench at ss_hot and ff_cold prints the scout's and the twin's
+       ``seg_charge_mean_fc``, ``seg_first_ps`` and ``seg_error_ps``, and
+       the twin's ``lock_drift_ps`` and ``charge_fc`` (rows ``lock``,
+       ``ref_spur``, ``duty``, ``model_agreement``).
    * - DR-26
      - The listed benches add up to about 190 CPU minutes before the
        planted faults.

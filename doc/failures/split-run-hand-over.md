@@ -7,4 +7,4 @@
 - The divider's start-up could set the PFD's DN for ns before the first reference edge, which moved vctrl by up to 37 mV in some segments (see the note on the divider's start-up).
 - A five-cycle segment read mostly the hand-over's own phase transient, and the first pulse was placed from a separate preset deck, up to 28 ps from where the segment's own ring put it.
 
-**Fix.** The plates start at their taps' voltage. Every transistor run holds the pump until 150 ps after its first reference edge, and a probe of the same start places that edge for the pre-pulse error that the segment should hold and reads vctrl at the release. Each trial is a whole nine-cycle segment. A trial is taken as the twin when its last four cycles pump under 1 fC a cycle and its first pre-pulse error lies within 1.5 ps of the steady one that its later cycles settle to; otherwise the next trial takes a secant step on vctrl and starts at the steady error that this one read. At most two trials run, and the stepped segment repeats the twin's start.
+**Fix.** The plates start at their taps' voltage. Every transistor run holds the pump until 150 ps after its first reference edge, and a probe of the same start places that edge for the pre-pulse error that the segment should hold and reads vctrl at the release. A five-cycle scout reads the pump charge of its last four cycles and the steady pre-pulse error that it settles to (extrapolated at 1 - beta a cycle), and takes one secant step on vctrl unless the charge is under 1 fC a cycle. The nine-cycle twin starts at the new vctrl and at that steady error, and the stepped segment repeats the twin's start. In the sign-off run the twin started 6.2 ps (ss_hot) and 2.1 ps (ff_cold) from the steady error that it settled to, and its last eight cycles drifted 1.59 and 1.39 ps.
