@@ -68,11 +68,10 @@ def command_figures(args):
     show("lock_ps", lock * 1e12)
 
     # pump currents at the operating point and at each window end
-    for suffix, at in (("", at_vctrl(params, vctrl)), ("_at_low_end", ends[0]),
-                       ("_at_high_end", ends[1])):
+    params = at_vctrl(params, vctrl)
+    for suffix, at in (("", params), ("_at_low_end", ends[0]), ("_at_high_end", ends[1])):
         show(f"icp_low{suffix}_ua", 0.5 * (at.i_up_low + at.i_dn_low) * 1e6)
         show(f"icp_high{suffix}_ua", 0.5 * (at.i_up_high + at.i_dn_high) * 1e6)
-    params = at_vctrl(params, vctrl)
 
     # loop gain in both modes at both window ends, each with its own current
     on = [transfer.margin(at, k, beta, True, True) for at, k in zip(ends, k_ends)]
