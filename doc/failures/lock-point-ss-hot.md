@@ -4,4 +4,4 @@
 
 **Cause.** Not analysed yet. The move is at ss_hot alone, where the pulser's replica stages should hold the pulse width to the ring's half period, so the pulse width that they set at ss_hot is the first thing to measure.
 
-**Fix.** None in this revision. The rows `lock_point` and `lock_point_high` stand on the pending list with these figures, beside `inj_offset` and `track_residual` at ss_hot, which share the cause.
+**Fix.** None in this revision. The rows `lock_point` and `lock_point_high` stand on the pending list with these figures, beside `inj_offset` and `track_residual` at ss_hot, which may have the same origin.
