@@ -37,7 +37,7 @@ The table below gives the rows of the specification and the project's own rows, 
 | pm_on, pm_off (own) | at least 55 deg | 83.4; 62.4 (ff_cold) | model |
 | track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 2.59 to 4.53 MHz | model |
 | park_time (own) | at most 100 ns | 71.8 ns (ss_hot) | model bench block runs, transistors |
-| track_residual (own) | within 6.6 ps | 16.8 ps at ss_hot, missed | split run |
+| track_residual (own) | within 6.6 ps | 16.8 ps at ss_hot, missed; 7.55 ps at tt read again without the stepped pulse (5.0 as printed), missed | split run at ss_hot, whole loop at tt |
 
 Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. The last `.ci/run` took 30 minutes of wall time (1795 s) on the 8-core machine that ran it, where its nine bench runs go side by side, and 111.4 CPU minutes in all, with the longest run (the loop bench's split run at ff_cold) at 23.2. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about an hour of wall time.
 

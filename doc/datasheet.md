@@ -114,12 +114,12 @@ At ss_hot and ff_cold the loop bench takes the split run, because the whole loop
 | Supply power (mW) | 4.60 | 3.07 | 6.76 |
 | Output edges a reference cycle | 24 | 24 | 24 |
 | PFD edges a cycle, reference and divider | 1, 1 | 1, 1 | 1, 1 |
-| p0's pre-pulse error against the lock point (ps) | 5.0 | 16.8, misses 6.6 | 5.1 |
+| p0's pre-pulse error against the lock point (ps) | 5.0 as printed; 7.55 without the stepped pulse, misses 6.6 | 16.8, misses 6.6 | 5.1 |
 | Net pump charge a cycle over the last cycles (fC) | -0.79 | 0.95 | 0.66 |
 | Step response against the model, worst cycle (% of 20 ps) | 1.8 | 5.5 | 4.3 |
 | First correction after the step | towards the step | towards the step | towards the step |
 
-The pre-pulse error at ss_hot is the static error that the PFD's offset from the lock point there (-9.3 ps, model bench) leaves, about -offset/(1 - beta). The 6.6 ps residual limit is the -36 dBc spur budget's 1.98 ps of drift at 8 GHz divided by the largest beta, 0.3.
+The tt figure as printed takes in the first pulse after the step, which already carries the step; read again from the same waveform over the eight pulses before the step it is 7.55 ps, a miss (failure note on the settled figures reading the first stepped pulse; the fix is not on this revision yet). The pre-pulse error at ss_hot is the static error that the PFD's offset from the lock point there (-9.3 ps, model bench) leaves, about -offset/(1 - beta). The 6.6 ps residual limit is the -36 dBc spur budget's 1.98 ps of drift at 8 GHz divided by the largest beta, 0.3.
 
 `make loop-corners` runs the whole transistor loop at every corner. Its runs at ss_hot and ff_cold (commit "Tracking rows met with the header-replica pump; pending inj_offset with its fourth attempt", 24 settling and 6 stepped cycles, the start probed twice with a park correction) gave:
 
