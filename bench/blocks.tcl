@@ -76,8 +76,8 @@ rusage time
 # The ring carries every load it has in the IP (divider, combiner and output
 # buffer). The reference is one rising edge at tref; with inject = 0 the
 # pulser still runs, but its pulse is kept off p0, which gives the drift of
-# the reference edge alone.
-proc blocks::ring_circuit {band vctrl} {
+# the reference edge alone. vvirt and vrep start at `level`.
+proc blocks::ring_circuit {band vctrl level} {
     return "[preset::bits $band 1 1 0]
 .param tref=1 inject=1
 Vdd   vdd   0 {vdd}
@@ -99,11 +99,11 @@ Cclk  clk_ref 0 2.5f
 Cdiv  div     0 1f
 Cdivl clk_div 0 5.3f
 Cout  clk_out 0 10f
-[preset::start {} $vctrl]"
+[preset::start {} $vctrl {} $level]"
 }
 
 # One ngspice run with a tran for each reference edge time in `times`.
-proc blocks::runs {name band vctrl times inject stop_after} {
+proc blocks::runs {name band vctrl level times inject stop_after} {
     set dir [sim::workdir]
     set control ""
     set files {}
@@ -117,7 +117,7 @@ proc blocks::runs {name band vctrl times inject stop_after} {
         incr index
     }
     set deck [sim::write [file join $dir $name.sp] "[sim::head "$name, band $band, vctrl $vctrl"]
-[blocks::ring_circuit $band $vctrl]
+[blocks::ring_circuit $band $vctrl $level]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -128,10 +128,32 @@ $control
 "]
     set log [sim::run $dir $deck]
     blocks::count_cpu $log
+    foreach file $files time $times {
+        blocks::start_rail $file $time
+    }
     return $files
 }
 
 set ::blocks::cpu 0.0
+
+# ------------------------------------------------------------------------------
+# Replica rail at the reference edge
+# ------------------------------------------------------------------------------
+
+# Every run that measures the pulse must start with vrep settled on vvirt.
+# vrep - vvirt is averaged over the 400 ps before the reference edge, a ring
+# period at 2.5 GHz, and the worst magnitude is kept for the bench's figure.
+set ::blocks::start_rail_mv 0.0
+
+proc blocks::start_rail {file time} {
+    set offset [dict get [sim::python rebec.ring rail --start [expr {$time - 400e-12}] \
+        --stop $time $file] rail_offset_mv]
+    puts "start rail [file tail $file]: vrep - vvirt = [format %.3f $offset] mV"
+    if {abs($offset) > abs($::blocks::start_rail_mv)} {
+        set ::blocks::start_rail_mv $offset
+    }
+    return $offset
+}
 
 proc blocks::count_cpu {log} {
     foreach {- seconds} [regexp -all -inline {Total analysis time \(seconds\) = (\S+)} $log] {
@@ -148,17 +170,17 @@ proc blocks::count_cpu {log} {
 # probe stops 0.4 ns after its edge, once the pulse has started, and the other
 # runs 5.75 periods after theirs, a period past the fall that the shift is read
 # at. Returns beta, the lock point and slopes, the replica drift, and the table.
-proc blocks::correction {name band vctrl frequency shares} {
+proc blocks::correction {name band vctrl level frequency shares} {
     set period [expr {1.0 / $frequency}]
     set edge   [expr {12.0 * $period}]
-    set probe  [lindex [blocks::runs ${name}_probe $band $vctrl [list $edge] 1 0.4e-9] 0]
+    set probe  [lindex [blocks::runs ${name}_probe $band $vctrl $level [list $edge] 1 0.4e-9] 0]
     set quiet_at [dict get [sim::python rebec.ring targets --probe $probe \
         --probe-edge $edge --first 2 0.0] tref]
     set targets [sim::python rebec.ring targets --probe $probe --probe-edge $edge \
         --first 2 {*}$shares]
-    set runs  [blocks::runs ${name}_pulsed $band $vctrl [dict get $targets tref] 1 \
+    set runs  [blocks::runs ${name}_pulsed $band $vctrl $level [dict get $targets tref] 1 \
         [expr {5.75 * $period}]]
-    set quiet [lindex [blocks::runs ${name}_quiet $band $vctrl [list $quiet_at] 0 \
+    set quiet [lindex [blocks::runs ${name}_quiet $band $vctrl $level [list $quiet_at] 0 \
         [expr {5.75 * $period}]] 0]
     set table [file join [sim::workdir] ${name}_correction.txt]
     set result [sim::python rebec.ring correction --free $probe --quiet $quiet \

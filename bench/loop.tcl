@@ -35,10 +35,11 @@ set found  [preset::find $fring $tref]
 set band   [dict get $found band]
 set vlock  [dict get $found vctrl]
 set kvco   [dict get $found kvco]
+set level  [dict get $found run vvirt]
 
 # two points either side of lock points from -12 to +3 ps
 set shares {-0.065 -0.045 -0.02 0.0 0.025 0.05}
-set correction [blocks::correction nominal $band $vlock $fring $shares]
+set correction [blocks::correction nominal $band $vlock $level $fring $shares]
 set lock_ps [dict get $correction lock_ps]
 set lock [expr {1e-12 * $lock_ps}]
 
@@ -51,12 +52,17 @@ set park     [pump::park]
 set preset   [dict get $found run]
 set zero_ps  0.0
 set offset_ps 0.0
+set rail $::blocks::start_rail_mv
 if {$mode eq "split"} {
-    set zero     [pump::zero high]
+    set zero     [pump::zero high $vlock $level]
     set zero_ps  [expr {[dict get $zero replica_delay_high_ps] + [dict get $zero zero_high_ps]}]
     set offset_ps [blocks::offset_ps $preset $lock_ps $zero_ps]
     sim::figure offset_ps $offset_ps
+    if {abs([dict get $zero zero_start_rail_high_mv]) > abs($rail)} {
+        set rail [dict get $zero zero_start_rail_high_mv]
+    }
 }
+sim::figure start_rail_mv $rail
 
 # The window given to the model is the preset search's range; the loop
 # bench reads no Kvco at the window ends.
@@ -127,7 +133,7 @@ proc stepped {edges from size} {
 # few ns stall ngspice ("timestep too small" at band0 or vvirt) at steps of
 # 2 ps or more, so the step is 1.5 ps. KLU takes a tenth off the CPU time.
 proc ip_deck {name title edges vstart stop {start {}}} {
-    global dir vdd band
+    global dir vdd band level
     set dff [sim::kitcell DFFHQNx1_ASAP7_75t_R $dir]
     set deck [file join $dir $name.sp]
 
@@ -144,7 +150,7 @@ proc ip_deck {name title edges vstart stop {start {}}} {
     if {[dict exists $start vrep]} {
         set vrep [dict get $start vrep]
     }
-    set ic [preset::start xdut. $vstart $vrep]
+    set ic [preset::start xdut. $vstart $vrep $level]
     set dummy $vstart
     if {[dict exists $start dummy]} {
         set dummy [dict get $start dummy]
@@ -172,7 +178,7 @@ Clow  vlow  0 1f
 Chigh vhigh 0 1f
 
 $ic.ic v(xdut.xlpf.zero)=$vstart v(xdut.xcp.dummy)=$dummy
-.ic v(xdut.xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * 0.55}]
+.ic v(xdut.xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * $level}]
 .options interp klu
 .tran 1.5p $stop uic
 .control

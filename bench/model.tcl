@@ -32,12 +32,13 @@ set ends  [list $low [expr {0.5 * ($low + $high)}] $high]
 set found [preset::find 2.5e9 $tref]
 set band  [dict get $found band]
 set vlock [dict get $found vctrl]
+set level [dict get $found run vvirt]
 foreach vctrl $ends {
     preset::frequency $band [format %.4f $vctrl] $tref
 }
 # two points either side of lock points down to -12 ps
 set shares {-0.07 -0.05 -0.025 -0.01 0.0 0.01 0.025 0.05}
-set correction [blocks::correction nominal $band $vlock 2.5e9 $shares]
+set correction [blocks::correction nominal $band $vlock $level 2.5e9 $shares]
 
 # ------------------------------------------------------------------------------
 # Pump, filter park, the PFD zero and the logic load's move
@@ -50,9 +51,14 @@ set park     [pump::park]
 # zero pump charge (replica delay plus the skew after the replica)
 set preset  [dict get $found run]
 set lock_ps [dict get $correction lock_ps]
-set delay   [pump::replica_delay]
+set delay   [pump::replica_delay $vlock $level]
+set rail    $::blocks::start_rail_mv
 foreach gain {low high} {
-    set zero [pump::zero $gain $delay]
+    set zero [pump::zero $gain $vlock $level $delay]
+    set moved [dict get $zero zero_start_rail_${gain}_mv]
+    if {abs($moved) > abs($rail)} {
+        set rail $moved
+    }
     set pin($gain) [expr {[dict get $zero replica_delay_${gain}_ps] + [dict get $zero zero_${gain}_ps]}]
     set offset($gain) [blocks::offset_ps $preset $lock_ps $pin($gain)]
 }
@@ -89,6 +95,7 @@ sim::figure window_high_v      $high
 sim::figure offset_ps          $offset(high)
 sim::figure offset_low_gain_ps $offset(low)
 sim::figure pfd_zero_move_ps   $move
+sim::figure start_rail_mv      $rail
 dict for {name values} $model {
     foreach value $values {
         sim::figure $name $value

@@ -53,10 +53,11 @@ proc preset::bank {prefix stage level} {
 # kit flip-flop has no operating point with its clock low. Each AC-coupled
 # input starts where its tap's mean will hold it, so that no receiver spends
 # its 10 ns time constant settling; the loop run starts the same way, so its
-# divider follows the same p0 edges as the preset run's.
-proc preset::start {prefix vctrl {vrep {}}} {
+# divider follows the same p0 edges as the preset run's. vvirt and vrep start
+# at `vvirt`, the preset run's settled level where one is known, because vrep
+# falls only 2.5 mV/ns through the rail's bleed.
+proc preset::start {prefix vctrl {vrep {}} {vvirt 0.55}} {
     set vdd   [sim::vdd]
-    set vvirt 0.55
     if {$vrep eq {}} {
         set vrep $vvirt
     }

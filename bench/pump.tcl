@@ -153,25 +153,25 @@ wrdata pump_park.txt v(vctrl) v(xlpf.zero) v(xcp.dummy) i(vdd)
 # PFD-and-pump zero
 # ------------------------------------------------------------------------------
 
-# Common part of the zero decks: the replica rail at a typical vvirt, the
-# detector, the pump and the filter into a vctrl held at the window middle.
-# div passes copies of the divider's output gate and driver, so that its
-# edge at the detector matches the replica's ref_r edge.
-proc pump::zero_deck {title gain vdd ref div stop {load 1}} {
-    set vrep [expr {0.55 * $vdd / 0.7}]
+# Common part of the zero decks: the replica rail at the operating point's
+# settled vvirt `level`, the detector, the pump and the filter into vctrl held
+# at the operating point. div passes copies of the divider's output gate and
+# driver, so that its edge at the detector matches the replica's ref_r edge.
+proc pump::zero_deck {title gain vdd ref div stop vctrl level {load 1}} {
     set pump ""
     set start ""
     if {$load} {
         set pump "Xcp   up upb dn dnb hold gain inj_en vctrl vdd vss cp
 Xlpf  vctrl gain inj_en hold vdd vss lpf"
-        set start "v(xcp.dummy)=0.31 v(xlpf.zero)=0.31"
+        set start "v(xcp.dummy)=$vctrl v(xlpf.zero)=$vctrl"
     }
     return "[sim::head $title]
 Vdd   vdd   0 pwl(0 0 100p $vdd)
 Vss   vss   0 0
-Vrep  vrep_s 0 $vrep
+Vrep  vrep_s 0 $level
 Rrep  vrep_s vrep 10
-Vctrl vctrl 0 0.31
+Vvirt vvirt  0 $level
+Vctrl vctrl 0 $vctrl
 Vref  ref_s 0 $ref
 Rref  ref_s ref 100
 Vdiv  div_s 0 $div
@@ -183,7 +183,7 @@ Ndrive_n  div divb_in vss vss nmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqr
 [pump::controls [list hold 0 gain [pump::gain_level $gain $vdd] inj_en $vdd]]
 Xpfd  ref div vrep up upb dn dnb vdd vss pfd
 $pump
-.ic v(xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * 0.55}] $start
+.ic v(xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * $level}] $start
 .tran [sim::step 2p] $stop 0 [sim::step 2p] uic
 "
 }
@@ -204,7 +204,7 @@ proc pump::edges {times vdd} {
 
 # Delay of the replica's ref_r edge after div's, for equal source edges,
 # with the detector alone
-proc pump::replica_delay {} {
+proc pump::replica_delay {vctrl level} {
     variable period
     variable edge
     set dir [sim::workdir]
@@ -213,7 +213,7 @@ proc pump::replica_delay {} {
     set times [list $first [expr {$first + $period}] [expr {$first + 2 * $period}]]
     set stop [expr {$first + 2.6 * $period}]
     set deck [sim::write [file join $dir pump_delay.sp] \
-        "[pump::zero_deck "PFD replica delay" low $vdd [pump::edges $times $vdd] [pump::edges $times $vdd] $stop 0]
+        "[pump::zero_deck "PFD replica delay" low $vdd [pump::edges $times $vdd] [pump::edges $times $vdd] $stop $vctrl $level 0]
 .control
 run
 rusage
@@ -235,14 +235,14 @@ echo replica_delay = \$&delay
 # after a few settling cycles at zero skew. The replica's receiver passes no
 # first ref edge, so div also starts one cycle late, or the long first DN
 # pulse would drain the dummy node.
-proc pump::zero {gain {delay ""}} {
+proc pump::zero {gain vctrl level {delay ""}} {
     variable period
     variable skews
     variable settle
     set dir [sim::workdir]
     set vdd [sim::vdd]
     if {$delay eq ""} {
-        set delay [pump::replica_delay]
+        set delay [pump::replica_delay $vctrl $level]
     }
 
     set first 2e-9
@@ -259,26 +259,29 @@ proc pump::zero {gain {delay ""}} {
     set stop [expr {$first + ([llength $steps] - 0.4) * $period}]
     set name pump_zero_$gain
     set deck [sim::write [file join $dir $name.sp] \
-        "[pump::zero_deck "PFD-and-pump zero, gain $gain" $gain $vdd [pump::edges $refs $vdd] [pump::edges $divs $vdd] $stop]
+        "[pump::zero_deck "PFD-and-pump zero, gain $gain" $gain $vdd [pump::edges $refs $vdd] [pump::edges $divs $vdd] $stop $vctrl $level]
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
 rusage
-wrdata $name.txt v(xpfd.ref_r) v(div) v(up) v(dn) i(vctrl) v(xcp.dummy)
+wrdata $name.txt v(xpfd.ref_r) v(div) v(up) v(dn) i(vctrl) v(xcp.dummy) v(vrep) v(vvirt)
 .endc
 .end
 "]
     set log [sim::run $dir $deck]
     set found [sim::python rebec.pump zero [file join $dir $name.txt] --vdd $vdd \
         --period $period --start [expr {$first + ($settle - 0.25) * $period}]]
+    set rail [sim::python rebec.ring rail --start [expr {$first - 400e-12}] --stop $first \
+        [file join $dir $name.txt]]
     set result [dict create \
         zero_${gain}_ps               [expr {1e12 * [dict get $found zero]}] \
         zero_slope_${gain}_fc_per_ps  [expr {1e15 * 1e-12 * [dict get $found slope]}] \
         reset_overlap_${gain}_ps      [expr {1e12 * [dict get $found overlap]}] \
         later_peak_${gain}_v          [dict get $found later_peak] \
         replica_delay_${gain}_ps      [expr {1e12 * $delay}] \
+        zero_start_rail_${gain}_mv    [dict get $rail rail_offset_mv] \
         zero_cpu_${gain}_s            [sim::cpu_seconds $log]]
     dict for {name value} $result {
         sim::figure $name $value
@@ -291,10 +294,12 @@ wrdata $name.txt v(xpfd.ref_r) v(div) v(up) v(dn) i(vctrl) v(xcp.dummy)
 # ------------------------------------------------------------------------------
 
 if {[info script] eq $::argv0} {
+    set vctrl 0.31
+    set level [expr {0.55 * [sim::vdd] / 0.7}]
     pump::currents
     pump::park
-    set delay [pump::replica_delay]
-    pump::zero low $delay
-    set high [pump::zero high $delay]
+    set delay [pump::replica_delay $vctrl $level]
+    pump::zero low $vctrl $level $delay
+    set high [pump::zero high $vctrl $level $delay]
     sim::figure reset_overlap_ps [dict get $high reset_overlap_high_ps]
 }
