@@ -51,3 +51,44 @@ def test_replica_rail_starts_where_it_is_told(tmp_path):
     assert code == 0
     rails = [word for word in out.split() if word.startswith("v(xdut.vrep)")]
     assert rails == ["v(xdut.vrep)=0.534", "v(xdut.vrep)=0.55"]
+
+
+def test_supply_and_taps_start_at_the_settled_level(tmp_path):
+    code, out, _ = tcl(f"source {PRESET}\nputs [preset::start xdut. 0.2 {{}} 0.534]", tmp_path)
+    assert code == 0
+    words = out.split()
+    assert "v(xdut.vvirt)=0.534" in words
+    assert "v(xdut.vrep)=0.534" in words
+    assert "v(xdut.p1)=0.534" in words
+    assert "v(xdut.xring.b13)=0.534" in words
+
+
+BLOCKS = SIM.parent / "blocks.tcl"
+
+
+def rail_file(path, offset):
+    lines = ["time v(vvirt) v(vrep)"]
+    for index in range(200):
+        time = index * 5e-12
+        lines.append(f"{time:.6e} 0.534 {0.534 + offset:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_start_rail_keeps_the_worst_magnitude(tmp_path):
+    for first, second in ((2e-3, -5e-3), (-5e-3, 2e-3)):
+        rail_file(tmp_path / "a.txt", first)
+        rail_file(tmp_path / "b.txt", second)
+        code, out, err = tcl(f"source {BLOCKS}\nset ::sim::ROOT {SIM.parent.parent}\n"
+                             f"blocks::start_rail {tmp_path / 'a.txt'} 0.9e-9\n"
+                             f"blocks::start_rail {tmp_path / 'b.txt'} 0.9e-9\n"
+                             "puts worst=$::blocks::start_rail_mv", tmp_path)
+        assert code == 0, err
+        worst = float(out.split("worst=")[1])
+        assert worst == pytest.approx(-5.0, abs=1e-6)
+
+
+def test_start_rail_without_the_rail_columns_fails(tmp_path):
+    (tmp_path / "a.txt").write_text("time v(p0)\n0 0\n1e-9 0\n")
+    code, _, err = tcl(f"source {BLOCKS}\nset ::sim::ROOT {SIM.parent.parent}\n"
+                       f"blocks::start_rail {tmp_path / 'a.txt'} 0.9e-9", tmp_path)
+    assert code != 0
