@@ -76,8 +76,10 @@ rusage time
 # The ring carries every load it has in the IP (divider, combiner and output
 # buffer). The reference is one rising edge at tref; with inject = 0 the
 # pulser still runs, but its pulse is kept off p0, which gives the drift of
-# the reference edge alone. vvirt and vrep start at `level`.
+# the reference edge alone. vvirt and vrep start at `level`, the pair of
+# levels that the preset run settled to.
 proc blocks::ring_circuit {band vctrl level} {
+    lassign $level vvirt vrep
     return "[preset::bits $band 1 1 0]
 .param tref=1 inject=1
 Vdd   vdd   0 {vdd}
@@ -99,7 +101,7 @@ Cclk  clk_ref 0 2.5f
 Cdiv  div     0 1f
 Cdivl clk_div 0 5.3f
 Cout  clk_out 0 10f
-[preset::start {} $vctrl {} $level]"
+[preset::start {} $vctrl $vrep $vvirt]"
 }
 
 # One ngspice run with a tran for each reference edge time in `times`.

@@ -35,7 +35,7 @@ set found  [preset::find $fring $tref]
 set band   [dict get $found band]
 set vlock  [dict get $found vctrl]
 set kvco   [dict get $found kvco]
-set level  [dict get $found run vvirt]
+set level  [list [dict get $found run vvirt] [dict get $found run vrep]]
 
 # two points either side of lock points from -12 to +3 ps
 set shares {-0.065 -0.045 -0.02 0.0 0.025 0.05}
@@ -146,11 +146,11 @@ proc ip_deck {name title edges vstart stop {start {}}} {
         set release [dict get $start release]
     }
     set bits [preset::bits $band 1 0 1 $release]
-    set vrep {}
+    lassign $level vvirt vrep
     if {[dict exists $start vrep]} {
         set vrep [dict get $start vrep]
     }
-    set ic [preset::start xdut. $vstart $vrep $level]
+    set ic [preset::start xdut. $vstart $vrep $vvirt]
     set dummy $vstart
     if {[dict exists $start dummy]} {
         set dummy [dict get $start dummy]
@@ -178,7 +178,7 @@ Clow  vlow  0 1f
 Chigh vhigh 0 1f
 
 $ic.ic v(xdut.xlpf.zero)=$vstart v(xdut.xcp.dummy)=$dummy
-.ic v(xdut.xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * $level}]
+.ic v(xdut.xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * $vrep}]
 .options interp klu
 .tran 1.5p $stop uic
 .control

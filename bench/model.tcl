@@ -32,7 +32,7 @@ set ends  [list $low [expr {0.5 * ($low + $high)}] $high]
 set found [preset::find 2.5e9 $tref]
 set band  [dict get $found band]
 set vlock [dict get $found vctrl]
-set level [dict get $found run vvirt]
+set level [list [dict get $found run vvirt] [dict get $found run vrep]]
 foreach vctrl $ends {
     preset::frequency $band [format %.4f $vctrl] $tref
 }

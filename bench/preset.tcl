@@ -114,7 +114,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata $name.txt v(p0) v(vvirt) v(inj) v(ref_src) v(div) v(ref_pfd)
+wrdata $name.txt v(p0) v(vvirt) v(inj) v(ref_src) v(div) v(ref_pfd) v(vrep)
 .endc
 .end
 "]

@@ -154,10 +154,11 @@ wrdata pump_park.txt v(vctrl) v(xlpf.zero) v(xcp.dummy) i(vdd)
 # ------------------------------------------------------------------------------
 
 # Common part of the zero decks: the replica rail at the operating point's
-# settled vvirt `level`, the detector, the pump and the filter into vctrl held
-# at the operating point. div passes copies of the divider's output gate and
+# settled level (`level` holds vvirt and vrep from the preset run), the
+# detector, the pump and the filter into vctrl held at the operating point. div passes copies of the divider's output gate and
 # driver, so that its edge at the detector matches the replica's ref_r edge.
 proc pump::zero_deck {title gain vdd ref div stop vctrl level {load 1}} {
+    lassign $level vvirt vrep
     set pump ""
     set start ""
     if {$load} {
@@ -168,9 +169,9 @@ Xlpf  vctrl gain inj_en hold vdd vss lpf"
     return "[sim::head $title]
 Vdd   vdd   0 pwl(0 0 100p $vdd)
 Vss   vss   0 0
-Vrep  vrep_s 0 $level
+Vrep  vrep_s 0 $vrep
 Rrep  vrep_s vrep 10
-Vvirt vvirt  0 $level
+Vvirt vvirt  0 $vvirt
 Vctrl vctrl 0 $vctrl
 Vref  ref_s 0 $ref
 Rref  ref_s ref 100
@@ -183,7 +184,7 @@ Ndrive_n  div divb_in vss vss nmos_lvt nfin=6 delvtrand={mism*agauss(0,sigvt/sqr
 [pump::controls [list hold 0 gain [pump::gain_level $gain $vdd] inj_en $vdd]]
 Xpfd  ref div vrep up upb dn dnb vdd vss pfd
 $pump
-.ic v(xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * $level}] $start
+.ic v(xpfd.rxin_r)=[expr {$vdd / 2 - 0.45 * $vrep}] $start
 .tran [sim::step 2p] $stop 0 [sim::step 2p] uic
 "
 }
@@ -295,7 +296,7 @@ wrdata $name.txt v(xpfd.ref_r) v(div) v(up) v(dn) i(vctrl) v(xcp.dummy) v(vrep) 
 
 if {[info script] eq $::argv0} {
     set vctrl 0.31
-    set level [expr {0.55 * [sim::vdd] / 0.7}]
+    set level [lrepeat 2 [expr {0.55 * [sim::vdd] / 0.7}]]
     pump::currents
     pump::park
     set delay [pump::replica_delay $vctrl $level]

@@ -26,6 +26,9 @@ def figures(data, vdd, skip=2e-9, start=0.5e-9):
     time = data["time"]
     late = time > skip
     vvirt = float(np.mean(data["v(vvirt)"][late]))
+    if "v(vrep)" not in data:
+        raise wave.WaveError("the preset run has no v(vrep)")
+    vrep = float(np.mean(data["v(vrep)"][late]))
     edges = wave.crossings(time, data["v(p0)"], 0.5 * vvirt, -1)
     falls = edges[edges > start]
     settled = edges[edges > skip]
@@ -51,7 +54,7 @@ def figures(data, vdd, skip=2e-9, start=0.5e-9):
     if len(retimed) < 1:
         raise wave.WaveError("the divider gives no edge after a p0 fall")
     lag = [div[div > fall][0] - fall for fall in retimed]
-    return {"frequency": 1.0 / period, "vvirt": vvirt, "inj_delay": delay,
+    return {"frequency": 1.0 / period, "vvirt": vvirt, "vrep": vrep, "inj_delay": delay,
             "div_delay": float(np.median(lag)),
             "ref_delay": float(pfd[0] - ref[0]), "div_falls": np.array(retimed)}
 

@@ -22,6 +22,7 @@ def data(frequency=2.5e9, ref_edge=3e-9, delay=45e-12, vdd=0.7):
     # p0 = 0.275 (1 + sin) falls through its middle at (k + 1/2) / f
     div_edge = (8 + 0.5) / frequency + 23e-12
     return {"time": time, "v(p0)": p0, "v(vvirt)": np.full_like(time, 0.55),
+            "v(vrep)": np.where(time > 2e-9, 0.5512, 0.58),
             "v(ref_src)": ramp(ref_edge), "v(inj)": ramp(ref_edge + delay),
             "v(div)": ramp(div_edge) - ramp(div_edge + 1.6e-9),
             "v(ref_pfd)": ramp(ref_edge + 31e-12)}
@@ -68,6 +69,17 @@ def test_divider_delay_after_its_fall():
 
 def test_reference_delay_to_the_pfd():
     assert preset.figures(data(), 0.7)["ref_delay"] == pytest.approx(31e-12, abs=0.2e-12)
+
+
+def test_settled_rail_level_after_the_start():
+    assert preset.figures(data(), 0.7)["vrep"] == pytest.approx(0.5512, abs=1e-6)
+
+
+def test_run_without_the_rail_fails():
+    record = data()
+    del record["v(vrep)"]
+    with pytest.raises(WaveError):
+        preset.figures(record, 0.7)
 
 
 @pytest.mark.parametrize("frequency", [2.0e9, 2.7e9])
