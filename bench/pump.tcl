@@ -203,8 +203,11 @@ proc pump::edges {times vdd} {
     return "pwl([join $points " "])"
 }
 
-# Delay of the replica's ref_r edge after div's, for equal source edges,
-# with the detector alone
+# Delays of the replica's ref_r edge, for equal source edges, with the
+# detector alone: after div's edge, which centres the skew sweep, and after
+# the reference pin's edge, which turns the zero's skew (div against ref_r)
+# into a skew between the two pins. The first alone also takes in the delay
+# of div's drive copies.
 proc pump::replica_delay {vctrl level} {
     variable period
     variable edge
@@ -220,16 +223,20 @@ run
 rusage
 meas tran replica when v(xpfd.ref_r)=[expr {$vdd / 2}] rise=last
 meas tran divider when v(div)=[expr {$vdd / 2}] rise=last
-let delay = replica - divider
+meas tran pin when v(ref)=[expr {$vdd / 2}] rise=last
+let centre = replica - divider
+let delay = replica - pin
+echo replica_centre = \$&centre
 echo replica_delay = \$&delay
 .endc
 .end
 "]
     set log [sim::run $dir $deck]
-    if {![regexp -line {^replica_delay = (\S+)} $log -> delay]} {
+    if {![regexp -line {^replica_centre = (\S+)} $log -> centre]
+        || ![regexp -line {^replica_delay = (\S+)} $log -> delay]} {
         error "no replica delay in the log of $deck"
     }
-    return $delay
+    return [list $centre $delay]
 }
 
 # One run whose div edge steps through the skews (ps), one reference cycle each,
@@ -245,6 +252,7 @@ proc pump::zero {gain vctrl level {delay ""}} {
     if {$delay eq ""} {
         set delay [pump::replica_delay $vctrl $level]
     }
+    lassign $delay centre pin
 
     set first 2e-9
     set steps [concat [lrepeat $settle 0] [dict get $skews $gain]]
@@ -253,7 +261,7 @@ proc pump::zero {gain vctrl level {delay ""}} {
     foreach skew $steps {
         set time [expr {$first + [llength $refs] * $period}]
         if {[llength $refs]} {
-            lappend divs [expr {$time + $delay + 1e-12 * $skew}]
+            lappend divs [expr {$time + $centre + 1e-12 * $skew}]
         }
         lappend refs $time
     }
@@ -281,7 +289,8 @@ wrdata $name.txt v(xpfd.ref_r) v(div) v(up) v(dn) i(vctrl) v(xcp.dummy) v(vrep) 
         zero_slope_${gain}_fc_per_ps  [expr {1e15 * 1e-12 * [dict get $found slope]}] \
         reset_overlap_${gain}_ps      [expr {1e12 * [dict get $found overlap]}] \
         later_peak_${gain}_v          [dict get $found later_peak] \
-        replica_delay_${gain}_ps      [expr {1e12 * $delay}] \
+        replica_delay_${gain}_ps      [expr {1e12 * $pin}] \
+        replica_centre_${gain}_ps     [expr {1e12 * $centre}] \
         zero_start_rail_${gain}_mv    [dict get $rail rail_offset_mv] \
         zero_cpu_${gain}_s            [sim::cpu_seconds $log]]
     dict for {name value} $result {
