@@ -192,6 +192,28 @@ proc blocks::correction {name band vctrl level frequency shares} {
     return $result
 }
 
+# The divider's edge follows p0's fall, which the pulse sharpens in lock, so
+# the lag measured on free-running falls is moved by the injected one. The
+# retimed fall from the probe's third on takes a pulse at the lock point;
+# returns its lag less the free-running lag of the same fall, in ps.
+proc blocks::div_move {name band vctrl level frequency correction} {
+    set period [expr {1.0 / $frequency}]
+    set probe  [dict get $correction probe]
+    set vdd    [sim::vdd]
+    set free   [sim::python rebec.preset $probe --vdd $vdd --retimed-after 0 --first 2]
+    set share  [format %.6f [expr {1e-12 * [dict get $correction lock_ps] * $frequency}]]
+    set tref   [dict get [sim::python rebec.ring targets --probe $probe \
+        --probe-edge [expr {12.0 * $period}] --first [dict get $free index] $share] tref]
+    set run [lindex [blocks::runs ${name}_retimed $band $vctrl $level [list $tref] 1 \
+        [expr {1.5 * $period}]] 0]
+    set injected [sim::python rebec.preset $run --vdd $vdd \
+        --retimed-after [expr {[dict get $free fall] - 0.25 * $period}]]
+    set move [expr {1e12 * ([dict get $injected lag] - [dict get $free lag])}]
+    sim::figure div_lag_free_ps [expr {1e12 * [dict get $free lag]}]
+    sim::figure div_move_ps $move
+    return $move
+}
+
 # ------------------------------------------------------------------------------
 # Model parameter file
 # ------------------------------------------------------------------------------
@@ -311,9 +333,10 @@ proc blocks::write_params {path fields} {
 }
 
 # PFD zero against the lock point, in ps: the divider edge at lock less the
-# reference edge at the PFD pin, less the pin skew of zero pump charge
-proc blocks::offset_ps {preset lock_ps zero_ps} {
+# reference edge at the PFD pin, less the pin skew of zero pump charge. The
+# divider's lag is the preset run's, moved by the injected fall's `move_ps`.
+proc blocks::offset_ps {preset lock_ps zero_ps move_ps} {
     set path [expr {1e12 * ([dict get $preset inj_delay] + [dict get $preset div_delay]
-        - [dict get $preset ref_delay])}]
+        - [dict get $preset ref_delay]) + $move_ps}]
     return [expr {$path + $lock_ps - $zero_ps}]
 }

@@ -40,27 +40,25 @@ set level  [list [dict get $found run vvirt] [dict get $found run vrep]]
 # two points either side of lock points from -12 to +3 ps
 set shares {-0.065 -0.045 -0.02 0.0 0.025 0.05}
 set correction [blocks::correction nominal $band $vlock $level $fring $shares]
+set div_move   [blocks::div_move nominal $band $vlock $level $fring $correction]
 set lock_ps [dict get $correction lock_ps]
 set lock [expr {1e-12 * $lock_ps}]
 
 # The loop runs with gain high alone, so the low-gain zero is not run and
-# the model takes the high-gain one for both. The whole loop needs no zero at
-# all: its step is compared with the model's step less the model's own twin,
-# from which a static offset drops out, and the model bench measures it.
+# the model takes the high-gain one for both. The step comparison subtracts
+# the model's own twin, from which a static offset drops out; the offset is
+# run all the same, because the model's steady pre-pulse error is held
+# against the transistors'.
 set currents [pump::currents]
 set park     [pump::park]
 set preset   [dict get $found run]
-set zero_ps  0.0
-set offset_ps 0.0
+set zero     [pump::zero high $vlock $level]
+set zero_ps  [expr {[dict get $zero replica_delay_high_ps] + [dict get $zero zero_high_ps]}]
+set offset_ps [blocks::offset_ps $preset $lock_ps $zero_ps $div_move]
+sim::figure offset_ps $offset_ps
 set rail $::blocks::start_rail_mv
-if {$mode eq "split"} {
-    set zero     [pump::zero high $vlock $level]
-    set zero_ps  [expr {[dict get $zero replica_delay_high_ps] + [dict get $zero zero_high_ps]}]
-    set offset_ps [blocks::offset_ps $preset $lock_ps $zero_ps]
-    sim::figure offset_ps $offset_ps
-    if {abs([dict get $zero zero_start_rail_high_mv]) > abs($rail)} {
-        set rail [dict get $zero zero_start_rail_high_mv]
-    }
+if {abs([dict get $zero zero_start_rail_high_mv]) > abs($rail)} {
+    set rail [dict get $zero zero_start_rail_high_mv]
 }
 sim::figure start_rail_mv $rail
 
@@ -82,6 +80,7 @@ set model [sim::python rebec.model figures $params --band $band --pump $pump_tab
 set vlock [dict get $model vctrl_v]
 set kvco  [expr {1e9 * [dict get $model kvco_ghz_per_v]}]
 
+sim::figure model_steady_error_ps [dict get $model steady_error_ps]
 sim::figure preset_band     $band
 sim::figure preset_vctrl_v  $vlock
 sim::figure kvco_ghz_per_v  [expr {$kvco / 1e9}]
@@ -272,6 +271,13 @@ proc started {vctrl} {
     sim::figure start_freq_error_pct [expr {100 * ($vctrl - $vlock) * $kvco / $fring}]
 }
 
+# The model's steady pre-pulse error against the transistors' residual
+proc agreement {result} {
+    global model
+    sim::figure residual_agreement_ps \
+        [expr {[dict get $model steady_error_ps] - [dict get $result residual_ps]}]
+}
+
 # ------------------------------------------------------------------------------
 # Whole transistor loop
 # ------------------------------------------------------------------------------
@@ -292,6 +298,7 @@ if {$mode eq "full"} {
         --before $settle --lock=$lock --filter [blocks::filter_caps] \
         --settle-from [expr {$first + 2 * $tref}]]
     show [dict remove $result x0_ps v0_v vc0_v]
+    agreement $result
     set predicted [model_step $result $after]
     show [loopbench step $wave --grid $first --period $tref --vdd $vdd \
         --index $settle --step $step --predicted=[join $predicted ,]]

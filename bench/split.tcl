@@ -159,6 +159,7 @@ set edge   [dict get $placed edge]
 set result [loopbench figures $twin --grid $edge --period $tref --vdd $vdd \
     --before $span --lock=$lock --filter [blocks::filter_caps]]
 show [dict remove $result x0_ps v0_v vc0_v]
+agreement $result
 
 set wave [segment stepped $placed $start $steps 1]
 set state [loopbench state $wave --grid $edge --period $tref --lock=$lock --index $index]

@@ -59,15 +59,49 @@ def figures(data, vdd, skip=2e-9, start=0.5e-9):
             "ref_delay": float(pfd[0] - ref[0]), "div_falls": np.array(retimed)}
 
 
+def retimed(data, vdd, after, first=0):
+    """First p0 fall after `after` that div rises on, from the fall index
+    `first` on, and div's lag behind it.
+
+    Falls are read at p0's mid-level and counted as the ring bench's pulse
+    targets count them, and div at half supply. A fall counts as retimed when
+    div rises within half a period of it.
+    """
+    missing = [name for name in ("v(p0)", "v(div)") if name not in data]
+    if missing:
+        raise wave.WaveError(f"the run has no {', '.join(missing)}")
+    time = data["time"]
+    edges = wave.crossings(time, data["v(p0)"], wave.midlevel(data["v(p0)"]), -1)
+    edges = edges[edges > after]
+    if edges.size < 2:
+        raise wave.WaveError(f"{edges.size} p0 falls after {after:.4g} s")
+    period = float(np.median(np.diff(edges)))
+    div = wave.crossings(time, data["v(div)"], 0.5 * vdd, +1)
+    for index in range(first, edges.size):
+        fall = edges[index]
+        later = div[(div > fall) & (div < fall + 0.5 * period)]
+        if later.size:
+            return {"index": index, "fall": float(fall), "lag": float(later[0] - fall)}
+    raise wave.WaveError(f"div rises on no p0 fall after {after:.4g} s")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ring preset figures")
     parser.add_argument("wave")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--frequency-only", action="store_true")
+    parser.add_argument("--retimed-after", type=float,
+                        help="the divider's lag behind its first p0 fall after this time")
+    parser.add_argument("--first", type=int, default=0)
     args = parser.parse_args(argv)
     try:
         data = wave.load(args.wave)
-        result = frequency(data) if args.frequency_only else figures(data, args.vdd)
+        if args.retimed_after is not None:
+            result = retimed(data, args.vdd, args.retimed_after, args.first)
+        elif args.frequency_only:
+            result = frequency(data)
+        else:
+            result = figures(data, args.vdd)
     except wave.WaveError as error:
         print(f"preset: {error}", file=sys.stderr)
         return 1

@@ -20,7 +20,8 @@ FIGURES = ["band", "vctrl_v", "kvco_ghz_per_v", "kvco_low_ghz_per_v", "kvco_high
            "pm_on_deg", "pm_off_deg",
            "bw_on_mhz_min", "bw_on_mhz_max", "bw_off_mhz", "bw_on_ct_mhz", "bw_off_ct_mhz",
            "pm_off_ct_deg", "tau_on_ns", "park_ns", "ref_spur_est_dbc",
-           "ref_spur_est_low_dbc", "ref_spur_est_high_dbc", "residual_ps", "settle_ns"]
+           "ref_spur_est_low_dbc", "ref_spur_est_high_dbc", "residual_ps", "steady_error_ps",
+           "settle_ns"]
 
 
 def run(capsys, *argv):
@@ -67,6 +68,18 @@ def test_figures_of_the_example(capsys):
     assert value["pm_off_deg"] > 55 and value["pm_on_deg"] > 55
     assert value["residual_ps"] < 6.6
     assert value["park_ns"] == pytest.approx(45)
+
+
+@pytest.mark.parametrize("offset", [-5.0, 5.0])
+def test_steady_error_takes_the_offset_with_the_opposite_sign(capsys, tmp_path, offset):
+    # zero charge needs x (1 - beta) = -offset
+    data = json.loads(EXAMPLE.read_text())
+    data["offset_ps"] = offset
+    path = tmp_path / "offset.json"
+    path.write_text(json.dumps(data))
+    value = figures(capsys, path)
+    assert value["steady_error_ps"] == pytest.approx(-offset / (1 - value["beta"]), rel=0.1)
+    assert value["residual_ps"] == pytest.approx(abs(value["steady_error_ps"]), rel=0.05)
 
 
 def test_worst_window_end_is_picked_whichever_end_it_is(capsys, tmp_path):

@@ -94,3 +94,48 @@ def test_frequency_only_of_stopped_ring_fails():
     record = {"time": time, "v(p0)": np.zeros_like(p0), "v(vvirt)": np.full_like(time, 0.55)}
     with pytest.raises(WaveError):
         preset.frequency(record)
+
+
+# ------------------------------------------------------------------------------
+# Divider lag behind a chosen fall
+# ------------------------------------------------------------------------------
+
+def test_retimed_fall_and_lag_are_known():
+    result = preset.retimed(data(2.5e9), 0.7, 1.1e-9)
+    assert result["fall"] == pytest.approx(8.5 / 2.5e9, abs=0.5e-12)
+    assert result["lag"] == pytest.approx(23e-12, abs=0.5e-12)
+    # falls after 1.1 ns are at 1.4, 1.8, ... ns, so 3.4 ns is index 5
+    assert result["index"] == 5
+
+
+def test_retimed_lag_skips_falls_before_first():
+    record = data(2.5e9)
+    # a second div edge eight periods after the first
+    time = record["time"]
+    ramp = lambda edge: np.clip((time - edge) / 20e-12 + 0.5, 0, 1) * 0.7
+    late = 16.5 / 2.5e9 + 31e-12
+    record["v(div)"] = record["v(div)"] + ramp(late) - ramp(late + 0.2e-9)
+    assert preset.retimed(record, 0.7, 1.1e-9)["lag"] == pytest.approx(23e-12, abs=0.5e-12)
+    later = preset.retimed(record, 0.7, 1.1e-9, first=6)
+    assert later["lag"] == pytest.approx(31e-12, abs=0.5e-12)
+    assert later["index"] == 13
+
+
+def test_retimed_without_div_edge_fails():
+    record = data()
+    record["v(div)"] = np.zeros_like(record["v(div)"])
+    with pytest.raises(WaveError):
+        preset.retimed(record, 0.7, 1e-9)
+
+
+def test_retimed_command_prints_the_lag(tmp_path, capsys):
+    record = data(2.5e9)
+    names = list(record)
+    path = tmp_path / "run.txt"
+    np.savetxt(path, np.column_stack([record[name] for name in names]),
+               header=" ".join(names), comments="")
+    assert preset.main([str(path), "--vdd", "0.7", "--retimed-after", "1e-9"]) == 0
+    out = capsys.readouterr().out
+    assert "lag = 2.3" in out
+    path.write_text("time v(p0)\n0 0\n")
+    assert preset.main([str(path), "--vdd", "0.7", "--retimed-after", "1e-9"]) == 1

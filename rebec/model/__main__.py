@@ -100,6 +100,7 @@ def command_figures(args):
     band, x0, v0, vc0 = cycles.start_state(params, band=band)
     run = cycles.simulate(params, x0, v0, vc0, START_CYCLES, band=band)
     show("residual_ps", cycles.residual(run) * 1e12)
+    show("steady_error_ps", cycles.steady_state(params)[0] * 1e12)
     show("settle_ns", cycles.settling_time(params, run) * 1e9)
 
 
