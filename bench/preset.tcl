@@ -71,6 +71,49 @@ proc preset::start {prefix vctrl {vrep {}} {vvirt 0.55}} {
     return ".ic [join $lines "\n.ic "]\n"
 }
 
+# The replica rail's own nodes at their operating point under a held vvirt.
+# From `uic` they start at 0 V, and the rail then rings a few mV either side
+# of vvirt for about 4 ns, through the first reference edges of a block run.
+set ::preset::rails [dict create]
+
+proc preset::rail_nodes {log} {
+    set nodes [dict create]
+    foreach {- node value} [regexp -all -inline -line {^xreprail\.(\w+)\s*=\s*(\S+)\s*$} $log] {
+        if {![string is double -strict $value]} {
+            error "replica rail operating point: $node reads '$value'"
+        }
+        dict set nodes $node $value
+    }
+    if {[dict size $nodes] == 0} {
+        error "replica rail operating point: no node voltages in the log"
+    }
+    return $nodes
+}
+
+proc preset::rail_start {prefix vvirt} {
+    set key [format %.6f $vvirt]
+    if {![dict exists $::preset::rails $key]} {
+        set dir  [sim::workdir]
+        set deck [sim::write [file join $dir rail_op_$key.sp] "[sim::head "replica rail at vvirt $key V"]
+Vdd      vdd   0 {vdd}
+Vss      vss   0 0
+Vvirt    vvirt 0 $vvirt
+Xreprail vvirt vrep vdd vss reprail
+.control
+op
+print all
+.endc
+.end
+"]
+        dict set ::preset::rails $key [preset::rail_nodes [sim::run $dir $deck]]
+    }
+    set lines {}
+    dict for {node value} [dict get $::preset::rails $key] {
+        lappend lines "v(${prefix}xreprail.$node)=$value"
+    }
+    return ".ic [join $lines { }]\n"
+}
+
 # ------------------------------------------------------------------------------
 # Free-running ring
 # ------------------------------------------------------------------------------
@@ -108,7 +151,7 @@ Cclk  clk_ref 0 $cref
 Cdiv  div     0 1f
 Cdivl clk_div 0 $cdiv
 Cout  clk_out 0 10f
-[preset::start "" $vctrl].tran 1.5p 4.5n uic
+[preset::start "" $vctrl][preset::rail_start "" 0.55].tran 1.5p 4.5n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -92,3 +92,18 @@ def test_start_rail_without_the_rail_columns_fails(tmp_path):
     code, _, err = tcl(f"source {BLOCKS}\nset ::sim::ROOT {SIM.parent.parent}\n"
                        f"blocks::start_rail {tmp_path / 'a.txt'} 0.9e-9", tmp_path)
     assert code != 0
+
+
+def test_rail_nodes_are_read_from_the_operating_point(tmp_path):
+    log = ("n.xreprail.ntail_b#t = 3.576117e-02\\nvrep = 5.659100e-01\\n"
+           "xreprail.diode = 4.665376e-01\\nxreprail.gate = 4.710098e-01\\n")
+    code, out, err = tcl(f'source {PRESET}\nputs [preset::rail_nodes "{log}"]', tmp_path)
+    assert code == 0, err
+    assert out.split() == ["diode", "4.665376e-01", "gate", "4.710098e-01"]
+
+
+@pytest.mark.parametrize("log", ["vrep = 5.659100e-01", "xreprail.gate = nan(ind)"])
+def test_rail_operating_point_without_readable_nodes_fails(log, tmp_path):
+    code, _, err = tcl(f'source {PRESET}\npreset::rail_nodes "{log}"', tmp_path)
+    assert code != 0
+    assert "replica rail operating point" in err
