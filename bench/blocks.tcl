@@ -101,7 +101,7 @@ Cclk  clk_ref 0 2.5f
 Cdiv  div     0 1f
 Cdivl clk_div 0 5.3f
 Cout  clk_out 0 10f
-[preset::start {} $vctrl $vrep $vvirt][preset::rail_start {} $vvirt]"
+[preset::start {} $vctrl $vrep $vvirt][preset::rail_start {} $vvirt $band]"
 }
 
 # One ngspice run with a tran for each reference edge time in `times`.

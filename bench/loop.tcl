@@ -149,7 +149,7 @@ proc ip_deck {name title edges vstart stop {start {}}} {
     if {[dict exists $start vrep]} {
         set vrep [dict get $start vrep]
     }
-    set ic [preset::start xdut. $vstart $vrep $vvirt][preset::rail_start xdut. $vvirt]
+    set ic [preset::start xdut. $vstart $vrep $vvirt][preset::rail_start xdut. $vvirt $band]
     set dummy $vstart
     if {[dict exists $start dummy]} {
         set dummy [dict get $start dummy]

@@ -71,14 +71,15 @@ proc preset::start {prefix vctrl {vrep {}} {vvirt 0.55}} {
     return ".ic [join $lines "\n.ic "]\n"
 }
 
-# The replica rail's own nodes at their operating point under a held vvirt.
-# From `uic` they start at 0 V, and the rail then rings a few mV either side
-# of vvirt for about 4 ns, through the first reference edges of a block run.
+# The replica rail's and the pulser's own nodes at their operating point,
+# with vvirt held and the reference low. From `uic` they start at 0 V, the
+# pulser's replica stages then charge from vrep, and the rail rings a few mV
+# either side of vvirt for about 4 ns, through a block run's reference edge.
 set ::preset::rails [dict create]
 
 proc preset::rail_nodes {log} {
     set nodes [dict create]
-    foreach {- node value} [regexp -all -inline -line {^xreprail\.(\w+)\s*=\s*(\S+)\s*$} $log] {
+    foreach {- node value} [regexp -all -inline -line {^(xreprail\.\w+|xpulser\.\w+)\s*=\s*(\S+)\s*$} $log] {
         if {![string is double -strict $value]} {
             error "replica rail operating point: $node reads '$value'"
         }
@@ -90,15 +91,28 @@ proc preset::rail_nodes {log} {
     return $nodes
 }
 
-proc preset::rail_start {prefix vvirt} {
-    set key [format %.6f $vvirt]
+# Band bits as steady levels, for an operating point
+proc preset::levels {band} {
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "Vband$bit band$bit 0 [expr {($band >> $bit) & 1 ? "{vdd}" : 0}]"
+    }
+    return [join $lines \n]
+}
+
+proc preset::rail_start {prefix vvirt band} {
+    set key [format %.6f_%d $vvirt $band]
     if {![dict exists $::preset::rails $key]} {
         set dir  [sim::workdir]
-        set deck [sim::write [file join $dir rail_op_$key.sp] "[sim::head "replica rail at vvirt $key V"]
-Vdd      vdd   0 {vdd}
-Vss      vss   0 0
-Vvirt    vvirt 0 $vvirt
+        set deck [sim::write [file join $dir rail_op_$key.sp] "[sim::head "replica rail and pulser at vvirt $vvirt V, band $band"]
+Vdd      vdd     0 {vdd}
+Vss      vss     0 0
+Vvirt    vvirt   0 $vvirt
+Vref     ref_inj 0 0
+Ven      inj_en  0 {vdd}
+[preset::levels $band]
 Xreprail vvirt vrep vdd vss reprail
+Xpulser  ref_inj inj_en band0 band1 band2 band3 vrep inj vdd vss pulser
 .control
 op
 print all
@@ -109,7 +123,7 @@ print all
     }
     set lines {}
     dict for {node value} [dict get $::preset::rails $key] {
-        lappend lines "v(${prefix}xreprail.$node)=$value"
+        lappend lines "v(${prefix}$node)=$value"
     }
     return ".ic [join $lines { }]\n"
 }
@@ -151,7 +165,7 @@ Cclk  clk_ref 0 $cref
 Cdiv  div     0 1f
 Cdivl clk_div 0 $cdiv
 Cout  clk_out 0 10f
-[preset::start "" $vctrl][preset::rail_start "" 0.55].tran 1.5p 4.5n uic
+[preset::start "" $vctrl][preset::rail_start "" 0.55 $band].tran 1.5p 4.5n uic
 .control
 set wr_singlescale
 set wr_vecnames

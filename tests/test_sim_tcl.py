@@ -96,10 +96,12 @@ def test_start_rail_without_the_rail_columns_fails(tmp_path):
 
 def test_rail_nodes_are_read_from_the_operating_point(tmp_path):
     log = ("n.xreprail.ntail_b#t = 3.576117e-02\\nvrep = 5.659100e-01\\n"
-           "xreprail.diode = 4.665376e-01\\nxreprail.gate = 4.710098e-01\\n")
+           "xreprail.diode = 4.665376e-01\\nxreprail.gate = 4.710098e-01\\n"
+           "xpulser.r1 = 5.659087e-01\\n")
     code, out, err = tcl(f'source {PRESET}\nputs [preset::rail_nodes "{log}"]', tmp_path)
     assert code == 0, err
-    assert out.split() == ["diode", "4.665376e-01", "gate", "4.710098e-01"]
+    assert out.split() == ["xreprail.diode", "4.665376e-01", "xreprail.gate", "4.710098e-01",
+                           "xpulser.r1", "5.659087e-01"]
 
 
 @pytest.mark.parametrize("log", ["vrep = 5.659100e-01", "xreprail.gate = nan(ind)"])
@@ -107,3 +109,10 @@ def test_rail_operating_point_without_readable_nodes_fails(log, tmp_path):
     code, _, err = tcl(f'source {PRESET}\npreset::rail_nodes "{log}"', tmp_path)
     assert code != 0
     assert "replica rail operating point" in err
+
+
+def test_band_levels_follow_the_code(tmp_path):
+    code, out, _ = tcl(f"source {PRESET}\nputs [preset::levels 5]", tmp_path)
+    assert code == 0
+    assert out.splitlines() == ["Vband0 band0 0 {vdd}", "Vband1 band1 0 0",
+                                "Vband2 band2 0 {vdd}", "Vband3 band3 0 0"]
