@@ -121,8 +121,16 @@ print all
 "]
         dict set ::preset::rails $key [preset::rail_nodes [sim::run $dir $deck]]
     }
+    set nodes [dict get $::preset::rails $key]
     set lines {}
-    dict for {node value} [dict get $::preset::rails $key] {
+    dict for {node value} $nodes {
+        # An open bank switch's plate follows its stage node once the pulser
+        # has run. At the operating point it sits at 0 V instead, and the
+        # stage's first fall then pulls it below ground and through the
+        # switch, which widened the pulse by 29 ps at tt.
+        if {[regexp {^xpulser\.rb(\d)(\d)$} $node -> stage bit] && !(($band >> $bit) & 1)} {
+            set value [dict get $nodes xpulser.r$stage]
+        }
         lappend lines "v(${prefix}$node)=$value"
     }
     return ".ic [join $lines { }]\n"

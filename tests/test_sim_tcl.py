@@ -116,3 +116,17 @@ def test_band_levels_follow_the_code(tmp_path):
     assert code == 0
     assert out.splitlines() == ["Vband0 band0 0 {vdd}", "Vband1 band1 0 0",
                                 "Vband2 band2 0 {vdd}", "Vband3 band3 0 0"]
+
+
+def test_open_replica_plates_start_at_their_stage_node(tmp_path):
+    nodes = ("xpulser.r1 0.566 xpulser.r2 0.0 xpulser.rb10 0.0 xpulser.rb11 0.0 "
+             "xpulser.rb21 0.0 xreprail.gate 0.471")
+    code, out, err = tcl(f"source {PRESET}\ndict set ::preset::rails 0.566000_5 {{{nodes}}}\n"
+                         "puts [preset::rail_start xdut. 0.566 5]", tmp_path)
+    assert code == 0, err
+    words = out.split()
+    # band 5 closes bits 0 and 2, so bit 1's plates are open
+    assert "v(xdut.xpulser.rb10)=0.0" in words
+    assert "v(xdut.xpulser.rb11)=0.566" in words
+    assert "v(xdut.xpulser.rb21)=0.0" in words
+    assert "v(xdut.xreprail.gate)=0.471" in words
