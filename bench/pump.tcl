@@ -155,8 +155,12 @@ wrdata pump_park.txt v(vctrl) v(xlpf.zero) v(xcp.dummy) i(vdd)
 
 # Common part of the zero decks: the replica rail at the operating point's
 # settled level (`level` holds vvirt and vrep from the preset run), the
-# detector, the pump and the filter into vctrl held at the operating point. div passes copies of the divider's output gate and
-# driver, so that its edge at the detector matches the replica's ref_r edge.
+# detector, the pump and the filter into vctrl held at the operating point.
+# The reference pin is driven by the reference buffer, as in the IP, because
+# the replica's delay from that pin follows its edge: a 15 ps ramp through
+# 100 ohm in place of the buffer's 2.5 ps edge read 3.7 ps more at tt. div
+# passes copies of the divider's output gate and driver, so that its edge at
+# the detector matches the replica's ref_r edge.
 proc pump::zero_deck {title gain vdd ref div stop vctrl level {load 1}} {
     lassign $level vvirt vrep
     set pump ""
@@ -174,7 +178,10 @@ Rrep  vrep_s vrep 10
 Vvirt vvirt  0 $vvirt
 Vctrl vctrl 0 $vctrl
 Vref  ref_s 0 $ref
-Rref  ref_s ref 100
+Rref  ref_s ref_in 100
+Xrefbuf ref_in ref ref_inj clk_ref vdd vss refbuf
+Cinj  ref_inj 0 1f
+Cclk  clk_ref 0 2.5f
 Vdiv  div_s 0 $div
 Rdiv  div_s div_in 100
 Ndrive_gp divb_in div_in vdd vdd pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}
