@@ -193,10 +193,11 @@ proc blocks::correction {name band vctrl level frequency shares} {
 }
 
 # The divider's edge follows p0's fall, which the pulse sharpens in lock, so
-# the lag measured on free-running falls is moved by the injected one. The
-# retimed fall from the probe's third on takes a pulse at the lock point;
-# returns its lag less the free-running lag of the same fall, in ps.
-proc blocks::div_move {name band vctrl level frequency correction} {
+# its lag is read on an injected fall: the retimed fall from the probe's third
+# on takes a pulse at the lock point. p0 is read at the mid-level that the
+# lock point is read at. Returns the lag in ps, and prints it beside the
+# free-running lag of the same fall.
+proc blocks::div_lag {name band vctrl level frequency correction} {
     set period [expr {1.0 / $frequency}]
     set probe  [dict get $correction probe]
     set vdd    [sim::vdd]
@@ -208,10 +209,10 @@ proc blocks::div_move {name band vctrl level frequency correction} {
         [expr {1.5 * $period}]] 0]
     set injected [sim::python rebec.preset $run --vdd $vdd \
         --retimed-after [expr {[dict get $free fall] - 0.25 * $period}]]
-    set move [expr {1e12 * ([dict get $injected lag] - [dict get $free lag])}]
+    set lag [expr {1e12 * [dict get $injected lag]}]
     sim::figure div_lag_free_ps [expr {1e12 * [dict get $free lag]}]
-    sim::figure div_move_ps $move
-    return $move
+    sim::figure div_lag_ps $lag
+    return $lag
 }
 
 # ------------------------------------------------------------------------------
@@ -334,9 +335,8 @@ proc blocks::write_params {path fields} {
 
 # PFD zero against the lock point, in ps: the divider edge at lock less the
 # reference edge at the PFD pin, less the pin skew of zero pump charge. The
-# divider's lag is the preset run's, moved by the injected fall's `move_ps`.
-proc blocks::offset_ps {preset lock_ps zero_ps move_ps} {
-    set path [expr {1e12 * ([dict get $preset inj_delay] + [dict get $preset div_delay]
-        - [dict get $preset ref_delay]) + $move_ps}]
+# divider's lag `lag_ps` is the injected fall's (blocks::div_lag).
+proc blocks::offset_ps {preset lock_ps zero_ps lag_ps} {
+    set path [expr {1e12 * ([dict get $preset inj_delay] - [dict get $preset ref_delay]) + $lag_ps}]
     return [expr {$path + $lock_ps - $zero_ps}]
 }

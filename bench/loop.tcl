@@ -40,7 +40,7 @@ set level  [list [dict get $found run vvirt] [dict get $found run vrep]]
 # two points either side of lock points from -12 to +3 ps
 set shares {-0.065 -0.045 -0.02 0.0 0.025 0.05}
 set correction [blocks::correction nominal $band $vlock $level $fring $shares]
-set div_move   [blocks::div_move nominal $band $vlock $level $fring $correction]
+set div_lag    [blocks::div_lag nominal $band $vlock $level $fring $correction]
 set lock_ps [dict get $correction lock_ps]
 set lock [expr {1e-12 * $lock_ps}]
 
@@ -54,7 +54,7 @@ set park     [pump::park]
 set preset   [dict get $found run]
 set zero     [pump::zero high $vlock $level]
 set zero_ps  [expr {[dict get $zero replica_delay_high_ps] + [dict get $zero zero_high_ps]}]
-set offset_ps [blocks::offset_ps $preset $lock_ps $zero_ps $div_move]
+set offset_ps [blocks::offset_ps $preset $lock_ps $zero_ps $div_lag]
 sim::figure offset_ps $offset_ps
 set rail $::blocks::start_rail_mv
 if {abs([dict get $zero zero_start_rail_high_mv]) > abs($rail)} {

@@ -39,7 +39,7 @@ foreach vctrl $ends {
 # two points either side of lock points down to -12 ps
 set shares {-0.07 -0.05 -0.025 -0.01 0.0 0.01 0.025 0.05}
 set correction [blocks::correction nominal $band $vlock $level 2.5e9 $shares]
-set div_move   [blocks::div_move nominal $band $vlock $level 2.5e9 $correction]
+set div_lag    [blocks::div_lag nominal $band $vlock $level 2.5e9 $correction]
 
 # ------------------------------------------------------------------------------
 # Pump, filter park, the PFD zero and the logic load's move
@@ -61,7 +61,7 @@ foreach gain {low high} {
         set rail $moved
     }
     set pin($gain) [expr {[dict get $zero replica_delay_${gain}_ps] + [dict get $zero zero_${gain}_ps]}]
-    set offset($gain) [blocks::offset_ps $preset $lock_ps $pin($gain) $div_move]
+    set offset($gain) [blocks::offset_ps $preset $lock_ps $pin($gain) $div_lag]
 }
 
 # The same preset run with clk_ref and clk_div bare: the PFD zero moves by
