@@ -309,3 +309,59 @@ The revised plan was read once more. Five faults came out.
      - Model bench ``ref_spur_est_low_dbc`` and
        ``ref_spur_est_high_dbc``. The full loops at 250 and 333 MHz are
        not run yet (pending ``ref_spur_range``).
+
+6 Findings on the split-run revision
+------------------------------------
+
+The revision that brought in the split run was read once more, with short
+decks of the ring, rail, reference buffer and pulser and a read of the tt
+loop waveform. Four faults came out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-29
+     - Block decks start vvirt and vrep at 0.55 V and the pump-zero deck
+       feeds vrep at 0.55 V scaled by vdd, so vrep is still 10 mV high at
+       the reference edge at ss_hot and the lock point reads 1.9 ps off.
+     - high
+     - Every block deck starts vvirt and vrep at the preset run's settled
+       levels, the rail's and the pulser's own nodes at their operating
+       point, and holds vctrl at the operating point, the zero deck
+       included.
+     - Model and loop benches print vrep - vvirt at each correction and
+       zero run's reference edge (rows ``bench_start_model``,
+       ``bench_start_loop``, and ``bench_start_ring`` for the ring bench).
+   * - DR-30
+     - The pulse width does not follow half the ring period over bands and
+       corners (W/(T/2) 0.849 at tt, 0.792 at ss_hot).
+     - high
+     - Exact 1/32 replica stages with the fixed gates matched on both
+       pulse edges.
+     - Ring bench prints W/(T/2) for bands 0, 1, 5, 12 and 15 (row
+       ``pulse_width_spread``), and the lock point at 2.0, 2.5 and
+       2.67 GHz (rows ``lock_point``, ``lock_point_low``,
+       ``lock_point_high``).
+   * - DR-31
+     - The replica rail has no active pull-down, so vrep stays high for
+       about 10 ns after vvirt falls.
+     - medium
+     - Push-pull follower output.
+     - Rail bench ``rail``: a supply step and a vctrl step at every corner
+       (row ``rail_settle``).
+   * - DR-32
+     - The model leaves out a static offset that the transistor loop
+       holds at every corner.
+     - high
+     - Three terms were found and are measured in the block runs: the
+       zero's pin skew, read against the wrong pin; the reference pin's
+       edge, which the zero deck drove with a slow ramp in place of the
+       reference buffer; and the divider's lag on the injected fall.
+     - Loop bench ``residual_agreement_ps`` at every corner (row
+       ``residual_agreement``).
