@@ -1,5 +1,5 @@
 * ==============================================================================
-* reprail.sp  replica rail, unity-gain follower of vvirt
+* reprail.sp  replica rail, push-pull unity-gain follower of vvirt
 * ==============================================================================
 .subckt reprail vvirt vrep vdd vss
 
@@ -17,27 +17,36 @@ Nbias_b nbias_s nbias vss     vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigv
 * charge from the ring's supply. The mirror diode sits on the vrep side, which
 * makes the output on the vvirt side fall when vrep sags. With vvirt near
 * 0.6 V and lvt devices the top input device fell out of saturation and the
-* offset rose to 12 mV, so the pair is rvt and the mirror slvt.
-Ntail_a tail   nbias  tail_s  vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ tail equal to reference
-Ntail_b tail_s nbias  vss     vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ tail equal to reference
+* offset rose to 12 mV, so the pair is rvt and the mirror slvt. The tail
+* runs at four times the reference, because the output's gate must swing
+* within a nanosecond for vrep to follow a step.
+Ntail_a tail   nbias  tail_s  vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ 4 x reference: gate slew
+Ntail_b tail_s nbias  vss     vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ 4 x reference: gate slew
 Nin_a   in_s   vvirt  tail    vss nmos_rvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ rvt: in_s low enough to keep the pair saturated
 Nin_b   gate   vvirt  in_s    vss nmos_rvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ 32 fins a device: offset
 Nfb_a   fb_s   vrep   tail    vss nmos_rvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ matches input stack
 Nfb_b   diode  vrep   fb_s    vss nmos_rvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ matches input stack
-Nld_a   ld_s   diode  vdd     vdd pmos_slvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ slvt diode, stacked for gain
-Nld_b   diode  diode  ld_s    vdd pmos_slvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ slvt diode, stacked for gain
-Nlo_a   lo_s   diode  vdd     vdd pmos_slvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ matches diode
-Nlo_b   gate   diode  lo_s    vdd pmos_slvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ matches diode
+Nld_a   ld_s   diode  vdd     vdd pmos_slvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ slvt diode, stacked for gain; scaled with the tail
+Nld_b   diode  diode  ld_s    vdd pmos_slvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ slvt diode, stacked for gain; scaled with the tail
+Nlo_a   lo_s   diode  vdd     vdd pmos_slvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ matches diode
+Nlo_b   gate   diode  lo_s    vdd pmos_slvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ matches diode
 
 * ------------------------------------------------------------------------------
-* Pass device and bleed
+* Push-pull output
 * ------------------------------------------------------------------------------
-* The bleed keeps the pass device conducting between edges, so that vrep can
-* also follow vvirt down.
-Npass   vrep   gate   vdd     vdd pmos_lvt nfin=80 delvtrand={mism*agauss(0,sigvt/sqrt(80),1)}  $ 80 fins: dc offset -0.2 to 1.2 mV
-Nbl_a   bl_s   nbias  vss     vss nmos_lvt nfin=16 delvtrand={mism*agauss(0,sigvt/sqrt(16),1)}  $ bleed 2 x reference: vrep falls 2.5 mV/ns
-Nbl_b   vrep   nbias  bl_s    vss nmos_lvt nfin=16 delvtrand={mism*agauss(0,sigvt/sqrt(16),1)}  $ bleed 2 x reference: vrep falls 2.5 mV/ns
-Cdec    vrep   vss    {10p*cap_scale}  $ holds vrep through a replica edge
+* The pass device sources and the pull-down sinks, both from the amplifier's
+* output. A follower shifts that output down by a gate-source drop, so that
+* the rvt pull-down idles at a few uA and conducts hard only while vrep sits
+* above vvirt. Its idle current is largest at ss_hot (about 17 uA), which is
+* why the bleed is cut to one reference current.
+Npass   vrep   gate   vdd     vdd pmos_lvt nfin=80 delvtrand={mism*agauss(0,sigvt/sqrt(80),1)}  $ 80 fins: dc offset within 1 mV
+Nsf     vdd    gate   ng      vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ level shift, small load on gate
+Nsb_a   sb_s   nbias  vss     vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ follower bias equal to reference
+Nsb_b   ng     nbias  sb_s    vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ follower bias equal to reference
+Npd     vrep   ng     vss     vss nmos_rvt nfin=128 delvtrand={mism*agauss(0,sigvt/sqrt(128),1)} $ 128 fins rvt: 140 uA at full swing, ss_hot
+Nbl_a   bl_s   nbias  vss     vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ bleed equal to reference: pass device stays on
+Nbl_b   vrep   nbias  bl_s    vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ bleed equal to reference: pass device stays on
+Cdec    vrep   vss    {6p*cap_scale}  $ holds vrep through a replica edge; 10 pF slowed the step response to 2 ns
 
 * ------------------------------------------------------------------------------
 * Wire load
@@ -53,5 +62,7 @@ Cw_diode   diode   vss {cwire}
 Cw_ld_s    ld_s    vss {cwire}
 Cw_lo_s    lo_s    vss {cwire}
 Cw_bl_s    bl_s    vss {cwire}
+Cw_sb_s    sb_s    vss {cwire}
+Cw_ng      ng      vss {cwire}
 
 .ends reprail
