@@ -8,7 +8,7 @@ CONFIG  := signoff/rebec.toml
 CORNER  ?= tt
 RUNS    := build/run
 
-.PHONY: all setup loop loop-corners ports ring model behavioural test unit signoff pending tb clean
+.PHONY: all setup loop loop-corners ports ring rail model behavioural test unit signoff pending tb clean
 
 all: loop
 
@@ -42,6 +42,9 @@ ring: setup
 
 model: setup
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+rail: setup
+	$(SIGNOFF) sim $(CONFIG) rail --corner $(CORNER)
 
 # The PFD zero's move under the logic's full load of kit flip-flops, outside
 # CI (10 to 15 CPU minutes)

@@ -18,18 +18,18 @@ Nbias_b nbias_s nbias vss     vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigv
 * makes the output on the vvirt side fall when vrep sags. With vvirt near
 * 0.6 V and lvt devices the top input device fell out of saturation and the
 * offset rose to 12 mV, so the pair is rvt and the mirror slvt. The tail
-* runs at four times the reference, because the output's gate must swing
+* runs at six times the reference, because the output's gate must swing
 * within a nanosecond for vrep to follow a step.
-Ntail_a tail   nbias  tail_s  vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ 4 x reference: gate slew
-Ntail_b tail_s nbias  vss     vss nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ 4 x reference: gate slew
+Ntail_a tail   nbias  tail_s  vss nmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ 6 x reference: gate slew
+Ntail_b tail_s nbias  vss     vss nmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ 6 x reference: gate slew
 Nin_a   in_s   vvirt  tail    vss nmos_rvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ rvt: in_s low enough to keep the pair saturated
 Nin_b   gate   vvirt  in_s    vss nmos_rvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ 32 fins a device: offset
 Nfb_a   fb_s   vrep   tail    vss nmos_rvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ matches input stack
 Nfb_b   diode  vrep   fb_s    vss nmos_rvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ matches input stack
-Nld_a   ld_s   diode  vdd     vdd pmos_slvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ slvt diode, stacked for gain; scaled with the tail
-Nld_b   diode  diode  ld_s    vdd pmos_slvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ slvt diode, stacked for gain; scaled with the tail
-Nlo_a   lo_s   diode  vdd     vdd pmos_slvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ matches diode
-Nlo_b   gate   diode  lo_s    vdd pmos_slvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ matches diode
+Nld_a   ld_s   diode  vdd     vdd pmos_slvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ slvt diode, stacked for gain; scaled with the tail
+Nld_b   diode  diode  ld_s    vdd pmos_slvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ slvt diode, stacked for gain; scaled with the tail
+Nlo_a   lo_s   diode  vdd     vdd pmos_slvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ matches diode
+Nlo_b   gate   diode  lo_s    vdd pmos_slvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ matches diode
 
 * ------------------------------------------------------------------------------
 * Push-pull output
@@ -37,13 +37,13 @@ Nlo_b   gate   diode  lo_s    vdd pmos_slvt nfin=32 delvtrand={mism*agauss(0,sig
 * The pass device sources and the pull-down sinks, both from the amplifier's
 * output. A follower shifts that output down by a gate-source drop, so that
 * the rvt pull-down idles at a few uA and conducts hard only while vrep sits
-* above vvirt. Its idle current is largest at ss_hot (about 17 uA), which is
+* above vvirt. Its idle current is largest at ss_hot (about 25 uA), which is
 * why the bleed is cut to one reference current.
-Npass   vrep   gate   vdd     vdd pmos_lvt nfin=80 delvtrand={mism*agauss(0,sigvt/sqrt(80),1)}  $ 80 fins: dc offset within 1 mV
+Npass   vrep   gate   vdd     vdd pmos_lvt nfin=96 delvtrand={mism*agauss(0,sigvt/sqrt(96),1)}  $ 96 fins: gate near the diode with the pull-down idling
 Nsf     vdd    gate   ng      vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ level shift, small load on gate
 Nsb_a   sb_s   nbias  vss     vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ follower bias equal to reference
 Nsb_b   ng     nbias  sb_s    vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ follower bias equal to reference
-Npd     vrep   ng     vss     vss nmos_rvt nfin=128 delvtrand={mism*agauss(0,sigvt/sqrt(128),1)} $ 128 fins rvt: 140 uA at full swing, ss_hot
+Npd     vrep   ng     vss     vss nmos_rvt nfin=192 delvtrand={mism*agauss(0,sigvt/sqrt(192),1)} $ 192 fins rvt: about 300 uA at full swing, ss_hot
 Nbl_a   bl_s   nbias  vss     vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ bleed equal to reference: pass device stays on
 Nbl_b   vrep   nbias  bl_s    vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ bleed equal to reference: pass device stays on
 Cdec    vrep   vss    {6p*cap_scale}  $ holds vrep through a replica edge; 10 pF slowed the step response to 2 ns
