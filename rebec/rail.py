@@ -103,18 +103,21 @@ def settle_time(data, step_time, ref_period, period, limit=1e-3, steady=0.3e-3):
 def phases(data):
     """Pulse start times and p0's nearest fall less each, in seconds.
 
-    Positive when p0 falls after the pulse has started.
+    Positive when p0 falls after the pulse has started. A ring that has
+    slipped by half a period reads near plus or minus half a period.
     """
     falls = ring_falls(data)
     starts = pulse_starts(data)
     if falls.size < 3 or starts.size == 0:
         raise RailError("no injection pulse or too few p0 falls")
-    period = float(np.median(np.diff(falls)))
     result = []
     for start in starts:
-        nearest = falls[np.argmin(np.abs(falls - start))]
-        if abs(nearest - start) > 0.5 * period:
-            raise RailError(f"no p0 fall within half a period of the pulse at {start:.4g} s")
+        early, late = falls[falls <= start], falls[falls > start]
+        if early.size == 0 or late.size == 0:
+            raise RailError(f"the pulse at {start:.4g} s has no p0 fall either side")
+        if late[0] - early[-1] > 2 * float(np.median(np.diff(falls))):
+            raise RailError(f"p0 stops about the pulse at {start:.4g} s")
+        nearest = early[-1] if start - early[-1] < late[0] - start else late[0]
         result.append(nearest - start)
     return starts, np.array(result)
 

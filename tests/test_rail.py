@@ -215,3 +215,15 @@ def test_pulse_delay_of_known_edges(tmp_path, capsys):
     assert figures(capsys.readouterr().out)["delay"] == pytest.approx(45e-12, abs=0.5e-12)
     data["v(inj)"] = ramp(1.4e-9)
     assert rail.main(["delay", write(tmp_path / "early.txt", data)]) == 1
+
+
+def test_half_period_slip_reads_near_half_a_period():
+    _, values = rail.phases(run(lock=0.21e-9))
+    assert values == pytest.approx(np.full(values.size, -0.19e-9), abs=0.5e-12)
+
+
+def test_stopped_ring_fails():
+    data = run()
+    data["v(p0)"] = np.where(data["time"] > 6e-9, 0.0, data["v(p0)"])
+    with pytest.raises(rail.RailError):
+        rail.phases(data)
