@@ -82,10 +82,10 @@ proc deck {name title body control} {
 # Band, vctrl and settled vvirt
 # ------------------------------------------------------------------------------
 
-# The search of preset::find on this bench's own deck, free-running with no
-# reference edge: a binary search over the bands at the window's middle, then
-# two secant steps on vctrl. Its runs are 3 ns long at the bench's step,
-# which cuts the search to about a third of the preset's CPU.
+# The search of preset::find, on this bench's own deck free-running with no
+# reference edge, is a binary search over the bands at the window's middle
+# and then two secant steps on vctrl. Its runs are 3 ns long at the bench's
+# step, which cuts the search to about a third of the preset's CPU.
 set ::found [dict create]
 
 proc free_run {band vctrl {level 0.55}} {
@@ -106,6 +106,7 @@ proc frequency {band vctrl} {
     return [dict get [free_run $band $vctrl] frequency]
 }
 
+# band nearest the target
 set low  0
 set high 15
 while {$high - $low > 1} {
@@ -119,6 +120,7 @@ while {$high - $low > 1} {
 set band [expr {abs([frequency $high 0.31] - $target) < abs([frequency $low 0.31] - $target)
                 ? $high : $low}]
 
+# vctrl by two secant steps
 set f1 [frequency $band 0.25]
 set f2 [frequency $band 0.37]
 set vctrl [format %.4f [expr {min(max(0.25 + ($target - $f1) * 0.12 / ($f2 - $f1), 0.15), 0.47)}]]
@@ -128,16 +130,17 @@ if {$f3 != [frequency $band $near]} {
     set slope [expr {($f3 - [frequency $band $near]) / ($vctrl - $near)}]
     set vctrl [format %.4f [expr {min(max($vctrl + ($target - $f3) / $slope, 0.15), 0.47)}]]
 }
+# settled vvirt there
 set level [format %.5f [dict get [free_run $band $vctrl] vvirt]]
 
 # ------------------------------------------------------------------------------
 # Probe: the free-running ring from the settled start
 # ------------------------------------------------------------------------------
 
-# No reference edge; the first p0 fall after 1.2 ns places the first pulse,
-# so that the ring starts close to its lock point. The reference buffer and
-# pulser delay is read from a run with one reference edge and the pulse kept
-# off p0.
+# With no reference edge, the first p0 fall after 1.2 ns places the first
+# pulse, so that the ring starts close to its lock point. The reference buffer
+# and pulser delay is read from a run with one reference edge and the pulse
+# kept off p0.
 set control "tran $step 2.5n 0 $step uic\nwrdata rail_probe.txt v(p0) v(vvirt) v(inj) v(vdd)\nrusage time\n"
 append control "alterparam tref = 1.5n\nalterparam inject = 0\nreset\n"
 append control "tran $step 2n 0 $step uic\nwrdata rail_delay.txt v(ref_src) v(inj) v(vdd)\nrusage time\n"
@@ -151,15 +154,17 @@ set tref [expr {$first - $delay}]
 # Steps
 # ------------------------------------------------------------------------------
 
-# Each step comes a quarter reference cycle after the second pulse. The
+# Each step comes a quarter reference cycle after the first pulse. The
 # settling is read with the pulse kept off p0, because under injection vvirt
 # dips at each pulse by an amount that p0's phase sets, and the supply step
-# moves that phase by up to half a ring period; those runs go on until two
-# whole reference cycles after 4 ns of settling. The phase is read with the
-# pulse on p0, up to the last pulse of the cycles read.
-set when  [expr {$first + 1.25 * $ref_period}]
-set quiet [expr {$when + 4e-9 + 2 * $ref_period}]
-set injected [expr {$first + ($cycles + 1) * $ref_period + 0.3e-9}]
+# moves that phase by up to half a ring period. Those runs go on until two
+# whole reference cycles after 3 ns of settling. The phase is read with the
+# pulse on p0, up to a ring period past the last pulse of the cycles read.
+set when  [expr {$first + 0.25 * $ref_period}]
+set quiet [expr {$when + 3e-9 + 2 * $ref_period}]
+set injected [expr {$first + $cycles * $ref_period + 0.6e-9}]
+
+# one deck, four runs
 set control "alterparam tref = $tref\n"
 set files {}
 foreach {name source amount size} [list supply tsupply dsupply $supply_step \
@@ -176,6 +181,7 @@ foreach {name source amount size} [list supply tsupply dsupply $supply_step \
 }
 deck rail_steps "rail bench: supply and vctrl steps" [circuit $band $vctrl $level] $control
 
+# settling and phase
 lassign $files supply_quiet supply_injected control_quiet control_injected
 set figures [sim::python rebec.rail steps --ref-period $ref_period --cycles $cycles \
     --step supply $supply_quiet $supply_injected $when \

@@ -53,35 +53,44 @@ def window_mean(time, value, width, step):
     return centre, mean
 
 
-def settle_time(data, step_time, ref_period, period, limit=1e-3, steady=0.3e-3):
-    """Time from step_time until vrep - vvirt stays within limit, in seconds.
+def settled(data, ref_period, period, steady=0.3e-3):
+    """Settled pattern of vrep - vvirt over the run's last reference cycle.
 
     The error is averaged over one ring period, which takes out vvirt's ripple
-    at the ring's edges. The replicas draw on vrep at both reference edges, so
-    the averaged error of the run's last reference cycle, less its mean, is
-    the settled pattern, and it is taken off at the same reference phase
-    before. The mean stays in, so the settled offset counts, and one beyond
-    the limit fails. The last two cycles must agree within steady, or the run
-    ended before the rail settled.
+    at the ring's edges. Returns the centres and the averaged error over the
+    whole run, and the last cycle's phases, shape (less its mean) and mean.
+    The last two cycles must agree within steady, or the run ended before the
+    rail settled.
     """
-    time = data["time"]
     error = data["v(vrep)"] - data["v(vvirt)"]
-    centre, mean = window_mean(time, error, period, period / 100)
+    centre, mean = window_mean(data["time"], error, period, period / 100)
     end = centre[-1]
-    if end - 2 * ref_period < step_time or step_time - period < time[0]:
-        raise RailError("the run needs two whole reference cycles after the step")
-
+    if end - 2 * ref_period - period < data["time"][0]:
+        raise RailError("the run is shorter than two reference cycles")
     last = centre >= end - ref_period
     before = (centre >= end - 2 * ref_period) & (centre < end - ref_period)
-    shape = mean[last] - np.mean(mean[last])
     phase = centre[last] - (end - ref_period)
     earlier = np.interp(centre[before] - (end - 2 * ref_period), phase, mean[last])
     drift = float(np.max(np.abs(mean[before] - earlier)))
     if drift > steady:
         raise RailError(f"vrep - vvirt still moves by {1e3 * drift:.3g} mV between the last "
                         f"two reference cycles, so the run ended before the rail settled")
-
     offset = float(np.mean(mean[last]))
+    return centre, mean, phase, mean[last] - offset, offset
+
+
+def settle_time(data, step_time, ref_period, period, limit=1e-3):
+    """Time from step_time until vrep - vvirt stays within limit, in seconds.
+
+    The replicas draw on vrep at both reference edges, so the settled shape
+    of the averaged error is taken off at the same reference phase before
+    the run's last cycle. Its mean stays in, so the settled offset counts,
+    and one beyond the limit never settles.
+    """
+    centre, mean, phase, shape, offset = settled(data, ref_period, period)
+    end = centre[-1]
+    if end - 2 * ref_period < step_time or step_time - period < data["time"][0]:
+        raise RailError("the run needs two whole reference cycles after the step")
     if abs(offset) > limit:
         raise RailError(f"vrep - vvirt settles at {1e3 * offset:.3g} mV, beyond the limit")
 
@@ -89,11 +98,10 @@ def settle_time(data, step_time, ref_period, period, limit=1e-3, steady=0.3e-3):
     when = centre[after]
     pattern = np.interp((when - (end - ref_period)) % ref_period, phase, shape,
                         period=ref_period)
-    deviation = mean[after] - pattern
-    outside = np.nonzero(np.abs(deviation) > limit)[0]
+    outside = np.nonzero(np.abs(mean[after] - pattern) > limit)[0]
     if outside.size == 0:
-        return 0.0, deviation
-    return float(when[outside[-1]] - step_time), deviation
+        return 0.0
+    return float(when[outside[-1]] - step_time)
 
 
 # ------------------------------------------------------------------------------
@@ -151,26 +159,36 @@ def show(name, value):
 
 
 def step_figures(name, quiet, injected, step_time, ref_period, cycles):
-    """Settling from the run with the pulse kept off p0, phase from the injected run."""
-    figures = {}
+    """Settling from the run with the pulse kept off p0, phase from the injected run.
+
+    Prints every figure it can and returns the settling time, or None with
+    the reason when the rail has none.
+    """
+    runs = {}
     for path in (quiet, injected):
         data = wave.load(path)
         for column in ("v(vvirt)", "v(vrep)", "v(p0)", "v(inj)", "v(vdd)"):
             if column not in data:
                 raise RailError(f"{path}: no column {column}")
-        figures[path] = data
+        runs[path] = data
+
     # the supply step slows the free-running ring by up to a tenth, so the
     # window is the ring period of the settled cycles
-    data = figures[quiet]
-    period = ring_period(data, data["time"][-1] - 2 * ref_period)
-    settle, _ = settle_time(data, step_time, ref_period, period)
-    pre, after = step_phases(figures[injected], step_time, cycles)
-    show(f"{name}_settle_ns", 1e9 * settle)
+    pre, after = step_phases(runs[injected], step_time, cycles)
     show(f"{name}_phase_pre_ps", 1e12 * pre)
     for index, value in enumerate(after, start=1):
         show(f"{name}_phase_ps_{index}", 1e12 * value)
     show(f"{name}_phase_move_ps", 1e12 * worst(after - pre))
-    return settle
+
+    data = runs[quiet]
+    period = ring_period(data, data["time"][-1] - 2 * ref_period)
+    try:
+        show(f"{name}_offset_mv", 1e3 * settled(data, ref_period, period)[4])
+        settle = settle_time(data, step_time, ref_period, period)
+    except RailError as error:
+        return None, f"{name}: {error}"
+    show(f"{name}_settle_ns", 1e9 * settle)
+    return settle, None
 
 
 def command_frequency(args):
@@ -211,10 +229,15 @@ def command_fall(args):
 
 
 def command_steps(args):
-    settles = []
+    settles, reasons = [], []
     for name, quiet, injected, time in args.step:
-        settles.append(step_figures(name, quiet, injected, float(time), args.ref_period,
-                                    args.cycles))
+        settle, reason = step_figures(name, quiet, injected, float(time), args.ref_period,
+                                      args.cycles)
+        settles.append(settle)
+        if reason:
+            reasons.append(reason)
+    if reasons:
+        raise RailError("no settling time, " + "; ".join(reasons))
     show("settle_ns", 1e9 * max(settles))
 
 

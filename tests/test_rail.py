@@ -53,7 +53,7 @@ def run(excess=20e-3, tau=0.5e-9, offset=0.0, stop=16e-9, lock=0.0, moved=0.0, c
 
 
 def settle(data, **options):
-    return rail.settle_time(data, STEP_AT, REF, RING, **options)[0]
+    return rail.settle_time(data, STEP_AT, REF, RING, **options)
 
 
 def write(path, data):
@@ -168,6 +168,7 @@ def test_steps_report_the_worse_settle(tmp_path, capsys, order):
     assert printed["fast_phase_pre_ps"] == pytest.approx(4.0, abs=0.5)
     assert printed["fast_phase_ps_2"] == pytest.approx(-5.0, abs=0.5)
     assert printed["fast_phase_move_ps"] == pytest.approx(-9.0, abs=0.5)
+    assert printed["slow_offset_mv"] == pytest.approx(1e3 * DIP_MEAN, abs=0.01)
 
 
 def test_missing_column_fails(tmp_path):
@@ -227,3 +228,15 @@ def test_stopped_ring_fails():
     data["v(p0)"] = np.where(data["time"] > 6e-9, 0.0, data["v(p0)"])
     with pytest.raises(rail.RailError):
         rail.phases(data)
+
+
+def test_offset_beyond_the_limit_prints_the_rest_and_fails(tmp_path, capsys):
+    injected = write(tmp_path / "injected.txt", run())
+    high = write(tmp_path / "high.txt", run(offset=1.3e-3))
+    good = write(tmp_path / "good.txt", run())
+    assert rail.main(["steps", "--ref-period", str(REF), "--step", "supply", high, injected,
+                      str(STEP_AT), "--step", "control", good, injected, str(STEP_AT)]) == 1
+    printed = figures(capsys.readouterr().out)
+    assert printed["supply_offset_mv"] == pytest.approx(1.3 + 1e3 * DIP_MEAN, abs=0.01)
+    assert "supply_settle_ns" not in printed and "settle_ns" not in printed
+    assert "control_settle_ns" in printed
