@@ -22,12 +22,12 @@ set control_step  0.020
 # buffers a tap for the divider and combiner. The supply and vctrl are PWL
 # sources whose step time and size are parameters, so that one deck holds
 # every run. With inject = 0 the pulser runs but its pulse is kept off p0.
-proc circuit {band vctrl level} {
+proc circuit {band vctrl level {start {}}} {
     set bits ""
     for {set bit 0} {$bit < 4} {incr bit} {
         append bits "Vb$bit band$bit 0 [expr {($band >> $bit) & 1 ? "{vdd}" : 0}]\n"
     }
-    return [string map [list @BITS@ $bits @VCTRL@ $vctrl @LEVEL@ $level @BANK@ \
+    return [string map [list @BITS@ $bits @VCTRL@ $vctrl @LEVEL@ $level @START@ $start @BANK@ \
         "[preset::bank {} 0 0] [preset::bank {} 1 $level] [preset::bank {} 2 0]"] {
 .param tref=1 tsupply=1 dsupply=0 tcontrol=1 dcontrol=0 ramp=100p inject=1
 .param thigh=1.58n tperiod=3.2n
@@ -68,7 +68,37 @@ Cy2b y2b vss {10f*cap_scale}
 
 .ic v(p0)=0 v(p1)=@LEVEL@ v(p2)=0 v(vvirt)=@LEVEL@ v(vrep)=@LEVEL@
 .ic @BANK@
+@START@
 }]
+}
+
+# The rail's own nodes at their operating point under a held vvirt, so that
+# the rail does not spend its first nanoseconds ringing about vvirt
+proc rail_start {level} {
+    set name rail_op
+    set deck [sim::write [file join [sim::workdir] $name.sp] "[sim::head "replica rail at vvirt $level V"]
+Vdd      vdd   0 {vdd}
+Vss      vss   0 0
+Vvirt    vvirt 0 $level
+Xreprail vvirt vrep vdd vss reprail
+.control
+op
+print all
+.endc
+.end
+"]
+    set nodes {}
+    foreach {- node value} [regexp -all -inline -line {^xreprail\.(\w+)\s*=\s*(\S+)\s*$} \
+            [sim::run [sim::workdir] $deck]] {
+        if {![string is double -strict $value]} {
+            error "replica rail operating point: $node reads '$value'"
+        }
+        lappend nodes "v(xreprail.$node)=$value"
+    }
+    if {[llength $nodes] == 0} {
+        error "replica rail operating point: no node voltages in the log"
+    }
+    return ".ic [join $nodes { }]"
 }
 
 proc deck {name title body control} {
@@ -132,6 +162,7 @@ if {$f3 != [frequency $band $near]} {
 }
 # settled vvirt there
 set level [format %.5f [dict get [free_run $band $vctrl] vvirt]]
+set start [rail_start $level]
 
 # ------------------------------------------------------------------------------
 # Probe: the free-running ring from the settled start
@@ -145,7 +176,7 @@ set control "tran $step 2.5n 0 $step uic\nwrdata rail_probe.txt v(p0) v(vvirt) v
 append control "alterparam tref = 1.5n\nalterparam inject = 0\nreset\n"
 append control "tran $step 2n 0 $step uic\nwrdata rail_delay.txt v(ref_src) v(inj) v(vdd)\nrusage time\n"
 set probe [deck rail_probe "rail bench: free-running probe and pulse delay" \
-    [circuit $band $vctrl $level] $control]
+    [circuit $band $vctrl $level $start] $control]
 set first [dict get [sim::python rebec.rail fall --after 1.2e-9 $probe] fall]
 set delay [dict get [sim::python rebec.rail delay [file join [sim::workdir] rail_delay.txt]] delay]
 set tref [expr {$first - $delay}]
@@ -179,7 +210,8 @@ foreach {name source amount size} [list supply tsupply dsupply $supply_step \
         lappend files [file join [sim::workdir] $file]
     }
 }
-deck rail_steps "rail bench: supply and vctrl steps" [circuit $band $vctrl $level] $control
+deck rail_steps "rail bench: supply and vctrl steps" [circuit $band $vctrl $level $start] \
+    $control
 
 # settling and phase
 lassign $files supply_quiet supply_injected control_quiet control_injected
