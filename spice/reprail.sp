@@ -43,7 +43,7 @@ Npass   vrep   gate   vdd     vdd pmos_lvt nfin=96 delvtrand={mism*agauss(0,sigv
 Nsf     vdd    gate   ng      vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ level shift, small load on gate
 Nsb_a   sb_s   nbias  vss     vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ follower bias equal to reference
 Nsb_b   ng     nbias  sb_s    vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ follower bias equal to reference
-Npd     vrep   ng     vss     vss nmos_rvt nfin=192 delvtrand={mism*agauss(0,sigvt/sqrt(192),1)} $ 192 fins rvt: about 300 uA at full swing, ss_hot
+Npd     vrep   ng     vss     vss nmos_rvt nfin=192 delvtrand={mism*agauss(0,sigvt/sqrt(192),1)} $ 192 fins rvt: 240 uA peak after a 30 mV fall, ss_hot
 Nbl_a   bl_s   nbias  vss     vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ bleed equal to reference: pass device stays on
 Nbl_b   vrep   nbias  bl_s    vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ bleed equal to reference: pass device stays on
 Cdec    vrep   vss    {6p*cap_scale}  $ holds vrep through a replica edge; 10 pF slowed the step response to 2 ns

@@ -4,7 +4,7 @@
 
 **Cause.** The output was a single PMOS pass device. Once vrep sat above vvirt the error amplifier could only turn the pass device off, and the bleed and the replicas' own draw then discharged the 12 pF at 2 to 3 mV/ns at ss_hot. Rises were followed at once, so the error was one-sided.
 
-**Fix.** The output is push-pull. A source follower shifts the amplifier's output down by a gate-source drop and drives a 192-fin rvt pull-down, which idles at a few uA (about 25 uA at ss_hot) and conducts hard only while vrep sits above vvirt. The bleed is cut to one reference current to pay for that idle current at ss_hot. The tail runs at six times the reference current, because the gate node must cross about 150 mV within a nanosecond, and the pass device has 96 fins so that its gate still sits near the mirror's diode with the pull-down idling. The decoupling is 6 pF, because 10 pF held the step response near 2 ns at ss_hot.
+**Fix.** The output is push-pull. A source follower shifts the amplifier's output down by a gate-source drop and drives a 192-fin rvt pull-down, which idles at 2 to 26 uA (ff_cold to ss_hot) and sinks 240 to 540 uA after a 30 mV fall of vvirt (short deck below). The bleed is cut to one reference current to pay for that idle current at ss_hot. The tail runs at six times the reference current, because the gate node must cross about 150 mV within a nanosecond, and the pass device has 96 fins so that its gate still sits near the mirror's diode with the pull-down idling. The decoupling is 6 pF, because 10 pF held the step response near 2 ns at ss_hot.
 
 The rail bench gives the following at commit "Rail bench starts the rail's own nodes at their operating point for the settled vvirt" (transistors). Each settling time is read on the ring-period mean of vrep - vvirt against its settled pattern, and the settled offset is the mean over the run's last reference cycle, with the pulse kept off p0.
 
