@@ -72,35 +72,6 @@ Cy2b y2b vss {10f*cap_scale}
 }]
 }
 
-# The rail's own nodes at their operating point under a held vvirt, so that
-# the rail does not spend its first nanoseconds ringing about vvirt
-proc rail_start {level} {
-    set name rail_op
-    set deck [sim::write [file join [sim::workdir] $name.sp] "[sim::head "replica rail at vvirt $level V"]
-Vdd      vdd   0 {vdd}
-Vss      vss   0 0
-Vvirt    vvirt 0 $level
-Xreprail vvirt vrep vdd vss reprail
-.control
-op
-print all
-.endc
-.end
-"]
-    set nodes {}
-    foreach {- node value} [regexp -all -inline -line {^xreprail\.(\w+)\s*=\s*(\S+)\s*$} \
-            [sim::run [sim::workdir] $deck]] {
-        if {![string is double -strict $value]} {
-            error "replica rail operating point: $node reads '$value'"
-        }
-        lappend nodes "v(xreprail.$node)=$value"
-    }
-    if {[llength $nodes] == 0} {
-        error "replica rail operating point: no node voltages in the log"
-    }
-    return ".ic [join $nodes { }]"
-}
-
 proc deck {name title body control} {
     set text "[sim::head $title]\n$body\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n$control\n.endc\n.end\n"
     set path [sim::write [file join [sim::workdir] $name.sp] $text]
@@ -162,7 +133,7 @@ if {$f3 != [frequency $band $near]} {
 }
 # settled vvirt there
 set level [format %.5f [dict get [free_run $band $vctrl] vvirt]]
-set start [rail_start $level]
+set start [preset::rail_start {} $level $band]
 
 # ------------------------------------------------------------------------------
 # Probe: the free-running ring from the settled start
