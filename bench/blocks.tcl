@@ -167,19 +167,26 @@ proc blocks::count_cpu {log} {
 # Injection correction curve
 # ------------------------------------------------------------------------------
 
-# A probe run puts one pulse after 12 ring periods; its free-running falls set
+# A probe run puts one pulse after 15 ring periods; its free-running falls set
 # the reference edge for each wanted phase error (a share of the period). The
 # probe stops 0.4 ns after its edge, once the pulse has started, and the other
 # runs 5.75 periods after theirs, a period past the fall that the shift is read
-# at. Returns beta, the lock point and slopes, the replica drift, and the table.
+# at. The pulses fall on the sixth fall, about 2 ns in, because the ring's and
+# the rail's start moves vrep by a few mV for up to 1.6 ns, and the probe runs
+# long enough for the divider's lag to be read on a fall from there on, which
+# may be seven falls later. Returns beta, the lock point and slopes, the
+# replica drift, and the table.
+set ::blocks::first_fall   5
+set ::blocks::probe_periods 15.0
+
 proc blocks::correction {name band vctrl level frequency shares} {
     set period [expr {1.0 / $frequency}]
-    set edge   [expr {12.0 * $period}]
+    set edge   [expr {$::blocks::probe_periods * $period}]
     set probe  [lindex [blocks::runs ${name}_probe $band $vctrl $level [list $edge] 1 0.4e-9] 0]
     set quiet_at [dict get [sim::python rebec.ring targets --probe $probe \
-        --probe-edge $edge --first 2 0.0] tref]
+        --probe-edge $edge --first $::blocks::first_fall 0.0] tref]
     set targets [sim::python rebec.ring targets --probe $probe --probe-edge $edge \
-        --first 2 {*}$shares]
+        --first $::blocks::first_fall {*}$shares]
     set runs  [blocks::runs ${name}_pulsed $band $vctrl $level [dict get $targets tref] 1 \
         [expr {5.75 * $period}]]
     set quiet [lindex [blocks::runs ${name}_quiet $band $vctrl $level [list $quiet_at] 0 \
@@ -201,10 +208,12 @@ proc blocks::div_lag {name band vctrl level frequency correction} {
     set period [expr {1.0 / $frequency}]
     set probe  [dict get $correction probe]
     set vdd    [sim::vdd]
-    set free   [sim::python rebec.preset $probe --vdd $vdd --retimed-after 0 --first 2]
+    set free   [sim::python rebec.preset $probe --vdd $vdd --retimed-after 0 \
+        --first $::blocks::first_fall]
     set share  [format %.6f [expr {1e-12 * [dict get $correction lock_ps] * $frequency}]]
     set tref   [dict get [sim::python rebec.ring targets --probe $probe \
-        --probe-edge [expr {12.0 * $period}] --first [dict get $free index] $share] tref]
+        --probe-edge [expr {$::blocks::probe_periods * $period}] --first [dict get $free index] \
+        $share] tref]
     set run [lindex [blocks::runs ${name}_retimed $band $vctrl $level [list $tref] 1 \
         [expr {1.5 * $period}]] 0]
     set injected [sim::python rebec.preset $run --vdd $vdd \
