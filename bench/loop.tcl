@@ -271,11 +271,16 @@ proc started {vctrl} {
     sim::figure start_freq_error_pct [expr {100 * ($vctrl - $vlock) * $kvco / $fring}]
 }
 
-# The model's steady pre-pulse error against the transistors' residual
+# The model's steady pre-pulse error is where the pump's net charge is zero.
+# A short transistor run still pumps a little, so its residual is moved to
+# zero charge along the pump's slope, I (1 - beta) a ps of pre-pulse error
+# (charge positive when DN wins, which a late ring gets less of).
 proc agreement {result} {
-    global model
-    sim::figure residual_agreement_ps \
-        [expr {[dict get $model steady_error_ps] - [dict get $result residual_ps]}]
+    global model correction
+    set slope [expr {1e-6 * [dict get $model icp_high_ua] * (1 - [dict get $correction beta])}]
+    set zero  [expr {[dict get $result residual_ps] + 1e-3 * [dict get $result charge_fc] / $slope}]
+    sim::figure residual_zero_charge_ps $zero
+    sim::figure residual_agreement_ps [expr {[dict get $model steady_error_ps] - $zero}]
 }
 
 # ------------------------------------------------------------------------------
