@@ -200,30 +200,43 @@ set earliest 1.0e-9
 set latest   4.25e-9
 
 # Probe from `vic`: the first reference edge for the pre-pulse error
-# `target`, the release 150 ps after it, and vctrl there
-proc probe {name vic target delay start} {
+# `target`, the release 150 ps after it, and vctrl there. A probe near an
+# earlier one follows the same divider phase, so `stop` may end it soon
+# after that one's edge.
+proc probe {name vic target delay start {stop {}}} {
     global vdd lock earliest latest
-    set stop [expr {$latest + 0.4e-9}]
+    if {$stop eq {}} {
+        set stop [expr {$latest + 0.4e-9}]
+    }
     set deck_start [dict replace $start release [expr {$stop + 1e-9}]]
     lassign [ip_deck $name "rebec start-up probe from $vic V" {} $vic $stop $deck_start] wave
-    set falls [dict get [loopbench probe $wave --vdd $vdd --after $earliest] probe_fall]
-    foreach fall $falls {
-        set edge [expr {$fall - $lock - $target - $delay}]
-        if {$edge >= $earliest && $edge <= $latest} {
-            set release [expr {$edge + 150e-12}]
-            set read [loopbench probe $wave --vdd $vdd --after $earliest --at $release \
-                --filter [blocks::filter_caps]]
-            return [dict create vic $vic edge $edge release $release \
-                vctrl [dict get $read probe_vctrl]]
+    set read [loopbench probe $wave --vdd $vdd --earliest $earliest --latest $latest \
+        --lead [expr {$lock + $target + $delay}] --hold 150e-12 --filter [blocks::filter_caps]]
+    return [dict create vic $vic edge [dict get $read probe_edge] \
+        release [dict get $read probe_release] vctrl [dict get $read probe_vctrl] wave $wave]
+}
+
+# Probe that stops 0.6 ns after the edge of an earlier probe from a nearby
+# start, which covers the release and the divider's edge, and runs at least
+# 1.4 ns past `earliest` for the falls that give the ring's period. Only
+# when the edge has moved out of that run does the whole probe run.
+proc reprobe {name vic target delay start edge} {
+    global earliest latest
+    set stop [expr {min(max($edge + 0.6e-9, $earliest + 1.4e-9), $latest + 0.4e-9)}]
+    if {[catch {probe $name $vic $target $delay $start $stop} placed]} {
+        if {![string match "*no divider edge*" $placed]} {
+            error $placed
         }
+        set placed [probe ${name}_whole $vic $target $delay $start]
     }
-    error "the probe from $vic V gives no divider edge to start from"
+    return $placed
 }
 
 # Start that reaches `v` at the release. The hold's park moves vctrl and
 # the zero node by about 2 mV before the release, so a first start at `v`
-# itself is probed again, moved by what it missed. A later start that knows
-# its `vic` from an earlier probe takes one probe.
+# itself is probed again, moved by what it missed; the first probe is kept
+# under `other`. A later start that knows its `vic` from an earlier probe
+# takes one probe.
 proc place {name v target delay start {vic {}}} {
     if {$vic ne {}} {
         return [probe $name $vic $target $delay $start]
@@ -231,7 +244,10 @@ proc place {name v target delay start {vic {}}} {
     set placed [probe $name $v $target $delay $start]
     set miss   [expr {$v - [dict get $placed vctrl]}]
     if {abs($miss) > 0.3e-3} {
-        set placed [probe ${name}_again [format %.5f [expr {$v + $miss}]] $target $delay $start]
+        set first  $placed
+        set placed [reprobe ${name}_again [format %.5f [expr {$v + $miss}]] $target $delay \
+            $start [dict get $first edge]]
+        dict set placed other $first
     }
     return $placed
 }
@@ -278,7 +294,7 @@ if {$mode eq "full"} {
     set first  [dict get $placed edge]
     set count  [expr {$settle + $after + 1}]
     set plain  [grid $first $count]
-    set stop   [expr {[lindex $plain end] + 0.5 * $tref}]
+    set stop   [expr {[lindex $plain end] + max([dict get $preset inj_delay], 0.0) + 0.15e-9}]
     lassign [ip_deck loop "rebec closed loop, injection on" [stepped $plain $settle $step] \
         [dict get $placed vic] $stop [dict create release [dict get $placed release]]] wave cpu
 

@@ -10,8 +10,8 @@
 set settle_cycles [sim::env REBEC_SETTLE_CYCLES 60]
 set scout         5
 set span          9
-set steps         7
-set index         3
+set steps         5
+set index         1
 set charge_limit  1.0
 
 # ------------------------------------------------------------------------------
@@ -92,8 +92,12 @@ show $settled
 set beta  [dict get $correction beta]
 set ratio [expr {1 - $beta}]
 
+# Each segment ends once the pulse of its last edge has started, because
+# nothing later is read.
+set tail [expr {max([dict get $preset inj_delay], 0.0) + 0.15e-9}]
+
 proc segment {name placed start cycles {stepped 0}} {
-    global tref step index
+    global tref step index tail
     set vic   [dict get $placed vic]
     set edge  [dict get $placed edge]
     set plain [grid $edge [expr {$cycles + 1}]]
@@ -101,7 +105,7 @@ proc segment {name placed start cycles {stepped 0}} {
     if {$stepped} {
         set edges [stepped $plain $index $step]
     }
-    set stop [expr {[lindex $plain end] + 0.5 * $tref}]
+    set stop [expr {[lindex $plain end] + $tail}]
     set deck_start [dict replace $start release [dict get $placed release]]
     lassign [ip_deck $name "rebec transistor segment from $vic V" $edges $vic $stop $deck_start] wave
     return $wave
@@ -118,6 +122,41 @@ proc reading {wave edge} {
 # pump charge a cycle by -I (1 - beta) times the error.
 set error_slope  [expr {-$tref * $tref * $kvco / (8 * $beta)}]
 set charge_slope [expr {-1e15 * $ihigh * $ratio * $error_slope}]
+
+# Twin's start from the scout's probes. Without a step on vctrl the scout's
+# own probe serves; otherwise the two probes of the scout's start are
+# interpolated, since falls and levels are linear in vic over a few mV.
+# Only when neither holds is the twin's start probed. The twin starts from
+# the scout's pump dummy node and replica rail, which the probes did not,
+# and that moves its first edge by well under a ps.
+proc twin_start {scout v next target delay start} {
+    global vdd lock earliest latest
+    set vic  [format %.5f [expr {[dict get $scout vic] + $next - $v}]]
+    set lead [expr {$lock + $target + $delay}]
+    set timing [list --vdd $vdd --earliest $earliest --latest $latest --lead $lead \
+        --hold 150e-12 --filter [blocks::filter_caps]]
+    set read {}
+    if {$vic == [dict get $scout vic]} {
+        set read [loopbench probe [dict get $scout wave] {*}$timing]
+    } elseif {[dict exists $scout other]} {
+        set other [dict get $scout other]
+        if {[catch {loopbench probe [dict get $scout wave] {*}$timing \
+                --other [dict get $other wave] \
+                --vic [dict get $other vic],[dict get $scout vic] --to $vic} read]} {
+            if {![regexp {too far from the probes|no divider edge|at one level} $read]} {
+                error $read
+            }
+            set read {}
+        }
+    }
+    if {$read eq {}} {
+        sim::figure twin_probes 1
+        return [reprobe probe_1 $vic $target $delay $start [dict get $scout edge]]
+    }
+    sim::figure twin_probes 0
+    return [dict create vic $vic edge [dict get $read probe_edge] \
+        release [dict get $read probe_release] vctrl [dict get $read probe_vctrl]]
+}
 
 # One secant step on vctrl at the release towards zero net charge a cycle:
 # a short scout started at the fitted run's vctrl and pre-pulse error reads
@@ -141,12 +180,13 @@ if {abs($q) >= $charge_limit} {
 set delay  [expr {$delay - 1e-12 * [dict get $read seg_first_ps] + $target}]
 set target [expr {1e-12 * [dict get $read seg_error_ps] + $error_slope * ($next - $v)}]
 set start  [dict create dummy [dict get $read seg_dummy_v] vrep [dict get $read seg_vrep_v]]
-set vic    [format %.5f [expr {[dict get $placed vic] + $next - $v}]]
 
-set placed [place probe_1 $next $target $delay $start $vic]
-set v      [dict get $placed vctrl]
+set placed [twin_start $placed $v $next $target $delay $start]
 set twin   [segment trial_1 $placed $start $span]
 show [reading $twin [dict get $placed edge]]
+set v [dict get [loopbench level $twin --at [dict get $placed release] \
+    --filter [blocks::filter_caps]] level_v]
+sim::figure twin_placed_vctrl_v [dict get $placed vctrl]
 sim::figure trial_vctrl_v   $v
 sim::figure secant_steps    1
 sim::figure segment_vctrl_v $v
@@ -155,13 +195,18 @@ sim::figure segment_vctrl_v $v
 # Settled figures and the step against the model
 # ------------------------------------------------------------------------------
 
+# The stepped segment repeats the twin's start, so the twin gives its state
+# at the step edge, and the step is taken at the second edge, right after
+# the hand-over cycle.
 set edge   [dict get $placed edge]
 set result [loopbench figures $twin --grid $edge --period $tref --vdd $vdd \
-    --before $span --lock=$lock --filter [blocks::filter_caps]]
+    --before $span --lock=$lock --filter [blocks::filter_caps] --no-step]
 show [dict remove $result x0_ps v0_v vc0_v]
 
 set wave [segment stepped $placed $start $steps 1]
-set state [loopbench state $wave --grid $edge --period $tref --lock=$lock --index $index]
+set state [loopbench state $wave --grid $edge --period $tref --lock=$lock --index $index \
+    --twin $twin]
+show $state
 set predicted [model_step $state [expr {$steps - $index}]]
 show [loopbench step $wave --grid $edge --period $tref --vdd $vdd \
     --index $index --step $step --predicted=[join $predicted ,] --twin $twin]

@@ -162,6 +162,12 @@ def prepulse_errors(time, p0, inj, lock, skip=2):
     lock point: positive when the ring is late. One value for each pulse that
     has at least three free-running falls before it.
     """
+    return prepulse_table(time, p0, inj, lock, skip)[1]
+
+
+def prepulse_table(time, p0, inj, lock, skip=2):
+    """Start times of the pulses from the second on, and their pre-pulse
+    errors as prepulse_errors gives them."""
     time = np.asarray(time, dtype=float)
     p0 = np.asarray(p0, dtype=float)
     inj = np.asarray(inj, dtype=float)
@@ -184,7 +190,7 @@ def prepulse_errors(time, p0, inj, lock, skip=2):
         slope, intercept = np.polyfit(index, free, 1)
         ahead = np.round((start + lock - intercept) / slope)
         errors.append(intercept + slope * ahead - start - lock)
-    return np.array(errors)
+    return pulses[1:], np.array(errors)
 
 
 def residual(time, p0, inj, lock, cycles=8):

@@ -40,16 +40,33 @@ def start_error(data):
 # Settled figures
 # ------------------------------------------------------------------------------
 
-def figures(data, grid, vdd, before, lock, filter_caps, cycles=8, settle_from=None):
+def pulses_between(data, lock, start, stop):
+    """Pre-pulse errors of the pulses that start in [start, stop).
+
+    A pulse follows its reference edge by the pulser's delay, tens of ps, so
+    a pulse that starts before a grid edge belongs to an earlier edge.
+    """
+    time = data["time"]
+    starts, errors = loop.prepulse_table(time, data["v(xdut.p0)"], data["v(xdut.inj)"], lock)
+    return errors[(starts >= start) & (starts < stop)]
+
+
+def figures(data, grid, vdd, before, lock, filter_caps, cycles=8, settle_from=None,
+            stepped=True):
     """Figures of the `cycles` reference cycles that end at grid[before].
 
-    grid holds the un-stepped reference edges; a step, if any, starts at
-    grid[before], so every figure here reads the settled loop ahead of it.
+    grid holds the un-stepped reference edges. In a stepped run the step
+    starts at grid[before], and that edge's own pulse already carries it, so
+    the pre-pulse errors are those of the pulses of the edges ahead of it.
+    A run without a step (the split run's twin) reads the pulses of the
+    window's later edges, grid[before] included, which measure the drift of
+    the window's own cycles and leave out the hand-over's.
     """
     time = data["time"]
     if before < cycles or before >= grid.size:
         raise wave.WaveError(f"step index {before} outside {cycles}..{grid.size - 1}")
     ref = grid[:before + 1]
+    period = grid[1] - grid[0]
     window = (ref[-cycles - 1], ref[-1])
     out = data["v(clk_out)"]
     rises = wave.crossings(time, out, 0.5 * vdd, +1)
@@ -67,13 +84,14 @@ def figures(data, grid, vdd, before, lock, filter_caps, cycles=8, settle_from=No
         pfd = wave.crossings(time, data[node], 0.5 * vdd, +1)
         result[name] = np.count_nonzero((pfd >= window[0]) & (pfd < window[1])) / cycles
 
-    # pre-pulse error of the pulses inside the window
-    inside = time < window[1] + 0.25 * (ref[1] - ref[0])
-    errors = loop.prepulse_errors(time[inside], data["v(xdut.p0)"][inside],
-                                  data["v(xdut.inj)"][inside], lock)
-    if errors.size < cycles:
-        raise wave.WaveError(f"{errors.size} pre-pulse errors before the step")
-    result["residual_ps"] = 1e12 * float(np.mean(errors[-cycles:]))
+    # pre-pulse errors of the window's pulses
+    if stepped:
+        errors = pulses_between(data, lock, window[0], window[1])
+    else:
+        errors = pulses_between(data, lock, window[0] + period, window[1] + period)
+    if errors.size != cycles:
+        raise wave.WaveError(f"{errors.size} pre-pulse errors in the {cycles}-cycle window")
+    result["residual_ps"] = 1e12 * float(np.mean(errors))
 
     c1, c2 = filter_caps
     charge = loop.charge_per_cycle(ref[-5:], time, data["v(xdut.vctrl)"],
@@ -134,7 +152,7 @@ def segment_figures(data, grid, lock, filter_caps, ratio):
     errors = loop.prepulse_errors(time, data["v(xdut.p0)"], data["v(xdut.inj)"], lock)
     charge_final, _ = loop.steady_value(charge, ratio)
     error_final, _ = loop.steady_value(errors, ratio)
-    last = time >= ref[-2]
+    last = (time >= ref[-2]) & (time <= ref[-1])
     return {"seg_charge_fc": 1e15 * charge_final,
             "seg_charge_mean_fc": 1e15 * float(np.mean(charge[-4:])),
             "seg_error_ps": 1e12 * error_final,
@@ -164,30 +182,123 @@ def probe_figures(data, vdd, after, at=None, filter_caps=None):
         raise wave.WaveError("the divider follows no p0 fall in the probe")
     result = {"probe_fall": np.array(followed), "probe_period": period}
     if at is not None:
-        if filter_caps is None:
-            raise wave.WaveError("the probe's vctrl needs the filter's C1,C2")
-        if not time[0] <= at <= time[-1]:
-            raise wave.WaveError(f"{at:.3g} s lies outside the probe")
-        c1, c2 = filter_caps
-        vctrl = np.interp(at, time, data["v(xdut.vctrl)"])
-        zero = np.interp(at, time, data["v(xdut.xlpf.zero)"])
-        result["probe_vctrl"] = float((c1 * zero + c2 * vctrl) / (c1 + c2))
+        result["probe_vctrl"] = shared_level(data, at, filter_caps)
     return result
 
 
-def state_figures(data, grid, lock, index):
-    """Loop state at reference edge `index`: the mean pre-pulse error of up
-    to four pulses up to that edge's own, vctrl and the filter's zero node."""
+def shared_level(data, at, filter_caps):
+    """Level that vctrl and the zero node share at `at` once tied."""
     time = data["time"]
-    if index < 2 or index >= grid.size:
-        raise wave.WaveError(f"state index {index} outside 2..{grid.size - 1}")
+    if filter_caps is None:
+        raise wave.WaveError("the probe's vctrl needs the filter's C1,C2")
+    if not time[0] <= at <= time[-1]:
+        raise wave.WaveError(f"{at:.3g} s lies outside the run")
+    c1, c2 = filter_caps
+    vctrl = np.interp(at, time, data["v(xdut.vctrl)"])
+    zero = np.interp(at, time, data["v(xdut.xlpf.zero)"])
+    return float((c1 * zero + c2 * vctrl) / (c1 + c2))
+
+
+def placement(data, vdd, earliest, latest, lead, hold, filter_caps):
+    """First reference edge of a run from the probe's start: the earliest
+    followed fall less `lead` that lies in [earliest, latest], the pump's
+    release `hold` after it, and the shared level of vctrl there."""
+    try:
+        falls = probe_figures(data, vdd, earliest)["probe_fall"]
+        for fall in falls:
+            edge = fall - lead
+            if earliest <= edge <= latest:
+                release = edge + hold
+                return {"probe_fall": fall, "probe_edge": edge, "probe_release": release,
+                        "probe_vctrl": shared_level(data, release, filter_caps)}
+    except wave.WaveError as error:
+        raise wave.WaveError(f"no divider edge to start from in the probe ({error})") from error
+    raise wave.WaveError("no divider edge to start from in the probe")
+
+
+# Starts a few mV apart give falls and levels that are linear in vic to
+# well under a ps and a tenth of a mV; the weight is held to [-2, 3] so
+# that no placement is carried far past the two probes.
+BLEND_LIMIT = (-2.0, 3.0)
+
+
+def blended_placement(first, second, vics, target, vdd, earliest, latest, lead, hold,
+                      filter_caps):
+    """Placement for a start at vctrl `target`, interpolated between two
+    probes started at vics[0] and vics[1] that follow the same divider
+    phase."""
+    low, high = vics
+    if abs(high - low) < 1e-6:
+        raise wave.WaveError("the two probes start at one level")
+    weight = (target - low) / (high - low)
+    if not BLEND_LIMIT[0] <= weight <= BLEND_LIMIT[1]:
+        raise wave.WaveError(f"start {target:.5g} V lies too far from the probes "
+                             f"({low:.5g}, {high:.5g} V)")
+    a = probe_figures(first, vdd, earliest)
+    b = probe_figures(second, vdd, earliest)
+    for fall_b in b["probe_fall"]:
+        near = a["probe_fall"][np.abs(a["probe_fall"] - fall_b) < 0.25 * b["probe_period"]]
+        if near.size != 1:
+            continue
+        fall = near[0] + weight * (fall_b - near[0])
+        edge = fall - lead
+        if earliest <= edge <= latest:
+            release = edge + hold
+            level_a = shared_level(first, release, filter_caps)
+            level_b = shared_level(second, release, filter_caps)
+            return {"probe_fall": fall, "probe_edge": edge, "probe_release": release,
+                    "probe_vctrl": level_a + weight * (level_b - level_a)}
+    raise wave.WaveError("no divider edge to start from in the probes")
+
+
+def state_figures(data, grid, lock, index, twin=None):
+    """Loop state at reference edge `index`, where the step starts.
+
+    Alone, the stepped run gives the mean pre-pulse error of up to four
+    pulses ahead of that edge, and vctrl and the zero node at it. With its
+    twin, which is the same run up to the step, the twin gives the error of
+    the step edge's own pulse without the step, which is exactly the state
+    that the model starts from; the two runs must then agree up to the step.
+    """
+    time = data["time"]
+    if index < 1 or index >= grid.size:
+        raise wave.WaveError(f"state index {index} outside 1..{grid.size - 1}")
     at = grid[index]
-    inside = time < at + 0.25 * (grid[1] - grid[0])
-    errors = loop.prepulse_errors(time[inside], data["v(xdut.p0)"][inside],
-                                  data["v(xdut.inj)"][inside], lock)
-    return {"x0_ps": 1e12 * float(np.mean(errors[-4:])),
-            "v0_v": float(np.interp(at, time, data["v(xdut.vctrl)"])),
-            "vc0_v": float(np.interp(at, time, data["v(xdut.xlpf.zero)"]))}
+    period = grid[1] - grid[0]
+    if twin is None:
+        errors = pulses_between(data, lock, grid[0], at)[-4:]
+        source = data
+    else:
+        same_run(data, twin, at - 20e-12)
+        errors = pulses_between(twin, lock, at, at + period)
+        source = twin
+    if errors.size == 0:
+        raise wave.WaveError(f"no pre-pulse error for the state at edge {index}")
+    return {"x0_ps": 1e12 * float(np.mean(errors)),
+            "v0_v": float(np.interp(at, source["time"], source["v(xdut.vctrl)"])),
+            "vc0_v": float(np.interp(at, source["time"], source["v(xdut.xlpf.zero)"]))}
+
+
+def same_run(first, second, until, fall_tolerance=0.05e-12, level_tolerance=0.05e-3):
+    """Two runs of one deck up to `until`: the same p0 falls and vctrl."""
+    early = first["v(xdut.p0)"][first["time"] < until]
+    if early.size < 10:
+        raise wave.WaveError(f"the runs hold nothing before {until:.4g} s")
+    level = 0.5 * (np.percentile(early, 98) + np.percentile(early, 2))
+    falls = []
+    for data in (first, second):
+        time = data["time"]
+        if time[-1] < until:
+            raise wave.WaveError(f"a run ends before {until:.4g} s")
+        crossing = wave.crossings(time, data["v(xdut.p0)"], level, -1)
+        falls.append(crossing[crossing < until])
+    if falls[0].size != falls[1].size or falls[0].size == 0:
+        raise wave.WaveError(f"{falls[0].size} and {falls[1].size} p0 falls before the step")
+    if np.max(np.abs(falls[0] - falls[1])) > fall_tolerance:
+        raise wave.WaveError("the stepped run and its twin part before the step")
+    levels = [np.interp(until, data["time"], data["v(xdut.vctrl)"]) for data in (first, second)]
+    if abs(levels[0] - levels[1]) > level_tolerance:
+        raise wave.WaveError("the stepped run's vctrl leaves its twin's before the step")
 
 
 # ------------------------------------------------------------------------------
@@ -249,6 +360,8 @@ def main(argv=None):
     settled.add_argument("--lock", type=float, required=True, help="lock point, s")
     settled.add_argument("--filter", required=True, help="C1,C2 in F")
     settled.add_argument("--settle-from", type=float)
+    settled.add_argument("--no-step", action="store_true",
+                         help="the run has no step at --before")
 
     stepped = on_grid(commands, "step")
     stepped.add_argument("--vdd", type=float, required=True)
@@ -269,20 +382,35 @@ def main(argv=None):
     state = on_grid(commands, "state")
     state.add_argument("--lock", type=float, required=True)
     state.add_argument("--index", type=int, required=True)
+    state.add_argument("--twin")
 
     probe = commands.add_parser("probe")
     probe.add_argument("wave")
     probe.add_argument("--vdd", type=float, required=True)
-    probe.add_argument("--after", type=float, required=True)
-    probe.add_argument("--at", type=float, help="time to read vctrl at, s")
-    probe.add_argument("--filter", help="C1,C2 in F")
+    probe.add_argument("--earliest", type=float, required=True, help="s")
+    probe.add_argument("--latest", type=float, required=True, help="s")
+    probe.add_argument("--lead", type=float, required=True,
+                       help="followed fall less the edge, s")
+    probe.add_argument("--hold", type=float, required=True, help="release after the edge, s")
+    probe.add_argument("--filter", required=True, help="C1,C2 in F")
+    probe.add_argument("--other", help="second probe to interpolate with")
+    probe.add_argument("--vic", help="starts of the other probe and this one, V,V")
+    probe.add_argument("--to", type=float, help="start to interpolate to, V")
+
+    level = commands.add_parser("level")
+    level.add_argument("wave")
+    level.add_argument("--at", type=float, required=True, help="s")
+    level.add_argument("--filter", required=True, help="C1,C2 in F")
 
     args = parser.parse_args(argv)
     try:
         data = wave.load(args.wave)
         caps = filter_caps(args.filter) if getattr(args, "filter", None) else None
         if args.command == "probe":
-            show(probe_figures(data, args.vdd, args.after, args.at, caps))
+            show(probe_command(data, args, caps))
+            return 0
+        if args.command == "level":
+            show({"level_v": shared_level(data, args.at, caps)})
             return 0
         grid = reference_grid(args.grid, args.period, data["time"][-1])
         if args.command == "settle":
@@ -290,10 +418,11 @@ def main(argv=None):
         elif args.command == "segment":
             result = segment_figures(data, grid, args.lock, caps, args.ratio)
         elif args.command == "state":
-            result = state_figures(data, grid, args.lock, args.index)
+            twin = wave.load(args.twin) if args.twin else None
+            result = state_figures(data, grid, args.lock, args.index, twin)
         elif args.command == "figures":
             result = figures(data, grid, args.vdd, args.before, args.lock, caps,
-                             settle_from=args.settle_from)
+                             settle_from=args.settle_from, stepped=not args.no_step)
             result["x0_ps"] = 1e12 * result.pop("x0")
             result["v0_v"] = result.pop("v0")
             result["vc0_v"] = result.pop("vc0")
@@ -307,6 +436,20 @@ def main(argv=None):
         return 1
     show(result)
     return 0
+
+
+def probe_command(data, args, caps):
+    """One probe, or two probes and the start to interpolate to."""
+    timing = (args.vdd, args.earliest, args.latest, args.lead, args.hold, caps)
+    given = [args.other is not None, args.vic is not None, args.to is not None]
+    if not any(given):
+        return placement(data, *timing)
+    if not all(given):
+        raise wave.WaveError("--other, --vic and --to go together")
+    vics = [float(value) for value in args.vic.split(",")]
+    if len(vics) != 2:
+        raise wave.WaveError("--vic takes two starts")
+    return blended_placement(wave.load(args.other), data, vics, args.to, *timing)
 
 
 if __name__ == "__main__":

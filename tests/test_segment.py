@@ -163,3 +163,78 @@ def test_probe_reading_outside_the_run_or_without_caps_fails(at, caps):
     data, _ = probe()
     with pytest.raises(WaveError):
         loopbench.probe_figures(data, 0.7, 1e-9, at=at, filter_caps=caps)
+
+
+# ------------------------------------------------------------------------------
+# Placement of a start from its probe
+# ------------------------------------------------------------------------------
+
+def start_up(period=T_RING, offset=0.0, follow=5, stop=5e-9):
+    """Probe whose ring runs at `period` from 120 ps, with vctrl and the
+    zero node `offset` above those of probe()."""
+    time = np.arange(0, stop, STEP)
+    falls = 120e-12 + period * np.arange(int(stop / period))
+    return {"time": time,
+            "v(xdut.p0)": 0.55 - square(time, falls, period / 2, 0.55),
+            "v(xdut.vvirt)": np.full_like(time, 0.55),
+            "v(xdut.div)": square(time, falls[follow::8] + 60e-12, 4 * period, 0.7),
+            "v(xdut.vctrl)": 0.3 + offset + 1e6 * time,
+            "v(xdut.xlpf.zero)": np.full_like(time, 0.25 + offset)}, falls
+
+
+@pytest.mark.parametrize("lead", [100e-12, -100e-12])
+def test_placement_takes_the_followed_fall_less_the_lead(lead):
+    data, falls = start_up()
+    result = loopbench.placement(data, 0.7, 1e-9, 4.25e-9, lead, 150e-12, CAPS)
+    fall = falls[5] + 1e-12
+    assert result["probe_edge"] == pytest.approx(fall - lead, abs=0.1e-12)
+    assert result["probe_release"] == pytest.approx(fall - lead + 150e-12, abs=0.1e-12)
+    vctrl = 0.3 + 1e6 * result["probe_release"]
+    assert result["probe_vctrl"] == pytest.approx((50 * 0.25 + 2 * vctrl) / 52, abs=1e-6)
+
+
+def test_placement_skips_an_edge_ahead_of_the_earliest():
+    data, falls = start_up(follow=2)
+    result = loopbench.placement(data, 0.7, 1e-9, 4.25e-9, 0.0, 150e-12, CAPS)
+    assert result["probe_edge"] == pytest.approx(falls[10] + 1e-12, abs=0.1e-12)
+
+
+def test_placement_in_a_probe_cut_short_fails_as_no_edge():
+    data, _ = start_up(stop=2.0e-9)
+    with pytest.raises(WaveError, match="no divider edge"):
+        loopbench.placement(data, 0.7, 1e-9, 4.25e-9, 0.0, 150e-12, CAPS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_blended_placement_follows_the_start(order):
+    periods = (T_RING, T_RING * 1.002, T_RING * 1.004)
+    offsets = (0.0, -2e-3, -4e-3)
+    vics = (0.30, 0.298, 0.296)
+    runs = [start_up(period, offset)[0] for period, offset in zip(periods, offsets)]
+    first, second = (0, 1)[::order]
+    blended = loopbench.blended_placement(runs[first], runs[second],
+                                          (vics[first], vics[second]), vics[2],
+                                          0.7, 1e-9, 4.25e-9, 50e-12, 150e-12, CAPS)
+    direct = loopbench.placement(runs[2], 0.7, 1e-9, 4.25e-9, 50e-12, 150e-12, CAPS)
+    assert blended["probe_edge"] == pytest.approx(direct["probe_edge"], abs=0.05e-12)
+    assert blended["probe_vctrl"] == pytest.approx(direct["probe_vctrl"], abs=2e-6)
+
+
+@pytest.mark.parametrize("to, vics", [(0.290, (0.300, 0.298)), (0.299, (0.300, 0.300))])
+def test_blended_placement_refuses_a_far_or_flat_pair(to, vics):
+    data, _ = start_up()
+    with pytest.raises(WaveError):
+        loopbench.blended_placement(data, data, vics, to, 0.7, 1e-9, 4.25e-9, 0.0,
+                                    150e-12, CAPS)
+
+
+def test_probe_command_needs_the_whole_pair(tmp_path):
+    data, _ = start_up()
+    path = tmp_path / "probe.txt"
+    names = list(data)
+    np.savetxt(path, np.column_stack([data[name] for name in names])[::4],
+               header=" ".join(names), comments="")
+    common = [str(path), "--vdd", "0.7", "--earliest", "1e-9", "--latest", "4.25e-9",
+              "--lead", "0", "--hold", "150e-12", "--filter", "50e-12,2e-12"]
+    assert loopbench.main(["probe", *common]) == 0
+    assert loopbench.main(["probe", *common, "--other", str(path)]) != 0
