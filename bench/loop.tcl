@@ -211,7 +211,7 @@ proc probe {name vic target delay start {stop {}}} {
     set deck_start [dict replace $start release [expr {$stop + 1e-9}]]
     lassign [ip_deck $name "rebec start-up probe from $vic V" {} $vic $stop $deck_start] wave
     set read [loopbench probe $wave --vdd $vdd --earliest $earliest --latest $latest \
-        --lead [expr {$lock + $target + $delay}] --hold 150e-12 --filter [blocks::filter_caps]]
+        --lead=[expr {$lock + $target + $delay}] --hold 150e-12 --filter [blocks::filter_caps]]
     return [dict create vic $vic edge [dict get $read probe_edge] \
         release [dict get $read probe_release] vctrl [dict get $read probe_vctrl] wave $wave]
 }

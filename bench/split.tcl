@@ -123,39 +123,34 @@ proc reading {wave edge} {
 set error_slope  [expr {-$tref * $tref * $kvco / (8 * $beta)}]
 set charge_slope [expr {-1e15 * $ihigh * $ratio * $error_slope}]
 
-# Twin's start from the scout's probes. Without a step on vctrl the scout's
-# own probe serves; otherwise the two probes of the scout's start are
-# interpolated, since falls and levels are linear in vic over a few mV.
-# Only when neither holds is the twin's start probed. The twin starts from
-# the scout's pump dummy node and replica rail, which the probes did not,
-# and that moves its first edge by well under a ps.
-proc twin_start {scout v next target delay start} {
-    global vdd lock earliest latest
-    set vic  [format %.5f [expr {[dict get $scout vic] + $next - $v}]]
-    set lead [expr {$lock + $target + $delay}]
-    set timing [list --vdd $vdd --earliest $earliest --latest $latest --lead $lead \
-        --hold 150e-12 --filter [blocks::filter_caps]]
-    set read {}
-    if {$vic == [dict get $scout vic]} {
-        set read [loopbench probe [dict get $scout wave] {*}$timing]
-    } elseif {[dict exists $scout other]} {
-        set other [dict get $scout other]
-        if {[catch {loopbench probe [dict get $scout wave] {*}$timing \
-                --other [dict get $other wave] \
-                --vic [dict get $other vic],[dict get $scout vic] --to $vic} read]} {
-            if {![regexp {too far from the probes|no divider edge|at one level} $read]} {
-                error $read
-            }
-            set read {}
+# Start at `vic` placed from the one probe of the split run. The segments'
+# starts lie a few mV from the probe's, and over that a start moves the
+# falls and the level at the release as loopbench's shifted placement
+# gives them, so no start of the split run is probed again unless its edge
+# leaves the probe's window. The pump dummy node and the replica rail that a
+# segment takes over from the scout are not in the probe, and they move the
+# twin's first edge by about a ps and its vctrl by a few tenths of a mV,
+# so the twin's own level at the release is read from its waveform.
+proc shifted {name probed vic target delay start} {
+    global vdd lock earliest latest kvco fring park
+    set shift [expr {$vic - [dict get $probed vic]}]
+    if {[catch {loopbench probe [dict get $probed wave] --vdd $vdd --earliest $earliest \
+            --latest $latest --lead=[expr {$lock + $target + $delay}] --hold 150e-12 \
+            --filter [blocks::filter_caps] --shift=$shift --kvco=$kvco --frequency $fring \
+            --park-tau [expr {1e-9 * [dict get $park park_tau_ns]}]} read]} {
+        if {![string match "*no divider edge*" $read]} {
+            error $read
         }
+        return [probe $name $vic $target $delay $start]
     }
-    if {$read eq {}} {
-        sim::figure twin_probes 1
-        return [reprobe probe_1 $vic $target $delay $start [dict get $scout edge]]
-    }
-    sim::figure twin_probes 0
     return [dict create vic $vic edge [dict get $read probe_edge] \
         release [dict get $read probe_release] vctrl [dict get $read probe_vctrl]]
+}
+
+# Shared level of vctrl and the zero node at a segment's release
+proc released {wave placed} {
+    return [dict get [loopbench level $wave --at [dict get $placed release] \
+        --filter [blocks::filter_caps]] level_v]
 }
 
 # One secant step on vctrl at the release towards zero net charge a cycle:
@@ -163,12 +158,21 @@ proc twin_start {scout v next target delay start} {
 # the charge of its last four cycles and the steady pre-pulse error that it
 # settles to. Under the charge limit vctrl stays. The twin then starts at
 # the new vctrl and at that steady error, less the pulse delay that the
-# scout showed.
+# scout showed. The hold's park moves vctrl by about 2 mV before the
+# release, so the scout starts that much off the fitted run's vctrl.
 set want   [dict get $settled settle_vctrl_v]
 set target [expr {1e-12 * [dict get $settled settle_x_ps]}]
-set placed [place probe_0 $want $target $delay {}]
-set v      [dict get $placed vctrl]
-set read   [reading [segment trial_0 $placed {} $scout] [dict get $placed edge]]
+set probed [probe probe_0 $want $target $delay {}]
+set miss   [expr {$want - [dict get $probed vctrl]}]
+set vic    $want
+if {abs($miss) > 0.3e-3} {
+    set vic [format %.5f [expr {$want + $miss}]]
+}
+set placed [shifted probe_scout $probed $vic $target $delay {}]
+sim::figure scout_placed_vctrl_v [dict get $placed vctrl]
+set scout  [segment trial_0 $placed {} $scout]
+set v      [released $scout $placed]
+set read   [reading $scout [dict get $placed edge]]
 show $read
 sim::figure trial_vctrl_v $v
 
@@ -180,12 +184,12 @@ if {abs($q) >= $charge_limit} {
 set delay  [expr {$delay - 1e-12 * [dict get $read seg_first_ps] + $target}]
 set target [expr {1e-12 * [dict get $read seg_error_ps] + $error_slope * ($next - $v)}]
 set start  [dict create dummy [dict get $read seg_dummy_v] vrep [dict get $read seg_vrep_v]]
+set vic    [format %.5f [expr {[dict get $placed vic] + $next - $v}]]
 
-set placed [twin_start $placed $v $next $target $delay $start]
+set placed [shifted probe_twin $probed $vic $target $delay $start]
 set twin   [segment trial_1 $placed $start $span]
 show [reading $twin [dict get $placed edge]]
-set v [dict get [loopbench level $twin --at [dict get $placed release] \
-    --filter [blocks::filter_caps]] level_v]
+set v [released $twin $placed]
 sim::figure twin_placed_vctrl_v [dict get $placed vctrl]
 sim::figure trial_vctrl_v   $v
 sim::figure secant_steps    1

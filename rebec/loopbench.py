@@ -216,39 +216,36 @@ def placement(data, vdd, earliest, latest, lead, hold, filter_caps):
     raise wave.WaveError("no divider edge to start from in the probe")
 
 
-# Starts a few mV apart give falls and levels that are linear in vic to
-# well under a ps and a tenth of a mV; the weight is held to [-2, 3] so
-# that no placement is carried far past the two probes.
-BLEND_LIMIT = (-2.0, 3.0)
+def shifted_placement(data, shift, kvco, frequency, park_tau, vdd, earliest, latest, lead,
+                      hold, filter_caps):
+    """Placement for a start `shift` volts above the probe's own.
 
-
-def blended_placement(first, second, vics, target, vdd, earliest, latest, lead, hold,
-                      filter_caps):
-    """Placement for a start at vctrl `target`, interpolated between two
-    probes started at vics[0] and vics[1] that follow the same divider
-    phase."""
-    low, high = vics
-    if abs(high - low) < 1e-6:
-        raise wave.WaveError("the two probes start at one level")
-    weight = (target - low) / (high - low)
-    if not BLEND_LIMIT[0] <= weight <= BLEND_LIMIT[1]:
-        raise wave.WaveError(f"start {target:.5g} V lies too far from the probes "
-                             f"({low:.5g}, {high:.5g} V)")
-    a = probe_figures(first, vdd, earliest)
-    b = probe_figures(second, vdd, earliest)
-    for fall_b in b["probe_fall"]:
-        near = a["probe_fall"][np.abs(a["probe_fall"] - fall_b) < 0.25 * b["probe_period"]]
-        if near.size != 1:
-            continue
-        fall = near[0] + weight * (fall_b - near[0])
-        edge = fall - lead
-        if earliest <= edge <= latest:
-            release = edge + hold
-            level_a = shared_level(first, release, filter_caps)
-            level_b = shared_level(second, release, filter_caps)
-            return {"probe_fall": fall, "probe_edge": edge, "probe_release": release,
-                    "probe_vctrl": level_a + weight * (level_b - level_a)}
-    raise wave.WaveError("no divider edge to start from in the probes")
+    The ring runs Kvco shift faster from its start on, so each fall moves by
+    -(fall - t0) Kvco shift / f, with t0 the phase origin of the probe's
+    falls, and the hold's park leaves exp(-t / park_tau) of the shift in
+    vctrl at time t. Over the few mV between a probe and the segments of one
+    split run this is within 0.25 ps and 0.01 mV of a probe from that start.
+    """
+    if park_tau <= 0 or frequency <= 0:
+        raise wave.WaveError("the shift needs a positive frequency and park time constant")
+    try:
+        probe = probe_figures(data, vdd, earliest)
+        time = data["time"]
+        level = 0.5 * float(np.mean(data["v(xdut.vvirt)"][time > earliest]))
+        falls = wave.crossings(time, data["v(xdut.p0)"], level, -1)
+        for fall in probe["probe_fall"]:
+            origin = fall - np.count_nonzero(falls < fall - 0.25 * probe["probe_period"]) \
+                * probe["probe_period"]
+            moved = fall - (fall - origin) * kvco * shift / frequency
+            edge = moved - lead
+            if earliest <= edge <= latest:
+                release = edge + hold
+                return {"probe_fall": moved, "probe_edge": edge, "probe_release": release,
+                        "probe_vctrl": shared_level(data, release, filter_caps)
+                        + shift * float(np.exp(-release / park_tau))}
+    except wave.WaveError as error:
+        raise wave.WaveError(f"no divider edge to start from in the probe ({error})") from error
+    raise wave.WaveError("no divider edge to start from in the probe")
 
 
 def state_figures(data, grid, lock, index, twin=None):
@@ -393,9 +390,10 @@ def main(argv=None):
                        help="followed fall less the edge, s")
     probe.add_argument("--hold", type=float, required=True, help="release after the edge, s")
     probe.add_argument("--filter", required=True, help="C1,C2 in F")
-    probe.add_argument("--other", help="second probe to interpolate with")
-    probe.add_argument("--vic", help="starts of the other probe and this one, V,V")
-    probe.add_argument("--to", type=float, help="start to interpolate to, V")
+    probe.add_argument("--shift", type=float, help="start above the probe's, V")
+    probe.add_argument("--kvco", type=float, help="ring's Kvco, Hz/V")
+    probe.add_argument("--frequency", type=float, help="ring frequency, Hz")
+    probe.add_argument("--park-tau", type=float, help="park time constant, s")
 
     level = commands.add_parser("level")
     level.add_argument("wave")
@@ -439,17 +437,15 @@ def main(argv=None):
 
 
 def probe_command(data, args, caps):
-    """One probe, or two probes and the start to interpolate to."""
+    """One probe, read for its own start or for one `shift` volts above."""
     timing = (args.vdd, args.earliest, args.latest, args.lead, args.hold, caps)
-    given = [args.other is not None, args.vic is not None, args.to is not None]
+    given = [value is not None for value in (args.shift, args.kvco, args.frequency, args.park_tau)]
     if not any(given):
         return placement(data, *timing)
     if not all(given):
-        raise wave.WaveError("--other, --vic and --to go together")
-    vics = [float(value) for value in args.vic.split(",")]
-    if len(vics) != 2:
-        raise wave.WaveError("--vic takes two starts")
-    return blended_placement(wave.load(args.other), data, vics, args.to, *timing)
+        raise wave.WaveError("--shift, --kvco, --frequency and --park-tau go together")
+    return shifted_placement(data, args.shift, args.kvco, args.frequency, args.park_tau,
+                             *timing)
 
 
 if __name__ == "__main__":

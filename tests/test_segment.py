@@ -205,30 +205,40 @@ def test_placement_in_a_probe_cut_short_fails_as_no_edge():
         loopbench.placement(data, 0.7, 1e-9, 4.25e-9, 0.0, 150e-12, CAPS)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_blended_placement_follows_the_start(order):
-    periods = (T_RING, T_RING * 1.002, T_RING * 1.004)
-    offsets = (0.0, -2e-3, -4e-3)
-    vics = (0.30, 0.298, 0.296)
-    runs = [start_up(period, offset)[0] for period, offset in zip(periods, offsets)]
-    first, second = (0, 1)[::order]
-    blended = loopbench.blended_placement(runs[first], runs[second],
-                                          (vics[first], vics[second]), vics[2],
-                                          0.7, 1e-9, 4.25e-9, 50e-12, 150e-12, CAPS)
-    direct = loopbench.placement(runs[2], 0.7, 1e-9, 4.25e-9, 50e-12, 150e-12, CAPS)
-    assert blended["probe_edge"] == pytest.approx(direct["probe_edge"], abs=0.05e-12)
-    assert blended["probe_vctrl"] == pytest.approx(direct["probe_vctrl"], abs=2e-6)
+@pytest.mark.parametrize("shift", [2e-3, -3e-3])
+def test_shifted_placement_follows_the_start(shift):
+    kvco, frequency = -1.3e9, 2.5e9
+    probe_run, _ = start_up()
+    faster = T_RING / (1 + kvco * shift / frequency)
+    direct_run, _ = start_up(faster, shift)
+    shifted = loopbench.shifted_placement(probe_run, shift, kvco, frequency, 1.0, 0.7, 1e-9,
+                                          4.25e-9, 50e-12, 150e-12, CAPS)
+    direct = loopbench.placement(direct_run, 0.7, 1e-9, 4.25e-9, 50e-12, 150e-12, CAPS)
+    assert shifted["probe_edge"] == pytest.approx(direct["probe_edge"], abs=0.05e-12)
+    assert shifted["probe_vctrl"] == pytest.approx(direct["probe_vctrl"], abs=2e-6)
+    # the shift moves the edge by about 2 ps a mV here
+    assert abs(shifted["probe_edge"] - loopbench.placement(
+        probe_run, 0.7, 1e-9, 4.25e-9, 50e-12, 150e-12, CAPS)["probe_edge"]) > 1e-12 * abs(shift) / 1e-3
 
 
-@pytest.mark.parametrize("to, vics", [(0.290, (0.300, 0.298)), (0.299, (0.300, 0.300))])
-def test_blended_placement_refuses_a_far_or_flat_pair(to, vics):
+def test_shifted_level_takes_the_park_decay():
+    data, _ = start_up()
+    plain = loopbench.placement(data, 0.7, 1e-9, 4.25e-9, 0.0, 150e-12, CAPS)
+    shifted = loopbench.shifted_placement(data, 2e-3, 0.0, 2.5e9, 20e-9, 0.7, 1e-9, 4.25e-9,
+                                          0.0, 150e-12, CAPS)
+    decay = np.exp(-plain["probe_release"] / 20e-9)
+    assert shifted["probe_vctrl"] - plain["probe_vctrl"] == pytest.approx(2e-3 * decay, abs=1e-7)
+
+
+@pytest.mark.parametrize("frequency, tau", [(2.5e9, 0.0), (0.0, 20e-9)])
+def test_shifted_placement_refuses_a_bad_ring_or_park(frequency, tau):
     data, _ = start_up()
     with pytest.raises(WaveError):
-        loopbench.blended_placement(data, data, vics, to, 0.7, 1e-9, 4.25e-9, 0.0,
-                                    150e-12, CAPS)
+        loopbench.shifted_placement(data, 1e-3, -1.3e9, frequency, tau, 0.7, 1e-9, 4.25e-9,
+                                    0.0, 150e-12, CAPS)
 
 
-def test_probe_command_needs_the_whole_pair(tmp_path):
+def test_probe_command_needs_every_shift_setting(tmp_path):
     data, _ = start_up()
     path = tmp_path / "probe.txt"
     names = list(data)
@@ -237,4 +247,6 @@ def test_probe_command_needs_the_whole_pair(tmp_path):
     common = [str(path), "--vdd", "0.7", "--earliest", "1e-9", "--latest", "4.25e-9",
               "--lead", "0", "--hold", "150e-12", "--filter", "50e-12,2e-12"]
     assert loopbench.main(["probe", *common]) == 0
-    assert loopbench.main(["probe", *common, "--other", str(path)]) != 0
+    assert loopbench.main(["probe", *common, "--shift", "1e-3", "--kvco=-1.3e9",
+                           "--frequency", "2.5e9", "--park-tau", "50e-9"]) == 0
+    assert loopbench.main(["probe", *common, "--shift", "1e-3"]) != 0
