@@ -234,20 +234,13 @@ proc reprobe {name vic target delay start edge} {
 
 # Start that reaches `v` at the release. The hold's park moves vctrl and
 # the zero node by about 2 mV before the release, so a first start at `v`
-# itself is probed again, moved by what it missed; the first probe is kept
-# under `other`. A later start that knows its `vic` from an earlier probe
-# takes one probe.
-proc place {name v target delay start {vic {}}} {
-    if {$vic ne {}} {
-        return [probe $name $vic $target $delay $start]
-    }
+# itself is probed again, moved by what it missed.
+proc place {name v target delay start} {
     set placed [probe $name $v $target $delay $start]
     set miss   [expr {$v - [dict get $placed vctrl]}]
     if {abs($miss) > 0.3e-3} {
-        set first  $placed
         set placed [reprobe ${name}_again [format %.5f [expr {$v + $miss}]] $target $delay \
-            $start [dict get $first edge]]
-        dict set placed other $first
+            $start [dict get $placed edge]]
     }
     return $placed
 }

@@ -123,14 +123,13 @@ proc reading {wave edge} {
 set error_slope  [expr {-$tref * $tref * $kvco / (8 * $beta)}]
 set charge_slope [expr {-1e15 * $ihigh * $ratio * $error_slope}]
 
-# Start at `vic` placed from the one probe of the split run. The segments'
-# starts lie a few mV from the probe's, and over that a start moves the
-# falls and the level at the release as loopbench's shifted placement
-# gives them, so no start of the split run is probed again unless its edge
-# leaves the probe's window. The pump dummy node and the replica rail that a
-# segment takes over from the scout are not in the probe, and they move the
-# twin's first edge by about a ps and its vctrl by a few tenths of a mV,
-# so the twin's own level at the release is read from its waveform.
+# Start at `vic` placed from the split run's one probe. The segments start
+# a few mV from the probe, and over that the falls and the level at the
+# release move as loopbench's shifted placement gives them, so a start is
+# probed again only when its edge leaves the window. The twin's pump dummy
+# node and replica rail, taken over from the scout, are not in the probe and
+# move its vctrl by a few tenths of a mV, so every segment's level at the
+# release is read from its own waveform.
 proc shifted {name probed vic target delay start} {
     global vdd lock earliest latest kvco fring park
     set shift [expr {$vic - [dict get $probed vic]}]

@@ -95,11 +95,11 @@ The model bench measures the blocks that the loop model takes at each corner and
 | Reference spur estimate from the offset (dBc) | -55.5 | -34.9 | -55.5 | model |
 | Residual after 100 cycles from 0.3 % and 50 ps (ps) | 0.77 | 11.6 | 0.79 | model |
 
-The loop bench runs the transistor IP with the serializer's kit flip-flop on clk_out and capacitors of the logic's charge on clk_ref and clk_div. Every transistor run starts from the supply ramp with the pump held until 150 ps after its first reference edge, and a probe of the same start with no reference edge places that edge and reads vctrl at the release.
+The loop bench runs the transistor IP with the serializer's kit flip-flop on clk_out and capacitors of the logic's charge on clk_ref and clk_div. Every transistor run starts from the supply ramp with the pump held until 150 ps after its first reference edge, and a probe of the same start with no reference edge places that edge and reads vctrl at the release. A second probe of the whole loop's start follows the same divider phase, so it stops 0.6 ns after the first probe's edge.
 
-At tt the whole transistor loop starts 0.1 % off frequency and 50 ps off phase from a preset band, settles for 22 reference cycles and then takes a 20 ps reference phase step for 6 cycles. Its figures read the 8 cycles before the step, and the step response is compared with the model started from the run's own pre-step state.
+At tt the whole transistor loop starts 0.1 % off frequency and 50 ps off phase from a preset band, settles for 22 reference cycles and then takes a 20 ps reference phase step for 6 cycles. Its figures read the 8 cycles before the step and the pre-pulse errors of the 8 pulses ahead of the step edge, whose own pulse already carries the step, and the step response is compared with the model started from the run's own pre-step state.
 
-At ss_hot and ff_cold the loop bench takes the split run, because the whole loop at ss_hot does not settle within 30 CPU minutes. The same start error is settled in 60 reference cycles of the bench models under `bench/models/`, with the ring and divider fitted to the corner's tuning runs and the correction curve, pump currents and PFD-and-pump offset of its block runs. A five-cycle transistor scout started at the settled vctrl and pre-pulse error steers one secant step on vctrl towards zero pump charge, and a nine-cycle transistor twin is started at the new vctrl and at the steady pre-pulse error that the scout read. The twin's last 8 cycles give the settled figures. A seven-cycle segment with the twin's start takes the 20 ps step from its fourth reference edge on, and its phase less the twin's is compared with the model started from its own pre-step state.
+At ss_hot and ff_cold the loop bench takes the split run, because the whole loop at ss_hot does not settle within 30 CPU minutes. The same start error is settled in 60 reference cycles of the bench models under `bench/models/`, with the ring and divider fitted to the corner's tuning runs and the correction curve, pump currents and PFD-and-pump offset of its block runs. A five-cycle transistor scout started at the settled vctrl and pre-pulse error steers one secant step on vctrl towards zero pump charge, and a nine-cycle transistor twin is started at the new vctrl and at the steady pre-pulse error that the scout read. The split run probes its start once. The scout's and the twin's starts lie a few mV from the probe's, and each is placed from it: a start dv above the probe's moves a fall at time t by -(t - t0) Kvco dv / f, with t0 the phase origin of the probe's ring, and leaves dv exp(-t/tau) of itself in vctrl at the release, tau being the park time constant. In the loop bench's runs at ss_hot and ff_cold a second probe from the scout's start lay within 0.23 ps and 0.002 mV of this (transistors). The pump's dummy node and the replica rail that the twin takes over from the scout are not in the probe, so each segment's vctrl at the release is read from its own waveform. The twin's settled figures read its last 8 cycles and the pre-pulse errors of those cycles' pulses. A five-cycle segment with the twin's start takes the 20 ps step from its second reference edge on, and its phase less the twin's is compared with the model started from the twin's state at that edge, since the two runs are the same run up to the step.
 
 | Quantity | tt | ss_hot | ff_cold |
 |----------|----|--------|---------|
@@ -119,7 +119,7 @@ At ss_hot and ff_cold the loop bench takes the split run, because the whole loop
 | Step response against the model, worst cycle (% of 20 ps) | 1.8 | 5.5 | 4.3 |
 | First correction after the step | towards the step | towards the step | towards the step |
 
-The tt figure as printed takes in the first pulse after the step, which already carries the step; read again from the same waveform over the eight pulses before the step it is 7.55 ps, a miss (failure note on the settled figures reading the first stepped pulse; the fix is not on this revision yet). The pre-pulse error at ss_hot is the static error that the PFD's offset from the lock point there (-9.3 ps, model bench) leaves, about -offset/(1 - beta). The 6.6 ps residual limit is the -36 dBc spur budget's 1.98 ps of drift at 8 GHz divided by the largest beta, 0.3.
+The tt figure as printed takes in the first pulse after the step, which already carries the step; read again from the same waveform over the eight pulses before the step it is 7.55 ps, a miss (failure note on the settled figures reading the first stepped pulse). The loop bench now reads only the pulses ahead of the step, and the tt figure above is from the run before that fix. The pre-pulse error at ss_hot is the static error that the PFD's offset from the lock point there (-9.3 ps, model bench) leaves, about -offset/(1 - beta). The 6.6 ps residual limit is the -36 dBc spur budget's 1.98 ps of drift at 8 GHz divided by the largest beta, 0.3.
 
 `make loop-corners` runs the whole transistor loop at every corner. Its runs at ss_hot and ff_cold (commit "Tracking rows met with the header-replica pump; pending inj_offset with its fourth attempt", 24 settling and 6 stepped cycles, the start probed twice with a park correction) gave:
 
@@ -155,4 +155,4 @@ Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. AS
 | loop (min) | 22.8 | 21.7 | 23.2 |
 | sum (min) | 111.4 | | |
 
-The loop bench's block runs take 5 to 7 minutes a corner (tuning, preset, correction curve and pump runs), and each transistor start adds a probe of about a minute. The whole loop at tt then runs 28 reference cycles and the split run 21 transistor cycles in three segments, at 11 to 13 CPU s a simulated ns.
+The loop bench's block runs take 5 to 7 minutes a corner (tuning, preset, correction curve and pump runs). The whole loop at tt then takes a probe of its start and a shorter second one and runs 28 reference cycles. The split run takes the fitted settling run (half a minute), one probe of about a minute and 19 transistor cycles in three segments of 5, 9 and 5 cycles, each run from the supply ramp, at 8 to 13 CPU s a simulated ns. At ff_cold every start runs 4.1 ns before its first edge, because the divider's first edge falls just before 1 ns. The loop bench with this split run took 17.2 CPU minutes at ss_hot and 20.4 at ff_cold (commit "Split run places the scout and the twin from its one probe, shifted for their starts", transistors, on a machine shared with other runs), where the sign-off above took 21.7 and 23.2. The same decks took 0.5 to 1.7 times as long from one such run to another with the machine's load.
