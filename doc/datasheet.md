@@ -155,4 +155,4 @@ Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. AS
 | loop (min) | 22.8 | 21.7 | 23.2 |
 | sum (min) | 111.4 | | |
 
-The loop bench's block runs take 5 to 7 minutes a corner (tuning, preset, correction curve and pump runs). The whole loop at tt then takes a probe of its start and a shorter second one and runs 28 reference cycles. The split run takes the fitted settling run (half a minute), one probe of about a minute and 19 transistor cycles in three segments of 5, 9 and 5 cycles, each run from the supply ramp, at 8 to 13 CPU s a simulated ns. At ff_cold every start runs 4.1 ns before its first edge, because the divider's first edge falls just before 1 ns. The loop bench with this split run took 17.2 CPU minutes at ss_hot and 20.4 at ff_cold (commit "Split run places the scout and the twin from its one probe, shifted for their starts", transistors, on a machine shared with other runs), where the sign-off above took 21.7 and 23.2. The same decks took 0.5 to 1.7 times as long from one such run to another with the machine's load.
+The loop bench's block runs take 5 to 7 minutes a corner (tuning, preset, correction curve and pump runs). The whole loop at tt then takes a probe of its start and a shorter second one and runs 28 reference cycles. The split run takes the fitted settling run (half a minute), one probe of about a minute and 19 transistor cycles in three segments of 5, 9 and 5 cycles, each run from the supply ramp, at 8 to 13 CPU s a simulated ns. At ff_cold every start runs 4.1 ns before its first edge, because the divider's first edge falls just before 1 ns. The loop bench with this split run took 17.2 and 18.6 CPU minutes in two runs at ss_hot and 20.4 at ff_cold (commit "Split run places the scout and the twin from its one probe, shifted for their starts" and the next, whose split run is the same, transistors, on a machine shared with other runs), where the sign-off above took 21.7 and 23.2. The same decks took 0.5 to 1.7 times as long from one such run to another with the machine's load.
