@@ -10,8 +10,8 @@
 set settle_cycles [sim::env REBEC_SETTLE_CYCLES 60]
 set scout         5
 set span          9
-set steps         7
-set index         3
+set steps         5
+set index         1
 set charge_limit  1.0
 
 # ------------------------------------------------------------------------------
@@ -92,8 +92,12 @@ show $settled
 set beta  [dict get $correction beta]
 set ratio [expr {1 - $beta}]
 
+# Each segment ends once the pulse of its last edge has started, because
+# nothing later is read.
+set tail [expr {max([dict get $preset inj_delay], 0.0) + 0.15e-9}]
+
 proc segment {name placed start cycles {stepped 0}} {
-    global tref step index
+    global tref step index tail
     set vic   [dict get $placed vic]
     set edge  [dict get $placed edge]
     set plain [grid $edge [expr {$cycles + 1}]]
@@ -101,7 +105,7 @@ proc segment {name placed start cycles {stepped 0}} {
     if {$stepped} {
         set edges [stepped $plain $index $step]
     }
-    set stop [expr {[lindex $plain end] + 0.5 * $tref}]
+    set stop [expr {[lindex $plain end] + $tail}]
     set deck_start [dict replace $start release [dict get $placed release]]
     lassign [ip_deck $name "rebec transistor segment from $vic V" $edges $vic $stop $deck_start] wave
     return $wave
@@ -119,17 +123,55 @@ proc reading {wave edge} {
 set error_slope  [expr {-$tref * $tref * $kvco / (8 * $beta)}]
 set charge_slope [expr {-1e15 * $ihigh * $ratio * $error_slope}]
 
+# Start at `vic` placed from the split run's one probe. The segments start
+# a few mV from the probe, and over that the falls and the level at the
+# release move as loopbench's shifted placement gives them, so a start is
+# probed again only when its edge leaves the window. The twin's pump dummy
+# node and replica rail, taken over from the scout, are not in the probe and
+# move its vctrl by a few tenths of a mV, so every segment's level at the
+# release is read from its own waveform.
+proc shifted {name probed vic target delay start} {
+    global vdd lock earliest latest kvco fring park
+    set shift [expr {$vic - [dict get $probed vic]}]
+    if {[catch {loopbench probe [dict get $probed wave] --vdd $vdd --earliest $earliest \
+            --latest $latest --lead=[expr {$lock + $target + $delay}] --hold 150e-12 \
+            --filter [blocks::filter_caps] --shift=$shift --kvco=$kvco --frequency $fring \
+            --park-tau [expr {1e-9 * [dict get $park park_tau_ns]}]} read]} {
+        if {![string match "*no divider edge*" $read]} {
+            error $read
+        }
+        return [probe $name $vic $target $delay $start]
+    }
+    return [dict create vic $vic edge [dict get $read probe_edge] \
+        release [dict get $read probe_release] vctrl [dict get $read probe_vctrl]]
+}
+
+# Shared level of vctrl and the zero node at a segment's release
+proc released {wave placed} {
+    return [dict get [loopbench level $wave --at [dict get $placed release] \
+        --filter [blocks::filter_caps]] level_v]
+}
+
 # One secant step on vctrl at the release towards zero net charge a cycle:
 # a short scout started at the fitted run's vctrl and pre-pulse error reads
 # the charge of its last four cycles and the steady pre-pulse error that it
 # settles to. Under the charge limit vctrl stays. The twin then starts at
 # the new vctrl and at that steady error, less the pulse delay that the
-# scout showed.
+# scout showed. The hold's park moves vctrl by about 2 mV before the
+# release, so the scout starts that much off the fitted run's vctrl.
 set want   [dict get $settled settle_vctrl_v]
 set target [expr {1e-12 * [dict get $settled settle_x_ps]}]
-set placed [place probe_0 $want $target $delay {}]
-set v      [dict get $placed vctrl]
-set read   [reading [segment trial_0 $placed {} $scout] [dict get $placed edge]]
+set probed [probe probe_0 $want $target $delay {}]
+set miss   [expr {$want - [dict get $probed vctrl]}]
+set vic    $want
+if {abs($miss) > 0.3e-3} {
+    set vic [format %.5f [expr {$want + $miss}]]
+}
+set placed [shifted probe_scout $probed $vic $target $delay {}]
+sim::figure scout_placed_vctrl_v [dict get $placed vctrl]
+set scout  [segment trial_0 $placed {} $scout]
+set v      [released $scout $placed]
+set read   [reading $scout [dict get $placed edge]]
 show $read
 sim::figure trial_vctrl_v $v
 
@@ -143,10 +185,11 @@ set target [expr {1e-12 * [dict get $read seg_error_ps] + $error_slope * ($next 
 set start  [dict create dummy [dict get $read seg_dummy_v] vrep [dict get $read seg_vrep_v]]
 set vic    [format %.5f [expr {[dict get $placed vic] + $next - $v}]]
 
-set placed [place probe_1 $next $target $delay $start $vic]
-set v      [dict get $placed vctrl]
+set placed [shifted probe_twin $probed $vic $target $delay $start]
 set twin   [segment trial_1 $placed $start $span]
 show [reading $twin [dict get $placed edge]]
+set v [released $twin $placed]
+sim::figure twin_placed_vctrl_v [dict get $placed vctrl]
 sim::figure trial_vctrl_v   $v
 sim::figure secant_steps    1
 sim::figure segment_vctrl_v $v
@@ -155,14 +198,19 @@ sim::figure segment_vctrl_v $v
 # Settled figures and the step against the model
 # ------------------------------------------------------------------------------
 
+# The stepped segment repeats the twin's start, so the twin gives its state
+# at the step edge, and the step is taken at the second edge, right after
+# the hand-over cycle.
 set edge   [dict get $placed edge]
 set result [loopbench figures $twin --grid $edge --period $tref --vdd $vdd \
-    --before $span --lock=$lock --filter [blocks::filter_caps]]
+    --before $span --lock=$lock --filter [blocks::filter_caps] --no-step]
 show [dict remove $result x0_ps v0_v vc0_v]
 agreement $result
 
 set wave [segment stepped $placed $start $steps 1]
-set state [loopbench state $wave --grid $edge --period $tref --lock=$lock --index $index]
+set state [loopbench state $wave --grid $edge --period $tref --lock=$lock --index $index \
+    --twin $twin]
+show $state
 set predicted [model_step $state [expr {$steps - $index}]]
 show [loopbench step $wave --grid $edge --period $tref --vdd $vdd \
     --index $index --step $step --predicted=[join $predicted ,] --twin $twin]

@@ -163,3 +163,90 @@ def test_probe_reading_outside_the_run_or_without_caps_fails(at, caps):
     data, _ = probe()
     with pytest.raises(WaveError):
         loopbench.probe_figures(data, 0.7, 1e-9, at=at, filter_caps=caps)
+
+
+# ------------------------------------------------------------------------------
+# Placement of a start from its probe
+# ------------------------------------------------------------------------------
+
+def start_up(period=T_RING, offset=0.0, follow=5, stop=5e-9):
+    """Probe whose ring runs at `period` from 120 ps, with vctrl and the
+    zero node `offset` above those of probe()."""
+    time = np.arange(0, stop, STEP)
+    falls = 120e-12 + period * np.arange(int(stop / period))
+    return {"time": time,
+            "v(xdut.p0)": 0.55 - square(time, falls, period / 2, 0.55),
+            "v(xdut.vvirt)": np.full_like(time, 0.55),
+            "v(xdut.div)": square(time, falls[follow::8] + 60e-12, 4 * period, 0.7),
+            "v(xdut.vctrl)": 0.3 + offset + 1e6 * time,
+            "v(xdut.xlpf.zero)": np.full_like(time, 0.25 + offset)}, falls
+
+
+@pytest.mark.parametrize("lead", [100e-12, -100e-12])
+def test_placement_takes_the_followed_fall_less_the_lead(lead):
+    data, falls = start_up()
+    result = loopbench.placement(data, 0.7, 1e-9, 4.25e-9, lead, 150e-12, CAPS)
+    fall = falls[5] + 1e-12
+    assert result["probe_edge"] == pytest.approx(fall - lead, abs=0.1e-12)
+    assert result["probe_release"] == pytest.approx(fall - lead + 150e-12, abs=0.1e-12)
+    vctrl = 0.3 + 1e6 * result["probe_release"]
+    assert result["probe_vctrl"] == pytest.approx((50 * 0.25 + 2 * vctrl) / 52, abs=1e-6)
+
+
+def test_placement_skips_an_edge_ahead_of_the_earliest():
+    data, falls = start_up(follow=2)
+    result = loopbench.placement(data, 0.7, 1e-9, 4.25e-9, 0.0, 150e-12, CAPS)
+    assert result["probe_edge"] == pytest.approx(falls[10] + 1e-12, abs=0.1e-12)
+
+
+def test_placement_in_a_probe_cut_short_fails_as_no_edge():
+    data, _ = start_up(stop=2.0e-9)
+    with pytest.raises(WaveError, match="no divider edge"):
+        loopbench.placement(data, 0.7, 1e-9, 4.25e-9, 0.0, 150e-12, CAPS)
+
+
+@pytest.mark.parametrize("shift", [2e-3, -3e-3])
+def test_shifted_placement_follows_the_start(shift):
+    kvco, frequency = -1.3e9, 2.5e9
+    probe_run, _ = start_up()
+    faster = T_RING / (1 + kvco * shift / frequency)
+    direct_run, _ = start_up(faster, shift)
+    shifted = loopbench.shifted_placement(probe_run, shift, kvco, frequency, 1.0, 0.7, 1e-9,
+                                          4.25e-9, 50e-12, 150e-12, CAPS)
+    direct = loopbench.placement(direct_run, 0.7, 1e-9, 4.25e-9, 50e-12, 150e-12, CAPS)
+    assert shifted["probe_edge"] == pytest.approx(direct["probe_edge"], abs=0.05e-12)
+    assert shifted["probe_vctrl"] == pytest.approx(direct["probe_vctrl"], abs=2e-6)
+    # the shift moves the edge by about 2 ps a mV here
+    assert abs(shifted["probe_edge"] - loopbench.placement(
+        probe_run, 0.7, 1e-9, 4.25e-9, 50e-12, 150e-12, CAPS)["probe_edge"]) > 1e-12 * abs(shift) / 1e-3
+
+
+def test_shifted_level_takes_the_park_decay():
+    data, _ = start_up()
+    plain = loopbench.placement(data, 0.7, 1e-9, 4.25e-9, 0.0, 150e-12, CAPS)
+    shifted = loopbench.shifted_placement(data, 2e-3, 0.0, 2.5e9, 20e-9, 0.7, 1e-9, 4.25e-9,
+                                          0.0, 150e-12, CAPS)
+    decay = np.exp(-plain["probe_release"] / 20e-9)
+    assert shifted["probe_vctrl"] - plain["probe_vctrl"] == pytest.approx(2e-3 * decay, abs=1e-7)
+
+
+@pytest.mark.parametrize("frequency, tau", [(2.5e9, 0.0), (0.0, 20e-9)])
+def test_shifted_placement_refuses_a_bad_ring_or_park(frequency, tau):
+    data, _ = start_up()
+    with pytest.raises(WaveError):
+        loopbench.shifted_placement(data, 1e-3, -1.3e9, frequency, tau, 0.7, 1e-9, 4.25e-9,
+                                    0.0, 150e-12, CAPS)
+
+
+def test_probe_command_needs_every_shift_setting(tmp_path):
+    data, _ = start_up()
+    path = tmp_path / "probe.txt"
+    names = list(data)
+    np.savetxt(path, np.column_stack([data[name] for name in names])[::4],
+               header=" ".join(names), comments="")
+    common = [str(path), "--vdd", "0.7", "--earliest", "1e-9", "--latest", "4.25e-9",
+              "--lead", "0", "--hold", "150e-12", "--filter", "50e-12,2e-12"]
+    assert loopbench.main(["probe", *common]) == 0
+    assert loopbench.main(["probe", *common, "--shift", "1e-3", "--kvco=-1.3e9",
+                           "--frequency", "2.5e9", "--park-tau", "50e-9"]) == 0
+    assert loopbench.main(["probe", *common, "--shift", "1e-3"]) != 0
