@@ -30,7 +30,7 @@ Each block is one subcircuit in `spice/`. Their main sizes are given below.
 | Block | Function | Main sizes |
 |-------|----------|------------|
 | refbuf | squarer with matched PFD and pulser branches and a third branch for clk_ref | 6/6, 12/12 fins, then 8/8 and 24/24 a branch; clk_ref 4/4 and 12/12 |
-| reprail | unity-gain follower that holds the replica rail vrep at vvirt from vdd | rvt input stacks of 32 fins, slvt mirror, 80-fin pass device, 10 pF |
+| reprail | push-pull unity-gain follower that holds the replica rail vrep at vvirt both ways | rvt input stacks of 32 fins, slvt mirror, 96-fin pass device, 192-fin rvt pull-down driven through a source follower, 6 pF |
 | pulser | gated NAND pulse, width from three 1/32-scale replica ring stages on vrep | NAND 8 fins, start and read-out inverters on vrep, switch driver 32/32 fins |
 | pfd | tri-state PFD of static flip-flops, reset delay 23 to 39 ps, reference replica path on vrep | replica copies the pulser's gates, a tap buffer, the divider's receiver and output gate |
 | cp | current-steering pump whose unit current is a resistor share plus a replica of the ring header's gate drive, so that it falls as Kvco rises; 23-unit branch on gain AND inj_en, park divider in hold | 45 to 14 uA unit over the window at tt, 24 times with gain; 192-fin steering switches; 600 ohm park |
