@@ -286,6 +286,70 @@ def time_average(time, value, start, stop):
 
 
 # ------------------------------------------------------------------------------
+# Pulse width against half a ring period
+# ------------------------------------------------------------------------------
+
+def pulse_width(data):
+    """Width of the one injection pulse at vdd/2, in seconds."""
+    inj, vdd = data["v(inj)"], float(np.median(data["v(vdd)"]))
+    start = pulse_start(data)
+    ends = wave.crossings(data["time"], inj, vdd / 2, -1)
+    ends = ends[ends > start]
+    if ends.size != 1:
+        raise RingError(f"expected one end of the injection pulse, found {ends.size}")
+    return float(ends[0] - start)
+
+
+def width_ratio(data, skip=300e-12):
+    """Pulse width over half the free-running period of p0, read after skip.
+
+    The pulse must be kept off p0, so that p0's falls give the period that
+    the width is meant to copy.
+    """
+    edges = falls(data)
+    edges = edges[edges > skip]
+    if edges.size < 3:
+        raise RingError(f"{edges.size} falls of p0 after {skip:.3g} s, too few for a period")
+    period = float(np.median(wave.periods(edges)))
+    return pulse_width(data) / (period / 2)
+
+
+def spread(values):
+    """Greatest less least of two or more values."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2:
+        raise RingError("a spread needs two values or more")
+    return float(values.max() - values.min())
+
+
+# ------------------------------------------------------------------------------
+# Replica rail at the reference edge
+# ------------------------------------------------------------------------------
+
+def reference_edge(data):
+    """First rise of the reference source through vdd/2."""
+    vdd = float(np.median(data["v(vdd)"]))
+    edges = wave.crossings(data["time"], data["v(ref_src)"], vdd / 2, +1)
+    if edges.size == 0:
+        raise RingError("no reference edge in the run")
+    return float(edges[0])
+
+
+def start_rail(data):
+    """vrep - vvirt over the last whole period of p0 before the reference edge.
+
+    The mean over one period leaves out vvirt's ripple at the ring rate.
+    """
+    edge = reference_edge(data)
+    before = falls(data)
+    before = before[before <= edge]
+    if before.size < 2:
+        raise RingError("fewer than two falls of p0 before the reference edge")
+    offset = data["v(vrep)"] - data["v(vvirt)"]
+    return time_average(data["time"], offset, before[-2], before[-1])
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -383,9 +447,34 @@ def command_power(args):
     show("ring_power_mw", supply / (time[use][-1] - time[use][0]) * 1e3)
 
 
+def whole_periods(data, start, stop):
+    """First and last fall of p0 inside start to stop, two periods apart or more."""
+    edges = falls(data)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise RingError(f"{edges.size} falls of p0 between {start:.3g} and {stop:.3g} s, "
+                        "too few for two whole periods")
+    return float(edges[0]), float(edges[-1])
+
+
 def command_level(args):
     data = wave.load(args.run)
-    show("level_v", time_average(data["time"], data["v(vvirt)"], args.start, args.stop))
+    start, stop = args.start, args.stop
+    if args.whole_periods:
+        start, stop = whole_periods(data, start, stop)
+    show("level_v", time_average(data["time"], data["v(vvirt)"], start, stop))
+
+
+def command_settled(args):
+    """vvirt, vrep and the rail's own nodes over whole periods of p0."""
+    data = wave.load(args.run)
+    start, stop = whole_periods(data, args.start, args.stop)
+    time = data["time"]
+    show("level_v", time_average(time, data["v(vvirt)"], start, stop))
+    show("vrep_v", time_average(time, data["v(vrep)"], start, stop))
+    for name in data:
+        if name.startswith("v(xrail.") and name.endswith(")"):
+            show("rail_" + name[len("v(xrail."):-1], time_average(time, data[name], start, stop))
 
 
 def command_rail(args):
@@ -405,6 +494,25 @@ def command_kicks(args):
     rising = np.isin(edges, rises)
     show("kick_rise_ps", worst(kicks[rising]) * 1e12)
     show("kick_fall_ps", worst(kicks[~rising]) * 1e12)
+
+
+def command_width(args):
+    """W/(T/2) of each band's run, given as CODE:PATH, and their spread."""
+    ratios = []
+    for item in args.runs:
+        code, sep, path = item.partition(":")
+        if not sep or not code.isdigit():
+            raise RingError(f"run '{item}' is not CODE:PATH")
+        ratio = width_ratio(wave.load(path))
+        show(f"pulse_width_ratio_band{int(code):02d}", ratio)
+        ratios.append(ratio)
+    show("pulse_width_spread", spread(ratios))
+
+
+def command_start_rail(args):
+    """Largest magnitude of vrep - vvirt at the reference edge over the runs."""
+    offsets = [start_rail(wave.load(path)) for path in args.runs]
+    show("start_rail_mv", 1e3 * abs(worst(offsets)))
 
 
 def plot(grid, curves, window, path):
@@ -470,8 +578,15 @@ def main(argv=None):
     level = commands.add_parser("level")
     level.add_argument("--start", type=float, required=True)
     level.add_argument("--stop", type=float, required=True)
+    level.add_argument("--whole-periods", action="store_true")
     level.add_argument("run")
     level.set_defaults(handler=command_level)
+
+    settled = commands.add_parser("settled")
+    settled.add_argument("--start", type=float, required=True)
+    settled.add_argument("--stop", type=float, required=True)
+    settled.add_argument("run")
+    settled.set_defaults(handler=command_settled)
 
     rail = commands.add_parser("rail")
     rail.add_argument("--start", type=float, required=True)
@@ -487,6 +602,14 @@ def main(argv=None):
     kicks.add_argument("--high", type=float, required=True)
     kicks.add_argument("--cycles", type=int, default=2)
     kicks.set_defaults(handler=command_kicks)
+
+    width = commands.add_parser("width")
+    width.add_argument("runs", nargs="+")
+    width.set_defaults(handler=command_width)
+
+    start = commands.add_parser("start-rail")
+    start.add_argument("runs", nargs="+")
+    start.set_defaults(handler=command_start_rail)
 
     args = parser.parse_args(argv)
     try:

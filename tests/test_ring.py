@@ -332,3 +332,140 @@ def test_rail_missing_column_and_interval_fail(tmp_path):
     rail_run(path, 1e-3)
     assert ring.main(["rail", "--start", "8e-9", "--stop", "9e-9", str(path)]) == 1
     assert ring.main(["rail", "--start", "0", "--stop", "1e-9", str(tmp_path / "absent.txt")]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Pulse width against half a ring period
+# ------------------------------------------------------------------------------
+
+def write_run(path, data):
+    names = list(data)
+    np.savetxt(path, np.column_stack([data[name] for name in names]),
+               header=" ".join(names), comments="")
+    return str(path)
+
+
+def width_run(period, width, start=2.0e-9, stop=3.2e-9, step=0.5e-12):
+    falls = 50e-12 + period * np.arange(int(stop / period) + 1)
+    return pulse_run(falls, period, start=start, stop=stop, step=step, width=width)
+
+
+def test_width_ratio_known_value():
+    data = width_run(400e-12, 170e-12)
+    assert ring.pulse_width(data) == pytest.approx(170e-12, abs=1e-12)
+    assert ring.width_ratio(data) == pytest.approx(0.85, abs=0.005)
+    fast = width_run(250e-12, 170e-12)
+    assert ring.width_ratio(fast) == pytest.approx(1.36, abs=0.01)
+
+
+def test_width_of_two_pulses_or_an_open_pulse_fails():
+    data = width_run(400e-12, 170e-12)
+    time = data["time"]
+    second = (time >= 2.6e-9) & (time < 2.7e-9)
+    doubled = dict(data, **{"v(inj)": np.where(second, 0.7, data["v(inj)"])})
+    with pytest.raises(ring.RingError):
+        ring.pulse_width(doubled)
+    open_ended = width_run(400e-12, 170e-12, start=3.1e-9)
+    with pytest.raises(ring.RingError):
+        ring.pulse_width(open_ended)
+
+
+def test_width_ratio_needs_periods():
+    data = width_run(400e-12, 170e-12, stop=3.2e-9)
+    short = {name: values[data["time"] < 0.9e-9] for name, values in data.items()}
+    with pytest.raises(ring.RingError):
+        ring.width_ratio(short)
+
+
+def test_spread_either_order_and_too_few():
+    assert ring.spread([0.84, 0.851, 0.846]) == pytest.approx(0.011)
+    assert ring.spread([0.846, 0.851, 0.84][::-1]) == pytest.approx(0.011)
+    with pytest.raises(ring.RingError):
+        ring.spread([0.85])
+
+
+def test_width_command_prints_each_band_and_spread(capsys, tmp_path):
+    slow = write_run(tmp_path / "w15.txt", width_run(400e-12, 170e-12))
+    fast = write_run(tmp_path / "w00.txt", width_run(250e-12, 110e-12))
+    assert ring.main(["width", f"0:{fast}", f"15:{slow}"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pulse_width_ratio_band00"]) == pytest.approx(0.88, abs=0.005)
+    assert float(printed["pulse_width_ratio_band15"]) == pytest.approx(0.85, abs=0.005)
+    assert float(printed["pulse_width_spread"]) == pytest.approx(0.03, abs=0.005)
+
+
+def test_width_command_garbled_or_missing_run_fails(tmp_path):
+    run = write_run(tmp_path / "w.txt", width_run(400e-12, 170e-12))
+    assert ring.main(["width", run]) == 1
+    assert ring.main(["width", f"x:{run}"]) == 1
+    assert ring.main(["width", f"0:{run}", f"1:{tmp_path / 'absent.txt'}"]) == 1
+    assert ring.main(["width", f"0:{run}"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Replica rail at the reference edge
+# ------------------------------------------------------------------------------
+
+def start_run(offset, edge=2.0e-9, period=400e-12, ripple=10e-3, step=1e-12, stop=2.6e-9):
+    """vvirt rippling at the ring rate, vrep offset from it, one reference edge."""
+    time = np.arange(0, stop, step)
+    falls = 30e-12 + period * np.arange(int(stop / period) + 1)
+    p0 = square(time, falls, period)
+    vvirt = 0.55 + ripple * np.sin(2 * np.pi * (time - 30e-12) / period)
+    ref = np.interp(time, [0, edge - 10e-12, edge + 10e-12, stop], [0, 0, 0.7, 0.7])
+    return {"time": time, "v(p0)": p0, "v(vvirt)": vvirt, "v(vrep)": np.full(time.shape, 0.55 + offset),
+            "v(ref_src)": ref, "v(vdd)": np.full(time.shape, 0.7)}
+
+
+def test_start_rail_known_offset_and_sign():
+    assert ring.start_rail(start_run(0.6e-3)) == pytest.approx(0.6e-3, abs=0.05e-3)
+    assert ring.start_rail(start_run(-1.5e-3)) == pytest.approx(-1.5e-3, abs=0.05e-3)
+
+
+def test_start_rail_reads_before_the_edge():
+    data = start_run(0.0)
+    late = data["time"] > 2.05e-9
+    data["v(vrep)"] = np.where(late, data["v(vrep)"] - 20e-3, data["v(vrep)"])
+    assert ring.start_rail(data) == pytest.approx(0.0, abs=0.05e-3)
+
+
+def test_start_rail_command_worst_magnitude_either_order(capsys, tmp_path):
+    small = write_run(tmp_path / "small.txt", start_run(0.4e-3))
+    large = write_run(tmp_path / "large.txt", start_run(-1.2e-3))
+    for order in ([small, large], [large, small]):
+        assert ring.main(["start-rail", *order]) == 0
+        value = float(capsys.readouterr().out.split("=")[1])
+        assert value == pytest.approx(1.2, abs=0.05)
+
+
+def test_start_rail_without_edge_or_column_fails(tmp_path):
+    data = start_run(0.4e-3)
+    flat = dict(data, **{"v(ref_src)": np.zeros(data["time"].shape)})
+    assert ring.main(["start-rail", write_run(tmp_path / "flat.txt", flat)]) == 1
+    partial = {name: values for name, values in data.items() if name != "v(vrep)"}
+    assert ring.main(["start-rail", write_run(tmp_path / "partial.txt", partial)]) == 1
+    early = start_run(0.4e-3, edge=0.3e-9)
+    assert ring.main(["start-rail", write_run(tmp_path / "early.txt", early)]) == 1
+    assert ring.main(["start-rail", str(tmp_path / "absent.txt")]) == 1
+
+
+def test_level_over_whole_periods(capsys, tmp_path):
+    data = start_run(0.0, ripple=10e-3, stop=3.0e-9)
+    path = write_run(tmp_path / "settle.txt", data)
+    assert ring.main(["level", "--whole-periods", "--start", "0.35e-9", "--stop", "2.95e-9", path]) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(0.55, abs=0.05e-3)
+    assert ring.main(["level", "--whole-periods", "--start", "2.5e-9", "--stop", "2.95e-9", path]) == 1
+
+
+def test_settled_levels_of_both_rails_and_rail_nodes(capsys, tmp_path):
+    data = start_run(0.8e-3, ripple=10e-3, stop=3.0e-9)
+    data["v(xrail.gate)"] = np.full(data["time"].shape, 0.21)
+    path = write_run(tmp_path / "settle.txt", data)
+    assert ring.main(["settled", "--start", "0.35e-9", "--stop", "2.95e-9", path]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["level_v"]) == pytest.approx(0.55, abs=0.05e-3)
+    assert float(printed["vrep_v"]) == pytest.approx(0.5508, abs=0.05e-3)
+    assert float(printed["rail_gate"]) == pytest.approx(0.21, abs=1e-6)
+    partial = {name: values for name, values in data.items() if name != "v(vrep)"}
+    assert ring.main(["settled", "--start", "0.35e-9", "--stop", "2.95e-9",
+                      write_run(tmp_path / "partial.txt", partial)]) == 1
