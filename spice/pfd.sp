@@ -9,29 +9,34 @@
 * ------------------------------------------------------------------------------
 * The reference edge passes copies of the pulser's gates and of the divider's
 * retiming path, so that ref_r and div reach the flip-flops together when p0
-* falls at the pulse start. The pulse NAND copy has its second input tied
-* high, so its output is a half-duty signal whose fall stands in for p0's;
-* the tap and receiver copies then run at p0's duty and bias.
+* falls at the pulse start. The copy follows the pulser's pulse-start path
+* gate for gate, from the gating NAND through the start-path inverters on vrep
+* to the pulse NAND, whose second input sits at vrep as r3_sharp does between
+* edges. Its output is a half-duty signal whose fall stands in for p0's; the
+* tap and receiver copies then run at p0's duty and bias.
 Nrg_p1   gate_r   ref      vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser gating NAND copy
 Nrg_p2   gate_r   vdd      vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser gating NAND copy
 Nrg_n1   gate_r   ref      rg_s   vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser gating NAND copy
 Nrg_n2   rg_s     vdd      vss    vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser gating NAND copy
-Nre_p    edge_r   gate_r   vdd    vdd   pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ faster than the pulser's 8 fins: trims the copy to the lock point
-Nre_n    edge_r   gate_r   vss    vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ faster than the pulser's 8 fins: trims the copy to the lock point
-Nrs_p    start_r  gate_r   vrep   vrep  pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser start inverter copy, gate load
-Nrs_n    start_r  gate_r   vss    vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulser start inverter copy, gate load
-
-* input of the pulser's first replica stage, as the edge inverter's load
-Nrl_pa   rl_p     edge_r   vrep  vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
-Nrl_pb   rl_o     edge_r   rl_p   vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
-Nrl_nb   rl_o     edge_r   rl_n   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
-Nrl_na   rl_n     edge_r   vss    vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
+Nrs_p    start_r  gate_r   vrep   vrep  pmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ pulser start inverter copy, gate load
+Nrs_n    start_r  gate_r   vss    vss   nmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ pulser start inverter copy, gate load
+Nra_p    lead0_r  gate_r   vrep   vrep  pmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ start-path inverter copy
+Nra_n    lead0_r  gate_r   vss    vss   nmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ start-path inverter copy
+* input of the pulser's first replica stage, as the start-path inverter's load
+Nrl_pa   rl_p     lead0_r  vrep  vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
+Nrl_pb   rl_o     lead0_r  rl_p   vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
+Nrl_nb   rl_o     lead0_r  rl_n   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
+Nrl_na   rl_n     lead0_r  vss    vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
 Crl      rl_o     vss      {2f*cap_scale}  $ as the pulser's load node
+Nrb_p    lead_b_r lead0_r  vrep   vrep  pmos_lvt nfin=1  delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}   $ start-path trim copy
+Nrb_n    lead_b_r lead0_r  vss    vss   nmos_lvt nfin=1  delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}   $ start-path trim copy
+Nrh_p    lead_r   lead_b_r vrep   vrep  pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ start-path read-out copy
+Nrh_n    lead_r   lead_b_r vss    vss   nmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ start-path read-out copy
 
-Nrn_p1   pulse_r  edge_r   vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
-Nrn_p2   pulse_r  vdd      vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
-Nrn_n1   pulse_r  edge_r   rn_s   vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
-Nrn_n2   rn_s     vdd      vss    vss   nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
+Nrn_p1   pulse_r  lead_r   vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
+Nrn_p2   pulse_r  vrep     vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
+Nrn_n1   pulse_r  lead_r   rn_s   vss   nmos_lvt nfin=13 delvtrand={mism*agauss(0,sigvt/sqrt(13),1)}  $ pulse NAND copy, 13 fins: trims the copy to the lock point
+Nrn_n2   rn_s     vrep     vss    vss   nmos_lvt nfin=13 delvtrand={mism*agauss(0,sigvt/sqrt(13),1)}  $ pulse NAND copy, 13 fins: trims the copy to the lock point
 Nrd_p    inj_r    pulse_r  vdd    vdd   pmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ switch driver copy
 Nrd_n    inj_r    pulse_r  vss    vss   nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ switch driver copy
 Nrs      vss      inj_r    vss    vss   nmos_lvt nfin=60 delvtrand={mism*agauss(0,sigvt/sqrt(60),1)}  $ injection switch gate copy
@@ -198,7 +203,9 @@ Cw_dn_a      dn_a      vss {cwire}
 Cw_dnb_a     dnb_a     vss {cwire}
 Cw_gate_r   gate_r   vss {cwire}
 Cw_rg_s     rg_s     vss {cwire}
-Cw_edge_r   edge_r   vss {cwire}
+Cw_lead0_r  lead0_r  vss {cwire}
+Cw_lead_b_r lead_b_r vss {cwire}
+Cw_lead_r   lead_r   vss {cwire}
 Cw_rl_p     rl_p     vss {cwire}
 Cw_rl_o     rl_o     vss {cwire}
 Cw_rl_n     rl_n     vss {cwire}

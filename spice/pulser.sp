@@ -10,34 +10,43 @@ Ngp1   gate    ref_inj vdd   vdd  pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt
 Ngp2   gate    inj_en  vdd   vdd  pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ plain NAND2
 Ngn1   gate    ref_inj gn    vss  nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ plain NAND2
 Ngn2   gn      inj_en  vss   vss  nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ plain NAND2
-Nep    edge    gate    vdd   vdd  pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ drives the NAND and a stage input load
-Nen    edge    gate    vss   vss  nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ drives the NAND and a stage input load
 
-* The replica chain starts from its own inverter on vrep. Driven from the
-* vdd-level edge, stage 1 pulled down with a full-vdd gate and its delay did
-* not follow vvirt, so the pulse shrank against T_ring/2 as vvirt fell.
-Nsp    start   gate    vrep  vrep  pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ same as the edge inverter
-Nsn    start   gate    vss   vss   nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ same as the edge inverter
-
-* Stage 1 input load, kept on edge so that edge still matches its PFD copy
-Nlpa   load_p  edge    vrep   vrep pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
-Nlpb   load    edge    load_p vrep pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
-Nlnb   load    edge    load_n vss  nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
-Nlna   load_n  edge    vss    vss  nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
+* Two copies of one inverter on vrep take the gating NAND's edge. start drives
+* the replica chain, and lead0, loaded by a copy of stage 1's input, reaches
+* the pulse NAND through two more inverters on vrep, as r3 does through rt3
+* and r3_sharp. Both pulse edges so pass gates that follow vvirt, and the
+* PFD's reference copy repeats lead0's path gate for gate.
+* The pulse width is then three stage delays and the fixed delays that the
+* two edges do not share, because stage 1 is driven harder than a ring stage
+* and the read-out after r3 is not the start path's pair. The 1-fin inverter
+* and the 4-fin pull-down behind it size the start path so that these nearly
+* cancel and the lock point sits at the pulse start.
+Nsp    start   gate    vrep  vrep  pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ 4 fins: flattest W/(T/2) over the bands
+Nsn    start   gate    vss   vss   nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ 4 fins: flattest W/(T/2) over the bands
+Nap    lead0   gate    vrep  vrep  pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ copy of the start inverter
+Nan    lead0   gate    vss   vss   nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ copy of the start inverter
+Nlpa   load_p  lead0   vrep   vrep pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
+Nlpb   load    lead0   load_p vrep pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
+Nlnb   load    lead0   load_n vss  nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
+Nlna   load_n  lead0   vss    vss  nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
 * With a bare load node, and with 8.5 fF on it, ring bench runs stopped with
 * timestep too small near a reference edge.
 Cload  load    vss     {2f*cap_scale}        $ numerical, see above
+Nxp    lead_b  lead0   vrep  vrep  pmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ start-path trim: lock point at the pulse start
+Nxn    lead_b  lead0   vss   vss   nmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ start-path trim: lock point at the pulse start
+Nyp    lead    lead_b  vrep  vrep  pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ rising edge as the read-out inverter's
+Nyn    lead    lead_b  vss   vss   nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ start-path trim: lighter load on the 1-fin inverter
 
 * ------------------------------------------------------------------------------
 * Replica stage 1
 * ------------------------------------------------------------------------------
-* The bank bits are the ring's at exactly 1/32. The floor is cut below the
-* ring's 13.59 fF to pay for the start inverter and the read-out pair.
+* Every capacitor on the stage node is the ring's at exactly 1/32, the floor
+* included, so that the stage delay follows the ring's in every band.
 Nrp1a  rp1     start   vrep  vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrp1b  r1      start   rp1   vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn1b  r1      start   rn1   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn1a  rn1     start   vss   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
-Crf1   r1      vss     {8.3f*cap_scale}      $ band 0 floor, cut for the fixed gates
+Crf1   r1      vss     {435f/32*cap_scale}  $ band 0 floor, ring at 1/32
 Crb10  r1      rb10    {3.8125f*cap_scale}  $ band bit 0, ring at 1/32
 Nrs10  rb10    band0   vss   vss   nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ ring bank switch at 1/32
 Crb11  r1      rb11    {7.625f*cap_scale}  $ band bit 1, ring at 1/32
@@ -57,7 +66,7 @@ Nrp2a  rp2     r1      vrep  vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sig
 Nrp2b  r2      r1      rp2   vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn2b  r2      r1      rn2   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn2a  rn2     r1      vss   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
-Crf2   r2      vss     {8.3f*cap_scale}      $ band 0 floor, cut for the fixed gates
+Crf2   r2      vss     {435f/32*cap_scale}  $ band 0 floor, ring at 1/32
 Crb20  r2      rb20    {3.8125f*cap_scale}  $ band bit 0, ring at 1/32
 Nrs20  rb20    band0   vss   vss   nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ ring bank switch at 1/32
 Crb21  r2      rb21    {7.625f*cap_scale}  $ band bit 1, ring at 1/32
@@ -77,7 +86,7 @@ Nrp3a  rp3     r2      vrep  vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sig
 Nrp3b  r3      r2      rp3   vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn3b  r3      r2      rn3   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
 Nrn3a  rn3     r2      vss   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ ring stage at 1/32
-Crf3   r3      vss     {8.3f*cap_scale}      $ band 0 floor, cut for the fixed gates
+Crf3   r3      vss     {435f/32*cap_scale}  $ band 0 floor, ring at 1/32
 Crb30  r3      rb30    {3.8125f*cap_scale}  $ band bit 0, ring at 1/32
 Nrs30  rb30    band0   vss   vss   nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}  $ ring bank switch at 1/32
 Crb31  r3      rb31    {7.625f*cap_scale}  $ band bit 1, ring at 1/32
@@ -105,9 +114,9 @@ Nrn4a  rn4     r3      vss   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sig
 * ------------------------------------------------------------------------------
 * Pulse NAND and switch driver
 * ------------------------------------------------------------------------------
-Nnp1   pulse   edge    vdd   vdd  pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ plain NAND2, copied in the PFD path
+Nnp1   pulse   lead    vdd   vdd  pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ plain NAND2, copied in the PFD path
 Nnp2   pulse   r3_sharp vdd  vdd  pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ plain NAND2, copied in the PFD path
-Nnn1   pulse   edge    nn    vss  nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ plain NAND2, copied in the PFD path
+Nnn1   pulse   lead    nn    vss  nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ plain NAND2, copied in the PFD path
 Nnn2   nn      r3_sharp vss  vss  nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ plain NAND2, copied in the PFD path
 Ndp    inj     pulse   vdd   vdd  pmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ injection switch gate, 10 ps edge
 Ndn    inj     pulse   vss   vss  nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ injection switch gate, 10 ps edge
@@ -116,12 +125,14 @@ Ndn    inj     pulse   vss   vss  nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigv
 * Wire load
 * ------------------------------------------------------------------------------
 Cw_gate   gate   vss {cwire}
-Cw_gn     gn     vss {cwire}
-Cw_edge   edge   vss {cwire}
 Cw_start  start  vss {cwire}
+Cw_lead0  lead0  vss {cwire}
 Cw_load   load   vss {cwire}
 Cw_load_p load_p vss {cwire}
 Cw_load_n load_n vss {cwire}
+Cw_lead_b lead_b vss {cwire}
+Cw_lead   lead   vss {cwire}
+Cw_gn     gn     vss {cwire}
 Cw_r1     r1     vss {cwire}
 Cw_r2     r2     vss {cwire}
 Cw_r3     r3     vss {cwire}
