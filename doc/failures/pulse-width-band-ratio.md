@@ -8,7 +8,7 @@
 | ss_hot | 0.799  | 0.801  | 0.813  | 0.819   | 0.817   |
 | ff_cold | 0.931 | 0.920  | 0.906  | 0.889   | 0.881   |
 
-At ss_hot the ratio sat 0.05 to 0.06 below tt in the low bands that 2.5 and 2.67 GHz use there, which put the lock point 4.3 to 4.5 ps ahead of the pulse start (see the note on the ring's lock point at ss_hot on a settled ring).
+At ss_hot the ratio sat 0.06 to 0.07 below tt in the low bands that 2.5 and 2.67 GHz use there, which put the lock point 4.3 to 4.5 ps before the pulse start (see the note on the ring's lock point at ss_hot on a settled ring).
 
 **Cause.** Two parts of the pulser did not scale with the ring. The replica floor was cut to 8.3 fF against the ring's 435/32 = 13.59 fF, a fixed cut in every band, and the pulse start came from a vdd inverter while the end came through the replica and its read-out on vrep, so the two edges moved apart as vvirt and the process moved. With the floor restored and the pulse start moved onto vrep, the same deck separated what remains (tt):
 
@@ -31,6 +31,6 @@ The ring bench (transistors) gives these figures for each revision. Lock points 
 | 2: pulse start from its own copy lead0 with stage 1's input load, PFD copy gate for gate | -2.28, -2.18, -2.16 | -2.62, -3.25, -6.00 | not run | 0.041, 0.031, not run |
 | 3: second start-path inverter's pull-down at 4 fins | +0.89, +0.93, +1.06 | +1.69, +0.81, -1.48 | -0.13, -0.04, -0.35 | 0.0108, 0.0067, 0.040 |
 
-Revision 1 was read on earlier forms of the bench, all with the pulse near the third fall of p0: at tt with the pulser and the rail started from 0 V as found, and at ss_hot and ff_cold with the pulser started settled (see the note on correction runs started before the replica rail had settled). Its tt lock points moved to +1.56, +1.48 and +1.95 ps once the rail's nodes started settled as well. Revisions 2 and 3 were read on the bench as it now stands. Beta at 2.5 GHz is 0.290, 0.271 and 0.278 in revision 3. The model bench's block runs (transistors, revision 3) give inj_offset -3.01, -7.31 and -2.93 ps at tt, ss_hot and ff_cold, against -0.55, -9.29 and -0.57 before, and their own lock point with the IP's loads -1.23, -2.23 and -4.25 ps. Those runs still start vvirt and vrep at 0.55 V and feed the pump-zero deck a fixed vrep, which now reaches the PFD copy's start path on vrep as well.
+Revision 1 was read on earlier forms of the bench, all with the pulse near the third fall of p0: at tt with the pulser and the rail started from 0 V as found, and at ss_hot and ff_cold with the pulser started settled (see the note on correction runs started before the replica rail had settled). Its tt lock points moved to +1.56, +1.48 and +1.95 ps once the rail's nodes started settled as well, and its tt spread is from that run. Revisions 2 and 3 were read on the bench as it now stands. Beta at 2.5 GHz is 0.290, 0.271 and 0.278 in revision 3. The model bench's block runs (transistors, revision 3) give inj_offset -3.01, -7.31 and -2.93 ps at tt, ss_hot and ff_cold, against -0.55, -9.29 and -0.57 before, and their own lock point with the IP's loads -1.23, -2.23 and -4.25 ps. Those runs still start vvirt and vrep at 0.55 V and feed the pump-zero deck a fixed vrep, which now reaches the PFD copy's start path on vrep as well.
 
 **Still open.** The spread misses 0.01 at ff_cold (0.040, band 0 at 0.817 against 0.857 in band 12) and narrowly at tt (0.0108). At ff_cold the fixed delays of the start path and of stage 1 weigh more against a ring stage made faster by the passives. A start-path trim set for ff_cold would raise the lock points at tt and ss_hot, where 2.0 GHz at ss_hot already sits at +1.69 ps, so the trim was set for the lock rows. A trim that scales with the passives, or a stage 1 input shaped like a ring edge without a band-dependent delay on the pulse start, has not been tried.
