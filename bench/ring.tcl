@@ -3,6 +3,7 @@
 # ==============================================================================
 
 source [file join [file dirname [info script]] sim.tcl]
+source [file join [file dirname [info script]] preset.tcl]
 source [file join [file dirname [info script]] blocks.tcl]
 
 cd $::sim::ROOT
@@ -57,42 +58,18 @@ proc reprail_include {} {
     return ".include [file join $::sim::ROOT spice reprail.sp]"
 }
 
-# The pulser starts in the state that it holds between reference edges. Left
-# at 0 V, its replica nodes charged from vrep in the first picoseconds and
-# pulled the rail 6 mV down, which it had not made up 1 ns later. Each bank
-# capacitor's lower plate starts at 0 V where its bit is set and at its node's
-# level where it is open, as the ring's plates do.
-proc pulser_start {code vrep} {
-    set vdd [sim::vdd]
-    set lines [list \
-        "v(xpulser.gate)=$vdd v(xpulser.gn)=0 v(xpulser.start)=0 v(xpulser.pulse)=$vdd v(xpulser.nn)=0" \
-        "v(xpulser.r1)=$vrep v(xpulser.r2)=0 v(xpulser.r3)=$vrep v(xpulser.r4)=0" \
-        "v(xpulser.rp1)=$vrep v(xpulser.rn2)=0 v(xpulser.rp3)=$vrep v(xpulser.rn4)=0" \
-        "v(xpulser.rt1)=0 v(xpulser.rt2)=$vrep v(xpulser.rt3)=0 v(xpulser.r3_sharp)=$vrep" \
-        "v(xpulser.lead0)=0 v(xpulser.load)=$vrep v(xpulser.load_p)=$vrep" \
-        "v(xpulser.lead_b)=$vrep v(xpulser.lead)=0 v(inj)=0"]
-    foreach stage {1 2 3} level [list $vrep 0 $vrep] {
-        set plates {}
-        for {set bit 0} {$bit < 4} {incr bit} {
-            lappend plates "v(xpulser.rb$stage$bit)=[expr {($code >> $bit) & 1 ? 0 : $level}]"
-        }
-        lappend lines [join $plates " "]
-    }
-    return ".ic [join $lines "\n.ic "]"
-}
-
 # Ring, replica rail, pulser and two tap buffers a tap; the ring has its own
 # supply source so that its power is read apart from the pulser gates. With
 # inject = 0 the pulser runs but its pulse does not reach the ring. vvirt
-# starts at start, and vrep and the rail's nodes at `settled` where given
-# (vrep at start otherwise); the settle runs measure both at each operating
-# point.
+# starts at start, and vrep and the rail's and pulser's own nodes at `settled`
+# where given (vrep at start otherwise); the settle runs measure vvirt and
+# vrep at each operating point.
 # The free-running runs leave out the pulser, which is half the deck's CPU.
 # Gated off it draws nothing from vvirt and holds inj low, as the resistor does.
 # The band sweep also leaves out the replica rail, whose loop takes 40 % of
 # that deck's CPU; its input gates on vvirt moved the ring's frequency by
 # under 5 ppm and Kvco by under 0.02 % (bands 0, 5 and 15 at tt).
-proc bench_circuit {vctrl {start 0.55} {pulser 1} {rail 1} {code -1} {settled {}}} {
+proc bench_circuit {vctrl {start 0.55} {pulser 1} {rail 1} {settled {}}} {
     set vrep $start
     set rail_ic ""
     if {$settled ne {}} {
@@ -101,14 +78,11 @@ proc bench_circuit {vctrl {start 0.55} {pulser 1} {rail 1} {code -1} {settled {}
     }
     if {$pulser} {
         set pulser_line "Xpulser ref_inj inj_en band0 band1 band2 band3 vrep inj vdd vss pulser"
-        if {$code >= 0} {
-            append pulser_line "\n[pulser_start $code $vrep]"
-        }
     } else {
         set pulser_line "Rpulser inj vss 1k"
     }
     if {$rail} {
-        set rail_line "Xrail   vvirt    vrep     vdd vss reprail"
+        set rail_line "Xreprail vvirt   vrep     vdd vss reprail"
     } else {
         set rail_line "Rrail   vrep     vss      1k"
     }
@@ -216,48 +190,19 @@ set tuning [python tuning --low $low --high $high \
 # Settled supply levels
 # ------------------------------------------------------------------------------
 
-# Every pulser run starts vvirt, vrep and the replica rail's own nodes at the
-# level that a pulser-less run settles to at its operating point, read over
-# whole periods of p0. Two such runs are made. The first from 0.55 V finds
-# vvirt, and the second starts there, because the rail pulls vrep down only
-# through its bleed (2.5 mV/ns) and from 0.55 V left it 30 mV high after 6 ns
-# at ss_hot.
-set rail_nodes {nbias nbias_s tail tail_s in_s fb_s gate diode ld_s lo_s bl_s}
-set settle_columns "v(vvirt) v(vrep) v(p0)"
-foreach node $rail_nodes {
-    append settle_columns " v(xrail.$node)"
-}
-
+# Every pulser run starts vvirt and vrep at the levels that a pulser-less run
+# settles to at its operating point, read over whole periods of p0, and the
+# rail's and the pulser's own nodes at their operating point there.
 proc settle {name title code vctrl stop from} {
-    global level_step settle_columns
-    set first ""
-    foreach pass {1 2} {
-        set control "[bits $code]\nalterparam vop = $vctrl\nreset\n"
-        append control "tran $level_step $stop 0 $level_step uic\n"
-        append control "wrdata ${name}_$pass.txt $settle_columns\nrusage time\n"
-        if {$pass == 1} {
-            deck ${name}_$pass "$title, from 0.55 V" [bench_circuit {{vop}} 0.55 0] $control
-        } else {
-            deck ${name}_$pass "$title, from vvirt" \
-                [bench_circuit {{vop}} [dict get $first vvirt] 0 1 -1 $first] $control
-        }
-        set state [settled_state [file join [sim::workdir] ${name}_$pass.txt] $from $stop]
-        if {$pass == 1} {
-            set first [dict create vvirt [dict get $state vvirt] vrep [dict get $state vvirt] \
-                ic [dict get $state ic]]
-        }
-    }
-    return $state
-}
-
-proc settled_state {file start stop} {
-    set values [python settled --start $start --stop $stop $file]
-    set ic {}
-    foreach node $::rail_nodes {
-        lappend ic "v(xrail.$node)=[dict get $values rail_$node]"
-    }
-    return [dict create vvirt [dict get $values level_v] vrep [dict get $values vrep_v] \
-        ic ".ic [join $ic { }]"]
+    global level_step
+    set control "[bits $code]\nalterparam vop = $vctrl\nreset\n"
+    append control "tran $level_step $stop 0 $level_step uic\n"
+    append control "wrdata $name.txt v(vvirt) v(vrep) v(p0)\nrusage time\n"
+    deck $name "$title, from 0.55 V" [bench_circuit {{vop}} 0.55 0] $control
+    set values [python settled --start $from --stop $stop [file join [sim::workdir] $name.txt]]
+    set vvirt [dict get $values level_v]
+    return [dict create vvirt $vvirt vrep [dict get $values vrep_v] \
+        ic [preset::rail_start {} $vvirt $code]]
 }
 
 set points [dict create \
@@ -270,7 +215,7 @@ set levels [dict create]
 set settled [dict create]
 dict for {name point} $points {
     lassign $point code vctrl
-    set state [settle ring_settle_$name "ring bench: settled vvirt, $name" $code $vctrl 6e-9 3.5e-9]
+    set state [settle ring_settle_$name "ring bench: settled vvirt, $name" $code $vctrl 5e-9 3e-9]
     dict set levels $name [dict get $state vvirt]
     dict set settled $name $state
 }
@@ -284,24 +229,25 @@ dict for {name point} $points {
 set rail_columns "v(vvirt) v(vrep) v(ref_src)"
 set starts {}
 
-# The probe run has one pulse after 15 periods; its free-running edges before
+# The probe run has one pulse after 12 periods; its free-running edges before
 # that are the reference for every pulsed run, which starts from the same state.
 # The run stops once the pulse has started, which is all that is read after it.
-# Each pulsed run places its pulse near the ninth fall of p0, after the ring's
-# own start from its initial taps has passed through vvirt and the rail. Near
-# the third fall vrep - vvirt still swung by 2 mV (tt), about 1 ps of width.
+# Each pulsed run places its pulse on the sixth fall of p0, as the model
+# bench's do, after the ring's own start from its initial taps has passed
+# through vvirt and the rail. Near the third fall vrep - vvirt still swung by
+# 2 mV (tt), about 1 ps of width.
 proc probe {name code vctrl frequency} {
     global step levels settled
     set start [dict get $levels $name]
     set state [dict get $settled $name]
-    set edge [expr {15.0 / $frequency}]
+    set edge [expr {12.0 / $frequency}]
     set file ring_${name}_probe.txt
     set control "[bits $code]\nalterparam vop = $vctrl\nalterparam enable = 1\n"
     append control "alterparam tref = $edge\nreset\n"
     append control "tran $step [expr {$edge + 0.4e-9}] 0 $step uic\n"
     append control "wrdata $file v(p0) v(inj) v(vdd) i(vring) $::rail_columns\nrusage time\n"
     deck ring_${name}_probe "ring bench: $name probe" \
-        [bench_circuit {{vop}} $start 1 1 $code $state] $control
+        [bench_circuit {{vop}} $start 1 1 $state] $control
     set probe [list [file join [sim::workdir] $file] $edge]
     lappend ::starts [lindex $probe 0]
 
@@ -310,19 +256,19 @@ proc probe {name code vctrl frequency} {
     # alone and taken off every shift.
     set quiet ring_${name}_quiet.txt
     set time [dict get [python targets --probe [lindex $probe 0] \
-        --probe-edge $edge --first 8 0.0] tref]
+        --probe-edge $edge --first $::blocks::first_fall 0.0] tref]
     set period [expr {1.0 / $frequency}]
     set control "[bits $code]\nalterparam vop = $vctrl\nalterparam enable = 1\n"
     append control "alterparam inject = 0\nalterparam tref = $time\nreset\n"
     append control "tran $step [expr {$time + 5.75 * $period}] 0 $step uic\n"
     append control "wrdata $quiet v(p0) v(inj) v(vdd) $::rail_columns\nrusage time\n"
     deck ring_${name}_quiet "ring bench: $name replica drift" \
-        [bench_circuit {{vop}} $start 1 1 $code $state] $control
+        [bench_circuit {{vop}} $start 1 1 $state] $control
     lappend ::starts [file join [sim::workdir] $quiet]
     return [list {*}$probe [file join [sim::workdir] $quiet]]
 }
 
-# One run for each phase error (a share of the period), pulse near the ninth
+# One run for each phase error (a share of the period), pulse near the sixth
 # fall. Each run stops 5.75 periods after its reference edge, a period past the
 # fall that its shift is read at.
 proc pulses {name code vctrl probe offsets {point ""}} {
@@ -331,7 +277,7 @@ proc pulses {name code vctrl probe offsets {point ""}} {
         set point $name
     }
     lassign $probe file edge quiet
-    set targets [python targets --probe $file --probe-edge $edge --first 8 \
+    set targets [python targets --probe $file --probe-edge $edge --first $::blocks::first_fall \
         {*}$offsets]
     set period [dict get $targets period]
     set control "[bits $code]\nalterparam vop = $vctrl\nalterparam enable = 1\n"
@@ -346,7 +292,7 @@ proc pulses {name code vctrl probe offsets {point ""}} {
         incr index
     }
     deck ring_${name}_pulses "ring bench: $name correction" \
-        [bench_circuit {{vop}} [dict get $levels $point] 1 1 $code [dict get $settled $point]] \
+        [bench_circuit {{vop}} [dict get $levels $point] 1 1 [dict get $settled $point]] \
         $control
     lappend ::starts {*}$runs
     return $runs
@@ -426,7 +372,7 @@ set start_rail [python start-rail {*}$starts]
 # Each band free-runs at the middle of the window with the pulse kept off p0
 # and one reference edge, started in the state that a pulser-less run of the
 # band settles to. The edge comes after four periods at the band's slowest,
-# so that the period is read before it, and after 3.5 ns, once vvirt and vrep
+# so that the period is read before it, and after 2 ns, once vvirt and vrep
 # have passed the ring's own start from its initial taps.
 set middle [expr {0.5 * ($low + $high)}]
 set widths {}
@@ -434,15 +380,15 @@ foreach code {0 1 5 12 15} {
     set period [expr {$fast + ($slow - $fast) * $code / 15.0}]
     set name [format ring_width_%02d $code]
     set state [settle ${name}_settle "ring bench: band $code settled vvirt" $code $middle \
-        [expr {max(6e-9, 6 * $period)}] [expr {max(3.5e-9, 3 * $period)}]]
+        [expr {max(5e-9, 6 * $period)}] [expr {max(3e-9, 3 * $period)}]]
 
-    set edge [expr {max(3.5e-9, 0.3e-9 + 4 * $period)}]
+    set edge [expr {max(2e-9, 0.3e-9 + 4 * $period)}]
     set control "[bits $code]\nalterparam vop = $middle\nalterparam enable = 1\n"
     append control "alterparam inject = 0\nalterparam tref = $edge\nreset\n"
     append control "tran $level_step [expr {$edge + 0.6 * $period + 0.3e-9}] 0 $level_step uic\n"
     append control "wrdata $name.txt v(p0) v(inj) v(vdd)\nrusage time\n"
     deck $name "ring bench: band $code pulse width" \
-        [bench_circuit {{vop}} [dict get $state vvirt] 1 1 $code $state] $control
+        [bench_circuit {{vop}} [dict get $state vvirt] 1 1 $state] $control
     lappend widths $code:[file join [sim::workdir] $name.txt]
 }
 set width [python width {*}$widths]
@@ -469,7 +415,7 @@ foreach duty {40 50 60} {
     append control "wrdata ring_kick_$duty.txt v(p0) v(vdd) v(vvirt) v(vrep)\nrusage time\n"
 }
 deck ring_kick "ring bench: reference edge kicks" \
-    [bench_circuit {{vop}} [dict get $levels nominal] 1 1 $code [dict get $settled nominal]] \
+    [bench_circuit {{vop}} [dict get $levels nominal] 1 1 [dict get $settled nominal]] \
     $control
 set kicks [dict create]
 foreach duty {40 50 60} {
@@ -493,7 +439,7 @@ foreach name {low high} {
     append control "reset\ntran $level_step $stop 0 $level_step uic\n"
     append control "wrdata ring_rail_$name.txt v(vvirt) v(vrep)\nrusage time\n"
     deck ring_rail_$name "ring bench: replica rail at the window $name end" \
-        [bench_circuit {{vop}} [dict get $levels window_$name] 1 1 $code \
+        [bench_circuit {{vop}} [dict get $levels window_$name] 1 1 \
             [dict get $settled window_$name]] $control
     dict set rails $name [dict get [python rail --start [expr {1e-9 + $ref_period}] \
         --stop $stop [file join [sim::workdir] ring_rail_$name.txt]] rail_offset_mv]
