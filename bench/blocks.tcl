@@ -114,7 +114,7 @@ proc blocks::runs {name band vctrl level times inject stop_after} {
         set file [format %s_%02d.txt $name $index]
         append control "alterparam tref = $time\nalterparam inject = $inject\nreset\n"
         append control "tran 1.5p [expr {$time + $stop_after}] 0 1.5p uic\n"
-        append control "wrdata $file v(p0) v(inj) v(vdd) v(vvirt) v(vrep) v(div)\nrusage time\n"
+        append control "wrdata $file v(p0) v(inj) v(vdd) v(vvirt) v(vrep) v(div) v(ref_src)\nrusage time\n"
         lappend files [file join $dir $file]
         incr index
     }
@@ -130,8 +130,8 @@ $control
 "]
     set log [sim::run $dir $deck]
     blocks::count_cpu $log
-    foreach file $files time $times {
-        blocks::start_rail $file $time
+    foreach file $files {
+        blocks::start_rail $file
     }
     return $files
 }
@@ -143,17 +143,15 @@ set ::blocks::cpu 0.0
 # ------------------------------------------------------------------------------
 
 # Every run that measures the pulse must start with vrep settled on vvirt.
-# vrep - vvirt is averaged over the 400 ps before the reference edge, a ring
-# period at 2.5 GHz, and the worst magnitude is kept for the bench's figure.
+# |vrep - vvirt| is read over the last whole period of p0 before the
+# reference edge, as the ring bench reads it, and the worst is kept for the
+# bench's figure.
 set ::blocks::start_rail_mv 0.0
 
-proc blocks::start_rail {file time} {
-    set offset [dict get [sim::python rebec.ring rail --start [expr {$time - 400e-12}] \
-        --stop $time $file] rail_offset_mv]
-    puts "start rail [file tail $file]: vrep - vvirt = [format %.3f $offset] mV"
-    if {abs($offset) > abs($::blocks::start_rail_mv)} {
-        set ::blocks::start_rail_mv $offset
-    }
+proc blocks::start_rail {file} {
+    set offset [dict get [sim::python rebec.ring start-rail $file] start_rail_mv]
+    puts "start rail [file tail $file]: |vrep - vvirt| = [format %.3f $offset] mV"
+    set ::blocks::start_rail_mv [expr {max($::blocks::start_rail_mv, $offset)}]
     return $offset
 }
 

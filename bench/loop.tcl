@@ -57,9 +57,7 @@ set zero_ps  [expr {[dict get $zero replica_delay_high_ps] + [dict get $zero zer
 set offset_ps [blocks::offset_ps $preset $lock_ps $zero_ps $div_lag]
 sim::figure offset_ps $offset_ps
 set rail $::blocks::start_rail_mv
-if {abs([dict get $zero zero_start_rail_high_mv]) > abs($rail)} {
-    set rail [dict get $zero zero_start_rail_high_mv]
-}
+set rail [expr {max($rail, abs([dict get $zero zero_start_rail_high_mv]))}]
 sim::figure start_rail_mv $rail
 
 # The window given to the model is the preset search's range; the loop

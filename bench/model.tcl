@@ -56,10 +56,7 @@ set delay   [pump::replica_delay $vlock $level]
 set rail    $::blocks::start_rail_mv
 foreach gain {low high} {
     set zero [pump::zero $gain $vlock $level $delay]
-    set moved [dict get $zero zero_start_rail_${gain}_mv]
-    if {abs($moved) > abs($rail)} {
-        set rail $moved
-    }
+    set rail [expr {max($rail, abs([dict get $zero zero_start_rail_${gain}_mv]))}]
     set pin($gain) [expr {[dict get $zero replica_delay_${gain}_ps] + [dict get $zero zero_${gain}_ps]}]
     set offset($gain) [blocks::offset_ps $preset $lock_ps $pin($gain) $div_lag]
 }

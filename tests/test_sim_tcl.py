@@ -2,6 +2,7 @@
 # test_sim_tcl.py  tests of the run helpers and deck pieces
 # ==============================================================================
 
+import math
 import subprocess
 from pathlib import Path
 
@@ -67,10 +68,12 @@ BLOCKS = SIM.parent / "blocks.tcl"
 
 
 def rail_file(path, offset):
-    lines = ["time v(vvirt) v(vrep)"]
-    for index in range(200):
-        time = index * 5e-12
-        lines.append(f"{time:.6e} 0.534 {0.534 + offset:.6e}")
+    lines = ["time v(p0) v(vvirt) v(vrep) v(ref_src) v(vdd)"]
+    for index in range(4000):
+        time = index * 1e-12
+        p0 = 0.267 * (1 + math.sin(2 * math.pi * 2.5e9 * time))
+        ref = 0.7 if time > 3e-9 else 0.0
+        lines.append(f"{time:.6e} {p0:.6e} 0.534 {0.534 + offset:.6e} {ref} 0.7")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -79,18 +82,18 @@ def test_start_rail_keeps_the_worst_magnitude(tmp_path):
         rail_file(tmp_path / "a.txt", first)
         rail_file(tmp_path / "b.txt", second)
         code, out, err = tcl(f"source {BLOCKS}\nset ::sim::ROOT {SIM.parent.parent}\n"
-                             f"blocks::start_rail {tmp_path / 'a.txt'} 0.9e-9\n"
-                             f"blocks::start_rail {tmp_path / 'b.txt'} 0.9e-9\n"
+                             f"blocks::start_rail {tmp_path / 'a.txt'}\n"
+                             f"blocks::start_rail {tmp_path / 'b.txt'}\n"
                              "puts worst=$::blocks::start_rail_mv", tmp_path)
         assert code == 0, err
         worst = float(out.split("worst=")[1])
-        assert worst == pytest.approx(-5.0, abs=1e-6)
+        assert worst == pytest.approx(5.0, abs=1e-3)
 
 
 def test_start_rail_without_the_rail_columns_fails(tmp_path):
     (tmp_path / "a.txt").write_text("time v(p0)\n0 0\n1e-9 0\n")
     code, _, err = tcl(f"source {BLOCKS}\nset ::sim::ROOT {SIM.parent.parent}\n"
-                       f"blocks::start_rail {tmp_path / 'a.txt'} 0.9e-9", tmp_path)
+                       f"blocks::start_rail {tmp_path / 'a.txt'}", tmp_path)
     assert code != 0
 
 
