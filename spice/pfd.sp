@@ -35,8 +35,8 @@ Nrh_n    lead_r   lead_b_r vss    vss   nmos_lvt nfin=4  delvtrand={mism*agauss(
 
 Nrn_p1   pulse_r  lead_r   vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
 Nrn_p2   pulse_r  vrep     vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
-Nrn_n1   pulse_r  lead_r   rn_s   vss   nmos_lvt nfin=13 delvtrand={mism*agauss(0,sigvt/sqrt(13),1)}  $ pulse NAND copy, 13 fins: trims the copy to the lock point
-Nrn_n2   rn_s     vrep     vss    vss   nmos_lvt nfin=13 delvtrand={mism*agauss(0,sigvt/sqrt(13),1)}  $ pulse NAND copy, 13 fins: trims the copy to the lock point
+Nrn_n1   pulse_r  lead_r   rn_s   vss   nmos_lvt nfin=15 delvtrand={mism*agauss(0,sigvt/sqrt(15),1)}  $ pulse NAND copy, 15 fins: trims the copy to the lock point
+Nrn_n2   rn_s     vrep     vss    vss   nmos_lvt nfin=15 delvtrand={mism*agauss(0,sigvt/sqrt(15),1)}  $ pulse NAND copy, 15 fins: trims the copy to the lock point
 Nrd_p    inj_r    pulse_r  vdd    vdd   pmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ switch driver copy
 Nrd_n    inj_r    pulse_r  vss    vss   nmos_lvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ switch driver copy
 Nrs      vss      inj_r    vss    vss   nmos_lvt nfin=60 delvtrand={mism*agauss(0,sigvt/sqrt(60),1)}  $ injection switch gate copy
