@@ -21,22 +21,23 @@ Nbias_b nbias_s nbias vss     vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigv
 * runs at six times the reference, because the output's gate must swing
 * within a nanosecond for vrep to follow a step.
 *
-* The pair sees vvirt through a 0.15 ns low-pass. The ring's ripple (up to
-* 35 mV peak to peak at ff_cold) otherwise swung the gate by 300 mV, and the
-* pass device and the pull-down rectified that into +0.7 mV of offset. One
-* extra fin on the mirror's lower output device sets the offset near zero
-* between tt and ff_cold.
-Rfilt   vvirt  vfilt  {15k*res_scale}    $ 0.15 ns with Cfilt: ring ripple off the pair, well inside the 2 ns settling
-Cfilt   vfilt  vss    {10f*cap_scale}    $ 0.15 ns with Rfilt
+* The pair sees vvirt through an 80 ps low-pass. The ring's ripple (35 mV
+* peak to peak at ff_cold) otherwise swings the gate by 300 mV, and the pass
+* device rectifies that into up to +0.7 mV of offset. The mirror's lower
+* devices have half the fins of the upper ones, so that they leave the
+* linear region and the gain rises. The feedback stack's lower device has one
+* fin more than the input's, which takes out the systematic offset.
+Rfilt   vfilt  vvirt  {8k*res_scale}     $ 80 ps with Cfilt: ring ripple off the pair, little added settling
+Cfilt   vfilt  vss    {10f*cap_scale}    $ 80 ps with Rfilt
 Ntail_a tail   nbias  tail_s  vss nmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ 6 x reference: gate slew
 Ntail_b tail_s nbias  vss     vss nmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ 6 x reference: gate slew
 Nin_a   in_s   vfilt  tail    vss nmos_rvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ rvt: in_s low enough to keep the pair saturated
 Nin_b   gate   vfilt  in_s    vss nmos_rvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ 32 fins a device: offset
-Nfb_a   fb_s   vrep   tail    vss nmos_rvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ matches input stack
+Nfb_a   fb_s   vrep   tail    vss nmos_rvt nfin=33 delvtrand={mism*agauss(0,sigvt/sqrt(33),1)}  $ one fin over the input: systematic offset -0.8 mV
 Nfb_b   diode  vrep   fb_s    vss nmos_rvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ matches input stack
-Nld_a   ld_s   diode  vdd     vdd pmos_slvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ slvt diode, stacked for gain; scaled with the tail
+Nld_a   ld_s   diode  vdd     vdd pmos_slvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ half the upper fins: saturated, for gain
 Nld_b   diode  diode  ld_s    vdd pmos_slvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ slvt diode, stacked for gain; scaled with the tail
-Nlo_a   lo_s   diode  vdd     vdd pmos_slvt nfin=49 delvtrand={mism*agauss(0,sigvt/sqrt(49),1)}  $ one fin over the diode: systematic offset -0.5 mV
+Nlo_a   lo_s   diode  vdd     vdd pmos_slvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ matches diode
 Nlo_b   gate   diode  lo_s    vdd pmos_slvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ matches diode
 
 * ------------------------------------------------------------------------------
@@ -48,7 +49,7 @@ Nlo_b   gate   diode  lo_s    vdd pmos_slvt nfin=48 delvtrand={mism*agauss(0,sig
 * above vvirt. Its idle current is largest at ss_hot (about 25 uA), which is
 * why the bleed is cut to one reference current.
 Npass   vrep   gate   vdd     vdd pmos_lvt nfin=96 delvtrand={mism*agauss(0,sigvt/sqrt(96),1)}  $ 96 fins: gate near the diode with the pull-down idling
-Nsf     vdd    gate   ng      vss nmos_lvt nfin=6  delvtrand={mism*agauss(0,sigvt/sqrt(6),1)}   $ level shift; 6 fins narrow the offset's spread over corners
+Nsf     vdd    gate   ng      vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ level shift, small load on gate
 Nsb_a   sb_s   nbias  vss     vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ follower bias equal to reference
 Nsb_b   ng     nbias  sb_s    vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ follower bias equal to reference
 Npd     vrep   ng     vss     vss nmos_rvt nfin=192 delvtrand={mism*agauss(0,sigvt/sqrt(192),1)} $ 192 fins rvt: 240 uA peak after a 30 mV fall, ss_hot
