@@ -23,21 +23,18 @@ Nbias_b nbias_s nbias vss     vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigv
 *
 * The pair sees vvirt through an 80 ps low-pass. The ring's ripple (35 mV
 * peak to peak at ff_cold) otherwise swings the gate by 300 mV, and the pass
-* device rectifies that into up to +0.7 mV of offset. The mirror's lower
-* devices have half the fins of the upper ones, so that they leave the
-* linear region and the gain rises. The feedback stack's lower device has one
-* fin more than the input's, which takes out the systematic offset.
-Rfilt   vfilt  vvirt  {8k*res_scale}     $ 80 ps with Cfilt: ring ripple off the pair, little added settling
+* device rectifies that into up to +0.7 mV of offset.
+Rfilt   vfilt  vvirt  {8k*res_scale}     $ 80 ps with Cfilt: ring ripple off the pair; 15k slowed the step response
 Cfilt   vfilt  vss    {10f*cap_scale}    $ 80 ps with Rfilt
 Ntail_a tail   nbias  tail_s  vss nmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ 6 x reference: gate slew
 Ntail_b tail_s nbias  vss     vss nmos_lvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ 6 x reference: gate slew
 Nin_a   in_s   vfilt  tail    vss nmos_rvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ rvt: in_s low enough to keep the pair saturated
 Nin_b   gate   vfilt  in_s    vss nmos_rvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ 32 fins a device: offset
-Nfb_a   fb_s   vrep   tail    vss nmos_rvt nfin=33 delvtrand={mism*agauss(0,sigvt/sqrt(33),1)}  $ one fin over the input: systematic offset -0.8 mV
+Nfb_a   fb_s   vrep   tail    vss nmos_rvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ matches input stack
 Nfb_b   diode  vrep   fb_s    vss nmos_rvt nfin=32 delvtrand={mism*agauss(0,sigvt/sqrt(32),1)}  $ matches input stack
-Nld_a   ld_s   diode  vdd     vdd pmos_slvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ half the upper fins: saturated, for gain
+Nld_a   ld_s   diode  vdd     vdd pmos_slvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ slvt diode, stacked for gain; scaled with the tail
 Nld_b   diode  diode  ld_s    vdd pmos_slvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ slvt diode, stacked for gain; scaled with the tail
-Nlo_a   lo_s   diode  vdd     vdd pmos_slvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ matches diode
+Nlo_a   lo_s   diode  vdd     vdd pmos_slvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ matches diode
 Nlo_b   gate   diode  lo_s    vdd pmos_slvt nfin=48 delvtrand={mism*agauss(0,sigvt/sqrt(48),1)}  $ matches diode
 
 * ------------------------------------------------------------------------------
