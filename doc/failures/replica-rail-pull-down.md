@@ -39,3 +39,5 @@ The first version of the rail bench read the settling with the pulse on p0. The 
 The lock points moved because the ring bench's pulsed runs start from `uic` with the rail's own nodes at 0 V and put the pulse about 1 ns in, while the rail is still starting. At tt the pulse there is 171.1 ps wide with the old rail and 168.7 ps with the new one, but with both rails settled and the pulse on p0 (4.6 ns into a run that starts the ring at its lock point) it is 168.8 and 169.9 ps. Settled, the new rail therefore widens the pulse by 1.1 ps, about +0.5 ps of lock point, and the ring bench's -1.5 ps at 2.5 GHz is mostly the start. At ss_hot the ring bench's pulse is 160.1 ps with the old rail and 159.0 ps with the new one, while the short deck with both rails settled (no injection) gives 155.7 and 156.4 ps. The old rail's figures carried the same start, the other way.
 
 **Still open.** At ff_cold the rail settles 1.07 mV above vvirt after the supply step (0.83 mV after the vctrl step), so rail_settle has no value there, and the offset spans -0.62 to +1.07 mV over the corners. The pull-down's idle current, largest at ss_hot, pulls the offset down there, and nothing pulls it down at ff_cold. The ring bench's pulsed runs should start the rail's own nodes at their operating point, as the block decks now do, before its lock points are read against the rail. The ring bench was not run at ff_cold.
+
+The failure note on the replica rail settling away from vvirt while the ring runs takes up the offset.
