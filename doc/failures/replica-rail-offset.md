@@ -27,7 +27,7 @@ The rail bench gives the following on this rail (transistors), beside the rail b
 |--------|------|------|------|------|
 | tt      | 1.17, 0.63 | +0.42, +0.36 | 1.86, 0.64 | -0.08, -0.10 |
 | ss_hot  | 1.55, 0.43 | -0.24, -0.62 | 1.88, 1.55 | -0.56, -0.91 |
-| ff_cold | none, earlier bench version | +1.07 | 0.92, 0.46 | +0.69, +0.47 |
+| ff_cold | none, 0.44 | +1.07, +0.83 | 0.92, 0.46 | +0.69, +0.47 |
 
 The model bench at the same netlist gives the rail at the reference edge in each block run (transistors). The probe and retimed runs read the rail once it has settled, while the pulsed and quiet runs put their reference edge 0.9 ns after a start from `uic`, where vrep is still recovering from the start.
 
