@@ -21,7 +21,7 @@ Nbias_b nbias_s nbias vss     vss nmos_lvt nfin=8  delvtrand={mism*agauss(0,sigv
 * runs at six times the reference, because the output's gate must swing
 * within a nanosecond for vrep to follow a step. One fin more on the mirror's
 * lower output device takes 0.5 mV of systematic offset out at every corner.
-* The ring's ripple still reaches the pair: a low-pass on its input removed
+* The ring's ripple still reaches the pair. A low-pass on its input removed
 * the +0.7 mV that the pass device rectifies at ff_cold, but its node took a
 * kick at the block decks' start and left vrep 2 to 7 mV off at the first
 * reference edge.
