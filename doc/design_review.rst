@@ -274,12 +274,14 @@ The revised plan was read once more. Five faults came out.
      - A transistor segment started from a behavioural lock measures
        the hand-over, not the transistors.
      - high
-     - Each segment starts from a probe of the IP's own start-up with the
-       pump held until its first reference edge, at the pre-pulse error
-       that it should hold. A five-cycle scout takes one secant step on
-       vctrl (none under 1 fC a cycle) and reads the steady pre-pulse
-       error; the twin starts there, and its phase is subtracted from the
-       stepped segment's.
+     - Each segment starts from one probe of the IP's own start-up with
+       the pump held until its first reference edge, shifted for the
+       segment's own start, at the pre-pulse error that it should hold. A
+       five-cycle scout takes one secant step on vctrl (none under 1 fC a
+       cycle) and reads the steady pre-pulse error; the twin starts there,
+       gives the model its pre-step state, and its phase is subtracted
+       from the stepped segment's, which takes the step at its second
+       edge.
      - Loop bench at ss_hot and ff_cold prints the scout's and the twin's
        ``seg_charge_mean_fc``, ``seg_first_ps`` and ``seg_error_ps``, and
        the twin's ``lock_drift_ps`` and ``charge_fc`` (rows ``lock``,
