@@ -104,6 +104,27 @@ Cout  clk_out 0 10f
 [preset::start {} $vctrl $vrep $vvirt][preset::rail_start {} $vvirt $band]"
 }
 
+# Two 64-fin tap buffers on each tap, each into 10 fF, for the benches that
+# stand them in for the divider's and the combiner's inputs
+proc blocks::tap_loads {} {
+    return {.subckt bench_tap a y vvirt vss
+Nmp y a vvirt vvirt pmos_lvt nfin=64
+Nmn y a vss   vss   nmos_lvt nfin=64
+.ends bench_tap
+Xtap0a p0 y0a vvirt vss bench_tap
+Xtap0b p0 y0b vvirt vss bench_tap
+Xtap1a p1 y1a vvirt vss bench_tap
+Xtap1b p1 y1b vvirt vss bench_tap
+Xtap2a p2 y2a vvirt vss bench_tap
+Xtap2b p2 y2b vvirt vss bench_tap
+Cy0a y0a vss {10f*cap_scale}
+Cy0b y0b vss {10f*cap_scale}
+Cy1a y1a vss {10f*cap_scale}
+Cy1b y1b vss {10f*cap_scale}
+Cy2a y2a vss {10f*cap_scale}
+Cy2b y2b vss {10f*cap_scale}}
+}
+
 # One ngspice run with a tran for each reference edge time in `times`.
 proc blocks::runs {name band vctrl level times inject stop_after} {
     set dir [sim::workdir]

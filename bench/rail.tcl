@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] preset.tcl]
+source [file join [file dirname [info script]] blocks.tcl]
 
 cd $::sim::ROOT
 
@@ -27,7 +28,8 @@ proc circuit {band vctrl level {start {}}} {
     for {set bit 0} {$bit < 4} {incr bit} {
         append bits "Vb$bit band$bit 0 [expr {($band >> $bit) & 1 ? "{vdd}" : 0}]\n"
     }
-    return [string map [list @BITS@ $bits @VCTRL@ $vctrl @LEVEL@ $level @START@ $start @BANK@ \
+    return [string map [list @BITS@ $bits @TAPS@ [blocks::tap_loads] @VCTRL@ $vctrl \
+        @LEVEL@ $level @START@ $start @BANK@ \
         "[preset::bank {} 0 0] [preset::bank {} 1 $level] [preset::bank {} 2 0]"] {
 .param tref=1 tsupply=1 dsupply=0 tcontrol=1 dcontrol=0 ramp=100p inject=1
 .param thigh=1.58n tperiod=3.2n
@@ -49,22 +51,7 @@ Xring    vctrl band0 band1 band2 band3 inj_ring p0 p1 p2 vvirt vdd vss ring
 Cpfd     ref_pfd 0 1f
 Cclk     clk_ref 0 2.5f
 
-.subckt rail_bench_tap a y vvirt vss
-Nmp y a vvirt vvirt pmos_lvt nfin=64
-Nmn y a vss   vss   nmos_lvt nfin=64
-.ends rail_bench_tap
-Xtap0a p0 y0a vvirt vss rail_bench_tap
-Xtap0b p0 y0b vvirt vss rail_bench_tap
-Xtap1a p1 y1a vvirt vss rail_bench_tap
-Xtap1b p1 y1b vvirt vss rail_bench_tap
-Xtap2a p2 y2a vvirt vss rail_bench_tap
-Xtap2b p2 y2b vvirt vss rail_bench_tap
-Cy0a y0a vss {10f*cap_scale}
-Cy0b y0b vss {10f*cap_scale}
-Cy1a y1a vss {10f*cap_scale}
-Cy1b y1b vss {10f*cap_scale}
-Cy2a y2a vss {10f*cap_scale}
-Cy2b y2b vss {10f*cap_scale}
+@TAPS@
 
 .ic v(p0)=0 v(p1)=@LEVEL@ v(p2)=0 v(vvirt)=@LEVEL@ v(vrep)=@LEVEL@
 .ic @BANK@

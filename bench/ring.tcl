@@ -87,6 +87,7 @@ proc bench_circuit {vctrl {start 0.55} {pulser 1} {rail 1} {settled {}}} {
         set rail_line "Rrail   vrep     vss      1k"
     }
     return [string map [list @VCTRL@ $vctrl @START@ $start @VREP@ $vrep @RAILIC@ $rail_ic \
+        @TAPS@ [blocks::tap_loads] \
         @REPRAIL@ [reprail_include] \
         @PULSER@ $pulser_line @RAIL@ $rail_line] {
 @REPRAIL@
@@ -111,22 +112,7 @@ Xring   vctrl band0 band1 band2 band3 inj_ring p0 p1 p2 vvirt vdd_ring vss ring
 @RAIL@
 @PULSER@
 
-.subckt ring_bench_tap a y vvirt vss
-Nmp y a vvirt vvirt pmos_lvt nfin=64
-Nmn y a vss   vss   nmos_lvt nfin=64
-.ends ring_bench_tap
-Xtap0a p0 y0a vvirt vss ring_bench_tap
-Xtap0b p0 y0b vvirt vss ring_bench_tap
-Xtap1a p1 y1a vvirt vss ring_bench_tap
-Xtap1b p1 y1b vvirt vss ring_bench_tap
-Xtap2a p2 y2a vvirt vss ring_bench_tap
-Xtap2b p2 y2b vvirt vss ring_bench_tap
-Cy0a y0a vss {10f*cap_scale}
-Cy0b y0b vss {10f*cap_scale}
-Cy1a y1a vss {10f*cap_scale}
-Cy1b y1b vss {10f*cap_scale}
-Cy2a y2a vss {10f*cap_scale}
-Cy2b y2b vss {10f*cap_scale}
+@TAPS@
 
 .ic v(p0)=0 v(p1)=0.5 v(p2)=0 v(vvirt)=@START@ v(vrep)=@VREP@
 @RAILIC@
