@@ -280,14 +280,16 @@ proc started {vctrl} {
 
 # The model's steady pre-pulse error is where the pump's net charge is zero.
 # A short transistor run still pumps a little, so its residual is moved to
-# zero charge along the pump's slope, I (1 - beta) a ps of pre-pulse error
-# (charge positive when DN wins, which a late ring gets less of).
+# zero charge along the pump's own slope from the zero run, times 1 - beta
+# for a ps of pre-pulse error (charge positive when DN wins, which a late
+# ring gets less of). The slope is the pump's measured one, about 1.7 times
+# I, since the model's own slope would move the transistors by its own law.
 proc agreement {result} {
-    global model correction
-    set slope [expr {1e-6 * [dict get $model icp_high_ua] * (1 - [dict get $correction beta])}]
-    set zero  [expr {[dict get $result residual_ps] + 1e-3 * [dict get $result charge_fc] / $slope}]
-    sim::figure residual_zero_charge_ps $zero
-    sim::figure residual_agreement_ps [expr {[dict get $model steady_error_ps] - $zero}]
+    global correction zero model
+    set slope [expr {abs([dict get $zero zero_slope_high_fc_per_ps]) * (1 - [dict get $correction beta])}]
+    set settled [expr {[dict get $result residual_ps] + [dict get $result charge_fc] / $slope}]
+    sim::figure residual_zero_charge_ps $settled
+    sim::figure residual_agreement_ps [expr {[dict get $model steady_error_ps] - $settled}]
 }
 
 # ------------------------------------------------------------------------------
