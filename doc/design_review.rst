@@ -335,35 +335,45 @@ loop waveform. Four faults came out.
      - high
      - Every block deck starts vvirt and vrep at the preset run's settled
        levels, the rail's and the pulser's own nodes at their operating
-       point, and holds vctrl at the operating point, the zero deck
-       included.
-     - Model and loop benches print vrep - vvirt at each correction and
-       zero run's reference edge (rows ``bench_start_model``,
-       ``bench_start_loop``, and ``bench_start_ring`` for the ring bench).
+       point (``preset::rail_start``), holds vctrl at the operating point,
+       the zero deck included, and places its pulses on the sixth fall,
+       after the ring's own start.
+     - Ring, model and loop benches print vrep - vvirt over the ring
+       period before each correction run's edge (rows
+       ``bench_start_ring``, ``bench_start_model``,
+       ``bench_start_loop``). The model bench's lock point at ss_hot
+       moved from -9.02 to -4.63 ps with the settled start alone, against
+       the ring bench's -4.34 ps (failure note on the block decks'
+       start).
    * - DR-30
      - The pulse width does not follow half the ring period over bands and
        corners (W/(T/2) 0.849 at tt, 0.792 at ss_hot).
      - high
-     - Exact 1/32 replica stages with the fixed gates matched on both
-       pulse edges.
+     - Exact 1/32 replica stages, the floor included, and the pulse start
+       taken through a vrep copy of the start path, which the PFD's
+       reference copy repeats.
      - Ring bench prints W/(T/2) for bands 0, 1, 5, 12 and 15 (row
-       ``pulse_width_spread``), and the lock point at 2.0, 2.5 and
-       2.67 GHz (rows ``lock_point``, ``lock_point_low``,
-       ``lock_point_high``).
+       ``pulse_width_spread``, pending at tt and ff_cold), and the lock
+       point at 2.0, 2.5 and 2.67 GHz (rows ``lock_point``,
+       ``lock_point_low``, pending at ss_hot, ``lock_point_high``).
    * - DR-31
      - The replica rail has no active pull-down, so vrep stays high for
        about 10 ns after vvirt falls.
      - medium
-     - Push-pull follower output.
-     - Rail bench ``rail``: a supply step and a vctrl step at every corner
-       (row ``rail_settle``).
+     - Push-pull follower output with a source-follower-driven pull-down,
+       and an offset trim of the mirror.
+     - Rail bench ``rail``: a -35 mV supply step and a +20 mV vctrl step
+       at every corner (row ``rail_settle``, pending at ss_hot).
    * - DR-32
      - The model leaves out a static offset that the transistor loop
        holds at every corner.
      - high
-     - Three terms were found and are measured in the block runs: the
-       zero's pin skew, read against the wrong pin; the reference pin's
+     - Three terms were found and are now measured in the block runs: the
+       zero's pin skew, read against the div pin; the reference pin's
        edge, which the zero deck drove with a slow ramp in place of the
-       reference buffer; and the divider's lag on the injected fall.
-     - Loop bench ``residual_agreement_ps`` at every corner (row
-       ``residual_agreement``).
+       reference buffer; and the divider's lag on the injected fall. The
+       PFD copy was then retrimmed to the corrected zero.
+     - Loop bench prints the model's steady pre-pulse error beside the
+       transistors' residual moved to zero pump charge (row
+       ``residual_agreement``), and the model bench the offset (row
+       ``inj_offset``).

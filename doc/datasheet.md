@@ -54,9 +54,9 @@ The pump and filter follow the three control inputs as below. The high current a
 
 ## 5 Performance
 
-The figures below come from the sign-off run that closed this revision (`.ci/run` on a clean clone, schematic transistors at 0.15 fF a net). Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
+The figures below come from this revision's bench runs at commit "Merge the replica rail's offset trim" (`signoff sim` of each bench at each corner, schematic transistors at 0.15 fF a net), which the sign-off run of the revision repeats. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
 
-The ring bench measures the tuning, the band coverage inside the vmon window and the injection at the three operating bands (transistors).
+The ring bench measures the tuning, the band coverage inside the vmon window, the pulse width and the injection at the three operating bands (transistors). Every pulsed run starts vvirt and vrep at the levels that a pulser-less run settles to, and the rail's and the pulser's own nodes at their operating point.
 
 | Quantity | tt | ss_hot | ff_cold |
 |----------|----|--------|---------|
@@ -65,35 +65,46 @@ The ring bench measures the tuning, the band coverage inside the vmon window and
 | Least band overlap (%) | 36.8 | 17.8 | 46.9 |
 | Band and vctrl for 2.5 GHz (V) | 5, 0.263 | 1, 0.219 | 12, 0.326 |
 | Kvco there (GHz/V, ring) | -1.76 | -1.30 | -2.47 |
-| beta at 2.0, 2.5 and 2.67 GHz | 0.283, 0.285, 0.291 | 0.268, 0.240, 0.227 | 0.283, 0.283, 0.282 |
-| Correction slopes, early and late | -0.294, -0.263 | -0.252, -0.226 | -0.295, -0.258 |
-| Lock point against the pulse start at 2.0, 2.5 and 2.67 GHz (ps) | -0.22, +0.38, +1.41 | -1.93, -4.34, -4.48; 2.5 and 2.67 GHz miss 2 | +1.23, +1.23, +1.12 |
-| Largest edge kick over 40, 50 and 60 % reference duty (ps) | 0.004 | 0.001 | 0.002 |
-| Replica rail minus vvirt at the window ends (mV) | -0.30, -0.19 | -0.10, +0.17 | -0.05, +0.28 |
+| beta at 2.0, 2.5 and 2.67 GHz | 0.287, 0.290, 0.289 | 0.290, 0.276, 0.245 | 0.275, 0.277, 0.275 |
+| Correction slopes, early and late | -0.300, -0.268 | -0.287, -0.258 | -0.288, -0.253 |
+| Lock point against the pulse start at 2.0, 2.5 and 2.67 GHz (ps) | +1.03, +0.98, +1.18 | +2.75, +1.65, -0.58; 2.0 GHz misses 2 | +0.35, +0.36, +0.00 |
+| Pulse width over half the ring period, bands 0, 1, 5, 12, 15 | 0.841, 0.844, 0.853, 0.850, 0.844 | 0.837, 0.838, 0.842, 0.839, 0.833 | 0.815, 0.826, 0.851, 0.858, 0.853 |
+| Spread of that ratio | 0.0113, misses 0.01 | 0.0087 | 0.0427, misses 0.01 |
+| Largest vrep - vvirt at a correction run's edge (mV) | 0.76 | 0.33 | 1.22, misses 1 |
+| Largest edge kick over 40, 50 and 60 % reference duty (ps) | 0.003 | 0.001 | 0.003 |
+| Replica rail minus vvirt at the window ends (mV) | -0.15, -0.12 | -1.14, -0.96 | +0.18, +0.56 |
 | Ring power at 2.5 GHz (mW) | 3.68 | 2.35 | 5.57 |
 
-The lock points at ss_hot moved by 2 to 3 ps when the band capacitors' plates were started at their taps' voltage (failure note on the band plates). Before, every ring run crept through the leakage of the open band switches, and the earlier -1.67 and -1.38 ps were read on a ring that had not settled.
+The pulse width is three replica stage delays, each an exact 1/32 of a ring stage, plus the fixed gates that the two pulse edges do not share. Stage 1 is driven by a sharper edge than a ring stage, each replica net carries its own 0.15 fF of wire, and the read-out after the last stage grows less than linearly with the band, so the ratio falls in the low bands. At ff_cold the fixed gates are fast against the capacitors, which the corner scales by 0.8, and the low bands are short by 0.04 (failure note on the pulse width against half a ring period).
 
-The model bench measures the blocks that the loop model takes at each corner and gives the model's figures. The offset and the PFD zero are transistor figures from its block runs; bandwidth, margin, spur estimate and residual are the model's.
+The rail bench steps the supply by -35 mV and vctrl by +20 mV under the replica rail at the 2.5 GHz band and prints the time for vrep - vvirt to come within 1 mV and stay there (transistors).
+
+| Quantity | tt | ss_hot | ff_cold |
+|----------|----|--------|---------|
+| Settling after the supply and the vctrl step (ns) | 1.92, 0.63 | 1.77, no value | 0.90, 0.46 |
+| Settled vrep - vvirt after each step (mV) | -0.12, -0.14 | -0.78, -1.07 | +0.67, +0.43 |
+| Worse of the two (ns) | 1.92 | no value, misses 2: vrep settles 1.07 mV below vvirt after the vctrl step | 0.90 |
+
+The model bench measures the blocks that the loop model takes at each corner and gives the model's figures. The offset and the PFD zero are transistor figures from its block runs; bandwidth, margin, spur estimate and steady error are the model's.
 
 | Quantity | tt | ss_hot | ff_cold | Source |
 |----------|----|--------|---------|--------|
-| Pump current at the operating point, gain low and high (uA) | 33.5, 782 | 28.7, 633 | 38.9, 916 | transistors |
-| Unit pump current at the window low and high end (uA) | 45.4, 14.4 | 32.4, 14.8 | 67.4, 19.2 | transistors |
-| PFD-and-pump zero after the replica, gain low and high (ps) | +47.0, -3.48 | +64.4, -2.75 | +34.7, -2.99 | transistors |
-| Reset overlap, gain high (ps) | 30.4 | 39.5 | 23.6 | transistors |
-| PFD zero against the lock point, gain high (ps) | -0.55 | -9.29, misses 4 | -0.57 | transistors |
-| PFD zero's move under the logic's load (ps) | 0.000003 | 0.0006 | 0.063 | transistors |
+| PFD-and-pump zero after the replica, gain low and high (ps) | +33.6, -3.67 | +50.0, -2.06 | +37.7, -2.90 | transistors |
+| Replica delay from the reference pin, driven by the reference buffer (ps) | 92.6 | 122.1 | 74.7 | transistors |
+| Pump charge against skew at the high gain (fC/ps) | -1.09 | -0.94 | -1.27 | transistors |
+| Divider lag on a free-running and on an injected p0 fall (ps) | 22.5, 21.9 | 26.9, 26.6 | 19.1, 18.5 | transistors |
+| PFD zero against the lock point, gain high (ps) | +1.75 | -1.82 | +1.26 | transistors |
+| PFD zero's move under the logic's load (ps) | 0.00001 | 0.0006 | 0.054 | transistors |
+| Largest vrep - vvirt at a correction or zero run's edge (mV) | 0.84 | 0.75 | 0.90 | transistors |
+| Reset overlap, gain high (ps) | 31.2 | 41.2 | 23.5 | transistors |
 | Park time constant from 0 V in hold (ns) | 47.0 | 71.8 | 29.0 | transistors |
-| Park level (V) | 0.309 | 0.291 | 0.327 | transistors |
-| Lock point and beta at 2.5 GHz with the IP's loads | -0.73 ps, 0.281 | -9.02 ps, 0.204 | -0.20 ps, 0.282 | transistors |
+| Lock point and beta at 2.5 GHz with the IP's loads | +0.88 ps, 0.285 | +1.46 ps, 0.273 | +0.29 ps, 0.271 | transistors |
 | Kvco at the operating point and the window ends (GHz/V) | -1.83; -0.83, -2.43 | -1.31; -0.96, -2.21 | -2.37; -0.50, -2.59 | transistors, fitted |
-| Tracking bandwidth under injection, window low and high end (MHz) | 2.59, 2.72 | 2.70, 2.76 | 3.02, 4.53 | model |
-| Phase margin, injection on and off (deg) | 87.3, 67.6 | 84.6, 66.4 | 83.4, 62.4 | model |
-| Bandwidth with injection off (MHz) | 5.32 | 3.88 | 6.56 | model |
-| Tracking time constant under injection (ns) | 32.1 | 40.4 | 14.1 | model |
-| Reference spur estimate from the offset (dBc) | -55.5 | -34.9 | -55.5 | model |
-| Residual after 100 cycles from 0.3 % and 50 ps (ps) | 0.77 | 11.6 | 0.79 | model |
+| Tracking bandwidth under injection, window low and high end (MHz) | 2.54, 2.68 | 1.87, 1.91 | 3.18, 4.76 | model |
+| Phase margin, injection on and off (deg) | 87.5, 67.6 | 88.8, 66.4 | 82.3, 62.4 | model |
+| Tracking time constant under injection (ns) | 33.0 | 69.1 | 14.6 | model |
+| Reference spur estimate from the offset (dBc) | -45.7 | -45.8 | -49.2 | model |
+| Steady pre-pulse error at zero pump charge (ps) | -2.47 | +2.51 | -1.74 | model |
 
 The loop bench runs the transistor IP with the serializer's kit flip-flop on clk_out and capacitors of the logic's charge on clk_ref and clk_div. Every transistor run starts from the supply ramp with the pump held until 150 ps after its first reference edge, and a probe of the same start with no reference edge places that edge and reads vctrl at the release. A second probe of the whole loop's start follows the same divider phase, so it stops 0.6 ns after the first probe's edge.
 
@@ -138,11 +149,11 @@ At ss_hot the whole loop is still settling after 24 cycles, which is why the sig
 
 ## 6 Loop model
 
-The phase-domain model (`rebec/model/`) steps the loop once a reference cycle: the pulse removes the share beta of p0's phase error through the measured correction curve, the ring drifts by its free-running error until the next pulse, the PFD sees the corrected edge plus the offset, and the pump's charge is applied to the filter by its exact two-capacitor update. Its linearised form gives the loop gain, bandwidth and margin in both modes at both ends of the control window, and its time form gives the start-up settling, the residual and the 20 ps phase-step response. The model bench fits it at each corner from block runs made in the same bench: the tuning curve of the 2.5 GHz band, the correction curve at 2.5 GHz, the pump's currents in both gain states at the bottom, middle and top of the control window (each window end's bandwidth and margin take that end's current, and the operating point takes its own), the PFD-and-pump zero in both states, the park, and the filter at the corner's passive scale.
+The phase-domain model (`rebec/model/`) steps the loop once a reference cycle: the pulse removes the share beta of p0's phase error through the measured correction curve, the ring drifts by its free-running error until the next pulse, the PFD sees the corrected edge plus the offset, and the pump's charge is applied to the filter by its exact two-capacitor update. Its linearised form gives the loop gain, bandwidth and margin in both modes at both ends of the control window, and its time form gives the start-up settling, the residual and the 20 ps phase-step response. The model bench fits it at each corner from block runs made in the same bench: the tuning curve of the 2.5 GHz band, the correction curve at 2.5 GHz, the pump's currents in both gain states at the bottom, middle and top of the control window (each window end's bandwidth and margin take that end's current, and the operating point takes its own), the PFD-and-pump zero in both states with the reference pin driven by the reference buffer and read against that pin, the divider's lag on a p0 fall injected at the lock point, the park, and the filter at the corner's passive scale. The offset from these runs sets the model's steady pre-pulse error, which the loop bench holds against the transistors' (row residual_agreement).
 
 ## 7 Simulation conditions
 
-Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. ASAP7's device cards take the fin count and set cgeomod = 0, rgeomod = 0 and sdterm = 0, so source and drain parasitics follow from nfin and there is no junction area to give. Every local net carries 0.15 fF of estimated wire load, and every resistor and capacitor is ideal and scaled by the corner's passive factor. Decks with the whole IP, or with the ring and the combiner, run at a 1.5 ps maximum step, because longer steps stall ngspice at the band switches; a run that stalls all the same is rerun once at nine tenths of its step and listed in its folder's stalls.txt. Every run starts from `uic` with the supply ramped in 100 ps and the band capacitors' lower plates at their taps' voltage. Every transistor loop run holds the pump until 150 ps after its first reference edge, so that the divider's start-up edges pump nothing, and a probe of the same start places that edge. The doubled-wire rerun (0.30 fF) has not been made yet.
+Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. ASAP7's device cards take the fin count and set cgeomod = 0, rgeomod = 0 and sdterm = 0, so source and drain parasitics follow from nfin and there is no junction area to give. Every local net carries 0.15 fF of estimated wire load, and every resistor and capacitor is ideal and scaled by the corner's passive factor. Decks with the whole IP, or with the ring and the combiner, run at a 1.5 ps maximum step, because longer steps stall ngspice at the band switches; a run that stalls all the same is rerun once at nine tenths of its step and listed in its folder's stalls.txt. Every run starts from `uic` with the supply ramped in 100 ps and the band capacitors' lower plates at their taps' voltage. Every block run that measures the pulse starts vvirt and vrep at the levels that the corner's free-running ring settles to, and the replica rail's and the pulser's own nodes at their operating point there (a short operating-point run), with the open replica plates at their stage node; its pulses fall on the sixth fall of p0, after the ring's own start has passed through vvirt and the rail. Every transistor loop run holds the pump until 150 ps after its first reference edge, so that the divider's start-up edges pump nothing, and a probe of the same start places that edge. The doubled-wire rerun (0.30 fF) has not been made yet.
 
 ## 8 Sign-off CPU
 

@@ -20,7 +20,7 @@ The fixed parts are delays of gates loaded by their own devices, which scale wit
 
 Scaling every replica capacitor by one common ratio was judged from the same decks and not taken. The devices' own capacitance is about 266 fF of a ring node (from the band 0 and band 5 periods), 38 % in band 0 and 10 % in band 15, so a common ratio away from 1/32 adds a term that falls with the band, which the floor offsets tried in the decks (-0.5 and -1.0 fF) showed as a fixed shift, and it cannot remove the bend of item 3.
 
-**Fix.** Every capacitor of the replica stage node is the ring's at exactly 1/32, the floor included. The gating NAND drives two copies of a 4-fin inverter on vrep: start feeds the replica chain, and lead0, loaded by a copy of stage 1's input, reaches the pulse NAND through two more inverters on vrep as r3 does through rt3 and r3_sharp. The first of these has 1 fin and the second a 4-fin pull-down, which set the start path so that the lock point sits at the pulse start. The PFD's reference copy repeats lead0's path gate for gate, with the pulse NAND copy's second input at vrep and its pull-down at 13 fins, so that the copy trails the pulser by 7.8, 9.5 and 6.8 ps at tt, ss_hot and ff_cold against 8.7, 9.7 and 8.1 ps before (deck of pulser and PFD on one reference edge, vrep from a source).
+**Fix.** Every capacitor of the replica stage node is the ring's at exactly 1/32, the floor included. The gating NAND drives two copies of a 4-fin inverter on vrep: start feeds the replica chain, and lead0, loaded by a copy of stage 1's input, reaches the pulse NAND through two more inverters on vrep as r3 does through rt3 and r3_sharp. The first of these has 1 fin and the second a 4-fin pull-down, which set the start path so that the lock point sits at the pulse start. The PFD's reference copy repeats lead0's path gate for gate, with the pulse NAND copy's second input at vrep and its pull-down at 13 fins, so that the copy trails the pulser by 7.8, 9.5 and 6.8 ps at tt, ss_hot and ff_cold against 8.7, 9.7 and 8.1 ps before (deck of pulser and PFD on one reference edge, vrep from a source). That pull-down was later set to 15 fins, once the PFD zero was read against the reference pin through the reference buffer (failure note on the zero's pin skew).
 
 The ring bench (transistors) gives these figures for each revision. Lock points are in ps at 2.0, 2.5 and 2.67 GHz, and the spread is W/(T/2) over bands 0, 1, 5, 12 and 15.
 
