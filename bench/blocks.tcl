@@ -219,8 +219,8 @@ proc blocks::correction {name band vctrl level frequency shares} {
 }
 
 # The divider's edge follows p0's fall, which the pulse sharpens in lock, so
-# its lag is read on an injected fall: the retimed fall from the probe's third
-# on takes a pulse at the lock point. p0 is read at the mid-level that the
+# its lag is read on an injected fall: the first retimed fall from the
+# correction runs' pulse fall on takes a pulse at the lock point. p0 is read at the mid-level that the
 # lock point is read at. Returns the lag in ps, and prints it beside the
 # free-running lag of the same fall.
 proc blocks::div_lag {name band vctrl level frequency correction} {

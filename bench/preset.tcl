@@ -54,8 +54,8 @@ proc preset::bank {prefix stage level} {
 # input starts where its tap's mean will hold it, so that no receiver spends
 # its 10 ns time constant settling; the loop run starts the same way, so its
 # divider follows the same p0 edges as the preset run's. vvirt and vrep start
-# at `vvirt`, the preset run's settled level where one is known, because vrep
-# falls only 2.5 mV/ns through the rail's bleed.
+# at `vvirt`, the preset run's settled level where one is known, so that the
+# rail has nothing to slew before the first reference edge.
 proc preset::start {prefix vctrl {vrep {}} {vvirt 0.55}} {
     set vdd   [sim::vdd]
     if {$vrep eq {}} {

@@ -16,30 +16,34 @@ Rebec is a 6.0 to 8.0 GHz transmit clock for the serializer of a serial-link PHY
 
 ## 2 Results
 
-The table below gives the rows of the specification and the project's own rows, from the last sign-off run on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
+The table below gives the rows of the specification and the project's own rows, from the sign-off run of this revision on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
 
 | Row | Limit | Figure, worst corner | Run |
 |-----|-------|----------------------|-----|
 | range_low, range_high | 6.0 to 8.0 GHz covered | 5.33 to 9.00 GHz (ff_cold, ss_hot) | ring bench, transistors |
 | band_overlap | at least 10 % | 17.8 % (ss_hot) | ring bench, transistors |
-| lock_tt | at most 2 ps | 0.28 ps | whole transistor loop, tt |
-| lock | at most 2 ps | 1.59 ps (ss_hot); 0.28 at tt, 1.39 at ff_cold | whole loop at tt, split run at ss_hot and ff_cold |
-| power | at most 12 mW | 4.60 mW | whole transistor loop, tt |
-| ref_spur | at most -30 dBc | -32.6 dBc (ss_hot); -34.6 at tt, -40.4 at ff_cold | whole loop at tt, split run at ss_hot and ff_cold |
-| duty | 44 to 56 % | 46.8 to 48.1 % | whole loop at tt, split run at ss_hot and ff_cold |
-| model_agreement | within 20 % | 5.5 % (ss_hot) | loop bench, model against transistors |
+| lock_tt | at most 2 ps | 1.03 ps | whole transistor loop, tt |
+| lock | at most 2 ps | 1.89 ps (ff_cold); 1.03 at tt, 0.46 at ss_hot | whole loop at tt, split run at ss_hot and ff_cold |
+| power | at most 12 mW | 4.65 mW | whole transistor loop, tt |
+| ref_spur | at most -30 dBc | -40.8 dBc (ss_hot), a margin of 10.8 dB; -41.0 at tt, -41.4 at ff_cold | whole loop at tt, split run at ss_hot and ff_cold |
+| duty | 44 to 56 % | 46.2 to 48.6 % | whole loop at tt, split run at ss_hot and ff_cold |
+| model_agreement | within 20 % | 5.0 % (ff_cold) | loop bench, model against transistors |
 | jitter, lock_time, spur_third, logic rows, flow rows | see the specification | not built | |
-| inj_offset (own) | within 4 ps | -9.29 ps at ss_hot, missed | model bench block runs, transistors |
-| pfd_zero_move (own) | within 0.3 ps | 0.063 ps (ff_cold) | model bench block runs, transistors |
-| lock_point, _low, _high (own) | within 2 ps | -4.48 ps at ss_hot, missed at 2.5 and 2.67 GHz | ring bench, transistors |
-| beta (own) | 0.2 to 0.3 | 0.240 to 0.285 | ring bench, transistors |
-| kick (own) | at most 0.3 ps | 0.004 ps | ring bench, transistors |
-| pm_on, pm_off (own) | at least 55 deg | 83.4; 62.4 (ff_cold) | model |
-| track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 2.59 to 4.53 MHz | model |
+| inj_offset (own) | within 4 ps | -1.82 ps (ss_hot); +1.75 at tt, +1.26 at ff_cold | model bench block runs, transistors |
+| residual_agreement (own) | within 1.5 ps | AGREEMENT | loop bench, model against transistors |
+| track_residual (own) | within 6.6 ps | -2.37 ps (ff_cold); +0.04 at tt, -0.65 at ss_hot | whole loop at tt, split run at ss_hot and ff_cold |
+| lock_point, _low, _high (own) | within 2 ps | +2.75 ps at 2.0 GHz at ss_hot, missed; the other eight points within 1.7 ps | ring bench, transistors |
+| pulse_width_spread (own) | at most 0.01 | 0.0427 (ff_cold), missed; 0.0113 at tt, missed | ring bench, transistors |
+| bench_start_ring, _model, _loop (own) | at most 1 mV | 1.22 mV at ff_cold in the ring bench, missed; 0.90 mV in the model and loop benches | ring, model and loop bench block runs, transistors |
+| rail_settle (own) | at most 2 ns | no value at ss_hot, missed (vrep settles 1.07 mV below vvirt); 1.92 ns at tt | rail bench, transistors |
+| pfd_zero_move (own) | within 0.3 ps | 0.054 ps (ff_cold) | model bench block runs, transistors |
+| beta (own) | 0.2 to 0.3 | 0.276 to 0.290 | ring bench, transistors |
+| kick (own) | at most 0.3 ps | 0.003 ps | ring bench, transistors |
+| pm_on, pm_off (own) | at least 55 deg | 82.3; 62.4 (ff_cold) | model |
+| track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 1.87 to 4.76 MHz | model |
 | park_time (own) | at most 100 ns | 71.8 ns (ss_hot) | model bench block runs, transistors |
-| track_residual (own) | within 6.6 ps | 16.8 ps at ss_hot, missed; 7.55 ps at tt read again without the stepped pulse (5.0 as printed), missed | split run at ss_hot, whole loop at tt |
 
-Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. The last `.ci/run` took 30 minutes of wall time (1795 s) on the 8-core machine that ran it, where its nine bench runs go side by side, and 111.4 CPU minutes in all, with the longest run (the loop bench's split run at ff_cold) at 23.2. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about an hour of wall time.
+Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. CPUNOTE
 
 ## 3 Commands
 

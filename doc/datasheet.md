@@ -116,23 +116,24 @@ At ss_hot and ff_cold the loop bench takes the split run, because the whole loop
 |----------|----|--------|---------|
 | Run | whole loop | split run | split run |
 | Ring's frequency error at the start (%) | +0.094 | +0.100, fitted settling run | +0.100, fitted settling run |
-| vctrl at the release of the run or of the twin (V) | 0.2578 | 0.2157 | 0.3222 |
-| Scout's pump charge a cycle, and its first and steady pre-pulse error (fC; ps) | | -5.52; 18.3, 22.6 | -0.57; 0.80, 6.59 |
-| Twin's first and steady pre-pulse error (ps) | | 11.5, 17.8 | 6.59, 4.46 |
-| Lock drift over 8 cycles (ps) | 0.28 | 1.59 | 1.39 |
-| Reference spur (dBc) | -34.6 | -32.6 | -40.4 |
-| Output duty cycle (%) | 46.8 to 47.6 | 46.8 to 47.6 | 46.9 to 48.1 |
-| Supply power (mW) | 4.60 | 3.07 | 6.76 |
+| vctrl at the release of the run or of the twin (V) | 0.2578 | 0.2137 | 0.3218 |
+| Scout's pump charge a cycle, and its first and steady pre-pulse error (fC; ps) | | -3.19; -0.17, +2.02 | -2.70; -1.47, -1.17 |
+| Twin's first and steady pre-pulse error (ps) | | -3.39, -0.82 | -5.40, -1.55 |
+| Lock drift over 8 cycles (ps) | 1.03 | 0.46 | 1.89 |
+| Reference spur (dBc) | -41.0 | -40.8 | -41.4 |
+| Output duty cycle (%) | 46.5 to 48.0 | 46.2 to 48.1 | 46.8 to 48.6 |
+| Supply power (mW) | 4.65 | 3.12 | 6.82 |
 | Output edges a reference cycle | 24 | 24 | 24 |
 | PFD edges a cycle, reference and divider | 1, 1 | 1, 1 | 1, 1 |
-| p0's pre-pulse error against the lock point (ps) | 5.0 as printed; 7.55 without the stepped pulse, misses 6.6 | 16.8, misses 6.6 | 5.1 |
-| Net pump charge a cycle over the last cycles (fC) | -0.79 | 0.95 | 0.66 |
-| Step response against the model, worst cycle (% of 20 ps) | 1.8 | 5.5 | 4.3 |
+| p0's pre-pulse error against the lock point (ps) | +0.04 | -0.65 | -2.37 |
+| Net pump charge a cycle over the last cycles (fC) | -1.10 | +2.11 | +0.78 |
+| Pre-pulse error moved to zero pump charge, and the model's steady error (ps) | TT_ZERO, -2.50 | SS_ZERO, +2.46 | FF_ZERO, -1.75 |
+| Step response against the model, worst cycle (% of 20 ps) | 2.6 | 3.2 | 5.0 |
 | First correction after the step | towards the step | towards the step | towards the step |
 
-The tt figure as printed takes in the first pulse after the step, which already carries the step; read again from the same waveform over the eight pulses before the step it is 7.55 ps, a miss (failure note on the settled figures reading the first stepped pulse). The loop bench now reads only the pulses ahead of the step, and the tt figure above is from the run before that fix. The pre-pulse error at ss_hot is the static error that the PFD's offset from the lock point there (-9.3 ps, model bench) leaves, about -offset/(1 - beta). The 6.6 ps residual limit is the -36 dBc spur budget's 1.98 ps of drift at 8 GHz divided by the largest beta, 0.3.
+The pre-pulse error is moved to zero pump charge along the pump's charge against skew from the model bench's zero run, times 1 - beta, because a short transistor run still pumps a little while the model's steady error is where the charge is zero. The 6.6 ps residual limit is the -36 dBc spur budget's 1.98 ps of drift at 8 GHz divided by the largest beta, 0.3.
 
-`make loop-corners` runs the whole transistor loop at every corner. Its runs at ss_hot and ff_cold (commit "Tracking rows met with the header-replica pump; pending inj_offset with its fourth attempt", 24 settling and 6 stepped cycles, the start probed twice with a park correction) gave:
+`make loop-corners` runs the whole transistor loop at every corner. It has not been run on this revision. Its runs at ss_hot and ff_cold of an earlier revision (commit "Tracking rows met with the header-replica pump; pending inj_offset with its fourth attempt", 24 settling and 6 stepped cycles, the start probed twice with a park correction) gave:
 
 | Quantity | ss_hot | ff_cold |
 |----------|--------|---------|
