@@ -16,7 +16,7 @@ Rebec is a 6.0 to 8.0 GHz transmit clock for the serializer of a serial-link PHY
 
 ## 2 Results
 
-The table below gives the rows of the specification and the project's own rows, from the sign-off run of this revision on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
+The table below gives the rows of the specification and the project's own rows, from the sign-off run of this revision (`.ci/run` on a clean clone of commit "Pending matched to this revision's runs") on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
 
 | Row | Limit | Figure, worst corner | Run |
 |-----|-------|----------------------|-----|
@@ -30,7 +30,7 @@ The table below gives the rows of the specification and the project's own rows, 
 | model_agreement | within 20 % | 5.0 % (ff_cold) | loop bench, model against transistors |
 | jitter, lock_time, spur_third, logic rows, flow rows | see the specification | not built | |
 | inj_offset (own) | within 4 ps | -1.82 ps (ss_hot); +1.75 at tt, +1.26 at ff_cold | model bench block runs, transistors |
-| residual_agreement (own) | within 1.5 ps | AGREEMENT | loop bench, model against transistors |
+| residual_agreement (own) | within 1.5 ps | -1.13 ps (tt); +0.01 at ss_hot, -0.23 at ff_cold | loop bench, model against transistors |
 | track_residual (own) | within 6.6 ps | -2.37 ps (ff_cold); +0.04 at tt, -0.65 at ss_hot | whole loop at tt, split run at ss_hot and ff_cold |
 | lock_point, _low, _high (own) | within 2 ps | +2.75 ps at 2.0 GHz at ss_hot, missed; the other eight points within 1.7 ps | ring bench, transistors |
 | pulse_width_spread (own) | at most 0.01 | 0.0427 (ff_cold), missed; 0.0113 at tt, missed | ring bench, transistors |
@@ -43,7 +43,7 @@ The table below gives the rows of the specification and the project's own rows, 
 | track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 1.87 to 4.76 MHz | model |
 | park_time (own) | at most 100 ns | 71.8 ns (ss_hot) | model bench block runs, transistors |
 
-Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. CPUNOTE
+Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. The `.ci/run` of this revision took 31 minutes of wall time (1857 s) on the 8-core machine that ran it, where its twelve bench runs go side by side, and 127.7 CPU minutes in all, with the longest run (the whole loop at tt) at 25.5. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take a little over an hour of wall time.
 
 ## 3 Commands
 

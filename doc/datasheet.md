@@ -54,7 +54,7 @@ The pump and filter follow the three control inputs as below. The high current a
 
 ## 5 Performance
 
-The figures below come from this revision's bench runs at commit "Merge the replica rail's offset trim" (`signoff sim` of each bench at each corner, schematic transistors at 0.15 fF a net), which the sign-off run of the revision repeats. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
+The figures below come from the sign-off run of this revision (`.ci/run` on a clean clone of commit "Pending matched to this revision's runs", schematic transistors at 0.15 fF a net); the bench runs made at commit "Merge the replica rail's offset trim" with `signoff sim` gave the same figures. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
 
 The ring bench measures the tuning, the band coverage inside the vmon window, the pulse width and the injection at the three operating bands (transistors). Every pulsed run starts vvirt and vrep at the levels that a pulser-less run settles to, and the rail's and the pulser's own nodes at their operating point.
 
@@ -127,7 +127,7 @@ At ss_hot and ff_cold the loop bench takes the split run, because the whole loop
 | PFD edges a cycle, reference and divider | 1, 1 | 1, 1 | 1, 1 |
 | p0's pre-pulse error against the lock point (ps) | +0.04 | -0.65 | -2.37 |
 | Net pump charge a cycle over the last cycles (fC) | -1.10 | +2.11 | +0.78 |
-| Pre-pulse error moved to zero pump charge, and the model's steady error (ps) | TT_ZERO, -2.50 | SS_ZERO, +2.46 | FF_ZERO, -1.75 |
+| Pre-pulse error moved to zero pump charge, and the model's steady error (ps) | -1.37, -2.50 | +2.45, +2.46 | -1.52, -1.75 |
 | Step response against the model, worst cycle (% of 20 ps) | 2.6 | 3.2 | 5.0 |
 | First correction after the step | towards the step | towards the step | towards the step |
 
@@ -158,13 +158,14 @@ Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. AS
 
 ## 8 Sign-off CPU
 
-`.ci/run` prints the CPU time of every ngspice run of the sign-off, summed by bench and corner. The last run, of this revision on the 8-core machine with the nine bench runs side by side, took 30 minutes of wall time for the whole of `.ci/run` and 111.4 CPU minutes in all. The same code's runs while it was built, with other runs on the machine, read 7 to 30 % more a bench, so the budgets of 150 CPU minutes in all and 30 a run hold with that margin.
+`.ci/run` prints the CPU time of every ngspice run of the sign-off, summed by bench and corner. The run of this revision on the 8-core machine, with the twelve bench runs side by side, took 31 minutes of wall time for the whole of `.ci/run` and 127.7 CPU minutes in all. The same code's runs while it was built, with other runs on the machine, read up to 21 % more a bench (loop 28.5, 22.4 and 25.5, ring 8.0, 8.6 and 11.0), so the budget of 30 minutes a run holds there with little margin at tt.
 
 | Bench | tt | ss_hot | ff_cold |
 |-------|----|--------|---------|
-| ring (min) | 5.5 | 5.7 | 7.1 |
-| model (min) | 8.6 | 7.9 | 8.9 |
-| loop (min) | 22.8 | 21.7 | 23.2 |
-| sum (min) | 111.4 | | |
+| ring (min) | 7.4 | 7.7 | 9.1 |
+| model (min) | 9.2 | 9.3 | 10.5 |
+| loop (min) | 25.5 | 21.2 | 22.0 |
+| rail (min) | 1.6 | 1.7 | 2.6 |
+| sum (min) | 127.7 | | |
 
-The loop bench's block runs take 5 to 7 minutes a corner (tuning, preset, correction curve and pump runs). The whole loop at tt then takes a probe of its start and a shorter second one and runs 28 reference cycles. The split run takes the fitted settling run (half a minute), one probe of about a minute and 19 transistor cycles in three segments of 5, 9 and 5 cycles, each run from the supply ramp, at 8 to 13 CPU s a simulated ns. At ff_cold every start runs 4.1 ns before its first edge, because the divider's first edge falls just before 1 ns. The loop bench with this split run took 17.2 and 18.6 CPU minutes in two runs at ss_hot and 20.4 at ff_cold (commit "Split run places the scout and the twin from its one probe, shifted for their starts" and the next, whose split run is the same, transistors, on a machine shared with other runs), where the sign-off above took 21.7 and 23.2. The same decks took 0.5 to 1.7 times as long from one such run to another with the machine's load.
+The loop bench's block runs took 6.3 to 6.9 minutes a corner in that run (tuning, preset, correction curve, the injected divider lag and the pump runs, the PFD-and-pump zero included at tt since its offset sets the model's steady error), and the split run's single probe about a minute. The whole loop at tt then runs 28 reference cycles and the split run 19 transistor cycles in three segments, at 11 to 13 CPU s a simulated ns. The ring bench grew by about 2 minutes a corner with the pulse-width runs and the settled starts. The split runs stay above the 20 minutes that were aimed at (21.2 and 22.0), and the sum above the 110 that was aimed at; planted faults, each of which reruns its row's bench at every corner, must therefore be aimed at the rail or ring bench.
