@@ -43,7 +43,7 @@ The table below gives the rows of the specification and the project's own rows, 
 | track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 1.87 to 4.76 MHz | model |
 | park_time (own) | at most 100 ns | 71.8 ns (ss_hot) | model bench block runs, transistors |
 
-Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. The `.ci/run` of this revision took 31 minutes of wall time (1857 s) on the 8-core machine that ran it, where its twelve bench runs go side by side, and 127.7 CPU minutes in all, with the longest run (the whole loop at tt) at 25.5. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take a little over an hour of wall time.
+Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. The `.ci/run` of this revision took 31 minutes of wall time (1857 s) on the 8-core machine that ran it, where its twelve bench runs go side by side, and 127.7 CPU minutes in all, with the longest run (the whole loop at tt) at 25.5 (133.8 and 26.1 in a second run of the same code). The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take a little over an hour of wall time.
 
 ## 3 Commands
 

@@ -158,7 +158,7 @@ Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. AS
 
 ## 8 Sign-off CPU
 
-`.ci/run` prints the CPU time of every ngspice run of the sign-off, summed by bench and corner. The run of this revision on the 8-core machine, with the twelve bench runs side by side, took 31 minutes of wall time for the whole of `.ci/run` and 127.7 CPU minutes in all. The same code's runs while it was built, with other runs on the machine, read up to 21 % more a bench (loop 28.5, 22.4 and 25.5, ring 8.0, 8.6 and 11.0), so the budget of 30 minutes a run holds there with little margin at tt.
+`.ci/run` prints the CPU time of every ngspice run of the sign-off, summed by bench and corner. The run of this revision on the 8-core machine, with the twelve bench runs side by side, took 31 minutes of wall time for the whole of `.ci/run` and 127.7 CPU minutes in all. The same code's runs while it was built, with other runs on the machine, read up to 21 % more a bench (loop 28.5, 22.4 and 25.5, ring 8.0, 8.6 and 11.0), so the budget of 30 minutes a run holds there with little margin at tt. A second `.ci/run` of the same code, after only documents had changed, read 133.8 CPU minutes in all, with the loop at tt at 26.1.
 
 | Bench | tt | ss_hot | ff_cold |
 |-------|----|--------|---------|
