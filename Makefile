@@ -8,7 +8,7 @@ CONFIG  := signoff/rebec.toml
 CORNER  ?= tt
 RUNS    := build/run
 
-.PHONY: all setup loop loop-corners ports ring rail model behavioural test unit signoff pending tb clean
+.PHONY: all setup loop loop-corners ports ring rail model logic synth behavioural test unit signoff pending tb clean
 
 all: loop
 
@@ -20,7 +20,7 @@ setup: build/.setup
 
 build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice tclsh $(SIGNOFF); do \
+	@for tool in ngspice tclsh iverilog vvp yosys $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || \
 	  { echo "missing ASAP7 models under PDK_ROOT"; exit 1; }
@@ -45,6 +45,15 @@ model: setup
 
 rail: setup
 	$(SIGNOFF) sim $(CONFIG) rail --corner $(CORNER)
+
+# Sequencer: synthesis, reset test and the cocotb cases around the model
+logic: setup
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
+# Sequencer synthesis alone, with its cell statistics
+synth: setup
+	@mkdir -p $(RUNS)/synth
+	cd $(RUNS)/synth && TMPDIR=/tmp yosys -p "read_slang $(addprefix $(CURDIR)/,$(wildcard rtl/*.sv)); synth -top rebec_ctrl; stat"
 
 # The PFD zero's move under the logic's full load of kit flip-flops, outside
 # CI (10 to 15 CPU minutes)

@@ -376,6 +376,11 @@ def command_tuning(args):
     centre = 0.5 * (window[0] + window[1])
     for band, frequency in enumerate(curves):
         show(f"kvco_ghz_per_v_band{band:02d}", slope(grid, frequency, centre) / 1e9)
+
+    # band map for the sequencer's bench: the ring at the window ends and centre
+    for band, frequency in enumerate(curves):
+        for name, vctrl in zip(("low", "mid", "high"), (window[0], centre, window[1])):
+            show(f"ring_ghz_band{band:02d}_{name}", float(np.interp(vctrl, grid, frequency)) / 1e9)
     for name, target in (("nominal", 2.5e9), ("low", 2.0e9), ("high", 8e9 / 3)):
         band, vctrl = operating_point(grid, curves, window, target)
         show(f"{name}_band", band)

@@ -469,3 +469,21 @@ def test_settled_levels_of_both_rails_and_rail_nodes(capsys, tmp_path):
     partial = {name: values for name, values in data.items() if name != "v(vrep)"}
     assert ring.main(["settled", "--start", "0.35e-9", "--stop", "2.95e-9",
                       write_run(tmp_path / "partial.txt", partial)]) == 1
+
+
+def test_tuning_command_prints_the_band_map(capsys, tmp_path):
+    paths = []
+    for band, f0 in enumerate([2.9e9, 2.5e9, 2.1e9] + [2.0e9 - 0.1e9 * n for n in range(1, 14)]):
+        data = ramp_run(f0=f0)
+        path = tmp_path / f"ring_sweep_{band:02d}.txt"
+        names = ["time", "v(p0)", "v(vctrl)"]
+        np.savetxt(path, np.column_stack([data[name] for name in names]),
+                   header=" ".join(names), comments="")
+        paths.append(str(path))
+    assert ring.main(["tuning", "--low", "0.16", "--high", "0.46", *paths]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # f = f0 - 1.5 GHz/V (vctrl - 0.31): band 1 at 0.16, 0.31 and 0.46 V
+    assert float(printed["ring_ghz_band01_low"]) == pytest.approx(2.725, rel=0.005)
+    assert float(printed["ring_ghz_band01_mid"]) == pytest.approx(2.5, rel=0.005)
+    assert float(printed["ring_ghz_band01_high"]) == pytest.approx(2.275, rel=0.005)
+    assert float(printed["ring_ghz_band02_mid"]) == pytest.approx(2.1, rel=0.005)

@@ -1,0 +1,437 @@
+# ==============================================================================
+# test_rebec_ctrl.py  sequencer cases around the loop model
+# ==============================================================================
+
+import json
+import math
+import os
+import random
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from rebec import logic
+from rebec.model import params as model_params
+from rebec.model import plant as model_plant
+
+CASES = Path(os.environ.get("REBEC_LOGIC_CASES", "tests/cases/logic"))
+RECORDS = Path(os.environ.get("REBEC_LOGIC_RECORDS", "logic_cases.jsonl"))
+CORNERS = ("tt", "ss_hot", "ff_cold")
+RATIO = 24 // 3
+
+# Sequencer timing, in reference cycles
+PARK_CYCLES = 128
+WINDOW = 64
+GAP = 8
+WINDOW_CYCLES = GAP + WINDOW
+SEARCH_CYCLES = 4 * WINDOW_CYCLES
+GAIN_DELAY = 16
+
+PARK_TOLERANCE = 5e-3
+LOCK_LIMIT_US = 10.0
+
+SLOTS = 4
+NONE = 0xffff
+
+# The reference edge sits this far into each cycle (ps), so that a divider
+# edge up to this much ahead of it stays in the same cycle.
+LEAD = 200
+
+STATE = {"PARK": 0, "SEARCH": 1, "ACQUIRE": 2, "INJECT": 3, "LOCKED": 4,
+         "DOWN": 5, "FAIL": 6, "PICK": 7}
+
+
+def corner_plant(corner, f_ref, band_map=None):
+    band_map = band_map or model_plant.load_bands(CASES / f"band_map_{corner}.toml")
+    params = model_params.load(CASES / f"model_params_{corner}.json")
+    return model_plant.Plant(params, band_map, f_ref)
+
+
+# ------------------------------------------------------------------------------
+# Harness
+# ------------------------------------------------------------------------------
+
+class Harness:
+    """Drives the sequencer from the plant one reference cycle at a time.
+
+    The testbench places the reference and divider edges from the times
+    written at each cycle's start (ps). A divider edge within a random
+    aperture of a reference edge (either edge) resolves to one side of it at
+    random, as a flip-flop's metastable sample would.
+    """
+
+    FIELDS = (("cal_fail", 0, 1), ("locked", 1, 1), ("inj_en", 2, 1), ("gain", 3, 1),
+              ("hold", 4, 1), ("band", 5, 4), ("state", 9, 3), ("done", 12, 1),
+              ("count_error", 13, 11))
+
+    def __init__(self, dut, plant, skew=0.0, aperture=0.0, seed=1):
+        self.dut, self.plant = dut, plant
+        self.skew, self.aperture = skew, aperture
+        self.random = random.Random(seed)
+        self.cycle = 0
+        self.vmon = (1, 0)
+        self.outside = 0
+        self.trace = []
+        self.violations = {}
+        self.check_lock_count = True
+        self.write = None
+
+    def flag(self, name):
+        self.violations[name] = self.violations.get(name, 0) + 1
+
+    def observe(self):
+        value = self.dut.observe.value
+        if not value.is_resolvable:
+            bits = str(value)[::-1]
+            for name, low, width in self.FIELDS:
+                if any(bit not in "01" for bit in bits[low:low + width]):
+                    self.flag(f"{name}_unknown")
+            value = int(str(value).replace("x", "0").replace("z", "0")
+                        .replace("X", "0").replace("Z", "0"), 2)
+        else:
+            value = int(value)
+        state = {name: (value >> low) & ((1 << width) - 1) for name, low, width in self.FIELDS}
+        if state["count_error"] >= 1 << 10:
+            state["count_error"] -= 1 << 11
+        return state
+
+    async def reset(self):
+        self.dut.rst_n.value = 1
+        await Timer(1, unit="ps")
+        self.dut.rst_n.value = 0
+        await Timer(1000, unit="ps")
+        self.dut.high_phase_changes.value = 0
+        self.dut.rst_n.value = 1
+        self.toggle = int(self.dut.cycle.value)
+
+    def resolve(self, time, period):
+        """Divider edge time from the cycle's start after the skew and the aperture (ps)."""
+        time += LEAD + self.skew
+        if self.aperture > 0:
+            half = 0.5 * self.random.uniform(0.0, self.aperture)
+            for edge in (LEAD, LEAD + 0.5 * period, LEAD + period):
+                if abs(time - edge) < half:
+                    time = edge + self.random.choice((-1.0, 1.0))
+        return time
+
+    async def step(self, write=None):
+        """One reference cycle; write = (address, data) strobes a register."""
+        dut, plant = self.dut, self.plant
+        period = round(1e12 / plant.f_ref)
+        state = self.observe()
+        dut.vlow.value, dut.vhigh.value = self.vmon
+
+        # DR-22 and DR-10 on every cycle
+        if state["gain"] and not state["inj_en"]:
+            self.flag("gain_without_injection")
+        outside = plant.vctrl < plant.map.window[0] or plant.vctrl > plant.map.window[1]
+        self.outside = self.outside + 1 if outside else 0
+        if state["locked"] and self.outside > 2 * WINDOW_CYCLES + 4:
+            self.flag("locked_outside_window")
+        if (self.check_lock_count and state["state"] == STATE["LOCKED"] and state["done"]
+                and state["count_error"] != 0):
+            self.flag("count_error_in_lock")
+        self.trace.append(state)
+
+        edges, low, high = plant.cycle(state["band"], state["hold"], state["gain"],
+                                       state["inj_en"])
+        self.vmon = (int(low), int(high))
+        rises = [round(self.resolve(1e12 * edge, period)) for edge in edges]
+        if len(rises) > SLOTS:
+            raise RuntimeError(f"{len(rises)} divider edges in one reference cycle")
+        rises += [NONE] * (SLOTS - len(rises))
+        dut.period.value = period
+        dut.lead.value = LEAD
+        dut.div_high.value = round(0.5e12 * RATIO / plant.frequency)
+        dut.div_rise.value = sum(rise << (16 * slot) for slot, rise in enumerate(rises))
+        if write:
+            dut.reg_addr.value, dut.reg_wdata.value = write
+            dut.reg_we.value = 1
+        elif self.write:
+            dut.reg_we.value = 0
+        self.write = write
+        self.toggle ^= 1
+        dut.cycle.value = self.toggle
+        await Timer(period, unit="ps")
+        self.cycle += 1
+        return state
+
+    async def run_until(self, condition, limit):
+        """Cycles until condition(state) holds, or None after limit cycles."""
+        for _ in range(limit):
+            state = await self.step()
+            if condition(state):
+                return self.cycle
+        return None
+
+    def lock_us(self):
+        return 1e6 * self.cycle / self.plant.f_ref
+
+    def finish(self):
+        if int(self.dut.high_phase_changes.value):
+            self.flag("injection_change_in_high_phase")
+
+
+# ------------------------------------------------------------------------------
+# Sequence checks
+# ------------------------------------------------------------------------------
+
+def sequence_checks(harness):
+    """Order of the sequence from reset to lock, read from the trace."""
+    trace = harness.trace
+    first = lambda test: next((i for i, state in enumerate(trace) if test(state)), None)
+    release = first(lambda state: not state["hold"] and state["state"] == STATE["ACQUIRE"])
+    search = first(lambda state: state["state"] == STATE["SEARCH"])
+    injection = first(lambda state: state["inj_en"])
+    gain = first(lambda state: state["gain"])
+    checks = {
+        "park_before_search": search is not None and search >= PARK_CYCLES,
+        "search_before_release": release is not None and release >= PARK_CYCLES + SEARCH_CYCLES,
+        "lock_before_injection": injection is not None and release is not None
+                                 and injection >= release + GAP + 3 * WINDOW,
+        "gain_after_injection": gain is not None and injection is not None
+                                and gain - injection >= GAIN_DELAY,
+    }
+    return checks
+
+
+def record(case, kind, checks, harness, **figures):
+    harness.finish()
+    checks = dict(checks)
+    for name in ("gain_without_injection", "locked_outside_window", "count_error_in_lock",
+                 "injection_change_in_high_phase", "park_short"):
+        checks[f"no_{name}"] = name not in harness.violations
+    for name in harness.violations:
+        if name.endswith("_unknown"):
+            checks[f"no_{name}"] = False
+    entry = {"case": case, "kind": kind, "checks": checks, **figures}
+    with open(RECORDS, "a") as handle:
+        handle.write(json.dumps(entry) + "\n")
+    return entry
+
+
+def park_monitor(harness):
+    """Flags a first count that starts before vctrl is parked (DR-19)."""
+    original = harness.plant.cycle
+    plant = harness.plant
+
+    def cycle(band, hold, gain, inj_en):
+        trace = harness.trace
+        if (len(trace) >= 2 and trace[-1]["state"] == STATE["SEARCH"]
+                and trace[-2]["state"] == STATE["PARK"]
+                and abs(plant.vctrl - plant.map.park_level) > PARK_TOLERANCE):
+            harness.flag("park_short")
+        return original(band, hold, gain, inj_en)
+
+    plant.cycle = cycle
+
+
+async def start(dut, plant, **options):
+    harness = Harness(dut, plant, **options)
+    park_monitor(harness)
+    await harness.reset()
+    return harness
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+async def lock_case(dut, name, kind, corner, f_ref, band_map=None, limit=None, **options):
+    """From reset to lock or failure; checks the band and the sequence."""
+    plant = corner_plant(corner, f_ref, band_map)
+    target = RATIO * f_ref
+    bands, failure = logic.outcomes(plant.map, target)
+    harness = await start(dut, plant, **options)
+    limit = limit or round(LOCK_LIMIT_US * 1e-6 * f_ref) + 4 * WINDOW_CYCLES
+    ended = await harness.run_until(lambda state: state["locked"] or state["cal_fail"], limit)
+    locked = ended is not None and harness.trace[-1]["locked"]
+    failed = ended is not None and harness.trace[-1]["cal_fail"]
+    lock_us = harness.lock_us() if locked else None
+    checks = {"ended": ended is not None}
+    if bands:
+        checks["outcome"] = bool((locked and harness.trace[-1]["band"] in bands)
+                                 or (failure and failed))
+    else:
+        checks["outcome"] = bool(failed)
+    if locked:
+        checks.update(sequence_checks(harness))
+        if kind in ("lock", "dr9", "aperture"):
+            checks["lock_time"] = lock_us <= LOCK_LIMIT_US
+        for _ in range(4 * WINDOW_CYCLES):
+            state = await harness.step()
+        checks["holds_lock"] = bool(state["locked"])
+    if failed:
+        checks["injection_off"] = not any(state["inj_en"] for state in harness.trace)
+    return record(name, kind, checks, harness, corner=corner, f_ref_mhz=f_ref / 1e6,
+                  band=harness.trace[-1]["band"], expected=sorted(bands),
+                  lock_us=lock_us, cal_fail=bool(failed))
+
+
+async def disturbed_case(dut, name, corner, f_ref, disturb, band_map=None):
+    """Lock, disturb the plant, and require loss of lock and a new start."""
+    plant = corner_plant(corner, f_ref, band_map)
+    harness = await start(dut, plant)
+    harness.check_lock_count = False
+    limit = round(LOCK_LIMIT_US * 1e-6 * f_ref)
+    locked = await harness.run_until(lambda state: state["locked"], limit)
+    checks = {"locks_first": locked is not None}
+    if locked is not None:
+        at = harness.cycle
+        await disturb(harness)
+        lost = await harness.run_until(lambda state: not state["locked"], 40 * WINDOW_CYCLES)
+        checks["loss_of_lock"] = lost is not None
+        restart = await harness.run_until(lambda state: state["hold"], 4 * WINDOW_CYCLES)
+        checks["restart"] = restart is not None
+        ended = await harness.run_until(lambda state: state["locked"] or state["cal_fail"],
+                                        limit)
+        checks["ends"] = ended is not None
+        lost_after = (lost - at) if lost is not None else None
+    else:
+        lost_after = None
+    return record(name, "disturbed", checks, harness, corner=corner,
+                  loss_after_cycles=lost_after, band=harness.trace[-1]["band"],
+                  cal_fail=bool(harness.trace[-1]["cal_fail"]))
+
+
+def ctrl_word(override=False, code=0, injection_off=False):
+    return int(injection_off) << 5 | code << 1 | int(override)
+
+
+async def register_cases(dut):
+    entries = []
+
+    # band override
+    plant = corner_plant("tt", 312.5e6)
+    harness = await start(dut, plant)
+    for _ in range(4):
+        await harness.step()
+    await harness.step(write=(0, ctrl_word(override=True, code=4)))
+    ended = await harness.run_until(lambda state: state["locked"] or state["cal_fail"], 4000)
+    dut.reg_addr.value = 2
+    await Timer(1, unit="ps")
+    band_read = int(dut.reg_rdata.value)
+    dut.reg_addr.value = 0
+    await Timer(1, unit="ps")
+    ctrl_read = int(dut.reg_rdata.value)
+    searched = any(state["state"] == STATE["SEARCH"] for state in harness.trace[3:])
+    entries.append(record("register_band_override", "register", {
+        "ended": ended is not None,
+        "band_is_override": harness.trace[-1]["band"] == 4,
+        "band_register": band_read == 4,
+        "ctrl_read_back": ctrl_read == ctrl_word(override=True, code=4),
+        "no_search": not searched,
+    }, harness))
+
+    # injection force-off: locks on the tracking loop alone
+    plant = corner_plant("tt", 312.5e6)
+    harness = await start(dut, plant)
+    for _ in range(4):
+        await harness.step()
+    await harness.step(write=(0, ctrl_word(injection_off=True)))
+    ended = await harness.run_until(lambda state: state["locked"] or state["cal_fail"], 4000)
+    dut.reg_addr.value = 1
+    await Timer(1, unit="ps")
+    status = int(dut.reg_rdata.value)
+    entries.append(record("register_injection_off", "register", {
+        "locked": ended is not None and bool(harness.trace[-1]["locked"]),
+        "no_injection": not any(state["inj_en"] or state["gain"] for state in harness.trace),
+        "status_locked": status & 1 == 1 and (status >> 2) & 7 == STATE["LOCKED"],
+    }, harness))
+
+    # force-off while locked: gain falls before injection (DR-22)
+    plant = corner_plant("tt", 312.5e6)
+    harness = await start(dut, plant)
+    locked = await harness.run_until(lambda state: state["locked"] and state["gain"], 4000)
+    checks = {"locks_first": locked is not None}
+    if locked is not None:
+        await harness.step(write=(0, ctrl_word(injection_off=True)))
+        for _ in range(8):
+            await harness.step()
+        tail = harness.trace[-10:]
+        gain_off = next((i for i, state in enumerate(tail) if not state["gain"]), None)
+        inj_off = next((i for i, state in enumerate(tail) if not state["inj_en"]), None)
+        checks["gain_falls_first"] = (gain_off is not None and inj_off is not None
+                                      and gain_off < inj_off)
+        relocked = await harness.run_until(lambda state: state["locked"], 4000)
+        checks["relocks_without_injection"] = (
+            relocked is not None and not harness.trace[-1]["inj_en"])
+    entries.append(record("register_force_off_in_lock", "register", checks, harness))
+    return entries
+
+
+def plan():
+    """Case names and their coroutines, in order."""
+    cases = []
+    for corner in CORNERS:
+        for f_ref in (250e6, 312.5e6, 333e6):
+            cases.append((f"lock_{corner}_{f_ref / 1e6:g}",
+                          lambda dut, c=corner, f=f_ref, n=None:
+                              lock_case(dut, f"lock_{c}_{f / 1e6:g}", "lock", c, f)))
+    for corner in CORNERS:
+        band_map = model_plant.load_bands(CASES / f"band_map_{corner}.toml")
+        park = band_map.park_frequency(0)
+        for beyond in (6, 9):
+            name = f"band0_{corner}_plus{beyond}"
+            f_ref = park * (1 + beyond / 100) / RATIO
+            cases.append((name, lambda dut, c=corner, f=f_ref, n=name:
+                          lock_case(dut, n, "dr9", c, f)))
+        low, _ = band_map.reach(15)
+        _, high = band_map.reach(0)
+        for side, f_ring in (("above", 1.05 * high), ("below", 0.95 * low)):
+            name = f"out_of_band_{corner}_{side}"
+            cases.append((name, lambda dut, c=corner, f=f_ring / RATIO, n=name:
+                          lock_case(dut, n, "out_of_band", c, f)))
+        for band in range(15):
+            upper, lower = band_map.park_frequency(band), band_map.park_frequency(band + 1)
+            for share in (0.4, 0.6):
+                f_ring = upper * (lower / upper) ** share
+                name = f"boundary_{corner}_{band:02d}_{round(100 * share)}"
+                cases.append((name, lambda dut, c=corner, f=f_ring / RATIO, n=name:
+                              lock_case(dut, n, "boundary", c, f)))
+
+    # DR-10: reach cut to 3 % and the reference 4 % out; a 10 % ramp after lock
+    band_map = model_plant.load_bands(CASES / "band_map_tt.toml").cut(0.03)
+    f_ref = band_map.park_frequency(5) / RATIO
+
+    async def reference_out(harness):
+        harness.plant.f_ref *= 1.04
+
+    async def ramp(harness):
+        for step in range(1, 313):
+            harness.plant.detune = 0.10 * step / 312
+            await harness.step()
+
+    cases.append(("reach_cut_reference_out", lambda dut:
+                  disturbed_case(dut, "reach_cut_reference_out", "tt", f_ref,
+                                 reference_out, band_map)))
+    cases.append(("free_running_ramp", lambda dut:
+                  disturbed_case(dut, "free_running_ramp", "tt", f_ref, ramp, band_map)))
+
+    # DR-11: clk_div swept 100 ps either side of clk_ref
+    for index, skew in enumerate(range(-100, 101, 20)):
+        name = f"aperture_skew_{skew:+d}ps"
+        cases.append((name, lambda dut, s=skew, n=name, i=index:
+                      lock_case(dut, n, "aperture", "tt", 312.5e6,
+                                skew=float(s), aperture=50.0, seed=11 + i)))
+    cases.append(("registers", register_cases))
+    return cases
+
+
+@cocotb.test()
+async def sequencer(dut):
+    cases = plan()
+    names = [name for name, _ in cases if name != "registers"]
+    names += ["register_band_override", "register_injection_off",
+              "register_force_off_in_lock"]
+    only = os.environ.get("REBEC_LOGIC_ONLY")
+    if only:
+        cases = [(name, run) for name, run in cases if name.startswith(only)]
+        names = [name for name in names if name.startswith(only)]
+    with open(RECORDS, "w") as handle:
+        handle.write(json.dumps({"plan": names}) + "\n")
+    for name, run in cases:
+        await run(dut)
+    with open(RECORDS, "a") as handle:
+        handle.write(json.dumps({"finished": True}) + "\n")
