@@ -103,7 +103,7 @@ close $fh
 # Yosys's warnings and latches count as failed cases of the bench
 set failures [expr {[dict get $summary failures] + ($warnings > 0) + ($latches > 0)}]
 sim::figure failures $failures
-foreach name {out_of_band_flagged lock_us_min lock_us_max
+foreach name {out_of_band_flagged lock_us_min lock_us_max railed_spur_dbc
               aperture_lock_us_min aperture_lock_us_median aperture_lock_us_max} {
     sim::figure $name [dict get $summary $name]
 }

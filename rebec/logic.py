@@ -128,7 +128,9 @@ def summary(cases):
     """Figures of the bench: failed checks, out-of-band flag, lock times.
 
     The lock times are those of the lock cases (every corner's band map at
-    the reference range's ends and centre) and of the aperture sweep.
+    the reference range's ends and centre) and of the aperture sweep; the
+    railed spur is the one that the band-reach case's drift at its loss of
+    lock would have left.
     """
     failures = [(record["case"], check) for record in cases
                 for check, passed in record["checks"].items() if not passed]
@@ -140,6 +142,11 @@ def summary(cases):
     if not sweep or any(not isinstance(value, (int, float)) or not math.isfinite(value)
                         for value in sweep):
         raise LogicError("aperture sweep without lock times")
+    railed = [record["railed_spur_dbc"] for record in cases
+              if record.get("kind") == "disturbed"
+              and isinstance(record.get("railed_spur_dbc"), (int, float))]
+    if len(railed) != 1:
+        raise LogicError(f"{len(railed)} railed spur estimates, one expected")
     locks = [record["lock_us"] for record in cases
              if record.get("kind") == "lock" and isinstance(record.get("lock_us"), (int, float))]
     if not locks:
@@ -153,6 +160,7 @@ def summary(cases):
         "aperture_lock_us_max": max(sweep),
         "lock_us_min": min(locks),
         "lock_us_max": max(locks),
+        "railed_spur_dbc": railed[0],
     }
 
 

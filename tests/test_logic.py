@@ -80,6 +80,8 @@ CASES = [
     {"case": "ap_1", "kind": "aperture", "lock_us": 3.0, "checks": {"outcome": True}},
     {"case": "ap_2", "kind": "aperture", "lock_us": 2.0, "checks": {"outcome": False}},
     {"case": "ap_3", "kind": "aperture", "lock_us": 9.0, "checks": {"outcome": True}},
+    {"case": "cut", "kind": "disturbed", "railed_spur_dbc": -12.0, "checks": {"loss": True}},
+    {"case": "ramp", "kind": "disturbed", "railed_spur_dbc": None, "checks": {"loss": True}},
 ]
 
 
@@ -100,10 +102,12 @@ def test_summary_counts_failed_checks_and_lock_times(tmp_path):
     assert (figures["aperture_lock_us_min"], figures["aperture_lock_us_median"],
             figures["aperture_lock_us_max"]) == (2.0, 3.0, 9.0)
     assert (figures["lock_us_min"], figures["lock_us_max"]) == (1.5, 2.5)
+    assert figures["railed_spur_dbc"] == -12.0
     reordered = CASES[1::-1] + CASES[2:3] + CASES[:2:-1]
     figures = logic.summary(logic.read_records(write(tmp_path / "s.jsonl", reordered)))
     assert (figures["aperture_lock_us_min"], figures["aperture_lock_us_max"]) == (2.0, 9.0)
     assert (figures["lock_us_min"], figures["lock_us_max"]) == (1.5, 2.5)
+    assert figures["railed_spur_dbc"] == -12.0
 
 
 def test_out_of_band_case_that_locked_is_not_flagged(tmp_path):

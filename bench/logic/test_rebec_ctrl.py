@@ -14,6 +14,7 @@ from cocotb.triggers import Timer
 from rebec import logic
 from rebec.model import params as model_params
 from rebec.model import plant as model_plant
+from rebec.model import spur
 
 CASES = Path(os.environ.get("REBEC_LOGIC_CASES", "tests/cases/logic"))
 RECORDS = Path(os.environ.get("REBEC_LOGIC_RECORDS", "logic_cases.jsonl"))
@@ -269,7 +270,7 @@ async def lock_case(dut, name, kind, corner, f_ref, band_map=None, limit=None, *
                   lock_us=lock_us, cal_fail=bool(failed))
 
 
-async def disturbed_case(dut, name, corner, f_ref, disturb, band_map=None):
+async def disturbed_case(dut, name, corner, f_ref, disturb, band_map=None, railed_spur=False):
     """Lock, disturb the plant, and require loss of lock and a new start."""
     plant = corner_plant(corner, f_ref, band_map)
     harness = await start(dut, plant)
@@ -282,6 +283,13 @@ async def disturbed_case(dut, name, corner, f_ref, disturb, band_map=None):
         await disturb(harness)
         lost = await harness.run_until(lambda state: not state["locked"], 40 * WINDOW_CYCLES)
         checks["loss_of_lock"] = lost is not None
+
+        # the reference spur that the railed ring's drift would leave (DR-10)
+        railed = None
+        if railed_spur:
+            plant = harness.plant
+            drift = RATIO / plant.frequency - 1 / plant.f_ref
+            railed = spur.spur_dbc(spur.time_error(drift, 0.0, 0.0), plant.f_ref)
         restart = await harness.run_until(lambda state: state["hold"], 4 * WINDOW_CYCLES)
         checks["restart"] = restart is not None
         ended = await harness.run_until(lambda state: state["locked"] or state["cal_fail"],
@@ -289,9 +297,10 @@ async def disturbed_case(dut, name, corner, f_ref, disturb, band_map=None):
         checks["ends"] = ended is not None
         lost_after = (lost - at) if lost is not None else None
     else:
-        lost_after = None
+        lost_after = railed = None
     return record(name, "disturbed", checks, harness, corner=corner,
-                  loss_after_cycles=lost_after, band=harness.trace[-1]["band"],
+                  loss_after_cycles=lost_after, railed_spur_dbc=railed,
+                  band=harness.trace[-1]["band"],
                   cal_fail=bool(harness.trace[-1]["cal_fail"]))
 
 
@@ -405,7 +414,7 @@ def plan():
 
     cases.append(("reach_cut_reference_out", lambda dut:
                   disturbed_case(dut, "reach_cut_reference_out", "tt", f_ref,
-                                 reference_out, band_map)))
+                                 reference_out, band_map, railed_spur=True)))
     cases.append(("free_running_ramp", lambda dut:
                   disturbed_case(dut, "free_running_ramp", "tt", f_ref, ramp, band_map)))
 
