@@ -455,6 +455,14 @@ for {set code 0} {$code < 16} {incr code} {
     set name [format kvco_ghz_per_v_band%02d $code]
     figure $name [dict get $tuning $name]
 }
+
+# band map for the logic bench
+for {set code 0} {$code < 16} {incr code} {
+    foreach point {low mid high} {
+        set name [format ring_ghz_band%02d_%s $code $point]
+        figure $name [dict get $tuning $name]
+    }
+}
 foreach name {nominal_band nominal_vctrl_v kvco_nominal_ghz_per_v low_band
               low_vctrl_v high_band high_vctrl_v} {
     figure $name [dict get $tuning $name]

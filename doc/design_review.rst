@@ -93,19 +93,36 @@ The first review found twelve faults in the plan.
      - high
      - Failure only on no lock in 64 windows, or vctrl leaving the window
        on an end band.
-     - Logic bench, not built yet.
+     - Logic bench cases ``band0_CORNER_plus6`` and ``band0_CORNER_plus9``
+       on the tt, ss_hot and ff_cold band maps: 6 % above band 0's park
+       frequency locks on band 0 at every corner; 9 % lies beyond band 0's
+       reach inside the window on these maps (7.1 to 8.6 % above the
+       park), and ends in ``cal_fail`` with injection off. The lock cases
+       at 250 and 333 MHz lock at every corner.
    * - DR-10
      - A loop railed at its compliance end keeps a 0.5 % error that the
        count cannot see, with a -18 dBc spur and lock asserted.
      - high
      - vmon window on vctrl; lock needs vctrl inside the window.
-     - vmon is built; the logic bench that uses it is not built yet.
+     - Logic bench cases ``reach_cut_reference_out`` (tt map with every
+       band cut to 3 % of reach, reference 4 % out after lock) and
+       ``free_running_ramp`` (the same map, a 10 % ramp of the ring's
+       free-running frequency after lock): each loses lock and starts
+       again. Every case checks that ``locked`` never stands while vctrl
+       has been outside the window for two count windows. The bench
+       prints ``railed_spur_dbc``, the model's spur from the railed
+       ring's drift in the first case.
    * - DR-11
      - Sampling the Gray count on clk_ref's rising edge lands on the
        count's change in lock.
      - medium
      - Sample on the falling edge of clk_ref.
-     - Logic bench, not built yet.
+     - Logic bench cases ``aperture_skew_-100ps`` to ``+100ps``: clk_div
+       swept 100 ps either side of clk_ref in 20 ps steps, edges within a
+       seeded random aperture of up to 50 ps resolved to a random side;
+       the bench prints the lock-time distribution, and every window in
+       lock must read a count error of 0. The planted fault
+       ``count_sampled_on_rising_edge`` fails that check.
    * - DR-12
      - The loop run's CPU time could exceed the CI budget.
      - medium
@@ -159,7 +176,11 @@ its state.
      - The search must keep whichever bracketing band has the smaller count
        error, step to the neighbour when vctrl leaves the window towards
        it, and fail only when no band remains.
-     - Logic bench sweeping in-range references, not built yet.
+     - Logic bench cases ``boundary_CORNER_BB_40`` and ``_60``: on each
+       band map, references 40 % and 60 % of the way (in log frequency)
+       between the park frequencies of every pair of neighbouring bands,
+       each checked against the band that the count errors call for and
+       required to lock.
    * - DR-16
      - Range and overlap judged over the pump's compliance window overstate
        what the sequencer accepts, which is vmon's window, and can leave a
@@ -212,8 +233,10 @@ benches and waveforms. Seven faults came out.
      - hold also closes the R1 bypass and parks vctrl through a low
        impedance.
      - Model bench ``park_tau_ns`` from 0 V (row ``park_time``, under
-       100 ns) and ``park_ns``. The logic bench's first count waits for it
-       (not built yet).
+       100 ns) and ``park_ns``. Every logic bench case parks vctrl from
+       0 V with its corner's park time constant and checks that vctrl is
+       within 5 mV of the park level when the first count window starts
+       (check ``no_park_short``).
    * - DR-20
      - The replica stages drew on vvirt at both reference edges, and
        the falling edge's kick sat mid-cycle, where injection cannot
@@ -236,7 +259,11 @@ benches and waveforms. Seven faults came out.
      - The 24-unit branch and the bypass need gain AND inj_en in the
        circuit.
      - Model bench ``pm_off_deg`` and ``pm_on_deg`` at both window ends
-       (rows ``pm_off``, ``pm_on``); pump currents with inj_en low.
+       (rows ``pm_off``, ``pm_on``); pump currents with inj_en low. Every
+       logic bench case checks each cycle that gain is never high while
+       inj_en is low, and that inj_en changes only in the reference's low
+       phase; case ``register_force_off_in_lock`` checks that gain falls
+       before inj_en.
    * - DR-23
      - About 3.5 CPU hours of sign-off would not land on a 2-core
        machine.

@@ -125,7 +125,9 @@ def read_records(path):
 
 
 def summary(cases):
-    """Figures of the bench: failed checks, out-of-band flag, lock times.
+    """Figures of the bench: failed cases, out-of-band flag, lock times.
+
+    A case fails when any of its checks fails; every failed check is listed.
 
     The lock times are those of the lock cases (every corner's band map at
     the reference range's ends and centre) and of the aperture sweep; the
@@ -152,7 +154,7 @@ def summary(cases):
     if not locks:
         raise LogicError("no lock case locked")
     return {
-        "failures": len(failures),
+        "failures": len({case for case, _ in failures}),
         "failed": failures,
         "out_of_band_flagged": int(all(flagged)),
         "aperture_lock_us_min": min(sweep),

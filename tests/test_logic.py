@@ -73,7 +73,8 @@ def test_outcome_beyond_every_band_is_a_failure():
 # ------------------------------------------------------------------------------
 
 CASES = [
-    {"case": "lock_a", "kind": "lock", "lock_us": 2.5, "checks": {"outcome": True, "lock_time": False}},
+    {"case": "lock_a", "kind": "lock", "lock_us": 2.5,
+     "checks": {"outcome": True, "lock_time": False, "holds_lock": False}},
     {"case": "lock_b", "kind": "lock", "lock_us": 1.5, "checks": {"outcome": True}},
     {"case": "oob_a", "kind": "out_of_band", "cal_fail": True,
      "checks": {"outcome": True, "injection_off": True}},
@@ -97,7 +98,8 @@ def write(path, cases, plan=None, finished=True):
 def test_summary_counts_failed_checks_and_lock_times(tmp_path):
     figures = logic.summary(logic.read_records(write(tmp_path / "r.jsonl", CASES)))
     assert figures["failures"] == 2
-    assert figures["failed"] == [("lock_a", "lock_time"), ("ap_2", "outcome")]
+    assert figures["failed"] == [("lock_a", "lock_time"), ("lock_a", "holds_lock"),
+                                 ("ap_2", "outcome")]
     assert figures["out_of_band_flagged"] == 1
     assert (figures["aperture_lock_us_min"], figures["aperture_lock_us_median"],
             figures["aperture_lock_us_max"]) == (2.0, 3.0, 9.0)

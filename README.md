@@ -28,7 +28,10 @@ The table below gives the rows of the specification and the project's own rows, 
 | ref_spur | at most -30 dBc | -40.8 dBc (ss_hot), a margin of 10.8 dB; -41.0 at tt, -41.4 at ff_cold | whole loop at tt, split run at ss_hot and ff_cold |
 | duty | 44 to 56 % | 46.2 to 48.6 % | whole loop at tt, split run at ss_hot and ff_cold |
 | model_agreement | within 20 % | 5.0 % (ff_cold) | loop bench, model against transistors |
-| jitter, lock_time, spur_third, logic rows, flow rows | see the specification | not built | |
+| logic_bench | no failed case | 0 of 127 cases (1495 checks) | logic bench, sequencer RTL around the model |
+| out_of_band | flagged | flagged in all 6 out-of-band cases | logic bench, sequencer RTL around the model |
+| logic_reset | no unknown output | 0 | logic bench, Icarus reset test of the RTL |
+| jitter, lock_time, spur_third, flow rows | see the specification | not built | |
 | inj_offset (own) | within 4 ps | -1.82 ps (ss_hot); +1.75 at tt, +1.26 at ff_cold | model bench block runs, transistors |
 | residual_agreement (own) | within 1.5 ps | -1.13 ps (tt); +0.01 at ss_hot, -0.23 at ff_cold | loop bench, model against transistors |
 | track_residual (own) | within 6.6 ps | -2.37 ps (ff_cold); +0.04 at tt, -0.65 at ss_hot | whole loop at tt, split run at ss_hot and ff_cold |
@@ -45,7 +48,29 @@ The table below gives the rows of the specification and the project's own rows, 
 
 Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. The `.ci/run` of this revision took 31 minutes of wall time (1857 s) on the 8-core machine that ran it, where its twelve bench runs go side by side, and 127.7 CPU minutes in all, with the longest run (the whole loop at tt) at 25.5 (133.8 and 26.1 in a second run of the same code). The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take a little over an hour of wall time.
 
-## 3 Commands
+## 3 Sequencer
+
+The sequencer `rebec_ctrl` (`rtl/`) runs on clk_ref. From reset it holds the pump and parks vctrl, searches the bands by their count, locks the tracking loop with injection off, and then turns injection and the pump gain on. Its registers are listed below.
+
+| Address | Register | Bits | Access | Meaning |
+|---------|----------|------|--------|---------|
+| 0 | CTRL | 0, 4:1, 5 | read/write | band override enable, override code, injection force-off; a write restarts the sequence |
+| 1 | STATUS | 0, 1, 4:2, 5, 6, 7 | read | locked, cal_fail, state, inj_en, gain, hold |
+| 2 | BAND | 3:0 | read | selected band code |
+
+The sequence and its timing, in reference cycles (times at 312.5 MHz), are given below. A count window is 64 cycles after a gap of 8.
+
+| Step | Outputs | Length |
+|------|---------|--------|
+| Park | hold = 1 | 128 cycles (410 ns) |
+| Search | hold = 1, binary search on the parked count, keeping the bracketing band with the smaller count error | 4 windows (922 ns), 5 when every trial counts slow |
+| Acquire | hold = 0, injection and gain off; vctrl leaving the window steps the band towards it | until 3 windows running count 0 with vctrl inside |
+| Inject | inj_en = 1 on clk_ref's falling edge | 16 cycles, then gain = 1 and locked = 1 |
+| Down (loss of lock or a CTRL write) | gain = 0, then inj_en = 0 | 2 to 3 cycles, then Park |
+
+At 312.5 MHz the logic bench locks in 2.07 us on the tt and ff_cold band maps and 2.30 us on the ss_hot map (sequencer RTL around the model). The datasheet gives the failure and loss-of-lock rules and the bench's cases.
+
+## 4 Commands
 
 The main job runs the ring bench and then the loop bench at the typical corner, prints their figures and redraws the tuning-curve and lock-transient plots in `doc/plots/`. A row that misses its limit does not stop it; a bench that fails does.
 
@@ -55,9 +80,9 @@ The tests run the measurement code's unit tests and the whole sign-off, then pri
 
     make test
 
-Both install the Python packages of `requirements.txt` on first use. Other targets are `make ring`, `make model` and `make rail` (each at `CORNER=tt` unless set; the last steps the supply and vctrl under the replica rail), `make loop-corners` for the whole transistor loop at every corner (the sign-off takes the split run at ss_hot and ff_cold), `make ports` for the PFD zero's move under the logic's full flip-flop load, `make behavioural` for the loop on the behavioural bench models under `bench/models/`, and `make tb NAME=block` for a block's own testbench.
+Both install the Python packages of `requirements.txt` on first use. Other targets are `make ring`, `make model` and `make rail` (each at `CORNER=tt` unless set; the last steps the supply and vctrl under the replica rail), `make logic` for the sequencer's synthesis, reset test and cocotb bench, `make synth` for the sequencer's Yosys statistics, `make loop-corners` for the whole transistor loop at every corner (the sign-off takes the split run at ss_hot and ff_cold), `make ports` for the PFD zero's move under the logic's full flip-flop load, `make behavioural` for the loop on the behavioural bench models under `bench/models/`, and `make tb NAME=block` for a block's own testbench.
 
-## 4 Tools
+## 5 Tools
 
 | Tool | Use |
 |------|-----|
@@ -65,6 +90,8 @@ Both install the Python packages of `requirements.txt` on first use. Other targe
 | ASAP7 kit under `$PDK_ROOT` | device models, the serializer's and the logic's kit cells |
 | Tcl 8.6 | bench run scripts |
 | Python 3 with NumPy, SciPy, Matplotlib, pytest | measurements, the loop model, plots and their tests |
+| Icarus Verilog 13 and cocotb 2 | the sequencer's bench and reset test |
+| Yosys with read_slang | the sequencer's synthesis check |
 | `signoff` | the project's sign-off: `signoff run signoff/rebec.toml` |
 
 `signoff` runs every bench at the corners of the specification and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. Until then, everything that is not met or not built stands in `signoff/pending` with its reason, and the run ends SIGNOFF OPEN.

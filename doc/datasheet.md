@@ -52,7 +52,70 @@ The pump and filter follow the three control inputs as below. The high current a
 | 0 | 1 | 0 | unit | in | tracking, injection on |
 | 0 | 1 | 1 | 24 units (782 uA at tt) | bypassed | tracking, injection on (normal operation) |
 
-## 5 Performance
+## 5 Sequencer
+
+The sequencer `rebec_ctrl` (`rtl/`, synthesisable SystemVerilog) runs on clk_ref and drives band, hold, gain and inj_en. It counts clk_div in its own domain with a 10-bit Gray counter, and samples the count on the falling edge of clk_ref through two flip-flops, because in lock clk_div rises with clk_ref. Each count window is 64 reference cycles, after a gap of 8 whenever the band or hold changes, and its count error is the number of clk_div edges less 64. vlow and vhigh pass two flip-flops, and a window is inside when neither was set in any of its cycles, above or below when vhigh or vlow was set in all of them.
+
+The ports are listed below.
+
+| Port | Dir | Width | Meaning |
+|------|-----|-------|---------|
+| clk_ref | in | 1 | buffered reference |
+| clk_div | in | 1 | divider output |
+| rst_n | in | 1 | asynchronous reset, released through two flip-flops in each clock domain |
+| vlow, vhigh | in | 1, 1 | vctrl below or above the vmon window |
+| reg_we, reg_addr | in | 1, 2 | register write strobe and address, sampled on clk_ref |
+| reg_wdata, reg_rdata | in, out | 8, 8 | register data; the read is combinational |
+| band | out | 4 | ring capacitor band |
+| inj_en, gain, hold | out | 1, 1, 1 | injection enable (changes on clk_ref's falling edge), pump gain, pump hold |
+| locked, cal_fail | out | 1, 1 | status |
+
+The registers are listed below. A write to CTRL restarts the sequence with the new settings: gain falls, then injection, and the sequence starts again from the park.
+
+| Address | Register | Bits | Access | Meaning |
+|---------|----------|------|--------|---------|
+| 0 | CTRL | 0 | read/write | band override enable |
+| 0 | CTRL | 4:1 | read/write | override band code |
+| 0 | CTRL | 5 | read/write | injection force-off; the loop then locks on the pump alone |
+| 1 | STATUS | 0, 1 | read | locked, cal_fail |
+| 1 | STATUS | 4:2 | read | state: 0 park, 1 search, 2 acquire, 3 inject, 4 locked, 5 down, 6 fail, 7 pick |
+| 1 | STATUS | 5, 6, 7 | read | inj_en, gain, hold |
+| 2 | BAND | 3:0 | read | selected band code |
+| 3 | | | read | reads 0 |
+
+The sequence from reset is given below, in reference cycles; the times are those at 312.5 MHz.
+
+| Step | Outputs | Length | Ends when |
+|------|---------|--------|-----------|
+| Park | hold = 1, band unchanged (8 after reset) | 128 cycles (410 ns) | the park time has passed; the corners' park takes 118 to 285 ns from 0 V |
+| Search | hold = 1, trial band | 4 windows of 72 cycles (922 ns), a fifth on band 0 when every trial counts slow | a trial that counts fast or exact keeps its bit |
+| Pick | band = the bracketing band with the smaller count error | 1 cycle | |
+| Acquire | hold = 0, injection and gain off | 3 to 64 windows | 3 windows running with count error 0 and vctrl inside |
+| Inject | inj_en = 1 from the next falling edge | 16 cycles after inj_en | gain rises |
+| Locked | gain = 1, locked = 1 | | loss of lock |
+| Down | gain = 0, one cycle later inj_en = 0 | 2 to 3 cycles | inj_en is low, then Park and a new search |
+| Fail | cal_fail = 1, hold = 1, injection and gain off | | reset or a CTRL write |
+
+In Acquire, a window with vctrl above the monitor window steps to the next slower band (code + 1), and one below it to the next faster band, each through a new Park and without a search. Calibration fails when a window leaves towards band 15 from band 15, towards band 0 from band 0, back towards a band already left, or leaves at all under the band override, and when 64 windows pass on one band with no lock. The parked count never decides a failure. Loss of lock is a count error of 2 or more in two windows running, or vctrl above or below the monitor window for a whole window.
+
+Yosys (read_slang, `synth -top rebec_ctrl`) maps the sequencer to 747 generic cells with no latch and no warning (logic bench of the sign-off run of this revision).
+
+The logic bench (`bench/logic.tcl`, `make logic`) runs the sequencer in Icarus through cocotb and closes its loops around the project's loop model (`rebec/model/plant.py`), which turns band, hold, gain and inj_en into clk_div edges and vlow, vhigh once a reference cycle. The model takes each corner's block figures from the model bench and its band map from the ring bench's printed band figures, both from the sign-off run at commit fde9287 (`tests/cases/logic/`). Every case starts from reset with vctrl at 0 V, and checks every cycle that gain is never high with inj_en low, that inj_en changes only while clk_ref is low, that locked never stands with vctrl outside the monitor window for two windows, that no output is unknown, and that every window in lock with injection reads a count error of 0. The cases and their results are listed below (model and RTL).
+
+| Cases | Count | Checks | Result |
+|-------|-------|--------|--------|
+| 250, 312.5 and 333 MHz on each band map | 9 | band, sequence order, lock within 10 us, lock held 4 windows | every check passed; bands 7, 5, 4 (tt), 2, 1, 0 (ss_hot), 15, 12, 11 (ff_cold); lock in 1.94 to 2.84 us |
+| 6 % and 9 % above band 0's park frequency (DR-9) | 6 | lock on band 0 where band 0 reaches, else cal_fail | 6 % locks on band 0 at every corner; 9 % lies beyond band 0's reach in the window on these maps and ends in cal_fail |
+| 5 % beyond band 0's and band 15's reach | 6 | cal_fail with injection never on | every case flagged (out_of_band_flagged = 1) |
+| Band reach cut to 3 %, reference 4 % out after lock (DR-10) | 1 | loss of lock and a new start | lock lost 112 cycles after the step; cal_fail after the new search; the railed ring's drift would have left -8.0 dBc |
+| Band reach cut to 3 %, 10 % ramp of the free-running frequency after lock (DR-10) | 1 | loss of lock and a new start | lock lost 313 cycles into the ramp, locked again on band 6 |
+| 40 % and 60 % between neighbouring park frequencies (DR-15) | 90 | band, lock | every check passed |
+| clk_div 100 ps either side of clk_ref, random aperture of up to 50 ps (DR-11) | 11 | lock, count error 0 in lock | lock in 2.07 us at every skew |
+| Band override, injection force-off, force-off in lock (DR-22) | 3 | band and register read-back, lock without injection, gain before inj_en | every check passed |
+
+The reset test (`bench/logic/reset_tb.sv`, Icarus) drives every input, releases reset, and checks every output at each of 2000 cycles for X or Z: no output was unknown. The planted fault `count_sampled_on_rising_edge` moves the Gray count's sample to the rising edge of clk_ref, and the logic bench then reads count errors in lock.
+
+## 6 Performance
 
 The figures below come from the sign-off run of this revision (`.ci/run` on a clean clone of commit "Pending matched to this revision's runs", schematic transistors at 0.15 fF a net); the bench runs made at commit "Merge the replica rail's offset trim" with `signoff sim` gave the same figures. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
 
@@ -148,15 +211,15 @@ The pre-pulse error is moved to zero pump charge along the pump's charge against
 
 At ss_hot the whole loop is still settling after 24 cycles, which is why the sign-off takes the split run there.
 
-## 6 Loop model
+## 7 Loop model
 
 The phase-domain model (`rebec/model/`) steps the loop once a reference cycle: the pulse removes the share beta of p0's phase error through the measured correction curve, the ring drifts by its free-running error until the next pulse, the PFD sees the corrected edge plus the offset, and the pump's charge is applied to the filter by its exact two-capacitor update. Its linearised form gives the loop gain, bandwidth and margin in both modes at both ends of the control window, and its time form gives the start-up settling, the residual and the 20 ps phase-step response. The model bench fits it at each corner from block runs made in the same bench: the tuning curve of the 2.5 GHz band, the correction curve at 2.5 GHz, the pump's currents in both gain states at the bottom, middle and top of the control window (each window end's bandwidth and margin take that end's current, and the operating point takes its own), the PFD-and-pump zero in both states with the reference pin driven by the reference buffer and read against that pin, the divider's lag on a p0 fall injected at the lock point, the park, and the filter at the corner's passive scale. The offset from these runs sets the model's steady pre-pulse error, which the loop bench holds against the transistors' (row residual_agreement).
 
-## 7 Simulation conditions
+## 8 Simulation conditions
 
 Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. ASAP7's device cards take the fin count and set cgeomod = 0, rgeomod = 0 and sdterm = 0, so source and drain parasitics follow from nfin and there is no junction area to give. Every local net carries 0.15 fF of estimated wire load, and every resistor and capacitor is ideal and scaled by the corner's passive factor. Decks with the whole IP, or with the ring and the combiner, run at a 1.5 ps maximum step, because longer steps stall ngspice at the band switches; a run that stalls all the same is rerun once at nine tenths of its step and listed in its folder's stalls.txt. Every run starts from `uic` with the supply ramped in 100 ps and the band capacitors' lower plates at their taps' voltage. Every block run that measures the pulse starts vvirt and vrep at the levels that the corner's free-running ring settles to, and the replica rail's and the pulser's own nodes at their operating point there (a short operating-point run), with the open replica plates at their stage node; its pulses fall on the sixth fall of p0, after the ring's own start has passed through vvirt and the rail. Every transistor loop run holds the pump until 150 ps after its first reference edge, so that the divider's start-up edges pump nothing, and a probe of the same start places that edge. The doubled-wire rerun (0.30 fF) has not been made yet.
 
-## 8 Sign-off CPU
+## 9 Sign-off CPU
 
 `.ci/run` prints the CPU time of every ngspice run of the sign-off, summed by bench and corner. The run of this revision on the 8-core machine, with the twelve bench runs side by side, took 31 minutes of wall time for the whole of `.ci/run` and 127.7 CPU minutes in all. The same code's runs while it was built, with other runs on the machine, read up to 21 % more a bench (loop 28.5, 22.4 and 25.5, ring 8.0, 8.6 and 11.0), so the budget of 30 minutes a run holds there with little margin at tt. A second `.ci/run` of the same code, after only documents had changed, read 133.8 CPU minutes in all, with the loop at tt at 26.1.
 
