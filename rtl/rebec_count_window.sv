@@ -32,57 +32,51 @@ module rebec_count_window #(
     // Windows follow each other with no gap; restart (a band or hold change)
     // puts the settling gap in front of the next one.
     logic settling;
+    logic last;
 
     assign edges = count - start;
+    assign last  = cycle == (settling ? GAP - 1 : WINDOW - 1);
 
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) begin
-            cycle     <= '0;
-            settling  <= 1'b1;
-            start     <= '0;
-            never_out <= 1'b1;
-            all_low   <= 1'b1;
-            all_high  <= 1'b1;
-            done      <= 1'b0;
-            count_error     <= '0;
-            in_window    <= 1'b0;
-            below     <= 1'b0;
-            above     <= 1'b0;
+            cycle       <= '0;
+            settling    <= 1'b1;
+            start       <= '0;
+            never_out   <= 1'b1;
+            all_low     <= 1'b1;
+            all_high    <= 1'b1;
+            done        <= 1'b0;
+            count_error <= '0;
+            in_window   <= 1'b0;
+            below       <= 1'b0;
+            above       <= 1'b0;
         end else if (restart) begin
             cycle    <= '0;
             settling <= 1'b1;
             done     <= 1'b0;
         end else begin
-            done <= 1'b0;
-            if (settling) begin
-                if (cycle == GAP - 1) begin
-                    cycle     <= '0;
-                    settling  <= 1'b0;
-                    start     <= count;
-                    never_out <= 1'b1;
-                    all_low   <= 1'b1;
-                    all_high  <= 1'b1;
-                end else begin
-                    cycle <= cycle + 1'b1;
-                end
-            end else begin
+            cycle <= last ? '0 : cycle + 1'b1;
+            done  <= !settling && last;
+
+            // window result
+            if (!settling && last) begin
+                count_error <= $signed({1'b0, edges}) - WINDOW;
+                in_window   <= never_out & ~vlow & ~vhigh;
+                below       <= all_low & vlow;
+                above       <= all_high & vhigh;
+            end
+
+            // next window's start, or this window's vctrl flags
+            if (last) begin
+                settling  <= 1'b0;
+                start     <= count;
+                never_out <= 1'b1;
+                all_low   <= 1'b1;
+                all_high  <= 1'b1;
+            end else if (!settling) begin
                 never_out <= never_out & ~vlow & ~vhigh;
                 all_low   <= all_low & vlow;
                 all_high  <= all_high & vhigh;
-                if (cycle == WINDOW - 1) begin
-                    cycle     <= '0;
-                    start     <= count;
-                    done      <= 1'b1;
-                    count_error     <= $signed({1'b0, edges}) - WINDOW;
-                    in_window    <= never_out & ~vlow & ~vhigh;
-                    below     <= all_low & vlow;
-                    above     <= all_high & vhigh;
-                    never_out <= 1'b1;
-                    all_low   <= 1'b1;
-                    all_high  <= 1'b1;
-                end else begin
-                    cycle <= cycle + 1'b1;
-                end
             end
         end
 

@@ -87,9 +87,9 @@ module rebec_ctrl #(
     // Divider count and vctrl window
     // -------------------------------------------------------------------------
 
-    logic [WIDTH-1:0]     gray, count;
-    logic [1:0]           low_sync, high_sync;
-    logic                 restart, done, in_window, below, above;
+    logic [WIDTH-1:0]      gray, count;
+    logic [1:0]            low_sync, high_sync;
+    logic                  restart, done, in_window, below, above;
     logic signed [WIDTH:0] count_error;
 
     rebec_gray_counter #(.WIDTH(WIDTH)) counter (
@@ -115,33 +115,31 @@ module rebec_ctrl #(
         end
 
     rebec_count_window #(.WIDTH(WIDTH), .WINDOW(WINDOW), .GAP(GAP)) window (
-        .clk_ref (clk_ref),
-        .rst_n   (rst_ref_n),
-        .restart (restart),
-        .count   (count),
-        .vlow    (low_sync[1]),
-        .vhigh   (high_sync[1]),
-        .done    (done),
-        .count_error   (count_error),
-        .in_window  (in_window),
-        .below   (below),
-        .above   (above)
+        .clk_ref     (clk_ref),
+        .rst_n       (rst_ref_n),
+        .restart     (restart),
+        .count       (count),
+        .vlow        (low_sync[1]),
+        .vhigh       (high_sync[1]),
+        .done        (done),
+        .count_error (count_error),
+        .in_window   (in_window),
+        .below       (below),
+        .above       (above)
     );
 
     // -------------------------------------------------------------------------
     // Sequencer
     // -------------------------------------------------------------------------
 
-    logic [7:0] timer;
-    logic [6:0] windows;
-    logic [1:0] good;
-    logic [3:0] code, bit_mask;
-    logic       kept, cleared;
+    logic [7:0]            timer;
+    logic [6:0]            windows;
+    logic [1:0]            good;
+    logic [3:0]            code, bit_mask, pick;
+    logic                  kept, cleared;
     logic signed [WIDTH:0] keep_error, clear_error;
-    logic       stepped_up, stepped_down;
-    logic       bad_count;
-    logic       inj_request;
-    logic [3:0] pick;
+    logic                  stepped_up, stepped_down;
+    logic                  bad_count, inj_request;
 
     // Magnitudes of the two bracketing errors; keep_error >= 0 > clear_error
     logic keep_nearer;
@@ -251,7 +249,7 @@ module rebec_ctrl #(
                 end
 
                 // tracking loop alone; vctrl leaving the window steps the
-                // band towards it, and lock needs it in_window
+                // band towards it, and lock needs it inside
                 ACQUIRE: begin
                     if (done) begin
                         windows <= windows + 1'b1;
