@@ -98,9 +98,9 @@ The sequence from reset is given below, in reference cycles; the times are those
 
 In Acquire, a window with vctrl above the monitor window steps to the next slower band (code + 1), and one below it to the next faster band, each through a new Park and without a search. Calibration fails when a window leaves towards band 15 from band 15, towards band 0 from band 0, back towards a band already left, or leaves at all under the band override, and when 64 windows pass on one band with no lock. The parked count never decides a failure. Loss of lock is a count error of 2 or more in two windows running, or vctrl above or below the monitor window for a whole window.
 
-Yosys (read_slang, `synth -top rebec_ctrl`) maps the sequencer to 750 generic cells with no latch and no warning (logic bench of the sign-off run of this revision).
+Yosys (read_slang, `synth -top rebec_ctrl`) maps the sequencer to 750 generic cells with no latch and no warning (logic bench of the sign-off run of commit "Merge the sequencer, its logic bench and the planted logic fault").
 
-The logic bench (`bench/logic.tcl`, `make logic`) runs the sequencer in Icarus through cocotb and closes its loops around the project's loop model (`rebec/model/plant.py`), which turns band, hold, gain and inj_en into clk_div edges and vlow, vhigh once a reference cycle. The model takes each corner's block figures from the model bench and its band map from the ring bench's printed band figures, both from the sign-off run at commit fde9287 (`tests/cases/logic/`). Every case starts from reset with vctrl at 0 V, and checks every cycle that gain is never high with inj_en low, that inj_en changes only while clk_ref is low, that locked never stands with vctrl outside the monitor window for two windows, that no output is unknown, and that every window in lock with injection reads a count error of 0. The cases and their results are listed below (model and RTL).
+The logic bench (`bench/logic.tcl`, `make logic`) runs the sequencer in Icarus through cocotb and closes its loops around the project's loop model (`rebec/model/plant.py`), which turns band, hold, gain and inj_en into clk_div edges and vlow, vhigh once a reference cycle. The model takes each corner's block figures from the model bench and its band map from the ring bench's printed band figures, both from the sign-off run at commit fde9287 (`tests/cases/logic/`). Every case starts from reset with vctrl at 0 V, and checks every cycle that gain is never high with inj_en low, that inj_en changes only while clk_ref is low, that locked never stands with vctrl outside the monitor window for two windows, that no output is unknown, and that every window in lock with injection reads a count error of 0. The cases and their results, from the logic bench of that sign-off run, are listed below (model and RTL).
 
 | Cases | Count | Checks | Result |
 |-------|-------|--------|--------|
@@ -117,7 +117,7 @@ The reset test (`bench/logic/reset_tb.sv`, Icarus) drives every input, releases 
 
 ## 6 Performance
 
-The figures below come from the sign-off run of this revision (`.ci/run` on a clean clone of commit "Pending matched to this revision's runs", schematic transistors at 0.15 fF a net); the bench runs made at commit "Merge the replica rail's offset trim" with `signoff sim` gave the same figures. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
+The figures below come from the sign-off run of this revision (`.ci/run` on a clean clone of commit "Merge the sequencer, its logic bench and the planted logic fault", the same figures as the run of commit "Pending matched to this revision's runs", schematic transistors at 0.15 fF a net); the bench runs made at commit "Merge the replica rail's offset trim" with `signoff sim` gave the same figures. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
 
 The ring bench measures the tuning, the band coverage inside the vmon window, the pulse width and the injection at the three operating bands (transistors). Every pulsed run starts vvirt and vrep at the levels that a pulser-less run settles to, and the rail's and the pulser's own nodes at their operating point.
 
