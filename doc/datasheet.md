@@ -100,7 +100,7 @@ In Acquire, a window with vctrl above the monitor window steps to the next slowe
 
 Yosys (read_slang, `synth -top rebec_ctrl`) maps the sequencer to 750 generic cells with no latch and no warning (logic bench of the sign-off run of commit "Merge the sequencer, its logic bench and the planted logic fault").
 
-The logic bench (`bench/logic.tcl`, `make logic`) runs the sequencer in Icarus through cocotb and closes its loops around the project's loop model (`rebec/model/plant.py`), which turns band, hold, gain and inj_en into clk_div edges and vlow, vhigh once a reference cycle. The model takes each corner's block figures from the model bench and its band map from the ring bench's printed band figures, both from the sign-off run at commit fde9287 (`tests/cases/logic/`). Every case starts from reset with vctrl at 0 V, and checks every cycle that gain is never high with inj_en low, that inj_en changes only while clk_ref is low, that locked never stands with vctrl outside the monitor window for two windows, that no output is unknown, and that every window in lock with injection reads a count error of 0. The cases and their results, from the logic bench of that sign-off run, are listed below (model and RTL).
+The logic bench (`bench/logic.tcl`, `make logic`) runs the sequencer in Icarus through cocotb and closes its loops around the project's loop model (`rebec/model/plant.py`), which turns band, hold, gain and inj_en into clk_div edges and vlow, vhigh once a reference cycle. The model takes each corner's block figures from the model bench and its band map from the ring bench's printed band figures, both from the sign-off run at commit fde9287 (`tests/cases/logic/`). Every case starts from reset with vctrl at 0 V, and checks every cycle that gain is never high with inj_en low, that inj_en changes only while clk_ref is low, that locked never stands with vctrl outside the monitor window for two windows, that no output is unknown, and that every window in lock with injection reads a count error of 0. The cases and their results, from the logic bench of the sign-off run of commit "Merge the sequencer, its logic bench and the planted logic fault", are listed below (model and RTL).
 
 | Cases | Count | Checks | Result |
 |-------|-------|--------|--------|
