@@ -133,6 +133,12 @@ class Harness:
         if (self.check_lock_count and state["state"] == STATE["LOCKED"] and state["done"]
                 and state["count_error"] != 0):
             self.flag("count_error_in_lock")
+
+        # DR-19: the first count starts with vctrl parked
+        if (self.trace and state["state"] == STATE["SEARCH"]
+                and self.trace[-1]["state"] == STATE["PARK"]
+                and abs(plant.vctrl - plant.map.park_level) > PARK_TOLERANCE):
+            self.flag("park_short")
         self.trace.append(state)
 
         edges, low, high = plant.cycle(state["band"], state["hold"], state["gain"],
@@ -212,25 +218,8 @@ def record(case, kind, checks, harness, **figures):
     return entry
 
 
-def park_monitor(harness):
-    """Flags a first count that starts before vctrl is parked (DR-19)."""
-    original = harness.plant.cycle
-    plant = harness.plant
-
-    def cycle(band, hold, gain, inj_en):
-        trace = harness.trace
-        if (len(trace) >= 2 and trace[-1]["state"] == STATE["SEARCH"]
-                and trace[-2]["state"] == STATE["PARK"]
-                and abs(plant.vctrl - plant.map.park_level) > PARK_TOLERANCE):
-            harness.flag("park_short")
-        return original(band, hold, gain, inj_en)
-
-    plant.cycle = cycle
-
-
 async def start(dut, plant, **options):
     harness = Harness(dut, plant, **options)
-    park_monitor(harness)
     await harness.reset()
     return harness
 
@@ -239,13 +228,13 @@ async def start(dut, plant, **options):
 # Cases
 # ------------------------------------------------------------------------------
 
-async def lock_case(dut, name, kind, corner, f_ref, band_map=None, limit=None, **options):
+async def lock_case(dut, name, kind, corner, f_ref, band_map=None, **options):
     """From reset to lock or failure; checks the band and the sequence."""
     plant = corner_plant(corner, f_ref, band_map)
     target = RATIO * f_ref
     bands, failure = logic.outcomes(plant.map, target)
     harness = await start(dut, plant, **options)
-    limit = limit or round(LOCK_LIMIT_US * 1e-6 * f_ref) + 4 * WINDOW_CYCLES
+    limit = round(LOCK_LIMIT_US * 1e-6 * f_ref) + 4 * WINDOW_CYCLES
     ended = await harness.run_until(lambda state: state["locked"] or state["cal_fail"], limit)
     locked = ended is not None and harness.trace[-1]["locked"]
     failed = ended is not None and harness.trace[-1]["cal_fail"]
@@ -376,7 +365,7 @@ def plan():
     for corner in CORNERS:
         for f_ref in (250e6, 312.5e6, 333e6):
             cases.append((f"lock_{corner}_{f_ref / 1e6:g}",
-                          lambda dut, c=corner, f=f_ref, n=None:
+                          lambda dut, c=corner, f=f_ref:
                               lock_case(dut, f"lock_{c}_{f / 1e6:g}", "lock", c, f)))
     for corner in CORNERS:
         band_map = model_plant.load_bands(CASES / f"band_map_{corner}.toml")

@@ -46,7 +46,7 @@ The table below gives the rows of the specification and the project's own rows, 
 | track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 1.87 to 4.76 MHz | model |
 | park_time (own) | at most 100 ns | 71.8 ns (ss_hot) | model bench block runs, transistors |
 
-Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. The `.ci/run` of this revision took 31 minutes of wall time (1857 s) on the 8-core machine that ran it, where its twelve bench runs go side by side, and 127.7 CPU minutes in all, with the longest run (the whole loop at tt) at 25.5 (133.8 and 26.1 in a second run of the same code). The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take a little over an hour of wall time.
+Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. The `.ci/run` of this revision took 31 minutes of wall time (1888 s) on the 8-core machine that ran it, where its thirteen bench runs go side by side, and 131.0 CPU minutes in all, the planted fault's rerun included, with the longest run (the whole loop at tt) at 25.9. An earlier `.ci/run` of the same commit on the same machine, while the machine ran slower, took 2336 s and read 160.2 CPU minutes, over the 150-minute budget, with the whole loop at tt at 30.6, over the 30-minute run budget; its figures were the same. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take a little over an hour of wall time.
 
 ## 3 Sequencer
 

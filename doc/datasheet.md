@@ -221,14 +221,15 @@ Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. AS
 
 ## 9 Sign-off CPU
 
-`.ci/run` prints the CPU time of every ngspice run of the sign-off, summed by bench and corner. The run of this revision on the 8-core machine, with the twelve bench runs side by side, took 31 minutes of wall time for the whole of `.ci/run` and 127.7 CPU minutes in all. The same code's runs while it was built, with other runs on the machine, read up to 21 % more a bench (loop 28.5, 22.4 and 25.5, ring 8.0, 8.6 and 11.0), so the budget of 30 minutes a run holds there with little margin at tt. A second `.ci/run` of the same code, after only documents had changed, read 133.8 CPU minutes in all, with the loop at tt at 26.1.
+`.ci/run` prints the CPU time of every simulation of the sign-off, summed by bench and corner; the logic bench's row holds its Icarus, Yosys and cocotb runs, and the planted fault's rerun of it. The run of this revision on the 8-core machine, with the thirteen bench runs side by side, took 31 minutes of wall time for the whole of `.ci/run` (1888 s) and 131.0 CPU minutes in all. An earlier run of the same commit on the same machine took 2336 s and 160.2 CPU minutes, with every bench 15 to 25 % slower and single decks up to 1.9 times slower than in the later run, and its whole loop at tt at 30.6 CPU minutes. Its figures were the same. Runs of the previous revision read 127.7 and 133.8 CPU minutes. The budgets of 150 CPU minutes in all and 30 a run therefore hold on this machine only when it is not slowed, and the whole loop at tt has no margin.
 
-| Bench | tt | ss_hot | ff_cold |
-|-------|----|--------|---------|
-| ring (min) | 7.4 | 7.7 | 9.1 |
-| model (min) | 9.2 | 9.3 | 10.5 |
-| loop (min) | 25.5 | 21.2 | 22.0 |
-| rail (min) | 1.6 | 1.7 | 2.6 |
-| sum (min) | 127.7 | | |
+| Bench | tt | ss_hot | ff_cold | Slower run, tt, ss_hot, ff_cold |
+|-------|----|--------|---------|---------------------------------|
+| ring (min) | 7.3 | 7.9 | 9.4 | 8.8, 9.6, 11.8 |
+| model (min) | 9.8 | 9.6 | 11.3 | 12.2, 11.9, 13.5 |
+| loop (min) | 25.9 | 20.3 | 21.8 | 30.6, 25.2, 27.2 |
+| rail (min) | 1.7 | 1.6 | 2.6 | 1.9, 2.0, 3.3 |
+| logic (min), with the fault's rerun | 1.8 | | | 2.3 |
+| sum (min) | 131.0 | | | 160.2 |
 
-The loop bench's block runs took 6.3 to 6.9 minutes a corner in that run (tuning, preset, correction curve, the injected divider lag and the pump runs, the PFD-and-pump zero included at tt since its offset sets the model's steady error), and the split run's single probe about a minute. The whole loop at tt then runs 28 reference cycles and the split run 19 transistor cycles in three segments, at 11 to 13 CPU s a simulated ns. The ring bench grew by about 2 minutes a corner with the pulse-width runs and the settled starts. The split runs stay above the 20 minutes that were aimed at (21.2 and 22.0), and the sum above the 110 that was aimed at; planted faults, each of which reruns its row's bench at every corner, must therefore be aimed at the rail or ring bench.
+The loop bench's block runs took 6.3 to 6.9 minutes a corner (tuning, preset, correction curve, the injected divider lag and the pump runs, the PFD-and-pump zero included at tt since its offset sets the model's steady error), and the split run's single probe about a minute. The whole loop at tt then runs 28 reference cycles and the split run 19 transistor cycles in three segments, at 11 to 13 CPU s a simulated ns. The split runs stay above the 20 minutes that were aimed at (20.3 and 21.8), and the sum above the 110 that was aimed at.
