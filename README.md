@@ -68,7 +68,7 @@ The sequence and its timing, in reference cycles (times at 312.5 MHz), are given
 | Inject | inj_en = 1 on clk_ref's falling edge | 16 cycles, then gain = 1 and locked = 1 |
 | Down (loss of lock or a CTRL write) | gain = 0, then inj_en = 0 | 2 to 3 cycles, then Park |
 
-At 312.5 MHz the logic bench locks in 2.07 us on the tt and ff_cold band maps and 2.30 us on the ss_hot map (sequencer RTL around the model). The datasheet gives the failure and loss-of-lock rules and the bench's cases.
+At 312.5 MHz the logic bench of this revision's sign-off runs locks in 2.07 us on the tt and ff_cold band maps and 2.30 us on the ss_hot map (sequencer RTL around the model). The datasheet gives the failure and loss-of-lock rules and the bench's cases.
 
 ## 4 Commands
 

@@ -87,7 +87,7 @@ The sequence from reset is given below, in reference cycles; the times are those
 
 | Step | Outputs | Length | Ends when |
 |------|---------|--------|-----------|
-| Park | hold = 1, band unchanged (8 after reset) | 128 cycles (410 ns) | the park time has passed; the corners' park takes 118 to 285 ns from 0 V |
+| Park | hold = 1, band unchanged (8 after reset) | 128 cycles (410 ns) | the park time has passed; the corners' park takes 118 to 285 ns from 0 V (model bench, transistors) |
 | Search | hold = 1, trial band | 4 windows of 72 cycles (922 ns), a fifth on band 0 when every trial counts slow | a trial that counts fast or exact keeps its bit |
 | Pick | band = the bracketing band with the smaller count error | 1 cycle | |
 | Acquire | hold = 0, injection and gain off | 3 to 64 windows | 3 windows running with count error 0 and vctrl inside |
