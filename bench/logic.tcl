@@ -51,7 +51,7 @@ sim::write $script "read_slang [join $sources]
 synth -top rebec_ctrl
 tee -o [file join $dir synth_stat.txt] stat
 "
-set log [timed synth "TMPDIR=/tmp yosys -q -l '[file join $dir synth.full.log]' -s '$script'"]
+timed synth "TMPDIR=/tmp yosys -q -l '[file join $dir synth.full.log]' -s '$script'"
 set fh [open [file join $dir synth.full.log] r]
 set text [read $fh]
 close $fh

@@ -112,7 +112,9 @@ def read_records(path):
     plan, cases = records[0]["plan"], records[1:-1]
     names = []
     for record in cases:
-        checks = record.get("checks") if isinstance(record, dict) else None
+        if not isinstance(record, dict):
+            raise LogicError(f"{path}: a case is not an object")
+        checks = record.get("checks")
         if not isinstance(record.get("case"), str) or not isinstance(checks, dict) or not checks:
             raise LogicError(f"{path}: case without checks")
         if not all(isinstance(value, bool) for value in checks.values()):

@@ -119,7 +119,8 @@ def test_out_of_band_case_that_locked_is_not_flagged(tmp_path):
     assert figures["out_of_band_flagged"] == 0
 
 
-@pytest.mark.parametrize("damage", ["unfinished", "missing", "garbled", "not_bool", "no_plan"])
+@pytest.mark.parametrize("damage", ["unfinished", "missing", "garbled", "not_bool", "no_plan",
+                                    "not_object"])
 def test_damaged_records_fail(tmp_path, damage):
     path = tmp_path / "r.jsonl"
     if damage == "unfinished":
@@ -133,6 +134,8 @@ def test_damaged_records_fail(tmp_path, damage):
         cases = [dict(case) for case in CASES]
         cases[0] = {**cases[0], "checks": {"outcome": 1}}
         write(path, cases)
+    elif damage == "not_object":
+        write(path, CASES[:1] + [["ap_1"]] + CASES[2:], plan=[case["case"] for case in CASES])
     else:
         path.write_text(json.dumps({"finished": True}) + "\n")
     with pytest.raises(logic.LogicError):

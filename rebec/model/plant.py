@@ -115,9 +115,9 @@ class Plant:
     the correction curve S of the pre-pulse error x (curves.correction). A
     divider edge comes at its fall less the lock point plus the offset, and
     the PFD sees it moved by the mode's change of offset, so that the PFD
-    error is x_post + offset as in cycles.simulate. The PFD is tri-state: a reference edge raises UP or
-    clears DN, a divider edge raises DN or clears UP, and UP sinks I_up
-    from vctrl. In hold the pump is off and vctrl relaxes to the park level
+    error is x_post + offset as in cycles.simulate. The PFD is tri-state: a
+    reference edge raises UP or clears DN, a divider edge raises DN or
+    clears UP, and UP sinks I_up from vctrl. In hold the pump is off and vctrl relaxes to the park level
     with the park time constant; otherwise the pump holds vctrl inside its
     compliance. The filter is lpf's exact update.
     """
@@ -153,7 +153,7 @@ class Plant:
             self.frequency = self.ring(band, self.vctrl)
             self.band = band
         frequency = self.frequency
-        _, _, r, offset = loop_setting(self.params, inj_en, gain)
+        i_up, i_dn, r, offset = loop_setting(self.params, inj_en, gain)
 
         # injection at the reference edge
         if inj_en:
@@ -183,15 +183,15 @@ class Plant:
         else:
             moved = offset - self.params.offset
             mean = self._pump([min(max(time + moved, 0.0), period) for time in edges],
-                              period, r, gain and inj_en)
+                              period, i_up, i_dn, r)
             self.state = np.clip(self.state, *COMPLIANCE)
         self.vctrl = float(self.state[0])
         self.phase += frequency * period / ratio
-        self.frequency = self.ring(band, min(max(mean, COMPLIANCE[0]), COMPLIANCE[1]))
+        self.frequency = self.ring(band, mean)
         low, high = self.map.window
         return edges, self.vctrl < low, self.vctrl > high
 
-    def _pump(self, edges, period, r, high):
+    def _pump(self, edges, period, i_up, i_dn, r):
         """Pump charge of the cycle through the filter; returns the mean vctrl.
 
         Pulses that last under IMPULSE of the cycle in all are taken as one
@@ -199,8 +199,6 @@ class Plant:
         followed segment by segment.
         """
         params = self.params
-        i_up = params.i_up_high if high else params.i_up_low
-        i_dn = params.i_dn_high if high else params.i_dn_low
         if (r, period) not in self._filters:
             a, b = lpf.network(r, params.c1, params.c2)
             self._filters[(r, period)] = (a, b, *lpf.cycle_matrices(a, b, period))
