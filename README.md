@@ -16,7 +16,7 @@ Rebec is a 6.0 to 8.0 GHz transmit clock for the serializer of a serial-link PHY
 
 ## 2 Results
 
-The table below gives the rows of the specification and the project's own rows, from the sign-off run of this revision (`.ci/run` on clean clones of commits "Merge the sequencer, its logic bench and the planted logic fault" and "Merge the logic bench clean-up and this revision's CPU record", which gave the same figures, as did the run of commit "Pending matched to this revision's runs" for the analog rows) on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
+The table below gives the rows of the specification and the project's own rows, from the sign-off run of this revision (`.ci/run` on clean clones of commits "Merge the sequencer, its logic bench and the planted logic fault", "Merge the logic bench clean-up and this revision's CPU record" and "Merge the plant and logic bench tidy-up", which gave the same figures, as did the run of commit "Pending matched to this revision's runs" for the analog rows) on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
 
 | Row | Limit | Figure, worst corner | Run |
 |-----|-------|----------------------|-----|
@@ -46,7 +46,7 @@ The table below gives the rows of the specification and the project's own rows, 
 | track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 1.87 to 4.76 MHz | model |
 | park_time (own) | at most 100 ns | 71.8 ns (ss_hot) | model bench block runs, transistors |
 
-Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. The last `.ci/run` of this revision (commit "Merge the logic bench clean-up and this revision's CPU record") took 37 minutes of wall time (2225 s) on the 8-core machine that ran it, where its thirteen bench runs go side by side, and 149.2 CPU minutes in all, the planted fault's rerun included, with the longest run (the whole loop at tt) at 28.5. Two runs of the commit before it, whose code differs only in a clean-up of the logic bench with the same case records, read 131.0 and 160.2 CPU minutes with the same figures, the second over the 150-minute budget and with the whole loop at tt at 30.6, over the 30-minute run budget. The CPU of the same decks varies that much with the machine's load, so the budgets hold with no margin. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about 1.2 hours of wall time.
+Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. The last `.ci/run` of this revision (commit "Merge the plant and logic bench tidy-up") took 29 minutes of wall time (1746 s) on the 8-core machine that ran it, where its thirteen bench runs go side by side, and 115.8 CPU minutes in all, the planted fault's rerun included, with the longest run (the whole loop at tt) at 23.6. Three earlier runs of the same benches, with the same figures and the same logic bench records, read 131.0, 149.2 and 160.2 CPU minutes, the last over the 150-minute budget and with the whole loop at tt at 30.6, over the 30-minute run budget. The CPU of the same decks varies that much with the machine's load, so the budgets hold with little margin. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about an hour of wall time.
 
 ## 3 Sequencer
 

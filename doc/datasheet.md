@@ -117,7 +117,7 @@ The reset test (`bench/logic/reset_tb.sv`, Icarus) drives every input, releases 
 
 ## 6 Performance
 
-The figures below come from the sign-off run of this revision (`.ci/run` on clean clones of commits "Merge the sequencer, its logic bench and the planted logic fault" and "Merge the logic bench clean-up and this revision's CPU record", the same figures as the run of commit "Pending matched to this revision's runs", schematic transistors at 0.15 fF a net); the bench runs made at commit "Merge the replica rail's offset trim" with `signoff sim` gave the same figures. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
+The figures below come from the sign-off run of this revision (`.ci/run` on clean clones of commits "Merge the sequencer, its logic bench and the planted logic fault", "Merge the logic bench clean-up and this revision's CPU record" and "Merge the plant and logic bench tidy-up", the same figures as the run of commit "Pending matched to this revision's runs", schematic transistors at 0.15 fF a net); the bench runs made at commit "Merge the replica rail's offset trim" with `signoff sim` gave the same figures. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
 
 The ring bench measures the tuning, the band coverage inside the vmon window, the pulse width and the injection at the three operating bands (transistors). Every pulsed run starts vvirt and vrep at the levels that a pulser-less run settles to, and the rail's and the pulser's own nodes at their operating point.
 
@@ -221,15 +221,15 @@ Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. AS
 
 ## 9 Sign-off CPU
 
-`.ci/run` prints the CPU time of every simulation of the sign-off, summed by bench and corner; the logic bench's row holds its Icarus, Yosys and cocotb runs, and the planted fault's rerun of it. The last run of this revision (commit "Merge the logic bench clean-up and this revision's CPU record") on the 8-core machine, with the thirteen bench runs side by side, took 37 minutes of wall time for the whole of `.ci/run` (2225 s) and 149.2 CPU minutes in all. Two runs of the commit before it, whose code differs only in a clean-up of the logic bench that leaves its case records unchanged, took 1888 s and 131.0 CPU minutes, and 2336 s and 160.2 CPU minutes, with every figure the same. Between those two, every bench differed by 15 to 25 % and single decks by up to 1.9 times, with the machine's load. The budgets of 150 CPU minutes in all and 30 a run therefore hold on this machine only when it is not slowed, and the whole loop at tt has no margin.
+`.ci/run` prints the CPU time of every simulation of the sign-off, summed by bench and corner; the logic bench's row holds its Icarus, Yosys and cocotb runs, and the planted fault's rerun of it. The last run of this revision (commit "Merge the plant and logic bench tidy-up") on the 8-core machine, with the thirteen bench runs side by side, took 29 minutes of wall time for the whole of `.ci/run` (1746 s) and 115.8 CPU minutes in all. Three earlier runs of the same benches, whose code differs only in clean-ups of the logic bench that leave its case records unchanged, read 131.0, 149.2 and 160.2 CPU minutes, with every figure the same. Between the fastest and the slowest, every bench differed by 15 to 40 % and single decks by up to 1.9 times, with the machine's load. The budgets of 150 CPU minutes in all and 30 a run therefore hold on this machine only when it is not slowed, and the whole loop at tt has little margin.
 
-| Bench | tt | ss_hot | ff_cold | Other runs, tt, ss_hot, ff_cold |
-|-------|----|--------|---------|---------------------------------|
-| ring (min) | 8.2 | 8.7 | 10.8 | 7.3 to 8.8, 7.9 to 9.6, 9.4 to 11.8 |
-| model (min) | 11.5 | 11.0 | 12.5 | 9.8 to 12.2, 9.6 to 11.9, 11.3 to 13.5 |
-| loop (min) | 28.5 | 22.4 | 25.7 | 25.9 to 30.6, 20.3 to 25.2, 21.8 to 27.2 |
-| rail (min) | 2.1 | 2.0 | 3.4 | 1.7 to 1.9, 1.6 to 2.0, 2.6 to 3.3 |
-| logic (min), with the fault's rerun | 2.3 | | | 1.8 to 2.3 |
-| sum (min) | 149.2 | | | 131.0 to 160.2 |
+| Bench | tt | ss_hot | ff_cold | Earlier runs, tt, ss_hot, ff_cold |
+|-------|----|--------|---------|-----------------------------------|
+| ring (min) | 6.0 | 6.7 | 8.2 | 7.3 to 8.8, 7.9 to 9.6, 9.4 to 11.8 |
+| model (min) | 9.1 | 8.4 | 9.5 | 9.8 to 12.2, 9.6 to 11.9, 11.3 to 13.5 |
+| loop (min) | 23.6 | 16.9 | 20.8 | 25.9 to 30.6, 20.3 to 25.2, 21.8 to 27.2 |
+| rail (min) | 1.4 | 1.3 | 2.2 | 1.7 to 2.1, 1.6 to 2.0, 2.6 to 3.4 |
+| logic (min), with the fault's rerun | 1.7 | | | 1.8 to 2.3 |
+| sum (min) | 115.8 | | | 131.0 to 160.2 |
 
-The loop bench's block runs took 6.3 to 6.9 minutes a corner (tuning, preset, correction curve, the injected divider lag and the pump runs, the PFD-and-pump zero included at tt since its offset sets the model's steady error), and the split run's single probe about a minute. The whole loop at tt then runs 28 reference cycles and the split run 19 transistor cycles in three segments, at 11 to 13 CPU s a simulated ns. The split runs stay above the 20 minutes that were aimed at (20.3 and 21.8 at the least), and the sum above the 110 that was aimed at.
+The loop bench's block runs took 6.3 to 6.9 minutes a corner (tuning, preset, correction curve, the injected divider lag and the pump runs, the PFD-and-pump zero included at tt since its offset sets the model's steady error), and the split run's single probe about a minute. The whole loop at tt then runs 28 reference cycles and the split run 19 transistor cycles in three segments, at 11 to 13 CPU s a simulated ns. The split run at ff_cold stays above the 20 minutes that were aimed at (20.8 at the least), the one at ss_hot reached 16.9 in the last run but 20.3 to 25.2 in the others, and the sum stays above the 110 that was aimed at.
