@@ -221,7 +221,7 @@ Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. AS
 
 ## 9 Sign-off CPU
 
-`.ci/run` prints the CPU time of every simulation of the sign-off, summed by bench and corner; the logic bench's row holds its Icarus, Yosys and cocotb runs, and the planted fault's rerun of it. The last run of this revision (commit "Merge the plant and logic bench tidy-up") on the 8-core machine, with the thirteen bench runs side by side, took 29 minutes of wall time for the whole of `.ci/run` (1746 s) and 115.8 CPU minutes in all. Three earlier runs of the same benches, whose code differs only in clean-ups of the logic bench that leave its case records unchanged, read 131.0, 149.2 and 160.2 CPU minutes, with every figure the same. Between the fastest and the slowest, every bench differed by 15 to 40 % and single decks by up to 1.9 times, with the machine's load. The budgets of 150 CPU minutes in all and 30 a run therefore hold on this machine only when it is not slowed, and the whole loop at tt has little margin.
+`.ci/run` prints the CPU time of every simulation of the sign-off, summed by bench and corner; the logic bench's row holds its Icarus, Yosys and cocotb runs, and the planted fault's rerun of it. The last run of this revision (commit "Merge the plant and logic bench tidy-up") on the 8-core machine, with the thirteen bench runs side by side, took 29 minutes of wall time for the whole of `.ci/run` (1746 s) and 115.8 CPU minutes in all. Three earlier runs of the same benches, whose code differs only in clean-ups of the logic bench that leave its case records unchanged, read 131.0, 149.2 and 160.2 CPU minutes, with every figure the same. Between the fastest and the slowest run, every bench differed by 30 to 55 % and single decks by up to 1.9 times, with the machine's load. The budgets of 150 CPU minutes in all and 30 a run therefore hold on this machine only when it is not slowed, and the whole loop at tt has little margin.
 
 | Bench | tt | ss_hot | ff_cold | Earlier runs, tt, ss_hot, ff_cold |
 |-------|----|--------|---------|-----------------------------------|
