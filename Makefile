@@ -34,14 +34,15 @@ build/.setup: requirements.txt
 # main job; a bench that fails leaves no plot data, so the plot step stops it.
 loop: ring
 	-$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) -m rebec.plots build/signoff/rebec.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+	$(PYTHON) -m rebec.plots transient build/signoff/rebec.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
 
 ring: setup
 	-$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
 	cp build/signoff/rebec.sim.ring/spec/ring/$(CORNER)/ring_tuning.png doc/plots/tuning_curves.png
 
 model: setup
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+	$(PYTHON) -m rebec.plots sequence build/signoff/rebec.sim.model/spec/model/$(CORNER)/lock/trace_lock_$(CORNER)_312.5.json doc/plots/lock_sequence.png
 
 rail: setup
 	$(SIGNOFF) sim $(CONFIG) rail --corner $(CORNER)

@@ -9,24 +9,6 @@ cd $::sim::ROOT
 set dir     [sim::workdir]
 set sources [lsort [glob [file join $::sim::ROOT rtl *.sv]]]
 
-# Runs a tool in the run folder, adding its CPU seconds to cpu.txt; the
-# tool's output goes to NAME.log and is returned.
-proc timed {name command} {
-    global dir
-    set log [file join $dir $name.log]
-    set status [catch {
-        exec bash -c "cd '$dir' && TIMEFORMAT='$name %U %S' && \
-            { time $command > '$log' 2>&1 ; } 2>> cpu.txt"
-    } message]
-    set fh [open $log r]
-    set text [read $fh]
-    close $fh
-    if {$status} {
-        error "$name failed (see $log): $message"
-    }
-    return $text
-}
-
 proc figure_of {text name} {
     if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
         error "no $name in the output"
@@ -51,7 +33,7 @@ sim::write $script "read_slang [join $sources]
 synth -top rebec_ctrl
 tee -o [file join $dir synth_stat.txt] stat
 "
-timed synth "TMPDIR=/tmp yosys -q -l '[file join $dir synth.full.log]' -s '$script'"
+sim::timed synth "TMPDIR=/tmp yosys -q -l '[file join $dir synth.full.log]' -s '$script'"
 set fh [open [file join $dir synth.full.log] r]
 set text [read $fh]
 close $fh
@@ -75,8 +57,8 @@ sim::figure synth_latches  $latches
 # ------------------------------------------------------------------------------
 
 set vvp [file join $dir reset.vvp]
-timed reset_build "iverilog -g2012 -o '$vvp' [join $sources] '[file join $::sim::ROOT bench logic reset_tb.sv]'"
-set text [timed reset "vvp -n '$vvp'"]
+sim::timed reset_build "iverilog -g2012 -o '$vvp' [join $sources] '[file join $::sim::ROOT bench logic reset_tb.sv]'"
+set text [sim::timed reset "vvp -n '$vvp'"]
 set samples [figure_of $text reset_samples]
 if {$samples < 1000} {
     error "reset test checked $samples cycles"
@@ -89,7 +71,7 @@ sim::figure unknown_outputs [figure_of $text unknown_outputs]
 
 set records [file join $dir logic_cases.jsonl]
 file delete $records
-timed cocotb "env PYTHONPATH='$::sim::ROOT' python3 -m rebec.logic run '[file join $dir cocotb]' '$records'"
+sim::timed cocotb "env PYTHONPATH='$::sim::ROOT' python3 -m rebec.logic run '[file join $dir cocotb]' '$records'"
 set misses [file join $dir logic_misses.txt]
 set summary [sim::python rebec.logic summary $records --misses $misses]
 set fh [open $misses r]

@@ -7,39 +7,32 @@ source [file join [file dirname [info script]] preset.tcl]
 source [file join [file dirname [info script]] blocks.tcl]
 source [file join [file dirname [info script]] pump.tcl]
 
-set dir    [sim::workdir]
-set vdd    [sim::vdd]
-set corner [sim::env SIGNOFF_CORNER tt]
-set fref   312.5e6
-set tref   [expr {1.0 / $fref}]
+source [file join [file dirname [info script]] operating.tcl]
 
-# ------------------------------------------------------------------------------
-# Control window
-# ------------------------------------------------------------------------------
-
-lassign [blocks::window vmon "model: vmon trip points"] window seconds
-set ::blocks::cpu [expr {$::blocks::cpu + $seconds}]
-set low  [dict get $window window_low_v]
-set high [dict get $window window_high_v]
-
-# ------------------------------------------------------------------------------
-# Ring tuning and injection at 2.5 GHz
-# ------------------------------------------------------------------------------
-
-# The range ends (2.0 and 2.67 GHz) are left to the ring bench, because their
-# band searches and correction curves would double this bench's CPU time.
-set ends  [list $low [expr {0.5 * ($low + $high)}] $high]
-set found [preset::find 2.5e9 $tref]
-set band  [dict get $found band]
-set vlock [dict get $found vctrl]
-set level [list [dict get $found run vvirt] [dict get $found run vrep]]
-foreach vctrl $ends {
-    preset::frequency $band [format %.4f $vctrl] $tref
-}
 # two points either side of lock points down to -12 ps
 set shares {-0.07 -0.05 -0.025 -0.01 0.0 0.01 0.025 0.05}
 set correction [blocks::correction nominal $band $vlock $level 2.5e9 $shares]
 set div_lag    [blocks::div_lag nominal $band $vlock $level 2.5e9 $correction]
+
+# ------------------------------------------------------------------------------
+# Band map for the lock from reset
+# ------------------------------------------------------------------------------
+
+# Bands 0 and 15, the nominal band and the middle of the wider gap between
+# them give every band's period as a cubic in the code.
+set codes [lsort -integer -unique [list 0 $band 15]]
+if {$band - 0 >= 15 - $band} {
+    lappend codes [expr {$band / 2}]
+} else {
+    lappend codes [expr {($band + 15 + 1) / 2}]
+}
+if {[llength [lsort -unique $codes]] != 4} {
+    error "band map: bands $codes"
+}
+set measured {}
+foreach code [lsort -integer $codes] {
+    lappend measured "$code:[join [lmap vctrl $ends {preset::frequency $code $vctrl $tref}] ,]"
+}
 
 # ------------------------------------------------------------------------------
 # Pump, filter park, the PFD zero and the logic load's move
@@ -84,6 +77,28 @@ blocks::write_params $params [dict create \
     kick_rise_ps [dict get $correction drift_ps] kick_fall_ps 0]
 set model [sim::python rebec.model figures $params --band $band \
     --pump [file join $dir pump_currents.txt]]
+
+# ------------------------------------------------------------------------------
+# Lock from reset: the sequencer RTL around this corner's model
+# ------------------------------------------------------------------------------
+
+set cases [file join $dir lock]
+file mkdir $cases
+file copy -force $params [file join $cases model_params_$corner.json]
+set map [sim::python rebec.model bandmap {*}$measured --out [file join $cases band_map_$corner.toml] \
+    --corner $corner --window $low $high --park-level [dict get $park park_level_v] \
+    --park-tau-ns [dict get $park park_tau_ns]]
+set text [sim::timed lock "env PYTHONPATH='$::sim::ROOT' python3 -m rebec.logic lock \
+    '[file join $cases build]' '[file join $cases lock_cases.jsonl]' --cases '$cases' \
+    --corner $corner --traces '$cases'"]
+set locks [regexp -all -inline -line {^lock_\w+ = \S+$} $text]
+if {[llength $locks] != 6} {
+    error "lock run printed [llength $locks] of its 6 figures"
+}
+foreach line $locks {
+    regexp {^(\w+) = (\S+)$} $line -> name value
+    sim::figure $name $value
+}
 
 # the model's range-end spur estimates would read the nominal curve here
 set model [dict remove $model ref_spur_est_low_dbc ref_spur_est_high_dbc park_ns]

@@ -254,6 +254,24 @@ proc sim::cpu_seconds {log} {
 
 # Runs a module of the rebec package and returns its `name = value` lines as
 # a dict; a list value holds repeated names in order.
+# Runs a tool in the run folder, adding its CPU seconds to cpu.txt; the
+# tool's output goes to NAME.log and is returned.
+proc sim::timed {name command} {
+    set dir [sim::workdir]
+    set log [file join $dir $name.log]
+    set status [catch {
+        exec bash -c "cd '$dir' && TIMEFORMAT='$name %U %S' && \
+            { time $command > '$log' 2>&1 ; } 2>> cpu.txt"
+    } message]
+    set fh [open $log r]
+    set text [read $fh]
+    close $fh
+    if {$status} {
+        error "$name failed (see $log): $message"
+    }
+    return $text
+}
+
 proc sim::python {module args} {
     set command [list env PYTHONPATH=$::sim::ROOT python3 -m $module {*}$args]
     if {[catch {exec {*}$command 2>@1} output]} {

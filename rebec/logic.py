@@ -172,7 +172,7 @@ def summary(cases):
 # Bench run
 # ------------------------------------------------------------------------------
 
-def run_bench(build, records, only=None):
+def run_bench(build, records, only=None, cases=None, extra=None):
     """Builds the sequencer in Icarus and runs the cocotb cases."""
     from cocotb_tools.check_results import get_results
     from cocotb_tools.runner import get_runner
@@ -192,8 +192,9 @@ def run_bench(build, records, only=None):
         "OMP_NUM_THREADS": "1",
         "OPENBLAS_NUM_THREADS": "1",
         "MKL_NUM_THREADS": "1",
-        "REBEC_LOGIC_CASES": str(root / "tests" / "cases" / "logic"),
+        "REBEC_LOGIC_CASES": str(Path(cases).resolve() if cases else root / "tests" / "cases" / "logic"),
         "REBEC_LOGIC_RECORDS": str(Path(records).resolve()),
+        **(extra or {}),
     }
     if only:
         env["REBEC_LOGIC_ONLY"] = only
@@ -206,6 +207,47 @@ def run_bench(build, records, only=None):
         raise LogicError(str(error)) from None
     if tests < 1 or failed:
         raise LogicError(f"cocotb ran {tests} tests, {failed} failed; see {build / 'sim.log'}")
+
+
+LOCK_POINTS = (("lock_time_us", 312.5), ("lock_time_us_250", 250.0), ("lock_time_us_333", 333.0))
+
+
+def lock_times(entries, corner):
+    """Lock times from reset of one corner's lock cases; a case that missed
+    a check or did not lock fails the lot."""
+    cases = {entry["case"]: entry for entry in entries if "case" in entry}
+    figures = {}
+    for name, f_ref in LOCK_POINTS:
+        case = f"lock_{corner}_{f_ref:g}"
+        entry = cases.get(case)
+        if entry is None:
+            raise LogicError(f"no record of {case}")
+        checks = entry.get("checks")
+        if not isinstance(checks, dict) or not checks:
+            raise LogicError(f"{case}: no checks")
+        missed = sorted(check for check, passed in checks.items() if passed is not True)
+        if missed:
+            raise LogicError(f"{case}: missed {', '.join(missed)}")
+        lock_us = entry.get("lock_us")
+        if isinstance(lock_us, bool) or not isinstance(lock_us, (int, float)) or not math.isfinite(lock_us):
+            raise LogicError(f"{case}: did not lock")
+        figures[name] = float(lock_us)
+        band = entry.get("band")
+        if isinstance(band, bool) or not isinstance(band, int):
+            raise LogicError(f"{case}: no band")
+        figures[name.replace("lock_time_us", "lock_band")] = band
+    return figures
+
+
+def command_lock(args):
+    """The model bench's lock from reset around its own corner's model."""
+    extra = {"REBEC_LOGIC_PLAN": "lock", "REBEC_LOGIC_CORNERS": args.corner}
+    if args.traces:
+        extra["REBEC_LOGIC_TRACES"] = str(Path(args.traces).resolve())
+    run_bench(args.build, args.records, cases=args.cases, extra=extra)
+    for name, value in lock_times(read_records(args.records), args.corner).items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def command_run(args):
@@ -231,6 +273,13 @@ def main(argv=None):
     run.add_argument("records")
     run.add_argument("--only")
     run.set_defaults(handler=command_run)
+    lock = commands.add_parser("lock")
+    lock.add_argument("build")
+    lock.add_argument("records")
+    lock.add_argument("--cases", required=True, help="folder of band_map_CORNER.toml and model_params_CORNER.json")
+    lock.add_argument("--corner", required=True)
+    lock.add_argument("--traces", help="folder for each case's cycle trace")
+    lock.set_defaults(handler=command_lock)
     summarised = commands.add_parser("summary")
     summarised.add_argument("records")
     summarised.add_argument("--misses", required=True, help="file for the failed checks")

@@ -1,8 +1,9 @@
 # ==============================================================================
-# plots.py  lock transient plot of the loop run
+# plots.py  lock transient and start-up sequence plots
 # ==============================================================================
 
 import argparse
+import json
 import pathlib
 import sys
 
@@ -33,13 +34,76 @@ def lock_transient(run, path, first, period, vdd):
     figure.savefig(path, dpi=110)
 
 
+def lock_sequence(trace_file, path):
+    """Band, vctrl, count error and lock of one start from reset, a point a
+    reference cycle, from the logic harness's trace."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    with open(trace_file) as handle:
+        record = json.load(handle)
+    trace = record["trace"]
+    if not trace:
+        raise ValueError(f"{trace_file}: empty trace")
+    time = np.arange(len(trace)) / record["f_ref"] * 1e6
+    series = {name: np.array([float(state[name]) for state in trace])
+              for name in ("band", "vctrl", "count_error", "locked", "inj_en")}
+
+    figure, axes = plt.subplots(4, 1, figsize=(6, 5.5), sharex=True)
+    axes[0].step(time, series["band"], where="post", lw=0.9)
+    axes[0].set_ylabel("band")
+    axes[1].plot(time, series["vctrl"] * 1e3, lw=0.9)
+    axes[1].set_ylabel("vctrl (mV)")
+    axes[2].step(time, series["count_error"], where="post", lw=0.9)
+    axes[2].set_ylabel("count error")
+    axes[3].step(time, series["locked"], where="post", lw=0.9, label="locked")
+    axes[3].step(time, 0.5 * series["inj_en"], where="post", lw=0.9, label="inj_en (0.5)")
+    axes[3].set_ylabel("lock")
+    axes[3].legend(loc="upper left", fontsize=7)
+    axes[3].set_xlabel("time from reset (us)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+
+
+def phase_noise(frequency, parts, path, title=""):
+    """Phase noise at the output by source, with their sum."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from rebec.model import noise
+
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for name, spectrum in parts.items():
+        axis.semilogx(frequency, noise.phase_noise_dbc(spectrum), lw=0.9,
+                      label=name.replace("_", " "))
+    axis.semilogx(frequency, noise.phase_noise_dbc(sum(parts.values())), "k", lw=1.4,
+                  label="total")
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) at 7.5 GHz (dBc/Hz)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rebec.plots")
-    parser.add_argument("run", help="loop bench run folder")
-    parser.add_argument("png")
+    commands = parser.add_subparsers(dest="command", required=True)
+    transient = commands.add_parser("transient")
+    transient.add_argument("run", help="loop bench run folder")
+    transient.add_argument("png")
+    sequence = commands.add_parser("sequence")
+    sequence.add_argument("trace", help="lock case trace of the model bench")
+    sequence.add_argument("png")
     args = parser.parse_args(argv)
-    folder = pathlib.Path(args.run)
     try:
+        if args.command == "sequence":
+            lock_sequence(args.trace, args.png)
+            return 0
+        folder = pathlib.Path(args.run)
         values = dict(line.split("=") for line in
                       (folder / "timing.txt").read_text().split())
         lock_transient(folder, args.png, float(values["first"]),

@@ -154,3 +154,41 @@ def test_summary_needs_its_cases(tmp_path):
     no_flag = [case for case in CASES if case["kind"] != "out_of_band"]
     with pytest.raises(logic.LogicError, match="out-of-band"):
         logic.summary(logic.read_records(write(tmp_path / "s.jsonl", no_flag)))
+
+
+# ------------------------------------------------------------------------------
+# Lock times of the model bench
+# ------------------------------------------------------------------------------
+
+def lock_entry(f_ref, lock_us, band=5, **checks):
+    return {"case": f"lock_ss_hot_{f_ref:g}", "kind": "lock", "lock_us": lock_us, "band": band,
+            "checks": {"ended": True, "outcome": True, **checks}}
+
+
+def lock_records(tmp_path, entries):
+    path = tmp_path / "lock.jsonl"
+    write(path, entries)
+    return logic.read_records(path)
+
+
+def test_lock_times_take_each_reference_its_own_case(tmp_path):
+    entries = [lock_entry(333.0, 1.9, 4), lock_entry(312.5, 2.1), lock_entry(250.0, 2.8, 7)]
+    figures = logic.lock_times(lock_records(tmp_path, entries), "ss_hot")
+    assert figures["lock_time_us"] == 2.1
+    assert figures["lock_time_us_250"] == 2.8
+    assert figures["lock_time_us_333"] == 1.9
+    assert (figures["lock_band_250"], figures["lock_band"]) == (7, 5)
+
+
+@pytest.mark.parametrize("damage", ["missing", "missed_check", "no_lock", "other_corner"])
+def test_lock_times_fail_on_a_bad_case(tmp_path, damage):
+    entries = [lock_entry(333.0, 1.9), lock_entry(312.5, 2.1), lock_entry(250.0, 2.8)]
+    if damage == "missing":
+        entries.pop(1)
+    elif damage == "missed_check":
+        entries[1]["checks"]["holds_lock"] = False
+    elif damage == "no_lock":
+        entries[1]["lock_us"] = None
+    with pytest.raises(logic.LogicError):
+        logic.lock_times(lock_records(tmp_path, entries),
+                         "tt" if damage == "other_corner" else "ss_hot")

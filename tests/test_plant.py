@@ -11,6 +11,7 @@ import pytest
 from rebec.model import params as model_params
 from rebec.model import plant
 from rebec.model.params import ModelError
+from rebec.model.__main__ import main as model_main
 
 CASES = Path(__file__).parent / "cases" / "logic"
 F_REF = 312.5e6
@@ -128,3 +129,50 @@ def test_fast_band_rails_vctrl_high():
     assert high and not low
     assert unit.vctrl == pytest.approx(plant.COMPLIANCE[1])
     assert run(unit, 64, 2) > 64
+
+
+# ------------------------------------------------------------------------------
+# Band map from four measured bands
+# ------------------------------------------------------------------------------
+
+def cubic_map():
+    """Periods cubic in the code, so that four bands give every band exactly."""
+    def frequencies(band):
+        period = 200e-12 * (1 + 0.12 * band + 0.004 * band ** 2 - 0.0001 * band ** 3)
+        return [1 / (0.8 * period), 1 / period, 1 / (1.3 * period)]
+    return frequencies
+
+
+def test_four_bands_give_a_cubic_map_exactly():
+    frequencies = cubic_map()
+    bands = plant.interpolate_bands({code: frequencies(code) for code in (0, 5, 10, 15)})
+    for band in range(16):
+        assert bands[band] == pytest.approx(frequencies(band), rel=1e-9)
+
+
+def test_band_map_is_written_and_read_back(tmp_path):
+    frequencies = cubic_map()
+    path = tmp_path / "band_map.toml"
+    status = model_main(["bandmap", "--out", str(path), "--corner", "tt",
+                         "--window", "0.17", "0.46", "--park-level", "0.31",
+                         "--park-tau-ns", "47"]
+                        + [f"{code}:" + ",".join(f"{f:.9g}" for f in frequencies(code))
+                           for code in (15, 0, 7, 3)])
+    assert status == 0
+    band_map = plant.load_bands(path)
+    assert band_map.park_tau == pytest.approx(47e-9)
+    assert band_map.bands[9][1][1] == pytest.approx(frequencies(9)[1], rel=1e-5)
+
+
+@pytest.mark.parametrize("codes", [(0, 5, 15), (1, 5, 10, 15), (0, 5, 10, 14), (0, 3, 5, 10, 15)])
+def test_band_map_needs_four_bands_with_both_ends(codes):
+    frequencies = cubic_map()
+    with pytest.raises(ModelError):
+        plant.interpolate_bands({code: frequencies(code) for code in codes})
+
+
+def test_band_map_refuses_a_garbled_point(tmp_path):
+    status = model_main(["bandmap", "--out", str(tmp_path / "m.toml"), "--corner", "tt",
+                         "--window", "0.17", "0.46", "--park-level", "0.31",
+                         "--park-tau-ns", "47", "0:1e9,2e9", "5:x", "10:1,2,3", "15:1,2,3"])
+    assert status == 1

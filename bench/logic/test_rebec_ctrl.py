@@ -18,7 +18,8 @@ from rebec.model import spur
 
 CASES = Path(os.environ.get("REBEC_LOGIC_CASES", "tests/cases/logic"))
 RECORDS = Path(os.environ.get("REBEC_LOGIC_RECORDS", "logic_cases.jsonl"))
-CORNERS = ("tt", "ss_hot", "ff_cold")
+CORNERS = tuple(os.environ.get("REBEC_LOGIC_CORNERS", "tt ss_hot ff_cold").split())
+TRACES = os.environ.get("REBEC_LOGIC_TRACES")
 RATIO = 24 // 3
 
 # Sequencer timing, in reference cycles
@@ -140,6 +141,7 @@ class Harness:
                 and abs(plant.vctrl - plant.map.park_level) > PARK_TOLERANCE):
             self.flag("park_short")
         self.trace.append(state)
+        state["vctrl"] = plant.vctrl
 
         edges, low, high = plant.cycle(state["band"], state["hold"], state["gain"],
                                        state["inj_en"])
@@ -254,6 +256,9 @@ async def lock_case(dut, name, kind, corner, f_ref, band_map=None, **options):
         checks["holds_lock"] = bool(state["locked"])
     if failed:
         checks["injection_off"] = not any(state["inj_en"] for state in harness.trace)
+    if TRACES:
+        with open(Path(TRACES) / f"trace_{name}.json", "w") as handle:
+            json.dump({"f_ref": f_ref, "trace": harness.trace}, handle)
     return record(name, kind, checks, harness, corner=corner, f_ref_mhz=f_ref / 1e6,
                   band=harness.trace[-1]["band"], expected=sorted(bands),
                   lock_us=lock_us, cal_fail=bool(failed))
@@ -359,14 +364,20 @@ async def register_cases(dut):
     return entries
 
 
-def plan():
-    """Case names and their coroutines, in order."""
+def lock_plan():
+    """Lock from reset at the reference range's ends and centre."""
     cases = []
     for corner in CORNERS:
         for f_ref in (250e6, 312.5e6, 333e6):
             cases.append((f"lock_{corner}_{f_ref / 1e6:g}",
                           lambda dut, c=corner, f=f_ref:
                               lock_case(dut, f"lock_{c}_{f / 1e6:g}", "lock", c, f)))
+    return cases
+
+
+def plan():
+    """Case names and their coroutines, in order."""
+    cases = lock_plan()
     for corner in CORNERS:
         band_map = model_plant.load_bands(CASES / f"band_map_{corner}.toml")
         park = band_map.park_frequency(0)
@@ -419,10 +430,15 @@ def plan():
 
 @cocotb.test()
 async def sequencer(dut):
-    cases = plan()
-    names = [name for name, _ in cases if name != "registers"]
-    names += ["register_band_override", "register_injection_off",
-              "register_force_off_in_lock"]
+    # the model bench runs the lock cases alone, on its own corner's files
+    if os.environ.get("REBEC_LOGIC_PLAN") == "lock":
+        cases = lock_plan()
+        names = [name for name, _ in cases]
+    else:
+        cases = plan()
+        names = [name for name, _ in cases if name != "registers"]
+        names += ["register_band_override", "register_injection_off",
+                  "register_force_off_in_lock"]
     only = os.environ.get("REBEC_LOGIC_ONLY")
     if only:
         cases = [(name, run) for name, run in cases if name.startswith(only)]

@@ -3,11 +3,14 @@
 # ==============================================================================
 
 import argparse
+import json
 import math
 import sys
 
+import numpy as np
+
 from rebec import pump, wave
-from rebec.model import curves, cycles, spur, transfer
+from rebec.model import curves, cycles, noise, plant, spur, transfer
 from rebec.model.params import ModelError, at_vctrl, load, with_levels
 
 START_CYCLES = 100
@@ -138,6 +141,79 @@ def command_behavioural(args):
     show("icp_high", 0.5 * (at.i_up_high + at.i_dn_high))
 
 
+
+def command_bandmap(args):
+    """Band map for the lock-time run, from four measured bands given as
+    BAND:F_LOW,F_MID,F_HIGH (Hz, at the window's low end, centre and high end)."""
+    measured = {}
+    for item in args.points:
+        try:
+            band, freqs = item.split(":")
+            measured[int(band)] = [float(value) for value in freqs.split(",")]
+        except ValueError:
+            raise ModelError(f"'{item}': not BAND:F_LOW,F_MID,F_HIGH") from None
+    bands = plant.interpolate_bands(measured)
+    plant.write_bands(args.out, args.corner, args.window, args.park_level,
+                      args.park_tau_ns * 1e-9, bands)
+    band_map = plant.load_bands(args.out)
+    for band in range(plant.BANDS):
+        show(f"park_ghz_band{band:02d}", band_map.park_frequency(band) / 1e9)
+
+
+
+def read_json(path, *keys):
+    try:
+        with open(path) as handle:
+            table = json.load(handle)
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: not JSON ({error})") from None
+    for key in keys:
+        if not isinstance(table, dict) or key not in table:
+            raise ModelError(f"{path}: no '{key}'")
+        table = table[key]
+    return table
+
+
+def command_jitter(args):
+    """Random jitter at the output from the measured noise of each block,
+    injection on (gain high) and, for comparison, off (gain low)."""
+    params = load_params(args)
+    band, vctrl = curves.operating_point(params, params.ratio * params.f_ref, args.band)
+    k_op = curves.kvco(curves.tuning_fit(params, band), vctrl)
+    _, beta = curves.correction(params)
+    params = at_vctrl(params, vctrl)
+    ring = read_json(args.ring)
+    blocks = read_json(args.blocks)
+    frequency = noise.offsets(params.period)
+    results = {}
+    for name, injection in (("on", True), ("off", False)):
+        system = transfer.cycle_system(params, k_op, beta, injection, injection)
+        _, _, r, _ = cycles.loop_setting(params, injection, injection)
+        pump = dict(blocks["pump"]["gain_high" if injection else "gain_low"],
+                    on_time_s=blocks["pump"]["on_time_s"])
+        try:
+            parts = noise.output_parts(system, params.period, params.ratio, frequency, ring,
+                                       blocks["reference_edge"], blocks["output_edge"], pump,
+                                       r, params.c1, params.c2, args.temperature, params.f_ref)
+        except KeyError as error:
+            raise ModelError(f"noise files: no {error}") from None
+        results[name] = parts
+    total = sum(results["on"].values())
+    show("jitter_ps", noise.integrate(frequency, total, *noise.BAND) * 1e12)
+    for source, spectrum in results["on"].items():
+        show(f"jitter_{source}_ps", noise.integrate(frequency, spectrum, *noise.BAND) * 1e12)
+    show("jitter_inj_off_ps",
+         noise.integrate(frequency, sum(results["off"].values()), *noise.BAND) * 1e12)
+    for offset in (1e5, 1e6, 1e7, 1e8):
+        level = np.interp(np.log10(offset), np.log10(frequency), noise.phase_noise_dbc(total))
+        show(f"pn_{offset / 1e6:g}mhz_dbc".replace(".", "p"), float(level))
+    if args.plot:
+        from rebec import plots
+        plots.phase_noise(frequency, results["on"], args.plot, args.title or "")
+
+
 # ------------------------------------------------------------------------------
 # Parser
 # ------------------------------------------------------------------------------
@@ -160,7 +236,24 @@ def main(argv=None):
     behavioural = commands.add_parser("behavioural")
     behavioural.set_defaults(handler=command_behavioural)
 
-    for command in (figures, step, simulate, behavioural):
+    jitter = commands.add_parser("jitter")
+    jitter.add_argument("--ring", required=True, help="ring noise terms (rebec.isf)")
+    jitter.add_argument("--blocks", required=True, help="pump and edge noise (rebec.blocknoise)")
+    jitter.add_argument("--temperature", type=float, required=True, help="C")
+    jitter.add_argument("--plot", help="phase noise by source, PNG")
+    jitter.add_argument("--title")
+    jitter.set_defaults(handler=command_jitter)
+
+    bandmap = commands.add_parser("bandmap")
+    bandmap.add_argument("points", nargs="+")
+    bandmap.add_argument("--out", required=True)
+    bandmap.add_argument("--corner", required=True)
+    bandmap.add_argument("--window", type=float, nargs=2, required=True)
+    bandmap.add_argument("--park-level", type=float, required=True)
+    bandmap.add_argument("--park-tau-ns", type=float, required=True)
+    bandmap.set_defaults(handler=command_bandmap)
+
+    for command in (figures, step, simulate, behavioural, jitter):
         command.add_argument("params")
         command.add_argument("--band", type=int)
         command.add_argument("--pump", help="pump bench table of currents against vctrl")

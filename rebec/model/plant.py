@@ -99,6 +99,45 @@ def load_bands(path):
                    park_tau=park_tau, bands=bands)
 
 
+def interpolate_bands(measured):
+    """Every band's frequencies from a few measured bands.
+
+    `measured` maps a band to its ring frequencies at the window's low end,
+    centre and high end. The period at each point is taken as a cubic in
+    the band code through four measured bands (bands 0 and 15 among them),
+    because the bank adds load capacitance, and so delay, nearly in step
+    with the code; on the ring bench's full maps at tt, ss_hot and ff_cold
+    this lies within 0.6 % of every band, against band steps of 5 % or more.
+    """
+    codes = sorted(measured)
+    if len(codes) != 4 or codes[0] != 0 or codes[-1] != BANDS - 1:
+        raise ModelError(f"bands {codes}: four measured bands with 0 and {BANDS - 1} needed")
+    periods = np.array([1.0 / np.asarray(measured[code], dtype=float) for code in codes])
+    if periods.shape != (4, len(POINTS)) or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ModelError("each measured band needs three positive frequencies")
+    bands = {}
+    for band in range(BANDS):
+        weights = [np.prod([(band - other) / (code - other) for other in codes if other != code])
+                   for code in codes]
+        bands[band] = 1.0 / (np.asarray(weights) @ periods)
+    return bands
+
+
+def write_bands(path, corner, window, park_level, park_tau, bands):
+    """Band map file as load_bands reads it (frequencies in Hz, tau in s)."""
+    lines = ["# Band map written by rebec.model bandmap from the model bench's tuning runs",
+             f'corner = "{corner}"',
+             f"window_low_v = {window[0]:.6g}",
+             f"window_high_v = {window[1]:.6g}",
+             f"park_level_v = {park_level:.6g}",
+             f"park_tau_ns = {park_tau * 1e9:.6g}"]
+    for band in range(BANDS):
+        for point, freq in zip(POINTS, bands[band]):
+            lines.append(f"ring_ghz_band{band:02d}_{point} = {freq / 1e9:.6g}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 # ------------------------------------------------------------------------------
 # Plant
 # ------------------------------------------------------------------------------

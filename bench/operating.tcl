@@ -1,0 +1,34 @@
+# ==============================================================================
+# operating.tcl  control window and the 2.5 GHz operating point
+# ==============================================================================
+
+set dir    [sim::workdir]
+set vdd    [sim::vdd]
+set corner [sim::env SIGNOFF_CORNER tt]
+set fref   312.5e6
+set tref   [expr {1.0 / $fref}]
+
+# ------------------------------------------------------------------------------
+# Control window
+# ------------------------------------------------------------------------------
+
+lassign [blocks::window vmon "vmon trip points"] window seconds
+set ::blocks::cpu [expr {$::blocks::cpu + $seconds}]
+set low  [dict get $window window_low_v]
+set high [dict get $window window_high_v]
+
+# ------------------------------------------------------------------------------
+# Ring tuning and injection at 2.5 GHz
+# ------------------------------------------------------------------------------
+
+# The range ends (2.0 and 2.67 GHz) are left to the ring bench, because their
+# band searches and correction curves would double the CPU time of a bench.
+set ends  [list $low [expr {0.5 * ($low + $high)}] $high]
+set found [preset::find 2.5e9 $tref]
+set band  [dict get $found band]
+set vlock [dict get $found vctrl]
+set level [list [dict get $found run vvirt] [dict get $found run vrep]]
+set ends [lmap vctrl $ends {format %.4f $vctrl}]
+foreach vctrl $ends {
+    preset::frequency $band $vctrl $tref
+}
