@@ -321,8 +321,8 @@ proc blocks::write_params {path fields} {
         lappend bands $band section [list vctrl list $vctrl freq list $freq]
     }
     set injection {}
-    set tables [dict get $fields injection]
-    foreach name {nominal low high} {
+    set tables [expr {[dict exists $fields injection] ? [dict get $fields injection] : {}}]
+    foreach name [expr {[dict size $tables] ? {nominal low high} : {}}] {
         set table [expr {[dict exists $tables $name] ? [dict get $tables $name]
                                                      : [dict get $tables nominal]}]
         set curve [blocks::curve $table]
@@ -339,7 +339,6 @@ proc blocks::write_params {path fields} {
         cap_scale number [sim::scale cap] \
         vdd       number [sim::vdd] \
         tuning    section [list window list [dict get $fields window] bands section $bands] \
-        injection section $injection \
         pump      section [list \
             i_up_low  number [expr {1e-6 * [dict get $currents icp_up_low_ua]}] \
             i_dn_low  number [expr {1e-6 * [dict get $currents icp_dn_low_ua]}] \
@@ -348,15 +347,18 @@ proc blocks::write_params {path fields} {
             zero_low_ps  number [dict get $fields zero_low_ps] \
             zero_high_ps number [dict get $fields zero_high_ps]] \
         filter    section [list \
-            r1 number [expr {4.7e3 * [sim::scale res]}] \
-            c1 number [expr {50e-12 * [sim::scale cap]}] \
-            c2 number [expr {2e-12 * [sim::scale cap]}] \
-            r_bypass number 150] \
+            r1 number [dict get $fields filter r1] \
+            c1 number [dict get $fields filter c1] \
+            c2 number [dict get $fields filter c2] \
+            r_bypass number [dict get $fields filter r_bypass]] \
         park      section [list level_v number [dict get $park park_level_v] \
             time_ns number [dict get $park park_ns]] \
         offset_ps number [dict get $fields offset_ps] \
         kicks     section [list rise_ps number [dict get $fields kick_rise_ps] \
             fall_ps number [dict get $fields kick_fall_ps]]]
+    if {[llength $injection]} {
+        lappend items injection section $injection
+    }
     sim::write $path "[blocks::json $items]\n"
     return $path
 }

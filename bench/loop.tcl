@@ -68,7 +68,8 @@ blocks::write_params $params [dict create \
     bands [dict create $band [list $tuned_vctrl $tuned_freq]] \
     window {0.15 0.47} \
     injection [dict create nominal [dict get $correction table]] \
-    currents $currents park $park zero_low_ps $zero_ps zero_high_ps $zero_ps \
+    currents $currents park $park filter [pump::filter $vlock] \
+    zero_low_ps $zero_ps zero_high_ps $zero_ps \
     offset_ps $offset_ps kick_rise_ps [dict get $correction drift_ps] kick_fall_ps 0]
 
 # operating point and Kvco from the fitted tuning curve, since the preset's

@@ -7,6 +7,7 @@ source [file join [file dirname [info script]] preset.tcl]
 source [file join [file dirname [info script]] blocks.tcl]
 source [file join [file dirname [info script]] pump.tcl]
 
+set settle 1
 source [file join [file dirname [info script]] operating.tcl]
 
 # two points either side of lock points down to -12 ps
@@ -19,19 +20,31 @@ set div_lag    [blocks::div_lag nominal $band $vlock $level 2.5e9 $correction]
 # ------------------------------------------------------------------------------
 
 # Bands 0 and 15, the nominal band and the middle of the wider gap between
-# them give every band's period as a cubic in the code.
+# them give every band's period at the window's centre as a cubic in the
+# code, and the nominal band's curve gives each band's window ends. A slow
+# band runs long enough for four of its periods after the start, guessed
+# from a period linear in the code through bands 0 and the nominal one.
 set codes [lsort -integer -unique [list 0 $band 15]]
 if {$band - 0 >= 15 - $band} {
     lappend codes [expr {$band / 2}]
 } else {
     lappend codes [expr {($band + 15 + 1) / 2}]
 }
-if {[llength [lsort -unique $codes]] != 4} {
+set codes [lsort -integer -unique $codes]
+if {[llength $codes] != 4} {
     error "band map: bands $codes"
 }
-set measured {}
-foreach code [lsort -integer $codes] {
-    lappend measured "$code:[join [lmap vctrl $ends {preset::frequency $code $vctrl $tref}] ,]"
+set centre [lindex $ends 1]
+set measured [list "$band:[join [lmap vctrl $ends {preset::frequency $band $vctrl $tref}] ,]"]
+set fastest [expr {1.0 / [preset::frequency 0 $centre $tref]}]
+set nominal [expr {1.0 / [preset::frequency $band $centre $tref]}]
+foreach code $codes {
+    if {$code == $band} {
+        continue
+    }
+    set guess [expr {$fastest + ($nominal - $fastest) * $code / max($band, 1)}]
+    set stop  [format %.3gn [expr {max(3.0, 1e9 * (1.2e-9 + 4.4 * $guess))}]]
+    lappend measured "$code:[preset::frequency $code $centre $tref $stop]"
 }
 
 # ------------------------------------------------------------------------------
@@ -72,7 +85,7 @@ set params [file join $dir model_params.json]
 blocks::write_params $params [dict create \
     bands [dict create $band [list $tuned_vctrl $tuned_freq]] window [list $low $high] \
     injection [dict create nominal [dict get $correction table]] \
-    currents $currents park $park \
+    currents $currents park $park filter [pump::filter $vlock] \
     zero_low_ps $pin(low) zero_high_ps $pin(high) offset_ps $offset(high) \
     kick_rise_ps [dict get $correction drift_ps] kick_fall_ps 0]
 set model [sim::python rebec.model figures $params --band $band \

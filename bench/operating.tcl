@@ -24,10 +24,13 @@ set high [dict get $window window_high_v]
 # The range ends (2.0 and 2.67 GHz) are left to the ring bench, because their
 # band searches and correction curves would double the CPU time of a bench.
 set ends  [list $low [expr {0.5 * ($low + $high)}] $high]
-set found [preset::find 2.5e9 $tref]
+# A bench that pulses the ring sets settle, for the levels the pulses start at.
+set found [preset::find 2.5e9 $tref $settle]
 set band  [dict get $found band]
 set vlock [dict get $found vctrl]
-set level [list [dict get $found run vvirt] [dict get $found run vrep]]
+if {$settle} {
+    set level [list [dict get $found run vvirt] [dict get $found run vrep]]
+}
 set ends [lmap vctrl $ends {format %.4f $vctrl}]
 foreach vctrl $ends {
     preset::frequency $band $vctrl $tref

@@ -190,7 +190,7 @@ wrdata $name.txt v(p0) v(vvirt) v(inj) v(ref_src) v(div) v(ref_pfd) v(vrep)
 # Frequency alone: the ring with the loads on its taps, and no pulser. Every
 # deck with the combiner takes a 1.5 ps step, because longer steps stall
 # ngspice at the band switches (see the step-size failure note).
-proc preset::tune {band vctrl} {
+proc preset::tune {band vctrl {stop 3n}} {
     set dir  [sim::workdir]
     set vdd  [sim::vdd]
     set name tune_${band}_$vctrl
@@ -206,7 +206,7 @@ Xoutbuf   comb clk_out vdd vss outbuf
 Cdiv  div     0 1f
 Cdivl clk_div 0 5.3f
 Cout  clk_out 0 10f
-[preset::start "" $vctrl].tran 1.5p 3n uic
+[preset::start "" $vctrl].tran 1.5p $stop uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -223,10 +223,10 @@ wrdata $name.txt v(p0) v(vvirt)
 # Runs are kept for the bench's own later steps, never shared between benches.
 set ::preset::done [dict create]
 
-proc preset::frequency {band vctrl period} {
+proc preset::frequency {band vctrl period {stop 3n}} {
     set key "$band $vctrl"
     if {![dict exists $::preset::done $key]} {
-        dict set ::preset::done $key [preset::tune $band $vctrl]
+        dict set ::preset::done $key [preset::tune $band $vctrl $stop]
     }
     return [dict get $::preset::done $key frequency]
 }
@@ -237,8 +237,9 @@ proc preset::frequency {band vctrl period} {
 
 # Bands are monotonic (code 0 fastest), so a binary search at the window's
 # middle finds the band nearest the target; vctrl then comes from a secant
-# step between two points of that band.
-proc preset::find {target period} {
+# step between two points of that band. With settle 0 the preset run that
+# settles vvirt and vrep there is left out.
+proc preset::find {target period {settle 1}} {
     set vmid 0.31
     set low  0
     set high 15
@@ -272,6 +273,9 @@ proc preset::find {target period} {
     if {$f3 != $fn} {
         set slope [expr {($f3 - $fn) / ($vctrl - $near)}]
         set vctrl [format %.4f [expr {min(max($vctrl + ($target - $f3) / $slope, 0.15), 0.47)}]]
+    }
+    if {!$settle} {
+        return [dict create band $band vctrl $vctrl kvco $kvco]
     }
     set run [preset::run $band $vctrl $period]
     dict set ::preset::done "$band $vctrl" $run

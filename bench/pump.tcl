@@ -104,6 +104,52 @@ $body.endc
 }
 
 # ------------------------------------------------------------------------------
+# Filter elements
+# ------------------------------------------------------------------------------
+
+# The filter's impedance at vctrl, held at `vctrl` through 1 Tohm, with the
+# bypass open and closed (gain and inj_en). R1, C1, C2 and the bypass's
+# resistance are fitted to it, so that the model reads the filter as built.
+proc pump::filter {vctrl} {
+    set dir [sim::workdir]
+    set vdd [sim::vdd]
+    set sweeps {}
+    foreach {name gain} {open 0 bypassed 1} {
+        append sweeps "alter Vgain dc = [expr {$gain * $vdd}]
+alter Vinj_en dc = [expr {$gain * $vdd}]
+ac dec 10 1e3 1e11
+let zr = real(v(vctrl))
+let zi = imag(v(vctrl))
+wrdata filter_$name.txt zr zi
+"
+    }
+    set deck [sim::write [file join $dir pump_filter.sp] "[sim::head "loop filter impedance at vctrl $vctrl V"]
+Vdd   vdd   0 $vdd
+Vss   vss   0 0
+[pump::controls [list hold 0 gain 0 inj_en 0]]
+Rheld vctrl held 1t
+Vheld held  0 $vctrl
+Iac   0 vctrl dc 0 ac 1
+Xlpf  vctrl gain inj_en hold vdd vss lpf
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+$sweeps.endc
+.end
+"]
+    sim::run $dir $deck
+    set found [sim::python rebec.pump filter [file join $dir filter_open.txt] \
+        [file join $dir filter_bypassed.txt]]
+    foreach {name key} {filter_r1_ohm r1 filter_c1_pf c1 filter_c2_pf c2 filter_bypass_ohm r_bypass
+                        filter_misfit_pct misfit_pct} {
+        set value [dict get $found $key]
+        sim::figure $name [expr {[string match *_pf $name] ? 1e12 * $value : $value}]
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------------------
 # Park in hold from 0 V
 # ------------------------------------------------------------------------------
 

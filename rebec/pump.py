@@ -1,11 +1,12 @@
 # ==============================================================================
-# pump.py  charge pump currents, zero, reset overlap and park time
+# pump.py  pump currents, zero, reset overlap, park time and filter
 # ==============================================================================
 
 import argparse
 import sys
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from rebec import wave
 
@@ -249,6 +250,67 @@ def park(time, value, start=0.0, tolerance=5e-3, settled=1e-3):
 # Command line
 # ------------------------------------------------------------------------------
 
+# ------------------------------------------------------------------------------
+# Loop filter
+# ------------------------------------------------------------------------------
+
+# Largest misfit of the filter's admittance against its three elements
+FILTER_MISFIT = 0.05
+
+
+def filter_elements(frequency, impedance):
+    """R, C1 and C2 of the filter from its impedance at vctrl, with
+
+        Y = 1 / Z = j w C2 + j w C1 / (1 + j w R C1)
+
+    fitted on the relative error of Y. Returns (R, C1, C2, misfit).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = 1.0 / np.asarray(impedance, dtype=complex)
+    if frequency.size < 6 or np.any(np.diff(frequency) <= 0):
+        raise wave.WaveError("filter sweep needs six or more ascending frequencies")
+    if not np.all(np.isfinite(admittance)):
+        raise wave.WaveError("filter impedance is zero or not finite")
+    w = 2 * np.pi * frequency
+    total = admittance[0].imag / w[0]
+    c2 = admittance[-1].imag / w[-1]
+    if not (total > c2 > 0 and admittance[-1].real > 0):
+        raise wave.WaveError("filter sweep does not span its zero and pole")
+
+    def model(log_values):
+        r, c1, c2 = np.exp(log_values)
+        return 1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r * c1)
+
+    def misfit(log_values):
+        error = (model(log_values) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    start = np.log([1.0 / admittance[-1].real, total - c2, c2])
+    fit = least_squares(misfit, start, method="lm")
+    worst = float(np.max(np.abs(model(fit.x) - admittance) / np.abs(admittance)))
+    if worst > FILTER_MISFIT:
+        raise wave.WaveError(f"filter misfit {100 * worst:.1f} % of its admittance")
+    r, c1, c2 = np.exp(fit.x)
+    return float(r), float(c1), float(c2), worst
+
+
+def filter_from_files(open_file, bypassed_file):
+    """R1, C1, C2 with the bypass open and the bypass resistance from the
+    same sweep with it closed, where R1 and the switch are in parallel."""
+    elements = []
+    for path in (open_file, bypassed_file):
+        data = wave.load(path, scale="frequency")
+        for name in ("frequency", "zr", "zi"):
+            if name not in data:
+                raise wave.WaveError(f"{path}: no {name}")
+        elements.append(filter_elements(data["frequency"], data["zr"] + 1j * data["zi"]))
+    (r1, c1, c2, misfit), (r_on, _, _, misfit_on) = elements
+    if not r_on < r1:
+        raise wave.WaveError("closing the bypass does not lower the series resistance")
+    return {"r1": r1, "c1": c1, "c2": c2, "r_bypass": 1.0 / (1.0 / r_on - 1.0 / r1),
+            "misfit_pct": 100 * max(misfit, misfit_on)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="charge pump measurements")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -263,6 +325,9 @@ def main(argv=None):
     parked = commands.add_parser("park")
     parked.add_argument("wave")
     parked.add_argument("--node", default="v(vctrl)")
+    filtered = commands.add_parser("filter")
+    filtered.add_argument("open", help="impedance sweep with the bypass open")
+    filtered.add_argument("bypassed", help="the same with the bypass closed")
     args = parser.parse_args(argv)
 
     try:
@@ -278,6 +343,8 @@ def main(argv=None):
             for index, (skew, net) in enumerate(zip(skews, charges)):
                 result[f"cycle{index}_skew"] = skew
                 result[f"cycle{index}_charge"] = net
+        elif args.command == "filter":
+            result = filter_from_files(args.open, args.bypassed)
         else:
             data = wave.load(args.wave)
             if args.node not in data:

@@ -15,8 +15,9 @@ class WaveError(ValueError):
 # Reading
 # ------------------------------------------------------------------------------
 
-def load(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+def load(path, scale="time"):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames; its
+    first column is the scale (time, or frequency for an ac sweep)."""
     try:
         with open(path) as handle:
             names = handle.readline().split()
@@ -25,15 +26,15 @@ def load(path):
                 data = np.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
         raise WaveError(f"{path}: {error}") from error
-    if not names or names[0] != "time":
-        raise WaveError(f"{path}: no header line starting with 'time'")
+    if not names or names[0] != scale:
+        raise WaveError(f"{path}: no header line starting with '{scale}'")
     if data.size == 0 or data.shape[1] != len(names):
         raise WaveError(f"{path}: {data.shape[1] if data.size else 0} columns "
                         f"for {len(names)} names")
     if not np.all(np.isfinite(data)):
         raise WaveError(f"{path}: non-finite samples")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise WaveError(f"{path}: time runs backwards")
+        raise WaveError(f"{path}: {scale} runs backwards")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

@@ -143,9 +143,13 @@ def cubic_map():
     return frequencies
 
 
+def measured(frequencies, codes, shaped):
+    return {code: frequencies(code) if code == shaped else frequencies(code)[1] for code in codes}
+
+
 def test_four_bands_give_a_cubic_map_exactly():
     frequencies = cubic_map()
-    bands = plant.interpolate_bands({code: frequencies(code) for code in (0, 5, 10, 15)})
+    bands = plant.interpolate_bands(measured(frequencies, (0, 5, 10, 15), 5))
     for band in range(16):
         assert bands[band] == pytest.approx(frequencies(band), rel=1e-9)
 
@@ -157,18 +161,29 @@ def test_band_map_is_written_and_read_back(tmp_path):
                          "--window", "0.17", "0.46", "--park-level", "0.31",
                          "--park-tau-ns", "47"]
                         + [f"{code}:" + ",".join(f"{f:.9g}" for f in frequencies(code))
-                           for code in (15, 0, 7, 3)])
+                           for code in (7,)]
+                        + [f"{code}:{frequencies(code)[1]:.9g}" for code in (15, 0, 3)])
     assert status == 0
     band_map = plant.load_bands(path)
     assert band_map.park_tau == pytest.approx(47e-9)
     assert band_map.bands[9][1][1] == pytest.approx(frequencies(9)[1], rel=1e-5)
 
 
-@pytest.mark.parametrize("codes", [(0, 5, 15), (1, 5, 10, 15), (0, 5, 10, 14), (0, 3, 5, 10, 15)])
-def test_band_map_needs_four_bands_with_both_ends(codes):
+@pytest.mark.parametrize("codes, shaped", [((0, 5, 15), 5), ((1, 5, 10, 15), 5),
+                                           ((0, 5, 10, 14), 5), ((0, 3, 5, 10, 15), 5),
+                                           ((0, 5, 10, 15), None)])
+def test_band_map_needs_four_bands_with_both_ends_and_one_shape(codes, shaped):
     frequencies = cubic_map()
     with pytest.raises(ModelError):
-        plant.interpolate_bands({code: frequencies(code) for code in codes})
+        plant.interpolate_bands(measured(frequencies, codes, shaped))
+
+
+def test_band_map_needs_only_one_shape():
+    frequencies = cubic_map()
+    table = measured(frequencies, (0, 5, 10, 15), 5)
+    table[10] = frequencies(10)
+    with pytest.raises(ModelError):
+        plant.interpolate_bands(table)
 
 
 def test_band_map_refuses_a_garbled_point(tmp_path):

@@ -261,3 +261,52 @@ def test_park_garbled_fails():
         pump.park(time, value)
     with pytest.raises(WaveError):
         pump.park(time[:10], value[:10])
+
+
+# ------------------------------------------------------------------------------
+# Loop filter elements
+# ------------------------------------------------------------------------------
+
+def filter_sweep(path, r, c1, c2):
+    frequency = np.geomspace(1e3, 1e11, 81)
+    w = 2 * np.pi * frequency
+    z = 1 / (1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r * c1))
+    rows = "".join(f"{f:.12e} {v.real:.12e} {v.imag:.12e}\n" for f, v in zip(frequency, z))
+    path.write_text(" frequency zr zi\n" + rows)
+    return path
+
+
+def test_filter_elements_and_bypass_from_two_sweeps(tmp_path):
+    closed = 4.7e3 * 150 / (4.7e3 + 150)
+    result = pump.filter_from_files(filter_sweep(tmp_path / "open.txt", 4.7e3, 50e-12, 2e-12),
+                                    filter_sweep(tmp_path / "closed.txt", closed, 50e-12, 2e-12))
+    assert result["r1"] == pytest.approx(4.7e3, rel=1e-4)
+    assert result["c1"] == pytest.approx(50e-12, rel=1e-4)
+    assert result["c2"] == pytest.approx(2e-12, rel=1e-4)
+    assert result["r_bypass"] == pytest.approx(150, rel=1e-3)
+    assert result["misfit_pct"] < 0.01
+
+
+def test_filter_sweeps_given_the_wrong_way_round_fail(tmp_path):
+    closed = 4.7e3 * 150 / (4.7e3 + 150)
+    with pytest.raises(WaveError):
+        pump.filter_from_files(filter_sweep(tmp_path / "closed.txt", closed, 50e-12, 2e-12),
+                               filter_sweep(tmp_path / "open.txt", 4.7e3, 50e-12, 2e-12))
+
+
+def test_filter_that_is_not_rc_fails(tmp_path):
+    path = filter_sweep(tmp_path / "open.txt", 4.7e3, 50e-12, 2e-12)
+    lines = path.read_text().splitlines()
+    # a resonance halfway up the sweep
+    frequency, real, imag = map(float, lines[40].split())
+    lines[40] = f"{frequency:.12e} {real * 30:.12e} {-imag:.12e}"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveError):
+        pump.filter_from_files(path, path)
+
+
+def test_filter_sweep_without_its_columns_fails(tmp_path):
+    path = tmp_path / "open.txt"
+    path.write_text(" time zr zi\n0 1 2\n")
+    with pytest.raises(WaveError):
+        pump.filter_from_files(path, path)

@@ -144,14 +144,15 @@ def command_behavioural(args):
 
 def command_bandmap(args):
     """Band map for the lock-time run, from four measured bands given as
-    BAND:F_LOW,F_MID,F_HIGH (Hz, at the window's low end, centre and high end)."""
+    BAND:F_CENTRE, one of them as BAND:F_LOW,F_CENTRE,F_HIGH (Hz, at the
+    window's low end, centre and high end)."""
     measured = {}
     for item in args.points:
         try:
             band, freqs = item.split(":")
             measured[int(band)] = [float(value) for value in freqs.split(",")]
         except ValueError:
-            raise ModelError(f"'{item}': not BAND:F_LOW,F_MID,F_HIGH") from None
+            raise ModelError(f"'{item}': not BAND:F_CENTRE or BAND:F_LOW,F_CENTRE,F_HIGH") from None
     bands = plant.interpolate_bands(measured)
     plant.write_bands(args.out, args.corner, args.window, args.park_level,
                       args.park_tau_ns * 1e-9, bands)
@@ -174,6 +175,31 @@ def read_json(path, *keys):
             raise ModelError(f"{path}: no '{key}'")
         table = table[key]
     return table
+
+
+def command_acquisition(args):
+    """The tracking loop with injection off and the low pump current, as
+    the sequencer runs it to lock before injection: Kvco and the pump's
+    current at each window end, and the worse phase margin."""
+    params = load_params(args)
+    band, vctrl = curves.operating_point(params, params.ratio * params.f_ref, args.band)
+    fit = curves.tuning_fit(params, band)
+    show("band", band)
+    show("vctrl_v", vctrl)
+    show("kvco_ghz_per_v", curves.kvco(fit, vctrl) / 1e9)
+    margins = []
+    for name, end in zip(("low", "high"), params.window):
+        at = at_vctrl(params, end)
+        kvco = curves.kvco(fit, end)
+        bandwidth, margin = transfer.margin(at, kvco, 0.0, False, False)
+        margins.append(margin)
+        show(f"kvco_{name}_ghz_per_v", kvco / 1e9)
+        show(f"icp_low_at_{name}_end_ua", 0.5 * (at.i_up_low + at.i_dn_low) * 1e6)
+        show(f"bw_off_{name}_mhz", bandwidth / 1e6)
+        show(f"pm_off_{name}_deg", margin)
+    show("pm_off_deg", transfer.worst(margins))
+    at = at_vctrl(params, vctrl)
+    show("bw_off_mhz", transfer.margin(at, curves.kvco(fit, vctrl), 0.0, False, False)[0] / 1e6)
 
 
 def command_jitter(args):
@@ -236,6 +262,9 @@ def main(argv=None):
     behavioural = commands.add_parser("behavioural")
     behavioural.set_defaults(handler=command_behavioural)
 
+    acquisition = commands.add_parser("acquisition")
+    acquisition.set_defaults(handler=command_acquisition)
+
     jitter = commands.add_parser("jitter")
     jitter.add_argument("--ring", required=True, help="ring noise terms (rebec.isf)")
     jitter.add_argument("--blocks", required=True, help="pump and edge noise (rebec.blocknoise)")
@@ -253,7 +282,7 @@ def main(argv=None):
     bandmap.add_argument("--park-tau-ns", type=float, required=True)
     bandmap.set_defaults(handler=command_bandmap)
 
-    for command in (figures, step, simulate, behavioural, jitter):
+    for command in (figures, step, simulate, behavioural, acquisition, jitter):
         command.add_argument("params")
         command.add_argument("--band", type=int)
         command.add_argument("--pump", help="pump bench table of currents against vctrl")

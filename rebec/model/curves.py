@@ -71,6 +71,8 @@ def correction(params, name="nominal"):
     L is the error (p0's free-running fall less the pulse start) at which
     the shift crosses zero going down; beta = -dS/dx there.
     """
+    if name not in params.injection:
+        raise ModelError(f"no injection.{name} curve")
     error, shift = params.injection[name]
     try:
         lock, beta, _, _ = ring.correction_figures(error, shift)
@@ -87,6 +89,6 @@ def correction_function(params, name="nominal"):
     S(x) = shift(L + x), interpolated on the measured curve and held at its
     ends; near lock S(x) = -beta x.
     """
-    error, shift = params.injection[name]
     lock, _ = correction(params, name)
+    error, shift = params.injection[name]
     return lambda x: np.interp(lock + x, error, shift)

@@ -123,6 +123,8 @@ def load(path):
                                    of band B, for every measured band
         injection.nominal          {error_ps: [...], shift_ps: [...]} correction
         injection.low, .high       curve at 2.5 GHz, 2.0 GHz and 2.67 GHz
+                                   (the section is left out by a bench that
+                                   measures the loop with injection off)
         pump.i_up_low, i_dn_low    unit currents (gain low)
         pump.i_up_high, i_dn_high  currents with gain and inj_en
         pump.zero_low_ps           PFD-and-pump zero in each gain state
@@ -185,8 +187,8 @@ def parse(data):
 
     # correction curves
     injection = {}
-    table = _field(data, "injection", "file")
-    for name in ("nominal", "low", "high"):
+    table = data.get("injection", {})
+    for name in ("nominal", "low", "high") if table else ():
         where = f"injection.{name}"
         error, shift = _curve(_field(table, name, "injection"),
                               "error_ps", "shift_ps", where)

@@ -102,24 +102,33 @@ def load_bands(path):
 def interpolate_bands(measured):
     """Every band's frequencies from a few measured bands.
 
-    `measured` maps a band to its ring frequencies at the window's low end,
-    centre and high end. The period at each point is taken as a cubic in
-    the band code through four measured bands (bands 0 and 15 among them),
-    because the bank adds load capacitance, and so delay, nearly in step
-    with the code; on the ring bench's full maps at tt, ss_hot and ff_cold
-    this lies within 0.6 % of every band, against band steps of 5 % or more.
+    `measured` maps four bands (0 and 15 among them) to their ring
+    frequency at the window's centre, and one of them to its frequencies
+    at the window's low end, centre and high end. The period at the centre
+    is taken as a cubic in the band code through the four, because the bank
+    adds load capacitance, and so delay, nearly in step with the code; each
+    band's ends keep the shaped band's ratios to its centre. On the ring
+    bench's full maps at tt, ss_hot and ff_cold this lies within 0.5 % of
+    every band at the centre and 2.3 % at the ends, against band steps of
+    5 % or more.
     """
     codes = sorted(measured)
     if len(codes) != 4 or codes[0] != 0 or codes[-1] != BANDS - 1:
         raise ModelError(f"bands {codes}: four measured bands with 0 and {BANDS - 1} needed")
-    periods = np.array([1.0 / np.asarray(measured[code], dtype=float) for code in codes])
-    if periods.shape != (4, len(POINTS)) or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
-        raise ModelError("each measured band needs three positive frequencies")
+    values = {code: np.atleast_1d(np.asarray(measured[code], dtype=float)) for code in codes}
+    shaped = [code for code in codes if values[code].size == len(POINTS)]
+    if len(shaped) != 1 or any(values[code].size not in (1, len(POINTS)) for code in codes):
+        raise ModelError("one band with three frequencies and three with one needed")
+    for code in codes:
+        if not np.all(np.isfinite(values[code])) or np.any(values[code] <= 0):
+            raise ModelError(f"band {code}: frequencies must be positive")
+    shape = values[shaped[0]] / values[shaped[0]][1]
+    periods = np.array([1.0 / values[code][1 if values[code].size > 1 else 0] for code in codes])
     bands = {}
     for band in range(BANDS):
         weights = [np.prod([(band - other) / (code - other) for other in codes if other != code])
                    for code in codes]
-        bands[band] = 1.0 / (np.asarray(weights) @ periods)
+        bands[band] = shape / (np.asarray(weights) @ periods)
     return bands
 
 
