@@ -200,7 +200,7 @@ wrdata $name.txt v(clk_out) i(vdd) v(xdut.vctrl) v(xdut.xlpf.zero) v(xdut.p0) v(
 # the divider follows, and the level that vctrl and the filter's zero node
 # share after the release. The first reference edge is placed for the first
 # pulse's pre-pulse error `target`, with the pulse `delay` after its edge.
-set earliest 0.9e-9
+set earliest 1.0e-9
 set latest   4.25e-9
 
 # Probe from `vic`: the first reference edge for the pre-pulse error
