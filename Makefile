@@ -8,7 +8,7 @@ CONFIG  := signoff/rebec.toml
 CORNER  ?= tt
 RUNS    := build/run
 
-.PHONY: all setup loop loop-corners ports ring rail model logic synth behavioural test unit signoff pending tb clean
+.PHONY: all setup loop loop-corners ports ring rail model logic synth behavioural block-noise test unit signoff pending tb clean
 
 all: loop
 
@@ -66,6 +66,14 @@ ports: setup
 # datasheet records both.
 loop-corners: setup
 	-REBEC_LOOP_MODE=full $(SIGNOFF) sim $(CONFIG) loop --corner tt,ss_hot,ff_cold
+
+# Pump, reference edge and output edge noise at the corner of the REBEC_*
+# variables (typical when unset), outside CI
+NOISE_DIR ?= $(RUNS)/block-noise
+
+block-noise: setup
+	@mkdir -p $(NOISE_DIR)
+	SIGNOFF_DIR=$(abspath $(NOISE_DIR)) tclsh bench/blocknoise.tcl
 
 # The same loop on the behavioural bench models, as it was first closed
 behavioural: setup
