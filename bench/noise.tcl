@@ -160,8 +160,10 @@ proc noise::kick_source {label node times charge} {
 # transient, so that every copy takes the same time steps. The quiet copy's
 # nodes in `held` go to <name>_nodes.txt for the bias points, every copy's
 # `edge` node and kicked node to <name>_wave.txt, and the kicks are listed in
-# <name>_kicks.txt.
-proc noise::kick_run {name circuit copies edge stop step held} {
+# <name>_kicks.txt. With `start` empty in place of uic, the .ic levels hold
+# their nodes through an operating point instead, which also settles the
+# devices' internal nodes, so that a run can start in the middle of an edge.
+proc noise::kick_run {name circuit copies edge stop step held {start uic}} {
     set dir   [sim::workdir]
     set parts [noise::parts $circuit]
     set labels quiet
@@ -187,7 +189,7 @@ proc noise::kick_run {name circuit copies edge stop step held} {
     }
     set text "[noise::copies $parts $labels]\n[join $sources \n]\n.save [join [concat $saved $bias] { }]"
     set log [noise::deck $name "$name: charge kicks" $text \
-        "tran $step $stop 0 $step uic\nwrdata ${name}_wave.txt [join $saved { }]\nwrdata ${name}_nodes.txt [join $bias { }]"]
+        "tran $step $stop 0 $step $start\nwrdata ${name}_wave.txt [join $saved { }]\nwrdata ${name}_nodes.txt [join $bias { }]"]
     return [dict create wave [file join $dir ${name}_wave.txt] nodes [file join $dir ${name}_nodes.txt] \
         kicks $kicks log $log]
 }

@@ -10,9 +10,12 @@ import sys
 
 import numpy as np
 
-from rebec import wave
+from rebec import isf, wave
+from rebec.model.noise import edge_terms
+from rebec.model.params import ModelError
 
 GAINS = ("low", "high")
+EDGES = ("reference_edge", "output_edge")
 
 # The pump's white level is read on this span, above the flicker corner and
 # below the roll-off of its bias nodes (Hz).
@@ -22,6 +25,14 @@ PLATEAU_FLATNESS = 0.2
 # Up and down must start within this of each other (s) for their widths to
 # be the zero-error widths: 20 ps of skew moves the later pulse by 3 ps.
 ALIGNED = 2e-12
+
+# Sample spacing of the replayed taps (s)
+REPLAY_SPACING = 5e-12
+
+# The kick runs of an edge start from a quiet run's levels, read between its
+# time steps, at their kicks, so their quiet copies may cross this far
+# apart (s); 0.11 ps was seen at tt.
+QUIET_SPREAD = 0.5e-12
 
 
 # ------------------------------------------------------------------------------
@@ -120,6 +131,226 @@ def on_time(data, vdd, period, start, aligned=ALIGNED):
     dn = float(np.median(widths["dn"]))
     return {"up_width": up, "dn_width": dn, "on_time": 0.5 * (up + dn),
             "skew": float(max(skews, key=abs))}
+
+
+# ------------------------------------------------------------------------------
+# Output edge replay
+# ------------------------------------------------------------------------------
+
+def output_window(data, vdd, before, after, skip=1.2e-9):
+    """The last p0 rise whose clk_out rise follows it, with room around it.
+
+    p0 is read at half the mean of vvirt, on which it swings, and clk_out at
+    mid-supply. Returns the window's start and stop and the two edges.
+    """
+    time = data["time"]
+    vvirt = float(np.mean(data["v(vvirt)"][time > skip]))
+    rises = wave.crossings(time, data["v(p0)"], 0.5 * vvirt, +1)
+    outputs = wave.crossings(time, data["v(clk_out)"], 0.5 * vdd, +1)
+    falls = wave.crossings(time, data["v(p0)"], 0.5 * vvirt, -1)
+    if falls.size < 3:
+        raise wave.WaveError("the ring does not run")
+    quarter = 0.25 * float(np.mean(np.diff(falls)))
+    for rise in rises[::-1]:
+        if rise - before < skip or rise + after > time[-1]:
+            continue
+        follow = outputs[(outputs > rise) & (outputs < rise + quarter)]
+        if follow.size:
+            if follow[0] > rise + after:
+                raise wave.WaveError(f"clk_out rises {follow[0] - rise:.3g} s after p0, "
+                                     f"past the window's end")
+            return {"start": float(rise - before), "stop": float(rise + after),
+                    "p0_rise": float(rise), "clk_out_rise": float(follow[0]), "vvirt": vvirt}
+    raise wave.WaveError("no p0 rise with a clk_out rise after it inside the run")
+
+
+def replay(data, sources, nodes, start, stop, shift=0.0, spacing=REPLAY_SPACING):
+    """PWL text of each source from `shift` into the window start to stop,
+    on the window's time less shift, and the level of each node at the
+    window's start.
+
+    Every PWL corner restarts ngspice's step control, so the ring run's own
+    samples (1.5 ps apart) are thinned to a grid of `spacing` from start;
+    the taps bend over tens of ps, and 5 ps leaves them within about 1 mV.
+    """
+    time = data["time"]
+    if start < time[0] or stop > time[-1] or stop <= start or spacing <= 0:
+        raise wave.WaveError(f"window {start:.4g} to {stop:.4g} s outside the run")
+    if not 0 <= shift < stop - start:
+        raise wave.WaveError(f"shift {shift:.3g} s lies outside the window")
+    grid = start + spacing * np.arange(int(math.ceil((stop - start) / spacing)) + 1)
+    points = np.concatenate(([start + shift], grid[grid > start + shift + 1e-15]))
+    points[-1] = min(points[-1], stop)
+    waves = {}
+    for name in sources:
+        if f"v({name})" not in data:
+            raise wave.WaveError(f"no v({name}) in the run")
+        values = np.interp(points, time, data[f"v({name})"])
+        waves[name] = " ".join(f"{t:.6e} {v:.6f}" for t, v in zip(points - points[0], values))
+    levels = {}
+    for name in nodes:
+        if f"v({name})" not in data:
+            raise wave.WaveError(f"no v({name}) in the run")
+        levels[name] = float(np.interp(start, time, data[f"v({name})"]))
+    return waves, levels
+
+
+# ------------------------------------------------------------------------------
+# Edge kicks and bias points
+# ------------------------------------------------------------------------------
+
+def single_kicks(kicks):
+    """Node, time and charge of each copy of a kick table, one kick a copy."""
+    result = {}
+    for copy, (node, times, charges, _) in kicks.items():
+        if times.size != 1:
+            raise wave.WaveError(f"copy {copy} holds {times.size} kicks, not one")
+        result[copy] = (node, float(times[0]), float(charges[0]))
+    return result
+
+
+def kick_times(runs):
+    """The offsets of the kicks of every run on the edge's time, which every
+    node must share. runs pairs each kick table with the time into the edge
+    at which its run starts."""
+    by_node = {}
+    for kicks, shift in runs:
+        for node, time, _ in single_kicks(kicks).values():
+            by_node.setdefault(node, []).append(time + shift)
+    if not by_node:
+        raise wave.WaveError("no kicks")
+    offsets = None
+    for node, times in by_node.items():
+        times = np.sort(times)
+        if np.any(np.diff(times) <= 0):
+            raise wave.WaveError(f"node {node} is kicked twice at one offset")
+        if offsets is None:
+            offsets = times
+        elif times.size != offsets.size or np.any(np.abs(times - offsets) > 1e-18):
+            raise wave.WaveError(f"node {node} is kicked at other offsets than the rest")
+    return offsets
+
+
+def bias_levels(data, times):
+    """Every quiet node's level at the given times: names and a (times, nodes) array."""
+    names, columns = [], []
+    for key, values in data.items():
+        if key == "time":
+            continue
+        if not (key.startswith("v(xquiet.") and key.endswith(")")):
+            raise wave.WaveError(f"node column {key} is not a quiet copy's node")
+        names.append(key[len("v(xquiet."):-1])
+        columns.append(np.interp(times, data["time"], values))
+    if not names:
+        raise wave.WaveError("no quiet node in the run")
+    if times[0] < data["time"][0] or times[-1] > data["time"][-1]:
+        raise wave.WaveError("kick offsets lie outside the run")
+    return names, np.column_stack(columns)
+
+
+def edge_time(time, value, level):
+    """The one rising crossing of an edge run."""
+    crossings = wave.crossings(time, value, level, +1)
+    if crossings.size != 1:
+        raise wave.WaveError(f"{crossings.size} rising crossings of {level:.3g} V, not one")
+    return float(crossings[0])
+
+
+def edge_isf(runs, edge, level):
+    """h of every kicked node at the shared offsets, in s/C.
+
+    runs holds each kick run's waveforms, its kick table and the time into
+    the edge at which it starts. A kicked copy is read against its own run's
+    quiet copy, with which it shares every time step: h is the kicked copy's
+    crossing less the quiet copy's, over the kick's charge, so a positive h
+    delays the edge. Returns the offsets, {node: h}, the quiet edge's time
+    and the spread of the runs' quiet edges.
+    """
+    offsets = kick_times([(kicks, shift) for _, kicks, shift in runs])
+    quiet = f"v(xquiet.{edge})"
+    sensitivity = {}
+    references = []
+    for data, kicks, shift in runs:
+        if quiet not in data:
+            raise wave.WaveError(f"a run has no {quiet}")
+        reference = edge_time(data["time"], data[quiet], level)
+        references.append(reference + shift)
+        for copy, (node, time, charge) in single_kicks(kicks).items():
+            name = f"v(x{copy}.{edge})"
+            if name not in data:
+                raise wave.WaveError(f"a run has no {name}")
+            moved = edge_time(data["time"], data[name], level) - reference
+            row = sensitivity.setdefault(node, np.full(offsets.size, np.nan))
+            row[int(np.argmin(np.abs(offsets - time - shift)))] = moved / charge
+    for node, row in sensitivity.items():
+        if not np.all(np.isfinite(row)):
+            raise wave.WaveError(f"node {node} lacks a kick at some offset")
+    if np.ptp(references) > QUIET_SPREAD:
+        raise wave.WaveError(f"the quiet copies of the runs cross {np.ptp(references):.3g} s apart")
+    return offsets, sensitivity, float(np.mean(references)), float(np.ptp(references))
+
+
+def restart_levels(data, time, skip=()):
+    """.ic text of every quiet node's level at `time`, less the nodes in skip."""
+    names, values = bias_levels(data, np.array([time]))
+    levels = [f"v({name})={value:.9g}" for name, value in zip(names, values[0])
+              if name not in skip]
+    return ".ic " + " ".join(levels)
+
+
+def edge_noise(offsets, sensitivity, noise, frequency):
+    """A and B(f) of the edge, in total and by node, through edge_terms."""
+    nodes = sorted(sensitivity)
+    if set(noise) != set(nodes):
+        raise wave.WaveError(f"noise tables for {sorted(noise)}, kicks for {nodes}")
+    h = np.array([sensitivity[node] for node in nodes])
+    spectra = np.array([noise[node] for node in nodes])
+    try:
+        a, b = edge_terms(offsets, h, spectra, frequency)
+        by_node = {node: edge_terms(offsets, h[index], spectra[index], frequency)
+                   for index, node in enumerate(nodes)}
+    except ModelError as error:
+        raise wave.WaveError(str(error)) from error
+    return a, b, by_node
+
+
+def edge_section(offsets, sensitivity, noise, frequency, charge, reference):
+    a, b, by_node = edge_noise(offsets, sensitivity, noise, frequency)
+    section = {"white_s2": a, "flicker_s2_per_hz": [float(value) for value in b],
+               "frequency_hz": [float(value) for value in frequency],
+               "edge_time_s": reference, "kicks": int(offsets.size * len(sensitivity)),
+               "bias_points": int(offsets.size), "charge_c": charge, "nodes": {}}
+    for node, (a_node, b_node) in by_node.items():
+        section["nodes"][node] = {
+            "white_s2": a_node,
+            "flicker_s2_per_hz_at_1mhz": isf.at_frequency(frequency, b_node, 1e6),
+            "kick_offset_s": [float(value) for value in offsets],
+            "isf_s_per_c": [float(value) for value in sensitivity[node]]}
+    return section
+
+
+def edge_figures(name, section):
+    """Printed figures of an edge section, read back from it."""
+    if not isinstance(section, dict):
+        raise wave.WaveError(f"{name} is not a section")
+    a = section.get("white_s2")
+    if not isinstance(a, (int, float)) or not math.isfinite(a) or a <= 0:
+        raise wave.WaveError(f"{name} white_s2 is {a!r}")
+    frequency = np.asarray(section.get("frequency_hz", []), dtype=float)
+    b = np.asarray(section.get("flicker_s2_per_hz", []), dtype=float)
+    if frequency.size < 2 or frequency.shape != b.shape or not np.all(np.isfinite(b)):
+        raise wave.WaveError(f"{name}: frequency and flicker lists do not match")
+    try:
+        flicker = isf.at_frequency(frequency, b, 1e6)
+    except isf.IsfError as error:
+        raise wave.WaveError(f"{name}: {error}") from error
+    nodes = section.get("nodes")
+    if not isinstance(nodes, dict) or not nodes:
+        raise wave.WaveError(f"{name} has no nodes")
+    worst = max(nodes, key=lambda node: nodes[node]["white_s2"])
+    return {f"{name}_jitter_fs": 1e15 * math.sqrt(a / 2),
+            f"{name}_flicker_1mhz_s2_per_hz": flicker,
+            f"{name}_largest_white_share": nodes[worst]["white_s2"] / a}
 
 
 # ------------------------------------------------------------------------------
@@ -222,11 +453,89 @@ def command_pump(args):
     return figures
 
 
+def kick_runs(kicks, shifts):
+    if len(kicks) != len(shifts):
+        raise wave.WaveError(f"{len(kicks)} kick tables for {len(shifts)} start times")
+    return [(isf.read_kicks(path), shift) for path, shift in zip(kicks, shifts)]
+
+
+def command_bias(args):
+    offsets = kick_times(kick_runs(args.kicks, args.shifts))
+    names, values = bias_levels(wave.load(args.nodes), offsets)
+    isf.write_bias(args.out, offsets, names, values)
+    return {"points": offsets.size, "nodes": len(names)}
+
+
+def command_edge(args):
+    result = load_result(args.json)
+    if len(args.wave) != len(args.kicks):
+        raise wave.WaveError(f"{len(args.wave)} kick runs for {len(args.kicks)} kick tables")
+    tables = kick_runs(args.kicks, args.shifts)
+    runs = [(wave.load(path), kicks, shift) for path, (kicks, shift) in zip(args.wave, tables)]
+    offsets, sensitivity, reference, spread = edge_isf(runs, args.edge, args.level)
+    times, held, values = isf.read_bias(args.bias)
+    if times.size != offsets.size or np.any(np.abs(times - offsets) > 1e-15):
+        raise wave.WaveError("the bias points are not the kick offsets")
+    isf.check_holds(args.op_levels, args.op_currents, held, values)
+    noise = {}
+    frequency = None
+    for item in args.noise:
+        node, _, path = item.partition("=")
+        if not path:
+            raise wave.WaveError(f"--noise takes node=path, not {item}")
+        this, noise[node] = isf.read_noise(path, offsets.size)
+        if frequency is not None and (this.shape != frequency.shape or np.any(this != frequency)):
+            raise wave.WaveError(f"{path}: another frequency sweep")
+        frequency = this
+    charge = float(np.median([abs(c) for kicks, _ in tables
+                              for _, _, c in single_kicks(kicks).values()]))
+    section = edge_section(offsets, sensitivity, noise, frequency, charge, reference)
+    result[args.name] = section
+    save_result(args.json, result)
+    figures = edge_figures(args.name, section)
+    figures[f"{args.name}_white_s2"] = section["white_s2"]
+    figures[f"{args.name}_quiet_spread_ps"] = 1e12 * spread
+    return figures
+
+
+def command_crossing(args):
+    data = wave.load(args.wave)
+    if args.node not in data:
+        raise wave.WaveError(f"{args.wave} has no {args.node}")
+    return {"time": edge_time(data["time"], data[args.node], args.level)}
+
+
+def command_restart(args):
+    text = restart_levels(wave.load(args.nodes), args.time, args.skip)
+    with open(args.out, "w") as handle:
+        handle.write(text + "\n")
+    return {"time": args.time}
+
+
+def command_replay(args):
+    data = wave.load(args.wave)
+    window = output_window(data, args.vdd, args.before, args.after)
+    waves, levels = replay(data, ("p0", "p1", "p2", "vvirt"), args.nodes,
+                           window["start"], window["stop"], args.shift)
+    with open(args.out, "w") as handle:
+        for name, text in waves.items():
+            handle.write(f"V{name} {name} 0 pwl({text})\n")
+        handle.write(".ic " + " ".join(f"v({node})={value:.9g}"
+                                       for node, value in levels.items()) + "\n")
+    return {"p0_rise": window["p0_rise"] - window["start"],
+            "clk_out_rise": window["clk_out_rise"] - window["start"],
+            "vvirt": window["vvirt"]}
+
+
 def command_summary(args):
     result = load_result(args.json)
     if "pump" not in result:
         raise wave.WaveError(f"{args.json}: no pump section")
-    return pump_figures(result["pump"])
+    figures = pump_figures(result["pump"])
+    for name in EDGES:
+        if name in result:
+            figures.update(edge_figures(name, result[name]))
+    return figures
 
 
 def main(argv=None):
@@ -243,16 +552,54 @@ def main(argv=None):
     pump.add_argument("--lpf", required=True, help="filter netlist")
     pump.add_argument("--res-scale", type=float, required=True)
     pump.add_argument("--json", required=True)
+    bias = commands.add_parser("bias")
+    bias.add_argument("nodes", help="quiet copy's node levels from the kick run")
+    bias.add_argument("--out", required=True)
+    bias.add_argument("--kicks", nargs="+", required=True)
+    bias.add_argument("--shifts", nargs="+", type=float, required=True,
+                      help="start of each kick run on the edge's time, s")
+    edge = commands.add_parser("edge")
+    edge.add_argument("--name", required=True, choices=EDGES)
+    edge.add_argument("--wave", nargs="+", required=True, help="kick runs")
+    edge.add_argument("--kicks", nargs="+", required=True, help="their kick tables, in order")
+    edge.add_argument("--shifts", nargs="+", type=float, required=True,
+                      help="start of each kick run on the edge's time, s")
+    edge.add_argument("--edge", required=True, help="node whose rising edge is timed")
+    edge.add_argument("--level", type=float, required=True)
+    edge.add_argument("--bias", required=True)
+    edge.add_argument("--op-levels", required=True)
+    edge.add_argument("--op-currents", required=True)
+    edge.add_argument("--json", required=True)
+    edge.add_argument("--noise", nargs="+", required=True, help="node=path")
+    crossing = commands.add_parser("crossing")
+    crossing.add_argument("wave")
+    crossing.add_argument("--node", required=True)
+    crossing.add_argument("--level", type=float, required=True)
+    again = commands.add_parser("replay")
+    again.add_argument("wave", help="ring run with the taps, vvirt and the nodes")
+    again.add_argument("--vdd", type=float, required=True)
+    again.add_argument("--before", type=float, required=True, help="window before p0's rise, s")
+    again.add_argument("--after", type=float, required=True, help="window after p0's rise, s")
+    again.add_argument("--shift", type=float, default=0.0,
+                       help="the sources start this far into the window, s")
+    again.add_argument("--out", required=True)
+    again.add_argument("--nodes", nargs="+", required=True, help="nodes to start at their level")
+    restart = commands.add_parser("restart")
+    restart.add_argument("nodes", help="quiet run's node levels")
+    restart.add_argument("--time", type=float, required=True)
+    restart.add_argument("--out", required=True)
+    restart.add_argument("--skip", nargs="*", default=[], help="nodes that a source drives")
     summary = commands.add_parser("summary")
     summary.add_argument("json")
     args = parser.parse_args(argv)
 
+    handlers = {"pump": command_pump, "bias": command_bias, "edge": command_edge,
+                "crossing": command_crossing, "replay": command_replay,
+                "restart": command_restart,
+                "summary": command_summary}
     try:
-        if args.command == "pump":
-            result = command_pump(args)
-        else:
-            result = command_summary(args)
-    except wave.WaveError as error:
+        result = handlers[args.command](args)
+    except (wave.WaveError, isf.IsfError) as error:
         print(f"blocknoise: {error}", file=sys.stderr)
         return 1
     show(result)
