@@ -116,15 +116,20 @@ rusage time
 # Probe and node list
 # ------------------------------------------------------------------------------
 
-# A short transient of one copy, as the kick run starts. Returns its `edge`
-# waveform in <name>_probe.txt, from which the kicks are placed, and every
-# node that can be held: the copy's vectors less the devices' internal nodes
-# (named with '#') and the nodes that the circuit's own sources tie to ground.
-proc noise::probe {name circuit stop step edge} {
+# A short transient of one copy, as the kick run starts. Returns the
+# waveforms of its `edges` nodes in <name>_probe.txt, from which the kicks
+# are placed, and every node that can be held: the copy's vectors less the
+# devices' internal nodes (named with '#') and the nodes that the circuit's
+# own sources tie to ground.
+proc noise::probe {name circuit stop step edges} {
     set dir   [sim::workdir]
     set parts [noise::parts $circuit]
+    set saved {}
+    foreach edge $edges {
+        lappend saved v(xquiet.$edge)
+    }
     set log [noise::deck ${name}_probe "$name: probe and node list" [noise::copies $parts quiet] \
-        "tran $step $stop 0 $step uic\nwrdata ${name}_probe.txt v(xquiet.$edge)\ndisplay"]
+        "tran $step $stop 0 $step uic\nwrdata ${name}_probe.txt [join $saved { }]\ndisplay"]
     set fixed [noise::fixed [dict get $parts body]]
     set nodes {}
     foreach {- vector} [regexp -all -inline -line {^\s+xquiet\.(\S+)\s*:\s*voltage} $log] {
@@ -159,14 +164,17 @@ proc noise::kick_source {label node times charge} {
 # label, node, charge, settling time (in periods) and kick times, in one
 # transient, so that every copy takes the same time steps. The quiet copy's
 # nodes in `held` go to <name>_nodes.txt for the bias points, every copy's
-# `edge` node and kicked node to <name>_wave.txt, and the kicks are listed in
-# <name>_kicks.txt.
-proc noise::kick_run {name circuit copies edge stop step held} {
+# `edges` nodes and kicked node to <name>_wave.txt, and the kicks are listed
+# in <name>_kicks.txt.
+proc noise::kick_run {name circuit copies edges stop step held} {
     set dir   [sim::workdir]
     set parts [noise::parts $circuit]
     set labels quiet
     set sources {}
-    set saved [list v(xquiet.$edge)]
+    set saved {}
+    foreach edge $edges {
+        lappend saved v(xquiet.$edge)
+    }
     set rows [list "copy node time charge settle"]
     foreach {label node charge settle times} $copies {
         if {$label eq "quiet" || [lsearch -exact $labels $label] >= 0} {
@@ -174,7 +182,12 @@ proc noise::kick_run {name circuit copies edge stop step held} {
         }
         lappend labels $label
         lappend sources [noise::kick_source $label $node $times $charge]
-        lappend saved v(x$label.$edge) v(x$label.$node)
+        foreach edge $edges {
+            lappend saved v(x$label.$edge)
+        }
+        if {[lsearch -exact $edges $node] < 0} {
+            lappend saved v(x$label.$node)
+        }
         foreach time $times {
             lappend rows [format "%s %s %.12e %.6e %g" $label $node $time $charge $settle]
         }
@@ -221,8 +234,10 @@ proc noise::read_bias {path} {
 # bias point in turn. The noise current through the source of each node in
 # `nodes` is read through a 1-ohm CCVS, one noise analysis a node and point,
 # into <name>_<node>.txt; the held levels and the sources' currents of each
-# point go to <name>_op_v.txt and <name>_op_i.txt.
-proc noise::hold_run {name circuit bias nodes} {
+# point go to <name>_op_v.txt and <name>_op_i.txt. The share of each device
+# in `devices` (instance paths in the copy, such as xring.nmn0a) goes to
+# <name>_<node>_devices.txt.
+proc noise::hold_run {name circuit bias nodes {devices {}}} {
     set dir   [sim::workdir]
     set parts [noise::parts $circuit]
     dict set parts start {}
@@ -238,13 +253,24 @@ proc noise::hold_run {name circuit bias nodes} {
     }
     set sense {}
     set files {}
+    set shares {}
     foreach node $nodes {
         if {![dict exists $index $node]} {
             error "$name: node $node is not in the bias table"
         }
-        lappend sense "Hsense_$node sense_$node 0 Vhold[dict get $index $node] 1"
+        set number [llength $sense]
+        lappend sense "Hsense$number sense$number 0 Vhold[dict get $index $node] 1"
         dict set files $node [file join $dir ${name}_$node.txt]
+        if {[llength $devices]} {
+            dict set shares $node [file join $dir ${name}_${node}_devices.txt]
+        }
     }
+    set vectors {}
+    foreach device $devices {
+        set leaf [lindex [::split $device .] end]
+        lappend vectors onoise_[string tolower [string index $leaf 0]].xquiet.[string tolower $device]
+    }
+    set summary [expr {[llength $devices] ? " 1" : ""}]
 
     set levels {}
     set currents {}
@@ -266,13 +292,17 @@ proc noise::hold_run {name circuit bias nodes} {
         }
         append control "wrdata ${name}_op_v.txt [join $levels { }]\n"
         append control "wrdata ${name}_op_i.txt [join $currents { }]\ndestroy all\n"
-        foreach node $nodes {
-            append control "noise v(sense_$node) Vnoise_in $::noise::sweep\nsetplot noise1\n"
-            append control "wrdata ${name}_$node.txt onoise_spectrum\ndestroy all\n"
+        foreach node $nodes number [lsearch -all $nodes *] {
+            append control "noise v(sense$number) Vnoise_in $::noise::sweep$summary\nsetplot noise1\n"
+            append control "wrdata ${name}_$node.txt onoise_spectrum\n"
+            if {[llength $devices]} {
+                append control "wrdata ${name}_${node}_devices.txt [join $vectors { }]\n"
+            }
+            append control "destroy all\n"
         }
     }
-    foreach path [concat [dict values $files] [file join $dir ${name}_op_v.txt] \
-                      [file join $dir ${name}_op_i.txt]] {
+    foreach path [concat [dict values $files] [dict values $shares] \
+                      [file join $dir ${name}_op_v.txt] [file join $dir ${name}_op_i.txt]] {
         file delete $path
     }
 
@@ -281,7 +311,7 @@ Vnoise_in noise_in 0 dc 0 ac 1
 Rnoise_in noise_in 0 1k"
     set log [noise::deck $name "$name: held bias points" $text $control]
     noise::check_held $name $log $held [noise::fixed [dict get $parts body]]
-    return [dict create noise $files op_v [file join $dir ${name}_op_v.txt] \
+    return [dict create noise $files devices $shares op_v [file join $dir ${name}_op_v.txt] \
         op_i [file join $dir ${name}_op_i.txt] log $log]
 }
 

@@ -18,6 +18,11 @@ FIGURE_OFFSETS = {"100khz": 1e5, "1mhz": 1e6}
 # Held levels must read back within this of the bias table (V)
 HOLD_TOLERANCE = 1e-6
 
+# The crossing before a kick is the last one this share of a period or more
+# ahead of the kick's centre, and the schedule places kicks twice as far
+# after the crossing that read the kick before.
+LEAD = 0.01
+
 
 class IsfError(ValueError):
     pass
@@ -27,24 +32,34 @@ class IsfError(ValueError):
 # Kick schedule
 # ------------------------------------------------------------------------------
 
-def schedule(start, period, count, settle, margin=0.15):
+def schedule(start, period, count, settle, margin=0.15, readings=(0.0,), guard=2 * LEAD):
     """Kick centre times for `count` phases spread over the cycle.
 
-    Kick k lies at phase (k + 1/2) / count of its cycle, counted from `start`,
-    a rising edge of the ring. The next kick waits for the first rising edge
-    at least `settle` periods after this one, and `margin` periods more for
-    the drift of the estimated period. Returns the times and the number of
-    cycles used.
+    The phases are (k + 1/2) / count of the cycle, counted from `start`, a
+    rising edge of the first edge node. `readings` are the phases at which
+    the edge nodes cross, rising, in each cycle. A kick is read at the first
+    crossing `settle` periods or more after it, and `margin` periods more
+    for the drift of the estimated period. The next kick is the remaining
+    phase that comes soonest, `guard` periods or more after that crossing.
+    Returns the times and the number of cycles used, up to the last reading.
     """
     if count < 1 or period <= 0 or settle <= 0 or margin < 0:
         raise IsfError("kick schedule needs a count, a period and a settling time")
-    cycle = 0
-    times = []
-    for index in range(count):
-        phase = (index + 0.5) / count
-        times.append(start + (cycle + phase) * period)
-        cycle += math.ceil(phase + settle + margin)
-    return np.array(times), cycle
+    readings = np.sort(np.mod(np.asarray(readings, dtype=float), 1.0))
+    if readings.size == 0:
+        raise IsfError("no reading edge in the cycle")
+    left = list((np.arange(count) + 0.5) / count)
+    ready = 0.0
+    kicks = []
+    while left:
+        later = [math.ceil(ready + guard - phase) + phase for phase in left]
+        best = int(np.argmin(later))
+        kick = later[best]
+        left.pop(best)
+        kicks.append(kick)
+        due = kick + settle + margin
+        ready = min(math.ceil(due - reading) + reading for reading in readings)
+    return start + period * np.array(kicks), ready
 
 
 # ------------------------------------------------------------------------------
@@ -107,18 +122,29 @@ def matched_edges(time, quiet, kicked, level):
 def kick_shifts(time, quiet, kicked, kicks, level, settle):
     """Phase and timing shift of each kick.
 
-    The shift of a kick is the change of (kicked - quiet) edge time from the
-    last quiet rising edge before it to the first one `settle` periods or
-    more after it, which must come no later than the edge before the next
-    kick. The phase is the kick's place in its quiet cycle, 0 to 1. The
-    drift is the change of the shift over the next cycle, where that cycle
-    also comes before the next kick, and NaN elsewhere.
+    quiet and kicked hold the waveforms of the edge nodes, the first of
+    which sets the phase. The shift of a kick is the change of (kicked -
+    quiet) crossing time, over the rising crossings of every edge node, from
+    the last crossing before it to the first one `settle` periods or more
+    after it, which must come no later than the crossing before the next
+    kick. The phase is the kick's place in its quiet cycle of the first
+    edge node, 0 to 1. The drift is the change of the shift at the next
+    crossing, where that crossing also comes before the next kick, and NaN
+    elsewhere.
     """
-    edges, moved = matched_edges(time, quiet, kicked, level)
-    delta = moved - edges
+    if len(quiet) != len(kicked) or not quiet:
+        raise IsfError("the copies have different edge nodes")
+    pairs = [matched_edges(time, one, other, level) for one, other in zip(quiet, kicked)]
+    reference = pairs[0][0]
+    period = float(np.median(np.diff(reference)))
+    edges = np.concatenate([first for first, _ in pairs])
+    delta = np.concatenate([second - first for first, second in pairs])
+    order = np.argsort(edges)
+    edges, delta = edges[order], delta[order]
+
+    # a crossing just ahead of a kick's centre already sees its leading half
     kicks = np.asarray(kicks, dtype=float)
-    period = float(np.median(np.diff(edges)))
-    before = np.searchsorted(edges, kicks) - 1
+    before = np.searchsorted(edges, kicks - LEAD * period) - 1
     after = np.searchsorted(edges, kicks + settle * period)
     if np.any(before < 0):
         raise IsfError("a kick comes before the first rising edge")
@@ -129,30 +155,41 @@ def kick_shifts(time, quiet, kicked, kicks, level, settle):
         raise IsfError(f"kick at {kicks[late + 1]:.6g} s comes before kick at "
                        f"{kicks[late]:.6g} s has settled")
     if np.any(before[1:] == before[:-1]):
-        raise IsfError("two kicks in one cycle")
+        raise IsfError("two kicks between one pair of edges")
     if abs(delta[before[0]]) > 1e-5 * period:
         raise IsfError("the copies differ before the first kick")
-    phase = (kicks - edges[before]) / (edges[before + 1] - edges[before])
+
+    start = np.searchsorted(reference, kicks) - 1
+    if np.any(start < 0) or np.any(start + 1 >= reference.size):
+        raise IsfError("a kick lies outside the first edge node's cycles")
+    phase = (kicks - reference[start]) / (reference[start + 1] - reference[start])
     limit = np.append(before[1:], edges.size - 1)
     later = np.minimum(after + 1, edges.size - 1)
     drift = np.where(after + 1 <= limit, delta[later] - delta[after], np.nan)
     return phase, delta[after] - delta[before], drift
 
 
-def isf(data, kicks, edge, level):
+def isf(data, kicks, edges, level):
     """h(phase) of every kicked copy: {copy: (node, phase, h, drift)} with h
-    and the drift of h over the cycle after its reading in s/C, ordered by
-    phase. A positive h delays the edges."""
-    quiet_name = f"v(xquiet.{edge})"
-    if quiet_name not in data:
-        raise IsfError(f"the run has no {quiet_name}")
-    result = {}
-    for copy, (node, times, charges, settle) in kicks.items():
-        name = f"v(x{copy}.{edge})"
+    and the drift of h at the crossing after its reading in s/C, ordered by
+    phase. A positive h delays the edges. `edges` lists the edge nodes, the
+    first of which sets the phase."""
+    edges = [edges] if isinstance(edges, str) else list(edges)
+    quiet = []
+    for edge in edges:
+        name = f"v(xquiet.{edge})"
         if name not in data:
             raise IsfError(f"the run has no {name}")
-        phase, shift, drift = kick_shifts(data["time"], data[quiet_name], data[name], times,
-                                          level, settle)
+        quiet.append(data[name])
+    result = {}
+    for copy, (node, times, charges, settle) in kicks.items():
+        kicked = []
+        for edge in edges:
+            name = f"v(x{copy}.{edge})"
+            if name not in data:
+                raise IsfError(f"the run has no {name}")
+            kicked.append(data[name])
+        phase, shift, drift = kick_shifts(data["time"], quiet, kicked, times, level, settle)
         order = np.argsort(phase)
         result[copy] = (node, phase[order], (shift / charges)[order], (drift / charges)[order])
     return result
@@ -382,6 +419,57 @@ def phase_noise(a, b, frequency, cycle, offset):
 
 
 # ------------------------------------------------------------------------------
+# Device terms
+# ------------------------------------------------------------------------------
+
+def read_shares(path, points, devices):
+    """Each device's noise current (A^2/Hz) at each bias point, from one
+    sensed node's file of device shares. Returns the frequencies and
+    {device: (points, frequencies) array}."""
+    blocks = read_blocks(path)
+    if len(blocks) != points:
+        raise IsfError(f"{path}: {len(blocks)} noise analyses for {points} bias points")
+    result = {device: [] for device in devices}
+    frequency = blocks[0][1][:, 0]
+    for names, array in blocks:
+        if names[0] != "frequency" or array.shape[0] != frequency.size \
+                or np.any(array[:, 0] != frequency):
+            raise IsfError(f"{path}: the bias points were swept over other frequencies")
+        for device in devices:
+            column = [index for index, name in enumerate(names) if name.endswith("." + device)]
+            if len(column) != 1:
+                raise IsfError(f"{path}: {len(column)} columns for device {device}")
+            result[device].append(array[:, column[0]] ** 2)
+    return frequency, {device: np.array(rows) for device, rows in result.items()}
+
+
+def device_terms(sensitivity, bias_times, cycle, frequency, spectrum, drain, source, counted):
+    """A and B(f) of one device's channel noise, whose current leaves `source`
+    for `drain`, with its exact weight h_drain - h_source and with the weight
+    that a node sum over `counted` nodes gives it (h of the counted terminal,
+    zero when it touches none). Terminals without an ISF must be supplies,
+    given as None in `sensitivity`."""
+    times = np.append(bias_times, bias_times[0] + cycle)
+    phase = (times - bias_times[0]) / cycle
+
+    def weight(node):
+        if node not in sensitivity:
+            raise IsfError(f"no ISF for terminal {node}")
+        if sensitivity[node] is None:
+            return np.zeros_like(phase)
+        return periodic(*sensitivity[node], phase)
+
+    exact = weight(drain) - weight(source)
+    touched = [node for node in (drain, source) if node in counted]
+    if len(touched) > 1:
+        raise IsfError(f"device between counted nodes {drain} and {source}")
+    summed = weight(touched[0]) if touched else np.zeros_like(phase)
+    noise = np.vstack([spectrum, spectrum[:1]])[np.newaxis]
+    return (edge_terms(times, exact[np.newaxis], noise, frequency),
+            edge_terms(times, summed[np.newaxis], noise, frequency))
+
+
+# ------------------------------------------------------------------------------
 # Commands
 # ------------------------------------------------------------------------------
 
@@ -393,13 +481,24 @@ def show(name, value):
 
 def command_schedule(args):
     data = wave.load(args.probe)
-    name = f"v(xquiet.{args.edge})"
-    if name not in data:
-        raise IsfError(f"{args.probe} has no {name}")
-    edges = wave.crossings(data["time"], data[name], args.level, +1)
-    if edges.size < 2:
+    crossings = []
+    for edge in args.edge:
+        name = f"v(xquiet.{edge})"
+        if name not in data:
+            raise IsfError(f"{args.probe} has no {name}")
+        crossings.append(wave.crossings(data["time"], data[name], args.level, +1))
+    start = crossings[0][-1] if crossings[0].size >= 2 else None
+    if start is None or any(edges.size == 0 for edges in crossings):
         raise IsfError(f"{args.probe}: the ring has not started")
-    times, cycles = schedule(edges[-1], args.period, args.count, args.settle, args.margin)
+    # each edge node's last rising crossing before the start, as a phase
+    readings = []
+    for edges in crossings:
+        earlier = edges[edges <= start]
+        if earlier.size == 0:
+            raise IsfError(f"{args.probe}: an edge node has not crossed before the start")
+        readings.append((earlier[-1] - start) / args.period)
+    times, cycles = schedule(start, args.period, args.count, args.settle, args.margin, readings)
+    show("start", start)
     for time in times:
         show("time", time)
     show("cycles", cycles)
@@ -420,6 +519,51 @@ def command_linearity(args):
         show(f"deviation_{copy}", deviation)
     for copy, (_, phase, h, _) in sensitivity.items():
         show(f"peak_{copy}", float(np.max(np.abs(h))))
+
+
+def command_devices(args):
+    kicks = read_kicks(args.kicks)
+    data = wave.load(args.wave)
+    # a node's ISF is its own copy's, the one named as the node's leaf
+    sensitivity = {node: None for node in args.supplies}
+    for copy, (node, phase, h, _) in isf(data, kicks, args.edge, args.level).items():
+        if copy == node.split(".")[-1]:
+            sensitivity[node] = (phase, h)
+    bias_times, held, values = read_bias(args.bias)
+    check_holds(args.op_levels, args.op_currents, held, values)
+    cycle = bias_cycle(data, args.edge[0], args.level, bias_times[0])
+
+    devices = {}
+    for item in args.device:
+        parts = item.split(":")
+        if len(parts) != 3:
+            raise IsfError(f"--device takes name:drain:source, not {item}")
+        devices[parts[0]] = parts[1:]
+    shares = {}
+    for item in args.shares:
+        node, _, path = item.partition("=")
+        shares[node] = path
+    frequency = None
+    total = {"exact": 0.0, "summed": 0.0}
+    if not devices:
+        raise IsfError("no devices")
+    for device, (drain, source) in devices.items():
+        sensed = drain if drain in shares else source
+        if sensed not in shares:
+            raise IsfError(f"device {device}: neither terminal was sensed")
+        this, spectra = read_shares(shares[sensed], bias_times.size, [device])
+        if frequency is not None and np.any(this != frequency):
+            raise IsfError(f"device {device}: another frequency sweep")
+        frequency = this
+        spectra = spectra[device]
+        (a, b), (a_sum, b_sum) = device_terms(sensitivity, bias_times, cycle, frequency,
+                                              spectra, drain, source, args.counted)
+        for kind, a_term, b_term in (("exact", a, b), ("summed", a_sum, b_sum)):
+            term = float(sample_spectrum(a_term, at_frequency(frequency, b_term, 1e6), cycle))
+            total[kind] += term
+            show(f"{kind}_{device.replace('.', '_')}_s2_per_hz", term)
+    show("exact_s2_per_hz", total["exact"])
+    show("summed_s2_per_hz", total["summed"])
 
 
 def command_ring(args):
@@ -449,7 +593,7 @@ def command_ring(args):
     if frequency is None or set(noise) != set(sensitivity):
         raise IsfError(f"noise tables for {sorted(noise)}, kicks for {sorted(sensitivity)}")
 
-    cycle = bias_cycle(data, args.edge, args.level, bias_times[0])
+    cycle = bias_cycle(data, args.edge[0], args.level, bias_times[0])
     a, b, nodes = ring_noise(sensitivity, bias_times, cycle, noise, frequency)
 
     total_1mhz = sample_spectrum(a, at_frequency(frequency, b, 1e6), cycle)
@@ -499,7 +643,7 @@ def main(argv=None):
 
     plan = commands.add_parser("schedule")
     plan.add_argument("probe")
-    plan.add_argument("--edge", required=True)
+    plan.add_argument("--edge", nargs="+", required=True)
     plan.add_argument("--level", type=float, required=True)
     plan.add_argument("--period", type=float, required=True)
     plan.add_argument("--count", type=int, required=True)
@@ -516,14 +660,27 @@ def main(argv=None):
     check = commands.add_parser("linearity")
     check.add_argument("wave")
     check.add_argument("--kicks", required=True)
-    check.add_argument("--edge", required=True)
+    check.add_argument("--edge", nargs="+", required=True)
     check.add_argument("--level", type=float, required=True)
     check.add_argument("--reference", required=True)
+
+    parts = commands.add_parser("devices")
+    parts.add_argument("wave")
+    parts.add_argument("--kicks", required=True)
+    parts.add_argument("--edge", nargs="+", required=True)
+    parts.add_argument("--level", type=float, required=True)
+    parts.add_argument("--bias", required=True)
+    parts.add_argument("--op-levels", required=True)
+    parts.add_argument("--op-currents", required=True)
+    parts.add_argument("--shares", nargs="+", required=True, help="node=path")
+    parts.add_argument("--device", nargs="+", required=True, help="name:drain:source")
+    parts.add_argument("--counted", nargs="+", required=True)
+    parts.add_argument("--supplies", nargs="+", default=["vdd", "vss"])
 
     ring = commands.add_parser("ring")
     ring.add_argument("wave")
     ring.add_argument("--kicks", required=True)
-    ring.add_argument("--edge", required=True)
+    ring.add_argument("--edge", nargs="+", required=True)
     ring.add_argument("--level", type=float, required=True)
     ring.add_argument("--bias", required=True)
     ring.add_argument("--op-levels", required=True)
@@ -533,7 +690,8 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     handlers = {"schedule": command_schedule, "bias": command_bias,
-                "linearity": command_linearity, "ring": command_ring}
+                "linearity": command_linearity, "devices": command_devices,
+                "ring": command_ring}
     try:
         handlers[args.command](args)
     except (IsfError, wave.WaveError, ModelError) as error:

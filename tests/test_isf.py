@@ -51,7 +51,7 @@ def test_known_shift_and_sign_of_each_kick():
     kicks = np.array([rising_edge(2 + 2 * n) + phase * PERIOD for n, phase in enumerate(phases)])
     shifts = np.array([0.4e-12, -0.25e-12, 0.1e-12, -0.6e-12])
     time, quiet, kicked = kicked_pair(kicks, shifts)
-    phase, measured, _ = isf.kick_shifts(time, quiet, kicked, kicks, LEVEL, 0.6)
+    phase, measured, _ = isf.kick_shifts(time, [quiet], [kicked], kicks, LEVEL, 0.6)
     assert phase == pytest.approx(phases, abs=1e-6)
     assert measured == pytest.approx(shifts, abs=2e-16)
 
@@ -71,7 +71,7 @@ def test_a_kick_read_before_it_settles_fails():
     kicks = np.array([rising_edge(2) + 0.8 * PERIOD, rising_edge(3) + 0.1 * PERIOD])
     time, quiet, kicked = kicked_pair(kicks, [0.3e-12, 0.3e-12])
     with pytest.raises(isf.IsfError, match="settled"):
-        isf.kick_shifts(time, quiet, kicked, kicks, LEVEL, 0.6)
+        isf.kick_shifts(time, [quiet], [kicked], kicks, LEVEL, 0.6)
 
 
 def test_schedule_leaves_every_kick_its_settling_time():
@@ -80,15 +80,37 @@ def test_schedule_leaves_every_kick_its_settling_time():
     phase = (times - rising_edge(2)) / PERIOD % 1
     assert phase == pytest.approx((np.arange(20) + 0.5) / 20)
     time, quiet, kicked = kicked_pair(times, np.full(20, 0.2e-12), settle=0.5)
-    _, measured, _ = isf.kick_shifts(time, quiet, kicked, times, LEVEL, 0.6)
+    _, measured, _ = isf.kick_shifts(time, [quiet], [kicked], times, LEVEL, 0.6)
     assert measured == pytest.approx(np.full(20, 0.2e-12), abs=2e-16)
+
+
+def three_taps(kicks, shifts, settle=0.3):
+    """p0, p2 and p1 of a ring rise a third of a period apart, and a kick
+    moves all three alike."""
+    time, quiet, kicked = kicked_pair(kicks, shifts, settle)
+    delay = np.zeros_like(time)
+    for when, shift in zip(kicks, shifts):
+        delay += shift * np.clip((time - when) / (settle * PERIOD), 0, 1)
+    quiet_taps = [ring_wave(time + lag * PERIOD, 0.0) for lag in (0, -2 / 3, -1 / 3)]
+    kicked_taps = [ring_wave(time + lag * PERIOD, delay) for lag in (0, -2 / 3, -1 / 3)]
+    return time, quiet_taps, kicked_taps
+
+
+def test_every_tap_reads_the_shift_and_the_first_sets_the_phase():
+    times, cycles = isf.schedule(rising_edge(2), PERIOD, 12, 0.6, 0.05, (0, 2 / 3, 1 / 3))
+    assert cycles < 12 * 1.5
+    shifts = 1e-13 * np.arange(1, 13) * (-1) ** np.arange(12)
+    time, quiet, kicked = three_taps(times, shifts)
+    phase, measured, _ = isf.kick_shifts(time, quiet, kicked, times, LEVEL, 0.6)
+    assert np.sort(phase) == pytest.approx((np.arange(12) + 0.5) / 12, abs=1e-6)
+    assert measured == pytest.approx(shifts, abs=2e-16)
 
 
 def test_drift_after_the_reading_is_seen():
     # a kick that is still moving a cycle after its reading shows a drift
     kicks = np.array([rising_edge(2) + 0.1 * PERIOD, rising_edge(6) + 0.1 * PERIOD])
     time, quiet, kicked = kicked_pair(kicks, [0.3e-12, 0.3e-12], settle=1.5)
-    _, _, drift = isf.kick_shifts(time, quiet, kicked, kicks, LEVEL, 0.6)
+    _, _, drift = isf.kick_shifts(time, [quiet], [kicked], kicks, LEVEL, 0.6)
     assert drift[0] > 0.1e-12
 
 
@@ -96,7 +118,7 @@ def test_copies_that_differ_before_the_first_kick_fail():
     kicks = np.array([rising_edge(3) + 0.2 * PERIOD])
     time, quiet, _ = kicked_pair(kicks, [0.0])
     with pytest.raises(isf.IsfError, match="before the first kick"):
-        isf.kick_shifts(time, quiet, ring_wave(time, 1e-12), kicks, LEVEL, 0.6)
+        isf.kick_shifts(time, [quiet], [ring_wave(time, 1e-12)], kicks, LEVEL, 0.6)
 
 
 def test_linearity_compares_copies_at_the_same_phases():
@@ -293,3 +315,34 @@ def test_ring_command_fails_on_a_missing_table(tmp_path):
         cwd=Path(__file__).resolve().parent.parent, capture_output=True, text=True).returncode
     assert code != 0
     assert not (tmp_path / "out.json").exists()
+
+
+# ------------------------------------------------------------------------------
+# Device terms
+# ------------------------------------------------------------------------------
+
+def test_stacked_device_takes_the_difference_of_its_terminals():
+    h0 = 80.0
+    times, _, noise = flat_case(h0)
+    spectrum = noise["vvirt"]
+    flat = np.linspace(0.05, 0.95, 7)
+    sensitivity = {"p0": (flat, np.full(7, h0)), "mid": (flat, np.full(7, 0.5 * h0)), "vss": None}
+    (a, _), (a_sum, _) = isf.device_terms(sensitivity, times, PERIOD, FREQUENCY, spectrum,
+                                          "p0", "mid", ["p0"])
+    assert a == pytest.approx((0.5 * h0) ** 2 * WHITE * PERIOD, rel=1e-9)
+    assert a_sum == pytest.approx(4 * a, rel=1e-9)
+    (a, b), (a_sum, b_sum) = isf.device_terms(sensitivity, times, PERIOD, FREQUENCY, spectrum,
+                                              "mid", "vss", ["p0"])
+    assert a == pytest.approx((0.5 * h0) ** 2 * WHITE * PERIOD, rel=1e-9)
+    assert a_sum == 0 and np.all(b_sum == 0) and b[0] > 0
+
+
+def test_device_terms_refuse_unknown_or_doubly_counted_terminals():
+    times, _, noise = flat_case()
+    flat = np.linspace(0.05, 0.95, 7)
+    sensitivity = {"p0": (flat, np.ones(7)), "vvirt": (flat, np.ones(7))}
+    with pytest.raises(isf.IsfError, match="no ISF"):
+        isf.device_terms(sensitivity, times, PERIOD, FREQUENCY, noise["vvirt"], "p0", "vdd", [])
+    with pytest.raises(isf.IsfError, match="counted"):
+        isf.device_terms(sensitivity, times, PERIOD, FREQUENCY, noise["vvirt"], "p0", "vvirt",
+                         ["p0", "vvirt"])
