@@ -270,7 +270,10 @@ proc noise::hold_run {name circuit bias nodes {devices {}}} {
         set leaf [lindex [::split $device .] end]
         lappend vectors onoise_[string tolower [string index $leaf 0]].xquiet.[string tolower $device]
     }
-    set summary [expr {[llength $devices] ? " 1" : ""}]
+    set sweep $::noise::sweep
+    if {[llength $devices]} {
+        append sweep " 1"
+    }
 
     set levels {}
     set currents {}
@@ -293,7 +296,7 @@ proc noise::hold_run {name circuit bias nodes {devices {}}} {
         append control "wrdata ${name}_op_v.txt [join $levels { }]\n"
         append control "wrdata ${name}_op_i.txt [join $currents { }]\ndestroy all\n"
         foreach node $nodes number [lsearch -all $nodes *] {
-            append control "noise v(sense$number) Vnoise_in $::noise::sweep$summary\nsetplot noise1\n"
+            append control "noise v(sense$number) Vnoise_in $sweep\nsetplot noise1\n"
             append control "wrdata ${name}_$node.txt onoise_spectrum\n"
             if {[llength $devices]} {
                 append control "wrdata ${name}_${node}_devices.txt [join $vectors { }]\n"

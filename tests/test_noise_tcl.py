@@ -89,3 +89,20 @@ def test_bias_table_with_a_short_row_fails(tmp_path):
     code, _, err = tcl(f"noise::read_bias {table}", tmp_path)
     assert code != 0
     assert "row of 2 values" in err
+
+
+def test_hold_run_holds_every_node_and_sweeps_the_device_shares(tmp_path):
+    table = tmp_path / "bias.txt"
+    table.write_text("time a y xinv.q\n1e-9 0.1 0.6 0.2\n1.1e-9 0.3 0.5 0.25\n")
+    script = (f"set ::env(SIGNOFF_DIR) {tmp_path}\n"
+              "proc noise::deck {name title text control} {puts $text; puts $control; return {}}\n"
+              "proc noise::check_held {args} {}\n"
+              f"noise::hold_run hold $circuit {table} {{y xinv.q}} {{xinv.nmn}}")
+    code, out, err = tcl(script, tmp_path)
+    assert code == 0, err
+    assert "Vhold0 xquiet.a 0 dc 0.1" in out and "Vhold2 xquiet.xinv.q 0 dc 0.2" in out
+    assert "Hsense0 sense0 0 Vhold1 1" in out and "Hsense1 sense1 0 Vhold2 1" in out
+    assert out.count("alter Vhold1 dc = ") == 2 and "alter Vhold0 dc = 0.3" in out
+    assert out.count("noise v(sense1) Vnoise_in dec 10 1e3 1e10 1\n") == 2
+    assert "wrdata hold_xinv.q_devices.txt onoise_n.xquiet.xinv.nmn" in out
+    assert ".ic" not in out
