@@ -524,11 +524,16 @@ def command_linearity(args):
 def command_devices(args):
     kicks = read_kicks(args.kicks)
     data = wave.load(args.wave)
-    # a node's ISF is its own copy's, the one named as the node's leaf
+    # a node's ISF is its own copy's, the one named as the node's leaf, or
+    # else the ring run's record of the same operating point
     sensitivity = {node: None for node in args.supplies}
     for copy, (node, phase, h, _) in isf(data, kicks, args.edge, args.level).items():
         if copy == node.split(".")[-1]:
             sensitivity[node] = (phase, h)
+    if args.record:
+        for node, entry in read_record(args.record)["nodes"].items():
+            if node not in sensitivity:
+                sensitivity[node] = (np.array(entry["kick_phase"]), np.array(entry["isf_s_per_c"]))
     bias_times, held, values = read_bias(args.bias)
     check_holds(args.op_levels, args.op_currents, held, values)
     cycle = bias_cycle(data, args.edge[0], args.level, bias_times[0])
@@ -564,6 +569,23 @@ def command_devices(args):
             show(f"{kind}_{device.replace('.', '_')}_s2_per_hz", term)
     show("exact_s2_per_hz", total["exact"])
     show("summed_s2_per_hz", total["summed"])
+
+
+def read_record(path):
+    """A ring run's JSON record, with each node's kick phases and ISF."""
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise IsfError(f"{path}: {error}") from error
+    try:
+        for node, entry in record["nodes"].items():
+            phase, h = np.array(entry["kick_phase"]), np.array(entry["isf_s_per_c"])
+            if phase.size < 2 or phase.shape != h.shape or not np.all(np.isfinite(h)):
+                raise IsfError(f"{path}: node {node} has no usable ISF")
+    except (KeyError, TypeError, AttributeError) as error:
+        raise IsfError(f"{path}: not a ring record ({error})") from error
+    return record
 
 
 def command_ring(args):
@@ -676,6 +698,7 @@ def main(argv=None):
     parts.add_argument("--device", nargs="+", required=True, help="name:drain:source")
     parts.add_argument("--counted", nargs="+", required=True)
     parts.add_argument("--supplies", nargs="+", default=["vdd", "vss"])
+    parts.add_argument("--record", help="ring run record with the ISF of nodes not kicked here")
 
     ring = commands.add_parser("ring")
     ring.add_argument("wave")

@@ -346,3 +346,18 @@ def test_device_terms_refuse_unknown_or_doubly_counted_terminals():
     with pytest.raises(isf.IsfError, match="counted"):
         isf.device_terms(sensitivity, times, PERIOD, FREQUENCY, noise["vvirt"], "p0", "vvirt",
                          ["p0", "vvirt"])
+
+
+def test_ring_record_gives_its_isf_and_a_garbled_one_fails(tmp_path):
+    path = tmp_path / "ring.json"
+    path.write_text(json.dumps({"nodes": {"vvirt": {"kick_phase": [0.1, 0.6],
+                                                    "isf_s_per_c": [-60.0, -65.0]}}}))
+    assert isf.read_record(path)["nodes"]["vvirt"]["isf_s_per_c"] == [-60.0, -65.0]
+    path.write_text(json.dumps({"nodes": {"vvirt": {"kick_phase": [0.1]}}}))
+    with pytest.raises(isf.IsfError):
+        isf.read_record(path)
+    path.write_text("{not json")
+    with pytest.raises(isf.IsfError):
+        isf.read_record(path)
+    with pytest.raises(isf.IsfError):
+        isf.read_record(tmp_path / "none.json")
