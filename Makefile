@@ -8,7 +8,7 @@ CONFIG  := signoff/rebec.toml
 CORNER  ?= tt
 RUNS    := build/run
 
-.PHONY: all setup loop loop-corners ports ring rail model logic synth behavioural test unit signoff pending tb clean
+.PHONY: all setup loop loop-corners ports ring rail model logic synth behavioural ring-noise ring-noise-check test unit signoff pending tb clean
 
 all: loop
 
@@ -66,6 +66,26 @@ ports: setup
 # datasheet records both.
 loop-corners: setup
 	-REBEC_LOOP_MODE=full $(SIGNOFF) sim $(CONFIG) loop --corner tt,ss_hot,ff_cold
+
+# Free-running ring noise at the 2.5 GHz operating point, outside CI (about
+# 2 CPU minutes a corner beside the preset search)
+CORNER_tt      := REBEC_PROCESS=tt REBEC_VDD=0.700 REBEC_TEMP=25  REBEC_RES_SCALE=1.0 REBEC_CAP_SCALE=1.0
+CORNER_ss_hot  := REBEC_PROCESS=ss REBEC_VDD=0.665 REBEC_TEMP=125 REBEC_RES_SCALE=1.2 REBEC_CAP_SCALE=1.2
+CORNER_ff_cold := REBEC_PROCESS=ff REBEC_VDD=0.735 REBEC_TEMP=-40 REBEC_RES_SCALE=0.8 REBEC_CAP_SCALE=0.8
+NOISE_DIR      ?= $(RUNS)/ring-noise/$(CORNER)
+
+ring-noise: setup
+	@test -n "$(CORNER_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 2; }
+	@mkdir -p $(NOISE_DIR)
+	$(CORNER_$(CORNER)) SIGNOFF_DIR=$(abspath $(NOISE_DIR)) tclsh bench/noiserun.tcl
+
+# The kick charge's linearity and stage 0's stack midpoints and band plates,
+# device by device, after ring-noise at the same corner (about 4 CPU minutes)
+ring-noise-check: setup
+	@test -n "$(CORNER_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 2; }
+	@mkdir -p $(NOISE_DIR)-check
+	$(CORNER_$(CORNER)) SIGNOFF_DIR=$(abspath $(NOISE_DIR))-check tclsh bench/noisecheck.tcl \
+	  $(abspath $(NOISE_DIR))/ring_noise.json
 
 # The same loop on the behavioural bench models, as it was first closed
 behavioural: setup
