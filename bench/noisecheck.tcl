@@ -20,10 +20,10 @@ set step [sim::step 1.5p]
 set found  [preset::find 2.5e9 $tref]
 set band   [dict get $found band]
 set vctrl  [dict get $found vctrl]
-lassign [list [dict get $found run vvirt] [dict get $found run vrep]] vvirt vrep
+set vvirt  [dict get $found run vvirt]
 set period [expr {1.0 / [preset::frequency $band $vctrl $tref]}]
 set mid    [format %.6f [expr {0.5 * $vvirt}]]
-set circuit [noise::ring_circuit $band $vctrl $vvirt $vrep]
+set circuit [noise::ring_circuit $band $vctrl $vvirt]
 
 # ------------------------------------------------------------------------------
 # Kicks

@@ -71,10 +71,11 @@ proc noise::combiner {} {
     return [join $lines \n]
 }
 
-# The ring with its loads of the IP and injection off, vvirt and vrep at
-# their settled levels. Its frequency lies within 0.05 % of the preset run's
-# at the same band and vctrl in every corner.
-proc noise::ring_circuit {band vctrl vvirt vrep} {
+# The ring with its loads of the IP and injection off, vvirt at its settled
+# level. The replica rail goes with the pulser, so vrep has no node here.
+# The frequency lies within 0.05 % of the preset run's at the same band and
+# vctrl in every corner.
+proc noise::ring_circuit {band vctrl vvirt} {
     return "[noise::combiner]
 .subckt noise_div_front p0 vvirt vss
 Nmp_tap tap  p0   vvirt vvirt pmos_lvt nfin=64
@@ -97,21 +98,21 @@ Xring     vctrl band0 band1 band2 band3 vss p0 p1 p2 vvirt vdd vss ring
 Xdiv8     p0 vvirt vss noise_div_front
 Xcombiner p0 p1 p2 vvirt comb vdd vss noise_combiner
 Xoutbuf   comb vss noise_out_front
-[preset::start {} $vctrl $vrep $vvirt]"
+[regsub { v\(vrep\)=\S+} [preset::start {} $vctrl {} $vvirt] {}]"
 }
 
 # ------------------------------------------------------------------------------
 # Ring noise at one operating point
 # ------------------------------------------------------------------------------
 
-# Kicks and bias-point noise of the ring at band and vctrl, with vvirt and
-# vrep started at `level`. Prints the figures and returns the path of the
-# JSON record.
+# Kicks and bias-point noise of the ring at band and vctrl, with vvirt
+# started at the first of `level` (vvirt and vrep of the preset run). Prints
+# the figures and returns the path of the JSON record.
 proc noise::ring {band vctrl level} {
     set dir     [sim::workdir]
     set step    [sim::step 1.5p]
-    lassign $level vvirt vrep
-    set circuit [noise::ring_circuit $band $vctrl $vvirt $vrep]
+    set vvirt   [lindex $level 0]
+    set circuit [noise::ring_circuit $band $vctrl $vvirt]
     set period  [expr {1.0 / [preset::frequency $band $vctrl 3.2e-9]}]
     set mid     [format %.6f [expr {0.5 * $vvirt}]]
 
