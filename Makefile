@@ -8,7 +8,7 @@ CONFIG  := signoff/rebec.toml
 CORNER  ?= tt
 RUNS    := build/run
 
-.PHONY: all setup loop loop-corners ports ring rail model logic synth behavioural block-noise test unit signoff pending tb clean
+.PHONY: all setup loop loop-corners ports ring rail model logic synth behavioural ring-noise ring-noise-check block-noise test unit signoff pending tb clean
 
 all: loop
 
@@ -68,13 +68,33 @@ ports: setup
 loop-corners: setup
 	-REBEC_LOOP_MODE=full $(SIGNOFF) sim $(CONFIG) loop --corner tt,ss_hot,ff_cold
 
-# Pump, reference edge and output edge noise at the corner of the REBEC_*
-# variables (typical when unset), outside CI
-NOISE_DIR ?= $(RUNS)/block-noise
+# Block noise at one corner, outside CI: the free-running ring's at the
+# 2.5 GHz operating point (about 2 CPU minutes beside the preset search), and
+# the pump's and the reference and output edges' (about 1.2). The model bench
+# runs both.
+CORNER_tt      := REBEC_PROCESS=tt REBEC_VDD=0.700 REBEC_TEMP=25  REBEC_RES_SCALE=1.0 REBEC_CAP_SCALE=1.0
+CORNER_ss_hot  := REBEC_PROCESS=ss REBEC_VDD=0.665 REBEC_TEMP=125 REBEC_RES_SCALE=1.2 REBEC_CAP_SCALE=1.2
+CORNER_ff_cold := REBEC_PROCESS=ff REBEC_VDD=0.735 REBEC_TEMP=-40 REBEC_RES_SCALE=0.8 REBEC_CAP_SCALE=0.8
+NOISE_DIR      ?= $(RUNS)/ring-noise/$(CORNER)
+BLOCK_NOISE_DIR ?= $(RUNS)/block-noise/$(CORNER)
+
+ring-noise: setup
+	@test -n "$(CORNER_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 2; }
+	@mkdir -p $(NOISE_DIR)
+	$(CORNER_$(CORNER)) SIGNOFF_DIR=$(abspath $(NOISE_DIR)) tclsh bench/noiserun.tcl
+
+# The kick charge's linearity and stage 0's stack midpoints and band plates,
+# device by device, after ring-noise at the same corner (about 4 CPU minutes)
+ring-noise-check: setup
+	@test -n "$(CORNER_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 2; }
+	@mkdir -p $(NOISE_DIR)-check
+	$(CORNER_$(CORNER)) SIGNOFF_DIR=$(abspath $(NOISE_DIR))-check tclsh bench/noisecheck.tcl \
+	  $(abspath $(NOISE_DIR))/ring_noise.json
 
 block-noise: setup
-	@mkdir -p $(NOISE_DIR)
-	SIGNOFF_DIR=$(abspath $(NOISE_DIR)) tclsh bench/blocknoise.tcl
+	@test -n "$(CORNER_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 2; }
+	@mkdir -p $(BLOCK_NOISE_DIR)
+	$(CORNER_$(CORNER)) SIGNOFF_DIR=$(abspath $(BLOCK_NOISE_DIR)) tclsh bench/blocknoise.tcl
 
 # The same loop on the behavioural bench models, as it was first closed
 behavioural: setup
