@@ -6,6 +6,8 @@ source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] preset.tcl]
 source [file join [file dirname [info script]] blocks.tcl]
 source [file join [file dirname [info script]] pump.tcl]
+source [file join [file dirname [info script]] ringnoise.tcl]
+source [file join [file dirname [info script]] blocknoise.tcl]
 
 set settle 1
 source [file join [file dirname [info script]] operating.tcl]
@@ -111,6 +113,35 @@ if {[llength $locks] != 6} {
 foreach line $locks {
     regexp {^(\w+) = (\S+)$} $line -> name value
     sim::figure $name $value
+}
+
+# ------------------------------------------------------------------------------
+# Random jitter: block noise through the model
+# ------------------------------------------------------------------------------
+
+# The ring's noise free-running at the operating point, and the pump's and
+# both edges' at the free-running ring's vvirt; the model shapes each by
+# the loop with injection on and sums them at the output.
+set ring_noise  [noise::ring $band $vlock $level]
+set block_noise [file join $dir block_noise.json]
+set free        [blocknoise::ring $band $vlock]
+set vvirt_free  [dict get $free vvirt]
+foreach figures [list \
+        [blocknoise::pump $vlock [list $vvirt_free $vvirt_free] $block_noise] \
+        [blocknoise::reference_edge $band $vvirt_free $block_noise] \
+        [blocknoise::output_edge $free $block_noise]] {
+    dict for {name value} $figures {
+        sim::figure $name $value
+    }
+}
+set jitter [sim::python rebec.model jitter $params --band $band \
+    --pump [file join $dir pump_currents.txt] --ring $ring_noise --blocks $block_noise \
+    --temperature [sim::env SIGNOFF_TEMP [sim::env REBEC_TEMP 25]] \
+    --plot [file join $dir phase_noise.png] --title "Rebec $corner, injection on (model estimate)"]
+dict for {name values} $jitter {
+    foreach value $values {
+        sim::figure $name $value
+    }
 }
 
 # the model's range-end spur estimates would read the nominal curve here

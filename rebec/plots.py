@@ -84,7 +84,7 @@ def phase_noise(frequency, parts, path, title=""):
     axis.set_ylabel("L(f) at 7.5 GHz (dBc/Hz)")
     axis.set_title(title, fontsize=9)
     axis.grid(True, which="both", lw=0.3)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=7, loc="lower left", ncol=2)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
 

@@ -234,7 +234,7 @@ def command_jitter(args):
          noise.integrate(frequency, sum(results["off"].values()), *noise.BAND) * 1e12)
     for offset in (1e5, 1e6, 1e7, 1e8):
         level = np.interp(np.log10(offset), np.log10(frequency), noise.phase_noise_dbc(total))
-        show(f"pn_{offset / 1e6:g}mhz_dbc".replace(".", "p"), float(level))
+        show(f"out_pn_{offset / 1e6:g}mhz_dbc".replace(".", "p"), float(level))
     if args.plot:
         from rebec import plots
         plots.phase_noise(frequency, results["on"], args.plot, args.title or "")
