@@ -8,7 +8,7 @@ CONFIG  := signoff/rebec.toml
 CORNER  ?= tt
 RUNS    := build/run
 
-.PHONY: all setup loop loop-corners ports ring rail model logic synth behavioural ring-noise ring-noise-check block-noise test unit signoff pending tb clean
+.PHONY: all setup loop loop-corners ports ring rail model logic synth behavioural acquire ring-noise ring-noise-check block-noise test unit signoff pending tb clean
 
 all: loop
 
@@ -40,9 +40,15 @@ ring: setup
 	-$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
 	cp build/signoff/rebec.sim.ring/spec/ring/$(CORNER)/ring_tuning.png doc/plots/tuning_curves.png
 
+# The datasheet's lock sequence is the tt run's and its phase noise the
+# worst corner's (ss_hot).
 model: setup
 	-$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 	$(PYTHON) -m rebec.plots sequence build/signoff/rebec.sim.model/spec/model/$(CORNER)/lock/trace_lock_$(CORNER)_312.5.json doc/plots/lock_sequence.png
+	cp build/signoff/rebec.sim.model/spec/model/$(CORNER)/phase_noise.png doc/plots/phase_noise.png
+
+acquire: setup
+	$(SIGNOFF) sim $(CONFIG) acquire --corner $(CORNER)
 
 rail: setup
 	$(SIGNOFF) sim $(CONFIG) rail --corner $(CORNER)

@@ -85,8 +85,10 @@ The first review found twelve faults in the plan.
      - C1/C2 = 12.5 limits phase margin to 55 degrees at ss_hot.
      - medium
      - C2 = C1/25.
-     - Model bench ``pm_off_deg`` and ``pm_on_deg`` from the measured Kvco at
-       both window ends, every corner (rows ``pm_off``, ``pm_on``).
+     - Acquisition bench ``pm_off_deg`` and model bench ``pm_on_deg`` from
+       the measured Kvco at both window ends and the filter fitted from its
+       own impedance, every corner (rows ``pm_off``, ``pm_on``). The
+       planted fault ``filter_r1_decade_low`` must fail ``pm_off``.
    * - DR-9
      - Calibration failure judged from the parked count rejects references
        that the band reaches through vctrl.
@@ -232,8 +234,8 @@ benches and waveforms. Seven faults came out.
      - medium
      - hold also closes the R1 bypass and parks vctrl through a low
        impedance.
-     - Model bench ``park_tau_ns`` from 0 V (row ``park_time``, under
-       100 ns) and ``park_ns``. Every logic bench case parks vctrl from
+     - Acquisition bench ``park_tau_ns`` from 0 V (row ``park_time``,
+       under 100 ns) and ``park_ns``. Every logic bench case parks vctrl from
        0 V with its corner's park time constant and checks that vctrl is
        within 5 mV of the park level when the first count window starts
        (check ``no_park_short``).
@@ -258,8 +260,9 @@ benches and waveforms. Seven faults came out.
      - medium
      - The 24-unit branch and the bypass need gain AND inj_en in the
        circuit.
-     - Model bench ``pm_off_deg`` and ``pm_on_deg`` at both window ends
-       (rows ``pm_off``, ``pm_on``); pump currents with inj_en low. Every
+     - Acquisition bench ``pm_off_deg`` and model bench ``pm_on_deg`` at
+       both window ends (rows ``pm_off``, ``pm_on``); pump currents with
+       inj_en low. Every
        logic bench case checks each cycle that gain is never high while
        inj_en is low, and that inj_en changes only in the reference's low
        phase; case ``register_force_off_in_lock`` checks that gain falls

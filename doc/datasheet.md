@@ -213,7 +213,25 @@ At ss_hot the whole loop is still settling after 24 cycles, which is why the sig
 
 ## 7 Loop model
 
-The phase-domain model (`rebec/model/`) steps the loop once a reference cycle: the pulse removes the share beta of p0's phase error through the measured correction curve, the ring drifts by its free-running error until the next pulse, the PFD sees the corrected edge plus the offset, and the pump's charge is applied to the filter by its exact two-capacitor update. Its linearised form gives the loop gain, bandwidth and margin in both modes at both ends of the control window, and its time form gives the start-up settling, the residual and the 20 ps phase-step response. The model bench fits it at each corner from block runs made in the same bench: the tuning curve of the 2.5 GHz band, the correction curve at 2.5 GHz, the pump's currents in both gain states at the bottom, middle and top of the control window (each window end's bandwidth and margin take that end's current, and the operating point takes its own), the PFD-and-pump zero in both states with the reference pin driven by the reference buffer and read against that pin, the divider's lag on a p0 fall injected at the lock point, the park, and the filter at the corner's passive scale. The offset from these runs sets the model's steady pre-pulse error, which the loop bench holds against the transistors' (row residual_agreement).
+The phase-domain model (`rebec/model/`) steps the loop once a reference cycle: the pulse removes the share beta of p0's phase error through the measured correction curve, the ring drifts by its free-running error until the next pulse, the PFD sees the corrected edge plus the offset, and the pump's charge is applied to the filter by its exact two-capacitor update. Its linearised form gives the loop gain, bandwidth and margin in both modes at both ends of the control window, and its time form gives the start-up settling, the residual and the 20 ps phase-step response. The model bench fits it at each corner from block runs made in the same bench: the tuning curve of the 2.5 GHz band, the correction curve at 2.5 GHz, the pump's currents in both gain states at the bottom, middle and top of the control window (each window end's bandwidth and margin take that end's current, and the operating point takes its own), the PFD-and-pump zero in both states with the reference pin driven by the reference buffer and read against that pin, the divider's lag on a p0 fall injected at the lock point, the park, and the filter. The filter's R1, C1, C2 and the bypass resistance are fitted to its own impedance at vctrl from an ac sweep at the corner, with the bypass open and closed. The offset from these runs sets the model's steady pre-pulse error, which the loop bench holds against the transistors' (row residual_agreement). The acquisition bench fits the same model with injection off from its own tuning, pump and filter runs, and gives the injection-off margin and the park.
+
+The model bench also runs the lock from reset. It measures bands 0 and 15, the nominal band and one band between at the window's centre, takes every band's period there as a cubic in the code through them and each band's window ends from the nominal band's curve, and writes that band map with the corner's park level and time constant. The sequencer RTL then runs in Icarus around the model at this corner (`rebec/model/plant.py`, the logic bench's harness) from reset at 250, 312.5 and 333 MHz, and the bench prints the time to lock at each.
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Each source's timing noise comes from its impulse sensitivity and its device noise. Small charge kicks (5 fC on the ring's nodes, 2 aC on the edge paths), one a cycle or an edge at stepped phases in one transient beside a quiet copy, give the timing shift per unit charge h(t) of every node. `.noise` at 20 to 40 bias points of the cycle or the edge, with every node held at its level in the quiet run, gives the short-circuit noise current into each node, flicker included. For a window repeated every T the white and flicker terms are A = sum of the integral of h² S_white and B(f) = sum of (integral of h sqrt(S_flicker(f)))², and its timing samples have the spectrum T A + B(f); the ring repeats its cycle eight times between pulses, so its white term adds eight times in power and its flicker term 64 times. The sources are:
+
+| Source | Measured | Enters the loop |
+|--------|----------|-----------------|
+| ring | p0, p1, p2 (20 kick phases each) and vvirt (12) over one free-running cycle at the 2.5 GHz operating point, 40 bias points | as a timing step of the ring each reference cycle |
+| reference buffer and pulser | the ten nodes from refbuf's input to inj over the pulse's starting edge, 20 offsets | as reference timing, at the pulse and at the PFD alike |
+| reference source | assumed (below) | as reference timing |
+| pump | `.noise` with up and down both on, each gain state, over the reset overlap's on-time | as charge into the filter each cycle |
+| filter | 4kT of the series resistance in the mode (R1 with the bypass closed in lock), through C1 / (C1 + C2 + jwRC1C2) | as vctrl noise |
+| combiner and output buffer | seven nodes of the output path over one clk_out rising edge, driven by the ring run's own taps | added at the output |
+
+The loop shapes each source by the model's cycle equations with injection on and the high pump gain. With D(z) = (z - a)(1 + L(z)), a = 1 - beta and K = I G H(z) the pump, filter and ring gain of one cycle, the ring's own noise reaches the output as 1/D (high-passed by the injection), reference timing as (beta + a K)/D (unity at low offsets), the pump's charge as G H/D and vctrl noise as G/D. The output's timing spectrum is integrated from 100 kHz to 156 MHz, half the reference rate, and the phase noise at 7.5 GHz is (2 pi 7.5 GHz)² S_x / 2. The reference source is assumed to be a clean crystal oscillator at 312.5 MHz with -120 dBc/Hz at 1 kHz, -135 at 10 kHz, -145 at 100 kHz and -150 from 1 MHz on; this is the project's assumption, not a measured part, and an integrator should put in its own reference's phase noise.
+
+Three parts are left out or simplified. The ring's run holds the stack midpoints and the band plates, so the devices that reach a tap through a midpoint count at the tap's sensitivity; a device-by-device check of stage 0 at tt (`make ring-noise-check`) puts the ring's flicker about 3.7 dB lower than the run's, so the ring's figure is high. The edge runs leave out the internal stack nodes of their gates, which a tt check puts at +4 % of the reference edge's rms and +9 % of the output edge's. The loop's shaping is taken at the reference edges, so noise above half the reference rate is not folded in.
+
 
 ## 8 Simulation conditions
 
