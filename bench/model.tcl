@@ -6,40 +6,48 @@ source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] preset.tcl]
 source [file join [file dirname [info script]] blocks.tcl]
 source [file join [file dirname [info script]] pump.tcl]
+source [file join [file dirname [info script]] ringnoise.tcl]
+source [file join [file dirname [info script]] blocknoise.tcl]
 
-set dir    [sim::workdir]
-set vdd    [sim::vdd]
-set corner [sim::env SIGNOFF_CORNER tt]
-set fref   312.5e6
-set tref   [expr {1.0 / $fref}]
+set settle 1
+source [file join [file dirname [info script]] operating.tcl]
 
-# ------------------------------------------------------------------------------
-# Control window
-# ------------------------------------------------------------------------------
-
-lassign [blocks::window vmon "model: vmon trip points"] window seconds
-set ::blocks::cpu [expr {$::blocks::cpu + $seconds}]
-set low  [dict get $window window_low_v]
-set high [dict get $window window_high_v]
-
-# ------------------------------------------------------------------------------
-# Ring tuning and injection at 2.5 GHz
-# ------------------------------------------------------------------------------
-
-# The range ends (2.0 and 2.67 GHz) are left to the ring bench, because their
-# band searches and correction curves would double this bench's CPU time.
-set ends  [list $low [expr {0.5 * ($low + $high)}] $high]
-set found [preset::find 2.5e9 $tref]
-set band  [dict get $found band]
-set vlock [dict get $found vctrl]
-set level [list [dict get $found run vvirt] [dict get $found run vrep]]
-foreach vctrl $ends {
-    preset::frequency $band [format %.4f $vctrl] $tref
-}
 # two points either side of lock points down to -12 ps
 set shares {-0.07 -0.05 -0.025 -0.01 0.0 0.01 0.025 0.05}
 set correction [blocks::correction nominal $band $vlock $level 2.5e9 $shares]
 set div_lag    [blocks::div_lag nominal $band $vlock $level 2.5e9 $correction]
+
+# ------------------------------------------------------------------------------
+# Band map for the lock from reset
+# ------------------------------------------------------------------------------
+
+# Bands 0 and 15, the nominal band and the middle of the wider gap between
+# them give every band's period at the window's centre as a cubic in the
+# code, and the nominal band's curve gives each band's window ends. A slow
+# band runs long enough for four of its periods after the start, guessed
+# from a period linear in the code through bands 0 and the nominal one.
+set codes [lsort -integer -unique [list 0 $band 15]]
+if {$band - 0 >= 15 - $band} {
+    lappend codes [expr {$band / 2}]
+} else {
+    lappend codes [expr {($band + 15 + 1) / 2}]
+}
+set codes [lsort -integer -unique $codes]
+if {[llength $codes] != 4} {
+    error "band map: bands $codes"
+}
+set centre [lindex $ends 1]
+set measured [list "$band:[join [lmap vctrl $ends {preset::frequency $band $vctrl $tref}] ,]"]
+set fastest [expr {1.0 / [preset::frequency 0 $centre $tref]}]
+set nominal [expr {1.0 / [preset::frequency $band $centre $tref]}]
+foreach code $codes {
+    if {$code == $band} {
+        continue
+    }
+    set guess [expr {$fastest + ($nominal - $fastest) * $code / max($band, 1)}]
+    set stop  [format %.3gn [expr {max(3.0, 1e9 * (1.2e-9 + 4.4 * $guess))}]]
+    lappend measured "$code:[preset::frequency $code $centre $tref $stop]"
+}
 
 # ------------------------------------------------------------------------------
 # Pump, filter park, the PFD zero and the logic load's move
@@ -79,11 +87,62 @@ set params [file join $dir model_params.json]
 blocks::write_params $params [dict create \
     bands [dict create $band [list $tuned_vctrl $tuned_freq]] window [list $low $high] \
     injection [dict create nominal [dict get $correction table]] \
-    currents $currents park $park \
+    currents $currents park $park filter [pump::filter $vlock] \
     zero_low_ps $pin(low) zero_high_ps $pin(high) offset_ps $offset(high) \
     kick_rise_ps [dict get $correction drift_ps] kick_fall_ps 0]
 set model [sim::python rebec.model figures $params --band $band \
     --pump [file join $dir pump_currents.txt]]
+
+# ------------------------------------------------------------------------------
+# Lock from reset: the sequencer RTL around this corner's model
+# ------------------------------------------------------------------------------
+
+set cases [file join $dir lock]
+file mkdir $cases
+file copy -force $params [file join $cases model_params_$corner.json]
+set map [sim::python rebec.model bandmap {*}$measured --out [file join $cases band_map_$corner.toml] \
+    --corner $corner --window $low $high --park-level [dict get $park park_level_v] \
+    --park-tau-ns [dict get $park park_tau_ns]]
+set text [sim::timed lock "env PYTHONPATH='$::sim::ROOT' python3 -m rebec.logic lock \
+    '[file join $cases build]' '[file join $cases lock_cases.jsonl]' --cases '$cases' \
+    --corner $corner --traces '$cases'"]
+set locks [regexp -all -inline -line {^lock_\w+ = \S+$} $text]
+if {[llength $locks] != 6} {
+    error "lock run printed [llength $locks] of its 6 figures"
+}
+foreach line $locks {
+    regexp {^(\w+) = (\S+)$} $line -> name value
+    sim::figure $name $value
+}
+
+# ------------------------------------------------------------------------------
+# Random jitter: block noise through the model
+# ------------------------------------------------------------------------------
+
+# The ring's noise free-running at the operating point, and the pump's and
+# both edges' at the free-running ring's vvirt; the model shapes each by
+# the loop with injection on and sums them at the output.
+set ring_noise  [noise::ring $band $vlock $level]
+set block_noise [file join $dir block_noise.json]
+set free        [blocknoise::ring $band $vlock]
+set vvirt_free  [dict get $free vvirt]
+foreach figures [list \
+        [blocknoise::pump $vlock [list $vvirt_free $vvirt_free] $block_noise] \
+        [blocknoise::reference_edge $band $vvirt_free $block_noise] \
+        [blocknoise::output_edge $free $block_noise]] {
+    dict for {name value} $figures {
+        sim::figure $name $value
+    }
+}
+set jitter [sim::python rebec.model jitter $params --band $band \
+    --pump [file join $dir pump_currents.txt] --ring $ring_noise --blocks $block_noise \
+    --temperature [sim::env SIGNOFF_TEMP [sim::env REBEC_TEMP 25]] \
+    --plot [file join $dir phase_noise.png] --title "Rebec $corner, injection on (model estimate)"]
+dict for {name values} $jitter {
+    foreach value $values {
+        sim::figure $name $value
+    }
+}
 
 # the model's range-end spur estimates would read the nominal curve here
 set model [dict remove $model ref_spur_est_low_dbc ref_spur_est_high_dbc park_ns]
