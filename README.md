@@ -16,25 +16,28 @@ Rebec is a 6.0 to 8.0 GHz transmit clock for the serializer of a serial-link PHY
 
 ## 2 Results
 
-The table below gives the rows of the specification and the project's own rows, from the sign-off run of this revision (`.ci/run` on clean clones of commits "Merge the sequencer, its logic bench and the planted logic fault", "Merge the logic bench clean-up and this revision's CPU record" and "Merge the plant and logic bench tidy-up", which gave the same figures, as did the run of commit "Pending matched to this revision's runs" for the analog rows) on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
+The table below gives the rows of the specification and the project's own rows, from the sign-off run of this revision (`.ci/run` on a clean clone of commit "Merge the lock from reset, the noise model, the acquisition bench and the planted R1 slip") on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
 
 | Row | Limit | Figure, worst corner | Run |
 |-----|-------|----------------------|-----|
 | range_low, range_high | 6.0 to 8.0 GHz covered | 5.33 to 9.00 GHz (ff_cold, ss_hot) | ring bench, transistors |
 | band_overlap | at least 10 % | 17.8 % (ss_hot) | ring bench, transistors |
-| lock_tt | at most 2 ps | 1.03 ps | whole transistor loop, tt |
-| lock | at most 2 ps | 1.89 ps (ff_cold); 1.03 at tt, 0.46 at ss_hot | whole loop at tt, split run at ss_hot and ff_cold |
+| lock_tt | at most 2 ps | 0.90 ps | whole transistor loop, tt |
+| lock | at most 2 ps | 1.89 ps (ff_cold); 0.90 at tt, 0.46 at ss_hot | whole loop at tt, split run at ss_hot and ff_cold |
 | power | at most 12 mW | 4.65 mW | whole transistor loop, tt |
-| ref_spur | at most -30 dBc | -40.8 dBc (ss_hot), a margin of 10.8 dB; -41.0 at tt, -41.4 at ff_cold | whole loop at tt, split run at ss_hot and ff_cold |
+| ref_spur | at most -30 dBc | -40.7 dBc (tt), a margin of 10.7 dB; -40.8 at ss_hot, -41.4 at ff_cold | whole loop at tt, split run at ss_hot and ff_cold |
 | duty | 44 to 56 % | 46.2 to 48.6 % | whole loop at tt, split run at ss_hot and ff_cold |
-| model_agreement | within 20 % | 5.0 % (ff_cold) | loop bench, model against transistors |
+| model_agreement | within 20 % | 8.1 % (ff_cold); 2.0 at tt, 4.0 at ss_hot | loop bench, model against transistors |
 | logic_bench | no failed case | 0 of 127 cases (1495 checks) | logic bench, sequencer RTL around the model |
 | out_of_band | flagged | flagged in all 6 out-of-band cases | logic bench, sequencer RTL around the model |
 | logic_reset | no unknown output | 0 | logic bench, Icarus reset test of the RTL |
-| jitter, lock_time, spur_third, flow rows | see the specification | not built | |
+| jitter | at most 3.0 ps | 0.52 ps (ss_hot); 0.40 at tt, 0.33 at ff_cold | model bench, model estimate from block noise |
+| jitter_stretch (stretch) | at most 2.2 ps | 0.52 ps (ss_hot) | model bench, model estimate from block noise |
+| lock_time | at most 10 us | 2.51 us (ss_hot); 2.07 at tt and ff_cold | model bench, sequencer RTL around the model fitted at each corner |
+| spur_third, flow rows | see the specification | not built | |
 | inj_offset (own) | within 4 ps | -1.82 ps (ss_hot); +1.75 at tt, +1.26 at ff_cold | model bench block runs, transistors |
-| residual_agreement (own) | within 1.5 ps | -1.13 ps (tt); +0.01 at ss_hot, -0.23 at ff_cold | loop bench, model against transistors |
-| track_residual (own) | within 6.6 ps | -2.37 ps (ff_cold); +0.04 at tt, -0.65 at ss_hot | whole loop at tt, split run at ss_hot and ff_cold |
+| residual_agreement (own) | within 1.5 ps | -1.01 ps (tt); +0.01 at ss_hot, -0.23 at ff_cold | loop bench, model against transistors |
+| track_residual (own) | within 6.6 ps | -2.37 ps (ff_cold); +0.35 at tt, -0.65 at ss_hot | whole loop at tt, split run at ss_hot and ff_cold |
 | lock_point, _low, _high (own) | within 2 ps | +2.75 ps at 2.0 GHz at ss_hot, missed; the other eight points within 1.7 ps | ring bench, transistors |
 | pulse_width_spread (own) | at most 0.01 | 0.0427 (ff_cold), missed; 0.0113 at tt, missed | ring bench, transistors |
 | bench_start_ring, _model, _loop (own) | at most 1 mV | 1.22 mV at ff_cold in the ring bench, missed; 0.90 mV in the model and loop benches | ring, model and loop bench block runs, transistors |
@@ -42,11 +45,20 @@ The table below gives the rows of the specification and the project's own rows, 
 | pfd_zero_move (own) | within 0.3 ps | 0.054 ps (ff_cold) | model bench block runs, transistors |
 | beta (own) | 0.2 to 0.3 | 0.276 to 0.290 | ring bench, transistors |
 | kick (own) | at most 0.3 ps | 0.003 ps | ring bench, transistors |
-| pm_on, pm_off (own) | at least 55 deg | 82.3; 62.4 (ff_cold) | model |
-| track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 1.87 to 4.76 MHz | model |
-| park_time (own) | at most 100 ns | 71.8 ns (ss_hot) | model bench block runs, transistors |
+| pm_on (own) | at least 55 deg | 77.2 deg (ff_cold) | model bench, model |
+| pm_off (own) | at least 55 deg | 62.6 deg (ff_cold) | acquisition bench, model |
+| track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 1.87 to 4.70 MHz | model bench, model |
+| park_time (own) | at most 100 ns | 71.8 ns (ss_hot) | acquisition bench block runs, transistors |
 
-Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. The last `.ci/run` of this revision (commit "Merge the plant and logic bench tidy-up") took 29 minutes of wall time (1746 s) on the 8-core machine that ran it, where its thirteen bench runs go side by side, and 115.8 CPU minutes in all, the planted fault's rerun included, with the longest run (the whole loop at tt) at 23.6. Three earlier runs of the same benches, with the same figures and the same logic bench records, read 131.0, 149.2 and 160.2 CPU minutes, the last over the 150-minute budget and with the whole loop at tt at 30.6, over the 30-minute run budget. The CPU of the same decks varies that much with the machine's load, so the budgets hold with little margin. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about an hour of wall time.
+Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. Both planted faults were caught. The last `.ci/run` of this revision took 32 minutes of wall time (1891 s) on the 8-core machine that ran it, where its bench runs go side by side, and 140.1 CPU minutes in all, the planted faults' reruns included, with the longest run (the whole loop at tt) at 23.2. The CPU of the same decks varies by up to about half with the machine's load (earlier runs of one revision read 115.8 to 160.2 CPU minutes), so the 150-minute budget holds with little margin. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take a little over an hour of wall time.
+
+The random jitter, the loop's power and the figure of merit 10 log10(jitter² x power / 1 mW) at each corner are given below. The jitter is the model's estimate from the blocks' simulated noise and sensitivities (model bench), with the reference source assumed clean (-150 dBc/Hz from 1 MHz at 312.5 MHz; datasheet section 7); the power is the transistor loop's.
+
+| Corner | Jitter, 100 kHz to 156 MHz (ps) | Power (mW) | FOM (dB) |
+|--------|---------------------------------|------------|----------|
+| tt | 0.40 | 4.65 | -241.4 |
+| ss_hot | 0.52 | 3.12 | -240.7 |
+| ff_cold | 0.33 | 6.82 | -241.3 |
 
 ## 3 Sequencer
 
@@ -68,7 +80,7 @@ The sequence and its timing, in reference cycles (times at 312.5 MHz), are given
 | Inject | inj_en = 1 on clk_ref's falling edge | 16 cycles, then gain = 1 and locked = 1 |
 | Down (loss of lock or a CTRL write) | gain = 0, then inj_en = 0 | 2 to 3 cycles, then Park |
 
-At 312.5 MHz the logic bench of this revision's sign-off runs locks in 2.07 us on the tt and ff_cold band maps and 2.30 us on the ss_hot map (sequencer RTL around the model). The datasheet gives the failure and loss-of-lock rules and the bench's cases.
+At 312.5 MHz the model bench locks the sequencer RTL from reset in 2.07 us at tt and ff_cold and 2.51 us at ss_hot, around the model and band map fitted from its own block runs at each corner (row lock_time), and the logic bench in 2.07 us on its typed tt and ff_cold band maps and 2.30 us on the ss_hot map. The datasheet gives the failure and loss-of-lock rules and the bench's cases.
 
 ## 4 Commands
 
@@ -80,7 +92,7 @@ The tests run the measurement code's unit tests and the whole sign-off, then pri
 
     make test
 
-Both install the Python packages of `requirements.txt` on first use. Other targets are `make ring`, `make model` and `make rail` (each at `CORNER=tt` unless set; the last steps the supply and vctrl under the replica rail), `make logic` for the sequencer's synthesis, reset test and cocotb bench, `make synth` for the sequencer's Yosys statistics, `make loop-corners` for the whole transistor loop at every corner (the sign-off takes the split run at ss_hot and ff_cold), `make ports` for the PFD zero's move under the logic's full flip-flop load, `make behavioural` for the loop on the behavioural bench models under `bench/models/`, `make ring-noise` for the free-running ring's timing noise from its charge-kick ISF and bias-point noise at the 2.5 GHz operating point (`make ring-noise-check` after it for the kick's linearity and stage 0 device by device), and `make tb NAME=block` for a block's own testbench.
+Both install the Python packages of `requirements.txt` on first use. Other targets are `make ring`, `make model` and `make rail` (each at `CORNER=tt` unless set; the last steps the supply and vctrl under the replica rail), `make logic` for the sequencer's synthesis, reset test and cocotb bench, `make synth` for the sequencer's Yosys statistics, `make loop-corners` for the whole transistor loop at every corner (the sign-off takes the split run at ss_hot and ff_cold), `make ports` for the PFD zero's move under the logic's full flip-flop load, `make behavioural` for the loop on the behavioural bench models under `bench/models/`, `make acquire` for the injection-off loop's margin and the park, `make ring-noise` for the free-running ring's timing noise from its charge-kick ISF and bias-point noise at the 2.5 GHz operating point (`make ring-noise-check` after it for the kick's linearity and stage 0 device by device), `make block-noise` for the pump's and both edges' noise (both at `CORNER`, outside the model bench that runs them in the sign-off), and `make tb NAME=block` for a block's own testbench.
 
 ## 5 Tools
 

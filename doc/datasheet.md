@@ -117,7 +117,7 @@ The reset test (`bench/logic/reset_tb.sv`, Icarus) drives every input, releases 
 
 ## 6 Performance
 
-The figures below come from the sign-off run of this revision (`.ci/run` on clean clones of commits "Merge the sequencer, its logic bench and the planted logic fault", "Merge the logic bench clean-up and this revision's CPU record" and "Merge the plant and logic bench tidy-up", the same figures as the run of commit "Pending matched to this revision's runs", schematic transistors at 0.15 fF a net); the bench runs made at commit "Merge the replica rail's offset trim" with `signoff sim` gave the same figures. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
+The figures below come from the sign-off run of this revision (`.ci/run` on a clean clone of commit "Merge the lock from reset, the noise model, the acquisition bench and the planted R1 slip", schematic transistors at 0.15 fF a net, and the model fitted to them); the bench runs made with `signoff sim` on the commits before the merge gave the same figures. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
 
 The ring bench measures the tuning, the band coverage inside the vmon window, the pulse width and the injection at the three operating bands (transistors). Every pulsed run starts vvirt and vrep at the levels that a pulser-less run settles to, and the rail's and the pulser's own nodes at their operating point.
 
@@ -163,15 +163,54 @@ The model bench measures the blocks that the loop model takes at each corner and
 | Park time constant from 0 V in hold (ns) | 47.0 | 71.8 | 29.0 | transistors |
 | Lock point and beta at 2.5 GHz with the IP's loads | +0.88 ps, 0.285 | +1.46 ps, 0.273 | +0.29 ps, 0.271 | transistors |
 | Kvco at the operating point and the window ends (GHz/V) | -1.83; -0.83, -2.43 | -1.31; -0.96, -2.21 | -2.37; -0.50, -2.59 | transistors, fitted |
-| Tracking bandwidth under injection, window low and high end (MHz) | 2.54, 2.68 | 1.87, 1.91 | 3.18, 4.76 | model |
-| Phase margin, injection on and off (deg) | 87.5, 67.6 | 88.8, 66.4 | 82.3, 62.4 | model |
-| Tracking time constant under injection (ns) | 33.0 | 69.1 | 14.6 | model |
+| Tracking bandwidth under injection, window low and high end (MHz) | 2.53, 2.66 | 1.87, 1.91 | 3.16, 4.70 | model |
+| Phase margin, injection on and off (deg) | 84.7, 67.6 | 87.5, 66.4 | 77.2, 62.4 | model |
+| Tracking time constant under injection (ns) | 28.1 | 66.8 | 17.4 | model |
 | Reference spur estimate from the offset (dBc) | -45.7 | -45.8 | -49.2 | model |
 | Steady pre-pulse error at zero pump charge (ps) | -2.47 | +2.51 | -1.74 | model |
+| Filter fitted to its impedance: R1 (kohm), C1, C2 (pF), closed bypass (ohm) | 4.70, 50.0, 2.00, 85 | 5.64, 60.0, 2.40, 115 | 3.76, 40.0, 1.60, 63 | transistors, fitted |
+| Lock from reset at 250, 312.5 and 333 MHz (us) | 2.84, 2.07, 1.94 | 2.58, 2.51, 2.16 | 2.58, 2.07, 1.94 | model with the sequencer RTL |
+| Band locked at 250, 312.5 and 333 MHz | 7, 5, 4 | 2, 1, 0 | 15, 12, 11 | model with the sequencer RTL |
+
+The model bench also measures every noise source at the 2.5 GHz operating point and sums them at the output through the fitted loop with injection on (section 7). The figures below are model estimates from simulated sensitivities and device noise, not the jitter of a transistor run. Each source's share is its own rms over 100 kHz to 156 MHz, and the shares add in power.
+
+| Quantity | tt | ss_hot | ff_cold |
+|----------|----|--------|---------|
+| Free-running ring phase noise at 1 MHz from 2.5 GHz (dBc/Hz) | -98.3 | -96.4 | -99.9 |
+| Ring's white term, and its share from vvirt | 1.43e-26 s², 46 % | 2.50e-26 s², 36 % | 8.49e-27 s², 56 % |
+| Reference buffer and pulser, rms a pulse start (fs) | 315 | 519 | 209 |
+| Combiner and output buffer, rms a clk_out edge (fs) | 78 | 124 | 56 |
+| Pump on-time a cycle in lock (ps) | 33.0 | 43.8 | 24.5 |
+| Jitter share of the ring (ps) | 0.331 | 0.446 | 0.260 |
+| of the reference source, assumed (ps) | 0.141 | 0.129 | 0.154 |
+| of the reference buffer and pulser (ps) | 0.155 | 0.233 | 0.113 |
+| of the pump (ps) | 0.036 | 0.034 | 0.039 |
+| of the filter's resistance (ps) | 0.045 | 0.044 | 0.045 |
+| of the combiner and output buffer (ps) | 0.016 | 0.025 | 0.011 |
+| Random jitter, 100 kHz to 156 MHz at 7.5 GHz, injection on (ps) | 0.40 | 0.52 | 0.33 |
+| The same with injection off and the low pump gain (ps) | 0.86 | 1.14 | 0.70 |
+| Phase noise at 7.5 GHz at 100 kHz, 1, 10 and 100 MHz (dBc/Hz) | -115.3, -117.3, -112.3, -125.6 | -113.4, -113.1, -110.1, -123.3 | -116.3, -119.6, -113.7, -127.5 |
+
+The plot below gives the phase noise at 7.5 GHz by source at ss_hot, the worst corner (model estimate). The injection high-passes the ring's own noise at about a twentieth of the reference rate, so the ring dominates above about 2 MHz and the reference path below.
+
+![Phase noise by source at ss_hot](plots/phase_noise.png)
+
+The lock from reset at tt and 312.5 MHz is drawn below (model with the sequencer RTL). The park holds vctrl for 128 cycles, the binary search tries bands 8, 4, 6 and 5 and keeps band 5, and the loop acquires with injection off before inj_en rises at 2.0 us and lock follows at 2.07 us.
+
+![Lock from reset at tt](plots/lock_sequence.png)
+
+The acquisition bench measures the loop that the sequencer locks with injection off and the low pump current: the tuning of the 2.5 GHz band at the window ends, the pump's unit currents, the filter and the park (transistor block runs; margin from the model).
+
+| Quantity | tt | ss_hot | ff_cold |
+|----------|----|--------|---------|
+| Phase margin with injection off, worse window end (deg) | 67.6 | 66.5 | 62.6 |
+| Park time constant from 0 V in hold (ns) | 47.0 | 71.8 | 29.0 |
+
+The planted fault `filter_r1_decade_low` enters R1 as 470 ohm instead of 4.7 kohm. The filter's fit then reads it, and the injection-off margin falls to 8.4 to 14.5 degrees, which the sign-off reports as caught (fault rerun of the acquisition bench at every corner).
 
 The loop bench runs the transistor IP with the serializer's kit flip-flop on clk_out and capacitors of the logic's charge on clk_ref and clk_div. Every transistor run starts from the supply ramp with the pump held until 150 ps after its first reference edge, and a probe of the same start with no reference edge places that edge and reads vctrl at the release. A second probe of the whole loop's start follows the same divider phase, so it stops 0.6 ns after the first probe's edge.
 
-At tt the whole transistor loop starts 0.1 % off frequency and 50 ps off phase from a preset band, settles for 22 reference cycles and then takes a 20 ps reference phase step for 6 cycles. Its figures read the 8 cycles before the step and the pre-pulse errors of the 8 pulses ahead of the step edge, whose own pulse already carries the step, and the step response is compared with the model started from the run's own pre-step state.
+At tt the whole transistor loop starts 0.1 % off frequency and 50 ps off phase from a preset band, settles for 20 reference cycles and then takes a 20 ps reference phase step for 6 cycles. Its figures read the 8 cycles before the step and the pre-pulse errors of the 8 pulses ahead of the step edge, whose own pulse already carries the step, and the step response is compared with the model started from the run's own pre-step state.
 
 At ss_hot and ff_cold the loop bench takes the split run, because the whole loop at ss_hot does not settle within 30 CPU minutes. The same start error is settled in 60 reference cycles of the bench models under `bench/models/`, with the ring and divider fitted to the corner's tuning runs and the correction curve, pump currents and PFD-and-pump offset of its block runs. A five-cycle transistor scout started at the settled vctrl and pre-pulse error steers one secant step on vctrl towards zero pump charge, and a nine-cycle transistor twin is started at the new vctrl and at the steady pre-pulse error that the scout read. The split run probes its start once. The scout's and the twin's starts lie a few mV from the probe's, and each is placed from it: a start dv above the probe's moves a fall at time t by -(t - t0) Kvco dv / f, with t0 the phase origin of the probe's ring, and leaves dv exp(-t/tau) of itself in vctrl at the release, tau being the park time constant. In the loop bench's runs at ss_hot and ff_cold a second probe from the scout's start lay within 0.23 ps and 0.002 mV of this (transistors). The pump's dummy node and the replica rail that the twin takes over from the scout are not in the probe, so each segment's vctrl at the release is read from its own waveform. The twin's settled figures read its last 8 cycles and the pre-pulse errors of those cycles' pulses. A five-cycle segment with the twin's start takes the 20 ps step from its second reference edge on, and its phase less the twin's is compared with the model started from the twin's state at that edge, since the two runs are the same run up to the step.
 
@@ -182,16 +221,16 @@ At ss_hot and ff_cold the loop bench takes the split run, because the whole loop
 | vctrl at the release of the run or of the twin (V) | 0.2578 | 0.2137 | 0.3218 |
 | Scout's pump charge a cycle, and its first and steady pre-pulse error (fC; ps) | | -3.19; -0.17, +2.02 | -2.70; -1.47, -1.17 |
 | Twin's first and steady pre-pulse error (ps) | | -3.39, -0.82 | -5.40, -1.55 |
-| Lock drift over 8 cycles (ps) | 1.03 | 0.46 | 1.89 |
-| Reference spur (dBc) | -41.0 | -40.8 | -41.4 |
+| Lock drift over 8 cycles (ps) | 0.90 | 0.46 | 1.89 |
+| Reference spur (dBc) | -40.7 | -40.8 | -41.4 |
 | Output duty cycle (%) | 46.5 to 48.0 | 46.2 to 48.1 | 46.8 to 48.6 |
 | Supply power (mW) | 4.65 | 3.12 | 6.82 |
 | Output edges a reference cycle | 24 | 24 | 24 |
 | PFD edges a cycle, reference and divider | 1, 1 | 1, 1 | 1, 1 |
-| p0's pre-pulse error against the lock point (ps) | +0.04 | -0.65 | -2.37 |
-| Net pump charge a cycle over the last cycles (fC) | -1.10 | +2.11 | +0.78 |
-| Pre-pulse error moved to zero pump charge, and the model's steady error (ps) | -1.37, -2.50 | +2.45, +2.46 | -1.52, -1.75 |
-| Step response against the model, worst cycle (% of 20 ps) | 2.6 | 3.2 | 5.0 |
+| p0's pre-pulse error against the lock point (ps) | +0.35 | -0.65 | -2.37 |
+| Net pump charge a cycle over the last cycles (fC) | -1.43 | +2.11 | +0.78 |
+| Pre-pulse error moved to zero pump charge, and the model's steady error (ps) | -1.48, -2.50 | +2.45, +2.46 | -1.52, -1.75 |
+| Step response against the model, worst cycle (% of 20 ps) | 2.0 | 4.0 | 8.1 |
 | First correction after the step | towards the step | towards the step | towards the step |
 
 The pre-pulse error is moved to zero pump charge along the pump's charge against skew from the model bench's zero run, times 1 - beta, because a short transistor run still pumps a little while the model's steady error is where the charge is zero. The 6.6 ps residual limit is the -36 dBc spur budget's 1.98 ps of drift at 8 GHz divided by the largest beta, 0.3.
@@ -239,15 +278,16 @@ Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. AS
 
 ## 9 Sign-off CPU
 
-`.ci/run` prints the CPU time of every simulation of the sign-off, summed by bench and corner; the logic bench's row holds its Icarus, Yosys and cocotb runs, and the planted fault's rerun of it. The last run of this revision (commit "Merge the plant and logic bench tidy-up") on the 8-core machine, with the thirteen bench runs side by side, took 29 minutes of wall time for the whole of `.ci/run` (1746 s) and 115.8 CPU minutes in all. Three earlier runs of the same benches, whose code differs only in clean-ups of the logic bench that leave its case records unchanged, read 131.0, 149.2 and 160.2 CPU minutes, with every figure the same. Between the fastest and the slowest run, every bench differed by 30 to 55 % and single decks by up to 1.9 times, with the machine's load. The budgets of 150 CPU minutes in all and 30 a run therefore hold on this machine only when it is not slowed, and the whole loop at tt has little margin.
+`.ci/run` prints the CPU time of every simulation of the sign-off, summed by bench and corner. The logic bench's row holds its Icarus, Yosys and cocotb runs and the planted logic fault's rerun of it, and the acquisition bench's rows hold the planted R1 slip's rerun at each corner. The run of this revision (commit "Merge the lock from reset, the noise model, the acquisition bench and the planted R1 slip") on the 8-core machine, with the bench runs side by side, took 32 minutes of wall time for the whole of `.ci/run` (1891 s) and 140.1 CPU minutes in all. Earlier revisions' runs of the same benches varied by 30 to 55 % a bench, and single decks by up to 1.9 times, with the machine's load (115.8 to 160.2 CPU minutes for one revision), so the budgets of 150 CPU minutes in all and 30 a run hold with little margin.
 
-| Bench | tt | ss_hot | ff_cold | Earlier runs, tt, ss_hot, ff_cold |
-|-------|----|--------|---------|-----------------------------------|
-| ring (min) | 6.0 | 6.7 | 8.2 | 7.3 to 8.8, 7.9 to 9.6, 9.4 to 11.8 |
-| model (min) | 9.1 | 8.4 | 9.5 | 9.8 to 12.2, 9.6 to 11.9, 11.3 to 13.5 |
-| loop (min) | 23.6 | 16.9 | 20.8 | 25.9 to 30.6, 20.3 to 25.2, 21.8 to 27.2 |
-| rail (min) | 1.4 | 1.3 | 2.2 | 1.7 to 2.1, 1.6 to 2.0, 2.6 to 3.4 |
-| logic (min), with the fault's rerun | 1.7 | | | 1.8 to 2.3 |
-| sum (min) | 115.8 | | | 131.0 to 160.2 |
+| Bench | tt | ss_hot | ff_cold |
+|-------|----|--------|---------|
+| ring (min) | 5.8 | 6.5 | 7.8 |
+| model (min) | 11.8 | 11.6 | 12.5 |
+| acquire (min), with the fault's rerun | 4.0 | 3.7 | 4.1 |
+| loop (min) | 23.2 | 19.5 | 22.0 |
+| rail (min) | 1.4 | 1.6 | 2.9 |
+| logic (min), with the fault's rerun | 1.8 | | |
+| sum (min) | 140.1 | | |
 
-The loop bench's block runs took 6.3 to 6.9 minutes a corner (tuning, preset, correction curve, the injected divider lag and the pump runs, the PFD-and-pump zero included at tt since its offset sets the model's steady error), and the split run's single probe about a minute. The whole loop at tt then runs 28 reference cycles and the split run 19 transistor cycles in three segments, at 11 to 13 CPU s a simulated ns. The split run at ff_cold stays above the 20 minutes that were aimed at (20.8 at the least), the one at ss_hot reached 16.9 in the last run but 20.3 to 25.2 in the others, and the sum stays above the 110 that was aimed at.
+Of the model bench's 11.6 to 12.5 minutes a corner, the ring's noise runs take about 1.8, the pump's and the edges' 0.8, the band map's three extra tuning runs about 0.4 and the lock runs a few seconds; the rest are the block runs that the model had before. The loop bench's block runs take 6.3 to 6.9 minutes a corner, and the whole loop at tt then runs 26 reference cycles and the split run 19 transistor cycles in three segments, at 11 to 13 CPU s a simulated ns. The split runs stay near 20 minutes at ss_hot and ff_cold and the sum above the 110 that was aimed at before the noise model and the acquisition bench; the attempts are in `signoff/pending` (split_run_cpu) and the failure note on the split run's CPU.
