@@ -71,37 +71,13 @@ proc blocknoise::point {} {
 proc blocknoise::ring {band vctrl} {
     variable target
     variable tolerance
-    set dir  [sim::workdir]
     set name noise_ring
     set saved {}
     foreach node [concat p0 p1 p2 vvirt [blocknoise::output_nodes]] {
         lappend saved v($node)
     }
-    set deck [sim::write [file join $dir $name.sp] "[sim::head "free-running ring, band $band, vctrl $vctrl"]
-Vdd   vdd   0 pwl(0 0 100p {vdd})
-Vss   vss   0 0
-Vctrl vctrl 0 $vctrl
-[preset::bits $band 1 1 0]
-Xring     vctrl band0 band1 band2 band3 vss p0 p1 p2 vvirt vdd vss ring
-Xdiv8     p0 vvirt div clk_div vdd vss div8
-Xcombiner p0 p1 p2 vvirt comb vdd vss combiner
-Xoutbuf   comb clk_out vdd vss outbuf
-Cdiv  div     0 1f
-Cdivl clk_div 0 5.3f
-Cout  clk_out 0 10f
-[preset::start "" $vctrl].tran 1.5p 3n uic
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-run
-rusage
-wrdata $name.txt [join [lsort -unique $saved] { }]
-.endc
-.end
-"]
-    sim::run $dir $deck
-    set wave [file join $dir $name.txt]
+    set wave [preset::free_run $name "free-running ring" $band $vctrl 3n \
+        [lsort -unique $saved] "rusage\n"]
     set found [sim::python rebec.preset $wave --vdd [sim::vdd] --frequency-only]
     set frequency [dict get $found frequency]
     if {abs($frequency / $target - 1) > $tolerance} {

@@ -189,12 +189,12 @@ wrdata $name.txt v(p0) v(vvirt) v(inj) v(ref_src) v(div) v(ref_pfd) v(vrep)
 
 # Frequency alone: the ring with the loads on its taps, and no pulser. Every
 # deck with the combiner takes a 1.5 ps step, because longer steps stall
-# ngspice at the band switches (see the step-size failure note).
-proc preset::tune {band vctrl {stop 3n}} {
+# ngspice at the band switches (see the step-size failure note). `saved`
+# lists the vectors written to NAME.txt, and `control` adds lines after the
+# run; returns the waveform file.
+proc preset::free_run {name title band vctrl stop saved {control ""}} {
     set dir  [sim::workdir]
-    set vdd  [sim::vdd]
-    set name tune_${band}_$vctrl
-    set deck [sim::write [file join $dir $name.sp] "[sim::head "ring tuning, band $band, vctrl $vctrl"]
+    set deck [sim::write [file join $dir $name.sp] "[sim::head "$title, band $band, vctrl $vctrl"]
 Vdd   vdd   0 pwl(0 0 100p {vdd})
 Vss   vss   0 0
 Vctrl vctrl 0 $vctrl
@@ -212,12 +212,17 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata $name.txt v(p0) v(vvirt)
+${control}wrdata $name.txt [join $saved { }]
 .endc
 .end
 "]
     sim::run $dir $deck
-    return [sim::python rebec.preset [file join $dir $name.txt] --vdd $vdd --frequency-only]
+    return [file join $dir $name.txt]
+}
+
+proc preset::tune {band vctrl {stop 3n}} {
+    set wave [preset::free_run tune_${band}_$vctrl "ring tuning" $band $vctrl $stop {v(p0) v(vvirt)}]
+    return [sim::python rebec.preset $wave --vdd [sim::vdd] --frequency-only]
 }
 
 # Runs are kept for the bench's own later steps, never shared between benches.
