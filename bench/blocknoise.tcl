@@ -218,8 +218,7 @@ proc blocknoise::pump {vctrl level json} {
     set high [blocknoise::pump_noise high $vctrl]
     lassign [blocknoise::on_time_run $vctrl $level] wave start
     return [sim::python rebec.blocknoise pump --low $low --high $high --on-time $wave \
-        --vdd [sim::vdd] --period $spacing --start $start \
-        --lpf [file join $::sim::ROOT spice lpf.sp] --res-scale [sim::scale res] --json $json]
+        --vdd [sim::vdd] --period $spacing --start $start --json $json]
 }
 
 # ------------------------------------------------------------------------------

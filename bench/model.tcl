@@ -100,7 +100,7 @@ set model [sim::python rebec.model figures $params --band $band \
 set cases [file join $dir lock]
 file mkdir $cases
 file copy -force $params [file join $cases model_params_$corner.json]
-set map [sim::python rebec.model bandmap {*}$measured --out [file join $cases band_map_$corner.toml] \
+sim::python rebec.model bandmap {*}$measured --out [file join $cases band_map_$corner.toml] \
     --corner $corner --window $low $high --park-level [dict get $park park_level_v] \
     --park-tau-ns [dict get $park park_tau_ns]]
 set text [sim::timed lock "env PYTHONPATH='$::sim::ROOT' python3 -m rebec.logic lock \

@@ -354,30 +354,6 @@ def edge_figures(name, section):
 
 
 # ------------------------------------------------------------------------------
-# Filter resistor
-# ------------------------------------------------------------------------------
-
-SUFFIX = {"": 1.0, "k": 1e3, "meg": 1e6, "m": 1e-3}
-
-
-def filter_resistor(path, res_scale):
-    """R1 of the filter netlist at the corner's resistor scale (ohm)."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise wave.WaveError(str(error)) from error
-    found = re.findall(r"^R1\s+\S+\s+\S+\s+\{([0-9.]+(?:e[-+]?\d+)?)(meg|k|m)?\*res_scale\}",
-                       text, re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise wave.WaveError(f"{path}: {len(found)} R1 lines of the form R1 a b {{value*res_scale}}")
-    if not (math.isfinite(res_scale) and res_scale > 0):
-        raise wave.WaveError(f"resistor scale {res_scale} is not positive")
-    value, suffix = found[0]
-    return float(value) * SUFFIX[suffix.lower()] * res_scale
-
-
-# ------------------------------------------------------------------------------
 # Result file
 # ------------------------------------------------------------------------------
 
@@ -398,7 +374,7 @@ def save_result(path, result):
         handle.write("\n")
 
 
-def pump_section(tables, on, r1):
+def pump_section(tables, on):
     """The pump's part of the result: tables maps gain to (frequency, density)."""
     section = {}
     for gain in GAINS:
@@ -406,7 +382,6 @@ def pump_section(tables, on, r1):
         section[f"gain_{gain}"] = {"frequency_hz": [float(value) for value in frequency],
                                    "current_a2_per_hz": [float(value) for value in density]}
     section["on_time_s"] = on["on_time"]
-    section["r1_ohm"] = r1
     return section
 
 
@@ -422,12 +397,10 @@ def pump_figures(section):
         if frequency.size < 2 or frequency.shape != density.shape:
             raise wave.WaveError(f"gain_{gain}: frequency and density lists do not match")
         figures[f"pump_white_{gain}_a2_per_hz"] = white_level(frequency, density)
-    for name in ("on_time_s", "r1_ohm"):
-        value = section.get(name)
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise wave.WaveError(f"pump {name} is {value!r}")
+    value = section.get("on_time_s")
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise wave.WaveError(f"pump on_time_s is {value!r}")
     figures["on_time_ps"] = 1e12 * section["on_time_s"]
-    figures["r1_ohm"] = section["r1_ohm"]
     return figures
 
 
@@ -443,8 +416,7 @@ def show(result):
 def command_pump(args):
     tables = {"low": read_noise(args.low), "high": read_noise(args.high)}
     on = on_time(wave.load(args.on_time), args.vdd, args.period, args.start)
-    r1 = filter_resistor(args.lpf, args.res_scale)
-    section = pump_section(tables, on, r1)
+    section = pump_section(tables, on)
     save_result(args.json, {"pump": section})
     figures = pump_figures(section)
     figures["up_width_ps"] = 1e12 * on["up_width"]
@@ -549,8 +521,6 @@ def main(argv=None):
     pump.add_argument("--period", type=float, required=True)
     pump.add_argument("--start", type=float, required=True,
                       help="cycles whose ref_r edge is earlier are settling, s")
-    pump.add_argument("--lpf", required=True, help="filter netlist")
-    pump.add_argument("--res-scale", type=float, required=True)
     pump.add_argument("--json", required=True)
     bias = commands.add_parser("bias")
     bias.add_argument("nodes", help="quiet copy's node levels from the kick run")

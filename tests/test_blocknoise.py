@@ -18,7 +18,6 @@ VDD = 0.7
 PERIOD = 3.2e-9
 STEP = 0.1e-12
 EDGE = 5e-12
-LPF = pathlib.Path(__file__).resolve().parent.parent / "spice" / "lpf.sp"
 
 
 # ------------------------------------------------------------------------------
@@ -138,26 +137,12 @@ def test_white_level_needs_a_plateau():
 
 
 # ------------------------------------------------------------------------------
-# Filter resistor and the result file
+# Result file
 # ------------------------------------------------------------------------------
-
-def test_filter_resistor_at_the_corner_scale():
-    assert blocknoise.filter_resistor(LPF, 1.2) == pytest.approx(5640.0)
-    assert blocknoise.filter_resistor(LPF, 0.8) == pytest.approx(3760.0)
-
-
-def test_filter_resistor_garbled_or_missing(tmp_path):
-    garbled = tmp_path / "lpf.sp"
-    garbled.write_text("R1 vctrl zero 4.7k\n")
-    with pytest.raises(WaveError):
-        blocknoise.filter_resistor(garbled, 1.0)
-    with pytest.raises(WaveError):
-        blocknoise.filter_resistor(tmp_path / "none.sp", 1.0)
-
 
 def pump_result():
     tables = {"low": (FREQUENCY, spectrum(1e-22)), "high": (FREQUENCY, spectrum(2e-20))}
-    return blocknoise.pump_section(tables, {"on_time": 31e-12}, 4700.0)
+    return blocknoise.pump_section(tables, {"on_time": 31e-12})
 
 
 def test_result_file_read_back(tmp_path, capsys):
