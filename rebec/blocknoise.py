@@ -5,7 +5,6 @@
 import argparse
 import json
 import math
-import re
 import sys
 
 import numpy as np
