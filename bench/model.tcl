@@ -102,7 +102,7 @@ file mkdir $cases
 file copy -force $params [file join $cases model_params_$corner.json]
 sim::python rebec.model bandmap {*}$measured --out [file join $cases band_map_$corner.toml] \
     --corner $corner --window $low $high --park-level [dict get $park park_level_v] \
-    --park-tau-ns [dict get $park park_tau_ns]]
+    --park-tau-ns [dict get $park park_tau_ns]
 set text [sim::timed lock "env PYTHONPATH='$::sim::ROOT' python3 -m rebec.logic lock \
     '[file join $cases build]' '[file join $cases lock_cases.jsonl]' --cases '$cases' \
     --corner $corner --traces '$cases'"]
