@@ -16,7 +16,7 @@ Rebec is a 6.0 to 8.0 GHz transmit clock for the serializer of a serial-link PHY
 
 ## 2 Results
 
-The table below gives the rows of the specification and the project's own rows, from the sign-off runs of this revision (`.ci/run` on clean clones of commits "Merge the lock from reset, the noise model, the acquisition bench and the planted R1 slip" and "Merge the documents of the lock time, jitter and acquisition bench, and the shared free-running ring deck", which gave the same figures) on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
+The table below gives the rows of the specification and the project's own rows, from the sign-off runs of this revision (`.ci/run` on clean clones of commits "Merge the lock from reset, the noise model, the acquisition bench and the planted R1 slip", "Merge the documents of the lock time, jitter and acquisition bench, and the shared free-running ring deck" and "Model bench: the band map command's closing bracket left from its dropped assignment removed", which gave the same figures) on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
 
 | Row | Limit | Figure, worst corner | Run |
 |-----|-------|----------------------|-----|
@@ -50,7 +50,7 @@ The table below gives the rows of the specification and the project's own rows, 
 | track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 1.87 to 4.70 MHz | model bench, model |
 | park_time (own) | at most 100 ns | 71.8 ns (ss_hot) | acquisition bench block runs, transistors |
 
-Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. Both planted faults were caught. The last `.ci/run` of this revision (commit "Merge the documents of the lock time, jitter and acquisition bench, and the shared free-running ring deck", the same figures as the run named above) took 25 minutes of wall time (1489 s) on the 8-core machine that ran it, where its bench runs go side by side, and 107.5 CPU minutes in all, the planted faults' reruns included, with the longest run (the whole loop at tt) at 17.4. The run before it, of the same benches, read 140.1 CPU minutes and 23.2 for the whole loop, because the CPU of the same decks varies with the machine's load, so the 150-minute budget holds with some margin but not much. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about an hour of wall time.
+Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. Both planted faults were caught. The last `.ci/run` of this revision (commit "Model bench: the band map command's closing bracket left from its dropped assignment removed", the same figures as the runs named above) took 31 minutes of wall time (1866 s) on the 8-core machine that ran it, where its bench runs go side by side, and 129.1 CPU minutes in all, the planted faults' reruns included, with the longest run (the split run at ff_cold) at 22.8. The two runs before it, of the same benches, read 140.1 and 107.5 CPU minutes, because the CPU of the same decks varies with the machine's load, so the 150-minute budget holds with some margin but not much. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about an hour of wall time.
 
 The random jitter, the loop's power and the figure of merit 10 log10(jitter² x power / 1 mW) at each corner are given below. The jitter is the model's estimate from the blocks' simulated noise and sensitivities (model bench), with the reference source assumed clean (-150 dBc/Hz from 1 MHz at 312.5 MHz; datasheet section 7); the power is the transistor loop's.
 

@@ -117,7 +117,7 @@ The reset test (`bench/logic/reset_tb.sv`, Icarus) drives every input, releases 
 
 ## 6 Performance
 
-The figures below come from the sign-off runs of this revision (`.ci/run` on clean clones of commits "Merge the lock from reset, the noise model, the acquisition bench and the planted R1 slip" and "Merge the documents of the lock time, jitter and acquisition bench, and the shared free-running ring deck", which gave the same figures, schematic transistors at 0.15 fF a net, and the model fitted to them); the bench runs made with `signoff sim` on the commits before the merge gave the same figures. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
+The figures below come from the sign-off runs of this revision (`.ci/run` on clean clones of commits "Merge the lock from reset, the noise model, the acquisition bench and the planted R1 slip", "Merge the documents of the lock time, jitter and acquisition bench, and the shared free-running ring deck" and "Model bench: the band map command's closing bracket left from its dropped assignment removed", which gave the same figures, schematic transistors at 0.15 fF a net, and the model fitted to them); the bench runs made with `signoff sim` on the commits before the merge gave the same figures. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
 
 The ring bench measures the tuning, the band coverage inside the vmon window, the pulse width and the injection at the three operating bands (transistors). Every pulsed run starts vvirt and vrep at the levels that a pulser-less run settles to, and the rail's and the pulser's own nodes at their operating point.
 
@@ -278,16 +278,16 @@ Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. AS
 
 ## 9 Sign-off CPU
 
-`.ci/run` prints the CPU time of every simulation of the sign-off, summed by bench and corner. The logic bench's row holds its Icarus, Yosys and cocotb runs and the planted logic fault's rerun of it, and the acquisition bench's rows hold the planted R1 slip's rerun at each corner. The last run of this revision (commit "Merge the documents of the lock time, jitter and acquisition bench, and the shared free-running ring deck") on the 8-core machine, with the bench runs side by side, took 25 minutes of wall time for the whole of `.ci/run` (1489 s) and 107.5 CPU minutes in all. The run before it (commit "Merge the lock from reset, the noise model, the acquisition bench and the planted R1 slip"), with the same figures, took 32 minutes (1891 s) and 140.1 CPU minutes, every bench 15 to 45 % more, with the machine's load. Earlier revisions' runs varied as much (115.8 to 160.2 CPU minutes for one revision), so the budgets of 150 CPU minutes in all and 30 a run hold with some margin but not much.
+`.ci/run` prints the CPU time of every simulation of the sign-off, summed by bench and corner. The logic bench's row holds its Icarus, Yosys and cocotb runs and the planted logic fault's rerun of it, and the acquisition bench's rows hold the planted R1 slip's rerun at each corner. The last run of this revision (commit "Model bench: the band map command's closing bracket left from its dropped assignment removed") on the 8-core machine, with the bench runs side by side, took 31 minutes of wall time for the whole of `.ci/run` (1866 s) and 129.1 CPU minutes in all. The two runs before it, with the same figures, took 140.1 CPU minutes (commit "Merge the lock from reset, the noise model, the acquisition bench and the planted R1 slip", 1891 s) and 107.5 (commit "Merge the documents of the lock time, jitter and acquisition bench, and the shared free-running ring deck", 1489 s), every bench 15 to 45 % apart with the machine's load. Earlier revisions' runs varied as much (115.8 to 160.2 CPU minutes for one revision), so the budgets of 150 CPU minutes in all and 30 a run hold with some margin but not much.
 
-| Bench | tt | ss_hot | ff_cold | Run before, tt, ss_hot, ff_cold |
-|-------|----|--------|---------|---------------------------------|
-| ring (min) | 4.8 | 5.4 | 6.6 | 5.8, 6.5, 7.8 |
-| model (min) | 8.6 | 8.4 | 9.3 | 11.8, 11.6, 12.5 |
-| acquire (min), with the fault's rerun | 3.2 | 3.1 | 3.3 | 4.0, 3.7, 4.1 |
-| loop (min) | 17.4 | 14.5 | 16.9 | 23.2, 19.5, 22.0 |
-| rail (min) | 1.2 | 1.2 | 2.0 | 1.4, 1.6, 2.9 |
-| logic (min), with the fault's rerun | 1.6 | | | 1.8 |
-| sum (min) | 107.5 | | | 140.1 |
+| Bench | tt | ss_hot | ff_cold | Runs before (140.1 and 107.5 in all), tt, ss_hot, ff_cold |
+|-------|----|--------|---------|-----------------------------------------------------------|
+| ring (min) | 4.8 | 5.4 | 6.9 | 5.8, 6.5, 7.8; 4.8, 5.4, 6.6 |
+| model (min) | 9.9 | 9.6 | 10.9 | 11.8, 11.6, 12.5; 8.6, 8.4, 9.3 |
+| acquire (min), with the fault's rerun | 3.9 | 3.5 | 4.0 | 4.0, 3.7, 4.1; 3.2, 3.1, 3.3 |
+| loop (min) | 22.2 | 17.3 | 22.8 | 23.2, 19.5, 22.0; 17.4, 14.5, 16.9 |
+| rail (min) | 1.6 | 1.5 | 2.7 | 1.4, 1.6, 2.9; 1.2, 1.2, 2.0 |
+| logic (min), with the fault's rerun | 1.9 | | | 1.8; 1.6 |
+| sum (min) | 129.1 | | | 140.1; 107.5 |
 
-Of the model bench's 11.6 to 12.5 minutes a corner in the run before (8.4 to 9.3 in the last), the ring's noise runs take about 1.8, the pump's and the edges' 0.8, the band map's three extra tuning runs about 0.4 and the lock runs a few seconds; the rest are the block runs that the model had before. The loop bench's block runs take 5 to 7 minutes a corner, and the whole loop at tt then runs 26 reference cycles and the split run 19 transistor cycles in three segments, at 8 to 13 CPU s a simulated ns. In the last run the split runs took 14.5 minutes at ss_hot and 16.9 at ff_cold, within the 20 that were aimed at, and the sum 107.5; in the run before they took 19.5 and 22.0 and the sum 140.1 (failure note on the split run's CPU).
+Of the model bench's 8.4 to 12.5 minutes a corner, the ring's noise runs take about 1.8, the pump's and the edges' 0.8, the band map's three extra tuning runs about 0.4 and the lock runs a few seconds; the rest are the block runs that the model had before. The loop bench's block runs take 5 to 7 minutes a corner, and the whole loop at tt then runs 26 reference cycles and the split run 19 transistor cycles in three segments, at 8 to 13 CPU s a simulated ns. The split runs took 17.3 and 22.8 CPU minutes at ss_hot and ff_cold in the last run, 19.5 and 22.0 and then 14.5 and 16.9 in the two before, so the 20 minutes a split run that were aimed at hold only on a lightly loaded machine (failure note on the split run's CPU; `signoff/pending`, split_run_cpu).
