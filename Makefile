@@ -8,7 +8,7 @@ CONFIG  := signoff/rebec.toml
 CORNER  ?= tt
 RUNS    := build/run
 
-.PHONY: all setup loop loop-corners ports ring rail model logic synth behavioural acquire ring-noise ring-noise-check block-noise test unit signoff pending tb clean
+.PHONY: all setup loop loop-corners ports ring rail model logic synth behavioural acquire spurs spurs100 ring-noise ring-noise-check block-noise test unit signoff pending tb clean
 
 all: loop
 
@@ -49,6 +49,16 @@ model: setup
 
 acquire: setup
 	$(SIGNOFF) sim $(CONFIG) acquire --corner $(CORNER)
+
+# Mismatch run at tt: 20 seeds in the sign-off, 100 outside CI (about five
+# times the CPU). A seed's row that misses does not stop the target.
+spurs: setup
+	-$(SIGNOFF) sim $(CONFIG) spurs --corner tt
+
+spurs100: setup
+	-REBEC_SPUR_SEEDS=100 $(SIGNOFF) sim $(CONFIG) spurs --corner tt
+	@test "$$(wc -l < build/signoff/rebec.sim.spurs/spec/spurs/tt/seeds.jsonl)" -eq 100 || \
+	  { echo "spurs100: fewer than 100 seed records"; exit 1; }
 
 rail: setup
 	$(SIGNOFF) sim $(CONFIG) rail --corner $(CORNER)

@@ -50,6 +50,8 @@ The table below gives the rows of the specification and the project's own rows, 
 | track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 1.87 to 4.70 MHz | model bench, model |
 | park_time (own) | at most 100 ns | 71.8 ns (ss_hot) | acquisition bench block runs, transistors |
 
+The model bench also prints a reference spur estimate of -45.7, -45.8 and -49.2 dBc at tt, ss_hot and ff_cold. It holds the drift that the steady offset leaves and nothing else, so it reads 5 to 8 dB below the transistor loop's spur above, because the output edge that the injected p0 fall makes comes about 3.5 ps early and is not in the model yet. The row ref_spur is the transistor loop's figure.
+
 Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. Both planted faults were caught. The last `.ci/run` of this revision (commit "Model bench: the band map command's closing bracket left from its dropped assignment removed", the same figures as the runs named above) took 31 minutes of wall time (1866 s) on the 8-core machine that ran it, where its bench runs go side by side, and 129.1 CPU minutes in all, the planted faults' reruns included, with the longest run (the split run at ff_cold) at 22.8. The two runs before it, of the same benches, read 140.1 and 107.5 CPU minutes, because the CPU of the same decks varies with the machine's load, so the 150-minute budget holds with some margin but not much. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about an hour of wall time.
 
 The random jitter, the loop's power and the figure of merit 10 log10(jitter² x power / 1 mW) at each corner are given below. The jitter is the model's estimate from the blocks' simulated noise and sensitivities (model bench), with the reference source assumed clean (-150 dBc/Hz from 1 MHz at 312.5 MHz; datasheet section 7); the power is the transistor loop's.

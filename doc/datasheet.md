@@ -166,11 +166,13 @@ The model bench measures the blocks that the loop model takes at each corner and
 | Tracking bandwidth under injection, window low and high end (MHz) | 2.53, 2.66 | 1.87, 1.91 | 3.16, 4.70 | model |
 | Phase margin, injection on and off (deg) | 84.7, 67.6 | 87.5, 66.4 | 77.2, 62.4 | model |
 | Tracking time constant under injection (ns) | 28.1 | 66.8 | 17.4 | model |
-| Reference spur estimate from the offset (dBc) | -45.7 | -45.8 | -49.2 | model |
+| Reference spur estimate from the offset, drift term alone (dBc) | -45.7 | -45.8 | -49.2 | model |
 | Steady pre-pulse error at zero pump charge (ps) | -2.47 | +2.51 | -1.74 | model |
 | Filter fitted to its impedance: R1 (kohm), C1, C2 (pF), closed bypass (ohm) | 4.70, 50.0, 2.00, 85 | 5.64, 60.0, 2.40, 115 | 3.76, 40.0, 1.60, 63 | transistors, fitted |
 | Lock from reset at 250, 312.5 and 333 MHz (us) | 2.84, 2.07, 1.94 | 2.58, 2.51, 2.16 | 2.58, 2.07, 1.94 | model with the sequencer RTL |
 | Band locked at 250, 312.5 and 333 MHz | 7, 5, 4 | 2, 1, 0 | 15, 12, 11 | model with the sequencer RTL |
+
+The model's reference spur estimate holds the drift that the steady offset leaves and nothing else, so it reads 5 to 8 dB below the transistor loop's spur (-40.7, -40.8 and -41.4 dBc in section 6). The loop's spur is mostly the output edge that the injected p0 fall makes: p0's injected fall is sharper than a free-running one, so the combiner's receiver answers about 3.5 ps early at tt, and that edge alone gives about -43 dBc. The estimate leaves this edge out and must not stand in for the transistor figure until the model measures it.
 
 The model bench also measures every noise source at the 2.5 GHz operating point and sums them at the output through the fitted loop with injection on (section 7). The figures below are model estimates from simulated sensitivities and device noise, not the jitter of a transistor run. Each source's share is its own rms over 100 kHz to 156 MHz, and the shares add in power.
 
@@ -233,7 +235,7 @@ At ss_hot and ff_cold the loop bench takes the split run, because the whole loop
 | Step response against the model, worst cycle (% of 20 ps) | 2.0 | 4.0 | 8.1 |
 | First correction after the step | towards the step | towards the step | towards the step |
 
-The pre-pulse error is moved to zero pump charge along the pump's charge against skew from the model bench's zero run, times 1 - beta, because a short transistor run still pumps a little while the model's steady error is where the charge is zero. The 6.6 ps residual limit is the -36 dBc spur budget's 1.98 ps of drift at 8 GHz divided by the largest beta, 0.3.
+A short transistor run still pumps a little, while the model's steady error is where the pump's net charge is zero, so the transistor residual is moved to zero charge. The moved residual is the mean pre-pulse error plus the mean net charge a cycle divided by S (1 - beta), where S is the pump's charge against PFD skew from its zero run (fC/ps) and S (1 - beta) is the charge that one ps of pre-pulse error makes, because the pulse leaves 1 - beta of that error at the PFD. The 6.6 ps residual limit is the -36 dBc spur budget's 1.98 ps of drift at 8 GHz divided by the largest beta, 0.3.
 
 `make loop-corners` runs the whole transistor loop at every corner. It has not been run on this revision. Its runs at ss_hot and ff_cold of an earlier revision (commit "Tracking rows met with the header-replica pump; pending inj_offset with its fourth attempt", 24 settling and 6 stepped cycles, the start probed twice with a park correction) gave:
 
