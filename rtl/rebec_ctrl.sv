@@ -20,7 +20,7 @@ module rebec_ctrl #(
     input  logic       reg_we,
     input  logic [1:0] reg_addr,
     input  logic [7:0] reg_wdata,
-    output logic [7:0] reg_rdata,
+    output logic [8:0] reg_rdata,
     output logic [3:0] band,
     output logic       inj_en,
     output logic       gain,
@@ -56,6 +56,8 @@ module rebec_ctrl #(
     logic       override, inj_off;
     logic [3:0] override_code;
     logic       ctrl_write;
+    logic       locked_ref, gain_ref, hold_ref, inj_en_ref;
+    logic       ref_lost;
 
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) reset_sync <= '0;
@@ -77,9 +79,9 @@ module rebec_ctrl #(
 
     always_comb
         case (reg_addr)
-            ADDR_CTRL:   reg_rdata = {2'b00, inj_off, override_code, override};
-            ADDR_STATUS: reg_rdata = {hold, gain, inj_en, state, cal_fail, locked};
-            ADDR_BAND:   reg_rdata = {4'b0000, band};
+            ADDR_CTRL:   reg_rdata = {3'b000, inj_off, override_code, override};
+            ADDR_STATUS: reg_rdata = {ref_lost, hold, gain, inj_en, state, cal_fail, locked};
+            ADDR_BAND:   reg_rdata = {5'b00000, band};
             default:     reg_rdata = '0;
         endcase
 
@@ -129,6 +131,33 @@ module rebec_ctrl #(
     );
 
     // -------------------------------------------------------------------------
+    // Reference watch
+    // -------------------------------------------------------------------------
+
+    logic [1:0] lost_sync;
+    logic       lost_ref, parked;
+
+    rebec_ref_watch watch (
+        .clk_ref (clk_ref),
+        .clk_div (clk_div),
+        .rst_n   (rst_n),
+        .parked  (parked),
+        .lost    (ref_lost)
+    );
+
+    // parked tells the watch that the restart holds every output off,
+    // injection included, which falls half a cycle after its request
+    always_ff @(posedge clk_ref or negedge rst_ref_n)
+        if (!rst_ref_n) begin
+            lost_sync <= '0;
+            parked    <= 1'b0;
+        end else begin
+            lost_sync <= {lost_sync[0], ref_lost};
+            parked    <= lost_sync[1] && !inj_en_ref;
+        end
+    assign lost_ref = lost_sync[1];
+
+    // -------------------------------------------------------------------------
     // Sequencer
     // -------------------------------------------------------------------------
 
@@ -169,20 +198,33 @@ module rebec_ctrl #(
             stepped_up   <= 1'b0;
             stepped_down <= 1'b0;
             band         <= 4'd8;
-            hold         <= 1'b1;
-            gain         <= 1'b0;
+            hold_ref     <= 1'b1;
+            gain_ref     <= 1'b0;
             inj_request  <= 1'b0;
-            locked       <= 1'b0;
+            locked_ref   <= 1'b0;
             cal_fail     <= 1'b0;
             restart      <= 1'b1;
         end else begin
             restart <= 1'b0;
 
-            if (ctrl_write) begin
+            if (lost_ref) begin
+                // reference back after a loss: the park again, outputs
+                // held off by ref_lost until the watch lets them go
+                state        <= PARK;
+                hold_ref     <= 1'b1;
+                gain_ref     <= 1'b0;
+                inj_request  <= 1'b0;
+                locked_ref   <= 1'b0;
+                cal_fail     <= 1'b0;
+                stepped_up   <= 1'b0;
+                stepped_down <= 1'b0;
+                timer        <= '0;
+                restart      <= 1'b1;
+            end else if (ctrl_write) begin
                 // new settings: come down and start again
                 state        <= DOWN;
-                gain         <= 1'b0;
-                locked       <= 1'b0;
+                gain_ref     <= 1'b0;
+                locked_ref   <= 1'b0;
                 cal_fail     <= 1'b0;
                 stepped_up   <= 1'b0;
                 stepped_down <= 1'b0;
@@ -191,20 +233,20 @@ module rebec_ctrl #(
 
                 // vctrl parked; the first count waits for it
                 PARK: begin
-                    hold  <= 1'b1;
-                    timer <= timer + 1'b1;
+                    hold_ref <= 1'b1;
+                    timer    <= timer + 1'b1;
                     if (timer == PARK_CYCLES - 1) begin
                         timer   <= '0;
                         restart <= 1'b1;
                         windows <= '0;
                         good    <= '0;
                         if (override) begin
-                            band  <= override_code;
-                            hold  <= 1'b0;
-                            state <= ACQUIRE;
+                            band     <= override_code;
+                            hold_ref <= 1'b0;
+                            state    <= ACQUIRE;
                         end else if (stepped_up || stepped_down) begin
-                            hold  <= 1'b0;
-                            state <= ACQUIRE;
+                            hold_ref <= 1'b0;
+                            state    <= ACQUIRE;
                         end else begin
                             code     <= '0;
                             bit_mask <= 4'b1000;
@@ -242,10 +284,10 @@ module rebec_ctrl #(
 
                 // the bracketing band with the smaller count error
                 PICK: begin
-                    band    <= pick;
-                    hold    <= 1'b0;
-                    restart <= 1'b1;
-                    state   <= ACQUIRE;
+                    band     <= pick;
+                    hold_ref <= 1'b0;
+                    restart  <= 1'b1;
+                    state    <= ACQUIRE;
                 end
 
                 // tracking loop alone; vctrl leaving the window steps the
@@ -262,7 +304,7 @@ module rebec_ctrl #(
                                 band         <= above ? band + 1'b1 : band - 1'b1;
                                 stepped_up   <= above;
                                 stepped_down <= below;
-                                hold         <= 1'b1;
+                                hold_ref     <= 1'b1;
                                 timer        <= '0;
                                 state        <= PARK;
                             end
@@ -271,8 +313,8 @@ module rebec_ctrl #(
                             if (good == LOCK_WINDOWS - 1) begin
                                 timer <= '0;
                                 if (inj_off) begin
-                                    locked <= 1'b1;
-                                    state  <= LOCKED;
+                                    locked_ref <= 1'b1;
+                                    state      <= LOCKED;
                                 end else begin
                                     inj_request <= 1'b1;
                                     state       <= INJECT;
@@ -289,13 +331,13 @@ module rebec_ctrl #(
                 // gain follows injection, because the high gain without
                 // injection would put the crossover near f_ref / 10
                 INJECT: begin
-                    if (inj_en)
+                    if (inj_en_ref)
                         timer <= timer + 1'b1;
                     if (timer == GAIN_DELAY - 1) begin
-                        gain   <= 1'b1;
-                        locked <= 1'b1;
-                        good   <= '0;
-                        state  <= LOCKED;
+                        gain_ref   <= 1'b1;
+                        locked_ref <= 1'b1;
+                        good       <= '0;
+                        state      <= LOCKED;
                     end
                 end
 
@@ -303,10 +345,10 @@ module rebec_ctrl #(
                 // running, or vctrl outside for a whole window
                 LOCKED: if (done) begin
                     if (above || below || (bad_count && good == 1)) begin
-                        gain   <= 1'b0;
-                        locked <= 1'b0;
-                        timer  <= '0;
-                        state  <= DOWN;
+                        gain_ref   <= 1'b0;
+                        locked_ref <= 1'b0;
+                        timer      <= '0;
+                        state      <= DOWN;
                     end else begin
                         good <= bad_count ? 2'd1 : 2'd0;
                     end
@@ -314,12 +356,12 @@ module rebec_ctrl #(
 
                 // gain falls first, injection a cycle later, then a new start
                 DOWN: begin
-                    gain  <= 1'b0;
-                    timer <= timer + 1'b1;
+                    gain_ref <= 1'b0;
+                    timer    <= timer + 1'b1;
                     if (timer != 0)
                         inj_request <= 1'b0;
-                    if (timer != 0 && !inj_en && !inj_request) begin
-                        hold         <= 1'b1;
+                    if (timer != 0 && !inj_en_ref && !inj_request) begin
+                        hold_ref     <= 1'b1;
                         timer        <= '0;
                         stepped_up   <= 1'b0;
                         stepped_down <= 1'b0;
@@ -329,8 +371,8 @@ module rebec_ctrl #(
 
                 FAIL: begin
                     cal_fail    <= 1'b1;
-                    hold        <= 1'b1;
-                    gain        <= 1'b0;
+                    hold_ref    <= 1'b1;
+                    gain_ref    <= 1'b0;
                     inj_request <= 1'b0;
                 end
 
@@ -341,7 +383,20 @@ module rebec_ctrl #(
     // Injection changes on the falling edge, in the reference's low phase,
     // so that a pulse is never cut short.
     always_ff @(negedge clk_ref or negedge rst_ref_n)
-        if (!rst_ref_n) inj_en <= 1'b0;
-        else            inj_en <= inj_request;
+        if (!rst_ref_n) inj_en_ref <= 1'b0;
+        else            inj_en_ref <= inj_request;
+
+    // -------------------------------------------------------------------------
+    // Outputs
+    // -------------------------------------------------------------------------
+
+    // Without clk_ref the registers above cannot move, so ref_lost forces
+    // the safe state at the outputs. It rises only after the reference has
+    // been still for several divider edges and falls only while the restart
+    // holds these registers off, so each gate sees one input move at a time.
+    assign locked = locked_ref & ~ref_lost;
+    assign gain   = gain_ref   & ~ref_lost;
+    assign inj_en = inj_en_ref & ~ref_lost;
+    assign hold   = hold_ref   |  ref_lost;
 
 endmodule
