@@ -11,6 +11,7 @@ module rebec_ctrl_tb;
 
     // set by the cocotb bench at the start of every reference cycle
     logic                    cycle = 1'b0;
+    logic                    ref_on = 1'b1;
     logic [15:0]             period = 16'd3200;
     logic [15:0]             lead = 16'd0;
     logic [15:0]             div_high = 16'd1600;
@@ -24,7 +25,7 @@ module rebec_ctrl_tb;
 
     logic       clk_ref = 1'b0;
     logic       clk_div = 1'b0;
-    logic [7:0] reg_rdata;
+    logic [8:0] reg_rdata;
     logic [3:0] band;
     logic       inj_en, gain, hold, locked, cal_fail;
 
@@ -33,8 +34,10 @@ module rebec_ctrl_tb;
     // Edges are nonblocking with a delay, so a divider pulse may run on
     // into the next cycle.
     always @(cycle) begin
-        clk_ref <= #(lead) 1'b1;
-        clk_ref <= #(lead + period / 2) 1'b0;
+        if (ref_on) begin
+            clk_ref <= #(lead) 1'b1;
+            clk_ref <= #(lead + period / 2) 1'b0;
+        end
         for (int slot = 0; slot < SLOTS; slot++)
             if (div_rise[slot*16 +: 16] != NONE) begin
                 clk_div <= #(div_rise[slot*16 +: 16]) 1'b1;
@@ -47,8 +50,31 @@ module rebec_ctrl_tb;
     always @(inj_en)
         if (clk_ref && rst_n) high_phase_changes++;
 
+    // reference loss: divider edges and time from the last reference edge
+    // to ref_lost, and output edges since the bench last cleared them
+    time last_ref_rise = 0;
+    time lost_rise = 0;
+    int  div_since_ref = 0;
+    int  lost_div_edges = 0;
+    int  output_edges [4] = '{0, 0, 0, 0};
+
+    always @(posedge clk_ref) begin
+        last_ref_rise = $time;
+        div_since_ref = 0;
+    end
+    always @(posedge clk_div)
+        div_since_ref++;
+    always @(posedge dut.ref_lost) begin
+        lost_rise = $time;
+        lost_div_edges = div_since_ref;
+    end
+    always @(locked) output_edges[0]++;
+    always @(gain)   output_edges[1]++;
+    always @(inj_en) output_edges[2]++;
+    always @(hold)   output_edges[3]++;
+
     // outputs and the counting window, read once a cycle
-    wire [31:0] observe = {dut.window.count_error, dut.window.done, dut.state,
-                           band, hold, gain, inj_en, locked, cal_fail};
+    wire [31:0] observe = {7'd0, dut.ref_lost, dut.window.count_error, dut.window.done,
+                           dut.state, band, hold, gain, inj_en, locked, cal_fail};
 
 endmodule

@@ -18,7 +18,7 @@ module reset_tb;
     logic       reg_we = 1'b0;
     logic [1:0] reg_addr = 2'd0;
     logic [7:0] reg_wdata = 8'd0;
-    logic [7:0] reg_rdata;
+    logic [8:0] reg_rdata;
     logic [3:0] band;
     logic       inj_en, gain, hold, locked, cal_fail;
 

@@ -12,6 +12,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from rebec import logic
+from rebec.model import lpf
 from rebec.model import params as model_params
 from rebec.model import plant as model_plant
 from rebec.model import spur
@@ -30,6 +31,12 @@ WINDOW_CYCLES = GAP + WINDOW
 SEARCH_CYCLES = 4 * WINDOW_CYCLES
 GAIN_DELAY = 16
 
+# Reference watch, in divider edges: ref_lost rises on the QUIET-th edge
+# without a move of the synchronised count, which is two to three edges late
+QUIET = 8
+LOST_EDGES = (QUIET + 2, QUIET + 4)
+RETURN_CYCLES = 16
+
 PARK_TOLERANCE = 5e-3
 LOCK_LIMIT_US = 10.0
 
@@ -44,10 +51,47 @@ STATE = {"PARK": 0, "SEARCH": 1, "ACQUIRE": 2, "INJECT": 3, "LOCKED": 4,
          "DOWN": 5, "FAIL": 6, "PICK": 7}
 
 
+class Plant(model_plant.Plant):
+    """The loop model with a reference that can stop.
+
+    A cycle of a stopped reference has no reference edge, so no pulse
+    injects and the tri-state PFD sees divider edges alone, which leave DN
+    on. inj_en and gain still set the pump's mode.
+    """
+
+    running = True
+
+    def cycle(self, band, hold, gain, inj_en):
+        if self.running:
+            return super().cycle(band, hold, gain, inj_en)
+
+        # a zero correction leaves the ring's phase where it was
+        shift, self.shift = self.shift, lambda error: 0.0
+        try:
+            return super().cycle(band, hold, gain, inj_en)
+        finally:
+            self.shift = shift
+
+    def _pump(self, edges, period, i_up, i_dn, r):
+        if self.running:
+            return super()._pump(edges, period, i_up, i_dn, r)
+        a, b = lpf.network(r, self.params.c1, self.params.c2)
+        integral, now = 0.0, 0.0
+        for time in edges + [period]:
+            current = -i_up if self.pfd > 0 else (i_dn if self.pfd < 0 else 0.0)
+            if time > now:
+                self.state, part = lpf.propagate(a, b, self.state, current, time - now)
+                integral += part
+                now = time
+            if time < period:
+                self.pfd = max(-1, self.pfd - 1)
+        return integral / period
+
+
 def corner_plant(corner, f_ref, band_map=None):
     band_map = band_map or model_plant.load_bands(CASES / f"band_map_{corner}.toml")
     params = model_params.load(CASES / f"model_params_{corner}.json")
-    return model_plant.Plant(params, band_map, f_ref)
+    return Plant(params, band_map, f_ref)
 
 
 # ------------------------------------------------------------------------------
@@ -65,7 +109,7 @@ class Harness:
 
     FIELDS = (("cal_fail", 0, 1), ("locked", 1, 1), ("inj_en", 2, 1), ("gain", 3, 1),
               ("hold", 4, 1), ("band", 5, 4), ("state", 9, 3), ("done", 12, 1),
-              ("count_error", 13, 11))
+              ("count_error", 13, 11), ("ref_lost", 24, 1))
 
     def __init__(self, dut, plant, skew=0.0, aperture=0.0, seed=1):
         self.dut, self.plant = dut, plant
@@ -131,8 +175,8 @@ class Harness:
         self.outside = self.outside + 1 if outside else 0
         if state["locked"] and self.outside > 2 * WINDOW_CYCLES + 4:
             self.flag("locked_outside_window")
-        if (self.check_lock_count and state["state"] == STATE["LOCKED"] and state["done"]
-                and state["count_error"] != 0):
+        if (self.check_lock_count and state["locked"] and state["state"] == STATE["LOCKED"]
+                and state["done"] and state["count_error"] != 0):
             self.flag("count_error_in_lock")
 
         # DR-19: the first count starts with vctrl parked
@@ -160,6 +204,7 @@ class Harness:
         elif self.write:
             dut.reg_we.value = 0
         self.write = write
+        dut.ref_on.value = int(plant.running)
         self.toggle ^= 1
         dut.cycle.value = self.toggle
         await Timer(period, unit="ps")
@@ -186,9 +231,8 @@ class Harness:
 # Sequence checks
 # ------------------------------------------------------------------------------
 
-def sequence_checks(harness):
-    """Order of the sequence from reset to lock, read from the trace."""
-    trace = harness.trace
+def sequence_checks(trace):
+    """Order of the sequence from reset or a restart to lock, read from the trace."""
     first = lambda test: next((i for i, state in enumerate(trace) if test(state)), None)
     release = first(lambda state: not state["hold"] and state["state"] == STATE["ACQUIRE"])
     search = first(lambda state: state["state"] == STATE["SEARCH"])
@@ -248,7 +292,7 @@ async def lock_case(dut, name, kind, corner, f_ref, band_map=None, **options):
     else:
         checks["outcome"] = bool(failed)
     if locked:
-        checks.update(sequence_checks(harness))
+        checks.update(sequence_checks(harness.trace))
         if kind in ("lock", "dr9", "aperture"):
             checks["lock_time"] = lock_us <= LOCK_LIMIT_US
         for _ in range(4 * WINDOW_CYCLES):
@@ -296,6 +340,154 @@ async def disturbed_case(dut, name, corner, f_ref, disturb, band_map=None, raile
                   loss_after_cycles=lost_after, railed_spur_dbc=railed,
                   band=harness.trace[-1]["band"],
                   cal_fail=bool(harness.trace[-1]["cal_fail"]))
+
+
+def safe(state):
+    return not (state["locked"] or state["gain"] or state["inj_en"]) and state["hold"]
+
+
+def output_edges(dut):
+    return [int(dut.output_edges[index].value) for index in range(4)]
+
+
+async def read_status(dut):
+    dut.reg_addr.value = 1
+    await Timer(1, unit="ps")
+    return int(dut.reg_rdata.value)
+
+
+async def stop_reference(harness, cycles):
+    """The reference stopped in its low phase for a number of cycles.
+
+    Returns the checks and figures of the loss: ref_lost within LOST_EDGES
+    divider edges of the last reference edge, every output safe and each
+    moved once from then on, and STATUS showing it. A loss that is never
+    seen gives the stop's length and its divider edges as its figures.
+    """
+    dut = harness.dut
+    before = output_edges(dut)
+    start = len(harness.trace)
+    harness.plant.running = False
+    for _ in range(cycles):
+        await harness.step()
+    status = await read_status(dut)
+    stopped = harness.trace[start:]
+    lost = next((i for i, state in enumerate(stopped) if state["ref_lost"]), None)
+    last_rise, lost_rise = int(dut.last_ref_rise.value), int(dut.lost_rise.value)
+    edges = int(dut.lost_div_edges.value)
+    detected = lost is not None and lost_rise > last_rise
+    checks = {
+        "detected": detected,
+        "detection_edges": detected and LOST_EDGES[0] <= edges <= LOST_EDGES[1],
+        "safe_while_lost": lost is not None and all(state["ref_lost"] and safe(state)
+                                                    for state in stopped[lost:]),
+        "one_edge_each": [after - first for first, after in zip(before, output_edges(dut))]
+                         == [1, 1, 1, 1],
+        "status_shows_loss": status >> 8 == 1 and status & 0xe1 == 0x80,
+    }
+    if not detected:
+        edges = int(dut.div_since_ref.value)
+        lost_rise = last_rise + round(1e12 * cycles / harness.plant.f_ref)
+    figures = {"lost_edges": edges, "lost_ns": (lost_rise - last_rise) / 1e3}
+    return checks, figures
+
+
+async def reference_loss_case(dut, name, corner, f_ref, stop_us, returns):
+    """Lock, stop the reference, and if it returns, require a new start."""
+    plant = corner_plant(corner, f_ref)
+    harness = await start(dut, plant)
+    limit = round(LOCK_LIMIT_US * 1e-6 * f_ref)
+    locked = await harness.run_until(lambda state: state["locked"] and state["gain"], limit)
+    checks, figures = {"locks_first": locked is not None}, {}
+    if locked is not None:
+        for _ in range(WINDOW_CYCLES):
+            await harness.step()
+        stop_checks, figures = await stop_reference(harness, round(stop_us * 1e-6 * f_ref))
+        checks.update(stop_checks)
+        if returns:
+            plant.running = True
+            start_index = len(harness.trace)
+            before = output_edges(dut)
+            cleared = await harness.run_until(lambda state: not state["ref_lost"],
+                                              RETURN_CYCLES)
+            checks["lost_clears"] = cleared is not None
+            searching = await harness.run_until(lambda state: state["state"] == STATE["SEARCH"],
+                                                2 * PARK_CYCLES)
+            checks["outputs_still_to_search"] = (searching is not None
+                                                 and output_edges(dut) == before)
+            ended = await harness.run_until(lambda state: state["locked"] or state["cal_fail"],
+                                            limit)
+            bands, failure = logic.outcomes(plant.map, RATIO * f_ref)
+            final = harness.trace[-1]
+            checks["outcome"] = bool(ended is not None and (
+                (final["locked"] and final["band"] in bands) or (failure and final["cal_fail"])))
+            figures["relock_us"] = 1e6 * (len(harness.trace) - start_index) / f_ref
+            if ended is not None and final["locked"]:
+                checks.update(sequence_checks(harness.trace[start_index:]))
+                for _ in range(4 * WINDOW_CYCLES):
+                    state = await harness.step()
+                checks["holds_lock"] = bool(state["locked"])
+        else:
+            parked = abs(plant.vctrl - plant.map.park_level) <= PARK_TOLERANCE
+            checks["vctrl_parked"] = bool(parked)
+        figures["band"] = harness.trace[-1]["band"]
+    return record(name, "reference_loss", checks, harness, corner=corner,
+                  f_ref_mhz=f_ref / 1e6, stop_us=stop_us, returns=returns, **figures)
+
+
+async def reference_jump_case(dut, name, corner, f_ref, jump):
+    """Lock, move the reference by a share, and follow the loss-of-lock rules.
+
+    A band that still reaches the new target holds lock through the jump,
+    after one window of pull-in; one that cannot loses lock and starts again.
+    """
+    plant = corner_plant(corner, f_ref)
+    harness = await start(dut, plant)
+    limit = round(LOCK_LIMIT_US * 1e-6 * f_ref)
+    locked = await harness.run_until(lambda state: state["locked"] and state["gain"], limit)
+    checks, figures = {"locks_first": locked is not None}, {}
+    if locked is not None:
+        band = harness.trace[-1]["band"]
+        plant.f_ref *= 1 + jump
+        target = RATIO * plant.f_ref
+        reaches = logic.reaches(plant.map, band, target, logic.REACH_MARGIN)
+        checks["clear_of_reach_end"] = (
+            reaches or not logic.reaches(plant.map, band, target, -logic.REACH_MARGIN))
+        harness.check_lock_count = False
+        at = harness.cycle
+        if reaches:
+            lost = await harness.run_until(lambda state: not state["locked"], 2 * WINDOW_CYCLES)
+            harness.check_lock_count = True
+            if lost is None:
+                lost = await harness.run_until(lambda state: not state["locked"],
+                                               8 * WINDOW_CYCLES)
+            checks["holds_lock"] = lost is None
+            checks["same_band"] = harness.trace[-1]["band"] == band
+        else:
+            lost = await harness.run_until(lambda state: not state["locked"], 40 * WINDOW_CYCLES)
+            checks["loss_of_lock"] = lost is not None
+            harness.check_lock_count = True
+            restart = await harness.run_until(lambda state: state["hold"], 4 * WINDOW_CYCLES)
+            checks["restart"] = restart is not None
+            start_index = len(harness.trace)
+            ended = await harness.run_until(lambda state: state["locked"] or state["cal_fail"],
+                                            limit)
+            bands, failure = logic.outcomes(plant.map, target)
+            final = harness.trace[-1]
+            checks["outcome"] = bool(ended is not None and (
+                (final["locked"] and final["band"] in bands) or (failure and final["cal_fail"])))
+            if ended is not None and final["locked"]:
+                figures["relock_us"] = 1e6 * (len(harness.trace) - start_index) / plant.f_ref
+                for _ in range(4 * WINDOW_CYCLES):
+                    state = await harness.step()
+                checks["holds_lock"] = bool(state["locked"])
+            figures["expected"] = sorted(bands)
+        figures.update(tracked=reaches, loss_after_cycles=(lost - at) if lost is not None else None,
+                       band=harness.trace[-1]["band"],
+                       cal_fail=bool(harness.trace[-1]["cal_fail"]))
+    checks["no_ref_lost"] = not any(state["ref_lost"] for state in harness.trace)
+    return record(name, "reference_jump", checks, harness, corner=corner,
+                  f_ref_mhz=f_ref / 1e6, jump=jump, **figures)
 
 
 def ctrl_word(override=False, code=0, injection_off=False):
@@ -424,6 +616,19 @@ def plan():
         cases.append((name, lambda dut, s=skew, n=name, i=index:
                       lock_case(dut, n, "aperture", "tt", 312.5e6,
                                 skew=float(s), aperture=50.0, seed=11 + i)))
+    # DR-33: the reference stops for 1 us and returns, or stops for good;
+    # it jumps 10 % up from 3 % above band 7's park, beyond the band's
+    # reach, and 10 % down at 300 MHz, which band 5 still reaches
+    cases.append(("reference_stop_1us", lambda dut:
+                  reference_loss_case(dut, "reference_stop_1us", "tt", 312.5e6, 1.0, True)))
+    cases.append(("reference_gone", lambda dut:
+                  reference_loss_case(dut, "reference_gone", "tt", 250e6, 10.0, False)))
+    band_map = model_plant.load_bands(CASES / "band_map_tt.toml")
+    f_ref = 1.03 * band_map.park_frequency(7) / RATIO
+    for name, f_ref, jump in (("reference_jump_up", f_ref, 0.10),
+                              ("reference_jump_down", 300e6, -0.10)):
+        cases.append((name, lambda dut, n=name, f=f_ref, j=jump:
+                      reference_jump_case(dut, n, "tt", f, j)))
     cases.append(("registers", register_cases))
     return cases
 
