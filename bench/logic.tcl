@@ -86,6 +86,7 @@ close $fh
 set failures [expr {[dict get $summary failures] + ($warnings > 0) + ($latches > 0)}]
 sim::figure failures $failures
 foreach name {out_of_band_flagged lock_us_min lock_us_max railed_spur_dbc
-              aperture_lock_us_min aperture_lock_us_median aperture_lock_us_max} {
+              aperture_lock_us_min aperture_lock_us_median aperture_lock_us_max
+              ref_lost_edges_max ref_lost_ns_max ref_relock_us_max} {
     sim::figure $name [dict get $summary $name]
 }

@@ -134,7 +134,9 @@ def summary(cases):
     The lock times are those of the lock cases (every corner's band map at
     the reference range's ends and centre) and of the aperture sweep; the
     railed spur is the one that the band-reach case's drift at its loss of
-    lock would have left.
+    lock would have left. The reference-loss figures are the worst of the
+    cases that stop the reference: divider edges and time from the last
+    reference edge to ref_lost, and time from the return to lock.
     """
     failures = [(record["case"], check) for record in cases
                 for check, passed in record["checks"].items() if not passed]
@@ -155,6 +157,13 @@ def summary(cases):
              if record.get("kind") == "lock" and isinstance(record.get("lock_us"), (int, float))]
     if not locks:
         raise LogicError("no lock case locked")
+    losses = [record for record in cases if record.get("kind") == "reference_loss"]
+    loss = {name: [record.get(name) for record in losses if name in record]
+            for name in ("lost_edges", "lost_ns", "relock_us")}
+    for name, values in loss.items():
+        if not values or any(isinstance(value, bool) or not isinstance(value, (int, float))
+                             or not math.isfinite(value) for value in values):
+            raise LogicError(f"reference-loss cases without {name}")
     return {
         "failures": len({case for case, _ in failures}),
         "failed": failures,
@@ -165,6 +174,9 @@ def summary(cases):
         "lock_us_min": min(locks),
         "lock_us_max": max(locks),
         "railed_spur_dbc": railed[0],
+        "ref_lost_edges_max": max(loss["lost_edges"]),
+        "ref_lost_ns_max": max(loss["lost_ns"]),
+        "ref_relock_us_max": max(loss["relock_us"]),
     }
 
 

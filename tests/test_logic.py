@@ -83,6 +83,12 @@ CASES = [
     {"case": "ap_3", "kind": "aperture", "lock_us": 9.0, "checks": {"outcome": True}},
     {"case": "cut", "kind": "disturbed", "railed_spur_dbc": -12.0, "checks": {"loss": True}},
     {"case": "ramp", "kind": "disturbed", "railed_spur_dbc": None, "checks": {"loss": True}},
+    {"case": "stop_a", "kind": "reference_loss", "lost_edges": 12, "lost_ns": 38.0,
+     "relock_us": 2.3, "checks": {"detected": True}},
+    {"case": "gone", "kind": "reference_loss", "lost_edges": 10, "lost_ns": 51.9,
+     "checks": {"detected": True}},
+    {"case": "stop_b", "kind": "reference_loss", "lost_edges": 11, "lost_ns": 35.0,
+     "relock_us": 3.1, "checks": {"detected": True}},
 ]
 
 
@@ -105,11 +111,15 @@ def test_summary_counts_failed_checks_and_lock_times(tmp_path):
             figures["aperture_lock_us_max"]) == (2.0, 3.0, 9.0)
     assert (figures["lock_us_min"], figures["lock_us_max"]) == (1.5, 2.5)
     assert figures["railed_spur_dbc"] == -12.0
+    assert (figures["ref_lost_edges_max"], figures["ref_lost_ns_max"],
+            figures["ref_relock_us_max"]) == (12, 51.9, 3.1)
     reordered = CASES[1::-1] + CASES[2:3] + CASES[:2:-1]
     figures = logic.summary(logic.read_records(write(tmp_path / "s.jsonl", reordered)))
     assert (figures["aperture_lock_us_min"], figures["aperture_lock_us_max"]) == (2.0, 9.0)
     assert (figures["lock_us_min"], figures["lock_us_max"]) == (1.5, 2.5)
     assert figures["railed_spur_dbc"] == -12.0
+    assert (figures["ref_lost_edges_max"], figures["ref_lost_ns_max"],
+            figures["ref_relock_us_max"]) == (12, 51.9, 3.1)
 
 
 def test_out_of_band_case_that_locked_is_not_flagged(tmp_path):
@@ -154,6 +164,18 @@ def test_summary_needs_its_cases(tmp_path):
     no_flag = [case for case in CASES if case["kind"] != "out_of_band"]
     with pytest.raises(logic.LogicError, match="out-of-band"):
         logic.summary(logic.read_records(write(tmp_path / "s.jsonl", no_flag)))
+    no_loss = [case for case in CASES if case["kind"] != "reference_loss"]
+    with pytest.raises(logic.LogicError, match="reference-loss"):
+        logic.summary(logic.read_records(write(tmp_path / "t.jsonl", no_loss)))
+
+
+@pytest.mark.parametrize("name, value", [("lost_ns", "38"), ("lost_edges", None),
+                                         ("relock_us", float("nan")), ("lost_ns", True)])
+def test_reference_loss_figures_must_be_numbers(tmp_path, name, value):
+    cases = [dict(case) for case in CASES]
+    cases[-1][name] = value
+    with pytest.raises(logic.LogicError, match=name):
+        logic.summary(logic.read_records(write(tmp_path / "r.jsonl", cases)))
 
 
 # ------------------------------------------------------------------------------
