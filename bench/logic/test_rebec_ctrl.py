@@ -623,11 +623,10 @@ def plan():
                   reference_loss_case(dut, "reference_stop_1us", "tt", 312.5e6, 1.0, True)))
     cases.append(("reference_gone", lambda dut:
                   reference_loss_case(dut, "reference_gone", "tt", 250e6, 10.0, False)))
-    band_map = model_plant.load_bands(CASES / "band_map_tt.toml")
-    f_ref = 1.03 * band_map.park_frequency(7) / RATIO
-    for name, f_ref, jump in (("reference_jump_up", f_ref, 0.10),
-                              ("reference_jump_down", 300e6, -0.10)):
-        cases.append((name, lambda dut, n=name, f=f_ref, j=jump:
+    above_band7 = 1.03 * model_plant.load_bands(CASES / "band_map_tt.toml").park_frequency(7)
+    for name, f_jump, jump in (("reference_jump_up", above_band7 / RATIO, 0.10),
+                               ("reference_jump_down", 300e6, -0.10)):
+        cases.append((name, lambda dut, n=name, f=f_jump, j=jump:
                       reference_jump_case(dut, n, "tt", f, j)))
     cases.append(("registers", register_cases))
     return cases
