@@ -66,6 +66,23 @@ if {$samples < 1000} {
 sim::figure unknown_outputs [figure_of $text unknown_outputs]
 
 # ------------------------------------------------------------------------------
+# Reference watch over divider ratios
+# ------------------------------------------------------------------------------
+
+set vvp [file join $dir ref_watch.vvp]
+sim::timed ref_watch_build "iverilog -g2012 -o '$vvp' [join $sources] '[file join $::sim::ROOT bench logic ref_watch_tb.sv]'"
+set text [sim::timed ref_watch "vvp -n '$vvp'"]
+if {[figure_of $text watch_runs] != 8} {
+    error "reference watch test ran [figure_of $text watch_runs] of 8 ratios"
+}
+set watch_misses 0
+foreach name {watch_false_trips watch_missed_stops watch_stuck_losses} {
+    incr watch_misses [figure_of $text $name]
+}
+sim::figure ref_watch_misses  $watch_misses
+sim::figure ref_watch_edges   [figure_of $text watch_worst_edges]
+
+# ------------------------------------------------------------------------------
 # Sequencer cases around the loop model
 # ------------------------------------------------------------------------------
 
@@ -82,8 +99,10 @@ foreach line [split [string trim [read $fh]] \n] {
 }
 close $fh
 
-# Yosys's warnings and latches count as failed cases of the bench
-set failures [expr {[dict get $summary failures] + ($warnings > 0) + ($latches > 0)}]
+# Yosys's warnings and latches, and the watch test's misses, count as
+# failed cases of the bench
+set failures [expr {[dict get $summary failures] + ($warnings > 0) + ($latches > 0)
+                    + ($watch_misses > 0)}]
 sim::figure failures $failures
 foreach name {out_of_band_flagged lock_us_min lock_us_max railed_spur_dbc
               aperture_lock_us_min aperture_lock_us_median aperture_lock_us_max
