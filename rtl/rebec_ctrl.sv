@@ -208,8 +208,8 @@ module rebec_ctrl #(
             restart <= 1'b0;
 
             if (lost_ref) begin
-                // reference back after a loss: the park again, outputs
-                // held off by ref_lost until the watch lets them go
+                // restart from the park; ref_lost holds the outputs off
+                // until the watch clears it
                 state        <= PARK;
                 hold_ref     <= 1'b1;
                 gain_ref     <= 1'b0;

@@ -19,11 +19,11 @@ module rebec_ref_watch #(
     // Reference count
     // -------------------------------------------------------------------------
 
-    // A two-bit Gray count rather than a toggle: a toggle sampled by a
-    // divider at half the reference rate would read the same level every
-    // edge. The count reads as moving for a divider down to a third of the
-    // reference. Any state is a valid start, so the reset needs no release
-    // synchroniser.
+    // A two-bit Gray count is watched rather than a toggle, because a divider
+    // at half the reference rate would sample a toggle at the same level
+    // every edge. The count reads as moving for a divider down to a third of
+    // the reference rate. Any state is a valid start, so its reset needs no
+    // release synchroniser.
     logic [1:0] ref_count;
 
     always_ff @(posedge clk_ref or negedge rst_n)
@@ -34,9 +34,11 @@ module rebec_ref_watch #(
     // Divider side
     // -------------------------------------------------------------------------
 
-    // Crossings from clk_ref: count_sync[0] and parked_sync[0] are the first
-    // flops of two-flop synchronisers, and their inputs may be cut from
-    // timing. lost goes back to clk_ref through lost_sync in rebec_ctrl.
+    // The crossings from clk_ref end at count_sync[0] and parked_sync[0], the
+    // first flops of two-flop synchronisers. The Gray count's path wants a
+    // maximum delay of one clk_div period, so that its bits arrive in order,
+    // and parked's may be cut. lost returns to clk_ref through lost_sync in
+    // rebec_ctrl and reaches the outputs through their gates.
     logic [1:0]                  reset_sync;
     logic [1:0]                  count_sync [2];
     logic [1:0]                  count_last;

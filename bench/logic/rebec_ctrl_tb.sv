@@ -50,8 +50,8 @@ module rebec_ctrl_tb;
     always @(inj_en)
         if (clk_ref && rst_n) high_phase_changes++;
 
-    // reference loss: divider edges and time from the last reference edge
-    // to ref_lost, and output edges since the bench last cleared them
+    // time and divider edges from the last reference edge to ref_lost, and
+    // a count of output edges that the bench reads before and after
     time last_ref_rise = 0;
     time lost_rise = 0;
     int  div_since_ref = 0;

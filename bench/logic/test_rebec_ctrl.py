@@ -31,8 +31,8 @@ WINDOW_CYCLES = GAP + WINDOW
 SEARCH_CYCLES = 4 * WINDOW_CYCLES
 GAIN_DELAY = 16
 
-# Reference watch, in divider edges: ref_lost rises on the QUIET-th edge
-# without a move of the synchronised count, which is two to three edges late
+# ref_lost rises on the QUIET-th divider edge without a move of the
+# synchronised reference count, which itself lags by two or three edges
 QUIET = 8
 LOST_EDGES = (QUIET + 2, QUIET + 4)
 RETURN_CYCLES = 16
