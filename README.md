@@ -69,7 +69,7 @@ The sequencer `rebec_ctrl` (`rtl/`) runs on clk_ref. From reset it holds the pum
 | Address | Register | Bits | Access | Meaning |
 |---------|----------|------|--------|---------|
 | 0 | CTRL | 0, 4:1, 5 | read/write | band override enable, override code, injection force-off; a write restarts the sequence |
-| 1 | STATUS | 0, 1, 4:2, 5, 6, 7 | read | locked, cal_fail, state, inj_en, gain, hold |
+| 1 | STATUS | 0, 1, 4:2, 5, 6, 7, 8 | read | locked, cal_fail, state, inj_en, gain, hold, ref_lost |
 | 2 | BAND | 3:0 | read | selected band code |
 
 The sequence and its timing, in reference cycles (times at 312.5 MHz), are given below. A count window is 64 cycles after a gap of 8.
@@ -81,6 +81,7 @@ The sequence and its timing, in reference cycles (times at 312.5 MHz), are given
 | Acquire | hold = 0, injection and gain off; vctrl leaving the window steps the band towards it | until 3 windows running count 0 with vctrl inside |
 | Inject | inj_en = 1 on clk_ref's falling edge | 16 cycles, then gain = 1 and locked = 1 |
 | Down (loss of lock or a CTRL write) | gain = 0, then inj_en = 0 | 2 to 3 cycles, then Park |
+| Reference lost | locked, gain and inj_en low and hold high, forced from the clk_div domain | 32 to 38 ns after the last reference edge; Park when the reference returns |
 
 At 312.5 MHz the model bench locks the sequencer RTL from reset in 2.07 us at tt and ff_cold and 2.51 us at ss_hot, around the model and band map fitted from its own block runs at each corner (row lock_time), and the logic bench in 2.07 us on its typed tt and ff_cold band maps and 2.30 us on the ss_hot map. The datasheet gives the failure and loss-of-lock rules and the bench's cases.
 

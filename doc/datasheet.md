@@ -65,7 +65,7 @@ The ports are listed below.
 | rst_n | in | 1 | asynchronous reset, released through two flip-flops in each clock domain |
 | vlow, vhigh | in | 1, 1 | vctrl below or above the vmon window |
 | reg_we, reg_addr | in | 1, 2 | register write strobe and address, sampled on clk_ref |
-| reg_wdata, reg_rdata | in, out | 8, 8 | register data; the read is combinational |
+| reg_wdata, reg_rdata | in, out | 8, 9 | register data; the read is combinational |
 | band | out | 4 | ring capacitor band |
 | inj_en, gain, hold | out | 1, 1, 1 | injection enable (changes on clk_ref's falling edge), pump gain, pump hold |
 | locked, cal_fail | out | 1, 1 | status |
@@ -80,6 +80,7 @@ The registers are listed below. A write to CTRL restarts the sequence with the n
 | 1 | STATUS | 0, 1 | read | locked, cal_fail |
 | 1 | STATUS | 4:2 | read | state: 0 park, 1 search, 2 acquire, 3 inject, 4 locked, 5 down, 6 fail, 7 pick |
 | 1 | STATUS | 5, 6, 7 | read | inj_en, gain, hold |
+| 1 | STATUS | 8 | read | ref_lost: the reference has stopped and the outputs are held in their safe state |
 | 2 | BAND | 3:0 | read | selected band code |
 | 3 | | | read | reads 0 |
 
@@ -95,12 +96,27 @@ The sequence from reset is given below, in reference cycles; the times are those
 | Locked | gain = 1, locked = 1 | | loss of lock |
 | Down | gain = 0, one cycle later inj_en = 0 | 2 to 3 cycles | inj_en is low, then Park and a new search |
 | Fail | cal_fail = 1, hold = 1, injection and gain off | | reset or a CTRL write |
+| Reference lost (any step) | locked = 0, gain = 0, inj_en = 0, hold = 1 at the outputs | while the reference is stopped | the reference's count moves four times, then Park and a new search |
 
 In Acquire, a window with vctrl above the monitor window steps to the next slower band (code + 1), and one below it to the next faster band, each through a new Park and without a search. Calibration fails when a window leaves towards band 15 from band 15, towards band 0 from band 0, back towards a band already left, or leaves at all under the band override, and when 64 windows pass on one band with no lock. The parked count never decides a failure. Loss of lock is a count error of 2 or more in two windows running, or vctrl above or below the monitor window for a whole window.
 
-Yosys (read_slang, `synth -top rebec_ctrl`) maps the sequencer to 750 generic cells with no latch and no warning (logic bench of the sign-off run of commit "Merge the sequencer, its logic bench and the planted logic fault").
+Every register above runs on clk_ref, so a reference that stops would freeze the sequencer with injection and the high pump gain on, while the tri-state PFD holds DN and rails vctrl. A reference watch (`rtl/rebec_ref_watch.sv`) in the clk_div domain therefore follows a two-bit Gray count of clk_ref through two flip-flops, and raises ref_lost when the count has not moved for 8 divider edges. A two-bit count is used instead of a single toggle, because a divider running at half the reference rate would sample a toggle at the same level on every edge. ref_lost forces locked, gain and inj_en low and hold high at the outputs through one gate each, without clk_ref, and sets STATUS bit 8. The STATUS state field keeps the state at which the reference stopped. With clk_div at the reference rate the watch trips 10 to 12 divider edges after the last reference edge, which is 32 to 38 ns at 312.5 MHz and 40 to 48 ns at 250 MHz. It never trips for a divider from a third of the reference rate to six times it. When the reference returns, the sequencer reads ref_lost through two flip-flops, clears cal_fail and starts again from the park, as after a CTRL write. ref_lost clears after four moves of the count, and only once the sequencer reports that it holds the outputs off, so that no output moves when it clears.
 
-The logic bench (`bench/logic.tcl`, `make logic`) runs the sequencer in Icarus through cocotb and closes its loops around the project's loop model (`rebec/model/plant.py`), which turns band, hold, gain and inj_en into clk_div edges and vlow, vhigh once a reference cycle. The model takes each corner's block figures from the model bench and its band map from the ring bench's printed band figures, both from the sign-off run at commit fde9287 (`tests/cases/logic/`). Every case starts from reset with vctrl at 0 V, and checks every cycle that gain is never high with inj_en low, that inj_en changes only while clk_ref is low, that locked never stands with vctrl outside the monitor window for two windows, that no output is unknown, and that every window in lock with injection reads a count error of 0. The cases and their results, from the logic bench of the sign-off run of commit "Merge the sequencer, its logic bench and the planted logic fault", are listed below (model and RTL).
+On a loss of reference, gain and inj_en fall together through their gates, not gain first as in the Down step. No pulse reaches the ring while the reference is stopped, so the order does not matter there. A reference that stops while high lets inj_en fall while clk_ref is high, and a gap shorter than the watch's trip time does not restart the sequence.
+
+The crossings between the two clock domains are listed below, for the timing constraints of the routed sequencer.
+
+| From | To | Signal | First synchroniser flip-flop | Constraint |
+|------|----|--------|------------------------------|------------|
+| clk_ref | clk_div | reference count, two-bit Gray | `watch.count_sync[0]` | at most one clk_div period |
+| clk_ref | clk_div | parked | `watch.parked_sync[0]` | asynchronous |
+| clk_div | clk_ref | ref_lost | `lost_sync[0]` | asynchronous |
+| clk_div | outputs | ref_lost to locked, gain, inj_en, hold and the register read | output gates only | asynchronous |
+| clk_div | clk_ref | Gray count of clk_div | `sampler.stage[0]` (falling edge) | at most half a clk_ref period |
+
+Yosys (read_slang, `synth -top rebec_ctrl`) maps the sequencer to 823 generic cells with no latch and no warning (logic bench run with `signoff sim` on the branch that added the reference watch).
+
+The logic bench (`bench/logic.tcl`, `make logic`) runs the sequencer in Icarus through cocotb and closes its loops around the project's loop model (`rebec/model/plant.py`), which turns band, hold, gain and inj_en into clk_div edges and vlow, vhigh once a reference cycle. The model takes each corner's block figures from the model bench and its band map from the ring bench's printed band figures, both from the sign-off run at commit fde9287 (`tests/cases/logic/`). Every case starts from reset with vctrl at 0 V, and checks every cycle that gain is never high with inj_en low, that inj_en changes only while clk_ref is low, that locked never stands with vctrl outside the monitor window for two windows, that no output is unknown, and that every window in lock with injection reads a count error of 0. The cases and their results are listed below (model and RTL). The first eight rows were read from the logic bench of the sign-off run of commit "Merge the sequencer, its logic bench and the planted logic fault", and the reference-loss rows from the logic bench run with `signoff sim` on the branch that added the reference watch, where the first eight rows gave the same results.
 
 | Cases | Count | Checks | Result |
 |-------|-------|--------|--------|
@@ -112,6 +128,11 @@ The logic bench (`bench/logic.tcl`, `make logic`) runs the sequencer in Icarus t
 | 40 % and 60 % between neighbouring park frequencies (DR-15) | 90 | band, lock | every check passed |
 | clk_div 100 ps either side of clk_ref, random aperture of up to 50 ps (DR-11) | 11 | lock, count error 0 in lock | lock in 2.07 us at every skew |
 | Band override, injection force-off, force-off in lock (DR-22) | 3 | band and register read-back, lock without injection, gain before inj_en | every check passed |
+| Reference stopped for 1 us in lock at 312.5 MHz (DR-33) | 1 | safe outputs within the trip time, STATUS, each output changing once, a new start from the park after the return | ref_lost after 11 divider edges (42.2 ns; DN left on by the stopped PFD slows the ring), STATUS 0x180, locked again on band 5 2.30 us after the return |
+| Reference stopped at 250 MHz and never returning (DR-33) | 1 | safe outputs and no unknown output for 10 us | ref_lost after 11 edges (51.9 ns), outputs safe for the whole 10 us, vctrl parked |
+| Reference 10 % up in lock (DR-33) | 1 | loss of lock and a new start | lock lost 112 cycles after the jump, locked again on band 6 after 2.26 us; ref_lost never set |
+| Reference 10 % down in lock, 300 to 270 MHz (DR-33) | 1 | lock kept where the band reaches | band 5 reaches 270 MHz, lock held with count error 0 after one window; ref_lost never set |
+| Reference watch alone (`bench/logic/ref_watch_tb.sv`, Icarus) | 1 | no false trip over 2000 cycles with clk_div at 0.4 to 6 times the reference; every stop caught; every return cleared within 64 cycles | every check passed |
 
 The reset test (`bench/logic/reset_tb.sv`, Icarus) drives every input, releases reset, and checks every output at each of 2000 cycles for X or Z: no output was unknown. The planted fault `count_sampled_on_rising_edge` moves the Gray count's sample to the rising edge of clk_ref, and the logic bench then reads count errors in lock.
 
