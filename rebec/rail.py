@@ -80,28 +80,29 @@ def settled(data, ref_period, period, steady=0.3e-3):
 
 
 def settle_time(data, step_time, ref_period, period, limit=1e-3):
-    """Time from step_time until vrep - vvirt stays within limit, in seconds.
+    """Seconds from step_time until vrep - vvirt stays within limit, and whether it does.
 
     The replicas draw on vrep at both reference edges, so the settled shape
     of the averaged error is taken off at the same reference phase before
-    the run's last cycle. Its mean stays in, so the settled offset counts,
-    and one beyond the limit never settles.
+    the run's last cycle. Its mean stays in, so the settled offset counts.
+    An error still outside the limit at the run's end never settles, and
+    reads the run's length after the step.
     """
     centre, mean, phase, shape, offset = settled(data, ref_period, period)
     end = centre[-1]
     if end - 2 * ref_period < step_time or step_time - period < data["time"][0]:
         raise RailError("the run needs two whole reference cycles after the step")
-    if abs(offset) > limit:
-        raise RailError(f"vrep - vvirt settles at {1e3 * offset:.3g} mV, beyond the limit")
 
     after = centre >= step_time
     when = centre[after]
     pattern = np.interp((when - (end - ref_period)) % ref_period, phase, shape,
                         period=ref_period)
     outside = np.nonzero(np.abs(mean[after] - pattern) > limit)[0]
+    if abs(offset) > limit or (outside.size and outside[-1] == when.size - 1):
+        return float(data["time"][-1] - step_time), False
     if outside.size == 0:
-        return 0.0
-    return float(when[outside[-1]] - step_time)
+        return 0.0, True
+    return float(when[outside[-1]] - step_time), True
 
 
 # ------------------------------------------------------------------------------
@@ -161,8 +162,9 @@ def show(name, value):
 def step_figures(name, quiet, injected, step_time, ref_period, cycles):
     """Settling from the run with the pulse kept off p0, phase from the injected run.
 
-    Prints every figure it can and returns the settling time, or None with
-    the reason when the rail has none.
+    Prints every figure it can and returns the settling time and whether the
+    rail came within the limit, or None with the reason when the run cannot
+    be read.
     """
     runs = {}
     for path in (quiet, injected):
@@ -184,11 +186,12 @@ def step_figures(name, quiet, injected, step_time, ref_period, cycles):
     period = ring_period(data, data["time"][-1] - 2 * ref_period)
     try:
         show(f"{name}_offset_mv", 1e3 * settled(data, ref_period, period)[4])
-        settle = settle_time(data, step_time, ref_period, period)
+        settle, within = settle_time(data, step_time, ref_period, period)
     except RailError as error:
         return None, f"{name}: {error}"
     show(f"{name}_settle_ns", 1e9 * settle)
-    return settle, None
+    show(f"{name}_settle_within", int(within))
+    return (settle, within), None
 
 
 def command_frequency(args):
@@ -238,7 +241,8 @@ def command_steps(args):
             reasons.append(reason)
     if reasons:
         raise RailError("no settling time, " + "; ".join(reasons))
-    show("settle_ns", 1e9 * max(settles))
+    show("settle_ns", 1e9 * max(settle for settle, _ in settles))
+    show("settle_within", int(all(within for _, within in settles)))
 
 
 def main(argv=None):

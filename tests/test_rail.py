@@ -14,19 +14,23 @@ STEP_AT = 5.5e-9
 # the dip's mean over a reference cycle, part of the rail's static offset
 DIP_MEAN = -2e-3 * 0.3e-9 / REF * (1 - np.exp(-REF / 0.3e-9))
 GAIN = np.sinh(0.4) / 0.4
+BUMP_AT = 8e-9
+BUMP_WIDTH = 0.6e-9
 
 
 # ------------------------------------------------------------------------------
 # Synthetic runs
 # ------------------------------------------------------------------------------
 
-def run(excess=20e-3, tau=0.5e-9, offset=0.0, stop=16e-9, lock=0.0, moved=0.0, creep=0.0):
+def run(excess=20e-3, tau=0.5e-9, offset=0.0, stop=16e-9, lock=0.0, moved=0.0, creep=0.0,
+        bump=0.0):
     """A run whose vrep lags vvirt by excess * exp(-t / tau) after the step.
 
     vvirt falls 30 mV at STEP_AT and carries a ring-rate ripple. vrep dips at
     each reference edge, the same in every cycle. p0 falls lock seconds after
     each pulse start, and moved seconds more from the first pulse after the
-    step on. vrep creeps by creep volts a second over the last 5 ns.
+    step on. vrep creeps by creep volts a second over the last 5 ns, and
+    steps up by bump volts from BUMP_AT for BUMP_WIDTH.
     """
     time = np.arange(0, stop, STEP)
     after = np.clip((time - STEP_AT) / 100e-12, 0, 1)
@@ -36,6 +40,7 @@ def run(excess=20e-3, tau=0.5e-9, offset=0.0, stop=16e-9, lock=0.0, moved=0.0, c
     lag = np.where(time > STEP_AT, excess * np.exp(-(time - STEP_AT) / tau), 0.0)
     vrep = 0.534 - 0.030 * after + dip + offset + lag
     vrep += creep * np.clip(time - (stop - 5e-9), 0, None)
+    vrep += bump * ((time >= BUMP_AT) & (time < BUMP_AT + BUMP_WIDTH))
 
     starts = 1.2e-9 + REF * np.arange(int(stop / REF) + 1)
     starts = starts[starts < stop - 0.3e-9]
@@ -67,32 +72,55 @@ def write(path, data):
 # Settling
 # ------------------------------------------------------------------------------
 
+def settled_in(data):
+    seconds, within = settle(data)
+    assert within
+    return seconds
+
+
 def test_settle_of_known_exponential():
     # a ring-period window lifts the exponential by sinh(x)/x, x = 0.2/0.5
     expected = 0.5e-9 * np.log(20 * GAIN / (1 - DIP_MEAN * 1e3))
-    assert settle(run()) == pytest.approx(expected, abs=0.03e-9)
+    assert settled_in(run()) == pytest.approx(expected, abs=0.03e-9)
 
 
 def test_settle_scales_with_the_time_constant():
-    slow = settle(run(tau=1e-9, stop=20e-9))
-    assert slow == pytest.approx(2 * settle(run(tau=0.5e-9)), rel=0.03)
+    slow = settled_in(run(tau=1e-9, stop=20e-9))
+    assert slow == pytest.approx(2 * settled_in(run(tau=0.5e-9)), rel=0.03)
 
 
 def test_reference_rate_dip_alone_does_not_count():
-    assert settle(run(excess=0.0)) == 0.0
+    assert settle(run(excess=0.0)) == (0.0, True)
 
 
 def test_static_offset_counts_with_its_sign():
     static = 0.6 + DIP_MEAN * 1e3
-    same = settle(run(offset=0.6e-3))
-    opposite = settle(run(excess=-20e-3, offset=0.6e-3))
+    same = settled_in(run(offset=0.6e-3))
+    opposite = settled_in(run(excess=-20e-3, offset=0.6e-3))
     assert same == pytest.approx(0.5e-9 * np.log(20 * GAIN / (1 - static)), abs=0.03e-9)
     assert opposite == pytest.approx(0.5e-9 * np.log(20 * GAIN / (1 + static)), abs=0.03e-9)
 
 
-def test_offset_beyond_the_limit_never_settles():
-    with pytest.raises(rail.RailError):
-        settle(run(excess=0.0, offset=1.2e-3))
+@pytest.mark.parametrize("offset", [1.5e-3, -0.9e-3])
+def test_offset_beyond_the_limit_reads_the_run_length(offset):
+    # -0.9 mV with the dip's mean settles 1.09 mV low
+    data = run(offset=offset)
+    assert settle(data) == (pytest.approx(data["time"][-1] - STEP_AT, abs=1e-15), False)
+    assert data["time"][-1] - STEP_AT == pytest.approx(10.5e-9, abs=1e-15)
+
+
+def test_error_that_passes_through_the_limit_and_leaves_never_settles():
+    data = run(excess=-20e-3, offset=1.5e-3)
+    assert settle(data) == (pytest.approx(data["time"][-1] - STEP_AT, abs=1e-15), False)
+
+
+def test_error_that_leaves_and_comes_back_reads_to_its_last_entry():
+    # the averaged bump falls through the limit 0.4 ns * 1.19 / 5 before its tail ends
+    first = settled_in(run())
+    last = settled_in(run(bump=5e-3))
+    entry = BUMP_AT + BUMP_WIDTH + 0.2e-9 - 0.4e-9 * (1 - DIP_MEAN * 1e3) / 5
+    assert first < 2e-9
+    assert last == pytest.approx(entry - STEP_AT, abs=0.03e-9)
 
 
 def test_run_that_ends_before_settling_fails():
@@ -101,7 +129,7 @@ def test_run_that_ends_before_settling_fails():
 
 
 def test_rail_still_moving_at_the_end_fails():
-    assert settle(run(creep=0.02e6)) > 0
+    assert settled_in(run(creep=0.02e6)) > 0
     with pytest.raises(rail.RailError):
         settle(run(creep=0.2e6))
 
@@ -188,6 +216,9 @@ def test_garbled_or_missing_file_fails(tmp_path):
     assert rail.main(["steps", "--ref-period", str(REF), "--step", "supply", str(path),
                       str(path), str(STEP_AT)]) == 1
     assert rail.main(["fall", "--after", "1e-9", str(tmp_path / "absent.txt")]) == 1
+    good = write(tmp_path / "good.txt", run())
+    assert rail.main(["steps", "--ref-period", str(REF), "--step", "supply",
+                      str(tmp_path / "absent.txt"), good, str(STEP_AT)]) == 1
 
 
 def test_first_fall_after_a_time(tmp_path, capsys):
@@ -230,13 +261,42 @@ def test_stopped_ring_fails():
         rail.phases(data)
 
 
-def test_offset_beyond_the_limit_prints_the_rest_and_fails(tmp_path, capsys):
+@pytest.mark.parametrize("order", [("high", "good"), ("good", "high")])
+def test_offset_beyond_the_limit_prints_the_run_length(tmp_path, capsys, order):
     injected = write(tmp_path / "injected.txt", run())
-    high = write(tmp_path / "high.txt", run(offset=1.3e-3))
+    runs = {"high": run(offset=1.3e-3), "good": run()}
+    args = ["steps", "--ref-period", str(REF)]
+    for name in order:
+        args += ["--step", name, write(tmp_path / f"{name}.txt", runs[name]), injected,
+                 str(STEP_AT)]
+    assert rail.main(args) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["high_offset_mv"] == pytest.approx(1.3 + 1e3 * DIP_MEAN, abs=0.01)
+    assert printed["high_settle_ns"] == pytest.approx(10.5, abs=1e-4)
+    assert printed["high_settle_within"] == 0
+    assert printed["good_settle_ns"] < 2
+    assert printed["good_settle_within"] == 1
+    assert printed["settle_ns"] == pytest.approx(10.5, abs=1e-4)
+    assert printed["settle_within"] == 0
+
+
+def test_settled_steps_print_the_flag(tmp_path, capsys):
+    injected = write(tmp_path / "injected.txt", run())
     good = write(tmp_path / "good.txt", run())
-    assert rail.main(["steps", "--ref-period", str(REF), "--step", "supply", high, injected,
+    assert rail.main(["steps", "--ref-period", str(REF), "--step", "supply", good, injected,
+                      str(STEP_AT), "--step", "control", good, injected, str(STEP_AT)]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["settle_within"] == 1
+    assert printed["settle_ns"] == pytest.approx(printed["supply_settle_ns"])
+
+
+def test_rail_still_moving_prints_the_rest_and_fails(tmp_path, capsys):
+    injected = write(tmp_path / "injected.txt", run())
+    moving = write(tmp_path / "moving.txt", run(creep=0.2e6))
+    good = write(tmp_path / "good.txt", run())
+    assert rail.main(["steps", "--ref-period", str(REF), "--step", "supply", moving, injected,
                       str(STEP_AT), "--step", "control", good, injected, str(STEP_AT)]) == 1
     printed = figures(capsys.readouterr().out)
-    assert printed["supply_offset_mv"] == pytest.approx(1.3 + 1e3 * DIP_MEAN, abs=0.01)
     assert "supply_settle_ns" not in printed and "settle_ns" not in printed
+    assert "settle_within" not in printed
     assert "control_settle_ns" in printed
