@@ -41,7 +41,7 @@ The table below gives the rows of the specification and the project's own rows, 
 | lock_point, _low, _high (own) | within 2 ps | +2.75 ps at 2.0 GHz at ss_hot, missed; the other eight points within 1.7 ps | ring bench, transistors |
 | pulse_width_spread (own) | at most 0.01 | 0.0427 (ff_cold), missed; 0.0113 at tt, missed | ring bench, transistors |
 | bench_start_ring, _model, _loop (own) | at most 1 mV | 1.22 mV at ff_cold in the ring bench, missed; 0.90 mV in the model and loop benches | ring, model and loop bench block runs, transistors |
-| rail_settle (own) | at most 2 ns | no value at ss_hot, missed (vrep settles 1.07 mV below vvirt); 1.92 ns at tt | rail bench, transistors |
+| rail_settle (own) | at most 2 ns | 9.4 ns at ss_hot, missed, the run's length because vrep settles 1.07 mV below vvirt and never comes within 1 mV; 1.92 ns at tt | rail bench, transistors |
 | pfd_zero_move (own) | within 0.3 ps | 0.054 ps (ff_cold) | model bench block runs, transistors |
 | beta (own) | 0.2 to 0.3 | 0.276 to 0.290 | ring bench, transistors |
 | kick (own) | at most 0.3 ps | 0.003 ps | ring bench, transistors |

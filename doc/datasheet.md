@@ -161,13 +161,13 @@ The ring bench measures the tuning, the band coverage inside the vmon window, th
 
 The pulse width is three replica stage delays, each an exact 1/32 of a ring stage, plus the fixed gates that the two pulse edges do not share. Stage 1 is driven by a sharper edge than a ring stage, each replica net carries its own 0.15 fF of wire, and the read-out after the last stage grows less than linearly with the band, so the ratio falls in the low bands. At ff_cold the fixed gates are fast against the capacitors, which the corner scales by 0.8, and the low bands are short by 0.04 (failure note on the pulse width against half a ring period).
 
-The rail bench steps the supply by -35 mV and vctrl by +20 mV under the replica rail at the 2.5 GHz band and prints the time for vrep - vvirt to come within 1 mV and stay there (transistors).
+The rail bench steps the supply by -35 mV and vctrl by +20 mV under the replica rail at the 2.5 GHz band and prints the time for vrep - vvirt to come within 1 mV and stay there (transistors). Where vrep never comes and stays within 1 mV, the bench gives the run's length after the step as the settling time and prints `settle_within = 0`, so that the miss has a figure.
 
 | Quantity | tt | ss_hot | ff_cold |
 |----------|----|--------|---------|
-| Settling after the supply and the vctrl step (ns) | 1.92, 0.63 | 1.77, no value | 0.90, 0.46 |
+| Settling after the supply and the vctrl step (ns) | 1.92, 0.63 | 1.77, 9.4 (the run's length, never within 1 mV) | 0.90, 0.46 |
 | Settled vrep - vvirt after each step (mV) | -0.12, -0.14 | -0.78, -1.07 | +0.67, +0.43 |
-| Worse of the two (ns) | 1.92 | no value, misses 2: vrep settles 1.07 mV below vvirt after the vctrl step | 0.90 |
+| Worse of the two (ns) | 1.92 | 9.4, misses 2: vrep settles 1.07 mV below vvirt after the vctrl step | 0.90 |
 
 The model bench measures the blocks that the loop model takes at each corner and gives the model's figures. The offset and the PFD zero are transistor figures from its block runs; bandwidth, margin, spur estimate and steady error are the model's.
 
@@ -229,7 +229,7 @@ The acquisition bench measures the loop that the sequencer locks with injection 
 | Phase margin with injection off, worse window end (deg) | 67.6 | 66.5 | 62.6 |
 | Park time constant from 0 V in hold (ns) | 47.0 | 71.8 | 29.0 |
 
-The planted fault `filter_r1_decade_low` enters R1 as 470 ohm instead of 4.7 kohm. The filter's fit then reads it, and the injection-off margin falls to 8.4 to 14.5 degrees, which the sign-off reports as caught (fault rerun of the acquisition bench at every corner).
+The planted fault `filter_r1_decade_low` enters R1 as 470 ohm instead of 4.7 kohm. The filter's fit then reads it, and the injection-off margin falls to 8.4 to 14.5 degrees, which the sign-off reports as caught (fault rerun of the acquisition bench at every corner). The planted fault `park_switch_preset_size` enters the pump's hold park switches at the dummy preset switches' 8 fins instead of 64. Their resistance adds to the park divider's 600 ohm, and the acquisition bench reads a park time constant of 139.9 ns at ss_hot against the 100 ns limit, with 88.4 ns at tt and 52.4 ns at ff_cold (acquisition bench runs with `signoff sim` on the patched copy, transistors).
 
 The loop bench runs the transistor IP with the serializer's kit flip-flop on clk_out and capacitors of the logic's charge on clk_ref and clk_div. Every transistor run starts from the supply ramp with the pump held until 150 ps after its first reference edge, and a probe of the same start with no reference edge places that edge and reads vctrl at the release. A second probe of the whole loop's start follows the same divider phase, so it stops 0.6 ns after the first probe's edge.
 
