@@ -6,6 +6,7 @@ import argparse
 import json
 import math
 import pathlib
+import re
 import sys
 
 from rebec.model import spur
@@ -66,7 +67,7 @@ def summary(records):
 
     # tap edges against their ideal thirds
     taps = sorted({name for record in records for name in record
-                   if name.startswith("tap_") and name.endswith("_ps")})
+                   if re.fullmatch(r"offset_p[012]_(rise|fall)_ps", name)})
     if not taps:
         raise MismatchError("no tap offsets in the records")
     result["tap_offset_max_ps"] = max(abs(value) for name in taps

@@ -147,39 +147,6 @@ def measure(data, reference_period, ratio=RATIO, stop=None):
 
 
 # ------------------------------------------------------------------------------
-# Over seeds
-# ------------------------------------------------------------------------------
-
-def worst(values):
-    """The seed of the largest spur, from a {seed: dBc} mapping."""
-    if not values:
-        raise SpurError("no seeds")
-    seed = max(values, key=lambda key: values[key])
-    return seed, values[seed]
-
-
-def spread(values):
-    """rms about the mean and the largest magnitude of a list of offsets."""
-    values = np.asarray(values, dtype=float)
-    if values.size < 2:
-        raise SpurError("a spread needs two or more values")
-    return float(np.std(values)), float(np.max(np.abs(values)))
-
-
-def pairs(items):
-    values = {}
-    for item in items:
-        seed, sep, value = item.partition("=")
-        try:
-            values[int(seed)] = float(value)
-        except ValueError:
-            raise SpurError(f"'{item}' is not SEED=VALUE") from None
-        if not sep or not np.isfinite(values[int(seed)]):
-            raise SpurError(f"'{item}' is not SEED=VALUE")
-    return values
-
-
-# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -195,18 +162,6 @@ def command_measure(args):
 
 def command_period(args):
     show("ring_period_ps", 1e12 * ring_period(wave.load(args.run), args.start))
-
-
-def command_worst(args):
-    seed, value = worst(pairs(args.values))
-    show("spur_third_dbc", value)
-    show("spur_third_seed", seed)
-
-
-def command_spread(args):
-    rms, peak = spread([float(value) for value in args.values])
-    show(f"{args.name}_rms_ps", rms)
-    show(f"{args.name}_peak_ps", peak)
 
 
 def main(argv=None):
@@ -225,14 +180,6 @@ def main(argv=None):
     period.add_argument("run")
     period.set_defaults(handler=command_period)
 
-    worst_ = commands.add_parser("worst")
-    worst_.add_argument("values", nargs="+", help="SEED=DBC")
-    worst_.set_defaults(handler=command_worst)
-
-    spread_ = commands.add_parser("spread")
-    spread_.add_argument("--name", required=True)
-    spread_.add_argument("values", nargs="+")
-    spread_.set_defaults(handler=command_spread)
 
     args = parser.parse_args(argv)
     try:

@@ -12,8 +12,8 @@ from rebec import mismatch
 
 def record(seed, spur=-40.0, offset=1.0, beta=0.25, **extra):
     fields = {"seed": seed, "spur_third_dbc": spur, "spur_third_low_dbc": spur - 1,
-              "spur_third_high_dbc": spur - 2, "tap_p0_rise_ps": 0.5,
-              "tap_p1_fall_ps": -0.25, "offset_ps": offset, "beta": beta}
+              "spur_third_high_dbc": spur - 2, "offset_p0_rise_ps": 0.5,
+              "offset_p1_fall_ps": -0.25, "offset_ps": offset, "beta": beta}
     fields.update(extra)
     return fields
 
@@ -41,7 +41,7 @@ def test_worst_offset_by_magnitude_either_order():
 
 
 def test_tap_offset_magnitude():
-    records = [record(1, tap_p2_fall_ps=-1.5), record(2, tap_p2_fall_ps=0.75)]
+    records = [record(1, offset_p2_fall_ps=-1.5), record(2, offset_p2_fall_ps=0.75)]
     assert mismatch.summary(records)["tap_offset_max_ps"] == 1.5
 
 

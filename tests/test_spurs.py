@@ -181,42 +181,6 @@ def test_period_command(tmp_path, capsys):
 
 
 # ------------------------------------------------------------------------------
-# Over seeds
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("values", [{1: -41.0, 2: -33.5, 3: -38.0},
-                                    {3: -38.0, 2: -33.5, 1: -41.0},
-                                    {1: -33.5, 2: -41.0}])
-def test_worst_seed_in_any_order(values):
-    seed, value = spurs.worst(values)
-    assert value == -33.5
-    assert values[seed] == -33.5
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(spurs.SpurError):
-        spurs.worst({})
-
-
-def test_spread_of_known_offsets():
-    rms, peak = spurs.spread([1.0, -1.0, 3.0, -3.0])
-    assert rms == pytest.approx(np.sqrt(5.0))
-    assert peak == 3.0
-
-
-def test_worst_command(capsys):
-    assert spurs.main(["worst", "4=-36.2", "7=-31.9", "9=-44.0"]) == 0
-    lines = capsys.readouterr().out.split("\n")
-    assert "spur_third_dbc = -31.9" in lines
-    assert "spur_third_seed = 7" in lines
-
-
-@pytest.mark.parametrize("item", ["4", "x=-30", "4=", "4=nan", "4=-3x"])
-def test_worst_command_garbled_value_fails(item):
-    assert spurs.main(["worst", "1=-40", item]) == 1
-
-
-# ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
 
