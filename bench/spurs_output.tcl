@@ -6,8 +6,8 @@ namespace eval spurs::output {
     variable fref    312.5e6
     variable ratio   8
     variable step    1.5p
-    variable settle  20
-    variable cycles  2
+    variable settle  12
+    variable cycles  1
     variable lead    0.2e-9
     variable free    2
     variable nudge   0.010
@@ -264,7 +264,7 @@ proc spurs::output::simulate {name seed mism band vctrl level} {
         error "$name: the free and the injected run drew different offsets"
     }
     set result [sim::python rebec.spurs measure [dict get $run wave] \
-        --reference-period [expr {1.0 / $fref}] --ratio $ratio]
+        --reference-period [expr {1.0 / $fref}] --ratio $ratio --periods $cycles]
     dict set result free_error_pct [expr {100.0 * $error * [dict get $free period]}]
     dict set result vctrl_trim_mv [expr {1e3 * ($trimmed - $vctrl)}]
     dict for {device value} [dict get $run offsets] {

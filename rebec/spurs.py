@@ -114,9 +114,11 @@ def ring_period(data, start):
 # One run
 # ------------------------------------------------------------------------------
 
-def measure(data, reference_period, ratio=RATIO, stop=None):
-    """Spurs and tap offsets over the last reference period, and how far they
-    moved from the period before it."""
+def measure(data, reference_period, ratio=RATIO, stop=None, periods=2):
+    """Spurs and tap offsets over the last reference period and, with two
+    periods, how far they moved from the period before it."""
+    if periods not in (1, 2):
+        raise SpurError(f"periods must be 1 or 2, not {periods}")
     for key in ("time", "v(clk_out)"):
         if key not in data:
             raise SpurError(f"no {key} in the run")
@@ -133,6 +135,9 @@ def measure(data, reference_period, ratio=RATIO, stop=None):
     for tap in ("p0", "p1", "p2"):
         for name in ("rise", "fall"):
             result[f"offset_{tap}_{name}_ps"] = 1e12 * offsets[(tap, name)]
+
+    if periods == 1:
+        return result
 
     before = stop - reference_period
     low, high = spurs_dbc(data["time"], data["v(clk_out)"], before, reference_period, ratio)
@@ -155,7 +160,8 @@ def show(name, value):
 
 
 def command_measure(args):
-    result = measure(wave.load(args.run), args.reference_period, args.ratio, args.stop)
+    result = measure(wave.load(args.run), args.reference_period, args.ratio, args.stop,
+                     args.periods)
     for name, value in result.items():
         show(name, value)
 
@@ -172,6 +178,7 @@ def main(argv=None):
     measure_.add_argument("--reference-period", type=float, required=True)
     measure_.add_argument("--ratio", type=int, default=RATIO)
     measure_.add_argument("--stop", type=float)
+    measure_.add_argument("--periods", type=int, default=2, help="1 leaves out the settling figures")
     measure_.add_argument("run")
     measure_.set_defaults(handler=command_measure)
 

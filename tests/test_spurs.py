@@ -194,6 +194,19 @@ def test_measure_command(tmp_path, capsys):
         20 * np.log10(np.pi * 2e-12 / T_RING), abs=0.5)
 
 
+def test_one_period_leaves_out_settling(tmp_path, capsys):
+    data, _, _ = run({("p1", "fall"): 2e-12})
+    path = write(tmp_path / "run.txt", data)
+    assert spurs.main(["measure", "--periods", "1", "--reference-period", str(T_REF),
+                       str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["spur_third_dbc"]) == pytest.approx(
+        20 * np.log10(np.pi * 2e-12 / T_RING), abs=0.5)
+    assert "settle_spur_db" not in printed
+    assert spurs.main(["measure", "--periods", "3", "--reference-period", str(T_REF),
+                       str(path)]) == 1
+
+
 def test_missing_file_fails(tmp_path):
     assert spurs.main(["measure", "--reference-period", str(T_REF),
                        str(tmp_path / "absent.txt")]) == 1
