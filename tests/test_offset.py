@@ -1,0 +1,326 @@
+# ==============================================================================
+# test_offset.py  tests of the mismatch offset measurement
+# ==============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rebec import offset
+
+CASES = Path(__file__).resolve().parent / "cases" / "offset"
+VDD = 0.7
+SWING = 0.56
+PERIOD = 400e-12
+EDGE = 10e-12
+PS = 1e-12
+
+
+# ------------------------------------------------------------------------------
+# Synthetic waveforms
+# ------------------------------------------------------------------------------
+
+def trace(time, rises, falls, high, low=0.0):
+    """Piecewise-linear logic wave whose mid-level crossings sit exactly on
+    the given rise and fall times; it starts low."""
+    points = [(0.0, low)]
+    for when, up in sorted([(t, True) for t in rises] + [(t, False) for t in falls]):
+        before, after = (low, high) if up else (high, low)
+        points += [(when - EDGE / 2, before), (when + EDGE / 2, after)]
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def ring_run(falls, inj=None, div=(), ref=None, pin=None, stop=3.6e-9, step=0.25e-12):
+    time = np.arange(0, stop, step)
+    rises = [fall + PERIOD / 2 for fall in falls]
+    data = {"time": time,
+            "v(p0)": trace(time, [0.0, *rises], falls, SWING),
+            "v(inj)": trace(time, [inj] if inj else [], [inj + 80 * PS] if inj else [], VDD),
+            "v(vdd)": np.full(time.shape, VDD),
+            "v(vvirt)": np.full(time.shape, 0.566),
+            "v(vrep)": np.full(time.shape, 0.567),
+            "v(div)": trace(time, list(div), [d + 100 * PS for d in div], VDD),
+            "v(ref_src)": trace(time, [ref], [], VDD),
+            "v(ref_pfd)": trace(time, [pin], [], VDD)}
+    return data
+
+
+FIRST = 0.15e-9
+FALLS = [FIRST + k * PERIOD for k in range(9)]
+INJECTED = 4
+REF = 1.6e-9
+
+
+def pulsed(error, shift, start_after_pin, lag):
+    """A run whose pulse starts `error` before the quiet run's fifth fall,
+    which moves that fall and every later one by `shift`."""
+    start = FALLS[INJECTED] - error
+    falls = FALLS[:INJECTED] + [fall + shift for fall in FALLS[INJECTED:]]
+    pin = start - start_after_pin
+    return ring_run(falls, inj=start, div=[falls[INJECTED] + lag], ref=pin - 18 * PS, pin=pin)
+
+
+def quiet():
+    return ring_run(FALLS, inj=FALLS[INJECTED] + 5 * PS, ref=REF, pin=REF + 18 * PS)
+
+
+# ------------------------------------------------------------------------------
+# Ring deck
+# ------------------------------------------------------------------------------
+
+def test_lock_point_beta_and_parts_at_the_lock_point():
+    early = pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS)
+    late = pulsed(10 * PS, -2.6 * PS, 69 * PS, 24 * PS)
+    result = offset.ring_figures(quiet(), [early, late], 4)
+    lock = -10 + 3.0 * 20 / 5.6
+    share = (lock + 10) / 20
+    assert result["lock"] / PS == pytest.approx(lock, abs=0.01)
+    assert result["beta"] == pytest.approx(5.6 / 20, abs=1e-3)
+    assert result["start"] / PS == pytest.approx(67 + 2 * share, abs=0.01)
+    assert result["lag"] / PS == pytest.approx(22 + 2 * share, abs=0.01)
+    assert result["error0"] / PS == pytest.approx(-10, abs=0.01)
+    assert result["shift1"] / PS == pytest.approx(-2.6, abs=0.01)
+
+
+def test_run_order_does_not_move_the_lock_point():
+    early = pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS)
+    late = pulsed(10 * PS, -2.6 * PS, 69 * PS, 24 * PS)
+    one = offset.ring_figures(quiet(), [early, late], 4)
+    other = offset.ring_figures(quiet(), [late, early], 4)
+    for name in ("lock", "beta", "start", "lag"):
+        assert one[name] == pytest.approx(other[name], rel=1e-9)
+
+
+def test_lock_point_on_the_late_side():
+    early = pulsed(-6 * PS, 4.0 * PS, 68 * PS, 23 * PS)
+    late = pulsed(14 * PS, -1.0 * PS, 68 * PS, 23 * PS)
+    result = offset.ring_figures(quiet(), [early, late], 4)
+    assert result["lock"] / PS == pytest.approx(10.0, abs=0.01)
+    assert result["beta"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_a_correction_that_pushes_away_fails():
+    early = pulsed(-10 * PS, -3.0 * PS, 67 * PS, 22 * PS)
+    late = pulsed(10 * PS, 2.6 * PS, 67 * PS, 22 * PS)
+    with pytest.raises(offset.OffsetError, match="restore"):
+        offset.ring_figures(quiet(), [early, late], 4)
+
+
+def test_a_lock_point_far_outside_the_runs_fails():
+    early = pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS)
+    late = pulsed(10 * PS, 2.9 * PS, 67 * PS, 22 * PS)
+    with pytest.raises(offset.OffsetError, match="far outside"):
+        offset.ring_figures(quiet(), [early, late], 4)
+
+
+def test_a_pulse_off_the_retimed_fall_fails():
+    run = pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS)
+    run["v(div)"] = np.zeros(run["time"].shape)
+    with pytest.raises(offset.OffsetError, match="div rise"):
+        offset.ring_figures(quiet(), [run, pulsed(10 * PS, -2.6 * PS, 67 * PS, 22 * PS)], 4)
+
+
+def test_a_run_that_ends_before_the_read_fall_fails():
+    early = pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS)
+    late = pulsed(10 * PS, -2.6 * PS, 67 * PS, 22 * PS)
+    with pytest.raises(offset.OffsetError, match="ends before"):
+        offset.ring_figures(quiet(), [early, late], 5)
+
+
+def test_rails_are_read_before_the_reference_edge():
+    early = pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS)
+    late = pulsed(10 * PS, -2.6 * PS, 67 * PS, 22 * PS)
+    result = offset.ring_figures(quiet(), [early, late], 4)
+    assert result["vrep"] == pytest.approx(0.567)
+    assert result["vvirt"] == pytest.approx(0.566)
+
+
+# ------------------------------------------------------------------------------
+# Probe
+# ------------------------------------------------------------------------------
+
+def test_probe_finds_the_first_retimed_fall_and_the_delay():
+    edge = FALLS[7] + 50 * PS
+    run = ring_run(FALLS, inj=edge + 96 * PS, div=[FALLS[1] + 22 * PS, FALLS[5] + 22 * PS],
+                   ref=edge, pin=edge + 18 * PS)
+    result = offset.probe(run, VDD, edge, 4, 6, 6)
+    assert result["index"] == 5
+    assert result["fall"] == pytest.approx(FALLS[5], abs=0.01 * PS)
+    assert result["delay"] / PS == pytest.approx(96, abs=0.01)
+    assert result["period"] / PS == pytest.approx(400, abs=0.01)
+    assert result["snapshot"] / PS == pytest.approx(FALLS[6] / PS + 100, abs=0.01)
+
+
+def test_probe_reads_bare_column_names():
+    edge = FALLS[7] + 50 * PS
+    run = ring_run(FALLS, inj=edge + 96 * PS, div=[FALLS[4] + 22 * PS], ref=edge,
+                   pin=edge + 18 * PS)
+    bare = {name[2:-1] if name.startswith("v(") else name: value for name, value in run.items()}
+    assert offset.probe(bare, VDD, edge, 4, 6, 6)["index"] == 4
+
+
+def test_probe_with_its_snapshot_after_the_edge_fails():
+    edge = FALLS[7] + 50 * PS
+    run = ring_run(FALLS, inj=edge + 96 * PS, div=[FALLS[4] + 22 * PS], ref=edge,
+                   pin=edge + 18 * PS)
+    with pytest.raises(offset.OffsetError, match="snapshot"):
+        offset.probe(run, VDD, edge, 4, 6, 7)
+
+
+def test_probe_without_a_retimed_fall_fails():
+    edge = FALLS[7] + 50 * PS
+    run = ring_run(FALLS, inj=edge + 96 * PS, div=[FALLS[1] + 22 * PS], ref=edge,
+                   pin=edge + 18 * PS)
+    with pytest.raises(offset.OffsetError, match="retimes none"):
+        offset.probe(run, VDD, edge, 4, 6, 6)
+
+
+def test_probe_with_its_edge_among_the_falls_fails():
+    edge = FALLS[6] - 50 * PS
+    run = ring_run(FALLS, inj=edge + 96 * PS, div=[FALLS[5] + 22 * PS], ref=edge,
+                   pin=edge + 18 * PS)
+    with pytest.raises(offset.OffsetError, match="before the reference edge"):
+        offset.probe(run, VDD, edge, 4, 6, 6)
+
+
+# ------------------------------------------------------------------------------
+# PFD deck
+# ------------------------------------------------------------------------------
+
+SLOPE = -1.08e-3
+PINS = (0.3e-9, 3.5e-9)
+
+
+def pfd_run(copies, skews, zero, background=0.0, stop=5.8e-9, step=0.25e-12):
+    """Two cycles whose pump charge is SLOPE (skew - zero), put in a 100 ps
+    pulse after ref_r, and a background current while the reference is high."""
+    time = np.arange(0, stop, step)
+    refs = [pin + copy for pin, copy in zip(PINS, copies)]
+    divs = [ref + skew for ref, skew in zip(refs, skews)]
+    current = np.zeros(time.shape)
+    for ref, skew in zip(refs, skews):
+        pulse = (time >= ref + 50 * PS) & (time < ref + 150 * PS)
+        current[pulse] += SLOPE * (skew - zero) / (100 * PS)
+        current[(time >= ref) & (time < ref + 1.5e-9)] += background
+    return {"time": time,
+            "v(ref)": trace(time, PINS, [p + 1.6e-9 for p in PINS], VDD),
+            "v(xpfd.ref_r)": trace(time, refs, [r + 1.6e-9 for r in refs], VDD),
+            "v(div)": trace(time, divs, [d + 1.6e-9 for d in divs], VDD),
+            "i(vctrl)": current}
+
+
+def test_pfd_zero_and_copy_delay():
+    result = offset.pfd_figures(pfd_run((93.5 * PS, 93.1 * PS), (-8 * PS, 8 * PS), -3.7 * PS),
+                                VDD, 0.3e-9, 1.9e-9)
+    assert result["zero"] / PS == pytest.approx(-3.7, abs=0.01)
+    assert result["copy"] / PS == pytest.approx(93.1, abs=0.01)
+    assert result["slope"] == pytest.approx(SLOPE, rel=1e-3)
+    assert result["cycles"] == 2
+
+
+def test_pfd_zero_on_the_late_side_in_either_order():
+    for skews in ((-4 * PS, 12 * PS), (12 * PS, -4 * PS)):
+        result = offset.pfd_figures(pfd_run((93 * PS, 93 * PS), skews, 6.5 * PS),
+                                    VDD, 0.3e-9, 1.9e-9)
+        assert result["zero"] / PS == pytest.approx(6.5, abs=0.01)
+
+
+def test_pfd_window_takes_the_current_while_the_reference_is_high():
+    background = 0.2e-6
+    result = offset.pfd_figures(pfd_run((93 * PS, 93 * PS), (-8 * PS, 8 * PS), -3.7 * PS,
+                                        background), VDD, 0.3e-9, 1.9e-9)
+    moved = -background * 1.5e-9 / SLOPE
+    assert result["zero"] / PS == pytest.approx(-3.7 + moved / PS, abs=0.01)
+
+
+def test_pfd_without_div_edges_fails():
+    run = pfd_run((93 * PS, 93 * PS), (-8 * PS, 8 * PS), -3.7 * PS)
+    run["v(div)"] = np.zeros(run["time"].shape)
+    with pytest.raises(offset.OffsetError, match="no div edge"):
+        offset.pfd_figures(run, VDD, 0.3e-9, 1.9e-9)
+
+
+def test_pfd_with_a_window_past_the_run_fails():
+    run = pfd_run((93 * PS, 93 * PS), (-8 * PS, 8 * PS), -3.7 * PS, stop=4.5e-9)
+    with pytest.raises(offset.OffsetError, match="outside the run"):
+        offset.pfd_figures(run, VDD, 0.3e-9, 1.9e-9)
+
+
+# ------------------------------------------------------------------------------
+# Offset, worst seed and spur
+# ------------------------------------------------------------------------------
+
+def test_offset_adds_the_divider_side_and_takes_off_the_reference_side():
+    assert offset.offset(67.0, 22.5, 1.25, 93.0, -3.5) == pytest.approx(1.25)
+    assert offset.offset(67.0, 22.5, 1.25, 93.0, 3.5) == pytest.approx(-5.75)
+    assert offset.offset(67.0, 22.5, -1.25, 91.0, -3.5) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("values, index, value", [
+    ([1.5, -6.25, 3.0], 1, -6.25),
+    ([3.0, -6.25, 1.5], 1, -6.25),
+    ([-2.0, 5.5, -4.0], 1, 5.5),
+    ([-4.0, 5.5, -2.0], 1, 5.5),
+    ([2.0, -1.0], 0, 2.0),
+    ([-1.0, 2.0], 1, 2.0),
+])
+def test_worst_is_the_largest_magnitude_with_its_sign(values, index, value):
+    assert offset.worst(values) == (index, value)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
+def test_worst_of_nothing_fails(values):
+    with pytest.raises(offset.OffsetError):
+        offset.worst(values)
+
+
+def test_spur_of_a_sawtooth_drift():
+    # 4 ps at beta 0.25 drifts 1.333 ps a cycle, a sawtooth of that peak to
+    # peak against the 133.3 ps output period at 7.5 GHz: -40.0 dBc
+    assert offset.spur_estimate(0.25, 4e-12) == pytest.approx(-40.0, abs=0.05)
+    assert offset.spur_estimate(0.25, -4e-12) == pytest.approx(-40.0, abs=0.05)
+    assert offset.spur_estimate(0.25, 8e-12) == pytest.approx(-33.98, abs=0.05)
+    assert offset.spur_estimate(0.4, 4e-12) == pytest.approx(-33.98, abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def write(path, data):
+    names = list(data)
+    table = np.column_stack([data[name] for name in names])
+    np.savetxt(path, table, header=" ".join(names), comments="")
+    return str(path)
+
+
+def test_command_line_ring_prints_the_lock_point(tmp_path, capsys):
+    files = [write(tmp_path / f"run{k}.txt", data) for k, data in enumerate(
+        [quiet(), pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS),
+         pulsed(10 * PS, -2.6 * PS, 69 * PS, 24 * PS)])]
+    assert offset.main(["ring", "--vdd", "0.7", "--settle", "4", "--quiet", *files]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["lock_ps"]) == pytest.approx(-10 + 3.0 * 20 / 5.6, abs=0.01)
+
+
+def test_command_line_offset_takes_negative_parts(capsys):
+    assert offset.main(["offset", "--start=67", "--lag=22.5", "--lock=-1.25",
+                        "--copy=91", "--zero=-3.5e-00"]) == 0
+    assert capsys.readouterr().out.strip() == "offset_ps = 0.75"
+
+
+def test_command_line_worst(capsys):
+    assert offset.main(["worst", "1.5", "-6.25", "3.0"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["worst_index = 1", "worst = -6.25"]
+
+
+@pytest.mark.parametrize("case", ["garbled.txt", "no_div.txt", "missing.txt"])
+def test_a_missing_or_garbled_run_fails(case, capsys):
+    path = str(CASES / case)
+    assert offset.main(["ring", "--vdd", "0.7", "--settle", "4", "--quiet", path, path,
+                        path]) == 1
+    assert "rebec.offset" in capsys.readouterr().err
+    assert offset.main(["pfd", path, "--vdd", "0.7", "--lead", "3e-10",
+                        "--span", "1.9e-9"]) == 1
