@@ -192,9 +192,9 @@ print all
 # that the divider retimes the fifth fall of p0 (index first_fall, counted
 # from 0); from all-zero it retimes the second and the tenth. Under mismatch
 # the other TSPC nodes, left at 0 V, let some parts start at another count,
-# so each seed's deck starts every divider node where the nominal probe had
-# it a quarter period after a fall that is eight falls ahead of a retimed
-# one.
+# so each seed's deck starts every divider node at the nominal probe's level
+# a quarter period after its fall first_fall + 3. The count then runs as
+# from that fall on, and the deck's fall first_fall is retimed.
 proc spurs::offset::ring_circuit {band vctrl vvirt vrep rail_ic start} {
     return "[preset::bits $band 1 1 0]
 .param tref=1 inject=1

@@ -2,6 +2,8 @@
 # test_offset.py  tests of the mismatch offset measurement
 # ==============================================================================
 
+import os
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -249,6 +251,33 @@ def test_pfd_with_a_window_past_the_run_fails():
 
 
 # ------------------------------------------------------------------------------
+# Start states
+# ------------------------------------------------------------------------------
+
+def snapshot():
+    time = np.array([0.0, 1e-9, 2e-9])
+    return {"time": time, "v(vdd)": np.full(3, VDD), "xpfd.ref_q": np.array([0.0, 0.7, 0.35]),
+            "xdiv8.q1": np.array([0.7, 0.0, 0.7]), "n.xcp.nsw#di": np.zeros(3),
+            "draw7": np.zeros(3), "i(vctrl)": np.ones(3)}
+
+
+def test_state_reads_each_node_at_the_time_asked():
+    levels = offset.state(snapshot(), 1.5e-9, held={"vdd"}, prefixes=("draw",))
+    assert levels == pytest.approx({"xpfd.ref_q": 0.525, "xdiv8.q1": 0.35})
+
+
+def test_state_keeps_only_the_nodes_asked_for():
+    levels = offset.state(snapshot(), 0.5e-9, keep_prefixes=("xdiv8.",))
+    assert levels == pytest.approx({"xdiv8.q1": 0.35})
+    assert offset.ic_text(levels) == ".ic v(xdiv8.q1)=0.35\n"
+
+
+def test_state_outside_the_run_fails():
+    with pytest.raises(offset.OffsetError, match="outside"):
+        offset.state(snapshot(), 3e-9)
+
+
+# ------------------------------------------------------------------------------
 # Offset, worst seed and spur
 # ------------------------------------------------------------------------------
 
@@ -324,3 +353,67 @@ def test_a_missing_or_garbled_run_fails(case, capsys):
     assert "rebec.offset" in capsys.readouterr().err
     assert offset.main(["pfd", path, "--vdd", "0.7", "--lead", "3e-10",
                         "--span", "1.9e-9"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Deck pieces of the bench
+# ------------------------------------------------------------------------------
+
+BENCH = Path(__file__).resolve().parent.parent / "bench" / "spurs_offset.tcl"
+
+
+def tcl(script, folder, netlist=None):
+    path = folder / "script.tcl"
+    path.write_text(f"source {BENCH}\n{script}\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    if netlist:
+        env["SIGNOFF_NETLIST"] = str(netlist)
+        env["SIGNOFF_HEADER"] = str(folder / "header.spice")
+    result = subprocess.run(["tclsh", str(path)], capture_output=True, text=True, env=env)
+    return result.returncode, result.stdout, result.stderr
+
+
+def netlist(folder):
+    inner = folder / "inner.sp"
+    inner.write_text(".subckt two a b\n* agauss( in a comment\n"
+                     "N1 a b 0 0 nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}\n"
+                     "N2 b a 0 0 nmos_lvt nfin=2 delvtrand={mism*agauss(0,sigvt/sqrt(2),1)}\n"
+                     ".ends two\n")
+    top = folder / "cells.spice"
+    top.write_text(f".subckt one a\nR1 a 0 1k\n"
+                   "N1 a a 0 0 nmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt,1)}\n"
+                   f".ends one\n.include \"{inner}\"\n")
+    return top
+
+
+def test_draws_count_the_agauss_calls_of_each_cell(tmp_path):
+    code, out, err = tcl("puts [spurs::offset::draws {one two}]\n"
+                         "puts [spurs::offset::draws two]", tmp_path, netlist(tmp_path))
+    assert code == 0, err
+    assert out.split() == ["3", "2"]
+
+
+def test_draws_of_a_cell_not_in_the_netlist_fail(tmp_path):
+    code, _, err = tcl("spurs::offset::draws {one three}", tmp_path, netlist(tmp_path))
+    assert code != 0
+    assert "three is not in the netlist" in err
+
+
+def test_skips_take_one_draw_each(tmp_path):
+    code, out, _ = tcl("puts [spurs::offset::skips 3]", tmp_path)
+    assert code == 0
+    lines = out.splitlines()
+    assert len(lines) == 3
+    assert all(line.count("agauss(") == 1 for line in lines)
+
+
+def test_the_seed_goes_ahead_of_the_header_and_mismatch_after_it(tmp_path):
+    code, out, _ = tcl('puts [spurs::offset::head "t" 7]\nputs [spurs::offset::head "t" 0]',
+                       tmp_path, netlist(tmp_path))
+    assert code == 0
+    lines = [line for line in out.splitlines() if line.startswith(".")]
+    assert lines[0] == ".option seed=7"
+    assert lines[1].startswith(".include") and lines[1].endswith("header.spice")
+    assert lines[3] == ".param mism=1"
+    assert lines[4] == ".option seed=1"
+    assert lines[7] == ".param mism=0"
