@@ -1,0 +1,36 @@
+# PFD zero against the lock point under mismatch
+
+**Seen.** The offset mismatch deck (`bench/spurs_offset.tcl`, transistors, tt, band 5 at 2.5 GHz) reads, for each seed with mism = 1, the PFD-and-pump zero against the injection lock point with the same sign as the model bench's `inj_offset`. Over seeds 1 to 20 it read a mean of +1.06 ps and a standard deviation of 3.38 ps, from -4.98 to +9.68 ps (seed 16), and 4 of the 20 parts lay outside 4 ps. The worst part's drift alone gives -29.8 dBc at the reference offset at its beta of 0.309 (model estimate, no edge kicks). Its parts spread as follows.
+
+| Part                                   | Standard deviation (ps) |
+|----------------------------------------|-------------------------|
+| pulse start less the copy's delay      | 2.05                    |
+| lock point                             | 1.90                    |
+| zero, div against ref_r                | 2.15                    |
+| divider lag on the injected fall       | 0.36                    |
+
+**Cause.** Runs with one device's threshold moved by its own sigma and the rest nominal (tt) gave these moves:
+
+| Device                                 | Threshold move | Pulse start (ps) | Lock point (ps) | Offset (ps) |
+|----------------------------------------|----------------|------------------|-----------------|-------------|
+| 1-fin trim inverter, pull-down (Nxn)   | 15 mV          | -1.87            | +1.15           | -0.64       |
+| 4-fin start-path inverter, pull-up (Nap) | 7.5 mV       | -0.74            | +0.48           | -0.26       |
+| 4-fin start inverter, pull-up (Nsp)    | 7.5 mV         | 0.00             | -0.33           | -0.31       |
+
+A move of the pulse start is partly followed by the lock point, because the pulse end does not move with it, so the pulser's own devices count for less than their twins in the PFD's copy, whose delay moves the offset one for one. The 1-fin trim inverters, with the largest offset of the path, thus gave most of the spread of the pulse start against the copy. The lock point and the zero spread for other reasons: the replica rail's vrep less vvirt at its operating point spread by 3.4 mV over the same seeds, which moves the replica stages against the ring, and the zero follows the PFD's 2- and 4-fin flip-flops and the pump's currents.
+
+**Fix.** Both trim inverters have 4 fins and drive the read-out inverter and a dummy inverter of about three times its size, 49 fins of gate against the 12 of the 1-fin inverter, so that the stage keeps its delay. The start inverters were left at 4 fins. The pulser's start inverter drives the first replica stage, which is the ring's at exactly 1/32, so its load cannot grow with it. On the round 1 design, the start-path inverter and its load copy at 16 and 96 fins in both paths put the pulse start 3.6 ps later and moved the nominal lock point by +0.89 ps, which the trim would have to take back, to halve a device whose sigma moves the copy's delay by 0.74 ps.
+
+The dummy's size trims the lock point. With a dummy of 24 and 12 fins the offset deck's nominal lock point moved by -0.53 ps against the 1-fin design, with 28 and 14 fins by -1.61 ps. The ring bench (transistors) read the nine lock points, in ps at 2.0, 2.5 and 2.67 GHz, and W/(T/2) spread over bands 0, 1, 5, 12 and 15 as below.
+
+| Round | Change | tt | ss_hot | ff_cold | Spread tt, ss_hot, ff_cold |
+|-------|--------|----|--------|---------|----------------------------|
+| before | 1-fin trim inverters | +1.65, +0.98, +0.36 | +2.75, +1.03, +0.35 | -0.58, +1.18, 0.00 | 0.0113, 0.0087, 0.0427 |
+| 1 | 4-fin trim inverters, dummy of 26 and 13 fins | -0.05, -0.16, +0.07 | +1.33, +0.31, -2.06 | -0.61, -0.48, -0.91 | 0.0198, 0.0117, 0.0577 |
+| 2 | dummy of 25 and 12 fins | +0.37, +0.24, +0.55 | +1.87, +0.79, -1.52 | -0.27, -0.19, -0.58 | 0.0169, 0.0089, 0.0533 |
+
+Round 2 holds all nine points within 2 ps. The later pulse start that moves the lock point also shortens the pulse by a fixed time, so W/(T/2) spreads further over the bands at tt and ff_cold, where the row was already missed.
+
+The same 20 seeds after round 2 read a mean of +1.58 ps and a standard deviation of 2.82 ps, from -4.77 to +5.41 ps (seed 8, -34.8 dBc at its beta of 0.310 by the drift term alone), with 6 parts outside 4 ps. The pulse start less the copy's delay now spreads 1.78 ps, the lock point 1.60 ps and the zero 2.08 ps. The added dummies shift every later device's draw, so a seed is not the same part before and after. The model bench at tt put `inj_offset` at +1.03 ps (+1.75 before) and `pfd_zero_move` at -7.8e-6 ps.
+
+**Still open.** The worst part stays outside 4 ps. The zero, set by the PFD's flip-flops and the pump, is now the largest part, and the lock point follows the replica rail's offset. Neither is changed here, and `inj_offset` was run again at tt alone.
