@@ -9,7 +9,7 @@
 | zero, div against ref_r                | 2.15                    |
 | divider lag on the injected fall       | 0.36                    |
 
-**Cause.** Runs with one device's threshold moved by its own sigma and the rest nominal (tt) gave these moves:
+**Cause.** Runs of the 1-fin design with one device's threshold moved by its own sigma and the rest nominal (tt) gave these moves:
 
 | Device                                 | Threshold move | Pulse start (ps) | Lock point (ps) | Offset (ps) |
 |----------------------------------------|----------------|------------------|-----------------|-------------|
@@ -29,7 +29,7 @@ The dummy's size trims the lock point. With a dummy of 24 and 12 fins the offset
 | 1 | 4-fin trim inverters, dummy of 26 and 13 fins | -0.05, -0.16, +0.07 | +1.33, +0.31, -2.06 | -0.61, -0.48, -0.91 | 0.0198, 0.0117, 0.0577 |
 | 2 | dummy of 25 and 12 fins | +0.37, +0.24, +0.55 | +1.87, +0.79, -1.52 | -0.27, -0.19, -0.58 | 0.0169, 0.0089, 0.0533 |
 
-Round 2 holds all nine points within 2 ps. The later pulse start that moves the lock point also shortens the pulse by a fixed time, so W/(T/2) spreads further over the bands at tt and ff_cold, where the row was already missed.
+The first row is the last sign-off run's, as the pending list records it. Round 2 holds all nine points within 2 ps. The later pulse start that moves the lock point also shortens the pulse by a fixed time, so W/(T/2) spreads further over the bands at tt and ff_cold, where the row was already missed.
 
 The same 20 seeds after round 2 read a mean of +1.58 ps and a standard deviation of 2.82 ps, from -4.77 to +5.41 ps (seed 8, -34.8 dBc at its beta of 0.310 by the drift term alone), with 6 parts outside 4 ps. The pulse start less the copy's delay now spreads 1.78 ps, the lock point 1.60 ps and the zero 2.08 ps. The added dummies shift every later device's draw, so a seed is not the same part before and after. The model bench at tt put `inj_offset` at +1.03 ps (+1.75 before) and `pfd_zero_move` at -7.8e-6 ps.
 
