@@ -501,6 +501,8 @@ proc spurs::offset::calibrate {band vctrl level} {
 #   copy_ps   ref_r after the PFD pin, the reference copy's delay
 #   zero_ps   div less ref_r at zero pump charge
 # offset_ps = start + lag + lock - copy - zero, the sign of blocks::offset_ps.
+# beta, the quiet run's vrep before its edge (vrep_v) and the seed's CPU
+# seconds (cpu_s) come with them; seed 0 is the part without mismatch.
 # The lock point comes from a quiet run and two pulsed runs 10 ps either side
 # of the nominal pulse start, by the secant to zero correction. vrep starts
 # at the preset run's level moved by the seed's rail offset at its operating
