@@ -41,8 +41,11 @@ set fh [open $records w]
 for {set seed $first} {$seed < $first + $count} {incr seed} {
     set output [spurs::output::run $seed $band $vlock $level]
     set offset [spurs::offset::run $seed $band $vlock $level]
+    dict set output output_cpu_s [dict get $output cpu_s]
+    dict set offset offset_cpu_s [dict get $offset cpu_s]
+    set record [dict remove [dict merge $output $offset] cpu_s seed]
     set fields [list "\"seed\": $seed"]
-    dict for {name value} [dict merge $output $offset] {
+    dict for {name value} $record {
         if {![string is double -strict $value]} {
             error "seed $seed: $name reads '$value'"
         }

@@ -546,23 +546,3 @@ proc spurs::offset::run {seed band vctrl level} {
         offset_pfd_$tag] $mark]
     return $result
 }
-
-# ------------------------------------------------------------------------------
-# Worst seed
-# ------------------------------------------------------------------------------
-
-# The result of the largest offset magnitude among `results` (dicts of run),
-# with the reference spur that its offset gives through the model's drift
-# term at its own beta (a model estimate, no edge kicks)
-proc spurs::offset::worst {results} {
-    if {![llength $results]} {
-        error "no seeds to pick the worst offset from"
-    }
-    set values [lmap result $results {format %.6f [dict get $result offset_ps]}]
-    set index [dict get [spurs::offset::measure worst {*}$values] worst_index]
-    set result [lindex $results $index]
-    set spur [spurs::offset::measure spur --beta [dict get $result beta] \
-        --offset-ps=[dict get $result offset_ps]]
-    dict set result spur_est_dbc [dict get $spur spur_est_dbc]
-    return $result
-}

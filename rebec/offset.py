@@ -8,10 +8,6 @@ import sys
 import numpy as np
 
 from rebec import pump, wave
-from rebec.model import spur
-from rebec.model.params import ModelError
-
-F_REF = 312.5e6
 
 
 class OffsetError(ValueError):
@@ -290,21 +286,6 @@ def offset(start, lag, lock, copy, zero):
     return start + lag + lock - copy - zero
 
 
-def worst(values):
-    """Index and value of the largest magnitude, sign kept; the first of equals."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise OffsetError("no finite values to pick a worst from")
-    index = int(np.argmax(np.abs(values)))
-    return index, float(values[index])
-
-
-def spur_estimate(beta, offset_s, f_ref=F_REF):
-    """Reference spur that a static offset gives through the model's drift
-    term alone, with no edge kicks."""
-    return spur.estimate(beta, offset_s, 0.0, 0.0, f_ref)
-
-
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -362,16 +343,6 @@ def command_offset(args):
     show("offset_ps", offset(args.start, args.lag, args.lock, args.copy, args.zero))
 
 
-def command_worst(args):
-    index, value = worst(args.values)
-    show("worst_index", index)
-    show("worst", value)
-
-
-def command_spur(args):
-    show("spur_est_dbc", spur_estimate(args.beta, 1e-12 * args.offset_ps))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rebec.offset")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -416,19 +387,10 @@ def main(argv=None):
         sub.add_argument(f"--{name}", type=float, required=True)
     sub.set_defaults(handler=command_offset)
 
-    sub = commands.add_parser("worst")
-    sub.add_argument("values", type=float, nargs="+")
-    sub.set_defaults(handler=command_worst)
-
-    sub = commands.add_parser("spur")
-    sub.add_argument("--beta", type=float, required=True)
-    sub.add_argument("--offset-ps", type=float, required=True)
-    sub.set_defaults(handler=command_spur)
-
     args = parser.parse_args(argv)
     try:
         args.handler(args)
-    except (OffsetError, wave.WaveError, ModelError, OSError) as error:
+    except (OffsetError, wave.WaveError, OSError) as error:
         print(f"rebec.offset: {error}", file=sys.stderr)
         return 1
     return 0

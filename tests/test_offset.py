@@ -278,40 +278,13 @@ def test_state_outside_the_run_fails():
 
 
 # ------------------------------------------------------------------------------
-# Offset, worst seed and spur
+# Offset
 # ------------------------------------------------------------------------------
 
 def test_offset_adds_the_divider_side_and_takes_off_the_reference_side():
     assert offset.offset(67.0, 22.5, 1.25, 93.0, -3.5) == pytest.approx(1.25)
     assert offset.offset(67.0, 22.5, 1.25, 93.0, 3.5) == pytest.approx(-5.75)
     assert offset.offset(67.0, 22.5, -1.25, 91.0, -3.5) == pytest.approx(0.75)
-
-
-@pytest.mark.parametrize("values, index, value", [
-    ([1.5, -6.25, 3.0], 1, -6.25),
-    ([3.0, -6.25, 1.5], 1, -6.25),
-    ([-2.0, 5.5, -4.0], 1, 5.5),
-    ([-4.0, 5.5, -2.0], 1, 5.5),
-    ([2.0, -1.0], 0, 2.0),
-    ([-1.0, 2.0], 1, 2.0),
-])
-def test_worst_is_the_largest_magnitude_with_its_sign(values, index, value):
-    assert offset.worst(values) == (index, value)
-
-
-@pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
-def test_worst_of_nothing_fails(values):
-    with pytest.raises(offset.OffsetError):
-        offset.worst(values)
-
-
-def test_spur_of_a_sawtooth_drift():
-    # 4 ps at beta 0.25 drifts 1.333 ps a cycle, a sawtooth of that peak to
-    # peak against the 133.3 ps output period at 7.5 GHz: -40.0 dBc
-    assert offset.spur_estimate(0.25, 4e-12) == pytest.approx(-40.0, abs=0.05)
-    assert offset.spur_estimate(0.25, -4e-12) == pytest.approx(-40.0, abs=0.05)
-    assert offset.spur_estimate(0.25, 8e-12) == pytest.approx(-33.98, abs=0.05)
-    assert offset.spur_estimate(0.4, 4e-12) == pytest.approx(-33.98, abs=0.05)
 
 
 # ------------------------------------------------------------------------------
@@ -338,11 +311,6 @@ def test_command_line_offset_takes_negative_parts(capsys):
     assert offset.main(["offset", "--start=67", "--lag=22.5", "--lock=-1.25",
                         "--copy=91", "--zero=-3.5e-00"]) == 0
     assert capsys.readouterr().out.strip() == "offset_ps = 0.75"
-
-
-def test_command_line_worst(capsys):
-    assert offset.main(["worst", "1.5", "-6.25", "3.0"]) == 0
-    assert capsys.readouterr().out.splitlines() == ["worst_index = 1", "worst = -6.25"]
 
 
 @pytest.mark.parametrize("case", ["garbled.txt", "no_div.txt", "missing.txt"])
