@@ -25,7 +25,7 @@ The dummy's size trims the lock point. With a dummy of 24 and 12 fins the offset
 
 | Round | Change | tt | ss_hot | ff_cold | Spread tt, ss_hot, ff_cold |
 |-------|--------|----|--------|---------|----------------------------|
-| before | 1-fin trim inverters | +1.65, +0.98, +0.36 | +2.75, +1.03, +0.35 | -0.58, +1.18, 0.00 | 0.0113, 0.0087, 0.0427 |
+| before | 1-fin trim inverters | +1.03, +0.98, +1.18 | +2.75, +1.65, -0.58 | +0.35, +0.36, 0.00 | 0.0113, 0.0087, 0.0427 |
 | 1 | 4-fin trim inverters, dummy of 26 and 13 fins | -0.05, -0.16, +0.07 | +1.33, +0.31, -2.06 | -0.61, -0.48, -0.91 | 0.0198, 0.0117, 0.0577 |
 | 2 | dummy of 25 and 12 fins | +0.37, +0.24, +0.55 | +1.87, +0.79, -1.52 | -0.27, -0.19, -0.58 | 0.0169, 0.0089, 0.0533 |
 
