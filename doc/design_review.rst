@@ -74,7 +74,9 @@ The first review found twelve faults in the plan.
      - high
      - Ring and tap-buffer devices of 64 fins or more, combiner gates of
        32 or more.
-     - Spurs bench, not built yet (row ``spur_third`` pending).
+     - Mismatch bench ``spurs`` at tt over seeds 1 to 20 (row
+       ``spur_third``), printing each tap's rise and fall offset beside
+       the spur; ``make spurs100`` over 100 seeds.
    * - DR-7
      - Taps swinging to vvirt cross into vdd logic at a fixed threshold,
        giving 36 to 44 % output duty.
@@ -407,3 +409,71 @@ loop waveform. Four faults came out.
        transistors' residual moved to zero pump charge (row
        ``residual_agreement``), and the model bench the offset (row
        ``inj_offset``).
+
+7 Findings on the exact-replica revision
+----------------------------------------
+
+The revision with the exact 1/32 pulser replica, the push-pull rail, the
+sequencer, the noise model and the lock from reset was read once more, with
+an Icarus run of the sequencer, a 16-seed deck of the reference buffer, the
+pulser and the PFD's reference copy, and a read of the tt loop waveform edge
+by edge. Four faults came out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-33
+     - Every register of the sequencer runs on clk_ref, so a reference
+       that stops freezes it in lock with injection and the high pump gain
+       on, while the tri-state PFD rails vctrl.
+     - high
+     - A reference watch in the clk_div domain (``rebec_ref_watch``)
+       raises ref_lost after 8 divider edges with no move of a two-bit
+       Gray count of clk_ref, forces locked, gain and inj_en low and hold
+       high at the outputs, shows it in STATUS bit 8, and restarts the
+       sequence from the park when the reference returns.
+     - Logic bench ``logic`` (row ``logic_bench``): a reference stopped
+       for 1 us in lock, one that never returns, and jumps of 10 % up and
+       down in lock; the reference watch's own Icarus test with clk_div
+       at 0.4 to 6 times the reference. The reset test still reads no
+       unknown output (row ``logic_reset``).
+   * - DR-34
+     - Mismatch alone spreads the PFD zero against the injection lock
+       point (16 seeds of the start path: 3.3 ps rms), and no bench
+       sees it.
+     - high
+     - The mismatch bench carries the injection timing path. The start
+       path's 1-fin trim inverters, in the pulser and in the PFD's copy,
+       have 4 fins and drive a dummy load that keeps their delay, and the
+       lock point was trimmed again, all nine points within 2 ps. The
+       worst part still lies outside 4 ps, and the row stands in
+       ``signoff/pending`` with its attempts.
+     - Mismatch bench ``spurs`` over seeds 1 to 20 (project row
+       ``offset_spread``); ``make spurs100`` over 100 seeds.
+   * - DR-35
+     - The model's reference spur estimate holds the drift term alone
+       and reads 5 to 8 dB below the transistor loop's, which is mostly
+       the early output edge that the injected p0 fall makes.
+     - medium
+     - The README and the datasheet say what the estimate leaves out.
+       Measuring the injected edge in the model bench, and a row that
+       holds the estimate within 3 dB of the loop bench's spur, are not
+       built yet.
+     - Not built yet (pending key ``ref_spur_range``).
+   * - DR-36
+     - The 150 CPU-minute budget of the sign-off does not hold once the
+       mismatch bench, the flow and the faults land.
+     - medium
+     - The second circuit fault reruns the acquisition bench, the
+       shortest bench with a row it can move. The mismatch seeds start
+       from one settled nominal run and read one reference period, and
+       the offset deck measures the lock point from one pulsed run
+       beside the quiet run.
+     - ``.ci/run`` prints the CPU by bench and corner at every landing
+       (pending key ``split_run_cpu``).
