@@ -19,7 +19,7 @@
 
 A move of the pulse start is partly followed by the lock point, because the pulse end does not move with it, so the pulser's own devices count for less than their twins in the PFD's copy, whose delay moves the offset one for one. The 1-fin trim inverters, with the largest offset of the path, thus gave most of the spread of the pulse start against the copy. The lock point and the zero spread for other reasons: the replica rail's vrep less vvirt at its operating point spread by 3.4 mV over the same seeds, which moves the replica stages against the ring, and the zero follows the PFD's 2- and 4-fin flip-flops and the pump's currents.
 
-**Fix.** Both trim inverters have 4 fins and drive the read-out inverter and a dummy inverter of about three times its size, 49 fins of gate against the 12 of the 1-fin inverter, so that the stage keeps its delay. The start inverters were left at 4 fins. The pulser's start inverter drives the first replica stage, which is the ring's at exactly 1/32, so its load cannot grow with it. On the round 1 design, the start-path inverter and its load copy at 16 and 96 fins in both paths put the pulse start 3.6 ps later and moved the nominal lock point by +0.89 ps, which the trim would have to take back, to halve a device whose sigma moves the copy's delay by 0.74 ps.
+**First attempt.** Both trim inverters were given 4 fins and drive the read-out inverter and a dummy inverter of about three times its size, 49 fins of gate against the 12 of the 1-fin inverter, so that the stage keeps its delay. The start inverters were left at 4 fins. The pulser's start inverter drives the first replica stage, which is the ring's at exactly 1/32, so its load cannot grow with it. On the round 1 design, the start-path inverter and its load copy at 16 and 96 fins in both paths put the pulse start 3.6 ps later and moved the nominal lock point by +0.89 ps, which the trim would have to take back, to halve a device whose sigma moves the copy's delay by 0.74 ps.
 
 The dummy's size trims the lock point. With a dummy of 24 and 12 fins the offset deck's nominal lock point moved by -0.53 ps against the 1-fin design, with 28 and 14 fins by -1.61 ps. The ring bench (transistors) read the nine lock points, in ps at 2.0, 2.5 and 2.67 GHz, and W/(T/2) spread over bands 0, 1, 5, 12 and 15 as below.
 
@@ -33,4 +33,6 @@ The first row is the last sign-off run's, as the pending list records it. Round 
 
 The same 20 seeds after round 2 read a mean of +1.58 ps and a standard deviation of 2.82 ps, from -4.77 to +5.41 ps (seed 8, -34.8 dBc at its beta of 0.310 by the drift term alone), with 6 parts outside 4 ps. The pulse start less the copy's delay now spreads 1.78 ps, the lock point 1.60 ps and the zero 2.08 ps. The added dummies shift every later device's draw, so a seed is not the same part before and after. The model bench at tt put `inj_offset` at +1.03 ps (+1.75 before) and `pfd_zero_move` at -7.8e-6 ps.
 
-**Still open.** The worst part stays outside 4 ps. The zero, set by the PFD's flip-flops and the pump, is now the largest part, and the lock point follows the replica rail's offset. Neither is changed here, and `inj_offset` was run again at tt alone.
+The model bench then read `inj_offset` at -2.77 ps at ss_hot and +0.68 ps at ff_cold, and the loop bench met every row at tt and ss_hot (lock drift 0.81 and 0.34 ps). At ff_cold the split run's lock drift read 2.25 ps against its limit of 2 (1.89 ps before), because its nine-cycle twin started with a pre-pulse error of -3.40 ps where the scout had read a steady -0.46 ps, and the last eight cycles still carried that settling (-3.19 ps to -0.67 ps). The twin takes over the scout's replica rail and pump dummy node, which the probe that places it does not have, and with the heavier start path the pulse start follows that rail level further than the placement allows. The 4-fin trim was therefore not kept, and the start path is back at its 1-fin trim inverters.
+
+**Still open.** The worst part stays outside 4 ps. With the 4-fin trim the zero, set by the PFD's flip-flops and the pump, was the largest part, and the lock point follows the replica rail's offset. Keeping the 4-fin trim needs a split run whose twin is placed with the rail level it takes over.
