@@ -50,15 +50,22 @@ model: setup
 acquire: setup
 	$(SIGNOFF) sim $(CONFIG) acquire --corner $(CORNER)
 
-# Mismatch run at tt: 20 seeds in the sign-off, 100 outside CI (about five
-# times the CPU). A seed's row that misses does not stop the target.
+# Mismatch run at tt: 20 seeds in the sign-off, 100 outside CI in four runs
+# of 25 side by side, whose records are summed at the end. A row that misses
+# does not stop either target; a run that leaves fewer records does.
+SPURS100 := build/spurs100
+
 spurs: setup
 	-$(SIGNOFF) sim $(CONFIG) spurs --corner tt
 
 spurs100: setup
-	-REBEC_SPUR_SEEDS=100 $(SIGNOFF) sim $(CONFIG) spurs --corner tt
-	@test "$$(wc -l < build/signoff/rebec.sim.spurs/spec/spurs/tt/seeds.jsonl)" -eq 100 || \
-	  { echo "spurs100: fewer than 100 seed records"; exit 1; }
+	@rm -rf $(SPURS100) && mkdir -p $(SPURS100)
+	for first in 1 26 51 76; do \
+	  REBEC_SPUR_FIRST=$$first REBEC_SPUR_SEEDS=25 $(SIGNOFF) sim $(CONFIG) spurs --corner tt \
+	    --out $(SPURS100)/part$$first > $(SPURS100)/part$$first.log 2>&1 & \
+	done; wait
+	cat $(SPURS100)/part*/spec/spurs/tt/seeds.jsonl > $(SPURS100)/seeds.jsonl
+	PYTHONPATH=. $(PYTHON) -m rebec.mismatch $(SPURS100)/seeds.jsonl --seeds 100 | tee $(SPURS100)/summary.txt
 
 rail: setup
 	$(SIGNOFF) sim $(CONFIG) rail --corner $(CORNER)

@@ -95,7 +95,7 @@ The tests run the measurement code's unit tests and the whole sign-off, then pri
 
     make test
 
-Both install the Python packages of `requirements.txt` on first use. Other targets are `make ring`, `make model` and `make rail` (each at `CORNER=tt` unless set; the last steps the supply and vctrl under the replica rail), `make logic` for the sequencer's synthesis, reset test and cocotb bench, `make synth` for the sequencer's Yosys statistics, `make loop-corners` for the whole transistor loop at every corner (the sign-off takes the split run at ss_hot and ff_cold), `make ports` for the PFD zero's move under the logic's full flip-flop load, `make behavioural` for the loop on the behavioural bench models under `bench/models/`, `make acquire` for the injection-off loop's margin and the park, `make ring-noise` for the free-running ring's timing noise from its charge-kick ISF and bias-point noise at the 2.5 GHz operating point (`make ring-noise-check` after it for the kick's linearity and stage 0 device by device), `make block-noise` for the pump's and both edges' noise (both at `CORNER`, outside the model bench that runs them in the sign-off), and `make tb NAME=block` for a block's own testbench.
+Both install the Python packages of `requirements.txt` on first use. Other targets are `make ring`, `make model` and `make rail` (each at `CORNER=tt` unless set; the last steps the supply and vctrl under the replica rail), `make logic` for the sequencer's synthesis, reset test and cocotb bench, `make synth` for the sequencer's Yosys statistics, `make loop-corners` for the whole transistor loop at every corner (the sign-off takes the split run at ss_hot and ff_cold), `make ports` for the PFD zero's move under the logic's full flip-flop load, `make behavioural` for the loop on the behavioural bench models under `bench/models/`, `make acquire` for the injection-off loop's margin and the park, `make spurs` for the mismatch run at tt over seeds 1 to 20 (the sign-off's) and `make spurs100` for seeds 1 to 100 outside CI, `make ring-noise` for the free-running ring's timing noise from its charge-kick ISF and bias-point noise at the 2.5 GHz operating point (`make ring-noise-check` after it for the kick's linearity and stage 0 device by device), `make block-noise` for the pump's and both edges' noise (both at `CORNER`, outside the model bench that runs them in the sign-off), and `make tb NAME=block` for a block's own testbench.
 
 ## 5 Tools
 
