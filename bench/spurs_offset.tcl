@@ -6,15 +6,15 @@ source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] preset.tcl]
 source [file join [file dirname [info script]] pump.tcl]
 
-# The ring deck's step holds a seed near 20 CPU seconds. Against 1.5 ps it
+# The ring deck's step holds a seed near 14 CPU seconds. Against 1.5 ps it
 # reads the nominal offset 0.26 ps high (tt), most of it in the divider's lag.
 namespace eval spurs::offset {
     variable step        2.5p
     variable pfd_step    2p
     variable first_fall  4
     variable last_fall   6
-    variable settle      4
-    variable errors      {0.0 -10e-12 10e-12}
+    variable settle      2
+    variable errors      {-10e-12 10e-12}
     variable skews       {-5e-12 5e-12}
     variable pfd_period  3.2e-9
     variable pfd_first   0.3e-9
@@ -197,18 +197,16 @@ print all
 # from that fall on, and the deck's fall first_fall is retimed.
 proc spurs::offset::ring_circuit {band vctrl vvirt vrep rail_ic start} {
     return "[preset::bits $band 1 1 0]
-.param tref=1 inject=1
+.param tref=1
 Vdd   vdd   0 {vdd}
 Vss   vss   0 0
 Vctrl vctrl 0 $vctrl
 Vref  ref_src 0 pulse(0 {vdd} {tref} 20p 20p 100n 200n)
 Rref  ref_src ref_in 100
-Rinj  inj inj_ring {inject > 0.5 ? 1m : 1t}
-Rquiet inj_ring vss {inject > 0.5 ? 1t : 1m}
 Xrefbuf   ref_in ref_pfd ref_inj clk_ref vdd vss refbuf
 Xreprail  vvirt vrep vdd vss reprail
 Xpulser   ref_inj inj_en band0 band1 band2 band3 vrep inj vdd vss pulser
-Xring     vctrl band0 band1 band2 band3 inj_ring p0 p1 p2 vvirt vdd vss ring
+Xring     vctrl band0 band1 band2 band3 inj p0 p1 p2 vvirt vdd vss ring
 Xdiv8     p0 vvirt div clk_div vdd vss div8
 Xcombiner p0 p1 p2 vvirt comb vdd vss combiner
 Xoutbuf   comb clk_out vdd vss outbuf
@@ -231,9 +229,9 @@ proc spurs::offset::start {vctrl vrep vvirt start} {
     return $text
 }
 
-# One ngspice run with a transient for each (tref, inject) pair in `runs`;
+# One ngspice run with a transient for each reference time in `trefs`;
 # returns the waveform files.
-proc spurs::offset::ring_runs {name title circuit runs stop {saved {}}} {
+proc spurs::offset::ring_runs {name title circuit trefs stop {saved {}}} {
     variable step
     set dir [sim::workdir]
     set ring_step [sim::step $step]
@@ -242,9 +240,9 @@ proc spurs::offset::ring_runs {name title circuit runs stop {saved {}}} {
     }
     set control ""
     set files {}
-    foreach {tref inject} $runs {
+    foreach tref $trefs {
         set file [format %s_%02d.txt $name [llength $files]]
-        append control "alterparam tref = [format %.6e $tref]\nalterparam inject = $inject\nreset\n"
+        append control "alterparam tref = [format %.6e $tref]\nreset\n"
         append control "tran $ring_step [format %.6e $stop] 0 $ring_step uic\n"
         append control "wrdata $file $saved\n"
         lappend files [file join $dir $file]
@@ -460,7 +458,7 @@ proc spurs::offset::calibrate {band vctrl level} {
     set probe [lindex [spurs::offset::ring_runs offset_probe \
         [spurs::offset::head "offset probe, band $band, vctrl $vctrl" 0] \
         [spurs::offset::ring_circuit $band $vctrl $vvirt $vrep [dict get $rail ic] $counter] \
-        [list $edge 1] [expr {$edge + $period}] all] 0]
+        [list $edge] [expr {$edge + $period}] all] 0]
     set timing [spurs::offset::measure probe $probe --vdd $vdd --edge $edge \
         --first $first_fall --last $last_fall --snap $snap]
     if {[dict get $timing index] != $first_fall} {
@@ -501,12 +499,16 @@ proc spurs::offset::calibrate {band vctrl level} {
 #   copy_ps   ref_r after the PFD pin, the reference copy's delay
 #   zero_ps   div less ref_r at zero pump charge
 # offset_ps = start + lag + lock - copy - zero, the sign of blocks::offset_ps.
-# beta, the quiet run's vrep before its edge (vrep_v) and the seed's CPU
-# seconds (cpu_s) come with them; seed 0 is the part without mismatch.
-# The lock point comes from a quiet run and two pulsed runs 10 ps either side
-# of the nominal pulse start, by the secant to zero correction. vrep starts
-# at the preset run's level moved by the seed's rail offset at its operating
-# point, and the PFD deck holds it there.
+# beta, vrep before the reference edge (vrep_v) and the seed's CPU seconds
+# (cpu_s) come with them; seed 0 is the part without mismatch.
+# The lock point comes from two pulsed runs 10 ps either side of the nominal
+# pulse start, by the secant to zero correction. Each run is read against its
+# own free-running falls carried forward at their last period, in place of a
+# run without the pulse. Over seeds 1 to 20 (tt) that and 2 settled periods
+# in place of 4 moved the lock point by 0.08 ps and the offset by 0.12 ps at
+# most, and cut a seed from about 22 to 14 CPU seconds. vrep starts at the
+# preset run's level moved by the seed's rail offset at its operating point,
+# and the PFD deck holds it there.
 proc spurs::offset::run {seed band vctrl level} {
     variable errors
     set nominal [spurs::offset::calibrate $band $vctrl $level]
@@ -516,17 +518,16 @@ proc spurs::offset::run {seed band vctrl level} {
 
     set rail [spurs::offset::rail $seed $band $vvirt]
     set start [expr {$vrep + [dict get $rail vrep] - [dict get $nominal vrep_op]}]
-    set runs {}
-    foreach error $errors inject {0 1 1} {
-        lappend runs [expr {[dict get $nominal fall] - $error - [dict get $nominal delay]}] $inject
-    }
+    set trefs [lmap error $errors {
+        expr {[dict get $nominal fall] - $error - [dict get $nominal delay]}
+    }]
     set files [spurs::offset::ring_runs offset_ring_$tag \
         [spurs::offset::head "offset ring deck, seed $seed, band $band, vctrl $vctrl" $seed] \
         [spurs::offset::ring_circuit $band $vctrl $vvirt $start [dict get $rail ic] \
             [dict get $nominal divider]] \
-        $runs [dict get $nominal stop]]
+        $trefs [dict get $nominal stop]]
     set ring [spurs::offset::measure ring --vdd [sim::vdd] --settle $::spurs::offset::settle \
-        --quiet [lindex $files 0] [lindex $files 1] [lindex $files 2]]
+        {*}$files]
 
     set pfd [spurs::offset::pfd offset_pfd_$tag $seed $vctrl $start [dict get $nominal pfd] \
         [dict get $nominal pfd centre]]

@@ -115,28 +115,36 @@ def window_mean(time, value, start, stop):
     return float(np.trapezoid(value[use], time[use]) / (time[use][-1] - time[use][0]))
 
 
-def pulsed_point(quiet_falls, data, level, vdd, settle, period):
-    """Phase error, shift, pulse start after the PFD pin and divider lag of
-    one pulsed run against the quiet run.
+def pulsed_point(data, vdd, settle):
+    """Phase error, shift, free-running period, pulse start after the PFD pin
+    and divider lag of one pulsed run.
 
-    The error is the quiet run's fall nearest the pulse less the pulse start
-    (positive when p0 is late); the shift is the pulsed run's fall settle
-    periods later less the quiet run's (negative when the pulse advances p0).
-    The quiet run has the reference edge and the pulser, but its pulse is kept
-    off p0, so the replica's draw on the supplies is in both.
+    The run's own falls before the injected one, carried forward at the last
+    period between them, stand in for a run without the pulse. The error is
+    the carried fall at the pulse less the pulse start (positive when p0 is
+    late); the shift is the fall settle periods after the injected one less
+    its carried time (negative when the pulse advances p0). The run's first
+    period is the start's and is never carried, so three falls must come
+    before the injected one. The carried falls miss the reference path's and
+    the pulser's draw on the rails; in runs without the pulse they lay within
+    0.03 ps of the fall 4 periods on (seeds 0 to 20, tt).
     """
     need(data, ("v(p0)", "v(inj)", "v(div)", "v(ref_src)", "v(ref_pfd)"))
     start = pulse_start(data, 0.5 * vdd)
-    index = int(np.argmin(np.abs(quiet_falls - start)))
-    if index + settle >= quiet_falls.size:
+    moved = falls(data, wave.midlevel(data["v(p0)"]))
+    index = int(np.argmin(np.abs(moved - start))) if moved.size else 0
+    if index < 3:
+        raise OffsetError(f"{index} falls of p0 before the injected one, three needed")
+    if index + settle >= moved.size:
         raise OffsetError("the run ends before the fall that the shift is read at")
-    error = float(quiet_falls[index] - start)
-    moved = falls(data, level)
-    read = quiet_falls[index + settle]
+    period = float(moved[index - 1] - moved[index - 2])
+    carried = float(moved[index - 1] + period)
+    error = carried - start
+    read = carried + settle * period
     shift = float(moved[np.argmin(np.abs(moved - read))] - read)
     if abs(shift) > 0.5 * period:
         raise OffsetError("phase shift beyond half a period")
-    injected = float(moved[np.argmin(np.abs(moved - quiet_falls[index]))])
+    injected = float(moved[index])
     lag = first_after(rises(data, "v(div)", 0.5 * vdd), injected, 0.5 * period,
                       "div rise after the injected fall") - injected
     reference = rises(data, "v(ref_src)", 0.5 * vdd)
@@ -144,22 +152,19 @@ def pulsed_point(quiet_falls, data, level, vdd, settle, period):
         raise OffsetError("no reference edge in the run")
     pin = first_after(rises(data, "v(ref_pfd)", 0.5 * vdd), float(reference[0]), period,
                       "reference edge at the PFD pin")
-    return {"error": error, "shift": shift, "start": start - pin, "lag": lag}
+    return {"error": error, "shift": shift, "period": period, "start": start - pin,
+            "lag": lag, "reference": float(reference[0]), "falls": moved[:index]}
 
 
-def ring_figures(quiet, pulsed, settle):
+def ring_figures(pulsed, settle):
     """Lock point (error of zero shift), beta, and the pulse start and divider
-    lag at the lock point, from a quiet run and two pulsed runs."""
+    lag at the lock point, from two pulsed runs."""
     if len(pulsed) != 2:
         raise OffsetError("the lock point takes two pulsed runs")
-    need(quiet, ("v(p0)", "v(vdd)", "v(vrep)", "v(vvirt)", "v(ref_src)"))
-    vdd = supply(quiet)
-    level = wave.midlevel(quiet["v(p0)"])
-    quiet_falls = falls(quiet, level)
-    if quiet_falls.size < 3:
-        raise OffsetError("the quiet run has too few falls of p0")
-    period = float(np.median(np.diff(quiet_falls[1:])))
-    points = [pulsed_point(quiet_falls, data, level, vdd, settle, period) for data in pulsed]
+    for data in pulsed:
+        need(data, ("v(vdd)", "v(vrep)", "v(vvirt)"))
+    vdd = supply(pulsed[0])
+    points = [pulsed_point(data, vdd, settle) for data in pulsed]
     error = [point["error"] for point in points]
     shift = [point["shift"] for point in points]
     lock = secant(error, shift)
@@ -169,17 +174,16 @@ def ring_figures(quiet, pulsed, settle):
         raise OffsetError(f"the correction does not restore (beta {beta:.3g})")
     share = (lock - error[0]) / (error[1] - error[0])
 
-    # rails over the last whole period before the reference edge
-    reference = rises(quiet, "v(ref_src)", 0.5 * vdd)
-    if reference.size == 0:
-        raise OffsetError("no reference edge in the quiet run")
-    before = quiet_falls[quiet_falls <= reference[0]]
+    # rails over the last whole period before the first run's reference edge
+    first = points[0]
+    before = first["falls"][first["falls"] <= first["reference"]]
     if before.size < 2:
         raise OffsetError("fewer than two falls of p0 before the reference edge")
-    time = quiet["time"]
-    result = {"lock": lock, "beta": beta, "period": period,
-              "vrep": window_mean(time, quiet["v(vrep)"], before[-2], before[-1]),
-              "vvirt": window_mean(time, quiet["v(vvirt)"], before[-2], before[-1])}
+    time = pulsed[0]["time"]
+    result = {"lock": lock, "beta": beta,
+              "period": float(np.mean([point["period"] for point in points])),
+              "vrep": window_mean(time, pulsed[0]["v(vrep)"], before[-2], before[-1]),
+              "vvirt": window_mean(time, pulsed[0]["v(vvirt)"], before[-2], before[-1])}
     for name in ("start", "lag"):
         low, high = points[0][name], points[1][name]
         result[name] = low + share * (high - low)
@@ -308,7 +312,7 @@ def command_probe(args):
 
 
 def command_ring(args):
-    result = ring_figures(load(args.quiet), [load(path) for path in args.pulsed], args.settle)
+    result = ring_figures([load(path) for path in args.pulsed], args.settle)
     for name in ("start", "lag", "lock"):
         show(f"{name}_ps", 1e12 * result[name])
     show("beta", result["beta"])
@@ -359,7 +363,6 @@ def main(argv=None):
     sub = commands.add_parser("ring")
     sub.add_argument("--vdd", type=float, required=True)
     sub.add_argument("--settle", type=int, required=True)
-    sub.add_argument("--quiet", required=True)
     sub.add_argument("pulsed", nargs=2)
     sub.set_defaults(handler=command_ring)
 

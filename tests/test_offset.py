@@ -52,20 +52,20 @@ def ring_run(falls, inj=None, div=(), ref=None, pin=None, stop=3.6e-9, step=0.25
 FIRST = 0.15e-9
 FALLS = [FIRST + k * PERIOD for k in range(9)]
 INJECTED = 4
-REF = 1.6e-9
 
 
-def pulsed(error, shift, start_after_pin, lag):
-    """A run whose pulse starts `error` before the quiet run's fifth fall,
+def pulsed(error, shift, start_after_pin, lag, free=FALLS, injected=INJECTED):
+    """A run whose pulse starts `error` before free-running fall `injected`,
     which moves that fall and every later one by `shift`."""
-    start = FALLS[INJECTED] - error
-    falls = FALLS[:INJECTED] + [fall + shift for fall in FALLS[INJECTED:]]
+    start = free[injected] - error
+    falls = list(free[:injected]) + [fall + shift for fall in free[injected:]]
     pin = start - start_after_pin
-    return ring_run(falls, inj=start, div=[falls[INJECTED] + lag], ref=pin - 18 * PS, pin=pin)
+    return ring_run(falls, inj=start, div=[falls[injected] + lag], ref=pin - 18 * PS, pin=pin)
 
 
-def quiet():
-    return ring_run(FALLS, inj=FALLS[INJECTED] + 5 * PS, ref=REF, pin=REF + 18 * PS)
+def pair():
+    return (pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS),
+            pulsed(10 * PS, -2.6 * PS, 69 * PS, 24 * PS))
 
 
 # ------------------------------------------------------------------------------
@@ -73,9 +73,7 @@ def quiet():
 # ------------------------------------------------------------------------------
 
 def test_lock_point_beta_and_parts_at_the_lock_point():
-    early = pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS)
-    late = pulsed(10 * PS, -2.6 * PS, 69 * PS, 24 * PS)
-    result = offset.ring_figures(quiet(), [early, late], 4)
+    result = offset.ring_figures(pair(), 2)
     lock = -10 + 3.0 * 20 / 5.6
     share = (lock + 10) / 20
     assert result["lock"] / PS == pytest.approx(lock, abs=0.01)
@@ -84,13 +82,13 @@ def test_lock_point_beta_and_parts_at_the_lock_point():
     assert result["lag"] / PS == pytest.approx(22 + 2 * share, abs=0.01)
     assert result["error0"] / PS == pytest.approx(-10, abs=0.01)
     assert result["shift1"] / PS == pytest.approx(-2.6, abs=0.01)
+    assert result["period"] / PS == pytest.approx(400, abs=0.01)
 
 
 def test_run_order_does_not_move_the_lock_point():
-    early = pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS)
-    late = pulsed(10 * PS, -2.6 * PS, 69 * PS, 24 * PS)
-    one = offset.ring_figures(quiet(), [early, late], 4)
-    other = offset.ring_figures(quiet(), [late, early], 4)
+    early, late = pair()
+    one = offset.ring_figures([early, late], 2)
+    other = offset.ring_figures([late, early], 2)
     for name in ("lock", "beta", "start", "lag"):
         assert one[name] == pytest.approx(other[name], rel=1e-9)
 
@@ -98,43 +96,65 @@ def test_run_order_does_not_move_the_lock_point():
 def test_lock_point_on_the_late_side():
     early = pulsed(-6 * PS, 4.0 * PS, 68 * PS, 23 * PS)
     late = pulsed(14 * PS, -1.0 * PS, 68 * PS, 23 * PS)
-    result = offset.ring_figures(quiet(), [early, late], 4)
+    result = offset.ring_figures([early, late], 2)
     assert result["lock"] / PS == pytest.approx(10.0, abs=0.01)
     assert result["beta"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_falls_are_carried_at_the_last_free_period_and_not_the_start_period():
+    # a 419 ps first period, as at a run's start, then 398 ps
+    free = [FIRST - 21 * PS] + [FIRST + k * 398 * PS for k in range(1, 9)]
+    early = pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS, free)
+    late = pulsed(10 * PS, -2.6 * PS, 67 * PS, 22 * PS, free)
+    result = offset.ring_figures([early, late], 3)
+    assert result["lock"] / PS == pytest.approx(-10 + 3.0 * 20 / 5.6, abs=0.01)
+    assert result["period"] / PS == pytest.approx(398, abs=0.01)
+    assert result["shift0"] / PS == pytest.approx(3.0, abs=0.01)
 
 
 def test_a_correction_that_pushes_away_fails():
     early = pulsed(-10 * PS, -3.0 * PS, 67 * PS, 22 * PS)
     late = pulsed(10 * PS, 2.6 * PS, 67 * PS, 22 * PS)
     with pytest.raises(offset.OffsetError, match="restore"):
-        offset.ring_figures(quiet(), [early, late], 4)
+        offset.ring_figures([early, late], 2)
 
 
 def test_a_lock_point_far_outside_the_runs_fails():
     early = pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS)
     late = pulsed(10 * PS, 2.9 * PS, 67 * PS, 22 * PS)
     with pytest.raises(offset.OffsetError, match="far outside"):
-        offset.ring_figures(quiet(), [early, late], 4)
+        offset.ring_figures([early, late], 2)
 
 
 def test_a_pulse_off_the_retimed_fall_fails():
-    run = pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS)
-    run["v(div)"] = np.zeros(run["time"].shape)
+    early, late = pair()
+    early["v(div)"] = np.zeros(early["time"].shape)
     with pytest.raises(offset.OffsetError, match="div rise"):
-        offset.ring_figures(quiet(), [run, pulsed(10 * PS, -2.6 * PS, 67 * PS, 22 * PS)], 4)
+        offset.ring_figures([early, late], 2)
 
 
 def test_a_run_that_ends_before_the_read_fall_fails():
-    early = pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS)
-    late = pulsed(10 * PS, -2.6 * PS, 67 * PS, 22 * PS)
     with pytest.raises(offset.OffsetError, match="ends before"):
-        offset.ring_figures(quiet(), [early, late], 5)
+        offset.ring_figures(pair(), 5)
+
+
+def test_a_pulse_with_too_few_falls_ahead_fails():
+    early = pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS, injected=2)
+    late = pulsed(10 * PS, -2.6 * PS, 67 * PS, 22 * PS, injected=2)
+    with pytest.raises(offset.OffsetError, match="three needed"):
+        offset.ring_figures([early, late], 2)
+
+
+def test_one_run_alone_fails():
+    with pytest.raises(offset.OffsetError, match="two pulsed runs"):
+        offset.ring_figures(pair()[:1], 2)
 
 
 def test_rails_are_read_before_the_reference_edge():
-    early = pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS)
-    late = pulsed(10 * PS, -2.6 * PS, 67 * PS, 22 * PS)
-    result = offset.ring_figures(quiet(), [early, late], 4)
+    early, late = pair()
+    early["v(vrep)"] = np.where(early["time"] < FALLS[3], 0.567, 0.6)
+    early["v(vvirt)"] = np.where(early["time"] < FALLS[3], 0.566, 0.6)
+    result = offset.ring_figures([early, late], 2)
     assert result["vrep"] == pytest.approx(0.567)
     assert result["vvirt"] == pytest.approx(0.566)
 
@@ -299,10 +319,8 @@ def write(path, data):
 
 
 def test_command_line_ring_prints_the_lock_point(tmp_path, capsys):
-    files = [write(tmp_path / f"run{k}.txt", data) for k, data in enumerate(
-        [quiet(), pulsed(-10 * PS, 3.0 * PS, 67 * PS, 22 * PS),
-         pulsed(10 * PS, -2.6 * PS, 69 * PS, 24 * PS)])]
-    assert offset.main(["ring", "--vdd", "0.7", "--settle", "4", "--quiet", *files]) == 0
+    files = [write(tmp_path / f"run{k}.txt", data) for k, data in enumerate(pair())]
+    assert offset.main(["ring", "--vdd", "0.7", "--settle", "2", *files]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["lock_ps"]) == pytest.approx(-10 + 3.0 * 20 / 5.6, abs=0.01)
 
@@ -316,8 +334,7 @@ def test_command_line_offset_takes_negative_parts(capsys):
 @pytest.mark.parametrize("case", ["garbled.txt", "no_div.txt", "missing.txt"])
 def test_a_missing_or_garbled_run_fails(case, capsys):
     path = str(CASES / case)
-    assert offset.main(["ring", "--vdd", "0.7", "--settle", "4", "--quiet", path, path,
-                        path]) == 1
+    assert offset.main(["ring", "--vdd", "0.7", "--settle", "2", path, path]) == 1
     assert "rebec.offset" in capsys.readouterr().err
     assert offset.main(["pfd", path, "--vdd", "0.7", "--lead", "3e-10",
                         "--span", "1.9e-9"]) == 1
