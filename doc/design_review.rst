@@ -473,7 +473,7 @@ by edge. Four faults came out.
      - The second circuit fault reruns the acquisition bench, the
        shortest bench with a row it can move. The mismatch seeds start
        from one settled nominal run and read one reference period, and
-       the offset deck measures the lock point from one pulsed run
-       beside the quiet run.
+       the offset deck reads the lock point from two pulsed runs against
+       their own free-running falls, without a quiet run.
      - ``.ci/run`` prints the CPU by bench and corner at every landing
        (pending key ``split_run_cpu``).
