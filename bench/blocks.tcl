@@ -89,10 +89,16 @@ Vref  ref_src 0 pulse(0 {vdd} {tref} 20p 20p 100n 200n)
 Rref  ref_src ref_in 100
 Rinj  inj inj_ring {inject > 0.5 ? 1m : 1t}
 Rquiet inj_ring vss {inject > 0.5 ? 1t : 1m}
-Xrefbuf   ref_in ref_pfd ref_inj clk_ref vdd vss refbuf
+[blocks::loaded_ring inj_ring][preset::start {} $vctrl $vrep $vvirt][preset::rail_start {} $vvirt $band]"
+}
+
+# Reference buffer, pulser and rail, and the ring with every load it has in
+# the IP; `inj` is the ring's injection node.
+proc blocks::loaded_ring {inj} {
+    return "Xrefbuf   ref_in ref_pfd ref_inj clk_ref vdd vss refbuf
 Xreprail  vvirt vrep vdd vss reprail
 Xpulser   ref_inj inj_en band0 band1 band2 band3 vrep inj vdd vss pulser
-Xring     vctrl band0 band1 band2 band3 inj_ring p0 p1 p2 vvirt vdd vss ring
+Xring     vctrl band0 band1 band2 band3 $inj p0 p1 p2 vvirt vdd vss ring
 Xdiv8     p0 vvirt div clk_div vdd vss div8
 Xcombiner p0 p1 p2 vvirt comb vdd vss combiner
 Xoutbuf   comb clk_out vdd vss outbuf
@@ -101,7 +107,7 @@ Cclk  clk_ref 0 2.5f
 Cdiv  div     0 1f
 Cdivl clk_div 0 5.3f
 Cout  clk_out 0 10f
-[preset::start {} $vctrl $vrep $vvirt][preset::rail_start {} $vvirt $band]"
+"
 }
 
 # Two 64-fin tap buffers on each tap, each into 10 fF, for the benches that

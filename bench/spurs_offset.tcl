@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] preset.tcl]
+source [file join [file dirname [info script]] blocks.tcl]
 source [file join [file dirname [info script]] pump.tcl]
 
 # The ring deck's step holds a seed near 14 CPU seconds. Against 1.5 ps it
@@ -203,19 +204,7 @@ Vss   vss   0 0
 Vctrl vctrl 0 $vctrl
 Vref  ref_src 0 pulse(0 {vdd} {tref} 20p 20p 100n 200n)
 Rref  ref_src ref_in 100
-Xrefbuf   ref_in ref_pfd ref_inj clk_ref vdd vss refbuf
-Xreprail  vvirt vrep vdd vss reprail
-Xpulser   ref_inj inj_en band0 band1 band2 band3 vrep inj vdd vss pulser
-Xring     vctrl band0 band1 band2 band3 inj p0 p1 p2 vvirt vdd vss ring
-Xdiv8     p0 vvirt div clk_div vdd vss div8
-Xcombiner p0 p1 p2 vvirt comb vdd vss combiner
-Xoutbuf   comb clk_out vdd vss outbuf
-Cpfd  ref_pfd 0 1f
-Cclk  clk_ref 0 2.5f
-Cdiv  div     0 1f
-Cdivl clk_div 0 5.3f
-Cout  clk_out 0 10f
-[spurs::offset::start $vctrl $vrep $vvirt $start]$rail_ic$start"
+[blocks::loaded_ring inj][spurs::offset::start $vctrl $vrep $vvirt $start]$rail_ic$start"
 }
 
 # preset::start, less the divider's receiver input where `start` sets the
