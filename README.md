@@ -16,7 +16,7 @@ Rebec is a 6.0 to 8.0 GHz transmit clock for the serializer of a serial-link PHY
 
 ## 2 Results
 
-The table below gives the rows of the specification and the project's own rows, from the sign-off runs of this revision (`.ci/run` on clean clones of commits "Merge the lock from reset, the noise model, the acquisition bench and the planted R1 slip", "Merge the documents of the lock time, jitter and acquisition bench, and the shared free-running ring deck" and "Model bench: the band map command's closing bracket left from its dropped assignment removed", which gave the same figures) on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
+The table below gives the rows of the specification and the project's own rows, from the sign-off run of this revision (`.ci/run` on a clean clone of commit "Design review: DR-36's offset deck as built"; every row that the three sign-off runs of the revision before it also ran gave the same figure) on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
 
 | Row | Limit | Figure, worst corner | Run |
 |-----|-------|----------------------|-----|
@@ -28,13 +28,15 @@ The table below gives the rows of the specification and the project's own rows, 
 | ref_spur | at most -30 dBc | -40.7 dBc (tt), a margin of 10.7 dB; -40.8 at ss_hot, -41.4 at ff_cold | whole loop at tt, split run at ss_hot and ff_cold |
 | duty | 44 to 56 % | 46.2 to 48.6 % | whole loop at tt, split run at ss_hot and ff_cold |
 | model_agreement | within 20 % | 8.1 % (ff_cold); 2.0 at tt, 4.0 at ss_hot | loop bench, model against transistors |
-| logic_bench | no failed case | 0 of 127 cases (1495 checks) | logic bench, sequencer RTL around the model |
+| logic_bench | no failed case | 0 of 131 cases (1548 checks) | logic bench, sequencer RTL around the model |
 | out_of_band | flagged | flagged in all 6 out-of-band cases | logic bench, sequencer RTL around the model |
 | logic_reset | no unknown output | 0 | logic bench, Icarus reset test of the RTL |
 | jitter | at most 3.0 ps | 0.52 ps (ss_hot); 0.40 at tt, 0.33 at ff_cold | model bench, model estimate from block noise |
 | jitter_stretch (stretch) | at most 2.2 ps | 0.52 ps (ss_hot) | model bench, model estimate from block noise |
 | lock_time | at most 10 us | 2.51 us (ss_hot); 2.07 at tt and ff_cold | model bench, sequencer RTL around the model fitted at each corner |
-| spur_third, flow rows | see the specification | not built | |
+| spur_third | at most -30 dBc | -34.4 dBc, the worst of seeds 1 to 20 (seed 20, at two thirds of the output) | mismatch bench, transistors, tt |
+| route, setup_slack, hold_slack | see the specification | not built | |
+| offset_spread (own) | within 4 ps | 9.65 ps (seed 16 of 1 to 20), missed; sigma 3.4 ps | mismatch bench, transistors, tt |
 | inj_offset (own) | within 4 ps | -1.82 ps (ss_hot); +1.75 at tt, +1.26 at ff_cold | model bench block runs, transistors |
 | residual_agreement (own) | within 1.5 ps | -1.01 ps (tt); +0.01 at ss_hot, -0.23 at ff_cold | loop bench, model against transistors |
 | track_residual (own) | within 6.6 ps | -2.37 ps (ff_cold); +0.35 at tt, -0.65 at ss_hot | whole loop at tt, split run at ss_hot and ff_cold |
@@ -50,9 +52,11 @@ The table below gives the rows of the specification and the project's own rows, 
 | track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 1.87 to 4.70 MHz | model bench, model |
 | park_time (own) | at most 100 ns | 71.8 ns (ss_hot) | acquisition bench block runs, transistors |
 
+The mismatch bench runs seeds 1 to 20 at tt, each with every device's threshold offset drawn at 15 mV over the square root of its fin count. Its combiner spurs hold the specification's row with 4.4 dB of margin. The PFD-and-pump zero against the injection lock point, which the nominal part holds at +1.75 ps, spreads with a standard deviation of 3.4 ps and reaches +9.65 ps on seed 16. That part's drift alone would give a reference spur of -29.8 dBc (model estimate, no edge kicks), so the ref_spur row, which the loop bench measures on the nominal part, would be missed by the worst of 20 parts. The row offset_spread stands in `signoff/pending` with three attempts (datasheet section 6).
+
 The model bench also prints a reference spur estimate of -45.7, -45.8 and -49.2 dBc at tt, ss_hot and ff_cold. It holds the drift that the steady offset leaves and nothing else, so it reads 5 to 8 dB below the transistor loop's spur above, because the output edge that the injected p0 fall makes comes about 3.5 ps early and is not in the model yet. The row ref_spur is the transistor loop's figure.
 
-Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. Both planted faults were caught. The last `.ci/run` of this revision (commit "Model bench: the band map command's closing bracket left from its dropped assignment removed", the same figures as the runs named above) took 31 minutes of wall time (1866 s) on the 8-core machine that ran it, where its bench runs go side by side, and 129.1 CPU minutes in all, the planted faults' reruns included, with the longest run (the split run at ff_cold) at 22.8. The two runs before it, of the same benches, read 140.1 and 107.5 CPU minutes, because the CPU of the same decks varies with the machine's load, so the 150-minute budget holds with some margin but not much. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about an hour of wall time.
+Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. All three planted faults were caught. The sign-off run named above took 22 minutes of wall time (1294 s) for the whole of `.ci/run` on the 8-core machine that ran it, where its bench runs go side by side, and 92.1 CPU minutes in all, the planted faults' reruns included. The longest run was the mismatch bench at 13.9 CPU minutes. Earlier revisions' runs of the same loop, model and ring decks read up to 1.6 times as much on a loaded machine (107.5 to 160.1 CPU minutes before the mismatch bench was added), so the 150-minute budget keeps a margin of about that size. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about 50 minutes of wall time.
 
 The random jitter, the loop's power and the figure of merit 10 log10(jitter² x power / 1 mW) at each corner are given below. The jitter is the model's estimate from the blocks' simulated noise and sensitivities (model bench), with the reference source assumed clean (-150 dBc/Hz from 1 MHz at 312.5 MHz; datasheet section 7); the power is the transistor loop's.
 

@@ -138,7 +138,7 @@ The reset test (`bench/logic/reset_tb.sv`, Icarus) drives every input, releases 
 
 ## 6 Performance
 
-The figures below come from the sign-off runs of this revision (`.ci/run` on clean clones of commits "Merge the lock from reset, the noise model, the acquisition bench and the planted R1 slip", "Merge the documents of the lock time, jitter and acquisition bench, and the shared free-running ring deck" and "Model bench: the band map command's closing bracket left from its dropped assignment removed", which gave the same figures, schematic transistors at 0.15 fF a net, and the model fitted to them); the bench runs made with `signoff sim` on the commits before the merge gave the same figures. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
+The figures below come from the sign-off run of this revision (`.ci/run` on a clean clone of commit "Design review: DR-36's offset deck as built", schematic transistors at 0.15 fF a net, and the model fitted to them). Its ring, model, loop, rail and acquisition benches gave the same figures as the three sign-off runs of the revision before it (commits "Merge the lock from reset, the noise model, the acquisition bench and the planted R1 slip", "Merge the documents of the lock time, jitter and acquisition bench, and the shared free-running ring deck" and "Model bench: the band map command's closing bracket left from its dropped assignment removed"), whose circuits are the same. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
 
 The ring bench measures the tuning, the band coverage inside the vmon window, the pulse width and the injection at the three operating bands (transistors). Every pulsed run starts vvirt and vrep at the levels that a pulser-less run settles to, and the rail's and the pulser's own nodes at their operating point.
 
@@ -273,6 +273,38 @@ A short transistor run still pumps a little, while the model's steady error is w
 
 At ss_hot the whole loop is still settling after 24 cycles, which is why the sign-off takes the split run there.
 
+The mismatch bench (`bench/spurs.tcl`, `make spurs`) runs at tt over seeds 1 to 20. In each seed every device's threshold is offset by a Gaussian draw of 15 mV over the square root of its fin count, and the seed is written ahead of the corner's header, because ngspice takes the first seed option of a deck. The operating point (band 5, vctrl 0.2592 V) is found once without mismatch, and each seed runs two decks from it (transistors).
+
+- The output path: the ring with its divider, combiner, output buffer and the serializer's kit flip-flop, injected at 312.5 MHz through the reference buffer, pulser and rail. Every seed starts from one nominal run settled for 12 reference periods. It runs free for two ring periods, and vctrl is moved by its rate error over the nominal ring's gain, as the tracking loop would move it (trims of -4.0 to +3.9 mV). One injected reference period then gives clk_out's lines at 2.5 and 5.0 GHz against the 7.5 GHz carrier, and each tap's rise and fall against its ideal third of the ring period.
+- The injection timing path: the reference buffer, the pulser's start path and the ring with its loads, in two pulsed runs 10 ps either side of the nominal pulse start, each read against its own free-running falls, give the lock point by the secant to zero correction, the pulse start and the divider's lag. The PFD with its reference copy and receiver and the pump, run about the zero, give the copy's delay and the zero. The offset is the pulse start plus the lag and the lock point, less the copy's delay and the zero, with the sign of the row inj_offset.
+
+The results of the sign-off run named in the README are given below.
+
+| Quantity | Figure |
+|----------|--------|
+| Spur at a third or two thirds of the output, worst seed (dBc) | -34.36 (seed 20, at 5.0 GHz); next -35.01 (seed 18) and -35.91 (seed 16) |
+| Spur at 2.5 GHz, worst seed (dBc) | -40.63 |
+| Spur, mean and standard deviation over the seeds (dB) | -41.6, 4.8 |
+| Tap edges against their ideal thirds, mean (ps) | p0 +0.92 and -0.68, p1 +0.58 and -0.79, p2 +1.09 and -1.11 (rise and fall) |
+| Tap edges, standard deviation over the seeds (ps) | 0.05 to 0.09 |
+| PFD-and-pump zero against the lock point, worst magnitude (ps) | 9.65 (seed 16), misses 4 |
+| The same, mean and standard deviation (ps) | +1.03, 3.39; 4 of 20 parts outside 4 ps |
+| Standard deviation of the pulse start less the copy's delay, the lock point, the zero and the divider's lag (ps) | 2.06, 1.90, 2.15, 0.36 |
+| Reference spur that seed 16's offset gives by the drift term alone, at its beta (dBc) | -29.8 (model estimate, no edge kicks) |
+| CPU a seed, output path and timing path (s) | 14.3 and 16.8 on average |
+
+The taps' own edges move little between seeds, so the spread of the spurs comes from later in the output path, the combiner and the buffer, which this bench does not split. A seed's spur read over the second injected period after a 20-period start stayed within 1.4 dB of the first period's (0.10 dB on the five worst seeds) in a 20-seed run while the bench was built, and the 12-period start and one-period read of the sign-off gave seeds 20, 18 and 2 within 0.13 dB of it.
+
+The offset spread misses its row. Its three attempts are recorded in the failure note on the offset under mismatch and are listed below (offset deck, seeds 1 to 20 at tt, transistors). None was kept.
+
+| Attempt | Worst magnitude (ps) | Standard deviation (ps) | Why not kept |
+|---------|----------------------|-------------------------|--------------|
+| 1-fin trim inverters, as built | 9.65 | 3.39 | |
+| Trim inverters of 4 fins with a dummy load, lock point trimmed again | 5.41 | 2.82 | all nine lock points within 2 ps, but the split run's lock drift at ff_cold read 2.25 ps against 2, its twin starting 3 ps off the steady state |
+| As above, with the start-path inverters at 16 fins | 5.64 | 2.62 | misses; the lock point follows the replica rail's offset |
+| As above, with the pump's DN copy mirror and PMOS diode at four times their fins | 5.08 | 2.19 | misses; the lock point, set by the rail's offset and the pulser's devices, is the largest part |
+
+
 ## 7 Loop model
 
 The phase-domain model (`rebec/model/`) steps the loop once a reference cycle: the pulse removes the share beta of p0's phase error through the measured correction curve, the ring drifts by its free-running error until the next pulse, the PFD sees the corrected edge plus the offset, and the pump's charge is applied to the filter by its exact two-capacitor update. Its linearised form gives the loop gain, bandwidth and margin in both modes at both ends of the control window, and its time form gives the start-up settling, the residual and the 20 ps phase-step response. The model bench fits it at each corner from block runs made in the same bench: the tuning curve of the 2.5 GHz band, the correction curve at 2.5 GHz, the pump's currents in both gain states at the bottom, middle and top of the control window (each window end's bandwidth and margin take that end's current, and the operating point takes its own), the PFD-and-pump zero in both states with the reference pin driven by the reference buffer and read against that pin, the divider's lag on a p0 fall injected at the lock point, the park, and the filter. The filter's R1, C1, C2 and the bypass resistance are fitted to its own impedance at vctrl from an ac sweep at the corner, with the bypass open and closed. The offset from these runs sets the model's steady pre-pulse error, which the loop bench holds against the transistors' (row residual_agreement). The acquisition bench fits the same model with injection off from its own tuning, pump and filter runs, and gives the injection-off margin and the park.
@@ -297,20 +329,21 @@ Three parts are left out or simplified. The ring's run holds the stack midpoints
 
 ## 8 Simulation conditions
 
-Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. ASAP7's device cards take the fin count and set cgeomod = 0, rgeomod = 0 and sdterm = 0, so source and drain parasitics follow from nfin and there is no junction area to give. Every local net carries 0.15 fF of estimated wire load, and every resistor and capacitor is ideal and scaled by the corner's passive factor. Decks with the whole IP, or with the ring and the combiner, run at a 1.5 ps maximum step, because longer steps stall ngspice at the band switches; a run that stalls all the same is rerun once at nine tenths of its step and listed in its folder's stalls.txt. Every run starts from `uic` with the supply ramped in 100 ps and the band capacitors' lower plates at their taps' voltage. Every block run that measures the pulse starts vvirt and vrep at the levels that the corner's free-running ring settles to, and the replica rail's and the pulser's own nodes at their operating point there (a short operating-point run), with the open replica plates at their stage node; its pulses fall on the sixth fall of p0, after the ring's own start has passed through vvirt and the rail. Every transistor loop run holds the pump until 150 ps after its first reference edge, so that the divider's start-up edges pump nothing, and a probe of the same start places that edge. The doubled-wire rerun (0.30 fF) has not been made yet.
+Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. ASAP7's device cards take the fin count and set cgeomod = 0, rgeomod = 0 and sdterm = 0, so source and drain parasitics follow from nfin and there is no junction area to give. Every local net carries 0.15 fF of estimated wire load, and every resistor and capacitor is ideal and scaled by the corner's passive factor. Decks with the whole IP, or with the ring and the combiner, run at a 1.5 ps maximum step, because longer steps stall ngspice at the band switches; a run that stalls all the same is rerun once at nine tenths of its step and listed in its folder's stalls.txt. Every run starts from `uic` with the supply ramped in 100 ps and the band capacitors' lower plates at their taps' voltage. Every block run that measures the pulse starts vvirt and vrep at the levels that the corner's free-running ring settles to, and the replica rail's and the pulser's own nodes at their operating point there (a short operating-point run), with the open replica plates at their stage node; its pulses fall on the sixth fall of p0, after the ring's own start has passed through vvirt and the rail. Every transistor loop run holds the pump until 150 ps after its first reference edge, so that the divider's start-up edges pump nothing, and a probe of the same start places that edge. The mismatch bench draws each device's threshold offset (`delvtrand`) from a Gaussian of 15 mV over the square root of its fin count, with the seed set ahead of the corner's header, and checks the seed that ngspice reports and the draws of a few devices in each deck. The doubled-wire rerun (0.30 fF) has not been made yet.
 
 ## 9 Sign-off CPU
 
-`.ci/run` prints the CPU time of every simulation of the sign-off, summed by bench and corner. The logic bench's row holds its Icarus, Yosys and cocotb runs and the planted logic fault's rerun of it, and the acquisition bench's rows hold the planted R1 slip's rerun at each corner. The last run of this revision (commit "Model bench: the band map command's closing bracket left from its dropped assignment removed") on the 8-core machine, with the bench runs side by side, took 31 minutes of wall time for the whole of `.ci/run` (1866 s) and 129.1 CPU minutes in all. The two runs before it, with the same figures, took 140.1 CPU minutes (commit "Merge the lock from reset, the noise model, the acquisition bench and the planted R1 slip", 1891 s) and 107.5 (commit "Merge the documents of the lock time, jitter and acquisition bench, and the shared free-running ring deck", 1489 s), every bench 15 to 45 % apart with the machine's load. Earlier revisions' runs varied as much (115.8 to 160.2 CPU minutes for one revision), so the budgets of 150 CPU minutes in all and 30 a run hold with some margin but not much.
+`.ci/run` prints the CPU time of every simulation of the sign-off, summed by bench and corner. The logic bench's row holds its Icarus, Yosys and cocotb runs and the planted logic fault's rerun of it, and the acquisition bench's rows hold the reruns of the planted R1 slip and the planted park-switch slip at each corner. The sign-off run of this revision (commit "Design review: DR-36's offset deck as built") took 22 minutes of wall time for the whole of `.ci/run` (1294 s) on the 8-core machine that ran it, with the bench runs side by side, and 92.1 CPU minutes in all. The table below gives it beside the last run of the revision before, whose ring, model, loop and rail decks were the same.
 
-| Bench | tt | ss_hot | ff_cold | Runs before (140.1 and 107.5 in all), tt, ss_hot, ff_cold |
-|-------|----|--------|---------|-----------------------------------------------------------|
-| ring (min) | 4.8 | 5.4 | 6.9 | 5.8, 6.5, 7.8; 4.8, 5.4, 6.6 |
-| model (min) | 9.9 | 9.6 | 10.9 | 11.8, 11.6, 12.5; 8.6, 8.4, 9.3 |
-| acquire (min), with the fault's rerun | 3.9 | 3.5 | 4.0 | 4.0, 3.7, 4.1; 3.2, 3.1, 3.3 |
-| loop (min) | 22.2 | 17.3 | 22.8 | 23.2, 19.5, 22.0; 17.4, 14.5, 16.9 |
-| rail (min) | 1.6 | 1.5 | 2.7 | 1.4, 1.6, 2.9; 1.2, 1.2, 2.0 |
-| logic (min), with the fault's rerun | 1.9 | | | 1.8; 1.6 |
-| sum (min) | 129.1 | | | 140.1; 107.5 |
+| Bench | tt | ss_hot | ff_cold | Run before (129.1 in all), tt, ss_hot, ff_cold |
+|-------|----|--------|---------|------------------------------------------------|
+| ring (min) | 3.6 | 3.7 | 4.6 | 4.8, 5.4, 6.9 |
+| model (min) | 6.3 | 6.1 | 6.8 | 9.9, 9.6, 10.9 |
+| acquire (min), with both faults' reruns | 3.2 | 3.1 | 3.1 | 3.9, 3.5, 4.0 with one fault |
+| loop (min) | 11.9 | 10.1 | 11.3 | 22.2, 17.3, 22.8 |
+| rail (min) | 0.9 | 0.8 | 1.5 | 1.6, 1.5, 2.7 |
+| logic (min), with the fault's rerun | 1.1 | | | 1.9 |
+| spurs (min), 20 seeds | 13.9 | | | not built |
+| sum (min) | 92.1 | | | 129.1 |
 
-Of the model bench's 8.4 to 12.5 minutes a corner, the ring's noise runs take about 1.8, the pump's and the edges' 0.8, the band map's three extra tuning runs about 0.4 and the lock runs a few seconds; the rest are the block runs that the model had before. The loop bench's block runs take 5 to 7 minutes a corner, and the whole loop at tt then runs 26 reference cycles and the split run 19 transistor cycles in three segments, at 8 to 13 CPU s a simulated ns. The split runs took 17.3 and 22.8 CPU minutes at ss_hot and ff_cold in the last run, 19.5 and 22.0 and then 14.5 and 16.9 in the two before, so the 20 minutes a split run that were aimed at hold only on a lightly loaded machine (failure note on the split run's CPU; `signoff/pending`, split_run_cpu).
+The same decks took 0.5 to 0.75 of the CPU that they took in the run before, and runs of one revision have read 107.5 to 160.1 CPU minutes in all, because the CPU of a deck grows with the load on the machine. The budget of 150 CPU minutes in all thus keeps a factor of about 1.6 in hand, and no run comes near 30. The mismatch bench costs about 14 CPU seconds a seed for the output path and 17 for the timing path, and about 2.5 minutes once for the operating point, the settled start and the timing path's calibration. Its seeds run one after another, so it is the longest run of the sign-off but not its longest in wall time, which is the whole loop at tt.

@@ -11,3 +11,5 @@ The loop bench at commit "Split run places the scout and the twin from its one p
 **Third attempt.** The first reference edge was allowed from 0.9 ns, and the whole loop at tt settles 20 reference cycles before its step instead of 22, which the settled figures allow because its pre-pulse error settles by about the 13th cycle. Loop bench runs with `signoff sim` on a machine loaded by other runs (load average 4 to 9 on 8 logical CPUs) gave 23.0 CPU minutes at tt, 17.8 at ss_hot and 20.4 at ff_cold. At tt the figures moved little (lock drift 0.90 ps against 1.03, reference spur -40.7 dBc against -41.0, residual agreement -1.01 ps against -1.13), so the 20 cycles stay. At ss_hot the split run found the same edges and gave the same figures. At ff_cold the earlier edge (0.98 ns) is taken while the ring and the rail still start up, and the split run's lock drift rose to 3.25 ps (limit 2) and its reference spur to -37.6 dBc, for 0.4 CPU minutes saved, so the first edge is allowed from 1.0 ns again. The split run stays near 20 CPU minutes at ff_cold.
 
 The two sign-off runs of the revision with the noise model and the acquisition bench, with identical figures, took 19.5 and 22.0 CPU minutes for the split run at ss_hot and ff_cold and 140.1 in all (commit "Merge the lock from reset, the noise model, the acquisition bench and the planted R1 slip"), and 14.5, 16.9 and 107.5 (commit "Merge the documents of the lock time, jitter and acquisition bench, and the shared free-running ring deck"). The third run, of the same figures (commit "Model bench: the band map command's closing bracket left from its dropped assignment removed"), took 17.3 and 22.8 and 129.1 in all. The second run meets the 20 minutes a split run and the sum near 110 that were aimed at, the other two do not, and the same work reads up to a third more on a loaded machine.
+
+The sign-off run of the revision that added the mismatch bench and the reference watch (commit "Design review: DR-36's offset deck as built"), on the same split run and loop decks, took 10.1 and 11.3 CPU minutes for the split run at ss_hot and ff_cold, 11.9 for the whole loop at tt, and 92.1 in all with the mismatch bench's 13.9. The machine was less loaded than in the runs above, and the project row that held the split run's aim was taken off the pending list with this run.
