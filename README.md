@@ -52,7 +52,7 @@ The table below gives the rows of the specification and the project's own rows, 
 | track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 1.87 to 4.70 MHz | model bench, model |
 | park_time (own) | at most 100 ns | 71.8 ns (ss_hot) | acquisition bench block runs, transistors |
 
-The mismatch bench runs seeds 1 to 20 at tt, each with every device's threshold offset drawn at 15 mV over the square root of its fin count. Its combiner spurs hold the specification's row with 4.4 dB of margin. The PFD-and-pump zero against the injection lock point, which the nominal part holds at +1.75 ps, spreads with a standard deviation of 3.4 ps and reaches +9.65 ps on seed 16. That part's drift alone would give a reference spur of -29.8 dBc (model estimate, no edge kicks), so the ref_spur row, which the loop bench measures on the nominal part, would be missed by the worst of 20 parts. The row offset_spread stands in `signoff/pending` with three attempts (datasheet section 6).
+The mismatch bench runs seeds 1 to 20 at tt, each with every device's threshold offset drawn at 15 mV over the square root of its fin count. Its combiner spurs hold the specification's row with 4.4 dB of margin. The PFD-and-pump zero against the injection lock point, which the nominal part holds at +1.75 ps, spreads with a standard deviation of 3.4 ps and reaches +9.65 ps on seed 16. That part's drift alone would give a reference spur of -29.8 dBc (model estimate, no edge kicks), so the ref_spur row, which the loop bench measures on the nominal part, would be missed by the worst of 20 parts. Over seeds 1 to 100 (`make spurs100`) the worst combiner spur read -33.3 dBc and the offset 9.97 ps, with 29 parts outside 4 ps. The row offset_spread stands in `signoff/pending` with three attempts (datasheet section 6).
 
 The model bench also prints a reference spur estimate of -45.7, -45.8 and -49.2 dBc at tt, ss_hot and ff_cold. It holds the drift that the steady offset leaves and nothing else, so it reads 5 to 8 dB below the transistor loop's spur above, because the output edge that the injected p0 fall makes comes about 3.5 ps early and is not in the model yet. The row ref_spur is the transistor loop's figure.
 

@@ -295,6 +295,18 @@ The results of the sign-off run named in the README are given below.
 
 The taps' own edges move little between seeds, so the spread of the spurs comes from later in the output path, the combiner and the buffer, which this bench does not split. A seed's spur read over the second injected period after a 20-period start stayed within 1.4 dB of the first period's (0.10 dB on the five worst seeds) in a 20-seed run while the bench was built, and the 12-period start and one-period read of the sign-off gave seeds 20, 18 and 2 within 0.13 dB of it.
 
+`make spurs100` ran the same bench over seeds 1 to 100, in four runs of 25 side by side, at commit "The loaded ring of the block runs and the offset deck from one procedure", whose decks are those of the sign-off run (seeds 1 to 20 gave the same figures). Its results are given below (transistors, tt).
+
+| Quantity | Figure |
+|----------|--------|
+| Spur at a third or two thirds of the output, worst seed (dBc) | -33.28 (seed 51, at 5.0 GHz), meets -30 |
+| Spur, mean and standard deviation (dB) | -41.2, 4.2; 7 of 100 seeds above -35 dBc |
+| Tap edges against their ideal thirds, largest magnitude (ps) | 1.41 |
+| PFD-and-pump zero against the lock point, worst magnitude (ps) | 9.97 (seed 28), misses 4 |
+| The same, mean and standard deviation (ps) | +1.97, 3.42; 29 of 100 parts outside 4 ps |
+| Reference spur that seed 28's offset gives by the drift term alone (dBc) | -29.1 (model estimate, no edge kicks) |
+| CPU (min) | 61.4 in all, 15.2 to 15.7 a run of 25 seeds |
+
 The offset spread misses its row. Its three attempts are recorded in the failure note on the offset under mismatch and are listed below (offset deck, seeds 1 to 20 at tt, transistors). None was kept.
 
 | Attempt | Worst magnitude (ps) | Standard deviation (ps) | Why not kept |
