@@ -28,10 +28,12 @@ Nrl_pb   rl_o     lead0_r  rl_p   vrep  pmos_lvt nfin=24 delvtrand={mism*agauss(
 Nrl_nb   rl_o     lead0_r  rl_n   vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
 Nrl_na   rl_n     lead0_r  vss    vss   nmos_lvt nfin=24 delvtrand={mism*agauss(0,sigvt/sqrt(24),1)}  $ replica stage input load
 Crl      rl_o     vss      {2f*cap_scale}  $ as the pulser's load node
-Nrb_p    lead_b_r lead0_r  vrep   vrep  pmos_lvt nfin=1  delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}   $ start-path trim copy
-Nrb_n    lead_b_r lead0_r  vss    vss   nmos_lvt nfin=1  delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}   $ start-path trim copy
+Nrb_p    lead_b_r lead0_r  vrep   vrep  pmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ start-path trim copy
+Nrb_n    lead_b_r lead0_r  vss    vss   nmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ start-path trim copy
 Nrh_p    lead_r   lead_b_r vrep   vrep  pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ start-path read-out copy
 Nrh_n    lead_r   lead_b_r vss    vss   nmos_lvt nfin=4  delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}   $ start-path read-out copy
+Nrz_p    lead_z_r lead_b_r vrep   vrep  pmos_lvt nfin=25 delvtrand={mism*agauss(0,sigvt/sqrt(25),1)}  $ start-path trim load copy
+Nrz_n    lead_z_r lead_b_r vss    vss   nmos_lvt nfin=12 delvtrand={mism*agauss(0,sigvt/sqrt(12),1)}  $ start-path trim load copy
 
 Nrn_p1   pulse_r  lead_r   vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
 Nrn_p2   pulse_r  vrep     vdd    vdd   pmos_lvt nfin=8  delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}   $ pulse NAND copy
@@ -206,6 +208,7 @@ Cw_rg_s     rg_s     vss {cwire}
 Cw_lead0_r  lead0_r  vss {cwire}
 Cw_lead_b_r lead_b_r vss {cwire}
 Cw_lead_r   lead_r   vss {cwire}
+Cw_lead_z_r lead_z_r vss {cwire}
 Cw_rl_p     rl_p     vss {cwire}
 Cw_rl_o     rl_o     vss {cwire}
 Cw_rl_n     rl_n     vss {cwire}

@@ -18,9 +18,13 @@ Ngn2   gn      inj_en  vss   vss  nmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt
 * PFD's reference copy repeats lead0's path gate for gate.
 * The pulse width is then three stage delays and the fixed delays that the
 * two edges do not share, because stage 1 is driven harder than a ring stage
-* and the read-out after r3 is not the start path's pair. The 1-fin inverter
-* and the 4-fin pull-down behind it size the start path so that these nearly
-* cancel and the lock point sits at the pulse start.
+* and the read-out after r3 is not the start path's pair. The 4-fin inverter
+* into 49 fins of gate (the read-out inverter and a dummy of about three
+* times its size) and the 4-fin pull-down behind it size the start path so
+* that these nearly cancel and the lock point sits at the pulse start. That
+* inverter had 1 fin into the read-out alone, whose 15 mV offset moved the
+* pulse start by 1.9 ps (tt), and its twin in the PFD's copy has the same
+* fan-out. The dummy's size sets the lock point.
 Nsp    start   gate    vrep  vrep  pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ 4 fins: flattest W/(T/2) over the bands
 Nsn    start   gate    vss   vss   nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ 4 fins: flattest W/(T/2) over the bands
 Nap    lead0   gate    vrep  vrep  pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ copy of the start inverter
@@ -32,10 +36,12 @@ Nlna   load_n  lead0   vss    vss  nmos_lvt nfin=24 delvtrand={mism*agauss(0,sig
 * With a bare load node, and with 8.5 fF on it, ring bench runs stopped with
 * timestep too small near a reference edge.
 Cload  load    vss     {2f*cap_scale}        $ numerical, see above
-Nxp    lead_b  lead0   vrep  vrep  pmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ start-path trim: lock point at the pulse start
-Nxn    lead_b  lead0   vss   vss   nmos_lvt nfin=1 delvtrand={mism*agauss(0,sigvt/sqrt(1),1)}  $ start-path trim: lock point at the pulse start
+Nxp    lead_b  lead0   vrep  vrep  pmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ start-path trim: 4 fins halve the offset
+Nxn    lead_b  lead0   vss   vss   nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ start-path trim: 4 fins halve the offset
 Nyp    lead    lead_b  vrep  vrep  pmos_lvt nfin=8 delvtrand={mism*agauss(0,sigvt/sqrt(8),1)}  $ rising edge as the read-out inverter's
-Nyn    lead    lead_b  vss   vss   nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ start-path trim: lighter load on the 1-fin inverter
+Nyn    lead    lead_b  vss   vss   nmos_lvt nfin=4 delvtrand={mism*agauss(0,sigvt/sqrt(4),1)}  $ start-path trim: lighter load on the trim inverter
+Nzp    lead_z  lead_b  vrep  vrep  pmos_lvt nfin=25 delvtrand={mism*agauss(0,sigvt/sqrt(25),1)}  $ trim load: sets the lock point
+Nzn    lead_z  lead_b  vss   vss   nmos_lvt nfin=12 delvtrand={mism*agauss(0,sigvt/sqrt(12),1)}  $ trim load: sets the lock point
 
 * ------------------------------------------------------------------------------
 * Replica stage 1
@@ -132,6 +138,7 @@ Cw_load_p load_p vss {cwire}
 Cw_load_n load_n vss {cwire}
 Cw_lead_b lead_b vss {cwire}
 Cw_lead   lead   vss {cwire}
+Cw_lead_z lead_z vss {cwire}
 Cw_gn     gn     vss {cwire}
 Cw_r1     r1     vss {cwire}
 Cw_r2     r2     vss {cwire}
