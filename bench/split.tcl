@@ -126,10 +126,8 @@ set charge_slope [expr {-1e15 * $ihigh * $ratio * $error_slope}]
 # Start at `vic` placed from the split run's one probe. The segments start
 # a few mV from the probe, and over that the falls and the level at the
 # release move as loopbench's shifted placement gives them, so a start is
-# probed again only when its edge leaves the window. The twin's pump dummy
-# node and replica rail, taken over from the scout, are not in the probe and
-# move its vctrl by a few tenths of a mV, so every segment's level at the
-# release is read from its own waveform.
+# probed again only when its edge leaves the window. Every segment's level
+# at the release is read from its own waveform all the same.
 proc shifted {name probed vic target delay start} {
     global vdd lock earliest latest kvco fring park
     set shift [expr {$vic - [dict get $probed vic]}]
@@ -154,11 +152,18 @@ proc released {wave placed} {
 
 # One secant step on vctrl at the release towards zero net charge a cycle:
 # a short scout started at the fitted run's vctrl and pre-pulse error reads
-# the charge of its last four cycles and the steady pre-pulse error that it
-# settles to. Under the charge limit vctrl stays. The twin then starts at
-# the new vctrl and at that steady error, less the pulse delay that the
-# scout showed. The hold's park moves vctrl by about 2 mV before the
-# release, so the scout starts that much off the fitted run's vctrl.
+# the steady charge a cycle and the steady pre-pulse error that it settles
+# to. Under the charge limit vctrl stays. The twin then starts at the new
+# vctrl, with the pulse delay that the scout showed. The hold's park moves
+# vctrl by about 2 mV before the release, so the scout starts that much off
+# the fitted run's vctrl.
+#
+# The hand-over cycle, which holds the pump's release, drifts by its own
+# amount (1.6 ps at ff_cold against under 0.3 ps in the later cycles). The
+# twin's first pulse is therefore placed so that its second pulse, the
+# first that the settled figures read, lands at the steady error. Placed
+# at the steady error itself, the twin spends its window settling from the
+# hand-over's jump.
 set want   [dict get $settled settle_vctrl_v]
 set target [expr {1e-12 * [dict get $settled settle_x_ps]}]
 set probed [probe probe_0 $want $target $delay {}]
@@ -175,14 +180,23 @@ set read   [reading $scout [dict get $placed edge]]
 show $read
 sim::figure trial_vctrl_v $v
 
-set q    [dict get $read seg_charge_mean_fc]
+set q    [dict get $read seg_charge_fc]
 set next $v
 if {abs($q) >= $charge_limit} {
     set next [expr {$v - $q / $charge_slope}]
 }
 set delay  [expr {$delay - 1e-12 * [dict get $read seg_first_ps] + $target}]
-set target [expr {1e-12 * [dict get $read seg_error_ps] + $error_slope * ($next - $v)}]
-set start  [dict create dummy [dict get $read seg_dummy_v] vrep [dict get $read seg_vrep_v]]
+set handed [expr {1e-12 * ([dict get $read seg_error_ps] - [dict get $read seg_handover_ps]) / $ratio}]
+set target [expr {$handed + $error_slope * ($next - $v)}]
+sim::figure twin_target_ps [expr {1e12 * $target}]
+
+# The twin starts its pump dummy node and replica rail as the probe and the
+# scout do. Taken over from the scout, the dummy node (22 mV above vctrl at
+# ss_hot) shared its charge with vctrl through the hold's preset, which
+# moved the twin's falls 1.4 ps off its placement. Nothing of the taken-over
+# levels reached the pump, since the preset pulls the dummy node to vctrl
+# and the node drops by 50 to 75 mV at the release in every segment.
+set start  {}
 set vic    [format %.5f [expr {[dict get $placed vic] + $next - $v}]]
 
 set placed [shifted probe_twin $probed $vic $target $delay $start]

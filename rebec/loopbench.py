@@ -140,7 +140,8 @@ def segment_figures(data, grid, lock, filter_caps, ratio):
     The first cycle is the hand-over and is left out. The pump charge and
     the pre-pulse error of the later cycles are extrapolated along the
     injection's own settling ratio, so that a short segment started a few ps
-    off its steady state still reads that state.
+    off its steady state still reads that state. The hand-over's drift is
+    the second pulse's error less 1 - beta of the first's.
     """
     time = data["time"]
     ref = grid[grid <= time[-1] - 1e-12]
@@ -150,13 +151,20 @@ def segment_figures(data, grid, lock, filter_caps, ratio):
     charge = loop.charge_per_cycle(ref, time, data["v(xdut.vctrl)"],
                                    data["v(xdut.xlpf.zero)"], c1, c2)[1:]
     errors = loop.prepulse_errors(time, data["v(xdut.p0)"], data["v(xdut.inj)"], lock)
-    charge_final, _ = loop.steady_value(charge, ratio)
+    first = -start_error(data) - lock
+
+    # The pump's first pulse after the release meets the dummy node still
+    # recovering from the hold, tens of mV low, and puts a few fC more on
+    # the filter than the loop does, so the steady charge is fitted from
+    # the cycle after it on.
+    charge_final, _ = loop.steady_value(charge[1:], ratio)
     error_final, _ = loop.steady_value(errors, ratio)
     last = (time >= ref[-2]) & (time <= ref[-1])
     return {"seg_charge_fc": 1e15 * charge_final,
             "seg_charge_mean_fc": 1e15 * float(np.mean(charge[-4:])),
             "seg_error_ps": 1e12 * error_final,
-            "seg_first_ps": 1e12 * (-start_error(data) - lock),
+            "seg_first_ps": 1e12 * first,
+            "seg_handover_ps": 1e12 * (errors[0] - ratio * first),
             "seg_dummy_v": float(np.mean(data["v(xdut.xcp.dummy)"][last])),
             "seg_vrep_v": float(np.mean(data["v(xdut.vrep)"][last]))}
 

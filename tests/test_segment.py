@@ -24,11 +24,13 @@ def square(time, edges, width, high, rise=2e-12):
 
 
 def segment(error_final=4e-12, error_step=6e-12, charge_final=1e-15,
-            charge_step=-3e-15, cycles=9):
+            charge_step=-3e-15, cycles=9, kick=0.0):
     """Segment whose pre-pulse error and pump charge settle at RATIO.
 
     Pulse k starts 80 ps after reference edge k; p0's seven free-running
-    falls ahead of it end at the lock point plus e_k.
+    falls ahead of it end at the lock point plus e_k. `kick` adds charge to
+    the cycle after the hand-over, as the pump's first pulse after the
+    release does.
     """
     grid = 1e-9 + T_REF * np.arange(cycles + 1)
     time = np.arange(0, grid[-1] + 0.5 * T_REF, STEP)
@@ -36,6 +38,7 @@ def segment(error_final=4e-12, error_step=6e-12, charge_final=1e-15,
     k = np.arange(cycles + 1)
     errors = error_final + error_step * RATIO ** k
     charges = charge_final + charge_step * RATIO ** k
+    charges[1] += kick
     falls = []
     for start, error in zip(pulses, errors):
         falls.extend(start + LOCK + error - T_RING * np.arange(7, 0, -1))
@@ -83,6 +86,22 @@ def test_segment_reads_the_steady_state(final, step):
     assert abs(result["seg_charge_mean_fc"] + 0.8) > 0.1
     assert result["seg_dummy_v"] == pytest.approx(0.31)
     assert result["seg_vrep_v"] == pytest.approx(0.54)
+
+
+@pytest.mark.parametrize("final, step", [(4e-12, 6e-12), (-0.5e-12, -3e-12)])
+def test_segment_reads_the_hand_over_drift(final, step):
+    # settling from the first pulse on, the hand-over drifts beta of the steady error
+    data, grid, errors = segment(error_final=final, error_step=step)
+    result = loopbench.segment_figures(data, grid, LOCK, CAPS, RATIO)
+    assert result["seg_handover_ps"] == pytest.approx(1e12 * final * (1 - RATIO), abs=0.3)
+
+
+@pytest.mark.parametrize("cycles", [5, 9])
+def test_segment_charge_leaves_out_the_first_pump_pulse(cycles):
+    data, grid, _ = segment(charge_final=0.6e-15, charge_step=-2e-15, cycles=cycles,
+                            kick=-3e-15)
+    result = loopbench.segment_figures(data, grid, LOCK, CAPS, RATIO)
+    assert result["seg_charge_fc"] == pytest.approx(0.6, abs=0.01)
 
 
 def test_segment_without_the_dummy_node_fails():

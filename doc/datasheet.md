@@ -235,7 +235,7 @@ The loop bench runs the transistor IP with the serializer's kit flip-flop on clk
 
 At tt the whole transistor loop starts 0.1 % off frequency and 50 ps off phase from a preset band, settles for 20 reference cycles and then takes a 20 ps reference phase step for 6 cycles. Its figures read the 8 cycles before the step and the pre-pulse errors of the 8 pulses ahead of the step edge, whose own pulse already carries the step, and the step response is compared with the model started from the run's own pre-step state.
 
-At ss_hot and ff_cold the loop bench takes the split run, because the whole loop at ss_hot does not settle within 30 CPU minutes. The same start error is settled in 60 reference cycles of the bench models under `bench/models/`, with the ring and divider fitted to the corner's tuning runs and the correction curve, pump currents and PFD-and-pump offset of its block runs. A five-cycle transistor scout started at the settled vctrl and pre-pulse error steers one secant step on vctrl towards zero pump charge, and a nine-cycle transistor twin is started at the new vctrl and at the steady pre-pulse error that the scout read. The split run probes its start once. The scout's and the twin's starts lie a few mV from the probe's, and each is placed from it: a start dv above the probe's moves a fall at time t by -(t - t0) Kvco dv / f, with t0 the phase origin of the probe's ring, and leaves dv exp(-t/tau) of itself in vctrl at the release, tau being the park time constant. In the loop bench's runs at ss_hot and ff_cold a second probe from the scout's start lay within 0.23 ps and 0.002 mV of this (transistors). The pump's dummy node and the replica rail that the twin takes over from the scout are not in the probe, so each segment's vctrl at the release is read from its own waveform. The twin's settled figures read its last 8 cycles and the pre-pulse errors of those cycles' pulses. A five-cycle segment with the twin's start takes the 20 ps step from its second reference edge on, and its phase less the twin's is compared with the model started from the twin's state at that edge, since the two runs are the same run up to the step.
+At ss_hot and ff_cold the loop bench takes the split run, because the whole loop at ss_hot does not settle within 30 CPU minutes. The same start error is settled in 60 reference cycles of the bench models under `bench/models/`, with the ring and divider fitted to the corner's tuning runs and the correction curve, pump currents and PFD-and-pump offset of its block runs. A five-cycle transistor scout started at the settled vctrl and pre-pulse error steers one secant step on vctrl towards zero pump charge, from the steady charge that its cycles settle to from the third on (the second holds the pump's first pulse after the release, while the pump's dummy node is still tens of mV low). A nine-cycle transistor twin is started at the new vctrl, with its first pulse placed so that its second pulse lands at the steady pre-pulse error that the scout read, because the hand-over cycle drifts by its own amount (1.6 ps at ff_cold), which the scout measures. The split run probes its start once. The scout's and the twin's starts lie a few mV from the probe's, and each is placed from it: a start dv above the probe's moves a fall at time t by -(t - t0) Kvco dv / f, with t0 the phase origin of the probe's ring, and leaves dv exp(-t/tau) of itself in vctrl at the release, tau being the park time constant. In the loop bench's runs at ss_hot and ff_cold a second probe from the scout's start lay within 0.23 ps and 0.002 mV of this (transistors). Every segment starts the pump's dummy node and the replica rail as the probe does, and each segment's vctrl at the release is read from its own waveform. The twin's settled figures read its last 8 cycles and the pre-pulse errors of those cycles' pulses. A five-cycle segment with the twin's start takes the 20 ps step from its second reference edge on, and its phase less the twin's is compared with the model started from the twin's state at that edge, since the two runs are the same run up to the step.
 
 | Quantity | tt | ss_hot | ff_cold |
 |----------|----|--------|---------|

@@ -33,7 +33,7 @@ The first row is the last sign-off run's, as the pending list records it. Round 
 
 The same 20 seeds after round 2 read a mean of +1.58 ps and a standard deviation of 2.82 ps, from -4.77 to +5.41 ps (seed 8, -34.8 dBc at its beta of 0.310 by the drift term alone), with 6 parts outside 4 ps. The pulse start less the copy's delay now spreads 1.78 ps, the lock point 1.60 ps and the zero 2.08 ps. The added dummies shift every later device's draw, so a seed is not the same part before and after. The model bench at tt put `inj_offset` at +1.03 ps (+1.75 before) and `pfd_zero_move` at -7.8e-6 ps.
 
-The model bench then read `inj_offset` at -2.77 ps at ss_hot and +0.68 ps at ff_cold, and the loop bench met every row at tt and ss_hot (lock drift 0.81 and 0.34 ps). At ff_cold the split run's lock drift read 2.25 ps against its limit of 2 (1.89 ps before), because its nine-cycle twin started with a pre-pulse error of -3.40 ps where the scout had read a steady -0.46 ps, and the last eight cycles still carried that settling (-3.19 ps to -0.67 ps). The twin takes over the scout's replica rail and pump dummy node, which the probe that places it does not have, and with the heavier start path the pulse start follows that rail level further than the placement allows. The 4-fin trim was therefore not kept, and the start path is back at its 1-fin trim inverters.
+The model bench then read `inj_offset` at -2.77 ps at ss_hot and +0.68 ps at ff_cold, and the loop bench met every row at tt and ss_hot (lock drift 0.81 and 0.34 ps). At ff_cold the split run's lock drift read 2.25 ps against its limit of 2 (1.89 ps before), because its nine-cycle twin started with a pre-pulse error of -3.40 ps where the scout had read a steady -0.46 ps, and the last eight cycles still carried that settling (-3.19 ps to -0.67 ps). The twin takes over the scout's replica rail and pump dummy node, which the probe that places it does not have, and with the heavier start path the pulse start follows that rail level further than the placement allows. The 4-fin trim was therefore not kept, and the start path is back at its 1-fin trim inverters. The pulse start was later found not to follow the rail. The twin's miss came from its placement, and with that corrected the 4-fin trim met every row of the loop bench at ff_cold and ss_hot (see the note on the twin's placement).
 
 **Second attempt.** On top of the 4-fin trim, the pulser's start-path inverter (`Nap`, `Nan`) and its twin in the PFD's copy (`Nra_p`, `Nra_n`) went from 4 to 16 fins with their loads in proportion: the stage-1 input copies from 24 to 96 fins, the load capacitors from 2 to 8 fF and the trim inverters from 4 to 16 fins. The read-out inverters kept their 8 and 4 fins, because they drive the pulse NAND, and the trim dummy took the rest of the fourfold load. The start inverter stayed at 4 fins, since it drives the first replica stage at exactly 1/32. A dummy of 137 and 68 fins held the offset deck's nominal lock point at +0.24 ps (+0.30 before). The gating NAND then drives 20 fins of gate instead of 8, so the pulse start and the copy's delay both came about 6 ps later. Over seeds 1 to 20 the offset read a mean of +1.34 ps and a standard deviation of 2.62 ps, from -4.41 to +5.64 ps (seed 8), with 3 parts outside 4 ps. The pulse start less the copy's delay spread 1.14 ps (1.78 before), the lock point 1.67 ps and the zero 2.07 ps. The lock point did not narrow, because it follows each part's vrep at -0.37 ps a mV (correlation -0.77), and vrep spread 3.4 mV. The ring bench was not run on this attempt.
 
