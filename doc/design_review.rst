@@ -448,12 +448,14 @@ by edge. Four faults came out.
        point (16 seeds of the start path: 3.3 ps rms), and no bench
        sees it.
      - high
-     - The mismatch bench carries the injection timing path. The worst
-       part lies outside 4 ps. Trim inverters of 4 fins in both start
-       paths halved the worst part and held all nine lock points within
-       2 ps, but were not kept, because the split run at ff_cold then
-       missed its lock row. The row stands in ``signoff/pending`` with
-       its attempts.
+     - The mismatch bench carries the injection timing path. The start
+       path's trim inverters, in the pulser and in the PFD's copy, have
+       4 fins and drive a dummy load that keeps their delay, and the lock
+       point was trimmed again, all nine points within 2 ps. This halved
+       the worst part, which still lies outside 4 ps, and the row stands
+       in ``signoff/pending`` with its attempts. The split run's twin is
+       now placed in the loop's steady state, which its first placement
+       missed by 3 ps at ff_cold with this trim.
      - Mismatch bench ``spurs`` over seeds 1 to 20 (project row
        ``offset_spread``); ``make spurs100`` over 100 seeds.
    * - DR-35
