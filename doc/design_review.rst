@@ -387,7 +387,8 @@ loop waveform. Four faults came out.
      - Ring bench prints W/(T/2) for bands 0, 1, 5, 12 and 15 (row
        ``pulse_width_spread``, pending at tt and ff_cold), and the lock
        point at 2.0, 2.5 and 2.67 GHz (rows ``lock_point``,
-       ``lock_point_low``, pending at ss_hot, ``lock_point_high``).
+       ``lock_point_low`` and ``lock_point_high``, met at every corner
+       since the start path's 4-fin trim of DR-34).
    * - DR-31
      - The replica rail has no active pull-down, so vrep stays high for
        about 10 ns after vvirt falls.
