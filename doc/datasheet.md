@@ -149,17 +149,17 @@ The ring bench measures the tuning, the band coverage inside the vmon window, th
 | Least band overlap (%) | 36.8 | 17.8 | 46.9 |
 | Band and vctrl for 2.5 GHz (V) | 5, 0.263 | 1, 0.219 | 12, 0.326 |
 | Kvco there (GHz/V, ring) | -1.76 | -1.30 | -2.47 |
-| beta at 2.0, 2.5 and 2.67 GHz | 0.287, 0.290, 0.289 | 0.290, 0.276, 0.245 | 0.275, 0.277, 0.275 |
-| Correction slopes, early and late | -0.300, -0.268 | -0.287, -0.258 | -0.288, -0.253 |
-| Lock point against the pulse start at 2.0, 2.5 and 2.67 GHz (ps) | +1.03, +0.98, +1.18 | +2.75, +1.65, -0.58; 2.0 GHz misses 2 | +0.35, +0.36, +0.00 |
-| Pulse width over half the ring period, bands 0, 1, 5, 12, 15 | 0.841, 0.844, 0.853, 0.850, 0.844 | 0.837, 0.838, 0.842, 0.839, 0.833 | 0.815, 0.826, 0.851, 0.858, 0.853 |
-| Spread of that ratio | 0.0113, misses 0.01 | 0.0087 | 0.0427, misses 0.01 |
+| beta at 2.0, 2.5 and 2.67 GHz | 0.284, 0.286, 0.285 | 0.285, 0.271, 0.245 | 0.273, 0.274, 0.272 |
+| Correction slopes, early and late | -0.296, -0.264 | -0.282, -0.254 | -0.284, -0.250 |
+| Lock point against the pulse start at 2.0, 2.5 and 2.67 GHz (ps) | +0.37, +0.24, +0.55 | +1.87, +0.79, -1.52 | -0.27, -0.19, -0.58 |
+| Pulse width over half the ring period, bands 0, 1, 5, 12, 15 | 0.831, 0.835, 0.848, 0.847, 0.841 | 0.829, 0.832, 0.838, 0.837, 0.831 | 0.800, 0.813, 0.843, 0.854, 0.849 |
+| Spread of that ratio | 0.0169, misses 0.01 | 0.0089 | 0.0533, misses 0.01 |
 | Largest vrep - vvirt at a correction run's edge (mV) | 0.76 | 0.33 | 1.22, misses 1 |
-| Largest edge kick over 40, 50 and 60 % reference duty (ps) | 0.003 | 0.001 | 0.003 |
-| Replica rail minus vvirt at the window ends (mV) | -0.15, -0.12 | -1.14, -0.96 | +0.18, +0.56 |
+| Largest edge kick over 40, 50 and 60 % reference duty (ps) | 0.002 | 0.001 | 0.003 |
+| Replica rail minus vvirt at the window ends (mV) | -0.16, -0.12 | -1.17, -0.98 | +0.18, +0.55 |
 | Ring power at 2.5 GHz (mW) | 3.68 | 2.35 | 5.57 |
 
-The pulse width is three replica stage delays, each an exact 1/32 of a ring stage, plus the fixed gates that the two pulse edges do not share. Stage 1 is driven by a sharper edge than a ring stage, each replica net carries its own 0.15 fF of wire, and the read-out after the last stage grows less than linearly with the band, so the ratio falls in the low bands. At ff_cold the fixed gates are fast against the capacitors, which the corner scales by 0.8, and the low bands are short by 0.04 (failure note on the pulse width against half a ring period).
+The pulse width is three replica stage delays, each an exact 1/32 of a ring stage, plus the fixed gates that the two pulse edges do not share. Stage 1 is driven by a sharper edge than a ring stage, each replica net carries its own 0.15 fF of wire, and the read-out after the last stage grows less than linearly with the band, so the ratio falls in the low bands. At ff_cold the fixed gates are fast against the capacitors, which the corner scales by 0.8, and the low bands are short by 0.05 (failure note on the pulse width against half a ring period). The start path's 4-fin trim inverters, which hold the lock points within 2 ps and halve the offset's spread under mismatch, start the pulse later and shorten it by a fixed time in every band, so the spread grew from 0.0113 and 0.0427 at tt and ff_cold with the 1-fin trim.
 
 The rail bench steps the supply by -35 mV and vctrl by +20 mV under the replica rail at the 2.5 GHz band and prints the time for vrep - vvirt to come within 1 mV and stay there (transistors). Where vrep never comes and stays within 1 mV, the bench gives the run's length after the step as the settling time and prints `settle_within = 0`, so that the miss has a figure.
 
@@ -174,26 +174,26 @@ The model bench measures the blocks that the loop model takes at each corner and
 | Quantity | tt | ss_hot | ff_cold | Source |
 |----------|----|--------|---------|--------|
 | PFD-and-pump zero after the replica, gain low and high (ps) | +33.6, -3.67 | +50.0, -2.06 | +37.7, -2.90 | transistors |
-| Replica delay from the reference pin, driven by the reference buffer (ps) | 92.6 | 122.1 | 74.7 | transistors |
+| Replica delay from the reference pin, driven by the reference buffer (ps) | 94.0 | 123.7 | 75.8 | transistors |
 | Pump charge against skew at the high gain (fC/ps) | -1.09 | -0.94 | -1.27 | transistors |
-| Divider lag on a free-running and on an injected p0 fall (ps) | 22.5, 21.9 | 26.9, 26.6 | 19.1, 18.5 | transistors |
-| PFD zero against the lock point, gain high (ps) | +1.75 | -1.82 | +1.26 | transistors |
-| PFD zero's move under the logic's load (ps) | 0.00001 | 0.0006 | 0.054 | transistors |
+| Divider lag on a free-running and on an injected p0 fall (ps) | 22.5, 22.0 | 26.9, 26.6 | 19.1, 18.5 | transistors |
+| PFD zero against the lock point, gain high (ps) | +1.03 | -2.77 | +0.68 | transistors |
+| PFD zero's move under the logic's load (ps) | 0.00001 | 0.0006 | 0.0003 | transistors |
 | Largest vrep - vvirt at a correction or zero run's edge (mV) | 0.84 | 0.75 | 0.90 | transistors |
 | Reset overlap, gain high (ps) | 31.2 | 41.2 | 23.5 | transistors |
 | Park time constant from 0 V in hold (ns) | 47.0 | 71.8 | 29.0 | transistors |
-| Lock point and beta at 2.5 GHz with the IP's loads | +0.88 ps, 0.285 | +1.46 ps, 0.273 | +0.29 ps, 0.271 | transistors |
+| Lock point and beta at 2.5 GHz with the IP's loads | +0.16 ps, 0.280 | +0.60 ps, 0.267 | -0.25 ps, 0.278 | transistors |
 | Kvco at the operating point and the window ends (GHz/V) | -1.83; -0.83, -2.43 | -1.31; -0.96, -2.21 | -2.37; -0.50, -2.59 | transistors, fitted |
-| Tracking bandwidth under injection, window low and high end (MHz) | 2.53, 2.66 | 1.87, 1.91 | 3.16, 4.70 | model |
-| Phase margin, injection on and off (deg) | 84.7, 67.6 | 87.5, 66.4 | 77.2, 62.4 | model |
-| Tracking time constant under injection (ns) | 28.1 | 66.8 | 17.4 | model |
-| Reference spur estimate from the offset, drift term alone (dBc) | -45.7 | -45.8 | -49.2 | model |
-| Steady pre-pulse error at zero pump charge (ps) | -2.47 | +2.51 | -1.74 | model |
+| Tracking bandwidth under injection, window low and high end (MHz) | 2.59, 2.73 | 1.93, 1.97 | 3.05, 4.55 | model |
+| Phase margin, injection on and off (deg) | 84.4, 67.6 | 87.3, 66.4 | 78.1, 62.4 | model |
+| Tracking time constant under injection (ns) | 26.5 | 64.3 | 17.0 | model |
+| Reference spur estimate from the offset, drift term alone (dBc) | -50.6 | -42.4 | -54.3 | model |
+| Steady pre-pulse error at zero pump charge (ps) | -1.44 | +3.79 | -0.94 | model |
 | Filter fitted to its impedance: R1 (kohm), C1, C2 (pF), closed bypass (ohm) | 4.70, 50.0, 2.00, 85 | 5.64, 60.0, 2.40, 115 | 3.76, 40.0, 1.60, 63 | transistors, fitted |
 | Lock from reset at 250, 312.5 and 333 MHz (us) | 2.84, 2.07, 1.94 | 2.58, 2.51, 2.16 | 2.58, 2.07, 1.94 | model with the sequencer RTL |
 | Band locked at 250, 312.5 and 333 MHz | 7, 5, 4 | 2, 1, 0 | 15, 12, 11 | model with the sequencer RTL |
 
-The model's reference spur estimate holds the drift that the steady offset leaves and nothing else, so it reads 5 to 8 dB below the transistor loop's spur (-40.7, -40.8 and -41.4 dBc in section 6). The loop's spur is mostly the output edge that the injected p0 fall makes: p0's injected fall is sharper than a free-running one, so the combiner's receiver answers about 3.5 ps early at tt, and that edge alone gives about -43 dBc. The estimate leaves this edge out and must not stand in for the transistor figure until the model measures it.
+The model's reference spur estimate holds the drift that the steady offset leaves and nothing else, so it reads 4 to 12 dB below the transistor loop's spur (-40.2, -38.3 and -42.4 dBc below). The loop's spur is mostly the output edge that the injected p0 fall makes: p0's injected fall is sharper than a free-running one, so the combiner's receiver answers about 3.5 ps early at tt, and that edge alone gives about -43 dBc. The estimate leaves this edge out and must not stand in for the transistor figure until the model measures it.
 
 The model bench also measures every noise source at the 2.5 GHz operating point and sums them at the output through the fitted loop with injection on (section 7). The figures below are model estimates from simulated sensitivities and device noise, not the jitter of a transistor run. Each source's share is its own rms over 100 kHz to 156 MHz, and the shares add in power.
 
@@ -201,18 +201,18 @@ The model bench also measures every noise source at the 2.5 GHz operating point 
 |----------|----|--------|---------|
 | Free-running ring phase noise at 1 MHz from 2.5 GHz (dBc/Hz) | -98.3 | -96.4 | -99.9 |
 | Ring's white term, and its share from vvirt | 1.43e-26 s², 46 % | 2.50e-26 s², 36 % | 8.49e-27 s², 56 % |
-| Reference buffer and pulser, rms a pulse start (fs) | 315 | 519 | 209 |
+| Reference buffer and pulser, rms a pulse start (fs) | 236 | 387 | 158 |
 | Combiner and output buffer, rms a clk_out edge (fs) | 78 | 124 | 56 |
 | Pump on-time a cycle in lock (ps) | 33.0 | 43.8 | 24.5 |
-| Jitter share of the ring (ps) | 0.331 | 0.446 | 0.260 |
-| of the reference source, assumed (ps) | 0.141 | 0.129 | 0.154 |
-| of the reference buffer and pulser (ps) | 0.155 | 0.233 | 0.113 |
-| of the pump (ps) | 0.036 | 0.034 | 0.039 |
+| Jitter share of the ring (ps) | 0.333 | 0.450 | 0.258 |
+| of the reference source, assumed (ps) | 0.140 | 0.128 | 0.155 |
+| of the reference buffer and pulser (ps) | 0.116 | 0.172 | 0.086 |
+| of the pump (ps) | 0.036 | 0.034 | 0.038 |
 | of the filter's resistance (ps) | 0.045 | 0.044 | 0.045 |
 | of the combiner and output buffer (ps) | 0.016 | 0.025 | 0.011 |
-| Random jitter, 100 kHz to 156 MHz at 7.5 GHz, injection on (ps) | 0.40 | 0.52 | 0.33 |
-| The same with injection off and the low pump gain (ps) | 0.86 | 1.14 | 0.70 |
-| Phase noise at 7.5 GHz at 100 kHz, 1, 10 and 100 MHz (dBc/Hz) | -115.3, -117.3, -112.3, -125.6 | -113.4, -113.1, -110.1, -123.3 | -116.3, -119.6, -113.7, -127.5 |
+| Random jitter, 100 kHz to 156 MHz at 7.5 GHz, injection on (ps) | 0.38 | 0.50 | 0.32 |
+| The same with injection off and the low pump gain (ps) | 0.86 | 1.13 | 0.70 |
+| Phase noise at 7.5 GHz at 100 kHz, 1, 10 and 100 MHz (dBc/Hz) | -115.9, -118.1, -112.5, -125.9 | -114.5, -114.0, -110.4, -123.8 | -116.6, -120.2, -114.1, -127.7 |
 
 The plot below gives the phase noise at 7.5 GHz by source at ss_hot, the worst corner (model estimate). The injection high-passes the ring's own noise at about a twentieth of the reference rate, so the ring dominates above about 2 MHz and the reference path below.
 
@@ -241,19 +241,19 @@ At ss_hot and ff_cold the loop bench takes the split run, because the whole loop
 |----------|----|--------|---------|
 | Run | whole loop | split run | split run |
 | Ring's frequency error at the start (%) | +0.094 | +0.100, fitted settling run | +0.100, fitted settling run |
-| vctrl at the release of the run or of the twin (V) | 0.2578 | 0.2137 | 0.3218 |
-| Scout's pump charge a cycle, and its first and steady pre-pulse error (fC; ps) | | -3.19; -0.17, +2.02 | -2.70; -1.47, -1.17 |
-| Twin's first and steady pre-pulse error (ps) | | -3.39, -0.82 | -5.40, -1.55 |
-| Lock drift over 8 cycles (ps) | 0.90 | 0.46 | 1.89 |
-| Reference spur (dBc) | -40.7 | -40.8 | -41.4 |
-| Output duty cycle (%) | 46.5 to 48.0 | 46.2 to 48.1 | 46.8 to 48.6 |
+| vctrl at the release of the run or of the twin (V) | 0.2578 | 0.2147 | 0.3222 |
+| Scout's steady pump charge a cycle, and its first and steady pre-pulse error (fC; ps) | | +0.92; +1.57, +3.74 | +0.63; -0.37, -0.46 |
+| Twin's first and steady pre-pulse error (ps) | | -0.89, +4.08 | -2.85, +0.19 |
+| Lock drift over 8 cycles (ps) | 0.81 | 0.43 | 0.51 |
+| Reference spur (dBc) | -40.2 | -38.3 | -42.4 |
+| Output duty cycle (%) | 46.6 to 48.0 | 46.4 to 47.8 | 47.0 to 48.4 |
 | Supply power (mW) | 4.65 | 3.12 | 6.82 |
 | Output edges a reference cycle | 24 | 24 | 24 |
 | PFD edges a cycle, reference and divider | 1, 1 | 1, 1 | 1, 1 |
-| p0's pre-pulse error against the lock point (ps) | +0.35 | -0.65 | -2.37 |
-| Net pump charge a cycle over the last cycles (fC) | -1.43 | +2.11 | +0.78 |
-| Pre-pulse error moved to zero pump charge, and the model's steady error (ps) | -1.48, -2.50 | +2.45, +2.46 | -1.52, -1.75 |
-| Step response against the model, worst cycle (% of 20 ps) | 2.0 | 4.0 | 8.1 |
+| p0's pre-pulse error against the lock point (ps) | +1.14 | +3.94 | +0.06 |
+| Net pump charge a cycle over the last cycles (fC) | -1.42 | -0.74 | -0.63 |
+| Pre-pulse error moved to zero pump charge, and the model's steady error (ps) | -0.67, -1.45 | +2.86, +3.75 | -0.63, -0.95 |
+| Step response against the model, worst cycle (% of 20 ps) | 2.1 | 4.3 | 8.5 |
 | First correction after the step | towards the step | towards the step | towards the step |
 
 A short transistor run still pumps a little, while the model's steady error is where the pump's net charge is zero, so the transistor residual is moved to zero charge. The moved residual is the mean pre-pulse error plus the mean net charge a cycle divided by S (1 - beta), where S is the pump's charge against PFD skew from its zero run (fC/ps) and S (1 - beta) is the charge that one ps of pre-pulse error makes, because the pulse leaves 1 - beta of that error at the PFD. The 6.6 ps residual limit is the -36 dBc spur budget's 1.98 ps of drift at 8 GHz divided by the largest beta, 0.3.
