@@ -138,7 +138,7 @@ The reset test (`bench/logic/reset_tb.sv`, Icarus) drives every input, releases 
 
 ## 6 Performance
 
-The figures below come from the sign-off run of this revision (`.ci/run` on a clean clone of commit "Design review: DR-36's offset deck as built", schematic transistors at 0.15 fF a net, and the model fitted to them). Its ring, model, loop, rail and acquisition benches gave the same figures as the three sign-off runs of the revision before it (commits "Merge the lock from reset, the noise model, the acquisition bench and the planted R1 slip", "Merge the documents of the lock time, jitter and acquisition bench, and the shared free-running ring deck" and "Model bench: the band map command's closing bracket left from its dropped assignment removed"), whose circuits are the same. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
+The figures below come from the sign-off run of this revision (`.ci/run` on a clean clone of commit "Pending and the offset failure note: the 4-fin trim kept, lock_point_low met, the offset spread's figures with it", schematic transistors at 0.15 fF a net, and the model fitted to them). The rail and acquisition benches gave the same figures as the sign-off runs of the revision before it, and the ring, model and loop benches moved with the start path's 4-fin trim and the split run's twin placement. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
 
 The ring bench measures the tuning, the band coverage inside the vmon window, the pulse width and the injection at the three operating bands (transistors). Every pulsed run starts vvirt and vrep at the levels that a pulser-less run settles to, and the rail's and the pulser's own nodes at their operating point.
 
@@ -275,25 +275,25 @@ At ss_hot the whole loop is still settling after 24 cycles, which is why the sig
 
 The mismatch bench (`bench/spurs.tcl`, `make spurs`) runs at tt over seeds 1 to 20. In each seed every device's threshold is offset by a Gaussian draw of 15 mV over the square root of its fin count, and the seed is written ahead of the corner's header, because ngspice takes the first seed option of a deck. The operating point (band 5, vctrl 0.2592 V) is found once without mismatch, and each seed runs two decks from it (transistors).
 
-- The output path: the ring with its divider, combiner, output buffer and the serializer's kit flip-flop, injected at 312.5 MHz through the reference buffer, pulser and rail. Every seed starts from one nominal run settled for 12 reference periods. It runs free for two ring periods, and vctrl is moved by its rate error over the nominal ring's gain, as the tracking loop would move it (trims of -4.0 to +3.9 mV). One injected reference period then gives clk_out's lines at 2.5 and 5.0 GHz against the 7.5 GHz carrier, and each tap's rise and fall against its ideal third of the ring period.
+- The output path: the ring with its divider, combiner, output buffer and the serializer's kit flip-flop, injected at 312.5 MHz through the reference buffer, pulser and rail. Every seed starts from one nominal run settled for 12 reference periods. It runs free for two ring periods, and vctrl is moved by its rate error over the nominal ring's gain, as the tracking loop would move it (trims of -1.9 to +2.5 mV). One injected reference period then gives clk_out's lines at 2.5 and 5.0 GHz against the 7.5 GHz carrier, and each tap's rise and fall against its ideal third of the ring period.
 - The injection timing path: the reference buffer, the pulser's start path and the ring with its loads, in two pulsed runs 10 ps either side of the nominal pulse start, each read against its own free-running falls, give the lock point by the secant to zero correction, the pulse start and the divider's lag. The PFD with its reference copy and receiver and the pump, run about the zero, give the copy's delay and the zero. The offset is the pulse start plus the lag and the lock point, less the copy's delay and the zero, with the sign of the row inj_offset.
 
 The results of the sign-off run named in the README are given below.
 
 | Quantity | Figure |
 |----------|--------|
-| Spur at a third or two thirds of the output, worst seed (dBc) | -34.36 (seed 20, at 5.0 GHz); next -35.01 (seed 18) and -35.91 (seed 16) |
-| Spur at 2.5 GHz, worst seed (dBc) | -40.63 |
-| Spur, mean and standard deviation over the seeds (dB) | -41.6, 4.8 |
-| Tap edges against their ideal thirds, mean (ps) | p0 +0.92 and -0.68, p1 +0.58 and -0.79, p2 +1.09 and -1.11 (rise and fall) |
-| Tap edges, standard deviation over the seeds (ps) | 0.05 to 0.09 |
-| PFD-and-pump zero against the lock point, worst magnitude (ps) | 9.65 (seed 16), misses 4 |
-| The same, mean and standard deviation (ps) | +1.03, 3.39; 4 of 20 parts outside 4 ps |
-| Standard deviation of the pulse start less the copy's delay, the lock point, the zero and the divider's lag (ps) | 2.06, 1.90, 2.15, 0.36 |
-| Reference spur that seed 16's offset gives by the drift term alone, at its beta (dBc) | -29.8 (model estimate, no edge kicks) |
-| CPU a seed, output path and timing path (s) | 14.3 and 16.8 on average |
+| Spur at a third or two thirds of the output, worst seed (dBc) | -35.06 (seed 17, at 5.0 GHz); next -35.22 (seed 5) and -36.35 (seed 3) |
+| Spur at 2.5 GHz, worst seed (dBc) | -40.96 |
+| Spur, mean and standard deviation over the seeds (dB) | -40.5, 3.6 |
+| Tap edges against their ideal thirds, mean (ps) | p0 +0.91 and -0.67, p1 +0.60 and -0.78, p2 +1.11 and -1.17 (rise and fall) |
+| Tap edges, standard deviation over the seeds (ps) | 0.07 to 0.11 |
+| PFD-and-pump zero against the lock point, worst magnitude (ps) | 5.44 (seed 8), misses 4 |
+| The same, mean and standard deviation (ps) | +1.57, 2.82; 6 of 20 parts outside 4 ps |
+| Standard deviation of the pulse start less the copy's delay, the lock point, the zero and the divider's lag (ps) | 1.78, 1.61, 2.08, 0.29 |
+| Reference spur that seed 8's offset gives by the drift term alone, at its beta (dBc) | -34.8 (model estimate, no edge kicks) |
+| CPU a seed, output path and timing path (s) | 16.2 and 17.0 on average |
 
-The taps' own edges move little between seeds, so the spread of the spurs comes from later in the output path, the combiner and the buffer, which this bench does not split. A seed's spur read over the second injected period after a 20-period start stayed within 1.4 dB of the first period's (0.10 dB on the five worst seeds) in a 20-seed run while the bench was built, and the 12-period start and one-period read of the sign-off gave seeds 20, 18 and 2 within 0.13 dB of it.
+The taps' own edges move little between seeds, so the spread of the spurs comes from later in the output path, the combiner and the buffer, which this bench does not split. A seed's spur read over the second injected period after a 20-period start stayed within 1.4 dB of the first period's (0.10 dB on the five worst seeds) in a 20-seed run while the bench was built, and with the 1-fin trim the 12-period start and one-period read of the sign-off gave seeds 20, 18 and 2 within 0.13 dB of it.
 
 `make spurs100` ran the same bench over seeds 1 to 100, in four runs of 25 side by side, at commit "The loaded ring of the block runs and the offset deck from one procedure", whose decks are those of the sign-off run (seeds 1 to 20 gave the same figures). Its results are given below (transistors, tt).
 
@@ -307,14 +307,14 @@ The taps' own edges move little between seeds, so the spread of the spurs comes 
 | Reference spur that seed 28's offset gives by the drift term alone (dBc) | -29.1 (model estimate, no edge kicks) |
 | CPU (min) | 61.4 in all, 15.2 to 15.7 a run of 25 seeds |
 
-The offset spread misses its row. Its three attempts are recorded in the failure note on the offset under mismatch and are listed below (offset deck, seeds 1 to 20 at tt, transistors). None was kept.
+The offset spread misses its row. Its three attempts are recorded in the failure note on the offset under mismatch and are listed below (offset deck, seeds 1 to 20 at tt, transistors). The first is built in.
 
-| Attempt | Worst magnitude (ps) | Standard deviation (ps) | Why not kept |
-|---------|----------------------|-------------------------|--------------|
-| 1-fin trim inverters, as built | 9.65 | 3.39 | |
-| Trim inverters of 4 fins with a dummy load, lock point trimmed again | 5.41 | 2.82 | all nine lock points within 2 ps, but the split run's lock drift at ff_cold read 2.25 ps against 2, its twin starting 3 ps off the steady state |
-| As above, with the start-path inverters at 16 fins | 5.64 | 2.62 | misses; the lock point follows the replica rail's offset |
-| As above, with the pump's DN copy mirror and PMOS diode at four times their fins | 5.08 | 2.19 | misses; the lock point, set by the rail's offset and the pulser's devices, is the largest part |
+| Design | Worst magnitude (ps) | Standard deviation (ps) | State |
+|--------|----------------------|-------------------------|-------|
+| 1-fin trim inverters (sign-off run of commit "Design review: DR-36's offset deck as built") | 9.65 | 3.39 | replaced |
+| Trim inverters of 4 fins with a dummy load, lock point trimmed again | 5.44 | 2.82 | built; all nine lock points within 2 ps |
+| As above, with the start-path inverters at 16 fins | 5.64 | 2.62 | not kept; the lock point follows the replica rail's offset |
+| As above, with the pump's DN copy mirror and PMOS diode at four times their fins | 5.08 | 2.19 | not kept; the lock point, set by the rail's offset and the pulser's devices, is the largest part |
 
 
 ## 7 Loop model
