@@ -16,55 +16,55 @@ Rebec is a 6.0 to 8.0 GHz transmit clock for the serializer of a serial-link PHY
 
 ## 2 Results
 
-The table below gives the rows of the specification and the project's own rows, from the sign-off run of this revision (`.ci/run` on a clean clone of commit "Design review: DR-36's offset deck as built"; every row that the three sign-off runs of the revision before it also ran gave the same figure) on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
+The table below gives the rows of the specification and the project's own rows, from the sign-off run of this revision (`.ci/run` on a clean clone of commit "Pending and the offset failure note: the 4-fin trim kept, lock_point_low met, the offset spread's figures with it") on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
 
 | Row | Limit | Figure, worst corner | Run |
 |-----|-------|----------------------|-----|
 | range_low, range_high | 6.0 to 8.0 GHz covered | 5.33 to 9.00 GHz (ff_cold, ss_hot) | ring bench, transistors |
 | band_overlap | at least 10 % | 17.8 % (ss_hot) | ring bench, transistors |
-| lock_tt | at most 2 ps | 0.90 ps | whole transistor loop, tt |
-| lock | at most 2 ps | 1.89 ps (ff_cold); 0.90 at tt, 0.46 at ss_hot | whole loop at tt, split run at ss_hot and ff_cold |
+| lock_tt | at most 2 ps | 0.81 ps | whole transistor loop, tt |
+| lock | at most 2 ps | 0.81 ps (tt); 0.43 at ss_hot, 0.51 at ff_cold | whole loop at tt, split run at ss_hot and ff_cold |
 | power | at most 12 mW | 4.65 mW | whole transistor loop, tt |
-| ref_spur | at most -30 dBc | -40.7 dBc (tt), a margin of 10.7 dB; -40.8 at ss_hot, -41.4 at ff_cold | whole loop at tt, split run at ss_hot and ff_cold |
-| duty | 44 to 56 % | 46.2 to 48.6 % | whole loop at tt, split run at ss_hot and ff_cold |
-| model_agreement | within 20 % | 8.1 % (ff_cold); 2.0 at tt, 4.0 at ss_hot | loop bench, model against transistors |
+| ref_spur | at most -30 dBc | -38.3 dBc (ss_hot), a margin of 8.3 dB; -40.2 at tt, -42.4 at ff_cold | whole loop at tt, split run at ss_hot and ff_cold |
+| duty | 44 to 56 % | 46.4 to 48.4 % | whole loop at tt, split run at ss_hot and ff_cold |
+| model_agreement | within 20 % | 8.5 % (ff_cold); 2.1 at tt, 4.3 at ss_hot | loop bench, model against transistors |
 | logic_bench | no failed case | 0 of 131 cases (1548 checks) | logic bench, sequencer RTL around the model |
 | out_of_band | flagged | flagged in all 6 out-of-band cases | logic bench, sequencer RTL around the model |
 | logic_reset | no unknown output | 0 | logic bench, Icarus reset test of the RTL |
-| jitter | at most 3.0 ps | 0.52 ps (ss_hot); 0.40 at tt, 0.33 at ff_cold | model bench, model estimate from block noise |
-| jitter_stretch (stretch) | at most 2.2 ps | 0.52 ps (ss_hot) | model bench, model estimate from block noise |
+| jitter | at most 3.0 ps | 0.50 ps (ss_hot); 0.38 at tt, 0.32 at ff_cold | model bench, model estimate from block noise |
+| jitter_stretch (stretch) | at most 2.2 ps | 0.50 ps (ss_hot) | model bench, model estimate from block noise |
 | lock_time | at most 10 us | 2.51 us (ss_hot); 2.07 at tt and ff_cold | model bench, sequencer RTL around the model fitted at each corner |
-| spur_third | at most -30 dBc | -34.4 dBc, the worst of seeds 1 to 20 (seed 20, at two thirds of the output) | mismatch bench, transistors, tt |
+| spur_third | at most -30 dBc | -35.1 dBc, the worst of seeds 1 to 20 (seed 17, at two thirds of the output) | mismatch bench, transistors, tt |
 | route, setup_slack, hold_slack | see the specification | not built | |
-| offset_spread (own) | within 4 ps | 9.65 ps (seed 16 of 1 to 20), missed; sigma 3.4 ps | mismatch bench, transistors, tt |
-| inj_offset (own) | within 4 ps | -1.82 ps (ss_hot); +1.75 at tt, +1.26 at ff_cold | model bench block runs, transistors |
-| residual_agreement (own) | within 1.5 ps | -1.01 ps (tt); +0.01 at ss_hot, -0.23 at ff_cold | loop bench, model against transistors |
-| track_residual (own) | within 6.6 ps | -2.37 ps (ff_cold); +0.35 at tt, -0.65 at ss_hot | whole loop at tt, split run at ss_hot and ff_cold |
-| lock_point, _low, _high (own) | within 2 ps | +2.75 ps at 2.0 GHz at ss_hot, missed; the other eight points within 1.7 ps | ring bench, transistors |
-| pulse_width_spread (own) | at most 0.01 | 0.0427 (ff_cold), missed; 0.0113 at tt, missed | ring bench, transistors |
+| offset_spread (own) | within 4 ps | 5.44 ps (seed 8 of 1 to 20), missed; sigma 2.8 ps | mismatch bench, transistors, tt |
+| inj_offset (own) | within 4 ps | -2.77 ps (ss_hot); +1.03 at tt, +0.68 at ff_cold | model bench block runs, transistors |
+| residual_agreement (own) | within 1.5 ps | +0.89 ps (ss_hot); -0.78 at tt, -0.32 at ff_cold | loop bench, model against transistors |
+| track_residual (own) | within 6.6 ps | +3.94 ps (ss_hot); +1.14 at tt, +0.06 at ff_cold | whole loop at tt, split run at ss_hot and ff_cold |
+| lock_point, _low, _high (own) | within 2 ps | +1.87 ps at 2.0 GHz at ss_hot; the other eight points within 1.6 ps | ring bench, transistors |
+| pulse_width_spread (own) | at most 0.01 | 0.0533 (ff_cold), missed; 0.0169 at tt, missed | ring bench, transistors |
 | bench_start_ring, _model, _loop (own) | at most 1 mV | 1.22 mV at ff_cold in the ring bench, missed; 0.90 mV in the model and loop benches | ring, model and loop bench block runs, transistors |
 | rail_settle (own) | at most 2 ns | 9.4 ns at ss_hot, missed, the run's length because vrep settles 1.07 mV below vvirt and never comes within 1 mV; 1.92 ns at tt | rail bench, transistors |
-| pfd_zero_move (own) | within 0.3 ps | 0.054 ps (ff_cold) | model bench block runs, transistors |
-| beta (own) | 0.2 to 0.3 | 0.276 to 0.290 | ring bench, transistors |
+| pfd_zero_move (own) | within 0.3 ps | 0.0006 ps (ss_hot) | model bench block runs, transistors |
+| beta (own) | 0.2 to 0.3 | 0.271 to 0.286 | ring bench, transistors |
 | kick (own) | at most 0.3 ps | 0.003 ps | ring bench, transistors |
-| pm_on (own) | at least 55 deg | 77.2 deg (ff_cold) | model bench, model |
+| pm_on (own) | at least 55 deg | 78.1 deg (ff_cold) | model bench, model |
 | pm_off (own) | at least 55 deg | 62.6 deg (ff_cold) | acquisition bench, model |
-| track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 1.87 to 4.70 MHz | model bench, model |
+| track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 1.93 to 4.55 MHz | model bench, model |
 | park_time (own) | at most 100 ns | 71.8 ns (ss_hot) | acquisition bench block runs, transistors |
 
-The mismatch bench runs seeds 1 to 20 at tt, each with every device's threshold offset drawn at 15 mV over the square root of its fin count. Its combiner spurs hold the specification's row with 4.4 dB of margin. The PFD-and-pump zero against the injection lock point, which the nominal part holds at +1.75 ps, spreads with a standard deviation of 3.4 ps and reaches +9.65 ps on seed 16. That part's drift alone would give a reference spur of -29.8 dBc (model estimate, no edge kicks), so the ref_spur row, which the loop bench measures on the nominal part, would be missed by the worst of 20 parts. Over seeds 1 to 100 (`make spurs100`) the worst combiner spur read -33.3 dBc and the offset 9.97 ps, with 29 parts outside 4 ps. The row offset_spread stands in `signoff/pending` with three attempts (datasheet section 6).
+The mismatch bench runs seeds 1 to 20 at tt, each with every device's threshold offset drawn at 15 mV over the square root of its fin count. Its combiner spurs hold the specification's row with 4.9 dB of margin. The PFD-and-pump zero against the injection lock point, which the nominal part holds at +1.03 ps, spreads with a standard deviation of 2.8 ps and reaches +5.44 ps on seed 8. That part's drift alone would give a reference spur of -34.8 dBc (model estimate, no edge kicks). With the start path's earlier 1-fin trim the same run read 9.65 ps and -29.8 dBc, beyond the specification's -30 dBc for the reference spur, which the loop bench measures on the nominal part. SPURS100 The row offset_spread stands in `signoff/pending` with three attempts (datasheet section 6).
 
-The model bench also prints a reference spur estimate of -45.7, -45.8 and -49.2 dBc at tt, ss_hot and ff_cold. It holds the drift that the steady offset leaves and nothing else, so it reads 5 to 8 dB below the transistor loop's spur above, because the output edge that the injected p0 fall makes comes about 3.5 ps early and is not in the model yet. The row ref_spur is the transistor loop's figure.
+The model bench also prints a reference spur estimate of -50.6, -42.4 and -54.3 dBc at tt, ss_hot and ff_cold. It holds the drift that the steady offset leaves and nothing else, so it reads 4 to 12 dB below the transistor loop's spur above, because the output edge that the injected p0 fall makes comes about 3.5 ps early and is not in the model yet. The row ref_spur is the transistor loop's figure.
 
-Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. All three planted faults were caught. The sign-off run named above took 22 minutes of wall time (1294 s) for the whole of `.ci/run` on the 8-core machine that ran it, where its bench runs go side by side, and 92.1 CPU minutes in all, the planted faults' reruns included. The longest run was the mismatch bench at 13.9 CPU minutes. Earlier revisions' runs of the same loop, model and ring decks read up to 1.6 times as much on a loaded machine (107.5 to 160.1 CPU minutes before the mismatch bench was added), so the 150-minute budget keeps a margin of about that size. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about 50 minutes of wall time.
+Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. All three planted faults were caught. The sign-off run named above took 23 minutes of wall time (1366 s) for the whole of `.ci/run` on the 8-core machine that ran it, where its bench runs go side by side, and 93.4 CPU minutes in all, the planted faults' reruns included. The longest run was the mismatch bench at 14.9 CPU minutes. Earlier revisions' runs of the same loop, model and ring decks read up to 1.6 times as much on a loaded machine (107.5 to 160.1 CPU minutes before the mismatch bench was added), so the 150-minute budget keeps a margin of about that size. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about 50 minutes of wall time.
 
 The random jitter, the loop's power and the figure of merit 10 log10(jitter² x power / 1 mW) at each corner are given below. The jitter is the model's estimate from the blocks' simulated noise and sensitivities (model bench), with the reference source assumed clean (-150 dBc/Hz from 1 MHz at 312.5 MHz; datasheet section 7); the power is the transistor loop's.
 
 | Corner | Jitter, 100 kHz to 156 MHz (ps) | Power (mW) | FOM (dB) |
 |--------|---------------------------------|------------|----------|
-| tt | 0.40 | 4.65 | -241.4 |
-| ss_hot | 0.52 | 3.12 | -240.7 |
-| ff_cold | 0.33 | 6.82 | -241.3 |
+| tt | 0.38 | 4.65 | -241.6 |
+| ss_hot | 0.50 | 3.12 | -241.0 |
+| ff_cold | 0.32 | 6.82 | -241.6 |
 
 ## 3 Sequencer
 
