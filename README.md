@@ -52,7 +52,7 @@ The table below gives the rows of the specification and the project's own rows, 
 | track_bw_low, track_bw_high (own) | 1.5 to 6 MHz | 1.93 to 4.55 MHz | model bench, model |
 | park_time (own) | at most 100 ns | 71.8 ns (ss_hot) | acquisition bench block runs, transistors |
 
-The mismatch bench runs seeds 1 to 20 at tt, each with every device's threshold offset drawn at 15 mV over the square root of its fin count. Its combiner spurs hold the specification's row with 4.9 dB of margin. The PFD-and-pump zero against the injection lock point, which the nominal part holds at +1.03 ps, spreads with a standard deviation of 2.8 ps and reaches +5.44 ps on seed 8. That part's drift alone would give a reference spur of -34.8 dBc (model estimate, no edge kicks). With the start path's earlier 1-fin trim the same run read 9.65 ps and -29.8 dBc, beyond the specification's -30 dBc for the reference spur, which the loop bench measures on the nominal part. SPURS100 The row offset_spread stands in `signoff/pending` with three attempts (datasheet section 6).
+The mismatch bench runs seeds 1 to 20 at tt, each with every device's threshold offset drawn at 15 mV over the square root of its fin count. Its combiner spurs hold the specification's row with 4.9 dB of margin. The PFD-and-pump zero against the injection lock point, which the nominal part holds at +1.03 ps, spreads with a standard deviation of 2.8 ps and reaches +5.44 ps on seed 8. That part's drift alone would give a reference spur of -34.8 dBc (model estimate, no edge kicks). With the start path's earlier 1-fin trim the same run read 9.65 ps and -29.8 dBc, beyond the specification's -30 dBc for the reference spur, which the loop bench measures on the nominal part. Over seeds 1 to 100 (`make spurs100`) the worst combiner spur read -33.9 dBc, and the offset reached 9.52 ps with a standard deviation of 3.1 ps and 32 parts outside 4 ps, against 3.4 ps and 29 parts with the 1-fin trim, so the trim narrows the spread by about a tenth. The worst parts' drift alone would leave a reference spur near -30 dBc (model estimate), so the specification's reference spur is not held over mismatch, although the nominal loop meets it with 8.3 dB of margin. The row offset_spread stands in `signoff/pending` with three attempts (datasheet section 6).
 
 The model bench also prints a reference spur estimate of -50.6, -42.4 and -54.3 dBc at tt, ss_hot and ff_cold. It holds the drift that the steady offset leaves and nothing else, so it reads 4 to 12 dB below the transistor loop's spur above, because the output edge that the injected p0 fall makes comes about 3.5 ps early and is not in the model yet. The row ref_spur is the transistor loop's figure.
 

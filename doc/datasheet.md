@@ -295,17 +295,19 @@ The results of the sign-off run named in the README are given below.
 
 The taps' own edges move little between seeds, so the spread of the spurs comes from later in the output path, the combiner and the buffer, which this bench does not split. A seed's spur read over the second injected period after a 20-period start stayed within 1.4 dB of the first period's (0.10 dB on the five worst seeds) in a 20-seed run while the bench was built, and with the 1-fin trim the 12-period start and one-period read of the sign-off gave seeds 20, 18 and 2 within 0.13 dB of it.
 
-`make spurs100` ran the same bench over seeds 1 to 100, in four runs of 25 side by side, at commit "The loaded ring of the block runs and the offset deck from one procedure", whose decks are those of the sign-off run (seeds 1 to 20 gave the same figures). Its results are given below (transistors, tt).
+`make spurs100` ran the same bench over seeds 1 to 100, in four runs of 25 side by side, on each start path: at commit "README: results of this revision's sign-off run with the 4-fin trim", whose decks are those of the sign-off run, and at commit "The loaded ring of the block runs and the offset deck from one procedure", with the 1-fin trim. Seeds 1 to 20 gave the sign-off runs' figures in both. Their results are given below (transistors, tt).
 
-| Quantity | Figure |
-|----------|--------|
-| Spur at a third or two thirds of the output, worst seed (dBc) | -33.28 (seed 51, at 5.0 GHz), meets -30 |
-| Spur, mean and standard deviation (dB) | -41.2, 4.2; 7 of 100 seeds above -35 dBc |
-| Tap edges against their ideal thirds, largest magnitude (ps) | 1.41 |
-| PFD-and-pump zero against the lock point, worst magnitude (ps) | 9.97 (seed 28), misses 4 |
-| The same, mean and standard deviation (ps) | +1.97, 3.42; 29 of 100 parts outside 4 ps |
-| Reference spur that seed 28's offset gives by the drift term alone (dBc) | -29.1 (model estimate, no edge kicks) |
-| CPU (min) | 61.4 in all, 15.2 to 15.7 a run of 25 seeds |
+| Quantity | 4-fin trim | 1-fin trim |
+|----------|------------|------------|
+| Spur at a third or two thirds of the output, worst seed (dBc) | -33.86 (seed 81, at 5.0 GHz), meets -30 | -33.28 (seed 51, at 5.0 GHz), meets -30 |
+| Spur, mean and standard deviation (dB) | -41.2, 3.7 | -41.2, 4.2 |
+| Tap edges against their ideal thirds, largest magnitude (ps) | 1.35 | 1.41 |
+| PFD-and-pump zero against the lock point, worst magnitude (ps) | 9.52 (seed 71), misses 4 | 9.97 (seed 28), misses 4 |
+| The same, mean and standard deviation (ps) | +1.71, 3.14; 32 of 100 parts outside 4 ps | +1.97, 3.42; 29 of 100 parts outside 4 ps |
+| Reference spur that the worst offset gives by the drift term alone (dBc) | -30.5 (model estimate, no edge kicks) | -29.1 (model estimate, no edge kicks) |
+| CPU (min) | 67.3 in all, 16.7 to 17.0 a run of 25 seeds | 61.4 in all, 15.2 to 15.7 a run of 25 seeds |
+
+Over 100 seeds the 4-fin trim narrows the offset's spread by about a tenth, far less than the 20 seeds of the sign-off suggest (2.82 against 3.39 ps), and about a third of parts still lie outside 4 ps with either trim. The dummies that the 4-fin trim adds shift every later device's draw, so a seed is not the same part on both. The worst parts of the hundred would leave a reference spur near -30 dBc by their drift alone, so the reference spur of the specification is not held over mismatch, although the nominal loop meets it with 8.3 dB of margin.
 
 The offset spread misses its row. Its three attempts are recorded in the failure note on the offset under mismatch and are listed below (offset deck, seeds 1 to 20 at tt, transistors). The first is built in.
 

@@ -35,6 +35,8 @@ The same 20 seeds after round 2 read a mean of +1.58 ps and a standard deviation
 
 The model bench then read `inj_offset` at -2.77 ps at ss_hot and +0.68 ps at ff_cold, and the loop bench met every row at tt and ss_hot (lock drift 0.81 and 0.34 ps). At ff_cold the split run's lock drift read 2.25 ps against its limit of 2 (1.89 ps before), because its nine-cycle twin started with a pre-pulse error of -3.40 ps where the scout had read a steady -0.46 ps, and the last eight cycles still carried that settling (-3.19 ps to -0.67 ps). The twin takes over the scout's replica rail and pump dummy node, which the probe that places it does not have, and the first reading was that with the heavier start path the pulse start follows that rail level further than the placement allows. The pulse start was then found not to follow the rail. The twin's miss came from its placement, and with that corrected the 4-fin trim met every row of the loop bench at ff_cold and ss_hot (failure note on the twin's placement), so it is kept.
 
+Over seeds 1 to 100 (`make spurs100`) the first attempt's gain was small: the offset's standard deviation read 3.14 ps against 3.42 ps with the 1-fin trim, the worst part 9.52 ps against 9.97 ps, and 32 parts against 29 lay outside 4 ps. The 20 seeds above happened to favour it. The 4-fin trim stays for the lock points, which it holds within 2 ps at every corner.
+
 **Second attempt.** On top of the 4-fin trim, the pulser's start-path inverter (`Nap`, `Nan`) and its twin in the PFD's copy (`Nra_p`, `Nra_n`) went from 4 to 16 fins with their loads in proportion: the stage-1 input copies from 24 to 96 fins, the load capacitors from 2 to 8 fF and the trim inverters from 4 to 16 fins. The read-out inverters kept their 8 and 4 fins, because they drive the pulse NAND, and the trim dummy took the rest of the fourfold load. The start inverter stayed at 4 fins, since it drives the first replica stage at exactly 1/32. A dummy of 137 and 68 fins held the offset deck's nominal lock point at +0.24 ps (+0.30 before). The gating NAND then drives 20 fins of gate instead of 8, so the pulse start and the copy's delay both came about 6 ps later. Over seeds 1 to 20 the offset read a mean of +1.34 ps and a standard deviation of 2.62 ps, from -4.41 to +5.64 ps (seed 8), with 3 parts outside 4 ps. The pulse start less the copy's delay spread 1.14 ps (1.78 before), the lock point 1.67 ps and the zero 2.07 ps. The lock point did not narrow, because it follows each part's vrep at -0.37 ps a mV (correlation -0.77), and vrep spread 3.4 mV. The ring bench was not run on this attempt.
 
 **Third attempt.** The zero was split by running the PFD deck with mismatch on one group of devices at a time, the draws kept in order so that each seed stayed the same part. Over seeds 3, 5, 8 and 19, picked for large zeros, the pump's bias moved the zero by 2.63 ps rms, the PFD's flip-flops by 0.73, its output drivers by 0.64, the pump's current sources by 0.46, the dummy-node follower by 0.37, the PFD's reset by 0.11 and the steering switches by 0.09. Within the bias, the DN copy mirror (`Ncopy`) moved it by -1.99, -2.77 and +2.02 ps on seeds 3, 5 and 11 and the PMOS diode (`Npref`) by -0.48, -1.31 and -0.12 ps, while the reference and replica devices, which set UP and DN alike, moved it by 0.03 ps at most. On top of the second attempt, the copy mirror went from 30 to 120 fins and the PMOS diode from 48 to 192, so that the copy branch runs at four times its current at the same current density (its supply current was not measured). Over seeds 1 to 20 the offset read a mean of +1.35 ps and a standard deviation of 2.19 ps, from -3.39 to +5.08 ps (seed 8), with one part outside 4 ps. The zero now spread 1.34 ps. With mismatch on one group of cells at a time, seed 8's offset moved by +1.69 ps from the replica rail alone (vrep -7.0 mV, lock point +2.48 ps), by +2.35 ps from the pulser alone, by +0.13 ps from the ring, divider and buffers, and by -0.16 ps from the PFD and pump. Neither the ring bench nor the model bench was run on this attempt, and neither attempt was kept, since neither meets the row.
