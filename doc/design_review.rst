@@ -453,8 +453,9 @@ by edge. Four faults came out.
        path's trim inverters, in the pulser and in the PFD's copy, have
        4 fins and drive a dummy load that keeps their delay, and the lock
        point was trimmed again, all nine points within 2 ps. This halved
-       the worst part, which still lies outside 4 ps, and the row stands
-       in ``signoff/pending`` with its attempts. The split run's twin is
+       the worst of seeds 1 to 20 but narrowed the spread over 100 seeds
+       by only a tenth. The worst part still lies outside 4 ps, and the
+       row stands in ``signoff/pending`` with its attempts. The split run's twin is
        now placed in the loop's steady state, which its first placement
        missed by 3 ps at ff_cold with this trim.
      - Mismatch bench ``spurs`` over seeds 1 to 20 (project row
