@@ -56,7 +56,7 @@ The mismatch bench runs seeds 1 to 20 at tt, each with every device's threshold 
 
 The model bench also prints a reference spur estimate of -50.6, -42.4 and -54.3 dBc at tt, ss_hot and ff_cold. It holds the drift that the steady offset leaves and nothing else, so it reads 4 to 12 dB below the transistor loop's spur above, because the output edge that the injected p0 fall makes comes about 3.5 ps early and is not in the model yet. The row ref_spur is the transistor loop's figure.
 
-Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. All three planted faults were caught. The sign-off run named above took 23 minutes of wall time (1366 s) for the whole of `.ci/run` on the 8-core machine that ran it, where its bench runs go side by side, and 93.4 CPU minutes in all, the planted faults' reruns included. The longest run was the mismatch bench at 14.9 CPU minutes. Earlier revisions' runs of the same loop, model and ring decks read up to 1.6 times as much on a loaded machine (107.5 to 160.1 CPU minutes before the mismatch bench was added), so the 150-minute budget keeps a margin of about that size. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about 50 minutes of wall time.
+Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. All three planted faults were caught. The sign-off run named above took 23 minutes of wall time (1366 s) for the whole of `.ci/run` on the 8-core machine that ran it, where its bench runs go side by side, and 93.4 CPU minutes in all, the planted faults' reruns included. The longest run was the mismatch bench at 14.9 CPU minutes. A second run on the later commit "Design review: DR-34 with the 100-seed spread", with the same code, gave the same figures at 101.6 CPU minutes (1443 s). Earlier revisions' runs of the same loop, model and ring decks read up to 1.6 times as much on a loaded machine (107.5 to 160.1 CPU minutes before the mismatch bench was added), so the 150-minute budget keeps a margin of about that size. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about 50 minutes of wall time.
 
 The random jitter, the loop's power and the figure of merit 10 log10(jitter² x power / 1 mW) at each corner are given below. The jitter is the model's estimate from the blocks' simulated noise and sensitivities (model bench), with the reference source assumed clean (-150 dBc/Hz from 1 MHz at 312.5 MHz; datasheet section 7); the power is the transistor loop's.
 

@@ -360,4 +360,4 @@ Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. AS
 | spurs (min), 20 seeds | 14.9 | | | 13.9 | not built |
 | sum (min) | 93.4 | | | 92.1 | 129.1 |
 
-The same decks took 0.5 to 0.75 of the CPU that they took in the run before, and runs of one revision have read 107.5 to 160.1 CPU minutes in all, because the CPU of a deck grows with the load on the machine. The budget of 150 CPU minutes in all thus keeps a factor of about 1.6 in hand, and no run comes near 30. The mismatch bench costs about 16 CPU seconds a seed for the output path and 17 for the timing path, and about 2.5 minutes once for the operating point, the settled start and the timing path's calibration. Its seeds run one after another, so it is the longest run of the sign-off but not its longest in wall time, which is the whole loop at tt.
+A second run on a clean clone of commit "Design review: DR-34 with the 100-seed spread", whose code and decks are the same, gave every figure the same and took 101.6 CPU minutes (1443 s), the mismatch bench at 15.1. The same decks took 0.5 to 0.75 of the CPU that they took in the run before, and runs of one revision have read 107.5 to 160.1 CPU minutes in all, because the CPU of a deck grows with the load on the machine. The budget of 150 CPU minutes in all thus keeps a factor of about 1.6 in hand, and no run comes near 30. The mismatch bench costs about 16 CPU seconds a seed for the output path and 17 for the timing path, and about 2.5 minutes once for the operating point, the settled start and the timing path's calibration. Its seeds run one after another, so it is the longest run of the sign-off but not its longest in wall time, which is the whole loop at tt.
