@@ -135,24 +135,17 @@ proc ip_deck {name title edges vstart stop {start {}}} {
     set dff [sim::kitcell DFFHQNx1_ASAP7_75t_R $dir]
     set deck [file join $dir $name.sp]
 
-    # A segment may start the replica rail and the pump's dummy node where an
-    # earlier segment left them, and may hold the pump off until `release`, so
-    # that the divider's start-up edges pump nothing before the first
-    # reference edge resets the PFD.
+    # A segment may hold the pump off until `release`, so that the divider's
+    # start-up edges pump nothing before the first reference edge resets the
+    # PFD.
     set release {}
     if {[dict exists $start release]} {
         set release [dict get $start release]
     }
     set bits [preset::bits $band 1 0 1 $release]
     lassign $level vvirt vrep
-    if {[dict exists $start vrep]} {
-        set vrep [dict get $start vrep]
-    }
     set ic [preset::start xdut. $vstart $vrep $vvirt][preset::rail_start xdut. $vvirt $band]
     set dummy $vstart
-    if {[dict exists $start dummy]} {
-        set dummy [dict get $start dummy]
-    }
     sim::write $deck "[sim::head $title]
 .include [file join $::sim::ROOT spice rebec.sp]
 .include $dff
