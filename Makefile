@@ -8,7 +8,7 @@ CONFIG  := signoff/rebec.toml
 CORNER  ?= tt
 RUNS    := build/run
 
-.PHONY: all setup loop loop-corners ports ring rail model logic synth behavioural acquire spurs spurs100 ring-noise ring-noise-check block-noise test unit signoff pending tb clean
+.PHONY: all setup loop loop-corners ports ring rail model logic synth behavioural acquire spurs spurs100 ring-noise ring-noise-check block-noise wires2x test unit signoff pending tb clean
 
 all: loop
 
@@ -90,6 +90,20 @@ ports: setup
 # datasheet records both.
 loop-corners: setup
 	-REBEC_LOOP_MODE=full $(SIGNOFF) sim $(CONFIG) loop --corner tt,ss_hot,ff_cold
+
+# The whole sign-off with every local net at twice its estimated wire load,
+# outside CI, and each row's move from the last 0.15 fF run (make signoff).
+# A row that misses at 0.30 fF does not stop the target; the table shows it.
+WIRES2X    := build/wires2x
+WIRES_BASE ?= build/signoff/rebec/spec/values.csv
+
+wires2x: setup
+	@test -f $(WIRES_BASE) || { echo "no 0.15 fF run at $(WIRES_BASE): make signoff first"; exit 2; }
+	@mkdir -p $(WIRES2X)
+	-$(SIGNOFF) run $(CONFIG) -D wire=0.30f --out $(WIRES2X)/signoff > $(WIRES2X)/signoff.log 2>&1
+	tail -1 $(WIRES2X)/signoff.log
+	$(PYTHON) -m rebec.wiretable $(CONFIG) $(WIRES_BASE) $(WIRES2X)/signoff/spec/values.csv \
+	  | tee $(WIRES2X)/table.md
 
 # Block noise at one corner, outside CI: the free-running ring's at the
 # 2.5 GHz operating point (about 2 CPU minutes beside the preset search), and
