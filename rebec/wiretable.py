@@ -91,12 +91,12 @@ def rows(limits, base, doubled):
     table = []
     for name, low, high, unit in limits:
         entry = {"row": name, "low": low, "high": high, "unit": unit}
+        for key, run in (("base", base), ("doubled", doubled)):
+            if name in run:
+                entry[key] = worst(run[name], low, high)
         if name in base and name in doubled:
-            entry["base"] = worst(base[name], low, high)
-            entry["doubled"] = worst(doubled[name], low, high)
             entry["move"] = largest_move(base[name], doubled[name])
-        elif name in base or name in doubled:
-            raise WireError(f"row {name} is measured in one run alone")
+        entry["lost"] = sorted(set(base.get(name, {})) ^ set(doubled.get(name, {})))
         table.append(entry)
     return table
 
@@ -120,14 +120,21 @@ def markdown(table):
              "| Largest move (corner) | Margin left at 0.30 fF |",
              "|-----|-------|------|------|------|------|------|"]
     for entry in table:
-        head = f"| {entry['row']} | {limit_text(entry['low'], entry['high'])} | {entry['unit']} "
-        if "base" not in entry:
-            lines.append(head + "| not measured | not measured | | |")
-            continue
-        base, doubled, move = entry["base"], entry["doubled"], entry["move"]
-        left = number(doubled[2]) + (", missed" if doubled[2] < 0 else "")
-        lines.append(head + f"| {number(base[1])} ({base[0]}) | {number(doubled[1])} ({doubled[0]}) "
-                     f"| {move[1]:+.3g} ({move[0]}) | {left} |")
+        cells = [entry["row"], limit_text(entry["low"], entry["high"]), entry["unit"]]
+        for key in ("base", "doubled"):
+            found = entry.get(key)
+            cells.append(f"{number(found[1])} ({found[0]})" if found else "no value")
+        move = entry.get("move")
+        cells.append(f"{move[1]:+.3g} ({move[0]})" if move else "")
+        doubled = entry.get("doubled")
+        if doubled is None:
+            cells.append("")
+        else:
+            cells.append(number(doubled[2]) + (", missed" if doubled[2] < 0 else ""))
+        if entry["lost"]:
+            cells[-1] = ", ".join(filter(None, [cells[-1], "no value at " + ", ".join(entry["lost"])
+                                                + " in one run"]))
+        lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

@@ -49,7 +49,7 @@ def test_largest_move_keeps_sign():
 def test_markdown_marks_a_miss_and_unmeasured_row():
     text = wiretable.markdown(table())
     assert "| offset | -4 to 4 | ps | -2 (ss_hot) | 4.5 (tt) | +3.5 (tt) | -0.5, missed |" in text
-    assert "| route | at most 0 | violations | not measured | not measured | | |" in text
+    assert "| route | at most 0 | violations | no value | no value |  |  |" in text
     assert "| spur | at most -30 | dBc | -38 (ss_hot) | -37 (tt) | +3 (tt) | 7 |" in text
 
 
@@ -64,10 +64,13 @@ def test_garbled_or_missing_input_fails(tmp_path):
                            str(tmp_path / "none.csv")]) == 1
 
 
-def test_row_in_one_run_alone_fails(tmp_path):
+def test_lost_values_are_shown(tmp_path):
     doubled = tmp_path / "doubled.csv"
     doubled.write_text("row,where,value,unit,netlist\nspur,tt,-37.0,dBc,schematic\n")
-    with pytest.raises(wiretable.WireError):
-        wiretable.rows(wiretable.read_limits(CASES / "rows.toml"),
-                       wiretable.read_values(CASES / "base.csv"),
-                       wiretable.read_values(doubled))
+    table = wiretable.rows(wiretable.read_limits(CASES / "rows.toml"),
+                           wiretable.read_values(CASES / "base.csv"),
+                           wiretable.read_values(doubled))
+    text = wiretable.markdown(table)
+    assert "| spur | at most -30 | dBc | -38 (ss_hot) | -37 (tt) | +3 (tt) | 7, no value at ss_hot in one run |" in text
+    assert "| offset | -4 to 4 | ps | -2 (ss_hot) | no value |  | , no value at ss_hot, tt in one run |" not in text
+    assert "| offset | -4 to 4 | ps | -2 (ss_hot) | no value |  | no value at ss_hot, tt in one run |" in text
