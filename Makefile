@@ -8,7 +8,7 @@ CONFIG  := signoff/rebec.toml
 CORNER  ?= tt
 RUNS    := build/run
 
-.PHONY: all setup loop loop-corners ports ring rail model logic synth behavioural acquire spurs spurs100 ring-noise ring-noise-check block-noise test unit signoff pending tb clean
+.PHONY: all setup loop loop-corners crossings ports ring rail model logic synth behavioural acquire spurs spurs100 ring-noise ring-noise-check block-noise test unit signoff pending tb clean
 
 all: loop
 
@@ -90,6 +90,42 @@ ports: setup
 # datasheet records both.
 loop-corners: setup
 	-REBEC_LOOP_MODE=full $(SIGNOFF) sim $(CONFIG) loop --corner tt,ss_hot,ff_cold
+
+# The block benches once at the corner crossings, outside CI (about 45 CPU
+# minutes, three runs at a time). Each crossing is a sign-off corner with some
+# conditions changed by --at, so the locked corners stay as they are. The
+# model bench is the only short one that runs every block, ring and rail hold
+# the ring's, pulser's and replica rail's rows, and acquire the pump's and the
+# park's. A row that misses does not stop the target; a run that leaves no
+# table does, once the summary is written.
+CROSSINGS        := build/crossings
+CROSS_BENCHES    := model ring acquire rail
+CROSS_ss_cold    := --corner ss_hot  --at temp=-40
+CROSS_ff_hot     := --corner ff_cold --at temp=125 --at vdd=0.665
+CROSS_ff_slow_rc := --corner ff_cold --at res_scale=1.2 --at cap_scale=1.2
+CROSS_ss_fast_rc := --corner ss_hot  --at res_scale=0.8 --at cap_scale=0.8
+CROSS_NAMES      := ss_cold ff_hot ff_slow_rc ss_fast_rc
+CROSS_RUNS       := $(foreach bench,$(CROSS_BENCHES),$(foreach crossing,$(CROSS_NAMES),$(bench)_$(crossing)))
+
+crossings: setup
+	@rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS)
+	printf '%s\n' $(foreach bench,$(CROSS_BENCHES),$(foreach crossing,$(CROSS_NAMES), \
+	  "$(bench) $(crossing) $(CROSS_$(crossing))")) | \
+	xargs -P 3 -L 1 sh -c 'bench=$$0 crossing=$$1 out=$(CROSSINGS)/$$0_$$1; shift; \
+	  /usr/bin/time -f "CPU %U s user, %S s system" -o $$out.cpu \
+	    $(SIGNOFF) sim -j 1 $(CONFIG) $$bench "$$@" --out $$out > $$out.log 2>&1; \
+	  echo "$$bench at $$crossing: signoff sim exit $$?" | tee $$out.exit'
+	@{ printf '# Corner crossings\n\n'; \
+	  for run in $(CROSS_RUNS); do \
+	    printf '## %s\n\n' $$run; \
+	    if [ -f $(CROSSINGS)/$$run/spec/table.md ]; then cat $(CROSSINGS)/$$run/spec/table.md; \
+	    else echo "The run left no table."; fi; \
+	    printf '\n%s. %s\n\n```\n' "$$(cat $(CROSSINGS)/$$run.exit)" "$$(tail -n 1 $(CROSSINGS)/$$run.cpu)"; \
+	    cat $(CROSSINGS)/$$run.log; printf '```\n\n'; \
+	  done; } > $(CROSSINGS)/summary.md
+	@echo "summary in $(CROSSINGS)/summary.md"
+	@for run in $(CROSS_RUNS); do \
+	  test -f $(CROSSINGS)/$$run/spec/table.md || { echo "no table from $$run"; exit 1; }; done
 
 # Block noise at one corner, outside CI: the free-running ring's at the
 # 2.5 GHz operating point (about 2 CPU minutes beside the preset search), and
