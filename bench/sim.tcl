@@ -132,7 +132,9 @@ proc sim::run {dir deck {retry 1}} {
     }
     # A singular matrix met inside gmin stepping that then completes is only
     # a step of the operating-point search; any other one stops the bench.
-    set checked [regsub -all {Warning: singular matrix:[^\n]*\n\s*\nNote: Dynamic gmin stepping completed} $text {}]
+    # The warning can also come just before gmin stepping starts (pump
+    # currents at ff, 125 C and 0.665 V).
+    set checked [regsub -all {Warning: singular matrix:[^\n]*\n\s*\n(?:Note: Starting dynamic gmin stepping\n)?Note: Dynamic gmin stepping completed} $text {}]
     foreach pattern {
         {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)^error}
         {(?i)\merror:} {(?i)no such vector} {(?i)measure.*failed}
