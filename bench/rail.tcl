@@ -172,10 +172,39 @@ deck rail_steps "rail bench: supply and vctrl steps" [circuit $band $vctrl $leve
     $control
 
 # settling and phase
+proc read_steps {supply_quiet supply_injected control_quiet control_injected} {
+    global ref_period cycles when
+    return [sim::python rebec.rail steps --ref-period $ref_period --cycles $cycles \
+        --step supply $supply_quiet $supply_injected $when \
+        --step control $control_quiet $control_injected $when]
+}
+
 lassign $files supply_quiet supply_injected control_quiet control_injected
-set figures [sim::python rebec.rail steps --ref-period $ref_period --cycles $cycles \
-    --step supply $supply_quiet $supply_injected $when \
-    --step control $control_quiet $control_injected $when]
+set failed [catch {read_steps $supply_quiet $supply_injected $control_quiet $control_injected} figures]
+
+# A rail still moving at the end of a quiet run gets both quiet runs once
+# more with 12 ns of settling in place of 3 ns. At ss and -40 C vrep takes
+# about 7 ns to follow the supply step, and the short runs give no figure.
+if {$failed && [string match "*ended before the rail settled*" $figures]} {
+    set quiet [expr {$when + 12e-9 + 2 * $ref_period}]
+    set control "alterparam tref = $tref\n"
+    foreach {name source amount size} [list supply tsupply dsupply $supply_step \
+                                            control tcontrol dcontrol $control_step] {
+        set file rail_${name}_0_long.txt
+        append control "alterparam $source = $when\nalterparam $amount = $size\n"
+        append control "alterparam inject = 0\nreset\n"
+        append control "tran $step $quiet 0 $step uic\n"
+        append control "wrdata $file v(p0) v(vvirt) v(vrep) v(inj) v(vdd) v(vctrl)\nrusage time\n"
+        append control "alterparam $source = 1\nalterparam $amount = 0\n"
+        set ${name}_quiet [file join [sim::workdir] $file]
+    }
+    deck rail_steps_long "rail bench: supply and vctrl steps, longer settling" \
+        [circuit $band $vctrl $level $start] $control
+    set failed [catch {read_steps $supply_quiet $supply_injected $control_quiet $control_injected} figures]
+}
+if {$failed} {
+    error $figures
+}
 
 # ------------------------------------------------------------------------------
 # Figures
