@@ -91,13 +91,14 @@ ports: setup
 loop-corners: setup
 	-REBEC_LOOP_MODE=full $(SIGNOFF) sim $(CONFIG) loop --corner tt,ss_hot,ff_cold
 
-# The block benches once at the corner crossings, outside CI (about 45 CPU
+# The block benches once at the corner crossings, outside CI (about 60 CPU
 # minutes, three runs at a time). Each crossing is a sign-off corner with some
 # conditions changed by --at, so the locked corners stay as they are. The
 # model bench is the only short one that runs every block, ring and rail hold
 # the ring's, pulser's and replica rail's rows, and acquire the pump's and the
-# park's. A row that misses does not stop the target; a run that leaves no
-# table does, once the summary is written.
+# park's. A row that misses does not stop the target, and a bench that fails
+# leaves its rows unmeasured in the summary. A run that leaves no table stops
+# the target once the summary is written.
 CROSSINGS        := build/crossings
 CROSS_BENCHES    := model ring acquire rail
 CROSS_ss_cold    := --corner ss_hot  --at temp=-40
