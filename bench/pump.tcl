@@ -243,9 +243,11 @@ $pump
 }
 
 # Rising edges at the given times, each held high for half a period
-proc pump::edges {times vdd} {
-    variable period
+proc pump::edges {times vdd {period ""}} {
     variable edge
+    if {$period eq ""} {
+        set period $::pump::period
+    }
     set points {0 0}
     foreach time $times {
         set rise [expr {$time - $edge / 2}]
@@ -260,17 +262,20 @@ proc pump::edges {times vdd} {
 # detector alone: after div's edge, which centres the skew sweep, and after
 # the reference pin's edge, which turns the zero's skew (div against ref_r)
 # into a skew between the two pins. The first alone also takes in the delay
-# of div's drive copies.
-proc pump::replica_delay {vctrl level} {
-    variable period
+# of div's drive copies. A reference period other than 312.5 MHz's is given
+# with a tag for the deck's name.
+proc pump::replica_delay {vctrl level {period ""} {tag ""}} {
     variable edge
+    if {$period eq ""} {
+        set period $::pump::period
+    }
     set dir [sim::workdir]
     set vdd [sim::vdd]
     set first 2e-9
     set times [list $first [expr {$first + $period}] [expr {$first + 2 * $period}]]
     set stop [expr {$first + 2.6 * $period}]
-    set deck [sim::write [file join $dir pump_delay.sp] \
-        "[pump::zero_deck "PFD replica delay" low $vdd [pump::edges $times $vdd] [pump::edges $times $vdd] $stop $vctrl $level 0]
+    set deck [sim::write [file join $dir pump_delay[expr {$tag eq "" ? "" : "_$tag"}].sp] \
+        "[pump::zero_deck "PFD replica delay" low $vdd [pump::edges $times $vdd $period] [pump::edges $times $vdd $period] $stop $vctrl $level 0]
 .control
 run
 rusage
@@ -295,16 +300,20 @@ echo replica_delay = \$&delay
 # One run whose div edge steps through the skews (ps), one reference cycle each,
 # after a few settling cycles at zero skew. The replica's receiver passes no
 # first ref edge, so div also starts one cycle late, or the long first DN
-# pulse would drain the dummy node.
-proc pump::zero {gain vctrl level {delay ""}} {
-    variable period
+# pulse would drain the dummy node. A tag follows the gain in the deck's and
+# the figures' names.
+proc pump::zero {gain vctrl level {delay ""} {period ""} {tag ""}} {
     variable skews
     variable settle
+    if {$period eq ""} {
+        set period $::pump::period
+    }
     set dir [sim::workdir]
     set vdd [sim::vdd]
     if {$delay eq ""} {
-        set delay [pump::replica_delay $vctrl $level]
+        set delay [pump::replica_delay $vctrl $level $period $tag]
     }
+    set key [expr {$tag eq "" ? $gain : "${gain}_$tag"}]
     lassign $delay centre pin
 
     set first 2e-9
@@ -319,9 +328,9 @@ proc pump::zero {gain vctrl level {delay ""}} {
         lappend refs $time
     }
     set stop [expr {$first + ([llength $steps] - 0.4) * $period}]
-    set name pump_zero_$gain
+    set name pump_zero_$key
     set deck [sim::write [file join $dir $name.sp] \
-        "[pump::zero_deck "PFD-and-pump zero, gain $gain" $gain $vdd [pump::edges $refs $vdd] [pump::edges $divs $vdd] $stop $vctrl $level]
+        "[pump::zero_deck "PFD-and-pump zero, gain $gain" $gain $vdd [pump::edges $refs $vdd $period] [pump::edges $divs $vdd $period] $stop $vctrl $level]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -338,14 +347,14 @@ wrdata $name.txt v(xpfd.ref_r) v(div) v(up) v(dn) i(vctrl) v(xcp.dummy) v(vrep) 
     set rail [sim::python rebec.ring rail --start [expr {$first - 400e-12}] --stop $first \
         [file join $dir $name.txt]]
     set result [dict create \
-        zero_${gain}_ps               [expr {1e12 * [dict get $found zero]}] \
-        zero_slope_${gain}_fc_per_ps  [expr {1e15 * 1e-12 * [dict get $found slope]}] \
-        reset_overlap_${gain}_ps      [expr {1e12 * [dict get $found overlap]}] \
-        later_peak_${gain}_v          [dict get $found later_peak] \
-        replica_delay_${gain}_ps      [expr {1e12 * $pin}] \
-        replica_centre_${gain}_ps     [expr {1e12 * $centre}] \
-        zero_start_rail_${gain}_mv    [dict get $rail rail_offset_mv] \
-        zero_cpu_${gain}_s            [sim::cpu_seconds $log]]
+        zero_${key}_ps              [expr {1e12 * [dict get $found zero]}] \
+        zero_slope_${key}_fc_per_ps [expr {1e15 * 1e-12 * [dict get $found slope]}] \
+        reset_overlap_${key}_ps     [expr {1e12 * [dict get $found overlap]}] \
+        later_peak_${key}_v         [dict get $found later_peak] \
+        replica_delay_${key}_ps     [expr {1e12 * $pin}] \
+        replica_centre_${key}_ps    [expr {1e12 * $centre}] \
+        zero_start_rail_${key}_mv   [dict get $rail rail_offset_mv] \
+        zero_cpu_${key}_s           [sim::cpu_seconds $log]]
     dict for {name value} $result {
         sim::figure $name $value
     }
