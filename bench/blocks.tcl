@@ -204,14 +204,23 @@ proc blocks::count_cpu {log} {
 set ::blocks::first_fall   5
 set ::blocks::probe_periods 15.0
 
+# A ring faster than 2.5 GHz takes its pulses on a later fall, no earlier in
+# time than the sixth at 2.5 GHz, because at 2.67 GHz the sixth fall left
+# vrep 1.0 mV off vvirt (tt).
+proc blocks::pulsed_fall {frequency} {
+    set scaled [expr {int(ceil($::blocks::first_fall * $frequency / 2.5e9 - 1e-6))}]
+    return [expr {max($::blocks::first_fall, $scaled)}]
+}
+
 proc blocks::correction {name band vctrl level frequency shares} {
     set period [expr {1.0 / $frequency}]
     set edge   [expr {$::blocks::probe_periods * $period}]
     set probe  [lindex [blocks::runs ${name}_probe $band $vctrl $level [list $edge] 1 0.4e-9] 0]
+    set first  [blocks::pulsed_fall $frequency]
     set quiet_at [dict get [sim::python rebec.ring targets --probe $probe \
-        --probe-edge $edge --first $::blocks::first_fall 0.0] tref]
+        --probe-edge $edge --first $first 0.0] tref]
     set targets [sim::python rebec.ring targets --probe $probe --probe-edge $edge \
-        --first $::blocks::first_fall {*}$shares]
+        --first $first {*}$shares]
     set runs  [blocks::runs ${name}_pulsed $band $vctrl $level [dict get $targets tref] 1 \
         [expr {5.75 * $period}]]
     set quiet [lindex [blocks::runs ${name}_quiet $band $vctrl $level [list $quiet_at] 0 \
@@ -228,13 +237,13 @@ proc blocks::correction {name band vctrl level frequency shares} {
 # its lag is read on an injected fall: the first retimed fall from the
 # correction runs' pulse fall on takes a pulse at the lock point. p0 is read at the mid-level that the
 # lock point is read at. Returns the lag in ps, and prints it beside the
-# free-running lag of the same fall.
-proc blocks::div_lag {name band vctrl level frequency correction} {
+# free-running lag of the same fall, with a tag before the unit where given.
+proc blocks::div_lag {name band vctrl level frequency correction {tag ""}} {
     set period [expr {1.0 / $frequency}]
     set probe  [dict get $correction probe]
     set vdd    [sim::vdd]
     set free   [sim::python rebec.preset $probe --vdd $vdd --retimed-after 0 \
-        --first $::blocks::first_fall]
+        --first [blocks::pulsed_fall $frequency]]
     set share  [format %.6f [expr {1e-12 * [dict get $correction lock_ps] * $frequency}]]
     set tref   [dict get [sim::python rebec.ring targets --probe $probe \
         --probe-edge [expr {$::blocks::probe_periods * $period}] --first [dict get $free index] \
@@ -244,8 +253,9 @@ proc blocks::div_lag {name band vctrl level frequency correction} {
     set injected [sim::python rebec.preset $run --vdd $vdd \
         --retimed-after [expr {[dict get $free fall] - 0.25 * $period}]]
     set lag [expr {1e12 * [dict get $injected lag]}]
-    sim::figure div_lag_free_ps [expr {1e12 * [dict get $free lag]}]
-    sim::figure div_lag_ps $lag
+    set tag [expr {$tag eq "" ? "" : "_$tag"}]
+    sim::figure div_lag_free${tag}_ps [expr {1e12 * [dict get $free lag]}]
+    sim::figure div_lag${tag}_ps $lag
     return $lag
 }
 
@@ -319,7 +329,7 @@ proc blocks::json {items {indent "  "}} {
 # lists), window, injection (nominal, low and high to a correction table;
 # a missing end takes the nominal table), currents (pump::currents), park
 # (pump::park), zero_low_ps, zero_high_ps, offset_ps, kick_rise_ps and
-# kick_fall_ps.
+# kick_fall_ps, and where measured offset_low_ps and offset_high_ps.
 proc blocks::write_params {path fields} {
     set bands {}
     dict for {band points} [dict get $fields bands] {
@@ -362,6 +372,11 @@ proc blocks::write_params {path fields} {
         offset_ps number [dict get $fields offset_ps] \
         kicks     section [list rise_ps number [dict get $fields kick_rise_ps] \
             fall_ps number [dict get $fields kick_fall_ps]]]
+    foreach name {offset_low_ps offset_high_ps} {
+        if {[dict exists $fields $name]} {
+            lappend items $name number [dict get $fields $name]
+        }
+    }
     if {[llength $injection]} {
         lappend items injection section $injection
     }
