@@ -76,6 +76,53 @@ set move [expr {1e12 * (([dict get $preset div_delay] - [dict get $preset ref_de
     - ([dict get $bare div_delay] - [dict get $bare ref_delay]))}]
 
 # ------------------------------------------------------------------------------
+# Range ends: 250 MHz into 2.0 GHz and 333 MHz into 2.67 GHz
+# ------------------------------------------------------------------------------
+
+# Each end gets its own band and vctrl, a correction curve of four pulses
+# 5 and 15 ps either side of the nominal lock point, the divider's lag and
+# the PFD-and-pump zero with gain high at its own reference period. The
+# ring bench holds the three lock points within 2 ps of each other, and four
+# points read lock and beta for an end lock up to 5 ps off the nominal one.
+# The band search shares its tuning runs with the 2.5 GHz search.
+proc range_end {end frequency tag lock_ps} {
+    set period [expr {8.0 / $frequency}]
+    set found  [preset::find $frequency $period 1]
+    set band   [dict get $found band]
+    set vctrl  [dict get $found vctrl]
+    set level  [list [dict get $found run vvirt] [dict get $found run vrep]]
+    set shares {}
+    foreach step {-15 -5 5 15} {
+        lappend shares [format %.6f [expr {1e-12 * ($lock_ps + $step) * $frequency}]]
+    }
+    set correction [blocks::correction $end $band $vctrl $level $frequency $shares]
+    set lag  [blocks::div_lag $end $band $vctrl $level $frequency $correction $end]
+    set zero [pump::zero high $vctrl $level "" $period $tag]
+    set pin  [expr {[dict get $zero replica_delay_high_${tag}_ps] + [dict get $zero zero_high_${tag}_ps]}]
+    set lock [dict get $correction lock_ps]
+    return [dict create band $band vctrl $vctrl level $level frequency $frequency \
+        lock_ps $lock beta [dict get $correction beta] table [dict get $correction table] \
+        offset_ps [blocks::offset_ps [dict get $found run] $lock $pin $lag] \
+        start_rail_mv [expr {abs([dict get $zero zero_start_rail_high_${tag}_mv])}]]
+}
+
+set range [dict create]
+set range_tables [dict create]
+set range_offsets [dict create]
+foreach end {low high} frequency {2.0e9 2.6667e9} tag {250mhz 333mhz} {
+    set found_end [range_end $end $frequency $tag $lock_ps]
+    dict set range $end $found_end
+    dict set range_tables $end [dict get $found_end table]
+    dict set range_offsets offset_${end}_ps [dict get $found_end offset_ps]
+    set rail [expr {max($rail, $::blocks::start_rail_mv, [dict get $found_end start_rail_mv])}]
+    sim::figure band_$end        [dict get $found_end band]
+    sim::figure vctrl_${end}_v   [dict get $found_end vctrl]
+    sim::figure lock_ps_$end     [dict get $found_end lock_ps]
+    sim::figure beta_$end        [dict get $found_end beta]
+    sim::figure offset_${end}_ps [dict get $found_end offset_ps]
+}
+
+# ------------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------------
 
@@ -86,10 +133,10 @@ lassign [blocks::tuning_points $band] tuned_vctrl tuned_freq
 set params [file join $dir model_params.json]
 blocks::write_params $params [dict create \
     bands [dict create $band [list $tuned_vctrl $tuned_freq]] window [list $low $high] \
-    injection [dict create nominal [dict get $correction table]] \
+    injection [dict merge [dict create nominal [dict get $correction table]] $range_tables] \
     currents $currents park $park filter [pump::filter $vlock] \
     zero_low_ps $pin(low) zero_high_ps $pin(high) offset_ps $offset(high) \
-    kick_rise_ps [dict get $correction drift_ps] kick_fall_ps 0]
+    kick_rise_ps [dict get $correction drift_ps] kick_fall_ps 0 {*}$range_offsets]
 set model [sim::python rebec.model figures $params --band $band \
     --pump [file join $dir pump_currents.txt]]
 
@@ -144,8 +191,7 @@ dict for {name values} $jitter {
     }
 }
 
-# the model's range-end spur estimates would read the nominal curve here
-set model [dict remove $model ref_spur_est_low_dbc ref_spur_est_high_dbc park_ns]
+set model [dict remove $model park_ns]
 
 sim::figure window_low_v       $low
 sim::figure window_high_v      $high
