@@ -163,6 +163,29 @@ def test_garbled_pump_table_fails(capsys, tmp_path, text):
     assert cli.main(["figures", str(EXAMPLE), "--pump", str(tmp_path / "absent.txt")]) == 1
 
 
+def line_curve(beta, lock_ps):
+    error = [5.0 * step for step in range(-6, 7)]
+    return {"error_ps": error, "shift_ps": [-beta * (x - lock_ps) for x in error]}
+
+
+# Each range end with its own straight curve and offset, no kicks: the spur is
+# a sawtooth of beta / (1 - beta) times the offset, 20 log10(d / T_out).
+@pytest.mark.parametrize("ends", [((0.2, 3.0), (0.35, -2.0)), ((0.35, -2.0), (0.2, 3.0))])
+def test_range_end_spurs_take_their_own_curve_and_offset(capsys, tmp_path, ends):
+    data = json.loads(EXAMPLE.read_text())
+    data["kicks"] = {"rise_ps": 0.0, "fall_ps": 0.0}
+    for name, (beta, offset) in zip(("low", "high"), ends):
+        data["injection"][name] = line_curve(beta, 1.5)
+        data[f"offset_{name}_ps"] = offset
+    path = tmp_path / "ends.json"
+    path.write_text(json.dumps(data))
+    value = figures(capsys, path)
+    for name, (beta, offset), f_out in zip(("low", "high"), ends, (6e9, 8e9)):
+        drift = beta / (1 - beta) * abs(offset) * 1e-12
+        assert value[f"ref_spur_est_{name}_dbc"] == pytest.approx(
+            20 * math.log10(drift * f_out), abs=0.05)
+
+
 def test_band_can_be_chosen(capsys):
     lines = dict(run(capsys, "figures", EXAMPLE, "--band", 6))
     assert lines["band"] == 6

@@ -8,6 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from rebec.model import curves
+from rebec.model.params import load
+
 SIM = Path(__file__).resolve().parent.parent / "bench" / "sim.tcl"
 
 
@@ -133,3 +136,79 @@ def test_open_replica_plates_start_at_their_stage_node(tmp_path):
     assert "v(xdut.xpulser.rb11)=0.566" in words
     assert "v(xdut.xpulser.rb21)=0.0" in words
     assert "v(xdut.xreprail.gate)=0.471" in words
+
+
+PUMP = SIM.parent / "pump.tcl"
+
+
+def test_pump_edges_are_held_high_for_half_the_given_period(tmp_path):
+    code, out, err = tcl(f"source {PUMP}\nputs [pump::edges 1e-9 0.7 4e-9]\n"
+                         "puts [pump::edges 1e-9 0.7]", tmp_path)
+    assert code == 0, err
+    assert out.splitlines() == [
+        "pwl(0 0 9.875000e-10 0 1.012500e-09 0.7 2.987500e-09 0.7 3.012500e-09 0)",
+        "pwl(0 0 9.875000e-10 0 1.012500e-09 0.7 2.587500e-09 0.7 2.612500e-09 0)"]
+
+
+# ------------------------------------------------------------------------------
+# Model parameter file
+# ------------------------------------------------------------------------------
+
+def correction_table(path, lock_ps, beta):
+    rows = [f"{x:.3f} {-beta * (x - lock_ps):.3f} 0 0" for x in (-15.0, -5.0, 5.0, 15.0)]
+    path.write_text("error_ps shift_ps error_share shift_share\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def write_params(tmp_path, extra):
+    tables = {name: correction_table(tmp_path / f"{name}.txt", lock, beta)
+              for name, lock, beta in (("nominal", 0.5, 0.28), ("low", 1.5, 0.25),
+                                       ("high", -1.0, 0.31))}
+    injection = " ".join(f"{name} {path}" for name, path in tables.items()
+                         if name == "nominal" or "tables" in extra)
+    fields = ("bands {5 {{0.2 0.3 0.4} {2.7e9 2.5e9 2.3e9}}} window {0.15 0.47} "
+              f"injection {{{injection}}} "
+              "currents {icp_up_low_ua 20 icp_dn_low_ua 21 icp_up_high_ua 480 icp_dn_high_ua 470} "
+              "park {park_level_v 0.3 park_ns 45} "
+              "filter {r1 2000 c1 5e-11 c2 2e-12 r_bypass 300} "
+              "zero_low_ps 1.0 zero_high_ps 2.0 offset_ps 0.75 kick_rise_ps 0.1 kick_fall_ps 0 "
+              + extra.get("offsets", ""))
+    path = tmp_path / "params.json"
+    code, _, err = tcl(f"source {BLOCKS}\nblocks::write_params {path} [dict create {fields}]",
+                       tmp_path)
+    return code, err, path
+
+
+@pytest.mark.parametrize("offsets", [(2.25, -1.5), (-1.5, 2.25)])
+def test_params_carry_each_range_end_curve_and_offset(tmp_path, offsets):
+    code, err, path = write_params(tmp_path, {"tables": True, "offsets":
+                                              "offset_low_ps %g offset_high_ps %g" % offsets})
+    assert code == 0, err
+    params = load(path)
+    assert (params.offset_low, params.offset_high) == pytest.approx(
+        (offsets[0] * 1e-12, offsets[1] * 1e-12), rel=1e-9, abs=0)
+    assert params.offset == pytest.approx(0.75e-12, rel=1e-9, abs=0)
+    for name, lock, beta in (("nominal", 0.5, 0.28), ("low", 1.5, 0.25), ("high", -1.0, 0.31)):
+        assert curves.correction(params, name) == pytest.approx((lock * 1e-12, beta), rel=1e-3)
+
+
+def test_params_without_range_ends_take_the_nominal_ones(tmp_path):
+    code, err, path = write_params(tmp_path, {})
+    assert code == 0, err
+    params = load(path)
+    assert params.offset_low == params.offset_high == params.offset
+    for name in ("low", "high"):
+        assert curves.correction(params, name) == pytest.approx((0.5e-12, 0.28), rel=1e-3)
+
+
+def test_params_with_a_garbled_range_end_fail(tmp_path):
+    code, err, path = write_params(tmp_path, {"tables": True, "offsets": "offset_low_ps none"})
+    assert code != 0
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("frequency, fall", [(2.0e9, 5), (2.5e9, 5), (2.6667e9, 6), (5.0e9, 10)])
+def test_pulses_fall_no_earlier_than_the_sixth_fall_at_2_5_ghz(tmp_path, frequency, fall):
+    code, out, err = tcl(f"source {BLOCKS}\nputs [blocks::pulsed_fall {frequency}]", tmp_path)
+    assert code == 0, err
+    assert int(out) == fall
