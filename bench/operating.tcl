@@ -21,8 +21,6 @@ set high [dict get $window window_high_v]
 # Ring tuning and injection at 2.5 GHz
 # ------------------------------------------------------------------------------
 
-# The range ends (2.0 and 2.67 GHz) are left to the ring bench, because their
-# band searches and correction curves would double the CPU time of a bench.
 set ends  [list $low [expr {0.5 * ($low + $high)}] $high]
 # A bench that pulses the ring sets settle, for the levels the pulses start at.
 set found [preset::find 2.5e9 $tref $settle]
