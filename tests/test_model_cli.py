@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from rebec.model import __main__ as cli
-from rebec.model import transfer
+from rebec.model import spur, transfer
 from rebec.model.params import load
 
 EXAMPLE = Path(__file__).parent / "cases" / "model_tt.json"
@@ -19,9 +19,10 @@ FIGURES = ["band", "vctrl_v", "kvco_ghz_per_v", "kvco_low_ghz_per_v", "kvco_high
            "icp_high_at_low_end_ua", "icp_low_at_high_end_ua", "icp_high_at_high_end_ua",
            "pm_on_deg", "pm_off_deg",
            "bw_on_mhz_min", "bw_on_mhz_max", "bw_off_mhz", "bw_on_ct_mhz", "bw_off_ct_mhz",
-           "pm_off_ct_deg", "tau_on_ns", "park_ns", "ref_spur_est_dbc",
-           "ref_spur_est_low_dbc", "ref_spur_est_high_dbc", "residual_ps", "steady_error_ps",
+           "pm_off_ct_deg", "tau_on_ns", "park_ns", "residual_ps", "steady_error_ps",
            "settle_ns"]
+SPUR = ["ref_spur_est_dbc", "ref_spur_drift_dbc", "ref_spur_edge_dbc"]
+EARLY_EDGE = [-4.0, -0.6] + [0.0] * 22
 
 
 def run(capsys, *argv):
@@ -68,6 +69,47 @@ def test_figures_of_the_example(capsys):
     assert value["pm_off_deg"] > 55 and value["pm_on_deg"] > 55
     assert value["residual_ps"] < 6.6
     assert value["park_ns"] == pytest.approx(45)
+
+
+def with_edges(tmp_path, *ends):
+    data = json.loads(EXAMPLE.read_text())
+    data["edge_displacement_ps"] = EARLY_EDGE
+    for end in ends:
+        data[f"edge_displacement_{end}_ps"] = [-value for value in EARLY_EDGE]
+    path = tmp_path / "edges.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_spur_needs_the_edge_displacement(capsys, tmp_path):
+    names = [name for name, _ in run(capsys, "figures", with_edges(tmp_path))]
+    at = FIGURES.index("park_ns") + 1
+    assert names == FIGURES[:at] + SPUR + FIGURES[at:]
+    names = [name for name, _ in run(capsys, "figures", with_edges(tmp_path, "high"))]
+    assert names == FIGURES[:at] + SPUR + [name.replace("_dbc", "_high_dbc") for name in SPUR] \
+        + FIGURES[at:]
+
+
+def test_spur_of_the_example_and_its_terms(capsys, tmp_path):
+    params = load(EXAMPLE)
+    beta = figures(capsys, EXAMPLE)["beta"]
+    value = dict(run(capsys, "spur", with_edges(tmp_path, "low", "high")))
+    assert sorted(value) == sorted(SPUR + [name.replace("_dbc", f"_{end}_dbc")
+                                           for name in SPUR for end in ("low", "high")])
+    assert value["ref_spur_drift_dbc"] == pytest.approx(
+        spur.estimate(beta, params.offset, params.kick_rise, params.kick_fall, 312.5e6),
+        abs=0.05)
+    assert value["ref_spur_edge_dbc"] == pytest.approx(
+        spur.spur_dbc([1e-12 * shift for shift in EARLY_EDGE], 312.5e6))
+    assert value["ref_spur_edge_low_dbc"] == pytest.approx(
+        value["ref_spur_edge_dbc"] - 20 * math.log10(312.5 / 250), abs=0.01)
+    assert max(value["ref_spur_drift_dbc"], value["ref_spur_edge_dbc"]) \
+        < value["ref_spur_est_dbc"] < -30
+
+
+def test_spur_without_any_displacement_fails(capsys):
+    assert cli.main(["spur", str(EXAMPLE)]) == 1
+    assert capsys.readouterr().out == ""
 
 
 @pytest.mark.parametrize("offset", [-5.0, 5.0])

@@ -230,39 +230,97 @@ def test_residual_needs_eight_cycles():
 # Reference spur
 # ------------------------------------------------------------------------------
 
+F_REF = 312.5e6
+T_OUT = 1 / (24 * F_REF)
+
+
+def first_harmonic_dbc(error):
+    """20 log10(pi A / T_out) of one cycle's edges, with no grid fitted."""
+    share = np.arange(24) / 24
+    amplitude = abs(2 * np.mean(np.asarray(error) * np.exp(-2j * np.pi * share)))
+    return 20 * math.log10(math.pi * amplitude / T_OUT)
+
+
+def single_edge(index, value):
+    error = np.zeros(24)
+    error[index] = value
+    return error
+
+
 @pytest.mark.parametrize("drift", [1.7e-12, -4e-12])
 def test_sawtooth_spur_is_twenty_log_d_over_t_out(drift):
-    t_out = 1 / (24 * 312.5e6)
+    # the 8-cycle grid fit takes 0.11 dB off the rule
     error = spur.time_error(drift, 0.0, 0.0)
-    assert spur.spur_dbc(error, 312.5e6) == pytest.approx(
-        20 * math.log10(abs(drift) / t_out), abs=0.01)
+    assert error[0] == 0 and error[-1] == pytest.approx(drift * 23 / 24)
+    assert spur.spur_dbc(error, F_REF) == pytest.approx(
+        20 * math.log10(abs(drift) / T_OUT) - 0.11, abs=0.03)
+
+
+def test_drift_and_early_edge_of_the_typical_loop():
+    # 0.5 ps a cycle alone, and the injected edge 3.5 ps early alone
+    assert spur.spur_dbc(spur.time_error(0.5e-12, 0.0, 0.0), F_REF) == pytest.approx(
+        -48.6, abs=0.1)
+    assert spur.spur_dbc(single_edge(0, -3.5e-12), F_REF) == pytest.approx(-43.3, abs=0.1)
+
+
+def test_same_term_as_the_loop_bench():
+    # the loop bench's reading of eight cycles of the same edges, which
+    # takes the phase at each edge's own time
+    from rebec import loop
+    error = spur.time_error(0.4e-12, -0.1e-12, 0.2e-12) + single_edge(0, -4e-12) \
+        + single_edge(1, -0.6e-12)
+    index = np.arange(8 * 24)
+    out = (index + 0.5) * T_OUT + np.tile(error, 8)
+    ref = np.arange(9) / F_REF
+    assert spur.spur_dbc(error, F_REF) == pytest.approx(loop.ref_spur_dbc(ref, out), abs=0.05)
+
+
+@pytest.mark.parametrize("late", [0.5e-12, -0.5e-12])
+def test_displacement_adds_to_the_drift_with_its_sign(late):
+    # a quarter cycle in, a late edge stands against a rising ramp's
+    # fundamental and an early one with it: -51.1 and -46.5 dBc by hand
+    ramp = spur.time_error(0.5e-12, 0.0, 0.0)
+    terms = spur.pattern(0.2, -2e-12, 0.0, 0.0, F_REF, single_edge(6, late))
+    assert spur.steady_drift(0.2, -2e-12) == pytest.approx(0.5e-12)
+    assert terms.drift == pytest.approx(spur.spur_dbc(ramp, F_REF))
+    assert terms.edge == pytest.approx(20 * math.log10(math.pi * 2 * 0.5e-12 / 24 / T_OUT),
+                                       abs=0.1)
+    expected = first_harmonic_dbc(ramp + single_edge(6, late))
+    assert expected == pytest.approx(-51.1 if late > 0 else -46.5, abs=0.05)
+    assert terms.total == pytest.approx(expected, abs=0.2)
 
 
 def test_mid_cycle_kick_alone_is_a_square_wave():
     # a step h at T/2 has a first harmonic of 2h/pi, so 20 log10(2 h / T_out)
     t_out = 1 / (24 * 250e6)
     error = spur.time_error(0.25e-12, 0.0, 0.25e-12)
+    assert error[11] == 0 and error[12] == pytest.approx(0.25e-12)
     assert spur.spur_dbc(error, 250e6) == pytest.approx(
-        20 * math.log10(2 * 0.25e-12 / t_out), abs=0.01)
+        20 * math.log10(2 * 0.25e-12 / t_out), abs=0.1)
 
 
 def test_spur_at_the_offset_budget():
-    # 4 ps at beta 0.3: drift 1.71 ps, -37.3 dBc at 8 GHz
-    assert spur.estimate(0.3, 4e-12, 0.0, 0.0, 1e9 / 3) == pytest.approx(-37.26, abs=0.02)
+    # 4 ps at beta 0.3: drift 1.71 ps, -37.4 dBc at 8 GHz
+    assert spur.estimate(0.3, 4e-12, 0.0, 0.0, 1e9 / 3) == pytest.approx(-37.37, abs=0.02)
 
 
 def test_mid_cycle_kick_against_the_drift_halves_the_period():
     # a 2 ps ramp with a -1 ps step at T/2 repeats twice a cycle: no f_ref term
     error = spur.time_error(1e-12, 0.0, -1e-12)
-    assert spur.spur_dbc(error, 312.5e6) < -200
-    t_out = 1 / (24 * 312.5e6)
+    assert spur.spur_dbc(error, F_REF) < -80
     error = spur.time_error(1e-12, 0.0, 1e-12)
-    assert spur.spur_dbc(error, 312.5e6) == pytest.approx(
-        20 * math.log10(2e-12 / t_out), abs=0.01)
+    assert spur.spur_dbc(error, F_REF) == pytest.approx(
+        20 * math.log10(2e-12 / T_OUT), abs=0.1)
 
 
 def test_garbled_time_error_fails():
     with pytest.raises(ModelError):
-        spur.spur_dbc([1e-12, math.nan] * 8, 312.5e6)
+        spur.spur_dbc([1e-12, math.nan] * 12, F_REF)
     with pytest.raises(ModelError):
-        spur.spur_dbc([1e-12] * 3, 312.5e6)
+        spur.spur_dbc([1e-12] * 3, F_REF)
+
+
+@pytest.mark.parametrize("shift", [[0.0] * 23, [0.0] * 23 + [math.inf], "early"])
+def test_garbled_displacement_fails(shift):
+    with pytest.raises((ModelError, ValueError)):
+        spur.pattern(0.3, 1e-12, 0.0, 0.0, F_REF, shift)

@@ -49,6 +49,17 @@ def test_range_end_offsets_default_to_the_nominal_offset(tmp_path):
     assert params.offset_low == params.offset_high == pytest.approx(2.0e-12, rel=1e-9, abs=0)
 
 
+def test_edge_displacements_are_read_where_given(tmp_path):
+    data = example()
+    assert load(EXAMPLE).displacement == {}
+    data["edge_displacement_ps"] = [-4.0, -0.6] + [0.0] * 22
+    data["edge_displacement_high_ps"] = [0.0] * 23 + [1.5]
+    params = load(write(tmp_path, data))
+    assert sorted(params.displacement) == ["high", "nominal"]
+    assert params.displacement["nominal"][:2] == pytest.approx([-4e-12, -0.6e-12], abs=1e-18)
+    assert params.displacement["high"][23] == pytest.approx(1.5e-12, abs=1e-18)
+
+
 def with_levels(data):
     data["pump"]["levels"] = {"vctrl": [0.46, 0.14],
                               "i_up_low": [10e-6, 40e-6], "i_dn_low": [11e-6, 42e-6],
@@ -103,6 +114,9 @@ def test_missing_field_fails(tmp_path, section, key):
     lambda data: with_levels(data)["pump"]["levels"].update(i_up_low=[10e-6, 0.0]),
     lambda data: with_levels(data)["pump"]["levels"].update(vctrl=[0.3, 0.3]),
     lambda data: with_levels(data)["pump"]["levels"].update(i_dn_low=[11e-6]),
+    lambda data: data.update(edge_displacement_ps=[-4.0] + [0.0] * 22),
+    lambda data: data.update(edge_displacement_low_ps=[0.0] * 23 + [math.nan]),
+    lambda data: data.update(edge_displacement_high_ps="early"),
 ])
 def test_garbled_field_fails(tmp_path, change):
     data = example()

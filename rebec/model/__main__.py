@@ -91,13 +91,7 @@ def command_figures(args):
     show("tau_on_ns", transfer.time_constant(params, k_op, beta) * 1e9)
     show("park_ns", params.park_time * 1e9)
 
-    # reference spur at the nominal rate and both range ends
-    for suffix, f_ref, curve, offset in (("", params.f_ref, "nominal", params.offset),
-                                         ("_low", F_REF_LOW, "low", params.offset_low),
-                                         ("_high", F_REF_HIGH, "high", params.offset_high)):
-        _, beta_at = curves.correction(params, curve)
-        show(f"ref_spur_est{suffix}_dbc",
-             spur.estimate(beta_at, offset, params.kick_rise, params.kick_fall, f_ref))
+    show_spur(params)
 
     # start from a frequency and phase error
     band, x0, v0, vc0 = cycles.start_state(params, band=band)
@@ -105,6 +99,29 @@ def command_figures(args):
     show("residual_ps", cycles.residual(run) * 1e12)
     show("steady_error_ps", cycles.steady_state(params)[0] * 1e12)
     show("settle_ns", cycles.settling_time(params, run) * 1e9)
+
+
+def show_spur(params):
+    """Reference spur at the nominal rate and both range ends, each where the
+    parameter file holds its edge displacement, and its two terms."""
+    for suffix, f_ref, curve, offset in (("", params.f_ref, "nominal", params.offset),
+                                         ("_low", F_REF_LOW, "low", params.offset_low),
+                                         ("_high", F_REF_HIGH, "high", params.offset_high)):
+        if curve not in params.displacement:
+            continue
+        _, beta_at = curves.correction(params, curve)
+        terms = spur.pattern(beta_at, offset, params.kick_rise, params.kick_fall, f_ref,
+                             params.displacement[curve])
+        show(f"ref_spur_est{suffix}_dbc", terms.total)
+        show(f"ref_spur_drift{suffix}_dbc", terms.drift)
+        show(f"ref_spur_edge{suffix}_dbc", terms.edge)
+
+
+def command_spur(args):
+    params = load(args.params)
+    if not params.displacement:
+        raise ModelError(f"{args.params}: no edge displacement, so no spur estimate")
+    show_spur(params)
 
 
 def command_step(args):
@@ -272,6 +289,10 @@ def main(argv=None):
     jitter.add_argument("--plot", help="phase noise by source, PNG")
     jitter.add_argument("--title")
     jitter.set_defaults(handler=command_jitter)
+
+    reference = commands.add_parser("spur")
+    reference.add_argument("params")
+    reference.set_defaults(handler=command_spur)
 
     bandmap = commands.add_parser("bandmap")
     bandmap.add_argument("points", nargs="+")

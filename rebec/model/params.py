@@ -11,6 +11,9 @@ import numpy as np
 
 PS = 1e-12
 CURRENTS = ("i_up_low", "i_dn_low", "i_up_high", "i_dn_high")
+OUTPUT_EDGES = 24
+DISPLACEMENTS = {"nominal": "edge_displacement_ps", "low": "edge_displacement_low_ps",
+                 "high": "edge_displacement_high_ps"}
 
 # Window ends may lie this far outside the pump bench's levels (V); the
 # current of the nearest level is taken there.
@@ -51,6 +54,7 @@ class Params:
     kick_rise: float
     kick_fall: float
     levels: tuple = None
+    displacement: dict = dataclasses.field(default_factory=dict)
 
     @property
     def period(self):
@@ -140,6 +144,12 @@ def load(path):
         offset_low_ps              the same at 250 MHz and 333 MHz (optional,
         offset_high_ps             offset_ps when left out)
         kicks.rise_ps, fall_ps     ring phase step at each reference edge
+        edge_displacement_ps       shift of each of the 24 output edges from
+                                   the injected one on, by a pulse at the
+                                   steady pre-pulse error, less the step it
+                                   leaves, at 2.5 GHz (optional)
+        edge_displacement_low_ps   the same at 2.0 GHz and 2.67 GHz (optional)
+        edge_displacement_high_ps
 
     With the gain branch off the PFD zero moves by zero_low - zero_high, and
     the offset moves with it. Without pump.levels the four pump currents hold
@@ -201,6 +211,8 @@ def parse(data):
     offset = _number(data, "offset_ps", "file") * PS
     optional = {key: (_number(data, key, "file") * PS if key in data else offset)
                 for key in ("offset_low_ps", "offset_high_ps")}
+    displacement = {name: _array(data, key, "file", size=OUTPUT_EDGES) * PS
+                    for name, key in DISPLACEMENTS.items() if key in data}
 
     return Params(
         corner=corner,
@@ -230,6 +242,7 @@ def parse(data):
         kick_rise=_number(kicks, "rise_ps", "kicks") * PS,
         kick_fall=_number(kicks, "fall_ps", "kicks") * PS,
         levels=_levels(pump["levels"], "pump.levels") if "levels" in pump else None,
+        displacement=displacement,
     )
 
 

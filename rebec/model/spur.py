@@ -1,15 +1,18 @@
 # ==============================================================================
-# spur.py  reference spur estimate from the steady drift and edge kicks
+# spur.py  reference spur from the output edges' time error
 # ==============================================================================
 
 import math
+from collections import namedtuple
 
 import numpy as np
 
 from rebec.model.params import ModelError
 
 OUTPUT_RATIO = 24
-SAMPLES = 2000
+CYCLES = 8
+
+Spur = namedtuple("Spur", "total drift edge")
 
 
 def steady_drift(beta, offset):
@@ -23,33 +26,38 @@ def steady_drift(beta, offset):
     return -beta / (1 - beta) * offset
 
 
-def time_error(drift, rise, fall, samples=SAMPLES, duty=0.5):
-    """One reference period of the output's time error, sampled mid-interval.
+def time_error(drift, rise, fall, edges=OUTPUT_RATIO, duty=0.5):
+    """Time error of each output edge of one reference cycle, positive late.
 
-    The ring's own drift d_ring ramps over the cycle, the falling-edge kick
-    steps it at duty x T, and the rising-edge kick lands with the pulse at
-    t = 0. The pulse takes out the whole cycle's drift, so
-    d_ring = drift - rise - fall.
+    Edge 0 is the one that the injected p0 fall makes. The pulse and the
+    rising-edge kick land just ahead of it and the falling-edge kick at
+    duty x T, so between them the ring's own drift d_ring = drift - rise -
+    fall ramps over the cycle:
+
+        e[k] = d_ring k / N + fall [k / N >= duty]
     """
-    share = (np.arange(samples) + 0.5) / samples
+    share = np.arange(edges) / edges
     ramp = drift - rise - fall
     return ramp * share + fall * (share >= duty)
 
 
-def spur_dbc(error, f_ref, ratio=OUTPUT_RATIO):
-    """Sideband at f_ref of one period of time error, in dBc.
+def spur_dbc(error, f_ref, ratio=OUTPUT_RATIO, cycles=CYCLES):
+    """Sideband at f_ref of a repeating edge time error, in dBc.
 
-    The Fourier term at f_ref, amplitude A seconds, is a phase modulation of
-    2 pi A / T_out radians at the output, whose sidebands stand at
-    20 log10(pi A / T_out); a sawtooth of peak-to-peak d gives
-    20 log10(d / T_out).
+    As the loop bench reads its output, `cycles` reference cycles of edges
+    are fitted to a straight grid and the residual's Fourier term at f_ref,
+    amplitude A seconds, is a phase modulation of 2 pi A / T_out radians,
+    whose sidebands stand at 20 log10(pi A / T_out).
     """
     error = np.asarray(error, dtype=float)
-    if error.ndim != 1 or error.size < 8 or not np.all(np.isfinite(error)):
-        raise ModelError("time error needs at least eight finite samples")
-    share = (np.arange(error.size) + 0.5) / error.size
-    term = 2 * np.mean(error * np.exp(-2j * np.pi * share))
+    if error.ndim != 1 or error.size != ratio or not np.all(np.isfinite(error)):
+        raise ModelError(f"time error needs {ratio} finite edges a reference cycle")
     t_out = 1.0 / (ratio * f_ref)
+    index = np.arange(cycles * ratio)
+    times = index * t_out + np.tile(error, cycles)
+    slope, intercept = np.polyfit(index, times, 1)
+    residual = times - (intercept + slope * index)
+    term = 2 * np.mean(residual * np.exp(-2j * np.pi * index / ratio))
     amplitude = abs(term)
     if amplitude == 0:
         return -math.inf
@@ -57,5 +65,20 @@ def spur_dbc(error, f_ref, ratio=OUTPUT_RATIO):
 
 
 def estimate(beta, offset, rise, fall, f_ref):
-    """Spur from the steady drift and the kicks at one reference frequency."""
+    """Spur of the steady drift and the kicks alone, without the injected edge."""
     return spur_dbc(time_error(steady_drift(beta, offset), rise, fall), f_ref)
+
+
+def pattern(beta, offset, rise, fall, f_ref, displacement):
+    """Spur of the drift ramp plus each edge's displacement by the pulse,
+    and of either term alone.
+
+    The displacement is the injected edge's block run, edge 0 first, less
+    the step that the pulse leaves, so the ramp carries that step.
+    """
+    shift = np.asarray(displacement, dtype=float)
+    if shift.shape != (OUTPUT_RATIO,) or not np.all(np.isfinite(shift)):
+        raise ModelError(f"edge displacement needs {OUTPUT_RATIO} finite values")
+    ramp = time_error(steady_drift(beta, offset), rise, fall)
+    return Spur(total=spur_dbc(ramp + shift, f_ref), drift=spur_dbc(ramp, f_ref),
+                edge=spur_dbc(shift, f_ref))
