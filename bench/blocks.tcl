@@ -319,7 +319,8 @@ proc blocks::json {items {indent "  "}} {
 # lists), window, injection (nominal, low and high to a correction table;
 # a missing end takes the nominal table), currents (pump::currents), park
 # (pump::park), zero_low_ps, zero_high_ps, offset_ps, kick_rise_ps and
-# kick_fall_ps.
+# kick_fall_ps, and where measured edge_displacement_ps and its _low_ps and
+# _high_ps ends (24 values each, pattern::displacement).
 proc blocks::write_params {path fields} {
     set bands {}
     dict for {band points} [dict get $fields bands] {
@@ -364,6 +365,11 @@ proc blocks::write_params {path fields} {
             fall_ps number [dict get $fields kick_fall_ps]]]
     if {[llength $injection]} {
         lappend items injection section $injection
+    }
+    foreach name {edge_displacement_ps edge_displacement_low_ps edge_displacement_high_ps} {
+        if {[dict exists $fields $name]} {
+            lappend items $name list [dict get $fields $name]
+        }
     }
     sim::write $path "[blocks::json $items]\n"
     return $path

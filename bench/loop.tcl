@@ -5,6 +5,7 @@
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] preset.tcl]
 source [file join [file dirname [info script]] blocks.tcl]
+source [file join [file dirname [info script]] pattern.tcl]
 source [file join [file dirname [info script]] pump.tcl]
 
 set dir    [sim::workdir]
@@ -58,19 +59,19 @@ set offset_ps [blocks::offset_ps $preset $lock_ps $zero_ps $div_lag]
 sim::figure offset_ps $offset_ps
 set rail $::blocks::start_rail_mv
 set rail [expr {max($rail, abs([dict get $zero zero_start_rail_high_mv]))}]
-sim::figure start_rail_mv $rail
 
 # The window given to the model is the preset search's range; the loop
 # bench reads no Kvco at the window ends.
 set params [file join $dir model_params.json]
 lassign [blocks::tuning_points $band] tuned_vctrl tuned_freq
-blocks::write_params $params [dict create \
+set fields [dict create \
     bands [dict create $band [list $tuned_vctrl $tuned_freq]] \
     window {0.15 0.47} \
     injection [dict create nominal [dict get $correction table]] \
     currents $currents park $park filter [pump::filter $vlock] \
     zero_low_ps $zero_ps zero_high_ps $zero_ps \
     offset_ps $offset_ps kick_rise_ps [dict get $correction drift_ps] kick_fall_ps 0]
+blocks::write_params $params $fields
 
 # operating point and Kvco from the fitted tuning curve, since the preset's
 # secant between 0.25 and 0.37 V leaves about 0.1 % on a curved band
@@ -85,6 +86,33 @@ sim::figure preset_vctrl_v  $vlock
 sim::figure kvco_ghz_per_v  [expr {$kvco / 1e9}]
 sim::figure beta            [dict get $correction beta]
 sim::figure lock_ps         $lock_ps
+
+# ------------------------------------------------------------------------------
+# Model's reference spur estimate
+# ------------------------------------------------------------------------------
+
+# The model bench's pattern run, from this bench's own block runs: one pulse
+# at the model's steady pre-pulse error on the correction runs' deck, at the
+# preset's vctrl that their probe took.
+set shifts [pattern::displacement nominal $band [dict get $found vctrl] $level $fring \
+    $lock_ps [dict get $model steady_error_ps] [dict get $correction probe]]
+set rail [expr {max($rail, $::blocks::start_rail_mv)}]
+sim::figure start_rail_mv $rail
+dict set fields edge_displacement_ps $shifts
+blocks::write_params $params $fields
+set estimate [sim::python rebec.model spur $params]
+foreach name {ref_spur_est_dbc ref_spur_drift_dbc ref_spur_edge_dbc} {
+    sim::figure $name [dict get $estimate $name]
+}
+sim::figure edge_shift0_ps [lindex $shifts 0]
+sim::figure edge_shift1_ps [lindex $shifts 1]
+
+# The estimate less the transistor loop's spur from its settled window
+proc spur_agreement {result} {
+    global estimate
+    sim::figure spur_agreement_db \
+        [expr {[dict get $estimate ref_spur_est_dbc] - [dict get $result ref_spur_dbc]}]
+}
 
 # ------------------------------------------------------------------------------
 # Deck pieces
@@ -307,6 +335,7 @@ if {$mode eq "full"} {
         --settle-from [expr {$first + 2 * $tref}]]
     show [dict remove $result x0_ps v0_v vc0_v]
     agreement $result
+    spur_agreement $result
     set predicted [model_step $result $after]
     show [loopbench step $wave --grid $first --period $tref --vdd $vdd \
         --index $settle --step $step --predicted=[join $predicted ,]]

@@ -5,6 +5,7 @@
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] preset.tcl]
 source [file join [file dirname [info script]] blocks.tcl]
+source [file join [file dirname [info script]] pattern.tcl]
 source [file join [file dirname [info script]] pump.tcl]
 source [file join [file dirname [info script]] ringnoise.tcl]
 source [file join [file dirname [info script]] blocknoise.tcl]
@@ -84,14 +85,31 @@ set move [expr {1e12 * (([dict get $preset div_delay] - [dict get $preset ref_de
 # over whole reference periods (row kick).
 lassign [blocks::tuning_points $band] tuned_vctrl tuned_freq
 set params [file join $dir model_params.json]
-blocks::write_params $params [dict create \
+set fields [dict create \
     bands [dict create $band [list $tuned_vctrl $tuned_freq]] window [list $low $high] \
     injection [dict create nominal [dict get $correction table]] \
     currents $currents park $park filter [pump::filter $vlock] \
     zero_low_ps $pin(low) zero_high_ps $pin(high) offset_ps $offset(high) \
     kick_rise_ps [dict get $correction drift_ps] kick_fall_ps 0]
+blocks::write_params $params $fields
 set model [sim::python rebec.model figures $params --band $band \
     --pump [file join $dir pump_currents.txt]]
+
+# ------------------------------------------------------------------------------
+# Reference spur: the injected edge
+# ------------------------------------------------------------------------------
+
+# One pulse at the model's steady pre-pulse error beside its quiet twin gives
+# the displacement of each output edge, which the spur estimate adds to the
+# drift ramp.
+set shifts [pattern::displacement nominal $band $vlock $level 2.5e9 $lock_ps \
+    [dict get $model steady_error_ps] [dict get $correction probe]]
+set rail [expr {max($rail, $::blocks::start_rail_mv)}]
+dict set fields edge_displacement_ps $shifts
+blocks::write_params $params $fields
+set model [dict merge $model [sim::python rebec.model spur $params]]
+sim::figure edge_shift0_ps [lindex $shifts 0]
+sim::figure edge_shift1_ps [lindex $shifts 1]
 
 # ------------------------------------------------------------------------------
 # Lock from reset: the sequencer RTL around this corner's model

@@ -220,6 +220,7 @@ set result [loopbench figures $twin --grid $edge --period $tref --vdd $vdd \
     --before $span --lock=$lock --filter [blocks::filter_caps] --no-step]
 show [dict remove $result x0_ps v0_v vc0_v]
 agreement $result
+spur_agreement $result
 
 set wave [segment stepped $placed $start $steps 1]
 set state [loopbench state $wave --grid $edge --period $tref --lock=$lock --index $index \

@@ -2,12 +2,15 @@
 # test_pattern.py  tests of the injected edge's displacement
 # ==============================================================================
 
+import os
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from rebec import pattern, wave
+from rebec.model.params import load
 from rebec.wave import WaveError
 
 CASES = Path(__file__).parent / "cases" / "pattern"
@@ -154,3 +157,41 @@ def test_bad_file_fails(tmp_path, name, capsys):
 def test_garbled_file_is_a_wave_error():
     with pytest.raises(WaveError):
         wave.load(CASES / "garbled.txt")
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+BENCH = Path(__file__).resolve().parent.parent / "bench"
+
+
+def params_file(folder, extra):
+    script = folder / "params.tcl"
+    path = folder / "params.json"
+    script.write_text(f"""source {BENCH / 'sim.tcl'}
+source {BENCH / 'blocks.tcl'}
+blocks::write_params {path} [dict create {extra} \\
+    bands [dict create 5 {{{{0.2 0.3 0.4}} {{2.6e9 2.5e9 2.4e9}}}}] window {{0.15 0.47}} \\
+    currents [dict create icp_up_low_ua 27 icp_dn_low_ua 27 icp_up_high_ua 640 \\
+        icp_dn_high_ua 630] park [dict create park_level_v 0.3 park_ns 45] \\
+    filter [dict create r1 2000 c1 50e-12 c2 2e-12 r_bypass 100] \\
+    zero_low_ps 1 zero_high_ps 1 offset_ps 2 kick_rise_ps 0 kick_fall_ps 0]
+""")
+    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    assert result.returncode == 0, result.stderr
+    return load(path)
+
+
+def test_parameter_file_carries_the_displacements_given(tmp_path):
+    shifts = " ".join(["-4.1 -0.66"] + ["0.01"] * 22)
+    params = params_file(tmp_path, f"edge_displacement_ps {{{shifts}}} "
+                                   f"edge_displacement_low_ps {{{shifts}}}")
+    assert sorted(params.displacement) == ["low", "nominal"]
+    assert params.displacement["nominal"][:2] == pytest.approx([-4.1e-12, -0.66e-12],
+                                                               abs=1e-18)
+
+
+def test_parameter_file_without_displacement_has_none(tmp_path):
+    assert params_file(tmp_path, "").displacement == {}
