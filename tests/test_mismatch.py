@@ -47,9 +47,11 @@ def test_tap_offset_magnitude():
 
 def test_offset_spur_known_value():
     # beta 0.25 and 3 ps leave 1 ps of drift a cycle, a sawtooth whose
-    # sideband is 20 log10(1 ps / 133.3 ps) at 7.5 GHz
+    # sideband is 20 log10(1 ps / 133.3 ps) at 7.5 GHz, less the 0.11 dB
+    # that the loop bench's 8-cycle grid fit takes off
     result = mismatch.summary([record(1, offset=3.0, beta=0.25)])
-    assert result["offset_spur_est_dbc"] == pytest.approx(20 * math.log10(1 / 133.333), abs=0.1)
+    assert result["offset_spur_est_dbc"] == pytest.approx(
+        20 * math.log10(1 / 133.333) - 0.11, abs=0.03)
     doubled = mismatch.summary([record(1, offset=6.0, beta=0.25)])
     assert doubled["offset_spur_est_dbc"] - result["offset_spur_est_dbc"] == pytest.approx(6.02, abs=0.05)
 
