@@ -12,8 +12,8 @@ from rebec import ring, wave
 EDGES = 24
 SETTLED = 3
 
-# Runs of one deck part only at the pulse, so their rises before it must
-# agree this closely; a pairing off by one edge is an output period out.
+# The two runs are one deck up to the pulse, so their rises agree within this
+# before it, and the first rise after it that parts by more has moved.
 SAME_RUN = 0.1e-12
 
 
