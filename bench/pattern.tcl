@@ -56,7 +56,8 @@ proc pattern::displacement {name band vctrl level frequency lock_ps error_ps {pr
     set period [expr {1.0 / $frequency}]
     set edge   [expr {$::blocks::probe_periods * $period}]
     if {$probe eq {}} {
-        set probe [lindex [blocks::runs ${name}_pattern_probe $band $vctrl $level [list $edge] 1 0.4e-9] 0]
+        set probe [lindex [blocks::runs ${name}_pattern_probe $band $vctrl $level \
+            [list $edge] 1 0.4e-9] 0]
     }
     set share [format %.6f [expr {1e-12 * ($lock_ps + $error_ps) * $frequency}]]
     set tref  [dict get [sim::python rebec.ring targets --probe $probe --probe-edge $edge \
