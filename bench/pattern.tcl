@@ -50,8 +50,9 @@ $control
 # One pulse at `error_ps` against the lock point, placed on the probe's
 # sixth fall as the correction runs place theirs. The correction's own probe
 # may be passed, since the deck and its start are the same; otherwise a
-# probe is run. Returns the 24 rises of clk_out from the injected edge on,
-# pulsed less quiet, less the step that the pulse leaves, in ps.
+# probe is run. Returns the shift of each of the 24 rises of clk_out from the
+# injected edge on, pulsed less quiet, less the step that the pulse leaves,
+# in ps.
 proc pattern::displacement {name band vctrl level frequency lock_ps error_ps {probe {}}} {
     set period [expr {1.0 / $frequency}]
     set edge   [expr {$::blocks::probe_periods * $period}]
