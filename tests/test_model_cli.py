@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from rebec.model import __main__ as cli
-from rebec.model import transfer
+from rebec.model import spur, transfer
 from rebec.model.params import load
 
 EXAMPLE = Path(__file__).parent / "cases" / "model_tt.json"
@@ -19,9 +19,10 @@ FIGURES = ["band", "vctrl_v", "kvco_ghz_per_v", "kvco_low_ghz_per_v", "kvco_high
            "icp_high_at_low_end_ua", "icp_low_at_high_end_ua", "icp_high_at_high_end_ua",
            "pm_on_deg", "pm_off_deg",
            "bw_on_mhz_min", "bw_on_mhz_max", "bw_off_mhz", "bw_on_ct_mhz", "bw_off_ct_mhz",
-           "pm_off_ct_deg", "tau_on_ns", "park_ns", "ref_spur_est_dbc",
-           "ref_spur_est_low_dbc", "ref_spur_est_high_dbc", "residual_ps", "steady_error_ps",
-           "settle_ns"]
+           "pm_off_ct_deg", "tau_on_ns", "park_ns", "residual_ps", "steady_error_ps",
+           "steady_error_low_ps", "steady_error_high_ps", "settle_ns"]
+SPUR = ["ref_spur_est_dbc", "ref_spur_drift_dbc", "ref_spur_edge_dbc"]
+EARLY_EDGE = [-4.0, -0.6] + [0.0] * 22
 
 
 def run(capsys, *argv):
@@ -68,6 +69,47 @@ def test_figures_of_the_example(capsys):
     assert value["pm_off_deg"] > 55 and value["pm_on_deg"] > 55
     assert value["residual_ps"] < 6.6
     assert value["park_ns"] == pytest.approx(45)
+
+
+def with_edges(tmp_path, *ends):
+    data = json.loads(EXAMPLE.read_text())
+    data["edge_displacement_ps"] = EARLY_EDGE
+    for end in ends:
+        data[f"edge_displacement_{end}_ps"] = [-value for value in EARLY_EDGE]
+    path = tmp_path / "edges.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_spur_needs_the_edge_displacement(capsys, tmp_path):
+    names = [name for name, _ in run(capsys, "figures", with_edges(tmp_path))]
+    at = FIGURES.index("park_ns") + 1
+    assert names == FIGURES[:at] + SPUR + FIGURES[at:]
+    names = [name for name, _ in run(capsys, "figures", with_edges(tmp_path, "high"))]
+    assert names == FIGURES[:at] + SPUR + [name.replace("_dbc", "_high_dbc") for name in SPUR] \
+        + FIGURES[at:]
+
+
+def test_spur_of_the_example_and_its_terms(capsys, tmp_path):
+    params = load(EXAMPLE)
+    beta = figures(capsys, EXAMPLE)["beta"]
+    value = dict(run(capsys, "spur", with_edges(tmp_path, "low", "high")))
+    assert sorted(value) == sorted(SPUR + [name.replace("_dbc", f"_{end}_dbc")
+                                           for name in SPUR for end in ("low", "high")])
+    assert value["ref_spur_drift_dbc"] == pytest.approx(
+        spur.estimate(beta, params.offset, params.kick_rise, params.kick_fall, 312.5e6),
+        abs=0.05)
+    assert value["ref_spur_edge_dbc"] == pytest.approx(
+        spur.spur_dbc([1e-12 * shift for shift in EARLY_EDGE], 312.5e6))
+    assert value["ref_spur_edge_low_dbc"] == pytest.approx(
+        value["ref_spur_edge_dbc"] - 20 * math.log10(312.5 / 250), abs=0.01)
+    assert max(value["ref_spur_drift_dbc"], value["ref_spur_edge_dbc"]) \
+        < value["ref_spur_est_dbc"] < -30
+
+
+def test_spur_without_any_displacement_fails(capsys):
+    assert cli.main(["spur", str(EXAMPLE)]) == 1
+    assert capsys.readouterr().out == ""
 
 
 @pytest.mark.parametrize("offset", [-5.0, 5.0])
@@ -168,8 +210,10 @@ def line_curve(beta, lock_ps):
     return {"error_ps": error, "shift_ps": [-beta * (x - lock_ps) for x in error]}
 
 
-# Each range end with its own straight curve and offset, no kicks: the spur is
-# a sawtooth of beta / (1 - beta) times the offset, 20 log10(d / T_out).
+# Each range end with its own straight curve and offset, no kicks and no
+# edge displacement: the spur is a sawtooth of beta / (1 - beta) times the
+# offset, 20 log10(d / T_out) less 0.11 dB for the fitted grid, and the
+# steady error is -offset / (1 - beta).
 @pytest.mark.parametrize("ends", [((0.2, 3.0), (0.35, -2.0)), ((0.35, -2.0), (0.2, 3.0))])
 def test_range_end_spurs_take_their_own_curve_and_offset(capsys, tmp_path, ends):
     data = json.loads(EXAMPLE.read_text())
@@ -177,13 +221,15 @@ def test_range_end_spurs_take_their_own_curve_and_offset(capsys, tmp_path, ends)
     for name, (beta, offset) in zip(("low", "high"), ends):
         data["injection"][name] = line_curve(beta, 1.5)
         data[f"offset_{name}_ps"] = offset
+        data[f"edge_displacement_{name}_ps"] = [0.0] * 24
     path = tmp_path / "ends.json"
     path.write_text(json.dumps(data))
-    value = figures(capsys, path)
+    value = dict(run(capsys, "figures", path))
     for name, (beta, offset), f_out in zip(("low", "high"), ends, (6e9, 8e9)):
         drift = beta / (1 - beta) * abs(offset) * 1e-12
         assert value[f"ref_spur_est_{name}_dbc"] == pytest.approx(
-            20 * math.log10(drift * f_out), abs=0.05)
+            20 * math.log10(drift * f_out) - 0.11, abs=0.1)
+        assert value[f"steady_error_{name}_ps"] == pytest.approx(-offset / (1 - beta), rel=0.02)
 
 
 def test_band_can_be_chosen(capsys):
