@@ -8,7 +8,7 @@ CONFIG  := signoff/rebec.toml
 CORNER  ?= tt
 RUNS    := build/run
 
-.PHONY: all setup loop loop-corners ports ring rail model logic synth behavioural acquire spurs spurs100 ring-noise ring-noise-check block-noise test unit signoff pending tb clean
+.PHONY: all setup loop loop-corners loop-range ports ring rail model logic synth behavioural acquire spurs spurs100 ring-noise ring-noise-check block-noise test unit signoff pending tb clean
 
 all: loop
 
@@ -90,6 +90,33 @@ ports: setup
 # datasheet records both.
 loop-corners: setup
 	-REBEC_LOOP_MODE=full $(SIGNOFF) sim $(CONFIG) loop --corner tt,ss_hot,ff_cold
+
+# The loop at both ends of the reference range, outside CI (60 to 90 CPU
+# minutes): the whole loop at tt and the split run at ss_hot and ff_cold, each
+# into its own folder, three runs at a time. A row that misses does not stop
+# the target; a run that leaves no table does, once the summary is written.
+LOOP_RANGE    := build/loop-range
+RANGE_RATES   := 250e6 333.33e6
+RANGE_CORNERS := tt ss_hot ff_cold
+RANGE_RUNS    := $(foreach corner,$(RANGE_CORNERS),$(foreach rate,$(RANGE_RATES),$(rate)_$(corner)))
+
+loop-range: setup
+	@rm -rf $(LOOP_RANGE) && mkdir -p $(LOOP_RANGE)
+	printf '%s\n' $(RANGE_RUNS) | xargs -P 3 -I RUN sh -c \
+	  'REBEC_FREF=$${1%%_*} $(SIGNOFF) sim $(CONFIG) loop --corner $${1#*_} --out $(LOOP_RANGE)/$$1 \
+	    > $(LOOP_RANGE)/$$1.log 2>&1; echo "signoff exit $$?" >> $(LOOP_RANGE)/$$1.log' sh RUN
+	@for rate in $(RANGE_RATES); do \
+	  printf '# Loop at a %s Hz reference\n\n' $$rate; \
+	  for corner in $(RANGE_CORNERS); do \
+	    table=$(LOOP_RANGE)/$${rate}_$$corner/spec/table.md; \
+	    printf '## %s\n\n' $$corner; \
+	    if [ -f $$table ]; then cat $$table; else echo "No table; see $${rate}_$$corner.log."; fi; \
+	    echo; \
+	  done; \
+	done > $(LOOP_RANGE)/summary.md
+	@status=0; for run in $(RANGE_RUNS); do \
+	  test -f $(LOOP_RANGE)/$$run/spec/table.md || { echo "no table from $$run"; status=1; }; \
+	done; exit $$status
 
 # Block noise at one corner, outside CI: the free-running ring's at the
 # 2.5 GHz operating point (about 2 CPU minutes beside the preset search), and

@@ -319,8 +319,12 @@ proc blocks::json {items {indent "  "}} {
 # lists), window, injection (nominal, low and high to a correction table;
 # a missing end takes the nominal table), currents (pump::currents), park
 # (pump::park), zero_low_ps, zero_high_ps, offset_ps, kick_rise_ps and
-# kick_fall_ps.
+# kick_fall_ps, and optionally f_ref (312.5 MHz if left out).
 proc blocks::write_params {path fields} {
+    set fref 312.5e6
+    if {[dict exists $fields f_ref]} {
+        set fref [dict get $fields f_ref]
+    }
     set bands {}
     dict for {band points} [dict get $fields bands] {
         lassign $points vctrl freq
@@ -339,7 +343,7 @@ proc blocks::write_params {path fields} {
     set park [dict get $fields park]
     set items [list \
         corner    string [sim::env SIGNOFF_CORNER [sim::env REBEC_PROCESS tt]] \
-        f_ref     number 312.5e6 \
+        f_ref     number $fref \
         ratio     number 8 \
         res_scale number [sim::scale res] \
         cap_scale number [sim::scale cap] \

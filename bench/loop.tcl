@@ -10,9 +10,15 @@ source [file join [file dirname [info script]] pump.tcl]
 set dir    [sim::workdir]
 set vdd    [sim::vdd]
 set corner [sim::env SIGNOFF_CORNER tt]
-set fref   312.5e6
+set fref   [expr {double([sim::env REBEC_FREF 312.5e6])}]
+if {$fref <= 0} {
+    error "REBEC_FREF must be a positive rate in Hz, not $fref"
+}
 set tref   [expr {1.0 / $fref}]
 set fring  [expr {8 * $fref}]
+
+# The pump's zero runs are clocked at this reference rate too
+set ::pump::period $tref
 
 # start: 50 ps late pulse on a ring 0.1 % fast, so that both loops have work
 set phase_error 50e-12
@@ -66,7 +72,7 @@ set params [file join $dir model_params.json]
 lassign [blocks::tuning_points $band] tuned_vctrl tuned_freq
 blocks::write_params $params [dict create \
     bands [dict create $band [list $tuned_vctrl $tuned_freq]] \
-    window {0.15 0.47} \
+    window {0.15 0.47} f_ref $fref \
     injection [dict create nominal [dict get $correction table]] \
     currents $currents park $park filter [pump::filter $vlock] \
     zero_low_ps $zero_ps zero_high_ps $zero_ps \
@@ -193,17 +199,19 @@ wrdata $name.txt v(clk_out) i(vdd) v(xdut.vctrl) v(xdut.xlpf.zero) v(xdut.p0) v(
 # the divider follows, and the level that vctrl and the filter's zero node
 # share after the release. The first reference edge is placed for the first
 # pulse's pre-pulse error `target`, with the pulse `delay` after its edge.
+# The window for that edge is a reference period and 50 ps wide, so that it
+# holds a divider edge whatever phase the divider starts at.
 set earliest 1.0e-9
-set latest   4.25e-9
+set latest   [expr {$earliest + $tref + 50e-12}]
 
 # Probe from `vic`: the first reference edge for the pre-pulse error
 # `target`, the release 150 ps after it, and vctrl there. A probe near an
 # earlier one follows the same divider phase, so `stop` may end it soon
 # after that one's edge.
 proc probe {name vic target delay start {stop {}}} {
-    global vdd lock earliest latest
+    global vdd lock earliest latest fring
     if {$stop eq {}} {
-        set stop [expr {$latest + 0.4e-9}]
+        set stop [expr {$latest + 1.0 / $fring}]
     }
     set deck_start [dict replace $start release [expr {$stop + 1e-9}]]
     lassign [ip_deck $name "rebec start-up probe from $vic V" {} $vic $stop $deck_start] wave
@@ -213,13 +221,14 @@ proc probe {name vic target delay start {stop {}}} {
         release [dict get $read probe_release] vctrl [dict get $read probe_vctrl] wave $wave]
 }
 
-# Probe that stops 0.6 ns after the edge of an earlier probe from a nearby
-# start, which covers the release and the divider's edge, and runs at least
-# 1.4 ns past `earliest` for the falls that give the ring's period. Only
-# when the edge has moved out of that run does the whole probe run.
+# Probe that stops 1.5 ring periods after the edge of an earlier probe from
+# a nearby start, which covers the release and the divider's edge, and runs
+# at least 3.5 ring periods past `earliest` for the falls that give the
+# ring's period. Only when the edge has moved out of that run does the whole
+# probe run.
 proc reprobe {name vic target delay start edge} {
-    global earliest latest
-    set stop [expr {min(max($edge + 0.6e-9, $earliest + 1.4e-9), $latest + 0.4e-9)}]
+    global earliest latest fring
+    set stop [expr {min(max($edge + 1.5 / $fring, $earliest + 3.5 / $fring), $latest + 1.0 / $fring)}]
     if {[catch {probe $name $vic $target $delay $start $stop} placed]} {
         if {![string match "*no divider edge*" $placed]} {
             error $placed

@@ -335,7 +335,7 @@ wrdata $name.txt v(xpfd.ref_r) v(div) v(up) v(dn) i(vctrl) v(xcp.dummy) v(vrep) 
     set log [sim::run $dir $deck]
     set found [sim::python rebec.pump zero [file join $dir $name.txt] --vdd $vdd \
         --period $period --start [expr {$first + ($settle - 0.25) * $period}]]
-    set rail [sim::python rebec.ring rail --start [expr {$first - 400e-12}] --stop $first \
+    set rail [sim::python rebec.ring rail --start [expr {$first - $period / 8}] --stop $first \
         [file join $dir $name.txt]]
     set result [dict create \
         zero_${gain}_ps               [expr {1e12 * [dict get $found zero]}] \

@@ -2,6 +2,7 @@
 # test_sim_tcl.py  tests of the run helpers and deck pieces
 # ==============================================================================
 
+import json
 import math
 import subprocess
 from pathlib import Path
@@ -133,3 +134,28 @@ def test_open_replica_plates_start_at_their_stage_node(tmp_path):
     assert "v(xdut.xpulser.rb11)=0.566" in words
     assert "v(xdut.xpulser.rb21)=0.0" in words
     assert "v(xdut.xreprail.gate)=0.471" in words
+
+
+def params_script(path, extra=""):
+    fields = ("bands {4 {{0.25 0.37} {2.4e9 2.6e9}}} window {0.15 0.47} "
+              "currents {icp_up_low_ua 10 icp_dn_low_ua 10 icp_up_high_ua 40 icp_dn_high_ua 40} "
+              "park {park_level_v 0.3 park_ns 20} "
+              "filter {r1 4700 c1 50e-12 c2 2e-12 r_bypass 10} "
+              f"zero_low_ps 1 zero_high_ps 1 offset_ps 0.5 kick_rise_ps 0.1 kick_fall_ps 0 {extra}")
+    return f"source {BLOCKS}\nblocks::write_params {path} [dict create {fields}]"
+
+
+@pytest.mark.parametrize("extra, rate", [("", 312.5e6), ("f_ref 250e6", 250e6),
+                                         ("f_ref 333.33e6", 333.33e6)])
+def test_model_parameters_carry_the_reference_rate(extra, rate, tmp_path):
+    path = tmp_path / "params.json"
+    code, _, err = tcl(params_script(path, extra), tmp_path)
+    assert code == 0, err
+    assert json.loads(path.read_text())["f_ref"] == pytest.approx(rate, rel=1e-9)
+
+
+def test_model_parameters_without_a_field_fail(tmp_path):
+    script = params_script(tmp_path / "params.json").replace("offset_ps 0.5 ", "")
+    code, _, err = tcl(script, tmp_path)
+    assert code != 0
+    assert "offset_ps" in err
