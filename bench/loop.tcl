@@ -43,8 +43,11 @@ set vlock  [dict get $found vctrl]
 set kvco   [dict get $found kvco]
 set level  [list [dict get $found run vvirt] [dict get $found run vrep]]
 
-# two points either side of lock points from -12 to +3 ps
-set shares {-0.065 -0.045 -0.02 0.0 0.025 0.05}
+# Two points either side of lock points from -12 to +3 ps. The shares are
+# of a 2.5 GHz period and are scaled to the ring's, so that the points stay
+# at -26 to +20 ps; at a 2.0 GHz ring the unscaled shares left one point
+# within beta's fit of the lock +-10 ps.
+set shares [lmap share {-0.065 -0.045 -0.02 0.0 0.025 0.05} {expr {$share * ($fring / 2.5e9)}}]
 set correction [blocks::correction nominal $band $vlock $level $fring $shares]
 set div_lag    [blocks::div_lag nominal $band $vlock $level $fring $correction]
 set lock_ps [dict get $correction lock_ps]
