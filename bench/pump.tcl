@@ -123,7 +123,13 @@ let zi = imag(v(vctrl))
 wrdata filter_$name.txt zr zi
 "
     }
-    set deck [sim::write [file join $dir pump_filter.sp] "[sim::head "loop filter impedance at vctrl $vctrl V"]
+
+    # The first Newton step of the operating point meets a singular matrix
+    # at some held levels (0.3077 V at tt), because vctrl hangs on 1 Tohm and
+    # the bypass devices are off. Such a deck is run again with gmin stepping
+    # from the start.
+    foreach {base options} [list pump_filter "" pump_filter_gmin ".options noopiter\n"] {
+        set deck [sim::write [file join $dir $base.sp] "[sim::head "loop filter impedance at vctrl $vctrl V"]
 Vdd   vdd   0 $vdd
 Vss   vss   0 0
 [pump::controls [list hold 0 gain 0 inj_en 0]]
@@ -131,14 +137,21 @@ Rheld vctrl held 1t
 Vheld held  0 $vctrl
 Iac   0 vctrl dc 0 ac 1
 Xlpf  vctrl gain inj_en hold vdd vss lpf
-.control
+$options.control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 $sweeps.endc
 .end
 "]
-    sim::run $dir $deck
+        if {![catch {sim::run $dir $deck} message]} {
+            break
+        }
+        if {$options ne "" || ![string match "*singular matrix*" $message]} {
+            error $message
+        }
+        puts "$base: $message; run again with gmin stepping from the start"
+    }
     set found [sim::python rebec.pump filter [file join $dir filter_open.txt] \
         [file join $dir filter_bypassed.txt]]
     foreach {name key} {filter_r1_ohm r1 filter_c1_pf c1 filter_c2_pf c2 filter_bypass_ohm r_bypass
