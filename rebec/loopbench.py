@@ -77,7 +77,7 @@ def figures(data, grid, vdd, before, lock, filter_caps, cycles=8, settle_from=No
     least, greatest = loop.duty_range(time, out, *window, level=0.5 * vdd)
     result["duty_pct"] = (least, greatest)
     result["power_mw"] = 1e3 * loop.mean_power(time, data["i(vdd)"], vdd, *window)
-    edges = [np.count_nonzero((rises >= a) & (rises < b)) for a, b in zip(ref[-cycles - 1:-1], ref[-cycles:])]
+    edges = cycle_counts(rises, ref[-cycles - 1:])
     result["edges_min"] = min(edges)
     result["edges_max"] = max(edges)
     for name, node in (("pfd_ref_edges", "v(xdut.xpfd.ref_r)"), ("pfd_div_edges", "v(xdut.div)")):
@@ -106,6 +106,30 @@ def figures(data, grid, vdd, before, lock, filter_caps, cycles=8, settle_from=No
     if settle_from is not None:
         result["start_error_ps"] = 1e12 * start_error(data)
     return result
+
+
+def cycle_counts(rises, bounds):
+    """Output rising edges in each reference cycle between `bounds`.
+
+    An output edge can lock within a fraction of a ps of a reference edge,
+    where sub-ps wander moves it from one cycle's count to the next. Every
+    bound is therefore moved earlier by less than one output period, to the
+    middle between output edges, found from the circular mean of the edges'
+    phase in their cycles.
+    """
+    rises = np.asarray(rises, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise wave.WaveError("reference bounds must rise in time")
+    inside = rises[(rises >= bounds[0]) & (rises < bounds[-1])]
+    if inside.size < 2:
+        raise wave.WaveError(f"{inside.size} output edges in {bounds.size - 1} reference cycles")
+    period = float(np.median(np.diff(inside)))
+    cycle = np.searchsorted(bounds, inside, side="right") - 1
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (inside - bounds[cycle]) / period)))
+    middle = (angle / (2 * np.pi) + 0.5) * period % period
+    moved = bounds - (-middle % period)
+    return [int(np.count_nonzero((rises >= a) & (rises < b))) for a, b in zip(moved[:-1], moved[1:])]
 
 
 # ------------------------------------------------------------------------------

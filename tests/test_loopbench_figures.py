@@ -96,3 +96,68 @@ def test_step_index_outside_the_run_fails():
     data, grid = record()
     with pytest.raises(WaveError):
         loopbench.figures(data, grid, VDD, 40, LOCK, (50e-12, 2e-12))
+
+
+def clock(lead=0.0, drift=0.0, wander=0.0, extra=None, missing=None):
+    """24 output edges a cycle over CYCLES cycles, the first of cycle k
+    `lead` + k `drift` after its reference edge, each moved by +-`wander` in
+    turn. `extra` adds an edge halfway through that cycle and `missing` drops
+    that cycle's fifth."""
+    rises = []
+    for k in range(CYCLES):
+        first = k * T_REF + lead + k * drift
+        edges = list(first + T_OUT * np.arange(24) + wander * (-1) ** np.arange(24))
+        if k == extra:
+            edges.append(k * T_REF + lead + 12.5 * T_OUT)
+        if k == missing:
+            del edges[4]
+        rises.extend(edges)
+    return np.sort(rises), np.arange(CYCLES + 1) * T_REF
+
+
+@pytest.mark.parametrize("lead", [0.0, 0.1e-12, -0.1e-12, 40e-12, T_OUT - 0.05e-12])
+def test_edges_on_the_reference_edge_count_once(lead):
+    rises, bounds = clock(lead=lead, wander=0.2e-12)
+    assert loopbench.cycle_counts(rises, bounds[2:11]) == [24] * 8
+
+
+@pytest.mark.parametrize("drift", [-0.1e-12, 0.1e-12])
+def test_edges_drifting_across_the_reference_edge_count_once(drift):
+    rises, bounds = clock(lead=-4.45 * drift, drift=drift)
+    assert loopbench.cycle_counts(rises, bounds[2:11]) == [24] * 8
+
+
+@pytest.mark.parametrize("cycle", [3, 8])
+def test_an_extra_edge_is_counted_in_its_cycle(cycle):
+    rises, bounds = clock(extra=cycle)
+    counts = loopbench.cycle_counts(rises, bounds[2:11])
+    assert counts[cycle - 2] == 25
+    assert min(counts) == 24 and max(counts) == 25
+
+
+@pytest.mark.parametrize("cycle", [3, 8])
+def test_a_missing_edge_is_counted_in_its_cycle(cycle):
+    rises, bounds = clock(lead=0.05e-12, missing=cycle)
+    counts = loopbench.cycle_counts(rises, bounds[2:11])
+    assert counts[cycle - 2] == 23
+    assert min(counts) == 23 and max(counts) == 24
+
+
+def test_settled_counts_with_the_output_on_the_reference_edge():
+    data, grid = record()
+    rises, _ = clock(lead=0.45e-12, drift=-0.1e-12)
+    data["v(clk_out)"] = square(data["time"], rises, T_OUT / 2)
+    result = loopbench.figures(data, grid, VDD, 10, LOCK, (50e-12, 2e-12))
+    assert result["edges_min"] == 24 and result["edges_max"] == 24
+
+
+@pytest.mark.parametrize("rises", [[], [1e-9], [np.nan, np.nan]])
+def test_too_few_output_edges_fail(rises):
+    with pytest.raises(WaveError):
+        loopbench.cycle_counts(np.array(rises), np.arange(9) * T_REF)
+
+
+def test_bounds_out_of_order_fail():
+    rises, bounds = clock()
+    with pytest.raises(WaveError):
+        loopbench.cycle_counts(rises, bounds[::-1])
