@@ -125,10 +125,10 @@ WIRES2X    := build/wires2x
 WIRES_BASE ?= build/signoff/rebec/spec/values.csv
 
 wires2x: setup
-	@test -f $(WIRES_BASE) || { echo "no 0.15 fF run at $(WIRES_BASE): make signoff first"; exit 2; }
 	@mkdir -p $(WIRES2X)
 	-$(SIGNOFF) run $(CONFIG) -D wire=0.30f --out $(WIRES2X)/signoff > $(WIRES2X)/signoff.log 2>&1
 	tail -1 $(WIRES2X)/signoff.log
+	@test -f $(WIRES_BASE) || { echo "no 0.15 fF run at $(WIRES_BASE): make signoff first"; exit 2; }
 	$(PYTHON) -m rebec.wiretable $(CONFIG) $(WIRES_BASE) $(WIRES2X)/signoff/spec/values.csv \
 	  | tee $(WIRES2X)/table.md
 
