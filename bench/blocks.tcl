@@ -145,6 +145,16 @@ proc blocks::runs {name band vctrl level times inject stop_after} {
         lappend files [file join $dir $file]
         incr index
     }
+    blocks::ring_deck $name $band $vctrl $level $control
+    foreach file $files {
+        blocks::start_rail $file
+    }
+    return $files
+}
+
+# The loaded ring's deck with the given control lines, run and counted
+proc blocks::ring_deck {name band vctrl level control} {
+    set dir [sim::workdir]
     set deck [sim::write [file join $dir $name.sp] "[sim::head "$name, band $band, vctrl $vctrl"]
 [blocks::ring_circuit $band $vctrl $level]
 .control
@@ -155,12 +165,7 @@ $control
 .endc
 .end
 "]
-    set log [sim::run $dir $deck]
-    blocks::count_cpu $log
-    foreach file $files {
-        blocks::start_rail $file
-    }
-    return $files
+    blocks::count_cpu [sim::run $dir $deck]
 }
 
 set ::blocks::cpu 0.0

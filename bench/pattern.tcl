@@ -28,18 +28,7 @@ proc pattern::runs {name band vctrl level tref stop} {
         append control "rusage time\n"
         lappend files [file join $dir $file]
     }
-    set deck [sim::write [file join $dir $name.sp] "[sim::head "$name, band $band, vctrl $vctrl"]
-[blocks::ring_circuit $band $vctrl $level]
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-$control
-.endc
-.end
-"]
-    set log [sim::run $dir $deck]
-    blocks::count_cpu $log
+    blocks::ring_deck $name $band $vctrl $level $control
     return $files
 }
 

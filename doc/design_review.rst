@@ -340,9 +340,11 @@ The revised plan was read once more. Five faults came out.
      - medium
      - Range ends from the short benches through the model, and full
        loops at both ends as a make target.
-     - Model bench ``ref_spur_est_low_dbc`` and
-       ``ref_spur_est_high_dbc``. The full loops at 250 and 333 MHz are
-       not run yet (pending ``ref_spur_range``).
+     - Model bench rows ``ref_spur_low`` and ``ref_spur_high``, from the
+       range ends' own band, correction curve, divider lag, PFD-and-pump
+       zero and pattern run at every corner; ``make loop-range`` for the
+       whole loop at tt and the split run at ss_hot and ff_cold at both
+       ends, with its results in the datasheet.
 
 6 Findings on the split-run revision
 ------------------------------------
@@ -465,11 +467,14 @@ by edge. Four faults came out.
        and reads 5 to 8 dB below the transistor loop's, which is mostly
        the early output edge that the injected p0 fall makes.
      - medium
-     - The README and the datasheet say what the estimate leaves out.
-       Measuring the injected edge in the model bench, and a row that
-       holds the estimate within 3 dB of the loop bench's spur, are not
-       built yet.
-     - Not built yet (pending key ``ref_spur_range``).
+     - A pattern run (ring with its loads, combiner and output buffer,
+       one pulse at the steady pre-pulse error beside a quiet twin)
+       gives each output edge's displacement, which the model adds to
+       the drift ramp edge by edge and reads as the loop bench does.
+       The estimate now lies within 0.5 dB of the loop's spur at every
+       corner.
+     - Project row ``spur_agreement`` at every corner (loop bench); rows
+       ``ref_spur_low`` and ``ref_spur_high`` stand on it.
    * - DR-36
      - The 150 CPU-minute budget of the sign-off does not hold once the
        mismatch bench, the flow and the faults land.

@@ -323,6 +323,8 @@ The offset spread misses its row. Its three attempts are recorded in the failure
 
 The phase-domain model (`rebec/model/`) steps the loop once a reference cycle: the pulse removes the share beta of p0's phase error through the measured correction curve, the ring drifts by its free-running error until the next pulse, the PFD sees the corrected edge plus the offset, and the pump's charge is applied to the filter by its exact two-capacitor update. Its linearised form gives the loop gain, bandwidth and margin in both modes at both ends of the control window, and its time form gives the start-up settling, the residual and the 20 ps phase-step response. The model bench fits it at each corner from block runs made in the same bench: the tuning curve of the 2.5 GHz band, the correction curve at 2.5 GHz, the pump's currents in both gain states at the bottom, middle and top of the control window (each window end's bandwidth and margin take that end's current, and the operating point takes its own), the PFD-and-pump zero in both states with the reference pin driven by the reference buffer and read against that pin, the divider's lag on a p0 fall injected at the lock point, the park, and the filter. The filter's R1, C1, C2 and the bypass resistance are fitted to its own impedance at vctrl from an ac sweep at the corner, with the bypass open and closed. The offset from these runs sets the model's steady pre-pulse error, which the loop bench holds against the transistors' (row residual_agreement). The acquisition bench fits the same model with injection off from its own tuning, pump and filter runs, and gives the injection-off margin and the park.
 
+The reference spur is estimated edge by edge over one reference cycle, at the 24 rising edges of clk_out from the one that the injected p0 fall makes. Each edge carries the steady drift ramp, which starts at (1 - beta) x after the pulse and returns to the steady pre-pulse error x = -offset / (1 - beta) by the next one, plus its own displacement. The displacement comes from a pattern run at the corner: the ring with all its loads, the combiner and the output buffer take one pulse placed at the model's steady pre-pulse error, beside a quiet twin whose pulse is kept off p0, and each of the 24 output edges is read as the pulsed run's time less the twin's, less the settled step that the pulse leaves (the mean of the last three edges). The injected fall is sharper than a free-running one, so the combiner's receiver answers sooner and that output edge comes 2.2 to 4.9 ps early over the corners and both range ends, the next one 0.4 to 1.1 ps, and the rest within 0.3 ps (model bench runs at commit "Merge the injected edge's pattern into the model and loop benches; the range ends take their own pattern and steady error"). The spur is the Fourier term at the reference rate of that time error repeated over eight cycles, with the straight grid fitted out, exactly as the loop bench reads its output edges. The loop bench makes the same run from its own block runs and prints the estimate beside its own spur (row spur_agreement). The range ends take their own correction curve, offset, steady error and pattern run.
+
 The model bench also runs the lock from reset. It measures bands 0 and 15, the nominal band and one band between at the window's centre, takes every band's period there as a cubic in the code through them and each band's window ends from the nominal band's curve, and writes that band map with the corner's park level and time constant. The sequencer RTL then runs in Icarus around the model at this corner (`rebec/model/plant.py`, the logic bench's harness) from reset at 250, 312.5 and 333 MHz, and the bench prints the time to lock at each.
 
 Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Each source's timing noise comes from its impulse sensitivity and its device noise. Small charge kicks (5 fC on the ring's nodes, 2 aC on the edge paths), one a cycle or an edge at stepped phases in one transient beside a quiet copy, give the timing shift per unit charge h(t) of every node. `.noise` at 20 to 40 bias points of the cycle or the edge, with every node held at its level in the quiet run, gives the short-circuit noise current into each node, flicker included. For a window repeated every T the white and flicker terms are A = sum of the integral of h² S_white and B(f) = sum of (integral of h sqrt(S_flicker(f)))², and its timing samples have the spectrum T A + B(f); the ring repeats its cycle eight times between pulses, so its white term adds eight times in power and its flicker term 64 times. The sources are:
@@ -361,3 +363,68 @@ Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. AS
 | sum (min) | 93.4 | | | 92.1 | 129.1 |
 
 A second run on a clean clone of commit "Design review: DR-34 with the 100-seed spread", whose code and decks are the same, gave every figure the same and took 101.6 CPU minutes (1443 s), the mismatch bench at 15.1. The same decks took 0.5 to 0.75 of the CPU that they took in the run before, and runs of one revision have read 107.5 to 160.1 CPU minutes in all, because the CPU of a deck grows with the load on the machine. The budget of 150 CPU minutes in all thus keeps a factor of about 1.6 in hand, and no run comes near 30. The mismatch bench costs about 16 CPU seconds a seed for the output path and 17 for the timing path, and about 2.5 minutes once for the operating point, the settled start and the timing path's calibration. Its seeds run one after another, so it is the longest run of the sign-off but not its longest in wall time, which is the whole loop at tt.
+
+## 10 Reference range ends
+
+The reference spur is held at 250 and 333 MHz by the model bench, which runs at every corner the blocks that set the spur at each end: the preset band and vctrl for a 2.0 and a 2.67 GHz ring, a correction curve of four pulses 5 and 15 ps either side of the nominal lock point, the divider's lag on an injected fall, the PFD-and-pump zero with gain high at that end's reference period, and the injected edge's pattern run (section 7). Rows ref_spur_low and ref_spur_high hold these estimates at -30 dBc or less. They stand only where the row spur_agreement, which holds the same estimate at 312.5 MHz within 3 dB of the transistor loop's spur, is met.
+
+RANGE_MODEL_TABLE
+
+`make loop-range` runs the transistor loop at both ends, outside CI: the whole loop at tt and the split run at ss_hot and ff_cold, as the sign-off does at 312.5 MHz. It ran once at commit "Loop bench: output edges counted between bounds placed midway between edges", before the pattern run and the row spur_agreement were merged, in 75 CPU minutes. Its figures are given below (transistors; the step response against the model and the residual's agreement are model against transistors).
+
+| Quantity | 250 MHz tt | 250 MHz ss_hot | 250 MHz ff_cold | 333 MHz tt | 333 MHz ss_hot | 333 MHz ff_cold |
+|----------|------------|----------------|-----------------|------------|----------------|-----------------|
+| Run | whole loop | split run | split run | whole loop | split run | split run |
+| Band, vctrl (V) | 7, 0.314 | 2, 0.331 | 15, 0.380 | 4, 0.307 | 0, 0.355 | 11, 0.316 |
+| beta, lock point (ps) | 0.286, +0.21 | 0.287, +1.61 | 0.283, -0.33 | 0.281, +0.28 | 0.249, -1.81 | 0.278, -0.73 |
+| PFD zero against the lock point (ps) | +0.58 | -3.03 | -0.22 | +0.16 | -7.17 | +0.40 |
+| Lock drift over 8 cycles (ps) | 1.33 | 0.37 | 0.18 | 0.93 | 0.73 | 0.53 |
+| Reference spur (dBc) | -40.4 | -38.1 | -42.3 | -38.6 | -33.0 | -42.0 |
+| Output duty cycle (%) | 46.5 to 47.9 | 46.0 to 47.5 | 47.0 to 48.3 | 46.7 to 47.9 | 47.1 to 47.7 | 47.0 to 48.4 |
+| Supply power (mW) | 4.28 | 2.69 | 6.08 | 4.36 | 2.61 | 6.91 |
+| Output edges a cycle, PFD edges a cycle | 24, 1 and 1 | 24, 1 and 1 | 24, 1 and 1 | 24, 1 and 1 | 24, 1 and 1 | 24, 1 and 1 |
+| p0's pre-pulse error against the lock point (ps) | +1.53 | +3.73 | +0.91 | +2.21 | +10.29, misses 6.6 | +0.66 |
+| Pre-pulse error moved to zero pump charge, less the model's steady error (ps) | -0.71 | +0.30 | -0.43 | -0.57 | +1.41 | -0.43 |
+| Step response against the model, worst cycle (% of 20 ps) | 2.8 | 5.0 | 7.4 | 1.8 | 3.5 | 8.0 |
+| Largest vrep - vvirt at a block run's edge (mV) | 0.56 | 0.75 | 1.23, misses 1 | 1.00 | 0.69 | 0.75 |
+| CPU (min) | 15.2 | 13.1 | 13.1 | 12.5 | 9.5 | 11.2 |
+
+Every corner locks at both ends with 24 output edges a cycle and the reference spur within its limit. At 333 MHz and ss_hot the PFD zero lies 7.2 ps before the lock point, because the PFD copy's delay rises 11 ps above the nominal one at that end's band 0 and lower vvirt while the pulse start does not follow it fully. The pump then holds p0 10.3 ps late before each pulse, which misses the residual's 6.6 ps and gives the worst spur of the range, -33.0 dBc. At 250 MHz and ff_cold the block runs on band 15 start with the replica rail 1.23 mV off vvirt, its steady offset in that band. Both stand in `signoff/pending`.
+
+## 11 Corner crossings
+
+`make crossings` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges, each set from a sign-off corner by `signoff sim --at`:
+
+| Crossing | Process | Supply (V) | Temperature (C) | Passives |
+|----------|---------|------------|-----------------|----------|
+| ss_cold | ss | 0.665 | -40 | +20 % |
+| ff_hot | ff | 0.665 | 125 | -20 % |
+| ff_slow_rc | ff | 0.735 | -40 | +20 % |
+| ss_fast_rc | ss | 0.665 | 125 | -20 % |
+
+The ring bench holds the ring's, the monitor's and the pulser's rows, the rail bench the replica rail's, the acquisition bench the pump's and the filter's, and the model bench the reference buffer's, the PFD's and the divider's, with the combiner's and the output buffer's noise. The loop bench ran at every crossing as well, for the output duty cycle and the edge counts that only it measures. The ring, model, acquisition and rail benches ran at commit "Makefile: crossings target runs the block benches at the four corner crossings" (52.7 CPU minutes), the three runs that stopped there were mended in the bench and run again at commit "Preset run: read its figures from 0.45 ns, after the pulser's power-up pulse" (11.5 CPU minutes), and the loop bench ran at commit "Merge the corner-crossing target and its bench mends" with `make crossings CROSS_BENCHES=loop` (47.0 CPU minutes, split run at every crossing). The results are given below (transistors, and the model fitted to them where the row says so). A figure that misses its limit says so.
+
+| Row | ss_cold | ff_hot | ff_slow_rc | ss_fast_rc |
+|-----|---------|--------|------------|------------|
+| Output range inside the window (GHz) | 1.92 to 10.43 | 4.38 to 17.72 | 3.68 to 18.23 | 2.72 to 11.90 |
+| Least band overlap (%) | 40.7 | 27.5 | 41.7 | 24.3 |
+| beta | 0.287 | 0.284 | 0.280 | 0.270 |
+| Lock point at 2.0, 2.5 and 2.67 GHz (ps) | -0.01, -2.06 (misses 2), -0.78 | +1.21, +1.07, -0.00 | +0.15, -0.31, -0.03 | +0.52, -0.58, -1.59 |
+| Pulse width spread | 0.0265, misses 0.01 | 0.0673, misses | 0.0250, misses | 0.0300, misses |
+| Largest vrep - vvirt at a ring bench run's edge (mV) | 3.70, misses 1 | 1.19, misses | 0.37 | 1.67, misses |
+| Rail settling (ns) | 7.84, misses 2 | 9.4, the run's length, misses | 0.77 | 2.58, misses |
+| Injection-off margin (deg), park time constant (ns) | 67.6, 68.6 | 65.7, 31.6 | 65.4, 58.3 | 62.9, 38.3 |
+| PFD zero against the lock point (ps) | -0.20 | -2.18 | +0.26 | -2.81 |
+| Tracking bandwidth, window low and high end (MHz, model) | 1.18, 1.19, misses 1.5 | 3.90, 4.29 | 1.94, 2.29 | 3.13, 3.78 |
+| Phase margin with injection on (deg, model) | 88.4 | 79.7 | 85.0 | 82.2 |
+| Random jitter at 7.5 GHz (ps, model estimate) | 0.49 | 0.44 | 0.31 | 0.54 |
+| Lock from reset at 312.5 MHz (us, model with the RTL) | 2.07 | 2.27 | 2.07 | 2.07 |
+| Largest vrep - vvirt at a model bench run's edge (mV) | 5.50, misses 1 | 1.57, misses | 0.29 | 1.63, misses |
+| Lock drift over 8 cycles (ps, split run) | 2.48, misses 2 | 0.49 | 0.35 | 0.47 |
+| Reference spur (dBc) | -34.3 | -39.3 | -41.1 | -37.9 |
+| Output duty cycle (%) | 47.1 to 47.8 | 46.4 to 47.8 | 47.0 to 48.5 | 46.4 to 47.6 |
+| p0's pre-pulse error against the lock point (ps) | +6.33 | +2.96 | +0.20 | +4.57 |
+| Step response against the model, worst cycle (%) | 3.6 | 8.3 | 5.6 | 6.5 |
+| Supply power (mW) | 2.72 | 4.68 | 6.76 | 2.99 |
+
+Every block keeps working at every crossing: the loop locks with 24 output edges and one PFD edge a cycle on each input, the bands cover 6.0 to 8.0 GHz with overlap, and the spur and duty rows hold. Slow and cold is the weak crossing. The pump's high-gain current falls to 390 uA at mid-window and 213 uA at the top (570 to 856 uA at the other crossings), so the tracking bandwidth drops to 1.18 MHz, p0 sits 6.3 ps late before each pulse and the lock drift reaches 2.48 ps. The replica rail settles in about 8 ns there, so the block runs start with vrep up to 5.5 mV off vvirt. The pulse width spread and the rail's settling miss at the crossings as they do at the sign-off corners. These misses stand in `signoff/pending` under the keys that begin with crossing.
