@@ -16,7 +16,7 @@ Rebec is a 6.0 to 8.0 GHz transmit clock for the serializer of a serial-link PHY
 
 ## 2 Results
 
-The table below gives the rows of the specification and the project's own rows, from the sign-off run of this revision (`.ci/run` on a clean clone of commit "Pending and the offset failure note: the 4-fin trim kept, lock_point_low met, the offset spread's figures with it") on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
+The table below gives the rows of the specification and the project's own rows, from the sign-off run of this revision (`.ci/run` on a clean clone of commit "make wires2x: the 0.15 fF run is looked for once the doubled run is done") on schematic transistor netlists (pre-layout, 0.15 fF a net) or from the phase-domain model fitted to block runs at each corner, as the last column says. Each figure is the worst over tt (0.700 V, 25 C), ss_hot (0.665 V, 125 C, passives +20 %) and ff_cold (0.735 V, -40 C, passives -20 %). The datasheet tables every corner.
 
 | Row | Limit | Figure, worst corner | Run |
 |-----|-------|----------------------|-----|
@@ -34,6 +34,8 @@ The table below gives the rows of the specification and the project's own rows, 
 | jitter | at most 3.0 ps | 0.50 ps (ss_hot); 0.38 at tt, 0.32 at ff_cold | model bench, model estimate from block noise |
 | jitter_stretch (stretch) | at most 2.2 ps | 0.50 ps (ss_hot) | model bench, model estimate from block noise |
 | lock_time | at most 10 us | 2.51 us (ss_hot); 2.07 at tt and ff_cold | model bench, sequencer RTL around the model fitted at each corner |
+| ref_spur_low, ref_spur_high (own) | at most -30 dBc at 250 and 333 MHz | -37.6 and -33.6 dBc (ss_hot); -41.1 and -40.8 at tt, -42.7 and -42.4 at ff_cold | model bench, model estimate from range-end block runs |
+| spur_agreement (own) | within 3 dB | -0.48 dB (tt); -0.10 at ss_hot, +0.08 at ff_cold | loop bench, model against transistors |
 | spur_third | at most -30 dBc | -35.1 dBc, the worst of seeds 1 to 20 (seed 17, at two thirds of the output) | mismatch bench, transistors, tt |
 | route, setup_slack, hold_slack | see the specification | not built | |
 | offset_spread (own) | within 4 ps | 5.44 ps (seed 8 of 1 to 20), missed; sigma 2.8 ps | mismatch bench, transistors, tt |
@@ -42,7 +44,7 @@ The table below gives the rows of the specification and the project's own rows, 
 | track_residual (own) | within 6.6 ps | +3.94 ps (ss_hot); +1.14 at tt, +0.06 at ff_cold | whole loop at tt, split run at ss_hot and ff_cold |
 | lock_point, _low, _high (own) | within 2 ps | +1.87 ps at 2.0 GHz at ss_hot; the other eight points within 1.6 ps | ring bench, transistors |
 | pulse_width_spread (own) | at most 0.01 | 0.0533 (ff_cold), missed; 0.0169 at tt, missed | ring bench, transistors |
-| bench_start_ring, _model, _loop (own) | at most 1 mV | 1.22 mV at ff_cold in the ring bench, missed; 0.90 mV in the model and loop benches | ring, model and loop bench block runs, transistors |
+| bench_start_ring, _model, _loop (own) | at most 1 mV | 1.22 mV at ff_cold in the ring bench, missed; 1.23 mV at ff_cold in the model bench's 2.0 GHz runs on band 15, missed; 0.90 mV in the loop bench | ring, model and loop bench block runs, transistors |
 | rail_settle (own) | at most 2 ns | 9.4 ns at ss_hot, missed, the run's length because vrep settles 1.07 mV below vvirt and never comes within 1 mV; 1.92 ns at tt | rail bench, transistors |
 | pfd_zero_move (own) | within 0.3 ps | 0.0006 ps (ss_hot) | model bench block runs, transistors |
 | beta (own) | 0.2 to 0.3 | 0.271 to 0.286 | ring bench, transistors |
@@ -54,7 +56,9 @@ The table below gives the rows of the specification and the project's own rows, 
 
 The mismatch bench runs seeds 1 to 20 at tt, each with every device's threshold offset drawn at 15 mV over the square root of its fin count. Its combiner spurs hold the specification's row with 4.9 dB of margin. The PFD-and-pump zero against the injection lock point, which the nominal part holds at +1.03 ps, spreads with a standard deviation of 2.8 ps and reaches +5.44 ps on seed 8. That part's drift alone would give a reference spur of -34.8 dBc (model estimate, no edge kicks). With the start path's earlier 1-fin trim the same run read 9.65 ps and -29.8 dBc, beyond the specification's -30 dBc for the reference spur, which the loop bench measures on the nominal part. Over seeds 1 to 100 (`make spurs100`) the worst combiner spur read -33.9 dBc, and the offset reached 9.52 ps with a standard deviation of 3.1 ps and 32 parts outside 4 ps, against 3.4 ps and 29 parts with the 1-fin trim, so the trim narrows the spread by about a tenth. The worst parts' drift alone would leave a reference spur near -30 dBc (model estimate), so the specification's reference spur is not held over mismatch, although the nominal loop meets it with 8.3 dB of margin. The row offset_spread stands in `signoff/pending` with three attempts (datasheet section 6).
 
-The model bench also prints a reference spur estimate of -50.6, -42.4 and -54.3 dBc at tt, ss_hot and ff_cold. It holds the drift that the steady offset leaves and nothing else, so it reads 4 to 12 dB below the transistor loop's spur above, because the output edge that the injected p0 fall makes comes about 3.5 ps early and is not in the model yet. The row ref_spur is the transistor loop's figure.
+The model's reference spur estimate adds each output edge's displacement, read from a short pattern run of the ring, combiner and output buffer at the corner, to the drift that the steady offset leaves. At 312.5 MHz it lies within 0.5 dB of the transistor loop's spur at every corner (row spur_agreement), and it gives the spur at 250 and 333 MHz from block runs at each end (rows ref_spur_low and ref_spur_high). The transistor loop at both ends, run outside CI by `make loop-range`, read -33.0 to -42.3 dBc, within 2.2 dB of the estimates. The worst end is 333 MHz at ss_hot, where the PFD zero lies 7.3 ps from the lock point and the loop holds p0 10.3 ps late before each pulse, beyond the residual row's 6.6 ps (datasheet section 10).
+
+Two sweeps outside CI bound the corners and the layout's wire. At the corner crossings (`make crossings`: ss at -40 C, ff at 125 C and 0.665 V, and the passives at +20 % with ff and -20 % with ss) every block keeps working and the loop locks, but slow and cold misses three rows: the pump's current falls, the tracking bandwidth drops to 1.18 MHz and the lock drift reaches 2.48 ps, and the replica rail starts the block runs up to 5.5 mV off vvirt. With every local net at 0.30 fF (`make wires2x`) every row of the specification holds, while the pulser's replica wire moves the lock point about 3 ps later, so the three lock points and the model's spur agreement at tt miss their project rows. The datasheet tables both, and the misses stand in `signoff/pending`.
 
 Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. All three planted faults were caught. The sign-off run named above took 23 minutes of wall time (1366 s) for the whole of `.ci/run` on the 8-core machine that ran it, where its bench runs go side by side, and 93.4 CPU minutes in all, the planted faults' reruns included. The longest run was the mismatch bench at 14.9 CPU minutes. A second run on the later commit "Design review: DR-34 with the 100-seed spread", with the same code, gave the same figures at 101.6 CPU minutes (1443 s). Earlier revisions' runs of the same loop, model and ring decks read up to 1.6 times as much on a loaded machine (107.5 to 160.1 CPU minutes before the mismatch bench was added), so the 150-minute budget keeps a margin of about that size. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about 50 minutes of wall time.
 
@@ -99,7 +103,7 @@ The tests run the measurement code's unit tests and the whole sign-off, then pri
 
     make test
 
-Both install the Python packages of `requirements.txt` on first use. Other targets are `make ring`, `make model` and `make rail` (each at `CORNER=tt` unless set; the last steps the supply and vctrl under the replica rail), `make logic` for the sequencer's synthesis, reset test and cocotb bench, `make synth` for the sequencer's Yosys statistics, `make loop-corners` for the whole transistor loop at every corner (the sign-off takes the split run at ss_hot and ff_cold), `make ports` for the PFD zero's move under the logic's full flip-flop load, `make behavioural` for the loop on the behavioural bench models under `bench/models/`, `make acquire` for the injection-off loop's margin and the park, `make spurs` for the mismatch run at tt over seeds 1 to 20 (the sign-off's) and `make spurs100` for seeds 1 to 100 outside CI, `make ring-noise` for the free-running ring's timing noise from its charge-kick ISF and bias-point noise at the 2.5 GHz operating point (`make ring-noise-check` after it for the kick's linearity and stage 0 device by device), `make block-noise` for the pump's and both edges' noise (both at `CORNER`, outside the model bench that runs them in the sign-off), and `make tb NAME=block` for a block's own testbench.
+Both install the Python packages of `requirements.txt` on first use. Other targets are `make ring`, `make model` and `make rail` (each at `CORNER=tt` unless set; the last steps the supply and vctrl under the replica rail), `make logic` for the sequencer's synthesis, reset test and cocotb bench, `make synth` for the sequencer's Yosys statistics, `make loop-corners` for the whole transistor loop at every corner (the sign-off takes the split run at ss_hot and ff_cold), `make loop-range` for the loop at 250 and 333 MHz at every corner, `make crossings` for the block benches at the four corner crossings (`CROSS_BENCHES=loop` adds the loop bench), `make wires2x` for the whole sign-off at 0.30 fF a net with a table of each row's move against the last `make signoff`, `make ports` for the PFD zero's move under the logic's full flip-flop load, `make behavioural` for the loop on the behavioural bench models under `bench/models/`, `make acquire` for the injection-off loop's margin and the park, `make spurs` for the mismatch run at tt over seeds 1 to 20 (the sign-off's) and `make spurs100` for seeds 1 to 100 outside CI, `make ring-noise` for the free-running ring's timing noise from its charge-kick ISF and bias-point noise at the 2.5 GHz operating point (`make ring-noise-check` after it for the kick's linearity and stage 0 device by device), `make block-noise` for the pump's and both edges' noise (both at `CORNER`, outside the model bench that runs them in the sign-off), and `make tb NAME=block` for a block's own testbench.
 
 ## 5 Tools
 

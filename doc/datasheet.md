@@ -138,7 +138,7 @@ The reset test (`bench/logic/reset_tb.sv`, Icarus) drives every input, releases 
 
 ## 6 Performance
 
-The figures below come from the sign-off run of this revision (`.ci/run` on a clean clone of commit "Pending and the offset failure note: the 4-fin trim kept, lock_point_low met, the offset spread's figures with it", schematic transistors at 0.15 fF a net, and the model fitted to them). The rail and acquisition benches gave the same figures as the sign-off runs of the revision before it, and the ring, model and loop benches moved with the start path's 4-fin trim and the split run's twin placement. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
+The figures below come from the sign-off run of this revision (`.ci/run` on a clean clone of commit "make wires2x: the 0.15 fF run is looked for once the doubled run is done", schematic transistors at 0.15 fF a net, and the model fitted to them). Every row that the revision before also had gave the same figure, except bench_start_model, which now includes the range ends' runs. Each table names its bench, and the model's figures say so. A figure that misses its limit says so.
 
 The ring bench measures the tuning, the band coverage inside the vmon window, the pulse width and the injection at the three operating bands (transistors). Every pulsed run starts vvirt and vrep at the levels that a pulser-less run settles to, and the rail's and the pulser's own nodes at their operating point.
 
@@ -179,7 +179,7 @@ The model bench measures the blocks that the loop model takes at each corner and
 | Divider lag on a free-running and on an injected p0 fall (ps) | 22.5, 22.0 | 26.9, 26.6 | 19.1, 18.5 | transistors |
 | PFD zero against the lock point, gain high (ps) | +1.03 | -2.77 | +0.68 | transistors |
 | PFD zero's move under the logic's load (ps) | 0.00001 | 0.0006 | 0.0003 | transistors |
-| Largest vrep - vvirt at a correction or zero run's edge (mV) | 0.84 | 0.75 | 0.90 | transistors |
+| Largest vrep - vvirt at a correction, pattern or zero run's edge, range ends included (mV) | 0.84 | 0.78 | 1.23, misses 1 (2.0 GHz end, band 15; 0.90 at 2.5 GHz) | transistors |
 | Reset overlap, gain high (ps) | 31.2 | 41.2 | 23.5 | transistors |
 | Park time constant from 0 V in hold (ns) | 47.0 | 71.8 | 29.0 | transistors |
 | Lock point and beta at 2.5 GHz with the IP's loads | +0.16 ps, 0.280 | +0.60 ps, 0.267 | -0.25 ps, 0.278 | transistors |
@@ -187,13 +187,15 @@ The model bench measures the blocks that the loop model takes at each corner and
 | Tracking bandwidth under injection, window low and high end (MHz) | 2.59, 2.73 | 1.93, 1.97 | 3.05, 4.55 | model |
 | Phase margin, injection on and off (deg) | 84.4, 67.6 | 87.3, 66.4 | 78.1, 62.4 | model |
 | Tracking time constant under injection (ns) | 26.5 | 64.3 | 17.0 | model |
-| Reference spur estimate from the offset, drift term alone (dBc) | -50.6 | -42.4 | -54.3 | model |
+| Injected output edge and the next, displaced against the quiet twin (ps) | -4.06, -0.65 | -3.23, -0.65 | -3.55, -0.41 | transistors |
+| Reference spur of the drift alone and of the displacement alone (dBc) | -50.7, -40.7 | -42.5, -41.9 | -54.4, -42.3 | model |
+| Reference spur estimate, both terms edge by edge (dBc) | -40.7 | -38.4 | -42.3 | model |
 | Steady pre-pulse error at zero pump charge (ps) | -1.44 | +3.79 | -0.94 | model |
 | Filter fitted to its impedance: R1 (kohm), C1, C2 (pF), closed bypass (ohm) | 4.70, 50.0, 2.00, 85 | 5.64, 60.0, 2.40, 115 | 3.76, 40.0, 1.60, 63 | transistors, fitted |
 | Lock from reset at 250, 312.5 and 333 MHz (us) | 2.84, 2.07, 1.94 | 2.58, 2.51, 2.16 | 2.58, 2.07, 1.94 | model with the sequencer RTL |
 | Band locked at 250, 312.5 and 333 MHz | 7, 5, 4 | 2, 1, 0 | 15, 12, 11 | model with the sequencer RTL |
 
-The model's reference spur estimate holds the drift that the steady offset leaves and nothing else, so it reads 4 to 12 dB below the transistor loop's spur (-40.2, -38.3 and -42.4 dBc below). The loop's spur is mostly the output edge that the injected p0 fall makes: p0's injected fall is sharper than a free-running one, so the combiner's receiver answers about 3.5 ps early at tt, and that edge alone gives about -43 dBc. The estimate leaves this edge out and must not stand in for the transistor figure until the model measures it.
+The model's reference spur estimate adds each output edge's displacement, from a pattern run at the corner, to the drift that the steady offset leaves (section 7). The edge that the injected p0 fall makes dominates at tt and ff_cold, and the two terms are of a size at ss_hot, where the offset is largest. The loop bench makes the same estimate from its own block runs and holds it within 3 dB of its transistor spur (row spur_agreement, below).
 
 The model bench also measures every noise source at the 2.5 GHz operating point and sums them at the output through the fitted loop with injection on (section 7). The figures below are model estimates from simulated sensitivities and device noise, not the jitter of a transistor run. Each source's share is its own rms over 100 kHz to 156 MHz, and the shares add in power.
 
@@ -246,6 +248,7 @@ At ss_hot and ff_cold the loop bench takes the split run, because the whole loop
 | Twin's first and steady pre-pulse error (ps) | | -0.89, +4.08 | -2.85, +0.19 |
 | Lock drift over 8 cycles (ps) | 0.81 | 0.43 | 0.51 |
 | Reference spur (dBc) | -40.2 | -38.3 | -42.4 |
+| Model's estimate from the loop bench's block runs, and it less the loop's spur (dBc; dB) | -40.7; -0.48 | -38.4; -0.10 | -42.3; +0.08 |
 | Output duty cycle (%) | 46.6 to 48.0 | 46.4 to 47.8 | 47.0 to 48.4 |
 | Supply power (mW) | 4.65 | 3.12 | 6.82 |
 | Output edges a reference cycle | 24 | 24 | 24 |
@@ -345,7 +348,7 @@ Three parts are left out or simplified. The ring's run holds the stack midpoints
 
 ## 8 Simulation conditions
 
-Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. ASAP7's device cards take the fin count and set cgeomod = 0, rgeomod = 0 and sdterm = 0, so source and drain parasitics follow from nfin and there is no junction area to give. Every local net carries 0.15 fF of estimated wire load, and every resistor and capacitor is ideal and scaled by the corner's passive factor. Decks with the whole IP, or with the ring and the combiner, run at a 1.5 ps maximum step, because longer steps stall ngspice at the band switches; a run that stalls all the same is rerun once at nine tenths of its step and listed in its folder's stalls.txt. Every run starts from `uic` with the supply ramped in 100 ps and the band capacitors' lower plates at their taps' voltage. Every block run that measures the pulse starts vvirt and vrep at the levels that the corner's free-running ring settles to, and the replica rail's and the pulser's own nodes at their operating point there (a short operating-point run), with the open replica plates at their stage node; its pulses fall on the sixth fall of p0, after the ring's own start has passed through vvirt and the rail. Every transistor loop run holds the pump until 150 ps after its first reference edge, so that the divider's start-up edges pump nothing, and a probe of the same start places that edge. The mismatch bench draws each device's threshold offset (`delvtrand`) from a Gaussian of 15 mV over the square root of its fin count, with the seed set ahead of the corner's header, and checks the seed that ngspice reports and the draws of a few devices in each deck. The doubled-wire rerun (0.30 fF) has not been made yet.
+Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. ASAP7's device cards take the fin count and set cgeomod = 0, rgeomod = 0 and sdterm = 0, so source and drain parasitics follow from nfin and there is no junction area to give. Every local net carries 0.15 fF of estimated wire load, and every resistor and capacitor is ideal and scaled by the corner's passive factor. Decks with the whole IP, or with the ring and the combiner, run at a 1.5 ps maximum step, because longer steps stall ngspice at the band switches; a run that stalls all the same is rerun once at nine tenths of its step and listed in its folder's stalls.txt. Every run starts from `uic` with the supply ramped in 100 ps and the band capacitors' lower plates at their taps' voltage. Every block run that measures the pulse starts vvirt and vrep at the levels that the corner's free-running ring settles to, and the replica rail's and the pulser's own nodes at their operating point there (a short operating-point run), with the open replica plates at their stage node; its pulses fall on the sixth fall of p0 (on a 2.67 GHz ring the seventh, the first that comes no earlier), after the ring's own start has passed through vvirt and the rail. Every transistor loop run holds the pump until 150 ps after its first reference edge, so that the divider's start-up edges pump nothing, and a probe of the same start places that edge. The mismatch bench draws each device's threshold offset (`delvtrand`) from a Gaussian of 15 mV over the square root of its fin count, with the seed set ahead of the corner's header, and checks the seed that ngspice reports and the draws of a few devices in each deck. The doubled-wire rerun (0.30 fF) is given in section 12.
 
 ## 9 Sign-off CPU
 
@@ -368,7 +371,20 @@ A second run on a clean clone of commit "Design review: DR-34 with the 100-seed 
 
 The reference spur is held at 250 and 333 MHz by the model bench, which runs at every corner the blocks that set the spur at each end: the preset band and vctrl for a 2.0 and a 2.67 GHz ring, a correction curve of four pulses 5 and 15 ps either side of the nominal lock point, the divider's lag on an injected fall, the PFD-and-pump zero with gain high at that end's reference period, and the injected edge's pattern run (section 7). Rows ref_spur_low and ref_spur_high hold these estimates at -30 dBc or less. They stand only where the row spur_agreement, which holds the same estimate at 312.5 MHz within 3 dB of the transistor loop's spur, is met.
 
-RANGE_MODEL_TABLE
+The model bench's figures at both ends are given below (transistor block runs, and the model's estimate from them). The transistor loop's spur of `make loop-range` stands beside each estimate.
+
+| Quantity | 250 MHz tt | 250 MHz ss_hot | 250 MHz ff_cold | 333 MHz tt | 333 MHz ss_hot | 333 MHz ff_cold |
+|----------|------------|----------------|-----------------|------------|----------------|-----------------|
+| Band, vctrl (V) | 7, 0.315 | 2, 0.330 | 15, 0.380 | 4, 0.308 | 0, 0.355 | 11, 0.318 |
+| beta, lock point (ps) | 0.288, +0.28 | 0.288, +1.64 | 0.277, -0.26 | 0.284, +0.34 | 0.236, -1.91 | 0.270, -0.65 |
+| PFD zero against the lock point, gain high (ps) | +0.64 | -3.00 | -0.15 | +0.22 | -7.27 | +0.48 |
+| Steady pre-pulse error (ps, model) | -0.90 | +4.21 | +0.21 | -0.30 | +9.44 | -0.66 |
+| Injected output edge and the next, displaced (ps) | -4.90, -0.74 | -4.70, -1.12 | -4.16, -0.47 | -3.68, -0.65 | -2.16, -0.69 | -3.28, -0.38 |
+| Spur of the drift alone and of the displacement alone (dBc, model) | -56.5, -41.0 | -42.9, -40.3 | -68.3, -42.8 | -63.9, -40.7 | -35.0, -43.3 | -57.4, -42.3 |
+| Reference spur estimate (dBc, model), rows ref_spur_low and ref_spur_high | -41.1 | -37.6 | -42.7 | -40.8 | -33.6 | -42.4 |
+| Transistor loop's spur, `make loop-range` (dBc) | -40.4 | -38.1 | -42.3 | -38.6 | -33.0 | -42.0 |
+
+The estimates lie within 2.2 dB of the transistor loops at both ends and every corner, and meet -30 dBc with 3.6 dB of margin at the worst, 333 MHz and ss_hot. There the drift that the -7.3 ps offset leaves is the larger term.
 
 `make loop-range` runs the transistor loop at both ends, outside CI: the whole loop at tt and the split run at ss_hot and ff_cold, as the sign-off does at 312.5 MHz. It ran once at commit "Loop bench: output edges counted between bounds placed midway between edges", before the pattern run and the row spur_agreement were merged, in 75 CPU minutes. Its figures are given below (transistors; the step response against the model and the residual's agreement are model against transistors).
 
@@ -428,3 +444,62 @@ The ring bench holds the ring's, the monitor's and the pulser's rows, the rail b
 | Supply power (mW) | 2.72 | 4.68 | 6.76 | 2.99 |
 
 Every block keeps working at every crossing: the loop locks with 24 output edges and one PFD edge a cycle on each input, the bands cover 6.0 to 8.0 GHz with overlap, and the spur and duty rows hold. Slow and cold is the weak crossing. The pump's high-gain current falls to 390 uA at mid-window and 213 uA at the top (570 to 856 uA at the other crossings), so the tracking bandwidth drops to 1.18 MHz, p0 sits 6.3 ps late before each pulse and the lock drift reaches 2.48 ps. The replica rail settles in about 8 ns there, so the block runs start with vrep up to 5.5 mV off vvirt. The pulse width spread and the rail's settling miss at the crossings as they do at the sign-off corners. These misses stand in `signoff/pending` under the keys that begin with crossing.
+
+## 12 Doubled wire load
+
+On ASAP7 no analog block is drawn, so the estimated wire load of 0.15 fF a local net stands in for layout. `make wires2x` runs the whole sign-off again with every local net at 0.30 fF and tables each row against the last 0.15 fF run. It ran on commit "make wires2x: the 0.15 fF run is looked for once the doubled run is done" beside the `.ci/run` of the same commit, whose sign-off gave the 0.15 fF figures, and took 136.7 CPU minutes with its fault reruns, on a machine loaded by both runs. The table below is the target's output (`python3 -m rebec.wiretable`, generated from the two runs' `spec/values.csv`). Each figure is the worst corner's, the move is the largest change at any one corner, and the margin is the distance of the 0.30 fF figure from its nearer limit (schematic transistors, and the model fitted to them where the row is the model's).
+
+| Row | Limit | Unit | 0.15 fF, worst (corner) | 0.30 fF, worst (corner) | Largest move (corner) | Margin left at 0.30 fF |
+|-----|-------|------|------|------|------|------|
+| lock_tt | at most 2 | ps | 0.8143 (tt) | 1.543 (tt) | +0.729 (tt) | 0.4566 |
+| lock | at most 2 | ps | 0.8143 (tt) | 1.543 (tt) | +0.729 (tt) | 0.4566 |
+| power | at most 12 | mW | 4.65 (tt) | 4.668 (tt) | +0.0172 (tt) | 7.332 |
+| ref_spur | at most -30 | dBc | -38.28 (ss_hot) | -40.89 (ss_hot) | -2.61 (ss_hot) | 10.89 |
+| duty | 44 to 56 | % | 47.82 (ss_hot) | 48.07 (ss_hot) | +0.271 (tt) | 4.067 |
+| model_agreement | at most 20 | % | 8.482 (ff_cold) | 6.736 (ff_cold) | -1.75 (ff_cold) | 13.26 |
+| jitter | at most 3 | ps | 0.502 (ss_hot) | 0.495 (ss_hot) | -0.00701 (ss_hot) | 2.505 |
+| lock_time | at most 10 | us | 2.509 (ss_hot) | 2.304 (ss_hot) | -0.205 (ss_hot) | 7.696 |
+| range_low | at most 6 | GHz | 5.331 (ff_cold) | 5.331 (ff_cold) | -0.00011 (tt) | 0.6691 |
+| range_high | at least 8 | GHz | 9.001 (ss_hot) | 8.994 (ss_hot) | -0.0227 (ff_cold) | 0.9941 |
+| band_overlap | at least 10 | % | 17.8 (ss_hot) | 17.95 (ss_hot) | +0.154 (ss_hot) | 7.954 |
+| spur_third | at most -30 | dBc | -35.06 (tt) | -34.81 (tt) | +0.245 (tt) | 4.811 |
+| logic_bench | at most 0 | cases | 0 (tt) | 0 (tt) | +0 (tt) | 0 |
+| out_of_band | at least 1 | flag | 1 (tt) | 1 (tt) | +0 (tt) | 0 |
+| logic_reset | at most 0 | outputs | 0 (tt) | 0 (tt) | +0 (tt) | 0 |
+| route | at most 0 | violations | no value | no value |  |  |
+| setup_slack | at least 0 | ns | no value | no value |  |  |
+| hold_slack | at least 0 | ns | no value | no value |  |  |
+| inj_offset | -4 to 4 | ps | -2.774 (ss_hot) | 3.981 (tt) | +3.02 (ss_hot) | 0.0195 |
+| offset_spread | at most 4 | ps | 5.444 (tt) | 11.08 (tt) | +5.64 (tt) | -7.084, missed |
+| pfd_zero_move | -0.3 to 0.3 | ps | -0.0005747 (ss_hot) | 0.0005099 (ff_cold) | +0.000216 (tt) | 0.2995 |
+| pfd_ref_edges | 1 to 1 | edges | 1 (tt) | 1 (tt) | +0 (ff_cold) | 0 |
+| pfd_div_edges | 1 to 1 | edges | 1 (tt) | 1 (tt) | +0 (ff_cold) | 0 |
+| beta | 0.2 to 0.3 |  | 0.286 (tt) | 0.2938 (tt) | +0.0179 (ss_hot) | 0.006241 |
+| restore_early | -1 to -0.1 |  | -0.2816 (ss_hot) | -0.2911 (ff_cold) | -0.0173 (ss_hot) | 0.1911 |
+| restore_late | -1 to -0.1 |  | -0.2505 (ff_cold) | -0.2559 (ff_cold) | -0.0162 (ss_hot) | 0.1559 |
+| lock_point | -2 to 2 | ps | 0.7941 (ss_hot) | 3.775 (ss_hot) | +2.98 (ss_hot) | -1.775, missed |
+| lock_point_low | -2 to 2 | ps | 1.866 (ss_hot) | 5.071 (ss_hot) | +3.21 (ss_hot) | -3.071, missed |
+| lock_point_high | -2 to 2 | ps | -1.525 (ss_hot) | 2.407 (tt) | +3.65 (ss_hot) | -0.4073, missed |
+| rail_settle | at most 2 | ns | 9.4 (ss_hot) | 9.4 (ss_hot) | +0.0307 (tt) | -7.4, missed |
+| pulse_width_spread | at most 0.01 |  | 0.05333 (ff_cold) | 0.02552 (ff_cold) | -0.0278 (ff_cold) | -0.01552, missed |
+| bench_start_ring | at most 1 | mV | 1.219 (ff_cold) | 1.197 (ff_cold) | +0.0387 (tt) | -0.1969, missed |
+| kick | at most 0.3 | ps | 0.00312 (ff_cold) | 0.004321 (ff_cold) | +0.0012 (ff_cold) | 0.2957 |
+| bench_start_model | at most 1 | mV | 1.231 (ff_cold) | 1.205 (ff_cold) | +0.0431 (tt) | -0.2053, missed |
+| bench_start_loop | at most 1 | mV | 0.8987 (ff_cold) | 0.8876 (tt) | -0.0687 (ff_cold) | 0.1124 |
+| pm_off | at least 55 | deg | 62.57 (ff_cold) | 62.59 (ff_cold) | +0.0106 (ff_cold) | 7.585 |
+| pm_on | at least 55 | deg | 78.07 (ff_cold) | 77.95 (ff_cold) | +0.816 (ss_hot) | 22.95 |
+| track_bw_low | at least 1.5 | MHz | 1.927 (ss_hot) | 1.739 (ss_hot) | -0.188 (ss_hot) | 0.2386 |
+| track_bw_high | at most 6 | MHz | 4.548 (ff_cold) | 4.567 (ff_cold) | -0.194 (ss_hot) | 1.433 |
+| ref_spur_low | at most -30 | dBc | -37.57 (ss_hot) | -37.69 (tt) | +3.41 (tt) | 7.693 |
+| ref_spur_high | at most -30 | dBc | -33.64 (ss_hot) | -35.73 (tt) | -5.2 (ss_hot) | 5.728 |
+| park_time | at most 100 | ns | 71.83 (ss_hot) | 71.83 (ss_hot) | +0.0006 (ss_hot) | 28.17 |
+| track_residual | -6.6 to 6.6 | ps | 3.939 (ss_hot) | -3.445 (ff_cold) | -3.87 (ss_hot) | 3.155 |
+| residual_agreement | -1.5 to 1.5 | ps | 0.8949 (ss_hot) | 1.507 (ss_hot) | +0.612 (ss_hot) | -0.00704, missed |
+| spur_agreement | -3 to 3 | dB | -0.4773 (tt) | 4.789 (tt) | +5.27 (tt) | -1.789, missed |
+| output_edges_min | at least 24 | edges | 24 (tt) | 24 (tt) | +0 (ff_cold) | 0 |
+| output_edges_max | at most 24 | edges | 24 (tt) | 24 (tt) | +0 (ff_cold) | 0 |
+| correction_sign | at least 1 |  | 1 (tt) | 1 (tt) | +0 (ff_cold) | 0 |
+
+Every row of the specification holds at 0.30 fF. The loop locks at every corner (lock drift 1.54 ps at tt, 0.46 ps of margin), the reference spur improves to -40.9 dBc and the 250 and 333 MHz estimates stay 5.7 dB or more inside -30 dBc. The wire moves the injection's timing, which the project's own rows hold tightest. The replica nets of the pulser carry their own wire, which is a larger share of their load than of a ring stage's, so the pulse widens (W/(T/2) of band 0 at tt from 0.831 to 0.864) and the lock point moves about 3 ps later against the pulse start. The three lock points miss 2 ps at ss_hot and tt, the PFD zero against the lock point reaches +3.98 ps at tt, 0.02 ps inside its 4 ps, and the offset's spread over the mismatch seeds grows to 11.1 ps. The pulse width spread improves to 0.026 for the same reason.
+
+The model's agreement rows move as well. At tt and ff_cold the larger offset moves the model's steady pre-pulse error to -5.7 and -4.7 ps, where the drift term of the spur becomes as large as the injected edge's, but the transistor loop's 20 settling cycles end with p0 2.5 and 3.4 ps before the lock point while the pump still carries charge. The loop's spur (-41.1 and -41.0 dBc) is read in that state and the model's estimate (-36.3 and -38.1 dBc) at its steady state, so spur_agreement misses at tt (+4.8 dB) and meets at ff_cold only just (+2.98 dB). The moved residual agrees with the model's steady error within 0.53 ps at tt, so the model's steady estimate is taken as the part's spur after the loop settles. residual_agreement reads 1.507 ps at ss_hot against 1.5. These misses stand in `signoff/pending` under the keys that begin with wire. The mend for the agreement is an estimate made at the loop run's own pre-pulse error, beside the steady one; for the lock point, replica nets whose wire is a smaller share of their load.
