@@ -352,20 +352,20 @@ Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. AS
 
 ## 9 Sign-off CPU
 
-`.ci/run` prints the CPU time of every simulation of the sign-off, summed by bench and corner. The logic bench's row holds its Icarus, Yosys and cocotb runs and the planted logic fault's rerun of it, and the acquisition bench's rows hold the reruns of the planted R1 slip and the planted park-switch slip at each corner. The sign-off run of this revision (commit "Pending and the offset failure note: the 4-fin trim kept, lock_point_low met, the offset spread's figures with it") took 23 minutes of wall time for the whole of `.ci/run` (1366 s) on the 8-core machine that ran it, with the bench runs side by side, and 93.4 CPU minutes in all. The table below gives it beside the run with the 1-fin trim (commit "Design review: DR-36's offset deck as built", 1294 s) and the last run of the revision before, whose ring, model, loop and rail decks were those of the 1-fin trim.
+`.ci/run` prints the CPU time of every simulation of the sign-off, summed by bench and corner. The logic bench's row holds its Icarus, Yosys and cocotb runs and the planted logic fault's rerun of it, and the acquisition bench's rows hold the reruns of the planted R1 slip and the planted park-switch slip at each corner. The last sign-off run of this revision (commit "Datasheet: the model's spur with the injected edge, the range ends, the crossings and the doubled wire load; README and pending to match") took 22 minutes of wall time for the whole of `.ci/run` (1346 s) on the 8-core machine that ran it, with the bench runs side by side, and 118.4 CPU minutes in all. The table below gives it beside the run whose figures the README gives (commit "make wires2x: the 0.15 fF run is looked for once the doubled run is done", 2605 s and 137.8 CPU minutes, made beside `make wires2x` on the same machine) and the sign-off run of the revision before (commit "Pending and the offset failure note: the 4-fin trim kept, lock_point_low met, the offset spread's figures with it").
 
-| Bench | tt | ss_hot | ff_cold | 1-fin trim, tt, ss_hot, ff_cold | Revision before (129.1 in all), tt, ss_hot, ff_cold |
-|-------|----|--------|---------|---------------------------------|-----------------------------------------------------|
-| ring (min) | 3.4 | 3.7 | 4.7 | 3.6, 3.7, 4.6 | 4.8, 5.4, 6.9 |
-| model (min) | 6.3 | 6.0 | 6.7 | 6.3, 6.1, 6.8 | 9.9, 9.6, 10.9 |
-| acquire (min), with both faults' reruns | 3.2 | 3.2 | 3.4 | 3.2, 3.1, 3.1 | 3.9, 3.5, 4.0 with one fault |
-| loop (min) | 12.1 | 10.2 | 11.4 | 11.9, 10.1, 11.3 | 22.2, 17.3, 22.8 |
-| rail (min) | 0.9 | 0.9 | 1.5 | 0.9, 0.8, 1.5 | 1.6, 1.5, 2.7 |
-| logic (min), with the fault's rerun | 1.1 | | | 1.1 | 1.9 |
-| spurs (min), 20 seeds | 14.9 | | | 13.9 | not built |
-| sum (min) | 93.4 | | | 92.1 | 129.1 |
+| Bench | tt | ss_hot | ff_cold | Beside make wires2x, tt, ss_hot, ff_cold | Revision before (93.4 in all), tt, ss_hot, ff_cold |
+|-------|----|--------|---------|------------------------------------------|-----------------------------------------------------|
+| ring (min) | 3.6 | 3.8 | 4.6 | 4.2, 4.7, 5.2 | 3.4, 3.7, 4.7 |
+| model (min) | 13.8 | 13.0 | 14.1 | 15.8, 15.4, 16.7 | 6.3, 6.0, 6.7 |
+| acquire (min), with both faults' reruns | 3.2 | 3.3 | 3.5 | 3.3, 3.3, 4.0 | 3.2, 3.2, 3.4 |
+| loop (min) | 12.9 | 11.1 | 12.5 | 15.4, 12.8, 14.6 | 12.1, 10.2, 11.4 |
+| rail (min) | 1.0 | 1.0 | 1.6 | 1.0, 0.9, 1.7 | 0.9, 0.9, 1.5 |
+| logic (min), with the fault's rerun | 1.1 | | | 1.1 | 1.1 |
+| spurs (min), 20 seeds | 14.4 | | | 17.5 | 14.9 |
+| sum (min) | 118.4 | | | 137.8 | 93.4 |
 
-A second run on a clean clone of commit "Design review: DR-34 with the 100-seed spread", whose code and decks are the same, gave every figure the same and took 101.6 CPU minutes (1443 s), the mismatch bench at 15.1. The same decks took 0.5 to 0.75 of the CPU that they took in the run before, and runs of one revision have read 107.5 to 160.1 CPU minutes in all, because the CPU of a deck grows with the load on the machine. The budget of 150 CPU minutes in all thus keeps a factor of about 1.6 in hand, and no run comes near 30. The mismatch bench costs about 16 CPU seconds a seed for the output path and 17 for the timing path, and about 2.5 minutes once for the operating point, the settled start and the timing path's calibration. Its seeds run one after another, so it is the longest run of the sign-off but not its longest in wall time, which is the whole loop at tt.
+Both runs gave every figure the same. The model bench more than doubled, because it now runs each range end's band search, correction curve, divider lag, PFD-and-pump zero and pattern run (about 6 CPU minutes a corner on a loaded machine, of which the pattern runs take 1.2) besides the 2.5 GHz pattern run. The loop bench's own pattern run adds about 0.5 a corner. The same decks take more CPU on a loaded machine, and runs of one revision have read up to 1.6 times as much, so 118.4 minutes leaves less than that factor below the budget of 150 and no run comes near 30. The mismatch bench is the longest run at 14.4 to 17.5 CPU minutes, and the whole loop at tt the longest in wall time.
 
 ## 10 Reference range ends
 
