@@ -486,4 +486,7 @@ by edge. Four faults came out.
        their own free-running falls, without a quiet run.
      - ``.ci/run`` prints the CPU by bench and corner at every landing.
        The run that added the mismatch bench read 92.1 CPU minutes in all,
-       with no run over 14.
+       with no run over 14. The range ends and the pattern runs in the
+       model and loop benches brought it to 118.4, with the flow and its
+       layout fault still to come, so the model bench's range-end runs
+       are the first to look at when they land.
