@@ -18,9 +18,6 @@ if {$fref <= 0} {
 set tref   [expr {1.0 / $fref}]
 set fring  [expr {8 * $fref}]
 
-# The pump's zero runs are clocked at this reference rate too
-set ::pump::period $tref
-
 # start: 50 ps late pulse on a ring 0.1 % fast, so that both loops have work
 set phase_error 50e-12
 set freq_error  0.001
@@ -62,7 +59,7 @@ set lock [expr {1e-12 * $lock_ps}]
 set currents [pump::currents]
 set park     [pump::park]
 set preset   [dict get $found run]
-set zero     [pump::zero high $vlock $level]
+set zero     [pump::zero high $vlock $level "" $tref]
 set zero_ps  [expr {[dict get $zero replica_delay_high_ps] + [dict get $zero zero_high_ps]}]
 set offset_ps [blocks::offset_ps $preset $lock_ps $zero_ps $div_lag]
 sim::figure offset_ps $offset_ps

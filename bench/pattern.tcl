@@ -37,18 +37,13 @@ proc pattern::runs {name band vctrl level tref stop} {
 # ------------------------------------------------------------------------------
 
 # One pulse at `error_ps` against the lock point, placed on the probe's
-# sixth fall as the correction runs place theirs. The correction's own probe
-# may be passed, since the deck and its start are the same; otherwise a
-# probe is run. Returns the shift of each of the 24 rises of clk_out from the
-# injected edge on, pulsed less quiet, less the step that the pulse leaves,
-# in ps.
-proc pattern::displacement {name band vctrl level frequency lock_ps error_ps {probe {}}} {
+# fall as the correction runs place theirs, with the correction's own probe,
+# since the deck and its start are the same. Returns the shift of each of the
+# 24 rises of clk_out from the injected edge on, pulsed less quiet, less the
+# step that the pulse leaves, in ps.
+proc pattern::displacement {name band vctrl level frequency lock_ps error_ps probe} {
     set period [expr {1.0 / $frequency}]
     set edge   [expr {$::blocks::probe_periods * $period}]
-    if {$probe eq {}} {
-        set probe [lindex [blocks::runs ${name}_pattern_probe $band $vctrl $level \
-            [list $edge] 1 0.4e-9] 0]
-    }
     set share [format %.6f [expr {1e-12 * ($lock_ps + $error_ps) * $frequency}]]
     set tref  [dict get [sim::python rebec.ring targets --probe $probe --probe-edge $edge \
         --first [blocks::pulsed_fall $frequency] $share] tref]
