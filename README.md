@@ -56,9 +56,9 @@ The table below gives the rows of the specification and the project's own rows, 
 
 The mismatch bench runs seeds 1 to 20 at tt, each with every device's threshold offset drawn at 15 mV over the square root of its fin count. Its combiner spurs hold the specification's row with 4.9 dB of margin. The PFD-and-pump zero against the injection lock point, which the nominal part holds at +1.03 ps, spreads with a standard deviation of 2.8 ps and reaches +5.44 ps on seed 8. That part's drift alone would give a reference spur of -34.8 dBc (model estimate, no edge kicks). With the start path's earlier 1-fin trim the same run read 9.65 ps and -29.8 dBc, beyond the specification's -30 dBc for the reference spur, which the loop bench measures on the nominal part. Over seeds 1 to 100 (`make spurs100`) the worst combiner spur read -33.9 dBc, and the offset reached 9.52 ps with a standard deviation of 3.1 ps and 32 parts outside 4 ps, against 3.4 ps and 29 parts with the 1-fin trim, so the trim narrows the spread by about a tenth. The worst parts' drift alone would leave a reference spur near -30 dBc (model estimate), so the specification's reference spur is not held over mismatch, although the nominal loop meets it with 8.3 dB of margin. The row offset_spread stands in `signoff/pending` with three attempts (datasheet section 6).
 
-The model's reference spur estimate adds each output edge's displacement, read from a short pattern run of the ring, combiner and output buffer at the corner, to the drift that the steady offset leaves. At 312.5 MHz it lies within 0.5 dB of the transistor loop's spur at every corner (row spur_agreement), and it gives the spur at 250 and 333 MHz from block runs at each end (rows ref_spur_low and ref_spur_high). The transistor loop at both ends, run outside CI by `make loop-range`, read -33.0 to -42.3 dBc, within 2.2 dB of the estimates. The worst end is 333 MHz at ss_hot, where the PFD zero lies 7.3 ps from the lock point and the loop holds p0 10.3 ps late before each pulse, beyond the residual row's 6.6 ps (datasheet section 10).
+The model's reference spur estimate adds each output edge's displacement, read from a short pattern run of the ring, combiner and output buffer at the corner, to the drift that the steady offset leaves. At 312.5 MHz it lies within 0.5 dB of the transistor loop's spur at every corner (row spur_agreement), and it gives the spur at 250 and 333 MHz from block runs at each end (rows ref_spur_low and ref_spur_high). The transistor loop at both ends, run outside CI by `make loop-range` at commit "Loop bench: output edges counted between bounds placed midway between edges", read -33.0 to -42.3 dBc, within 2.2 dB of the estimates. The worst end is 333 MHz at ss_hot, where the PFD zero lies 7.3 ps from the lock point and the loop holds p0 10.3 ps late before each pulse, beyond the residual row's 6.6 ps (datasheet section 10).
 
-Two sweeps outside CI bound the corners and the layout's wire. At the corner crossings (`make crossings`: ss at -40 C, ff at 125 C and 0.665 V, and the passives at +20 % with ff and -20 % with ss) every block keeps working and the loop locks, but slow and cold misses three rows: the pump's current falls, the tracking bandwidth drops to 1.18 MHz and the lock drift reaches 2.48 ps, and the replica rail starts the block runs up to 5.5 mV off vvirt. With every local net at 0.30 fF (`make wires2x`) every row of the specification holds, while the pulser's replica wire moves the lock point about 3 ps later, so the three lock points and the model's spur agreement at tt miss their project rows. The datasheet tables both, and the misses stand in `signoff/pending`.
+Two sweeps outside CI bound the corners and the layout's wire. At the corner crossings (`make crossings`: ss at -40 C, ff at 125 C and 0.665 V, and the passives at +20 % with ff and -20 % with ss) every block keeps working and the loop locks, but slow and cold misses three rows: the pump's current falls, the tracking bandwidth drops to 1.18 MHz and the lock drift reaches 2.48 ps, and the replica rail starts the block runs up to 5.5 mV off vvirt. With every local net at 0.30 fF (`make wires2x`) every row of the specification holds, while the pulser's replica wire moves the lock point about 3 ps later, so the three lock points and the model's spur agreement at tt miss their project rows. The datasheet tables both with the commits that ran them (transistors, and the model where a row is the model's), and the misses stand in `signoff/pending`.
 
 Every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. All three planted faults were caught. The sign-off run named above took 43 minutes of wall time (2605 s) for the whole of `.ci/run` and 137.8 CPU minutes, the planted faults' reruns included, because it ran beside `make wires2x` on the same 8-core machine. A second run at the later commit "Datasheet: the model's spur with the injected edge, the range ends, the crossings and the doubled wire load; README and pending to match", alone on the machine, gave every figure the same in 22 minutes (1346 s) and 118.4 CPU minutes. The model bench grew from about 6 to 14 CPU minutes a corner with the range ends and the pattern runs. The longest run was the mismatch bench at 14.4 CPU minutes. Runs of one revision have read up to 1.6 times as much CPU on a loaded machine, so the 150-minute budget now keeps a margin of less than that factor. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about an hour of wall time.
 

@@ -371,7 +371,7 @@ Both runs gave every figure the same. The model bench more than doubled, because
 
 The reference spur is held at 250 and 333 MHz by the model bench, which runs at every corner the blocks that set the spur at each end: the preset band and vctrl for a 2.0 and a 2.67 GHz ring, a correction curve of four pulses 5 and 15 ps either side of the nominal lock point, the divider's lag on an injected fall, the PFD-and-pump zero with gain high at that end's reference period, and the injected edge's pattern run (section 7). Rows ref_spur_low and ref_spur_high hold these estimates at -30 dBc or less. They stand only where the row spur_agreement, which holds the same estimate at 312.5 MHz within 3 dB of the transistor loop's spur, is met.
 
-The model bench's figures at both ends are given below (transistor block runs, and the model's estimate from them). The transistor loop's spur of `make loop-range` stands beside each estimate.
+The model bench's figures at both ends, from the sign-off run named in section 6, are given below (transistor block runs, and the model's estimate from them). The transistor loop's spur of `make loop-range` (commit below) stands beside each estimate.
 
 | Quantity | 250 MHz tt | 250 MHz ss_hot | 250 MHz ff_cold | 333 MHz tt | 333 MHz ss_hot | 333 MHz ff_cold |
 |----------|------------|----------------|-----------------|------------|----------------|-----------------|
