@@ -184,27 +184,7 @@ wrdata $name.txt v(p0) v(vvirt) v(inj) v(ref_src) v(div) v(ref_pfd) v(vrep)
 .end
 "]
     sim::run $dir $deck
-    return [sim::python rebec.preset [preset::after_ramp [file join $dir $name.txt]] --vdd $vdd]
-}
-
-# The run's waveform from 0.45 ns on, as NAME_read.txt. The pulser's nodes
-# start at their operating point under the full supply while the supply
-# ramps in, and at ff, 125 C and 0.665 V they fired one pulse on inj at
-# 0.07 ns, which read as a negative pulse delay. The figures use p0's falls
-# from 0.5 ns and the reference edge at 3 ns on, so the cut leaves them alone.
-proc preset::after_ramp {path} {
-    set read [file rootname $path]_read.txt
-    set input [open $path r]
-    set output [open $read w]
-    puts $output [gets $input]
-    while {[gets $input line] >= 0} {
-        if {[lindex $line 0] >= 0.45e-9} {
-            puts $output $line
-        }
-    }
-    close $input
-    close $output
-    return $read
+    return [sim::python rebec.preset [file join $dir $name.txt] --vdd $vdd]
 }
 
 # Frequency alone: the ring with the loads on its taps, and no pulser. Every

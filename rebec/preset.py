@@ -36,12 +36,15 @@ def figures(data, vdd, skip=2e-9, start=0.5e-9):
         raise wave.WaveError(f"{settled.size} p0 edges after {skip} s: the ring does not run")
     period = float(np.mean(np.diff(settled)))
 
-    ref = wave.crossings(time, data["v(ref_src)"], 0.5 * vdd, +1)
-    inj = wave.crossings(time, data["v(inj)"], 0.5 * vdd, +1)
+    # Edges are read from `start` on, because the pulser can fire once while
+    # the supply ramps in from uic (ff, 125 C, 0.665 V).
+    after = lambda edges: edges[edges > start]
+    ref = after(wave.crossings(time, data["v(ref_src)"], 0.5 * vdd, +1))
+    inj = after(wave.crossings(time, data["v(inj)"], 0.5 * vdd, +1))
     if ref.size == 0 or inj.size == 0:
         raise wave.WaveError("no reference edge or no injection pulse")
     delay = inj[0] - ref[0]
-    pfd = wave.crossings(time, data["v(ref_pfd)"], 0.5 * vdd, +1)
+    pfd = after(wave.crossings(time, data["v(ref_pfd)"], 0.5 * vdd, +1))
     if pfd.size == 0:
         raise wave.WaveError("no reference edge at the PFD input")
     if not 0 < delay < 0.5 * period:

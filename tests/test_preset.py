@@ -38,6 +38,13 @@ def test_pulse_delay_is_positive_and_known():
     assert preset.figures(data(delay=45e-12), 0.7)["inj_delay"] == pytest.approx(45e-12, abs=0.2e-12)
 
 
+def test_pulse_during_the_supply_ramp_is_not_the_pulse():
+    record = data(delay=45e-12)
+    time = record["time"]
+    record["v(inj)"] = record["v(inj)"] + np.where((time > 0.06e-9) & (time < 0.1e-9), 0.6, 0.0)
+    assert preset.figures(record, 0.7)["inj_delay"] == pytest.approx(45e-12, abs=0.2e-12)
+
+
 def test_pulse_before_reference_fails():
     with pytest.raises(WaveError):
         preset.figures(data(delay=-30e-12), 0.7)

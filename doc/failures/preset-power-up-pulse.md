@@ -4,4 +4,4 @@
 
 **Cause.** The preset deck starts from `uic` with the supply ramped in over 100 ps, while the pulser's nodes start at their operating point under the full supply. At this crossing the pulser fires once during the ramp, and the measure takes the first rise of inj as the reference edge's pulse. At tt, ss_hot and ff_cold inj stays under 5 mV before 0.45 ns.
 
-**Fix.** The preset figures are read from 0.45 ns on (`preset::after_ramp`), after the ramp and ahead of the first p0 fall that they use, at 0.5 ns. The deck is unchanged. One preset run at each sign-off corner's 2.5 GHz point gave the same figures, digit for digit, from the whole and from the cut waveform.
+**Fix.** The preset figures read the reference, pulse and PFD-input edges from 0.5 ns on, as they already read p0's falls, after the ramp (`rebec/preset.py`). The deck is unchanged. A first mend cut the waveform file at 0.45 ns in the bench before the read; one preset run at each sign-off corner's 2.5 GHz point gave the same figures, digit for digit, from the whole and from the cut waveform. The cut was then replaced by the read from 0.5 ns, which leaves the file whole.
