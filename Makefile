@@ -8,7 +8,7 @@ CONFIG  := signoff/rebec.toml
 CORNER  ?= tt
 RUNS    := build/run
 
-.PHONY: all setup loop loop-corners loop-range crossings ports ring rail model logic synth behavioural acquire spurs spurs100 ring-noise ring-noise-check block-noise wires2x test unit signoff pending tb clean
+.PHONY: all setup flow loop loop-corners loop-range crossings ports ring rail model logic synth behavioural acquire spurs spurs100 ring-noise ring-noise-check block-noise wires2x test unit signoff pending tb clean
 
 all: loop
 
@@ -20,7 +20,7 @@ setup: build/.setup
 
 build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice tclsh iverilog vvp yosys $(SIGNOFF); do \
+	@for tool in ngspice tclsh iverilog vvp yosys openroad klayout $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || \
 	  { echo "missing ASAP7 models under PDK_ROOT"; exit 1; }
@@ -78,6 +78,11 @@ logic: setup
 synth: setup
 	@mkdir -p $(RUNS)/synth
 	cd $(RUNS)/synth && TMPDIR=/tmp yosys -p "read_slang $(addprefix $(CURDIR)/,$(wildcard rtl/*.sv)); synth -top rebec_ctrl; stat"
+
+# Sequencer through the stock OpenROAD flow, with the routed layout's picture
+flow: setup
+	-$(SIGNOFF) sim $(CONFIG) flow
+	$(PYTHON) -m rebec.flow picture build/signoff/rebec.sim.flow/spec/flow/tt/orfs/reports/asap7/rebec_ctrl/base/final_routing.webp.png doc/plots/routed_sequencer.png
 
 # The PFD zero's move under the logic's full load of kit flip-flops, outside
 # CI (10 to 15 CPU minutes)

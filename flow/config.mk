@@ -17,10 +17,10 @@ export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN   = 20
 
-export CORE_UTILIZATION    = 40
+export CORE_UTILIZATION    = 60
 export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = 2
-export PLACE_DENSITY       = 0.60
+export PLACE_DENSITY       = 0.70
 
 export NUM_CORES           = 1
 export OR_SEED             = 1
