@@ -37,7 +37,8 @@ The table below gives the rows of the specification and the project's own rows, 
 | ref_spur_low, ref_spur_high (own) | at most -30 dBc at 250 and 333 MHz | -37.6 and -33.6 dBc (ss_hot); -41.1 and -40.8 at tt, -42.7 and -42.4 at ff_cold | model bench, model estimate from range-end block runs |
 | spur_agreement (own) | within 3 dB | -0.48 dB (tt); -0.10 at ss_hot, +0.08 at ff_cold | loop bench, model against transistors |
 | spur_third | at most -30 dBc | -35.1 dBc, the worst of seeds 1 to 20 (seed 17, at two thirds of the output) | mismatch bench, transistors, tt |
-| route, setup_slack, hold_slack | see the specification | not built | |
+| route | no violation | 0 violations | flow bench, stock OpenROAD flow on the sequencer, routed cells |
+| setup_slack, hold_slack | no negative slack at the slow and fast libraries with a 5 % derate | 0.266 ns setup (slow), 0.022 ns hold (fast) | flow bench, OpenSTA on the routed and extracted sequencer (`signoff sim` on the flow branch) |
 | offset_spread (own) | within 4 ps | 5.44 ps (seed 8 of 1 to 20), missed; sigma 2.8 ps | mismatch bench, transistors, tt |
 | inj_offset (own) | within 4 ps | -2.77 ps (ss_hot); +1.03 at tt, +0.68 at ff_cold | model bench block runs, transistors |
 | residual_agreement (own) | within 1.5 ps | +0.89 ps (ss_hot); -0.78 at tt, -0.32 at ff_cold | loop bench, model against transistors |
@@ -103,7 +104,7 @@ The tests run the measurement code's unit tests and the whole sign-off, then pri
 
     make test
 
-Both install the Python packages of `requirements.txt` on first use. Other targets are `make ring`, `make model` and `make rail` (each at `CORNER=tt` unless set; the last steps the supply and vctrl under the replica rail), `make logic` for the sequencer's synthesis, reset test and cocotb bench, `make synth` for the sequencer's Yosys statistics, `make loop-corners` for the whole transistor loop at every corner (the sign-off takes the split run at ss_hot and ff_cold), `make loop-range` for the loop at 250 and 333 MHz at every corner, `make crossings` for the block benches at the four corner crossings (`CROSS_BENCHES=loop` adds the loop bench), `make wires2x` for the whole sign-off at 0.30 fF a net with a table of each row's move against the last `make signoff`, `make ports` for the PFD zero's move under the logic's full flip-flop load, `make behavioural` for the loop on the behavioural bench models under `bench/models/`, `make acquire` for the injection-off loop's margin and the park, `make spurs` for the mismatch run at tt over seeds 1 to 20 (the sign-off's) and `make spurs100` for seeds 1 to 100 outside CI, `make ring-noise` for the free-running ring's timing noise from its charge-kick ISF and bias-point noise at the 2.5 GHz operating point (`make ring-noise-check` after it for the kick's linearity and stage 0 device by device), `make block-noise` for the pump's and both edges' noise (both at `CORNER`, outside the model bench that runs them in the sign-off), and `make tb NAME=block` for a block's own testbench.
+Both install the Python packages of `requirements.txt` on first use. Other targets are `make ring`, `make model` and `make rail` (each at `CORNER=tt` unless set; the last steps the supply and vctrl under the replica rail), `make logic` for the sequencer's synthesis, reset test and cocotb bench, `make synth` for the sequencer's Yosys statistics, `make flow` for the sequencer through the stock OpenROAD flow with the routed layout's picture, `make loop-corners` for the whole transistor loop at every corner (the sign-off takes the split run at ss_hot and ff_cold), `make loop-range` for the loop at 250 and 333 MHz at every corner, `make crossings` for the block benches at the four corner crossings (`CROSS_BENCHES=loop` adds the loop bench), `make wires2x` for the whole sign-off at 0.30 fF a net with a table of each row's move against the last `make signoff`, `make ports` for the PFD zero's move under the logic's full flip-flop load, `make behavioural` for the loop on the behavioural bench models under `bench/models/`, `make acquire` for the injection-off loop's margin and the park, `make spurs` for the mismatch run at tt over seeds 1 to 20 (the sign-off's) and `make spurs100` for seeds 1 to 100 outside CI, `make ring-noise` for the free-running ring's timing noise from its charge-kick ISF and bias-point noise at the 2.5 GHz operating point (`make ring-noise-check` after it for the kick's linearity and stage 0 device by device), `make block-noise` for the pump's and both edges' noise (both at `CORNER`, outside the model bench that runs them in the sign-off), and `make tb NAME=block` for a block's own testbench.
 
 ## 5 Tools
 
@@ -115,6 +116,7 @@ Both install the Python packages of `requirements.txt` on first use. Other targe
 | Python 3 with NumPy, SciPy, Matplotlib, pytest | measurements, the loop model, plots and their tests |
 | Icarus Verilog 13 and cocotb 2 | the sequencer's bench and reset test |
 | Yosys with read_slang | the sequencer's synthesis check |
+| OpenROAD flow scripts, OpenROAD, OpenSTA and KLayout | the sequencer's layout and timing (`make flow`) |
 | `signoff` | the project's sign-off: `signoff run signoff/rebec.toml` |
 
 `signoff` runs every bench at the corners of the specification and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. Until then, everything that is not met or not built stands in `signoff/pending` with its reason, and the run ends SIGNOFF OPEN.

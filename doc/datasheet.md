@@ -108,11 +108,11 @@ The crossings between the two clock domains are listed below, for the timing con
 
 | From | To | Signal | First synchroniser flip-flop | Constraint |
 |------|----|--------|------------------------------|------------|
-| clk_ref | clk_div | reference count, two-bit Gray | `watch.count_sync[0]` | at most one clk_div period |
-| clk_ref | clk_div | parked | `watch.parked_sync[0]` | asynchronous |
-| clk_div | clk_ref | ref_lost | `lost_sync[0]` | asynchronous |
-| clk_div | outputs | ref_lost to locked, gain, inj_en, hold and the register read | output gates only | asynchronous |
-| clk_div | clk_ref | Gray count of clk_div | `sampler.stage[0]` (falling edge) | at most half a clk_ref period |
+| clk_ref | clk_div | reference count, two-bit Gray | `watch.count_sync[0]` | at most one clk_div period (1000 ps) |
+| clk_ref | clk_div | parked | `watch.parked_sync[0]` | asynchronous, held to the same 1000 ps |
+| clk_div | clk_ref | ref_lost | `lost_sync[0]` | asynchronous, held to the same 1500 ps as the count |
+| clk_div | outputs | ref_lost to locked, gain, inj_en, hold and the register read | output gates only | asynchronous, held to the same 1500 ps |
+| clk_div | clk_ref | Gray count of clk_div | `sampler.stage[0]` (falling edge) | at most half a clk_ref period (1500 ps) |
 
 Yosys (read_slang, `synth -top rebec_ctrl`) maps the sequencer to 823 generic cells with no latch and no warning (logic bench run with `signoff sim` on the branch that added the reference watch).
 
@@ -503,3 +503,29 @@ On ASAP7 no analog block is drawn, so the estimated wire load of 0.15 fF a local
 Every row of the specification holds at 0.30 fF. The loop locks at every corner (lock drift 1.54 ps at tt, 0.46 ps of margin), the reference spur improves to -40.9 dBc and the 250 and 333 MHz estimates stay 5.7 dB or more inside -30 dBc. The wire moves the injection's timing, which the project's own rows hold tightest. The replica nets of the pulser carry their own wire, which is a larger share of their load than of a ring stage's, so the pulse widens (W/(T/2) of band 0 at tt from 0.831 to 0.864) and the lock point moves about 3 ps later against the pulse start. The three lock points miss 2 ps at ss_hot and tt, the PFD zero against the lock point reaches +3.98 ps at tt, 0.02 ps inside its 4 ps, and the offset's spread over the mismatch seeds grows to 11.1 ps. The pulse width spread improves to 0.026 for the same reason.
 
 The model's agreement rows move as well. At tt and ff_cold the larger offset moves the model's steady pre-pulse error to -5.7 and -4.7 ps, where the drift term of the spur becomes as large as the injected edge's, but the transistor loop's 20 settling cycles end with p0 2.5 and 3.4 ps before the lock point while the pump still carries charge. The loop's spur (-41.1 and -41.0 dBc) is read in that state and the model's estimate (-36.3 and -38.1 dBc) at its steady state, so spur_agreement misses at tt (+4.8 dB) and meets at ff_cold only just (+2.98 dB). The moved residual agrees with the model's steady error within 0.53 ps at tt, so the model's steady estimate is taken as the part's spur after the loop settles. residual_agreement reads 1.507 ps at ss_hot against 1.5. These misses stand in `signoff/pending` under the keys that begin with wire. The mend for the agreement is an estimate made at the loop run's own pre-pulse error, beside the steady one; for the lock point, replica nets whose wire is a smaller share of their load.
+
+## 13 Routed sequencer
+
+The sequencer goes through the stock OpenROAD flow for the asap7 platform (`bench/flow.tcl`, the command bench `flow`, `make flow`), with the flow's own scripts and settings in `flow/config.mk` and `flow/rebec_ctrl.sdc`. Synthesis uses the slow library (CORNER = WC), the flow repairs at the slow and fast libraries (CORNERS = slow fast), and the constraints are in ps and fF as the platform reads them. clk_ref is constrained at 3000 ps, the shortest reference period. clk_div is constrained at 1000 ps, because band 0 runs the ring at up to 7.9 GHz at ff_cold during the band search, so the divider's clock then reaches 985 MHz. Setup takes 50 ps of clock uncertainty, every path a derate of 0.95 early and 1.05 late, and the crossings of section 5 the bounds given there, with hold cut across them. The reset and the monitor flags are asynchronous inputs whose first flip-flops are synchronisers, so the two monitor synchronisers' first stages are the only unconstrained endpoints. After the flow, each library corner is timed alone in OpenSTA on the routed netlist with the flow's extracted parasitics (`flow/timing.tcl`).
+
+The results below are from `signoff sim signoff/rebec.toml flow` on the branch of this section, with the core at 60 % utilisation (routed standard cells, OpenSTA on the extracted layout).
+
+| Quantity | Slow library (0.63 V, 100 C) | Fast library (0.77 V, 25 C) |
+|----------|------------------------------|-----------------------------|
+| Worst setup slack (ns) | 0.266 | 0.621 |
+| Worst hold slack (ns) | 0.048 | 0.022 |
+| Routing violations after detailed routing, antenna nets included | 0 | |
+| Cells | 176 flip-flops, 743 logic cells, 57 clock tree cells, 43 repair buffers, 178 tie cells | |
+| Core and die area (um²) | 230 and 372, 68 % of the core in cells | |
+
+The flow's layout is not checked for LVS, because the flow's `make lvs` fails as installed, and the flow's KLayout DRC was not run; the detailed router's own check above is the only layout check. The planted fault `clock_period_in_ns` writes both clock periods in ns (3.0 and 1.0) in the constraints, and the worst setup slack then reads -1.11 ns at the slow library, so the row setup_slack fails. The flow takes about 5 CPU minutes, and the fault's rerun as much again.
+
+The routed layout is drawn below (the flow's own picture, reduced).
+
+![Routed sequencer](plots/routed_sequencer.png)
+
+The other plots are the tuning curves of every band at tt (ring bench), the lock transient of the whole transistor loop at tt (loop bench), and the lock from reset and the phase noise by source in section 6.
+
+![Tuning curves at tt](plots/tuning_curves.png)
+
+![Lock transient at tt](plots/lock_transient.png)
