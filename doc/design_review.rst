@@ -489,4 +489,7 @@ by edge. Four faults came out.
        with no run over 14. The range ends and the pattern runs in the
        model and loop benches brought it to 118.4, with the flow and its
        layout fault still to come, so the model bench's range-end runs
-       are the first to look at when they land.
+       are the first to look at when they land. The run that added the
+       flow (4.7 CPU minutes alone, 12.3 with its fault's rerun on a
+       loaded machine) read 156.5 in all beside other simulations, over
+       the budget, and stands in ``signoff/pending`` as signoff_cpu.

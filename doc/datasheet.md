@@ -365,6 +365,8 @@ Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. AS
 | spurs (min), 20 seeds | 14.4 | | | 17.5 | 14.9 |
 | sum (min) | 118.4 | | | 137.8 | 93.4 |
 
+The `.ci/run` at commit "Merge the sequencer's stock OpenROAD flow, its planted layout fault and the routed sequencer's documents", which added the flow bench and its layout fault, took 2003 s and 156.5 CPU minutes, over the budget of 150. Helper simulations ran on the same machine for the whole run, and every bench read above the figures above (model 16.0 to 18.2 a corner, loop 13.2 to 16.2, spurs 17.5, flow 12.3 with its fault's rerun). No run was over 30. A run alone on the machine was not made at that commit, so the figure stands in `signoff/pending` (key signoff_cpu).
+
 Both runs gave every figure the same. The model bench more than doubled, because it now runs each range end's band search, correction curve, divider lag, PFD-and-pump zero and pattern run (about 6 CPU minutes a corner on a loaded machine, of which the pattern runs take 1.2) besides the 2.5 GHz pattern run. The loop bench's own pattern run adds about 0.5 a corner. The same decks take more CPU on a loaded machine, and runs of one revision have read up to 1.6 times as much, so 118.4 minutes leaves less than that factor below the budget of 150 and no run comes near 30. The mismatch bench is the longest run at 14.4 to 17.5 CPU minutes, and the whole loop at tt the longest in wall time.
 
 ## 10 Reference range ends
@@ -508,7 +510,7 @@ The model's agreement rows move as well. At tt and ff_cold the larger offset mov
 
 The sequencer goes through the stock OpenROAD flow for the asap7 platform (`bench/flow.tcl`, the command bench `flow`, `make flow`), with the flow's own scripts and settings in `flow/config.mk` and `flow/rebec_ctrl.sdc`. Synthesis uses the slow library (CORNER = WC), the flow repairs at the slow and fast libraries (CORNERS = slow fast), and the constraints are in ps and fF as the platform reads them. clk_ref is constrained at 3000 ps, the shortest reference period. clk_div is constrained at 1000 ps, because band 0 runs the ring at up to 7.9 GHz at ff_cold during the band search, so the divider's clock then reaches 985 MHz. Setup takes 50 ps of clock uncertainty, every path a derate of 0.95 early and 1.05 late, and the crossings of section 5 the bounds given there, with hold cut across them. The reset and the monitor flags are asynchronous inputs whose first flip-flops are synchronisers, so the two monitor synchronisers' first stages are the only unconstrained endpoints. After the flow, each library corner is timed alone in OpenSTA on the routed netlist with the flow's extracted parasitics (`flow/timing.tcl`).
 
-The results below are from `signoff sim signoff/rebec.toml flow` on the branch of this section, with the core at 60 % utilisation (routed standard cells, OpenSTA on the extracted layout).
+The results below are from `signoff sim signoff/rebec.toml flow` on the branch of this section, with the core at 60 % utilisation (routed standard cells, OpenSTA on the extracted layout). The `.ci/run` at commit "Merge the sequencer's stock OpenROAD flow, its planted layout fault and the routed sequencer's documents" gave the same route, setup and hold figures.
 
 | Quantity | Slow library (0.63 V, 100 C) | Fast library (0.77 V, 25 C) |
 |----------|------------------------------|-----------------------------|
@@ -518,7 +520,7 @@ The results below are from `signoff sim signoff/rebec.toml flow` on the branch o
 | Cells | 176 flip-flops, 743 logic cells, 57 clock tree cells, 43 repair buffers, 178 tie cells | |
 | Core and die area (um²) | 230 and 372, 68 % of the core in cells | |
 
-The flow's layout is not checked for LVS, because the flow's `make lvs` fails as installed, and the flow's KLayout DRC was not run; the detailed router's own check above is the only layout check. The planted fault `clock_period_in_ns` writes both clock periods in ns (3.0 and 1.0) in the constraints, and the worst setup slack then reads -1.11 ns at the slow library, so the row setup_slack fails. The flow takes about 5 CPU minutes, and the fault's rerun as much again.
+The flow's layout is not checked for LVS, because the flow's `make lvs` fails as installed, and the flow's KLayout DRC was not run; the detailed router's own check above is the only layout check. The planted fault `clock_period_in_ns` writes both clock periods in ns (3.0 and 1.0) in the constraints, and the worst setup slack then reads -1.11 ns at the slow library, so the row setup_slack fails. The flow took 4.7 CPU minutes in the `signoff sim` run above (5.9 with the core at 40 %), and 12.3 with the fault's rerun in the `.ci/run` at commit "Merge the sequencer's stock OpenROAD flow, its planted layout fault and the routed sequencer's documents", on a loaded machine.
 
 The routed layout is drawn below (the flow's own picture, reduced).
 
