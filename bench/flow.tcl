@@ -39,7 +39,8 @@ set logs    [file join $work logs asap7 rebec_ctrl base]
 # ------------------------------------------------------------------------------
 
 set timing {}
-foreach {corner libraries} {slow WC_NLDM_LIB_FILES fast BC_NLDM_LIB_FILES} {
+# The flow's own corner lists, so that the timing follows flow/config.mk.
+foreach {corner libraries} {slow SLOW_LIB_FILES fast FAST_LIB_FILES} {
     set printed [exec {*}$make -s print-$libraries 2>@1]
     if {![regexp -line "^$libraries: (.+)\$" $printed -> files] || [llength $files] == 0} {
         error "the flow gave no $libraries"
