@@ -492,4 +492,5 @@ by edge. Four faults came out.
        are the first to look at when they land. The run that added the
        flow (4.7 CPU minutes alone, 12.3 with its fault's rerun on a
        loaded machine) read 156.5 in all beside other simulations, over
-       the budget, and stands in ``signoff/pending`` as signoff_cpu.
+       the budget. The next run, alone on the machine, read 116.0 with
+       the flow at 11.1 and its fault's rerun included.

@@ -61,7 +61,7 @@ The model's reference spur estimate adds each output edge's displacement, read f
 
 Two sweeps outside CI bound the corners and the layout's wire. At the corner crossings (`make crossings`: ss at -40 C, ff at 125 C and 0.665 V, and the passives at +20 % with ff and -20 % with ss) every block keeps working and the loop locks, but slow and cold misses three rows: the pump's current falls, the tracking bandwidth drops to 1.18 MHz and the lock drift reaches 2.48 ps, and the replica rail starts the block runs up to 5.5 mV off vvirt. With every local net at 0.30 fF (`make wires2x`) every row of the specification holds, while the pulser's replica wire moves the lock point about 3 ps later, so the three lock points and the model's spur agreement at tt miss their project rows. The datasheet tables both with the commits that ran them (transistors, and the model where a row is the model's), and the misses stand in `signoff/pending`.
 
-The `.ci/run` at commit "Merge the sequencer's stock OpenROAD flow, its planted layout fault and the routed sequencer's documents", on a clean clone, ended SIGNOFF OPEN (exit 0) and caught all four planted faults, the layout fault among them, in 2003 s. Its CPU sum was 156.5 minutes, over the 150-minute budget, because other simulations ran on the same machine throughout. The flow bench took 12.3 of it with its fault's rerun, and no run was over 30. That miss stands in `signoff/pending` (key signoff_cpu). For the runs before the flow, every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. All three planted faults of that revision were caught. The sign-off run named above took 43 minutes of wall time (2605 s) for the whole of `.ci/run` and 137.8 CPU minutes, the planted faults' reruns included, because it ran beside `make wires2x` on the same 8-core machine. A second run at the later commit "Datasheet: the model's spur with the injected edge, the range ends, the crossings and the doubled wire load; README and pending to match", alone on the machine, gave every figure the same in 22 minutes (1346 s) and 118.4 CPU minutes. The model bench grew from about 6 to 14 CPU minutes a corner with the range ends and the pattern runs. The longest run was the mismatch bench at 14.4 CPU minutes. Runs of one revision have read up to 1.6 times as much CPU on a loaded machine, so the 150-minute budget now keeps a margin of less than that factor. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about an hour of wall time.
+The `.ci/run` at commit "Merge the sequencer's stock OpenROAD flow, its planted layout fault and the routed sequencer's documents", on a clean clone, ended SIGNOFF OPEN (exit 0) and caught all four planted faults, the layout fault among them, in 2003 s. Its CPU sum was 156.5 minutes, over the 150-minute budget, because other simulations ran on the same machine throughout. The `.ci/run` at the later commit "Flow bench: timing reads the flow's own slow and fast library lists instead of naming the platform's corner lists a second time", alone on the machine, gave the same flow figures and every other figure the same, with exit 0, SIGNOFF OPEN, all four faults caught and 627 tests passed, in 1425 s and 116.0 CPU minutes. The flow bench took 11.1 of it with its fault's rerun, the model bench 11.7 to 12.7 a corner and the mismatch bench 12.6, and no run was over 30. For the runs before the flow, every miss stands in `signoff/pending` with its attempts, and the run ends SIGNOFF OPEN. All three planted faults of that revision were caught. The sign-off run named above took 43 minutes of wall time (2605 s) for the whole of `.ci/run` and 137.8 CPU minutes, the planted faults' reruns included, because it ran beside `make wires2x` on the same 8-core machine. A second run at the later commit "Datasheet: the model's spur with the injected edge, the range ends, the crossings and the doubled wire load; README and pending to match", alone on the machine, gave every figure the same in 22 minutes (1346 s) and 118.4 CPU minutes. The model bench grew from about 6 to 14 CPU minutes a corner with the range ends and the pattern runs. The longest run was the mismatch bench at 14.4 CPU minutes. Runs of one revision have read up to 1.6 times as much CPU on a loaded machine, so the 150-minute budget now keeps a margin of less than that factor. The table of CPU by bench and corner is in the datasheet. On a 2-core machine the same CPU would take about an hour of wall time.
 
 The random jitter, the loop's power and the figure of merit 10 log10(jitter² x power / 1 mW) at each corner are given below. The jitter is the model's estimate from the blocks' simulated noise and sensitivities (model bench), with the reference source assumed clean (-150 dBc/Hz from 1 MHz at 312.5 MHz; datasheet section 7); the power is the transistor loop's.
 

@@ -365,7 +365,7 @@ Every figure is from ngspice 45 with the kit's BSIM-CMG models at one thread. AS
 | spurs (min), 20 seeds | 14.4 | | | 17.5 | 14.9 |
 | sum (min) | 118.4 | | | 137.8 | 93.4 |
 
-The `.ci/run` at commit "Merge the sequencer's stock OpenROAD flow, its planted layout fault and the routed sequencer's documents", which added the flow bench and its layout fault, took 2003 s and 156.5 CPU minutes, over the budget of 150. Helper simulations ran on the same machine for the whole run, and every bench read above the figures above (model 16.0 to 18.2 a corner, loop 13.2 to 16.2, spurs 17.5, flow 12.3 with its fault's rerun). No run was over 30. A run alone on the machine was not made at that commit, so the figure stands in `signoff/pending` (key signoff_cpu).
+The `.ci/run` at commit "Merge the sequencer's stock OpenROAD flow, its planted layout fault and the routed sequencer's documents", which added the flow bench and its layout fault, took 2003 s and 156.5 CPU minutes, over the budget of 150. Helper simulations ran on the same machine for the whole run, and every bench read above the figures above (model 16.0 to 18.2 a corner, loop 13.2 to 16.2, spurs 17.5, flow 12.3 with its fault's rerun). No run was over 30. The `.ci/run` at the later commit "Flow bench: timing reads the flow's own slow and fast library lists instead of naming the platform's corner lists a second time", alone on the machine, gave every figure the same in 1425 s and 116.0 CPU minutes: ring 3.3, 3.6 and 4.2 at tt, ss_hot and ff_cold, model 12.3, 11.7 and 12.7, acquire with both faults' reruns 2.9, 2.7 and 3.1, loop 11.4, 9.6 and 10.9, rail 0.9, 0.8 and 1.3, logic with its fault's rerun 0.9, spurs 12.6, and flow with its fault's rerun 11.1.
 
 Both runs gave every figure the same. The model bench more than doubled, because it now runs each range end's band search, correction curve, divider lag, PFD-and-pump zero and pattern run (about 6 CPU minutes a corner on a loaded machine, of which the pattern runs take 1.2) besides the 2.5 GHz pattern run. The loop bench's own pattern run adds about 0.5 a corner. The same decks take more CPU on a loaded machine, and runs of one revision have read up to 1.6 times as much, so 118.4 minutes leaves less than that factor below the budget of 150 and no run comes near 30. The mismatch bench is the longest run at 14.4 to 17.5 CPU minutes, and the whole loop at tt the longest in wall time.
 
