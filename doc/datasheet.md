@@ -14,7 +14,7 @@ The ports of the top level, `spice/rebec.sp`, are listed below. The PFD's inputs
 | band0 to band3 | in | ring capacitor band, band0 the LSB; code 0 is the fastest band | static |
 | inj_en | in | enables the injection pulse | static |
 | hold | in | disables both pump currents, bypasses R1 and parks vctrl near 0.31 V | static |
-| gain | in | with inj_en, raises the pump current 24 times and bypasses R1 | static |
+| gain | in | with inj_en, raises the pump current 24 times and bypasses R1, and is raised only after a lock with injection off (section 4) | static |
 | clk_out | out | line-rate clock, loaded by the serializer's clock input | one kit flip-flop clock pin and 10 fF |
 | clk_ref | out | buffered reference for the sequencer, a third refbuf branch | the logic's clock buffer and 2 fF, up to 20 fF more |
 | clk_div | out | ring frequency divided by 8, a second div8 output gate | seven flip-flop clock pins and 2 fF; keep the total under 10 fF more, because clk_div is high for half a ring period only |
@@ -51,6 +51,8 @@ The pump and filter follow the three control inputs as below. The high current a
 | 0 | 0 | x | unit (33 uA at tt) | in | tracking, injection off |
 | 0 | 1 | 0 | unit | in | tracking, injection on |
 | 0 | 1 | 1 | 24 units (782 uA at tt) | bypassed | tracking, injection on (normal operation) |
+
+Normal operation must be entered as the sequencer enters it (section 5). The loop is first locked with injection off, then inj_en is raised, and then gain. If the part is started directly in normal operation with the divider a ring period or more from the injection's phase, the pump moves vctrl faster than the injection can hold the ring, so the loop slips ring cycles and does not settle. This was seen in transistor runs of the whole top level started from power-up at tt and ff_cold, which are not among the benches.
 
 ## 5 Sequencer
 
@@ -98,7 +100,7 @@ The sequence from reset is given below, in reference cycles; the times are those
 | Fail | cal_fail = 1, hold = 1, injection and gain off | | reset or a CTRL write |
 | Reference lost (any step) | locked = 0, gain = 0, inj_en = 0, hold = 1 at the outputs | while the reference is stopped | the reference's count moves four times, then Park and a new search |
 
-In Acquire, a window with vctrl above the monitor window steps to the next slower band (code + 1), and one below it to the next faster band, each through a new Park and without a search. Calibration fails when a window leaves towards band 15 from band 15, towards band 0 from band 0, back towards a band already left, or leaves at all under the band override, and when 64 windows pass on one band with no lock. The parked count never decides a failure. Loss of lock is a count error of 2 or more in two windows running, or vctrl above or below the monitor window for a whole window.
+In Acquire, a window with vctrl above the monitor window steps to the next slower band (code + 1), and one below it to the next faster band, each through a new Park and without a search. Calibration fails when a window leaves towards band 15 from band 15, towards band 0 from band 0, back towards a band already left, or leaves at all under the band override, and when 64 windows pass on one band with no lock. The parked count never decides a failure. Loss of lock is a count error of 2 or more in two windows running, or vctrl above or below the monitor window for a whole window. A loop that slips single ring cycles keeps its window count error within 1 and is not reported as unlocked.
 
 Every register above runs on clk_ref, so a reference that stops would freeze the sequencer with injection and the high pump gain on, while the tri-state PFD holds DN and rails vctrl. A reference watch (`rtl/rebec_ref_watch.sv`) in the clk_div domain therefore follows a two-bit Gray count of clk_ref through two flip-flops, and raises ref_lost when the count has not moved for 8 divider edges. A two-bit count is used instead of a single toggle, because a divider running at half the reference rate would sample a toggle at the same level on every edge. ref_lost forces locked, gain and inj_en low and hold high at the outputs through one gate each, without clk_ref, and sets STATUS bit 8. The STATUS state field keeps the state at which the reference stopped. With clk_div at the reference rate the watch trips 10 to 12 divider edges after the last reference edge, which is 32 to 38 ns at 312.5 MHz and 40 to 48 ns at 250 MHz. It never trips for a divider from a third of the reference rate to six times it. When the reference returns, the sequencer reads ref_lost through two flip-flops, clears cal_fail and starts again from the park, as after a CTRL write. ref_lost clears after four moves of the count, and only once the sequencer reports that it holds the outputs off, so that no output moves when it clears.
 
